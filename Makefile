@@ -1,0 +1,31 @@
+KIT ?= sky130
+PYTHON ?= .venv/bin/python
+
+SHORT := $(if $(filter ihp-sg13g2,$(KIT)),sg13g2,$(if $(filter sky130,$(KIT)),sky130,$(error unknown kit '$(KIT)', the kits are sky130 and ihp-sg13g2)))
+
+# pip keeps its cache under build, so an empty or read-only HOME still installs
+export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
+
+.PHONY: all venv netlist layout signoff test clean
+
+all: venv netlist layout signoff
+
+venv:
+	test -x .venv/bin/python || python3 -m venv .venv
+	.venv/bin/python -m pip install -q --disable-pip-version-check -e ".[test]"
+
+netlist:
+	mkdir -p build/netlist/$(SHORT) $(HOME)/.xschem
+	cd design/$(SHORT) && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist/$(SHORT) -N fvf_follower.spice fvf_follower.sch
+
+layout:
+	$(PYTHON) -m lofvf.cli layout --kit $(KIT)
+
+signoff:
+	$(PYTHON) -m lofvf.cli signoff --kit $(KIT)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

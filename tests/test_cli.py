@@ -1,0 +1,103 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def lofvf(*args, path=None):
+    environment = dict(os.environ)
+    environment["PYTHONPATH"] = os.pathsep.join(
+        part for part in (str(ROOT), environment.get("PYTHONPATH")) if part
+    )
+    if path is not None:
+        environment["PATH"] = os.pathsep.join((str(path), environment["PATH"]))
+    return subprocess.run(
+        [sys.executable, "-m", "lofvf.cli", *args],
+        cwd=ROOT,
+        env=environment,
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+
+
+@pytest.fixture
+def stub(tmp_path):
+    record = tmp_path / "argv"
+
+    def make(code):
+        script = tmp_path / "signoff"
+        script.write_text(
+            "#!/bin/sh\n"
+            f'printf "%s\\n" "$@" > "{record}"\n'
+            'echo "stub stdout line"\n'
+            'echo "SIGNOFF STUB"\n'
+            f"exit {code}\n"
+        )
+        script.chmod(0o755)
+        return tmp_path, record
+
+    return make
+
+
+def test_help():
+    result = lofvf("--help")
+    assert result.returncode == 0
+    for command in ("layout", "signoff", "lut", "size", "bench", "views"):
+        assert command in result.stdout
+
+
+@pytest.mark.parametrize("command", ["layout", "signoff"])
+def test_unknown_kit_is_one_line(command, stub):
+    path, record = stub(0)
+    result = lofvf(command, "--kit", "nokit", path=path)
+    assert result.returncode == 2
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1
+    assert "sky130" in lines[0] and "ihp-sg13g2" in lines[0]
+    assert not record.exists()
+
+
+@pytest.mark.parametrize("kit, config", [
+    ("ihp-sg13g2", "signoff/fvf_sg13g2.toml"),
+    ("sky130", "signoff/fvf_sky130.toml"),
+])
+@pytest.mark.parametrize("code", [0, 3])
+def test_signoff_passes_through(kit, config, code, stub):
+    path, record = stub(code)
+    result = lofvf("signoff", "--kit", kit, path=path)
+    assert result.returncode == code
+    assert result.stdout == "stub stdout line\nSIGNOFF STUB\n"
+    assert record.read_text().splitlines() == ["run", config]
+
+
+def test_signoff_default_kit_and_extra_arguments(stub):
+    path, record = stub(0)
+    result = lofvf("signoff", "--", "--only", "drc", path=path)
+    assert result.returncode == 0
+    assert record.read_text().splitlines() == ["run", "signoff/fvf_sky130.toml", "--only", "drc"]
+
+
+def test_signoff_missing_command_fails(tmp_path):
+    environment_path = tmp_path / "empty"
+    environment_path.mkdir()
+    result = subprocess.run(
+        [sys.executable, "-m", "lofvf.cli", "signoff"],
+        cwd=ROOT,
+        env={"PATH": str(environment_path), "PYTHONPATH": str(ROOT)},
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+    assert result.returncode != 0
+
+
+@pytest.mark.parametrize("command", ["lut", "size", "bench", "views"])
+def test_placeholders_fail(command):
+    result = lofvf(command)
+    assert result.returncode != 0
+    assert result.stderr.strip() == f"lofvf {command}: not built yet"
