@@ -1,0 +1,637 @@
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+
+from lofvf.layout import netlist
+from lofvf.layout.errors import LayoutError
+
+CELL = "fvf_follower"
+PORTS = ("vdd", "vss", "in", "out", "ibias")
+
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8"
+NFET = "sky130_fd_pr__nfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+MODEL_TAGS = {PFET_LVT: "plvt", PFET: "pfet", NFET: "nfet", NFET_LVT: "nlvt"}
+PMOS = (PFET_LVT, PFET)
+
+# drain, gate, source, bulk of every transistor of the follower
+ROLES = {
+    "M1": (PFET_LVT, ("m1d", "g", "out", "in")),
+    "M2": (PFET_LVT, ("m2d", "g", "out", "out")),
+    "M1C": (PFET_LVT, ("x", "vcp", "m1d", "out")),
+    "M2C": (PFET_LVT, ("g", "vcp", "m2d", "out")),
+    "MD": (PFET_LVT, ("vcp", "vcp", "out", "out")),
+    "M9": (PFET_LVT, ("out", "vpa", "vdd", "vdd")),
+    "M10": (PFET_LVT, ("vp", "vp", "vdd", "vdd")),
+    "MR": (PFET, ("vpa", "vdd", "vp", "vp")),
+    "M3": (NFET, ("out", "x", "vss", "vss")),
+    "M4": (NFET_LVT, ("n4", "n4", "vss", "vss")),
+    "M5": (NFET_LVT, ("n5", "n7", "vss", "vss")),
+    "M5C": (NFET_LVT, ("g", "ibias", "n5", "vss")),
+    "M6": (NFET_LVT, ("x", "ibias", "n4", "vss")),
+    "M7": (NFET_LVT, ("n7", "n7", "vss", "vss")),
+    "M8": (NFET_LVT, ("ibias", "ibias", "n7", "vss")),
+    "M11": (NFET_LVT, ("vp", "n7", "vss", "vss")),
+    "M12": (NFET_LVT, ("vcp", "n7", "vss", "vss")),
+}
+TERMINALS = ("d", "g", "s", "b")
+
+# rows from top to bottom
+PAIR_ROW = ("M1", "M2")
+PMOS_ROW = ("M1C", "M2C", "MD", "M10", "MR", "M9")
+CASCODE_ROW = ("M6", "M5C", "M8")
+CASCODE_TAIL = ("M3",)
+SINK_ROW = ("M4", "M5", "M7", "M11", "M12")
+PAIR_DUMMY_NET = "out"
+NMOS_DUMMY_NET = "vss"
+
+# sky130 gds layers
+LAYERS = {
+    "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20),
+    "diff": (65, 20), "met3.label": (70, 5),
+}
+CUTS = {"via1": (0.15, "met1", "met2"), "via2": (0.20, "met2", "met3"), "via3": (0.20, "met3", "met4")}
+
+# routing pitches in um
+GRID = 0.005
+BAR = 0.40
+PITCH = 0.80
+STUB = 0.40
+STUB_PITCH = 0.90
+TILE_MARGIN = 0.30
+EXTENSION = 0.26
+STRAP = 0.34
+BAR_GAP = 0.50
+PMOS_GAP = 1.40
+NMOS_GAP = 1.00
+CAP_GAP = 1.50
+RING_CLEAR = 1.00
+RING_HALF = 0.21
+CHANNEL_GAP = 0.60
+ROW_GAP = 0.80
+TRUNK_GAP = 1.00
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    w: float
+    l: float
+    nf: int
+    nets: dict
+
+
+@dataclass
+class Unit:
+    label: str
+    model: str
+    fw: float
+    l: float
+    nf: int
+    nets: dict
+
+    @property
+    def cell(self):
+        def tag(value):
+            return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+        return f"fvf_{MODEL_TAGS[self.model]}_w{tag(self.fw)}_l{tag(self.l)}_n{self.nf}"
+
+    @property
+    def pmos(self):
+        return self.model in PMOS
+
+
+@dataclass
+class CapUnit:
+    label: str
+    w: float
+    l: float
+    top: str
+    bottom: str
+
+    @property
+    def cell(self):
+        def tag(value):
+            return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+        return f"fvf_mim_w{tag(self.w)}_l{tag(self.l)}"
+
+
+@dataclass
+class Row:
+    name: str
+    units: list
+    gap: float
+    guard: bool = False
+    tiles: list = field(default_factory=list)
+
+
+@dataclass
+class Stub:
+    net: str
+    x: float
+    top: float
+
+
+def multiplier(card, path):
+    total = 1
+    for key in ("m", "mult", "mf"):
+        if key in card.params:
+            value = netlist.size(card, key, path)
+            if value != int(value):
+                raise LayoutError(f"{path} line {card.line}: {card.name} has {key}={card.params[key]}, not a whole number")
+            total *= int(value)
+    return total
+
+
+def read_devices(path):
+    ports, cards = netlist.read_subckt(path, CELL)
+    if sorted(port.lower() for port in ports) != sorted(PORTS):
+        raise LayoutError(f"{path}: {CELL} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+
+    devices = {}
+    caps = []
+    for card in cards:
+        model = card.model.lower()
+        nets = [net.lower() for net in card.nets]
+        where = f"{path} line {card.line}"
+        if model == MIM:
+            if len(nets) != 2:
+                raise LayoutError(f"{where}: {card.name} needs two plates")
+            w = netlist.microns(netlist.size(card, "w", path))
+            l = netlist.microns(netlist.size(card, "l", path))
+            if not (2.0 <= w <= 30.0 and 2.0 <= l <= 30.0):
+                raise LayoutError(f"{where}: {card.name} is {w} x {l} um, the generator draws 2 to 30 um")
+            for index in range(multiplier(card, path)):
+                caps.append(CapUnit(f"{card.name}_{index}", snap(w), snap(l), nets[0], nets[1]))
+            continue
+        if model not in MODEL_TAGS:
+            raise LayoutError(f"{where}: {card.name} uses unknown model {card.model}")
+        role = ROLES.get(card.name.upper())
+        if role is None:
+            raise LayoutError(f"{where}: {card.name} is no device of the follower")
+        if model != role[0]:
+            raise LayoutError(f"{where}: {card.name} is a {card.model}, expected {role[0]}")
+        if len(nets) != 4:
+            raise LayoutError(f"{where}: {card.name} has {len(nets)} nets, expected 4")
+        expected = role[1]
+        swapped = (expected[2], expected[1], expected[0], expected[3])
+        if tuple(nets) not in (expected, swapped):
+            raise LayoutError(f"{where}: {card.name} connects {' '.join(nets)}, expected {' '.join(expected)}")
+        w = netlist.microns(netlist.size(card, "w", path))
+        l = netlist.microns(netlist.size(card, "l", path))
+        nf = netlist.size(card, "nf", path, required=False, default=1)
+        if nf != int(nf):
+            raise LayoutError(f"{where}: {card.name} has nf={card.params['nf']}, not a whole number")
+        count = multiplier(card, path)
+        name = card.name.upper()
+        if name in devices:
+            raise LayoutError(f"{where}: {card.name} appears twice")
+        devices[name] = Device(name, model, w * count, l, int(nf) * count, dict(zip(TERMINALS, nets)))
+
+    missing = sorted(set(ROLES) - set(devices))
+    if missing:
+        raise LayoutError(f"{path}: {CELL} lacks {' '.join(missing)}")
+    for device in devices.values():
+        check_size(device, path)
+    return devices, caps
+
+
+def check_size(device, path):
+    fw = device.w / device.nf
+    minimum_l = 0.35 if device.model == PFET_LVT else 0.15
+    if fw < 0.42 - 1e-9:
+        raise LayoutError(f"{path}: {device.name} has fingers of {fw:.3f} um, under the 0.42 um minimum")
+    if device.l < minimum_l - 1e-9:
+        raise LayoutError(f"{path}: {device.name} has L={device.l} um, under the {minimum_l} um minimum")
+    if device.nf > 1 and device.l < 0.26:
+        raise LayoutError(f"{path}: {device.name} has L={device.l} um, the generator alternates gate contacts under 0.26 um")
+    if device.nf > 200:
+        raise LayoutError(f"{path}: {device.name} has {device.nf} fingers, more than the layout draws")
+
+
+def unit(device, label, nf):
+    return Unit(label, device.model, snap(device.w / device.nf), snap(device.l), nf, dict(device.nets))
+
+
+def dummy(neighbour, net):
+    return Unit("dummy", neighbour.model, neighbour.fw, neighbour.l, 1, {terminal: net for terminal in TERMINALS})
+
+
+def centroid(devices, split_all=False):
+    left, middle, right = [], [], []
+    for device in devices:
+        if device.nf % 2 == 0:
+            half = device.nf // 2
+            left.append(unit(device, device.name + "a", half))
+            right.insert(0, unit(device, device.name + "b", half))
+        elif split_all:
+            raise LayoutError(f"{device.name} needs an even finger count to split into two units, it has {device.nf}")
+        else:
+            middle.append(unit(device, device.name, device.nf))
+    return left + middle + right
+
+
+def plan(devices, caps):
+    pair = centroid([devices[name] for name in PAIR_ROW], split_all=True)
+    cascode = centroid([devices[name] for name in CASCODE_ROW])
+    sink = centroid([devices[name] for name in SINK_ROW])
+    rows = [
+        Row("pair", [dummy(pair[0], PAIR_DUMMY_NET)] + pair + [dummy(pair[-1], PAIR_DUMMY_NET)], PMOS_GAP, guard=True),
+        Row("pmos", [unit(devices[name], name, devices[name].nf) for name in PMOS_ROW], PMOS_GAP),
+        Row("cascode", [dummy(cascode[0], NMOS_DUMMY_NET)] + cascode + [dummy(cascode[-1], NMOS_DUMMY_NET)]
+            + [unit(devices[name], name, devices[name].nf) for name in CASCODE_TAIL], NMOS_GAP),
+        Row("sink", [dummy(sink[0], NMOS_DUMMY_NET)] + sink + [dummy(sink[-1], NMOS_DUMMY_NET)], NMOS_GAP),
+    ]
+    if caps:
+        rows.append(Row("caps", list(caps), CAP_GAP))
+    return rows
+
+
+def device_parameters(unit):
+    values = {
+        "w": unit.fw, "l": unit.l, "nf": unit.nf, "m": 1,
+        "guard": 1, "glc": 1, "grc": 1, "gtc": 1, "gbc": 1,
+        "topc": 1, "botc": 0, "full_metal": 1, "doverlap": 1, "poverlap": 0,
+        "diffcov": 100, "polycov": 100, "viasrc": 100, "viadrn": 100, "viagate": 100,
+        "viagl": 100, "viagr": 0, "viagt": 0, "viagb": 0,
+    }
+    return " ".join(f"{key} {value}" for key, value in values.items())
+
+
+def cap_parameters(cap):
+    values = {"w": cap.w, "l": cap.l, "nx": 1, "ny": 1, "dummy": 0, "square": 0, "bconnect": 1, "tconnect": 1}
+    return " ".join(f"{key} {value}" for key, value in values.items())
+
+
+def run_magic(folder, commands):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise LayoutError("PDK_ROOT is not set")
+    rcfile = os.path.join(pdk_root, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    if not os.path.isfile(rcfile):
+        raise LayoutError(f"the kit's magic startup file {rcfile} is missing")
+    magic = shutil.which("magic")
+    if magic is None:
+        raise LayoutError("magic is not on PATH")
+
+    template = os.path.join(os.path.dirname(__file__), "sky130_devices.tcl")
+    with open(template, encoding="utf-8") as handle:
+        script = handle.read().replace("@CELLS@", "\n".join(f"fvf_cell {{{command}}}" for command in commands))
+    script_path = os.path.join(folder, "cells.tcl")
+    with open(script_path, "w", encoding="utf-8") as handle:
+        handle.write(script)
+
+    log_path = os.path.join(folder, "magic.log")
+    with open(log_path, "w", encoding="utf-8") as log:
+        try:
+            result = subprocess.run(
+                [magic, "-dnull", "-noconsole", "-rcfile", rcfile, "cells.tcl"],
+                cwd=folder, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, timeout=600,
+            )
+        except subprocess.TimeoutExpired:
+            raise LayoutError(f"magic did not finish, see {log_path}") from None
+    with open(log_path, encoding="utf-8", errors="replace") as log:
+        failures = [line.strip() for line in log if line.startswith("FVF-ERROR")]
+    if result.returncode != 0 or failures:
+        detail = failures[0] if failures else f"exit status {result.returncode}"
+        raise LayoutError(f"magic failed to draw the device cells ({detail}), see {log_path}")
+
+
+class Canvas:
+    def __init__(self, db, layout, top):
+        self.db = db
+        self.layout = layout
+        self.top = top
+        self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        dbu = self.layout.dbu
+        left, right = sorted((snap(x1), snap(x2)))
+        bottom, top = sorted((snap(y1), snap(y2)))
+        self.top.shapes(self.index[layer]).insert(
+            self.db.Box(round(left / dbu), round(bottom / dbu), round(right / dbu), round(top / dbu)))
+
+    def cut(self, kind, x, y):
+        half = CUTS[kind][0] / 2
+        self.box(kind, x - half, y - half, x + half, y + half)
+
+    def place(self, cell, dx, dy):
+        dbu = self.layout.dbu
+        self.top.insert(self.db.CellInstArray(cell.cell_index(), self.db.Trans(round(snap(dx) / dbu), round(snap(dy) / dbu))))
+
+    def label(self, text, x, y):
+        dbu = self.layout.dbu
+        self.top.shapes(self.index["met3.label"]).insert(self.db.Text(text, round(snap(x) / dbu), round(snap(y) / dbu)))
+
+
+def boxes(db, layout, cell, pair):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*pair))).merged()
+    dbu = layout.dbu
+    return [(b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu) for b in (p.bbox() for p in region.each())]
+
+
+def bounds(items):
+    return (min(b[0] for b in items), min(b[1] for b in items), max(b[2] for b in items), max(b[3] for b in items))
+
+
+class MosTile:
+    def __init__(self, db, layout, unit):
+        self.unit = unit
+        self.cell = layout.cell(unit.cell)
+        if self.cell is None:
+            raise LayoutError(f"magic wrote no cell {unit.cell}")
+        dbu = layout.dbu
+        frame = self.cell.bbox()
+        self.frame = (frame.left * dbu, frame.bottom * dbu, frame.right * dbu, frame.top * dbu)
+        diff = bounds(boxes(db, layout, self.cell, LAYERS["diff"]))
+        metal = boxes(db, layout, self.cell, LAYERS["met1"])
+        self.ring = [b for b in metal if b[2] < diff[0]]
+        self.pads = sorted((b for b in metal if b[1] > diff[3]), key=lambda b: b[0])
+        self.strips = sorted((b for b in metal if b not in self.ring and b not in self.pads), key=lambda b: b[0])
+        if len(self.ring) != 1 or len(self.pads) != unit.nf or len(self.strips) != unit.nf + 1:
+            raise LayoutError(f"cell {unit.cell} from magic has an unexpected metal 1 pattern")
+
+        self.nets = []
+        for terminal in ("g", "d", "s", "b"):
+            if unit.nets[terminal] not in self.nets:
+                self.nets.append(unit.nets[terminal])
+
+        pad_bottom = min(b[1] for b in self.pads)
+        pad_top = max(b[3] for b in self.pads)
+        self.strap = (self.pads[0][0], pad_bottom, self.pads[-1][2], max(pad_top, pad_bottom + STRAP))
+        centre = (self.strap[1] + self.strap[3]) / 2
+        self.bars = {"g": centre}
+        for index, terminal in enumerate(("s", "d", "b")):
+            self.bars[terminal] = self.frame[1] - BAR_GAP - BAR / 2 - index * PITCH
+
+        width = max(self.frame[2] - self.frame[0], 2 * TILE_MARGIN + len(self.nets) * STUB_PITCH)
+        middle = (self.frame[0] + self.frame[2]) / 2
+        self.left = snap(middle - width / 2)
+        self.right = snap(middle + width / 2)
+        self.bottom = self.bars["b"] - BAR / 2
+        self.top = self.frame[3]
+
+    @property
+    def width(self):
+        return self.right - self.left
+
+    @property
+    def height(self):
+        return self.top - self.bottom
+
+    def draw(self, canvas, x0, y0):
+        dx = snap(x0 - self.left)
+        dy = snap(y0 - self.bottom)
+        canvas.place(self.cell, dx, dy)
+
+        # gate strap
+        left, bottom, right, top = self.strap
+        canvas.box("met1", left + dx, bottom + dy, right + dx, top + dy)
+        for pad in self.pads:
+            canvas.cut("via1", (pad[0] + pad[2]) / 2 + dx, self.bars["g"] + dy)
+
+        # source, drain and well leads
+        leads = [("d" if index % 2 == 0 else "s", strip) for index, strip in enumerate(self.strips)]
+        leads.append(("b", self.ring[0]))
+        for terminal, strip in leads:
+            x = (strip[0] + strip[2]) / 2
+            width = max(EXTENSION, strip[2] - strip[0])
+            bar = self.bars[terminal]
+            canvas.box("met1", x - width / 2 + dx, strip[1] + 0.1 + dy, x + width / 2 + dx, bar - BAR / 2 + dy)
+            canvas.cut("via1", x + dx, bar + dy)
+
+        for terminal, y in self.bars.items():
+            canvas.box("met2", self.left + dx, y - BAR / 2 + dy, self.right + dx, y + BAR / 2 + dy)
+
+        stubs = []
+        for index, net in enumerate(self.nets):
+            x = self.left + TILE_MARGIN + (index + 0.5) * STUB_PITCH + dx
+            levels = [self.bars[terminal] for terminal in TERMINALS if self.unit.nets[terminal] == net]
+            for y in levels:
+                canvas.cut("via2", x, y + dy)
+            stubs.append(Stub(net, x, max(levels) + BAR / 2 + dy))
+        return stubs
+
+
+class CapTile:
+    def __init__(self, db, layout, cap):
+        self.cap = cap
+        self.cell = layout.cell(cap.cell)
+        if self.cell is None:
+            raise LayoutError(f"magic wrote no cell {cap.cell}")
+        plates = boxes(db, layout, self.cell, LAYERS["met3"])
+        tops = sorted(boxes(db, layout, self.cell, LAYERS["met4"]), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        if len(plates) != 1 or len(tops) != 2:
+            raise LayoutError(f"cell {cap.cell} from magic has an unexpected plate pattern")
+        self.plate = plates[0]
+        self.upper = tops[-1]
+        self.via = self.plate[1] - 0.6 - 0.2
+        self.left = self.plate[0]
+        self.right = self.plate[2]
+        self.bottom = self.via - 0.2
+        self.top = self.plate[3]
+
+    @property
+    def width(self):
+        return self.right - self.left
+
+    @property
+    def height(self):
+        return self.top - self.bottom
+
+    def draw(self, canvas, x0, y0):
+        dx = snap(x0 - self.left)
+        dy = snap(y0 - self.bottom)
+        canvas.place(self.cell, dx, dy)
+
+        # top plate lead on metal 4, down past the bottom plate
+        x_top = self.upper[0] + 0.5 + dx
+        canvas.box("met4", x_top - STUB / 2, self.upper[1] + 0.2 + dy, x_top + STUB / 2, self.via - 0.2 + dy)
+        canvas.cut("via3", x_top, self.via + dy)
+
+        x_bottom = self.plate[2] - 0.6 + dx
+        return [
+            Stub(self.cap.top, x_top, self.via + 0.2 + dy),
+            Stub(self.cap.bottom, x_bottom, self.plate[1] + 0.3 + dy),
+        ]
+
+
+def guard_cell_name(width, height):
+    def tag(value):
+        return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+    return f"fvf_guard_{tag(width)}_{tag(height)}"
+
+
+def build(netlist_path, gds_path, run_dir=None):
+    devices, caps = read_devices(netlist_path)
+    rows = plan(devices, caps)
+
+    try:
+        import klayout.db as db
+    except ImportError:
+        raise LayoutError("the klayout python module is not installed") from None
+
+    gds_path = os.path.abspath(gds_path)
+    out_dir = os.path.dirname(gds_path)
+    if run_dir is None:
+        run_dir = os.path.join(out_dir, CELL + ".cells")
+    run_dir = os.path.abspath(run_dir)
+    shutil.rmtree(run_dir, ignore_errors=True)
+    os.makedirs(run_dir)
+
+    # device cells
+    commands = {}
+    for row in rows:
+        for item in row.units:
+            if item.cell in commands:
+                continue
+            if isinstance(item, CapUnit):
+                commands[item.cell] = f"fvf_device {item.cell} {MIM} {{{cap_parameters(item)}}}"
+            else:
+                commands[item.cell] = f"fvf_device {item.cell} {item.model} {{{device_parameters(item)}}}"
+    run_magic(run_dir, list(commands.values()))
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for name in commands:
+        read_gds(layout, os.path.join(run_dir, name + ".gds"))
+
+    for row in rows:
+        row.tiles = [CapTile(db, layout, item) if isinstance(item, CapUnit) else MosTile(db, layout, item)
+                     for item in row.units]
+
+    # guard ring around the pair row, drawn once its size is known
+    guard = next(row for row in rows if row.guard)
+    inner_width = sum(tile.width for tile in guard.tiles) + guard.gap * (len(guard.tiles) - 1)
+    inner_height = max(tile.height for tile in guard.tiles)
+    ring_width = snap(inner_width + 2 * (RING_CLEAR + RING_HALF))
+    ring_height = snap(inner_height + 2 * (RING_CLEAR + RING_HALF))
+    ring_name = guard_cell_name(ring_width, ring_height)
+    ring_dir = os.path.join(run_dir, "guard")
+    os.makedirs(ring_dir)
+    run_magic(ring_dir, [f"fvf_guard {ring_name} {ring_width} {ring_height}"])
+    read_gds(layout, os.path.join(ring_dir, ring_name + ".gds"))
+
+    top = layout.create_cell(CELL)
+    canvas = Canvas(db, layout, top)
+    draw(canvas, rows, layout.cell(ring_name), ring_width, ring_height)
+
+    os.makedirs(out_dir, exist_ok=True)
+    partial = os.path.join(out_dir, f".{os.path.basename(gds_path)}.{os.getpid()}.partial")
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    layout.write(partial, options)
+    os.replace(partial, gds_path)
+    return gds_path
+
+
+def read_gds(layout, path):
+    if not os.path.isfile(path):
+        raise LayoutError(f"magic wrote no {path}")
+    layout.read(path)
+
+
+def draw(canvas, rows, ring_cell, ring_width, ring_height):
+    ports = set(PORTS)
+    row_nets = []
+    for row in rows:
+        nets = set()
+        for tile in row.tiles:
+            nets.update(tile.nets if isinstance(tile, MosTile) else (tile.cap.top, tile.cap.bottom))
+        if row.guard:
+            nets.add(NMOS_DUMMY_NET)
+        row_nets.append(nets)
+    trunked = sorted(net for net in set().union(*row_nets)
+                     if net in ports or sum(net in nets for nets in row_nets) > 1)
+
+    cursor = 0.0
+    channels = []
+    for row, nets in zip(rows, row_nets):
+        stubs = []
+        if row.guard:
+            row_top = cursor
+            ring_left, ring_top = RING_HALF, row_top - RING_HALF
+            ring_bottom = ring_top - ring_height
+            x = ring_left + RING_HALF + RING_CLEAR
+            base = ring_bottom + RING_HALF + RING_CLEAR
+            for tile in row.tiles:
+                stubs += tile.draw(canvas, x, base)
+                x += tile.width + row.gap
+            canvas.place(ring_cell, ring_left + ring_width / 2, ring_bottom + ring_height / 2)
+
+            # ring tie to vss along its bottom side
+            canvas.box("met2", ring_left, ring_bottom - BAR / 2, ring_left + ring_width, ring_bottom + BAR / 2)
+            step = 4.0
+            count = max(2, int((ring_width - 2.0) / step) + 1)
+            for index in range(count):
+                xv = snap(ring_left + 1.0 + index * (ring_width - 2.0) / (count - 1))
+                canvas.box("met1", xv - EXTENSION / 2, ring_bottom - 0.2, xv + EXTENSION / 2, ring_bottom + 0.2)
+                canvas.cut("via1", xv, ring_bottom)
+            xs = ring_left + 0.65
+            canvas.cut("via2", xs, ring_bottom)
+            stubs.append(Stub(NMOS_DUMMY_NET, xs, ring_bottom + BAR / 2))
+            row_bottom = ring_bottom - RING_HALF
+            row_right = ring_left + ring_width + RING_HALF
+        else:
+            height = max(tile.height for tile in row.tiles)
+            row_bottom = cursor - height
+            x = 0.0
+            for tile in row.tiles:
+                stubs += tile.draw(canvas, x, row_bottom)
+                x += tile.width + row.gap
+            row_right = x - row.gap
+
+        check_stubs(row, stubs)
+        counts = {net: sum(stub.net == net for stub in stubs) for net in nets}
+        tracked = sorted(net for net in nets if net in trunked or counts[net] > 1)
+        first = snap(row_bottom - CHANNEL_GAP - BAR / 2)
+        tracks = {net: snap(first - index * PITCH) for index, net in enumerate(tracked)}
+        channels.append((stubs, tracks, row_right))
+        cursor = snap(first - (len(tracked) - 1) * PITCH - BAR / 2 - ROW_GAP) if tracked else row_bottom - ROW_GAP
+
+    # trunks to the right of every row
+    x_trunk = snap(max(right for _, _, right in channels) + TRUNK_GAP + STUB / 2)
+    trunks = {net: snap(x_trunk + index * STUB_PITCH) for index, net in enumerate(trunked)}
+
+    levels = {net: [] for net in trunked}
+    for stubs, tracks, _ in channels:
+        for net, y in tracks.items():
+            xs = [stub.x for stub in stubs if stub.net == net]
+            for stub in stubs:
+                if stub.net == net:
+                    canvas.box("met3", stub.x - STUB / 2, stub.top, stub.x + STUB / 2, y - BAR / 2)
+                    canvas.cut("via2", stub.x, y)
+            if net in trunks:
+                xs.append(trunks[net])
+                canvas.cut("via2", trunks[net], y)
+                levels[net].append(y)
+            canvas.box("met2", min(xs) - 0.3, y - BAR / 2, max(xs) + 0.3, y + BAR / 2)
+
+    for net, x in trunks.items():
+        ys = levels[net]
+        low, high = min(ys), max(ys)
+        if high - low < 2.0:
+            high = low + 2.0
+        canvas.box("met3", x - STUB / 2, low - BAR / 2, x + STUB / 2, high + BAR / 2)
+        if net in ports:
+            canvas.label(net, x, (low + high) / 2)
+
+
+def check_stubs(row, stubs):
+    ordered = sorted(stubs, key=lambda stub: stub.x)
+    for first, second in zip(ordered, ordered[1:]):
+        if second.x - first.x < STUB_PITCH - 1e-6:
+            raise LayoutError(f"row {row.name}: stubs of {first.net} and {second.net} collide")
