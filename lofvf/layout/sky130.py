@@ -72,7 +72,8 @@ STRAP = 0.34
 BAR_GAP = 0.50
 PMOS_GAP = 1.40
 NMOS_GAP = 1.00
-CAP_GAP = 1.50
+CAP_GAP = 0.0
+CAP_CLEAR = 1.40
 RING_CLEAR = 1.00
 RING_HALF = 0.21
 CHANNEL_GAP = 0.60
@@ -438,11 +439,11 @@ class CapTile:
             raise LayoutError(f"cell {cap.cell} from magic has an unexpected plate pattern")
         self.plate = plates[0]
         self.upper = tops[-1]
-        self.via = self.plate[1] - 0.6 - 0.2
-        self.left = self.plate[0]
-        self.right = self.plate[2]
+        self.via = self.plate[1] - CAP_CLEAR - 0.2
+        self.left = self.plate[0] - CAP_CLEAR
+        self.right = self.plate[2] + CAP_CLEAR
         self.bottom = self.via - 0.2
-        self.top = self.plate[3]
+        self.top = self.plate[3] + CAP_CLEAR
 
     @property
     def width(self):
@@ -524,6 +525,9 @@ def build(netlist_path, gds_path, run_dir=None):
     os.makedirs(ring_dir)
     run_magic(ring_dir, [f"fvf_guard {ring_name} {ring_width} {ring_height}"])
     read_gds(layout, os.path.join(ring_dir, ring_name + ".gds"))
+    drawn = layout.cell(ring_name).bbox()
+    if abs(drawn.width() * layout.dbu - ring_width - 2 * RING_HALF) > 0.01:
+        raise LayoutError(f"magic drew the guard ring {drawn.width() * layout.dbu:.3f} um wide, expected {ring_width + 2 * RING_HALF:.3f} um")
 
     top = layout.create_cell(CELL)
     canvas = Canvas(db, layout, top)

@@ -21,8 +21,12 @@ proc fvf_guard {name width height} {
         plus_diff_type psd plus_contact_type psc sub_type psub
         full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0
     }]
+    # the kit's generators draw on the internal grid, and um sizes come out doubled without it
     tech unlock *
+    set saved [snap]
+    snap internal
     sky130::guard_ring $width $height $parameters
+    snap $saved
     tech revert
     fvf_write $name
 }
