@@ -1,0 +1,96 @@
+import os
+import re
+
+import klayout.db as db
+import pytest
+
+from lofvf.layout import LayoutError, build
+
+HERE = os.path.dirname(__file__)
+PROVISIONAL = os.path.join(HERE, "cases", "fvf_follower_sky130_provisional.spice")
+PORTS = {"vdd", "vss", "in", "out", "ibias"}
+
+
+def provisional_text():
+    with open(PROVISIONAL, encoding="utf-8") as handle:
+        return handle.read()
+
+
+def edited(tmp_path, pattern, replacement):
+    text, count = re.subn(pattern, replacement, provisional_text(), count=1, flags=re.MULTILINE)
+    assert count == 1
+    path = tmp_path / "fvf_follower.spice"
+    path.write_text(text)
+    return str(path)
+
+
+def refused(tmp_path, netlist, match):
+    gds = tmp_path / "out" / "fvf_follower.gds"
+    with pytest.raises(LayoutError, match=match) as caught:
+        build("sky130", netlist, str(gds))
+    assert "\n" not in str(caught.value)
+    assert not gds.exists()
+    assert not list(tmp_path.rglob("*.gds"))
+
+
+def test_missing_netlist(tmp_path):
+    refused(tmp_path, str(tmp_path / "absent.spice"), "does not exist")
+
+
+def test_empty_netlist(tmp_path):
+    path = tmp_path / "empty.spice"
+    path.write_text("")
+    refused(tmp_path, str(path), "no .subckt fvf_follower")
+
+
+def test_garbled_width(tmp_path):
+    netlist = edited(tmp_path, r"^(XM1 .*?) W=40 ", r"\1 W=abc ")
+    refused(tmp_path, netlist, "M1 has W=abc")
+
+
+def test_missing_length(tmp_path):
+    netlist = edited(tmp_path, r"^(XM4 .*?) L=2 ", r"\1 ")
+    refused(tmp_path, netlist, "M4 has no L")
+
+
+def test_unknown_model(tmp_path):
+    netlist = edited(tmp_path, r"^(XM3 .*?) sky130_fd_pr__nfet_01v8 ", r"\1 sky130_fd_pr__nfet_bogus ")
+    refused(tmp_path, netlist, "unknown model")
+
+
+def test_wrong_role(tmp_path):
+    netlist = edited(tmp_path, r"^XM6 x ibias n4 vss", "XM6 x ibias n5 vss")
+    refused(tmp_path, netlist, "M6 connects")
+
+
+def test_other_kit_not_drawn(tmp_path):
+    gds = tmp_path / "fvf_follower.gds"
+    with pytest.raises(LayoutError, match="not drawn yet"):
+        build("sg13g2", PROVISIONAL, str(gds))
+    assert not gds.exists()
+
+
+def test_provisional_layout(tmp_path):
+    gds = tmp_path / "gds" / "fvf_follower.gds"
+    build("sky130", PROVISIONAL, str(gds))
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    tops = [cell.name for cell in layout.top_cells()]
+    assert tops == ["fvf_follower"]
+    top = layout.cell("fvf_follower")
+
+    labels = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels[shape.text.string] = (info.layer, info.datatype, shape.text.x, shape.text.y, index)
+    assert set(labels) == PORTS
+
+    # each label sits on the label purpose of a metal, over drawn metal of that layer
+    for name, (layer, datatype, x, y, _) in labels.items():
+        assert datatype == 5 and 68 <= layer <= 72, name
+        metal = db.Region(top.begin_shapes_rec(layout.layer(layer, 20)))
+        point = db.Box(x - 1, y - 1, x + 1, y + 1)
+        assert not (metal & db.Region(point)).is_empty(), name
