@@ -72,7 +72,6 @@ STRAP = 0.34
 BAR_GAP = 0.50
 PMOS_GAP = 1.40
 NMOS_GAP = 1.00
-CAP_GAP = 0.0
 CAP_CLEAR = 1.40
 RING_CLEAR = 1.00
 RING_HALF = 0.21
@@ -256,8 +255,6 @@ def plan(devices, caps):
             + [unit(devices[name], name, devices[name].nf) for name in CASCODE_TAIL], NMOS_GAP),
         Row("sink", [dummy(sink[0], NMOS_DUMMY_NET)] + sink + [dummy(sink[-1], NMOS_DUMMY_NET)], NMOS_GAP),
     ]
-    if caps:
-        rows.append(Row("caps", list(caps), CAP_GAP))
     return rows
 
 
@@ -470,6 +467,10 @@ class CapTile:
         ]
 
 
+def row_width(row):
+    return sum(tile.width for tile in row.tiles) + row.gap * (len(row.tiles) - 1)
+
+
 def guard_cell_name(width, height):
     def tag(value):
         return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
@@ -495,14 +496,11 @@ def build(netlist_path, gds_path, run_dir=None):
 
     # device cells
     commands = {}
-    for row in rows:
-        for item in row.units:
-            if item.cell in commands:
-                continue
-            if isinstance(item, CapUnit):
-                commands[item.cell] = f"fvf_device {item.cell} {MIM} {{{cap_parameters(item)}}}"
-            else:
-                commands[item.cell] = f"fvf_device {item.cell} {item.model} {{{device_parameters(item)}}}"
+    for item in [item for row in rows for item in row.units] + caps:
+        if isinstance(item, CapUnit):
+            commands[item.cell] = f"fvf_device {item.cell} {MIM} {{{cap_parameters(item)}}}"
+        else:
+            commands[item.cell] = f"fvf_device {item.cell} {item.model} {{{device_parameters(item)}}}"
     run_magic(run_dir, list(commands.values()))
 
     layout = db.Layout()
@@ -511,12 +509,16 @@ def build(netlist_path, gds_path, run_dir=None):
         read_gds(layout, os.path.join(run_dir, name + ".gds"))
 
     for row in rows:
-        row.tiles = [CapTile(db, layout, item) if isinstance(item, CapUnit) else MosTile(db, layout, item)
-                     for item in row.units]
+        row.tiles = [MosTile(db, layout, item) for item in row.units]
+
+    # caps go to the end of the narrowest open row, where they leave the block's width alone
+    if caps:
+        host = min((row for row in rows if not row.guard), key=row_width)
+        host.tiles += [CapTile(db, layout, cap) for cap in caps]
 
     # guard ring around the pair row, drawn once its size is known
     guard = next(row for row in rows if row.guard)
-    inner_width = sum(tile.width for tile in guard.tiles) + guard.gap * (len(guard.tiles) - 1)
+    inner_width = row_width(guard)
     inner_height = max(tile.height for tile in guard.tiles)
     ring_width = snap(inner_width + 2 * (RING_CLEAR + RING_HALF))
     ring_height = snap(inner_height + 2 * (RING_CLEAR + RING_HALF))
