@@ -8,6 +8,7 @@ from lofvf.layout import LayoutError, build
 
 HERE = os.path.dirname(__file__)
 PROVISIONAL = os.path.join(HERE, "cases", "fvf_follower_sky130_provisional.spice")
+RESIZED = os.path.join(HERE, "cases", "fvf_follower_sky130_resized.spice")
 PORTS = {"vdd", "vss", "in", "out", "ibias"}
 
 
@@ -70,9 +71,9 @@ def test_other_kit_not_drawn(tmp_path):
     assert not gds.exists()
 
 
-def test_provisional_layout(tmp_path):
+def labelled_layout(netlist, tmp_path):
     gds = tmp_path / "gds" / "fvf_follower.gds"
-    build("sky130", PROVISIONAL, str(gds))
+    build("sky130", netlist, str(gds))
 
     layout = db.Layout()
     layout.read(str(gds))
@@ -94,3 +95,22 @@ def test_provisional_layout(tmp_path):
         metal = db.Region(top.begin_shapes_rec(layout.layer(layer, 20)))
         point = db.Box(x - 1, y - 1, x + 1, y + 1)
         assert not (metal & db.Region(point)).is_empty(), name
+    return layout
+
+
+def cell_names(layout):
+    return sorted(cell.name for cell in layout.each_cell())
+
+
+def test_provisional_layout(tmp_path):
+    names = cell_names(labelled_layout(PROVISIONAL, tmp_path))
+    assert "fvf_mim_w15_l15" in names
+    assert "fvf_plvt_w5_l1_n4" in names
+
+
+def test_resized_layout(tmp_path):
+    names = cell_names(labelled_layout(RESIZED, tmp_path))
+    assert {"fvf_mim_w15_l15", "fvf_mim_w10_l12"} <= set(names)
+    assert "fvf_plvt_w5_l1_n3" in names
+    assert "fvf_nfet_w5_l0p5_n4" in names
+    assert "fvf_plvt_w4_l0p5_n9" in names

@@ -566,39 +566,10 @@ def draw(canvas, rows, ring_cell, ring_width, ring_height):
     cursor = 0.0
     channels = []
     for row, nets in zip(rows, row_nets):
-        stubs = []
         if row.guard:
-            row_top = cursor
-            ring_left, ring_top = RING_HALF, row_top - RING_HALF
-            ring_bottom = ring_top - ring_height
-            x = ring_left + RING_HALF + RING_CLEAR
-            base = ring_bottom + RING_HALF + RING_CLEAR
-            for tile in row.tiles:
-                stubs += tile.draw(canvas, x, base)
-                x += tile.width + row.gap
-            canvas.place(ring_cell, ring_left + ring_width / 2, ring_bottom + ring_height / 2)
-
-            # ring tie to vss along its bottom side
-            canvas.box("met2", ring_left, ring_bottom - BAR / 2, ring_left + ring_width, ring_bottom + BAR / 2)
-            step = 4.0
-            count = max(2, int((ring_width - 2.0) / step) + 1)
-            for index in range(count):
-                xv = snap(ring_left + 1.0 + index * (ring_width - 2.0) / (count - 1))
-                canvas.box("met1", xv - EXTENSION / 2, ring_bottom - 0.2, xv + EXTENSION / 2, ring_bottom + 0.2)
-                canvas.cut("via1", xv, ring_bottom)
-            xs = ring_left + 0.65
-            canvas.cut("via2", xs, ring_bottom)
-            stubs.append(Stub(NMOS_DUMMY_NET, xs, ring_bottom + BAR / 2))
-            row_bottom = ring_bottom - RING_HALF
-            row_right = ring_left + ring_width + RING_HALF
+            stubs, row_bottom, row_right = place_guarded(canvas, row, cursor, ring_cell, ring_width, ring_height)
         else:
-            height = max(tile.height for tile in row.tiles)
-            row_bottom = cursor - height
-            x = 0.0
-            for tile in row.tiles:
-                stubs += tile.draw(canvas, x, row_bottom)
-                x += tile.width + row.gap
-            row_right = x - row.gap
+            stubs, row_bottom, row_right = place(canvas, row, cursor)
 
         check_stubs(row, stubs)
         counts = {net: sum(stub.net == net for stub in stubs) for net in nets}
@@ -634,6 +605,39 @@ def draw(canvas, rows, ring_cell, ring_width, ring_height):
         canvas.box("met3", x - STUB / 2, low - BAR / 2, x + STUB / 2, high + BAR / 2)
         if net in ports:
             canvas.label(net, x, (low + high) / 2)
+
+
+def place(canvas, row, top):
+    bottom = top - max(tile.height for tile in row.tiles)
+    stubs = []
+    x = 0.0
+    for tile in row.tiles:
+        stubs += tile.draw(canvas, x, bottom)
+        x += tile.width + row.gap
+    return stubs, bottom, x - row.gap
+
+
+def place_guarded(canvas, row, top, ring_cell, ring_width, ring_height):
+    left = RING_HALF
+    bottom = top - RING_HALF - ring_height
+    stubs = []
+    x = left + RING_HALF + RING_CLEAR
+    for tile in row.tiles:
+        stubs += tile.draw(canvas, x, bottom + RING_HALF + RING_CLEAR)
+        x += tile.width + row.gap
+    canvas.place(ring_cell, left + ring_width / 2, bottom + ring_height / 2)
+
+    # ring tie to vss along its bottom side
+    canvas.box("met2", left, bottom - BAR / 2, left + ring_width, bottom + BAR / 2)
+    count = max(2, int((ring_width - 2.0) / 4.0) + 1)
+    for index in range(count):
+        x = snap(left + 1.0 + index * (ring_width - 2.0) / (count - 1))
+        canvas.box("met1", x - EXTENSION / 2, bottom - 0.2, x + EXTENSION / 2, bottom + 0.2)
+        canvas.cut("via1", x, bottom)
+    x = left + 0.65
+    canvas.cut("via2", x, bottom)
+    stubs.append(Stub(NMOS_DUMMY_NET, x, bottom + BAR / 2))
+    return stubs, bottom - RING_HALF, left + ring_width + RING_HALF
 
 
 def check_stubs(row, stubs):
