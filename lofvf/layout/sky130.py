@@ -70,6 +70,8 @@ TILE_MARGIN = 0.30
 EXTENSION = 0.26
 STRAP = 0.34
 BAR_GAP = 0.50
+LEAD_MARGIN = 0.45
+PAD = 0.36
 PMOS_GAP = 1.40
 NMOS_GAP = 0.60
 CAP_CLEAR = 1.40
@@ -372,14 +374,23 @@ class MosTile:
         self.strap = (self.pads[0][0], pad_bottom, self.pads[-1][2], max(pad_top, pad_bottom + STRAP))
         centre = (self.strap[1] + self.strap[3]) / 2
         self.bars = {"g": centre}
+
+        # source, drain and well bars run across the fingers where they are long enough, else below the cell
+        lead_bottom = max(strip[1] for strip in self.strips)
+        lead_top = min(strip[3] for strip in self.strips)
+        self.inside = lead_top - lead_bottom >= 2 * PITCH + 2 * LEAD_MARGIN
+        middle = snap((lead_top + lead_bottom) / 2)
         for index, terminal in enumerate(("s", "d", "b")):
-            self.bars[terminal] = self.frame[1] - BAR_GAP - BAR / 2 - index * PITCH
+            if self.inside:
+                self.bars[terminal] = middle + (1 - index) * PITCH
+            else:
+                self.bars[terminal] = self.frame[1] - BAR_GAP - BAR / 2 - index * PITCH
 
         width = max(self.frame[2] - self.frame[0], 2 * TILE_MARGIN + len(self.nets) * STUB_PITCH)
         middle = (self.frame[0] + self.frame[2]) / 2
         self.left = snap(middle - width / 2)
         self.right = snap(middle + width / 2)
-        self.bottom = self.bars["b"] - BAR / 2
+        self.bottom = self.frame[1] if self.inside else self.bars["b"] - BAR / 2
         self.top = self.frame[3]
 
     @property
@@ -408,7 +419,10 @@ class MosTile:
             x = (strip[0] + strip[2]) / 2
             width = max(EXTENSION, strip[2] - strip[0])
             bar = self.bars[terminal]
-            canvas.box("met1", x - width / 2 + dx, strip[1] + 0.1 + dy, x + width / 2 + dx, bar - BAR / 2 + dy)
+            if self.inside:
+                canvas.box("met1", x - width / 2 + dx, bar - PAD / 2 + dy, x + width / 2 + dx, bar + PAD / 2 + dy)
+            else:
+                canvas.box("met1", x - width / 2 + dx, strip[1] + 0.1 + dy, x + width / 2 + dx, bar - BAR / 2 + dy)
             canvas.cut("via1", x + dx, bar + dy)
 
         for terminal, y in self.bars.items():
