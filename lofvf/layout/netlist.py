@@ -18,7 +18,7 @@ class Card:
 
 
 def number(text):
-    match = NUMBER.match(text.strip().lower())
+    match = NUMBER.match(text.strip().strip("'\"{}").lower())
     if not match:
         return None
     value = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)

@@ -16,7 +16,6 @@ NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 MODEL_TAGS = {PFET_LVT: "plvt", PFET: "pfet", NFET: "nfet", NFET_LVT: "nlvt"}
-PMOS = (PFET_LVT, PFET)
 
 # drain, gate, source, bulk of every transistor of the follower
 ROLES = {
@@ -51,14 +50,13 @@ NMOS_DUMMY_NET = "vss"
 
 # sky130 gds layers
 LAYERS = {
-    "li": (67, 20), "mcon": (67, 44),
+    "diff": (65, 20),
     "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20),
-    "diff": (65, 20), "met3.label": (70, 5),
+    "met4": (71, 20), "met3.label": (70, 5),
 }
-CUTS = {"via1": (0.15, "met1", "met2"), "via2": (0.20, "met2", "met3"), "via3": (0.20, "met3", "met4")}
+CUTS = {"via1": 0.15, "via2": 0.20, "via3": 0.20}
 
 # routing pitches in um
 GRID = 0.005
@@ -86,6 +84,10 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+def tag(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+
+
 @dataclass
 class Device:
     name: str
@@ -98,7 +100,6 @@ class Device:
 
 @dataclass
 class Unit:
-    label: str
     model: str
     fw: float
     l: float
@@ -107,18 +108,11 @@ class Unit:
 
     @property
     def cell(self):
-        def tag(value):
-            return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
         return f"fvf_{MODEL_TAGS[self.model]}_w{tag(self.fw)}_l{tag(self.l)}_n{self.nf}"
-
-    @property
-    def pmos(self):
-        return self.model in PMOS
 
 
 @dataclass
 class CapUnit:
-    label: str
     w: float
     l: float
     top: str
@@ -126,8 +120,6 @@ class CapUnit:
 
     @property
     def cell(self):
-        def tag(value):
-            return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
         return f"fvf_mim_w{tag(self.w)}_l{tag(self.l)}"
 
 
@@ -176,8 +168,7 @@ def read_devices(path):
             l = netlist.microns(netlist.size(card, "l", path))
             if not (2.0 <= w <= 30.0 and 2.0 <= l <= 30.0):
                 raise LayoutError(f"{where}: {card.name} is {w} x {l} um, the generator draws 2 to 30 um")
-            for index in range(multiplier(card, path)):
-                caps.append(CapUnit(f"{card.name}_{index}", snap(w), snap(l), nets[0], nets[1]))
+            caps += [CapUnit(snap(w), snap(l), nets[0], nets[1]) for _ in range(multiplier(card, path))]
             continue
         if model not in MODEL_TAGS:
             raise LayoutError(f"{where}: {card.name} uses unknown model {card.model}")
@@ -206,6 +197,11 @@ def read_devices(path):
     missing = sorted(set(ROLES) - set(devices))
     if missing:
         raise LayoutError(f"{path}: {CELL} lacks {' '.join(missing)}")
+    known = {net for _, nets in ROLES.values() for net in nets}
+    for cap in caps:
+        for net in (cap.top, cap.bottom):
+            if net not in known:
+                raise LayoutError(f"{path}: a MIM cap connects to {net}, which no transistor of {CELL} has")
     for device in devices.values():
         check_size(device, path)
     return devices, caps
@@ -224,12 +220,12 @@ def check_size(device, path):
         raise LayoutError(f"{path}: {device.name} has {device.nf} fingers, more than the layout draws")
 
 
-def unit(device, label, nf):
-    return Unit(label, device.model, snap(device.w / device.nf), snap(device.l), nf, dict(device.nets))
+def unit(device, nf=None):
+    return Unit(device.model, snap(device.w / device.nf), snap(device.l), nf or device.nf, dict(device.nets))
 
 
 def dummy(neighbour, net):
-    return Unit("dummy", neighbour.model, neighbour.fw, neighbour.l, 1, {terminal: net for terminal in TERMINALS})
+    return Unit(neighbour.model, neighbour.fw, neighbour.l, 1, {terminal: net for terminal in TERMINALS})
 
 
 def centroid(devices, split_all=False):
@@ -237,27 +233,26 @@ def centroid(devices, split_all=False):
     for device in devices:
         if device.nf % 2 == 0:
             half = device.nf // 2
-            left.append(unit(device, device.name + "a", half))
-            right.insert(0, unit(device, device.name + "b", half))
+            left.append(unit(device, half))
+            right.insert(0, unit(device, half))
         elif split_all:
             raise LayoutError(f"{device.name} needs an even finger count to split into two units, it has {device.nf}")
         else:
-            middle.append(unit(device, device.name, device.nf))
+            middle.append(unit(device))
     return left + middle + right
 
 
-def plan(devices, caps):
+def plan(devices):
     pair = centroid([devices[name] for name in PAIR_ROW], split_all=True)
     cascode = centroid([devices[name] for name in CASCODE_ROW])
     sink = centroid([devices[name] for name in SINK_ROW])
-    rows = [
+    return [
         Row("pair", [dummy(pair[0], PAIR_DUMMY_NET)] + pair + [dummy(pair[-1], PAIR_DUMMY_NET)], PMOS_GAP, guard=True),
-        Row("pmos", [unit(devices[name], name, devices[name].nf) for name in PMOS_ROW], PMOS_GAP),
+        Row("pmos", [unit(devices[name]) for name in PMOS_ROW], PMOS_GAP),
         Row("cascode", [dummy(cascode[0], NMOS_DUMMY_NET)] + cascode + [dummy(cascode[-1], NMOS_DUMMY_NET)]
-            + [unit(devices[name], name, devices[name].nf) for name in CASCODE_TAIL], NMOS_GAP),
+            + [unit(devices[name]) for name in CASCODE_TAIL], NMOS_GAP),
         Row("sink", [dummy(sink[0], NMOS_DUMMY_NET)] + sink + [dummy(sink[-1], NMOS_DUMMY_NET)], NMOS_GAP),
     ]
-    return rows
 
 
 def device_parameters(unit):
@@ -325,7 +320,7 @@ class Canvas:
             self.db.Box(round(left / dbu), round(bottom / dbu), round(right / dbu), round(top / dbu)))
 
     def cut(self, kind, x, y):
-        half = CUTS[kind][0] / 2
+        half = CUTS[kind] / 2
         self.box(kind, x - half, y - half, x + half, y + half)
 
     def place(self, cell, dx, dy):
@@ -485,15 +480,9 @@ def row_width(row):
     return sum(tile.width for tile in row.tiles) + row.gap * (len(row.tiles) - 1)
 
 
-def guard_cell_name(width, height):
-    def tag(value):
-        return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
-    return f"fvf_guard_{tag(width)}_{tag(height)}"
-
-
 def build(netlist_path, gds_path, run_dir=None):
     devices, caps = read_devices(netlist_path)
-    rows = plan(devices, caps)
+    rows = plan(devices)
 
     try:
         import klayout.db as db
@@ -536,7 +525,7 @@ def build(netlist_path, gds_path, run_dir=None):
     inner_height = max(tile.height for tile in guard.tiles)
     ring_width = snap(inner_width + 2 * (RING_CLEAR + RING_HALF))
     ring_height = snap(inner_height + 2 * (RING_CLEAR + RING_HALF))
-    ring_name = guard_cell_name(ring_width, ring_height)
+    ring_name = f"fvf_guard_{tag(ring_width)}_{tag(ring_height)}"
     ring_dir = os.path.join(run_dir, "guard")
     os.makedirs(ring_dir)
     run_magic(ring_dir, [f"fvf_guard {ring_name} {ring_width} {ring_height}"])
@@ -553,8 +542,12 @@ def build(netlist_path, gds_path, run_dir=None):
     partial = os.path.join(out_dir, f".{os.path.basename(gds_path)}.{os.getpid()}.partial")
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
-    layout.write(partial, options)
-    os.replace(partial, gds_path)
+    try:
+        layout.write(partial, options)
+        os.replace(partial, gds_path)
+    finally:
+        if os.path.exists(partial):
+            os.remove(partial)
     return gds_path
 
 
