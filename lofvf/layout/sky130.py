@@ -476,8 +476,8 @@ class CapTile:
         ]
 
 
-def row_width(row):
-    return sum(tile.width for tile in row.tiles) + row.gap * (len(row.tiles) - 1)
+def row_width(tiles, gap):
+    return sum(tile.width for tile in tiles) + gap * (len(tiles) - 1)
 
 
 def build(netlist_path, gds_path, run_dir=None):
@@ -513,15 +513,11 @@ def build(netlist_path, gds_path, run_dir=None):
 
     for row in rows:
         row.tiles = [MosTile(db, layout, item) for item in row.units]
-
-    # caps go to the end of the narrowest open row, where they leave the block's width alone
-    if caps:
-        host = min((row for row in rows if not row.guard), key=row_width)
-        host.tiles += [CapTile(db, layout, cap) for cap in caps]
+    cap_tiles = [CapTile(db, layout, cap) for cap in caps]
 
     # guard ring around the pair row, drawn once its size is known
     guard = next(row for row in rows if row.guard)
-    inner_width = row_width(guard)
+    inner_width = row_width(guard.tiles, guard.gap)
     inner_height = max(tile.height for tile in guard.tiles)
     ring_width = snap(inner_width + 2 * (RING_CLEAR + RING_HALF))
     ring_height = snap(inner_height + 2 * (RING_CLEAR + RING_HALF))
@@ -534,9 +530,17 @@ def build(netlist_path, gds_path, run_dir=None):
     if abs(drawn.width() * layout.dbu - ring_width - 2 * RING_HALF) > 0.01:
         raise LayoutError(f"magic drew the guard ring {drawn.width() * layout.dbu:.3f} um wide, expected {ring_width + 2 * RING_HALF:.3f} um")
 
+    # the caps go into the open row that gives the smallest block
+    ring = (layout.cell(ring_name), ring_width, ring_height)
+    hosts = [index for index, row in enumerate(rows) if not row.guard] if cap_tiles else [None]
+    areas = {}
+    for host in hosts:
+        trial = layout.create_cell("fvf_trial")
+        draw(Canvas(db, layout, trial), rows, cap_tiles, host, ring)
+        areas[host] = trial.bbox().area()
+        layout.delete_cell(trial.cell_index())
     top = layout.create_cell(CELL)
-    canvas = Canvas(db, layout, top)
-    draw(canvas, rows, layout.cell(ring_name), ring_width, ring_height)
+    draw(Canvas(db, layout, top), rows, cap_tiles, min(hosts, key=lambda host: areas[host]), ring)
 
     os.makedirs(out_dir, exist_ok=True)
     partial = os.path.join(out_dir, f".{os.path.basename(gds_path)}.{os.getpid()}.partial")
@@ -557,41 +561,53 @@ def read_gds(layout, path):
     layout.read(path)
 
 
-def draw(canvas, rows, ring_cell, ring_width, ring_height):
+def draw(canvas, rows, caps, host, ring):
     ports = set(PORTS)
     row_nets = []
-    for row in rows:
-        nets = set()
-        for tile in row.tiles:
-            nets.update(tile.nets if isinstance(tile, MosTile) else (tile.cap.top, tile.cap.bottom))
+    for index, row in enumerate(rows):
+        nets = {net for tile in row.tiles for net in tile.nets}
         if row.guard:
             nets.add(NMOS_DUMMY_NET)
+        if index == host:
+            nets.update(net for cap in caps for net in (cap.cap.top, cap.cap.bottom))
         row_nets.append(nets)
     trunked = sorted(net for net in set().union(*row_nets)
                      if net in ports or sum(net in nets for nets in row_nets) > 1)
 
+    # trunks at the left, rows to their right
+    trunks = {net: snap(STUB / 2 + index * STUB_PITCH) for index, net in enumerate(trunked)}
+    x0 = snap(len(trunked) * STUB_PITCH + TRUNK_GAP)
+    full = max(ring[1] + 2 * RING_HALF if row.guard else row_width(row.tiles, row.gap) for row in rows)
+
     cursor = 0.0
+    bands = []
     channels = []
-    for row, nets in zip(rows, row_nets):
+    for index, (row, nets) in enumerate(zip(rows, row_nets)):
         if row.guard:
-            stubs, row_bottom, row_right = place_guarded(canvas, row, cursor, ring_cell, ring_width, ring_height)
+            stubs, row_bottom, row_right = place_guarded(canvas, row, cursor, x0, ring)
         else:
-            stubs, row_bottom, row_right = place(canvas, row, cursor)
+            row_bottom = cursor - max(tile.height for tile in row.tiles)
+            if index == host:
+                # the caps sit at the right edge and rise past any narrower rows above
+                cap_left = snap(max(x0 + row_width(row.tiles, row.gap) + row.gap, x0 + full - row_width(caps, row.gap)))
+                limit = min((below for right, below in bands if right > cap_left), default=0.0)
+                row_bottom = min(row_bottom, limit - max(cap.height for cap in caps))
+            stubs, row_right = place(canvas, row.tiles, x0, row_bottom, row.gap)
+            if index == host:
+                cap_stubs, row_right = place(canvas, caps, cap_left, row_bottom, row.gap)
+                stubs += cap_stubs
 
         check_stubs(row, stubs)
         counts = {net: sum(stub.net == net for stub in stubs) for net in nets}
         tracked = sorted(net for net in nets if net in trunked or counts[net] > 1)
         first = snap(row_bottom - CHANNEL_GAP - BAR / 2)
-        tracks = {net: snap(first - index * PITCH) for index, net in enumerate(tracked)}
-        channels.append((stubs, tracks, row_right))
+        tracks = {net: snap(first - number * PITCH) for number, net in enumerate(tracked)}
+        channels.append((stubs, tracks))
         cursor = snap(first - (len(tracked) - 1) * PITCH - BAR / 2 - ROW_GAP) if tracked else row_bottom - ROW_GAP
-
-    # trunks to the right of every row
-    x_trunk = snap(max(right for _, _, right in channels) + TRUNK_GAP + STUB / 2)
-    trunks = {net: snap(x_trunk + index * STUB_PITCH) for index, net in enumerate(trunked)}
+        bands.append((max([row_right] + [stub.x + STUB for stub in stubs]), cursor))
 
     levels = {net: [] for net in trunked}
-    for stubs, tracks, _ in channels:
+    for stubs, tracks in channels:
         for net, y in tracks.items():
             xs = [stub.x for stub in stubs if stub.net == net]
             for stub in stubs:
@@ -614,24 +630,20 @@ def draw(canvas, rows, ring_cell, ring_width, ring_height):
             canvas.label(net, x, (low + high) / 2)
 
 
-def place(canvas, row, top):
-    bottom = top - max(tile.height for tile in row.tiles)
+def place(canvas, tiles, left, bottom, gap):
     stubs = []
-    x = 0.0
-    for tile in row.tiles:
+    x = left
+    for tile in tiles:
         stubs += tile.draw(canvas, x, bottom)
-        x += tile.width + row.gap
-    return stubs, bottom, x - row.gap
+        x += tile.width + gap
+    return stubs, x - gap
 
 
-def place_guarded(canvas, row, top, ring_cell, ring_width, ring_height):
-    left = RING_HALF
+def place_guarded(canvas, row, top, x0, ring):
+    ring_cell, ring_width, ring_height = ring
+    left = x0 + RING_HALF
     bottom = top - RING_HALF - ring_height
-    stubs = []
-    x = left + RING_HALF + RING_CLEAR
-    for tile in row.tiles:
-        stubs += tile.draw(canvas, x, bottom + RING_HALF + RING_CLEAR)
-        x += tile.width + row.gap
+    stubs, _ = place(canvas, row.tiles, left + RING_HALF + RING_CLEAR, bottom + RING_HALF + RING_CLEAR, row.gap)
     canvas.place(ring_cell, left + ring_width / 2, bottom + ring_height / 2)
 
     # ring tie to vss along its bottom side
