@@ -221,7 +221,8 @@ def check_size(device, path):
 
 
 def unit(device, nf=None):
-    return Unit(device.model, snap(device.w / device.nf), snap(device.l), nf or device.nf, dict(device.nets))
+    # magic draws a finger's width on a 10 nm grid
+    return Unit(device.model, round(device.w / device.nf, 2), snap(device.l), nf or device.nf, dict(device.nets))
 
 
 def dummy(neighbour, net):
