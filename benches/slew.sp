@@ -1,0 +1,44 @@
+* fvf_follower slew on each edge, and settling after each edge
+vsup vdd 0 {vdd}
+vin in 0 pulse({vin_mid - vstep/2} {vin_mid + vstep/2} 1u 1n 1n 4u 10u)
+iref vdd ibias {ibias}
+x1 vdd 0 in out ibias fvf_follower
+cl out 0 {cload}
+.csparam step = {vstep}
+.csparam low = {vin_mid - vstep/2}
+
+.control
+* output levels held at each input level
+op
+let level = v(out)
+set out_low = "$&level"
+alter vin dc = $&low + $&step
+op
+let level = v(out)
+set out_high = "$&level"
+alter vin dc = $&low
+
+tran 0.5n 9u
+let out_low = $out_low
+let out_high = $out_high
+let span = out_high - out_low
+let v20 = out_low + 0.2 * span
+let v80 = out_low + 0.8 * span
+meas tran t20r when v(out)=v20 rise=1
+meas tran t80r when v(out)=v80 rise=1
+meas tran t80f when v(out)=v80 fall=1
+meas tran t20f when v(out)=v20 fall=1
+let sr_rise = 0.6 * span / (t80r - t20r) / 1e6
+let sr_fall = 0.6 * span / (t20f - t80f) / 1e6
+
+* the output must come back to its held level and stay there
+meas tran high_max max v(out) from=4u to=5u
+meas tran high_min min v(out) from=4u to=5u
+meas tran low_max max v(out) from=8u to=9u
+meas tran low_min min v(out) from=8u to=9u
+let dev_high = max(abs(high_max - out_high), abs(high_min - out_high))
+let dev_low = max(abs(low_max - out_low), abs(low_min - out_low))
+let settle_mv = 1000 * max(dev_high, dev_low)
+print sr_rise sr_fall settle_mv
+.endc
+.end
