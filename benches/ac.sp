@@ -17,7 +17,7 @@ let flat = gain
 meas ac top max mag
 let peaking_db = 20 * log10(top / gain)
 let corner = gain / sqrt(2)
-meas ac bw_hz when mag=corner fall=last
+meas ac bw_hz when mag=corner fall=1
 let bw_mhz = bw_hz / 1e6
 print gain peaking_db bw_mhz
 

@@ -26,8 +26,8 @@ let v20 = out_low + 0.2 * span
 let v80 = out_low + 0.8 * span
 meas tran t20r when v(out)=v20 rise=1
 meas tran t80r when v(out)=v80 rise=1
-meas tran t80f when v(out)=v80 fall=1
-meas tran t20f when v(out)=v20 fall=1
+meas tran t80f when v(out)=v80 fall=1 from=5u
+meas tran t20f when v(out)=v20 fall=1 from=5u
 let sr_rise = 0.6 * span / (t80r - t20r) / 1e6
 let sr_fall = 0.6 * span / (t20f - t80f) / 1e6
 
