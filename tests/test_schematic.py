@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sky130"
 SCRIPT = DESIGN / "make_schematic.py"
+FIRST_CUT = ROOT / "tests" / "cases" / "fvf_follower_sky130_first_cut.spice"
 
 spec = importlib.util.spec_from_file_location("make_schematic", SCRIPT)
 make_schematic = importlib.util.module_from_spec(spec)
@@ -97,12 +98,32 @@ def test_devices(netlist):
         if symbol.startswith("cap"):
             assert set(params) == {"W", "L", "m"}, card_name
             assert float(params["m"]) == count, card_name
+        elif symbol.startswith("res"):
+            assert width is None, card_name
+            assert set(params) == {"L", "mult", "m"}, card_name
+            assert float(params["mult"]) == count, card_name
+            assert float(params["m"]) == count, card_name
         else:
             assert set(params) == {"W", "L", "nf", "m"}, card_name
             assert int(params["nf"]) == count, card_name
             assert float(params["m"]) == 1, card_name
-        assert float(params["W"]) == pytest.approx(width), card_name
+        if width is not None:
+            assert float(params["W"]) == pytest.approx(width), card_name
         assert float(params["L"]) == pytest.approx(length), card_name
+
+
+def test_first_cut_table(netlist):
+    _, ports, devices = parse_subckt(netlist)
+    _, first_ports, first_devices = parse_subckt(FIRST_CUT.read_text())
+    assert ports == first_ports
+    assert sorted(devices) == sorted(first_devices)
+    for card_name, (nets, model, params) in first_devices.items():
+        found_nets, found_model, found_params = devices[card_name]
+        assert found_nets == nets, card_name
+        assert found_model == model, card_name
+        assert set(found_params) == set(params), card_name
+        for key, value in params.items():
+            assert float(found_params[key]) == pytest.approx(float(value)), (card_name, key)
 
 
 def test_nets(netlist):

@@ -12,9 +12,9 @@ C {ipin.sym} -400 -320 0 0 {name=p_in lab=in}
 C {opin.sym} -400 -260 0 0 {name=p_out lab=out}
 C {ipin.sym} -400 -200 0 0 {name=p_ibias lab=ibias}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1
-W=40
-L=1
-nf=8
+W=80
+L=2
+nf=16
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -28,9 +28,9 @@ C {lab_pin.sym} 20 -60 0 1 {name=l_M1_s lab=out}
 N 20 0 150 0 {lab=in}
 C {lab_pin.sym} 150 0 0 1 {name=l_M1_b lab=in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=M2
-W=40
-L=1
-nf=8
+W=80
+L=2
+nf=16
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -44,9 +44,9 @@ C {lab_pin.sym} 440 -60 0 1 {name=l_M2_s lab=out}
 N 440 0 570 0 {lab=out}
 C {lab_pin.sym} 570 0 0 1 {name=l_M2_b lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -220 0 0 {name=M1C
-W=10
-L=0.5
-nf=2
+W=40
+L=1
+nf=8
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -60,9 +60,9 @@ C {lab_pin.sym} 20 -280 0 1 {name=l_M1C_s lab=m1d}
 N 20 -220 150 -220 {lab=out}
 C {lab_pin.sym} 150 -220 0 1 {name=l_M1C_b lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -220 0 0 {name=M2C
-W=10
-L=0.5
-nf=2
+W=40
+L=1
+nf=8
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -75,22 +75,6 @@ N 440 -250 440 -280 {lab=m2d}
 C {lab_pin.sym} 440 -280 0 1 {name=l_M2C_s lab=m2d}
 N 440 -220 570 -220 {lab=out}
 C {lab_pin.sym} 570 -220 0 1 {name=l_M2C_b lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -220 0 0 {name=MD
-W=1
-L=2
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 860 -190 860 -160 {lab=vcp}
-C {lab_pin.sym} 860 -160 0 1 {name=l_MD_d lab=vcp}
-N 820 -220 760 -220 {lab=vcp}
-C {lab_pin.sym} 760 -220 0 0 {name=l_MD_g lab=vcp}
-N 860 -250 860 -280 {lab=out}
-C {lab_pin.sym} 860 -280 0 1 {name=l_MD_s lab=out}
-N 860 -220 990 -220 {lab=out}
-C {lab_pin.sym} 990 -220 0 1 {name=l_MD_b lab=out}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 440 0 0 {name=M3
 W=10
 L=0.5
@@ -108,9 +92,9 @@ C {lab_pin.sym} 1700 500 0 1 {name=l_M3_s lab=vss}
 N 1700 440 1830 440 {lab=vss}
 C {lab_pin.sym} 1830 440 0 1 {name=l_M3_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 440 0 0 {name=M4
-W=20
-L=2
-nf=4
+W=41.6
+L=4
+nf=8
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -124,9 +108,9 @@ C {lab_pin.sym} 20 500 0 1 {name=l_M4_s lab=vss}
 N 20 440 150 440 {lab=vss}
 C {lab_pin.sym} 150 440 0 1 {name=l_M4_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 220 0 0 {name=M6
-W=10
-L=1
-nf=2
+W=80
+L=2
+nf=16
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -141,7 +125,7 @@ N 20 220 150 220 {lab=vss}
 C {lab_pin.sym} 150 220 0 1 {name=l_M6_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 440 0 0 {name=M5
 W=20
-L=2
+L=4
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -156,25 +140,25 @@ C {lab_pin.sym} 440 500 0 1 {name=l_M5_s lab=vss}
 N 440 440 570 440 {lab=vss}
 C {lab_pin.sym} 570 440 0 1 {name=l_M5_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 220 0 0 {name=M5C
-W=10
-L=1
-nf=2
+W=40
+L=2
+nf=8
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 N 440 190 440 160 {lab=g}
 C {lab_pin.sym} 440 160 0 1 {name=l_M5C_d lab=g}
-N 400 220 340 220 {lab=ibias}
-C {lab_pin.sym} 340 220 0 0 {name=l_M5C_g lab=ibias}
+N 400 220 340 220 {lab=vbn}
+C {lab_pin.sym} 340 220 0 0 {name=l_M5C_g lab=vbn}
 N 440 250 440 280 {lab=n5}
 C {lab_pin.sym} 440 280 0 1 {name=l_M5C_s lab=n5}
 N 440 220 570 220 {lab=vss}
 C {lab_pin.sym} 570 220 0 1 {name=l_M5C_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 440 0 0 {name=M7
-W=20
-L=2
-nf=4
+W=40
+L=4
+nf=8
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -188,9 +172,9 @@ C {lab_pin.sym} 1280 500 0 1 {name=l_M7_s lab=vss}
 N 1280 440 1410 440 {lab=vss}
 C {lab_pin.sym} 1410 440 0 1 {name=l_M7_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 220 0 0 {name=M8
-W=10
-L=1
-nf=2
+W=80
+L=2
+nf=16
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -204,9 +188,9 @@ C {lab_pin.sym} 1280 280 0 1 {name=l_M8_s lab=n7}
 N 1280 220 1410 220 {lab=vss}
 C {lab_pin.sym} 1410 220 0 1 {name=l_M8_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 440 0 0 {name=M11
-W=10
-L=2
-nf=2
+W=20
+L=4
+nf=4
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -220,9 +204,9 @@ C {lab_pin.sym} 2120 500 0 1 {name=l_M11_s lab=vss}
 N 2120 440 2250 440 {lab=vss}
 C {lab_pin.sym} 2250 440 0 1 {name=l_M11_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 440 0 0 {name=M12
-W=5
-L=2
-nf=1
+W=20
+L=4
+nf=4
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -235,6 +219,22 @@ N 860 470 860 500 {lab=vss}
 C {lab_pin.sym} 860 500 0 1 {name=l_M12_s lab=vss}
 N 860 440 990 440 {lab=vss}
 C {lab_pin.sym} 990 440 0 1 {name=l_M12_b lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 440 0 0 {name=M14
+W=1
+L=4
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 2540 410 2540 380 {lab=vbn}
+C {lab_pin.sym} 2540 380 0 1 {name=l_M14_d lab=vbn}
+N 2500 440 2440 440 {lab=vbn}
+C {lab_pin.sym} 2440 440 0 0 {name=l_M14_g lab=vbn}
+N 2540 470 2540 500 {lab=vss}
+C {lab_pin.sym} 2540 500 0 1 {name=l_M14_s lab=vss}
+N 2540 440 2670 440 {lab=vss}
+C {lab_pin.sym} 2670 440 0 1 {name=l_M14_b lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -440 0 0 {name=M10
 W=5
 L=1
@@ -251,6 +251,22 @@ N 2120 -470 2120 -500 {lab=vdd}
 C {lab_pin.sym} 2120 -500 0 1 {name=l_M10_s lab=vdd}
 N 2120 -440 2250 -440 {lab=vdd}
 C {lab_pin.sym} 2250 -440 0 1 {name=l_M10_b lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 -440 0 0 {name=M13
+W=2.5
+L=1
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 2540 -410 2540 -380 {lab=vbn}
+C {lab_pin.sym} 2540 -380 0 1 {name=l_M13_d lab=vbn}
+N 2500 -440 2440 -440 {lab=vp}
+C {lab_pin.sym} 2440 -440 0 0 {name=l_M13_g lab=vp}
+N 2540 -470 2540 -500 {lab=vdd}
+C {lab_pin.sym} 2540 -500 0 1 {name=l_M13_s lab=vdd}
+N 2540 -440 2670 -440 {lab=vdd}
+C {lab_pin.sym} 2670 -440 0 1 {name=l_M13_b lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -440 0 0 {name=M9
 W=40
 L=1
@@ -283,6 +299,46 @@ N 1700 -470 1700 -500 {lab=vp}
 C {lab_pin.sym} 1700 -500 0 1 {name=l_MR_s lab=vp}
 N 1700 -440 1830 -440 {lab=vp}
 C {lab_pin.sym} 1830 -440 0 1 {name=l_MR_b lab=vp}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -440 0 0 {name=CZ
+W=20
+L=9
+nf=4
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 440 -410 440 -380 {lab=vdd}
+C {lab_pin.sym} 440 -380 0 1 {name=l_CZ_d lab=vdd}
+N 400 -440 340 -440 {lab=xz}
+C {lab_pin.sym} 340 -440 0 0 {name=l_CZ_g lab=xz}
+N 440 -470 440 -500 {lab=vdd}
+C {lab_pin.sym} 440 -500 0 1 {name=l_CZ_s lab=vdd}
+N 440 -440 570 -440 {lab=vdd}
+C {lab_pin.sym} 570 -440 0 1 {name=l_CZ_b lab=vdd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 -220 0 0 {name=RD
+L=33
+model=res_high_po_0p35
+mult=1
+spiceprefix=X
+}
+N 840 -250 840 -280 {lab=vcp}
+C {lab_pin.sym} 840 -280 0 1 {name=l_RD_p lab=vcp}
+N 840 -190 840 -160 {lab=g}
+C {lab_pin.sym} 840 -160 0 1 {name=l_RD_m lab=g}
+N 820 -220 760 -220 {lab=vss}
+C {lab_pin.sym} 760 -220 0 0 {name=l_RD_b lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1260 -220 0 0 {name=RZ
+L=35
+model=res_high_po_0p35
+mult=1
+spiceprefix=X
+}
+N 1260 -250 1260 -280 {lab=xz}
+C {lab_pin.sym} 1260 -280 0 1 {name=l_RZ_p lab=xz}
+N 1260 -190 1260 -160 {lab=x}
+C {lab_pin.sym} 1260 -160 0 1 {name=l_RZ_m lab=x}
+N 1240 -220 1180 -220 {lab=vss}
+C {lab_pin.sym} 1180 -220 0 0 {name=l_RZ_b lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -440 0 0 {name=C1
 model=cap_mim_m3_1
 W=15

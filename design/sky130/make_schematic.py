@@ -3,25 +3,30 @@
 import sys
 from pathlib import Path
 
-# devices with W and L in um, last column nf or the cap's MF
+# devices with W and L in um, last column nf, the cap's MF or the resistor's mult
+# a resistor's width is set by its model name
 DEVICES = [
-    ("M1", "pfet_01v8_lvt", ("m1d", "g", "out", "in"), 40, 1, 8),
-    ("M2", "pfet_01v8_lvt", ("m2d", "g", "out", "out"), 40, 1, 8),
-    ("M1C", "pfet_01v8_lvt", ("x", "vcp", "m1d", "out"), 10, 0.5, 2),
-    ("M2C", "pfet_01v8_lvt", ("g", "vcp", "m2d", "out"), 10, 0.5, 2),
-    ("MD", "pfet_01v8_lvt", ("vcp", "vcp", "out", "out"), 1, 2, 1),
+    ("M1", "pfet_01v8_lvt", ("m1d", "g", "out", "in"), 80, 2, 16),
+    ("M2", "pfet_01v8_lvt", ("m2d", "g", "out", "out"), 80, 2, 16),
+    ("M1C", "pfet_01v8_lvt", ("x", "vcp", "m1d", "out"), 40, 1, 8),
+    ("M2C", "pfet_01v8_lvt", ("g", "vcp", "m2d", "out"), 40, 1, 8),
     ("M3", "nfet_01v8", ("out", "x", "vss", "vss"), 10, 0.5, 2),
-    ("M4", "nfet_01v8_lvt", ("n4", "n4", "vss", "vss"), 20, 2, 4),
-    ("M6", "nfet_01v8_lvt", ("x", "ibias", "n4", "vss"), 10, 1, 2),
-    ("M5", "nfet_01v8_lvt", ("n5", "n7", "vss", "vss"), 20, 2, 4),
-    ("M5C", "nfet_01v8_lvt", ("g", "ibias", "n5", "vss"), 10, 1, 2),
-    ("M7", "nfet_01v8_lvt", ("n7", "n7", "vss", "vss"), 20, 2, 4),
-    ("M8", "nfet_01v8_lvt", ("ibias", "ibias", "n7", "vss"), 10, 1, 2),
-    ("M11", "nfet_01v8_lvt", ("vp", "n7", "vss", "vss"), 10, 2, 2),
-    ("M12", "nfet_01v8_lvt", ("vcp", "n7", "vss", "vss"), 5, 2, 1),
+    ("M4", "nfet_01v8_lvt", ("n4", "n4", "vss", "vss"), 41.6, 4, 8),
+    ("M6", "nfet_01v8_lvt", ("x", "ibias", "n4", "vss"), 80, 2, 16),
+    ("M5", "nfet_01v8_lvt", ("n5", "n7", "vss", "vss"), 20, 4, 4),
+    ("M5C", "nfet_01v8_lvt", ("g", "vbn", "n5", "vss"), 40, 2, 8),
+    ("M7", "nfet_01v8_lvt", ("n7", "n7", "vss", "vss"), 40, 4, 8),
+    ("M8", "nfet_01v8_lvt", ("ibias", "ibias", "n7", "vss"), 80, 2, 16),
+    ("M11", "nfet_01v8_lvt", ("vp", "n7", "vss", "vss"), 20, 4, 4),
+    ("M12", "nfet_01v8_lvt", ("vcp", "n7", "vss", "vss"), 20, 4, 4),
+    ("M14", "nfet_01v8_lvt", ("vbn", "vbn", "vss", "vss"), 1, 4, 1),
     ("M10", "pfet_01v8_lvt", ("vp", "vp", "vdd", "vdd"), 5, 1, 1),
+    ("M13", "pfet_01v8_lvt", ("vbn", "vp", "vdd", "vdd"), 2.5, 1, 1),
     ("M9", "pfet_01v8_lvt", ("out", "vpa", "vdd", "vdd"), 40, 1, 8),
     ("MR", "pfet_01v8", ("vpa", "vdd", "vp", "vp"), 0.42, 1, 1),
+    ("CZ", "pfet_01v8_lvt", ("vdd", "xz", "vdd", "vdd"), 20, 9, 4),
+    ("RD", "res_high_po_0p35", ("g", "vcp", "vss"), None, 33, 1),
+    ("RZ", "res_high_po_0p35", ("x", "xz", "vss"), None, 35, 1),
     ("C1", "cap_mim_m3_1", ("vpa", "x"), 15, 15, 1),
 ]
 
@@ -35,11 +40,11 @@ PORTS = [
 
 # column and row of each device
 PLACEMENT = {
-    "C1": (2, 0), "M9": (3, 0), "MR": (4, 0), "M10": (5, 0),
-    "M1C": (0, 1), "M2C": (1, 1), "MD": (2, 1),
+    "CZ": (1, 0), "C1": (2, 0), "M9": (3, 0), "MR": (4, 0), "M10": (5, 0), "M13": (6, 0),
+    "M1C": (0, 1), "M2C": (1, 1), "RD": (2, 1), "RZ": (3, 1),
     "M1": (0, 2), "M2": (1, 2),
     "M6": (0, 3), "M5C": (1, 3), "M8": (3, 3),
-    "M4": (0, 4), "M5": (1, 4), "M12": (2, 4), "M7": (3, 4), "M3": (4, 4), "M11": (5, 4),
+    "M4": (0, 4), "M5": (1, 4), "M12": (2, 4), "M7": (3, 4), "M3": (4, 4), "M11": (5, 4), "M14": (6, 4),
 }
 
 COLUMN_PITCH = 420
@@ -92,6 +97,20 @@ def capacitor(name, symbol, nets, width, length, multiplier, x, y):
     return lines
 
 
+def resistor(name, symbol, nets, width, length, multiplier, x, y):
+    # the symbol lists its pins as M, P, B
+    minus, plus, body = nets
+    props = (
+        f"name={name}\nL={number(length)}\nmodel={symbol}\n"
+        f"mult={multiplier}\nspiceprefix=X"
+    )
+    lines = [f"C {{sky130_fd_pr/{symbol}.sym}} {x} {y} 0 0 {{{props}\n}}"]
+    lines += wired_pin(f"{name}_p", x, y - 30, x, y - 30 - STUB, plus, True)
+    lines += wired_pin(f"{name}_m", x, y + 30, x, y + 30 + STUB, minus, True)
+    lines += wired_pin(f"{name}_b", x - 20, y, x - 20 - 2 * STUB, y, body, False)
+    return lines
+
+
 def schematic():
     lines = [
         "v {xschem version=3.4.7 file_version=1.2}",
@@ -111,7 +130,12 @@ def schematic():
         column, row = PLACEMENT[name]
         x = COLUMN_PITCH * column
         y = ROW_TOP + ROW_PITCH * row
-        build = capacitor if symbol.startswith("cap") else mosfet
+        if symbol.startswith("cap"):
+            build = capacitor
+        elif symbol.startswith("res"):
+            build = resistor
+        else:
+            build = mosfet
         lines += build(name, symbol, nets, width, length, size, x, y)
     return "\n".join(lines) + "\n"
 
