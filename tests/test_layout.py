@@ -7,18 +7,22 @@ import pytest
 from lofvf.layout import LayoutError, build
 
 HERE = os.path.dirname(__file__)
+FIRST_CUT = os.path.join(HERE, "cases", "fvf_follower_sky130_first_cut.spice")
 PROVISIONAL = os.path.join(HERE, "cases", "fvf_follower_sky130_provisional.spice")
 RESIZED = os.path.join(HERE, "cases", "fvf_follower_sky130_resized.spice")
 PORTS = {"vdd", "vss", "in", "out", "ibias"}
 
+# poly resistor marker, one shape per drawn segment
+RESISTOR_BODY = (66, 13)
 
-def provisional_text():
-    with open(PROVISIONAL, encoding="utf-8") as handle:
+
+def first_cut_text():
+    with open(FIRST_CUT, encoding="utf-8") as handle:
         return handle.read()
 
 
 def edited(tmp_path, pattern, replacement):
-    text, count = re.subn(pattern, replacement, provisional_text(), count=1, flags=re.MULTILINE)
+    text, count = re.subn(pattern, replacement, first_cut_text(), count=1, flags=re.MULTILINE)
     assert count == 1
     path = tmp_path / "fvf_follower.spice"
     path.write_text(text)
@@ -45,12 +49,12 @@ def test_empty_netlist(tmp_path):
 
 
 def test_garbled_width(tmp_path):
-    netlist = edited(tmp_path, r"^(XM1 .*?) W=40 ", r"\1 W=abc ")
+    netlist = edited(tmp_path, r"^(XM1 .*?) W=80 ", r"\1 W=abc ")
     refused(tmp_path, netlist, "M1 has W=abc")
 
 
 def test_missing_length(tmp_path):
-    netlist = edited(tmp_path, r"^(XM4 .*?) L=2 ", r"\1 ")
+    netlist = edited(tmp_path, r"^(XM4 .*?) L=4 ", r"\1 ")
     refused(tmp_path, netlist, "M4 has no L")
 
 
@@ -64,10 +68,34 @@ def test_wrong_role(tmp_path):
     refused(tmp_path, netlist, "M6 connects")
 
 
+def test_provisional_netlist_refused(tmp_path):
+    refused(tmp_path, PROVISIONAL, "MD is no device of the follower")
+
+
+def test_missing_resistor(tmp_path):
+    netlist = edited(tmp_path, r"^XRZ .*\n", "")
+    refused(tmp_path, netlist, "lacks RZ")
+
+
+def test_resistor_body_off_ground(tmp_path):
+    netlist = edited(tmp_path, r"^XRD g vcp vss", "XRD g vcp vdd")
+    refused(tmp_path, netlist, "RD connects")
+
+
+def test_parallel_resistor_refused(tmp_path):
+    netlist = edited(tmp_path, r"^(XRD .*) mult=1 m=1", r"\1 mult=2 m=2")
+    refused(tmp_path, netlist, "draws single resistors")
+
+
+def test_resistor_length_off_grid(tmp_path):
+    netlist = edited(tmp_path, r"^(XRD .*) L=33 ", r"\1 L=33.333 ")
+    refused(tmp_path, netlist, "no equal segments")
+
+
 def test_other_kit_not_drawn(tmp_path):
     gds = tmp_path / "fvf_follower.gds"
     with pytest.raises(LayoutError, match="not drawn yet"):
-        build("sg13g2", PROVISIONAL, str(gds))
+        build("sg13g2", FIRST_CUT, str(gds))
     assert not gds.exists()
 
 
@@ -102,15 +130,27 @@ def cell_names(layout):
     return sorted(cell.name for cell in layout.each_cell())
 
 
-def test_provisional_layout(tmp_path):
-    names = cell_names(labelled_layout(PROVISIONAL, tmp_path))
+def segment_count(layout):
+    top = layout.cell("fvf_follower")
+    return db.Region(top.begin_shapes_rec(layout.layer(*RESISTOR_BODY))).merged().count()
+
+
+def test_first_cut_layout(tmp_path):
+    layout = labelled_layout(FIRST_CUT, tmp_path)
+    names = cell_names(layout)
     assert "fvf_mim_w15_l15" in names
-    assert "fvf_plvt_w5_l1_n4" in names
+    assert "fvf_plvt_w5_l2_n8" in names
+    assert "fvf_plvt_w5_l9_n4" in names
+    assert {"fvf_rhp_l6p6_n5", "fvf_rhp_l7_n5"} <= set(names)
+    assert segment_count(layout) == 10
 
 
 def test_resized_layout(tmp_path):
-    names = cell_names(labelled_layout(RESIZED, tmp_path))
+    layout = labelled_layout(RESIZED, tmp_path)
+    names = cell_names(layout)
     assert {"fvf_mim_w15_l15", "fvf_mim_w10_l12"} <= set(names)
     assert "fvf_plvt_w5_l1_n3" in names
     assert "fvf_nfet_w5_l0p5_n4" in names
     assert "fvf_plvt_w4_l0p5_n9" in names
+    assert {"fvf_rhp_l5_n4", "fvf_rhp_l4p15_n10"} <= set(names)
+    assert segment_count(layout) == 14

@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 import subprocess
@@ -14,6 +15,7 @@ PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+RES = "sky130_fd_pr__res_high_po_0p35"
 
 MODEL_TAGS = {PFET_LVT: "plvt", PFET: "pfet", NFET: "nfet", NFET_LVT: "nlvt"}
 
@@ -23,30 +25,45 @@ ROLES = {
     "M2": (PFET_LVT, ("m2d", "g", "out", "out")),
     "M1C": (PFET_LVT, ("x", "vcp", "m1d", "out")),
     "M2C": (PFET_LVT, ("g", "vcp", "m2d", "out")),
-    "MD": (PFET_LVT, ("vcp", "vcp", "out", "out")),
     "M9": (PFET_LVT, ("out", "vpa", "vdd", "vdd")),
     "M10": (PFET_LVT, ("vp", "vp", "vdd", "vdd")),
+    "M13": (PFET_LVT, ("vbn", "vp", "vdd", "vdd")),
+    "CZ": (PFET_LVT, ("vdd", "xz", "vdd", "vdd")),
     "MR": (PFET, ("vpa", "vdd", "vp", "vp")),
     "M3": (NFET, ("out", "x", "vss", "vss")),
     "M4": (NFET_LVT, ("n4", "n4", "vss", "vss")),
     "M5": (NFET_LVT, ("n5", "n7", "vss", "vss")),
-    "M5C": (NFET_LVT, ("g", "ibias", "n5", "vss")),
+    "M5C": (NFET_LVT, ("g", "vbn", "n5", "vss")),
     "M6": (NFET_LVT, ("x", "ibias", "n4", "vss")),
     "M7": (NFET_LVT, ("n7", "n7", "vss", "vss")),
     "M8": (NFET_LVT, ("ibias", "ibias", "n7", "vss")),
     "M11": (NFET_LVT, ("vp", "n7", "vss", "vss")),
     "M12": (NFET_LVT, ("vcp", "n7", "vss", "vss")),
+    "M14": (NFET_LVT, ("vbn", "vbn", "vss", "vss")),
 }
 TERMINALS = ("d", "g", "s", "b")
 
-# rows from top to bottom
+# two ends and the body of each poly resistor
+RESISTOR_ROLES = {
+    "RD": ("g", "vcp", "vss"),
+    "RZ": ("x", "xz", "vss"),
+}
+
+# rows from top to bottom, the cascodes and sinks in two rows each with their halves crossed
 PAIR_ROW = ("M1", "M2")
-PMOS_ROW = ("M1C", "M2C", "MD", "M10", "MR", "M9")
-CASCODE_ROW = ("M6", "M5C", "M8")
-CASCODE_TAIL = ("M3",)
-SINK_ROW = ("M4", "M5", "M7", "M11", "M12")
+PMOS_ROW = ("M1C", "M2C", "MR", "M10", "M13", "M9", "CZ")
+CASCODE_ROWS = ("M6", "M5C", "M8")
+SINK_ROWS = ("M4", "M5", "M7", "M11", "M12")
+
+# unmatched devices past the end dummies
+ROW_EXTRAS = {"cascode_upper": ("M3", "RD"), "cascode_lower": ("RZ",), "sink_upper": ("M14",)}
 PAIR_DUMMY_NET = "out"
 NMOS_DUMMY_NET = "vss"
+
+# a resistor is drawn as equal segments of at most this length in um, wired in series
+SEGMENT_MAX = 7.0
+SEGMENT_COUNT_MAX = 40
+RES_WIDTH = 0.35
 
 # sky130 gds layers
 LAYERS = {
@@ -75,9 +92,13 @@ NMOS_GAP = 0.60
 CAP_CLEAR = 1.40
 RING_CLEAR = 1.00
 RING_HALF = 0.21
-CHANNEL_GAP = 0.60
+CHANNEL_GAP = 0.35
 ROW_GAP = 0.80
 TRUNK_GAP = 1.00
+MET3_SPACE = 0.30
+TRACK = 0.30
+TRACK_PITCH = 0.46
+CAP_LEAD = 0.60
 
 
 def snap(value):
@@ -124,6 +145,18 @@ class CapUnit:
 
 
 @dataclass
+class ResUnit:
+    name: str
+    length: float
+    count: int
+    nets: tuple
+
+    @property
+    def cell(self):
+        return f"fvf_rhp_l{tag(self.length)}_n{self.count}"
+
+
+@dataclass
 class Row:
     name: str
     units: list
@@ -136,7 +169,8 @@ class Row:
 class Stub:
     net: str
     x: float
-    top: float
+    low: float
+    high: float
 
 
 def multiplier(card, path):
@@ -156,6 +190,7 @@ def read_devices(path):
         raise LayoutError(f"{path}: {CELL} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
 
     devices = {}
+    resistors = {}
     caps = []
     for card in cards:
         model = card.model.lower()
@@ -169,6 +204,10 @@ def read_devices(path):
             if not (2.0 <= w <= 30.0 and 2.0 <= l <= 30.0):
                 raise LayoutError(f"{where}: {card.name} is {w} x {l} um, the generator draws 2 to 30 um")
             caps += [CapUnit(snap(w), snap(l), nets[0], nets[1]) for _ in range(multiplier(card, path))]
+            continue
+        if model == RES:
+            name = card.name.upper()
+            resistors[name] = read_resistor(card, nets, path, resistors)
             continue
         if model not in MODEL_TAGS:
             raise LayoutError(f"{where}: {card.name} uses unknown model {card.model}")
@@ -194,17 +233,53 @@ def read_devices(path):
             raise LayoutError(f"{where}: {card.name} appears twice")
         devices[name] = Device(name, model, w * count, l, int(nf) * count, dict(zip(TERMINALS, nets)))
 
-    missing = sorted(set(ROLES) - set(devices))
+    missing = sorted(set(ROLES) - set(devices)) + sorted(set(RESISTOR_ROLES) - set(resistors))
     if missing:
         raise LayoutError(f"{path}: {CELL} lacks {' '.join(missing)}")
     known = {net for _, nets in ROLES.values() for net in nets}
+    known.update(net for nets in RESISTOR_ROLES.values() for net in nets)
     for cap in caps:
         for net in (cap.top, cap.bottom):
             if net not in known:
                 raise LayoutError(f"{path}: a MIM cap connects to {net}, which no transistor of {CELL} has")
     for device in devices.values():
         check_size(device, path)
-    return devices, caps
+    return devices, resistors, caps
+
+
+def read_resistor(card, nets, path, found):
+    where = f"{path} line {card.line}"
+    role = RESISTOR_ROLES.get(card.name.upper())
+    if role is None:
+        raise LayoutError(f"{where}: {card.name} is no resistor of the follower")
+    if card.name.upper() in found:
+        raise LayoutError(f"{where}: {card.name} appears twice")
+    if len(nets) != 3:
+        raise LayoutError(f"{where}: {card.name} has {len(nets)} nets, expected 3")
+    if tuple(nets) not in (role, (role[1], role[0], role[2])):
+        raise LayoutError(f"{where}: {card.name} connects {' '.join(nets)}, expected {' '.join(role)}")
+    if "w" in card.params and abs(netlist.microns(netlist.size(card, "w", path)) - RES_WIDTH) > 1e-6:
+        raise LayoutError(f"{where}: {card.name} has W={card.params['w']}, the model is {RES_WIDTH} um wide")
+
+    # xschem writes the count twice, as mult and as m
+    for key in ("m", "mult"):
+        if key in card.params and netlist.size(card, key, path) != 1:
+            raise LayoutError(f"{where}: {card.name} has {key}={card.params[key]}, the layout draws single resistors")
+    length = netlist.microns(netlist.size(card, "l", path))
+    piece, count = segments(length)
+    if count is None:
+        raise LayoutError(f"{where}: {card.name} has L={card.params['l']}, which splits into no equal segments on a 10 nm grid")
+    return ResUnit(card.name.upper(), piece, count, tuple(nets))
+
+
+def segments(length):
+    # segment lengths stay on 10 nm so that their halves fall on magic's grid, and two
+    # segments at least keep the ends on separate bars
+    for count in range(max(2, math.ceil(length / SEGMENT_MAX - 1e-9)), SEGMENT_COUNT_MAX + 1):
+        piece = length / count
+        if piece >= 0.5 and abs(piece * 100 - round(piece * 100)) < 1e-6:
+            return round(piece, 2), count
+    return None, None
 
 
 def check_size(device, path):
@@ -243,16 +318,37 @@ def centroid(devices, split_all=False):
     return left + middle + right
 
 
-def plan(devices):
+def crossed(devices):
+    upper, lower = [], []
+    for device in devices:
+        if device.nf % 2:
+            raise LayoutError(f"{device.name} needs an even finger count to split over two rows, it has {device.nf}")
+        upper.append(unit(device, device.nf // 2))
+        lower.insert(0, unit(device, device.nf // 2))
+    return upper, lower
+
+
+def dummied(units, net):
+    return [dummy(units[0], net)] + units + [dummy(units[-1], net)]
+
+
+def plan(devices, resistors):
+    def extras(name):
+        return [resistors[item] if item in resistors else unit(devices[item]) for item in ROW_EXTRAS.get(name, ())]
+
     pair = centroid([devices[name] for name in PAIR_ROW], split_all=True)
-    cascode = centroid([devices[name] for name in CASCODE_ROW])
-    sink = centroid([devices[name] for name in SINK_ROW])
+    cascode_upper, cascode_lower = crossed([devices[name] for name in CASCODE_ROWS])
+    sink_upper, sink_lower = crossed([devices[name] for name in SINK_ROWS])
+
+    def nmos(name, units):
+        return Row(name, dummied(units, NMOS_DUMMY_NET) + extras(name), NMOS_GAP)
+
+    # each band is a row above and a row below one shared routing channel
     return [
-        Row("pair", [dummy(pair[0], PAIR_DUMMY_NET)] + pair + [dummy(pair[-1], PAIR_DUMMY_NET)], PMOS_GAP, guard=True),
-        Row("pmos", [unit(devices[name]) for name in PMOS_ROW], PMOS_GAP),
-        Row("cascode", [dummy(cascode[0], NMOS_DUMMY_NET)] + cascode + [dummy(cascode[-1], NMOS_DUMMY_NET)]
-            + [unit(devices[name]) for name in CASCODE_TAIL], NMOS_GAP),
-        Row("sink", [dummy(sink[0], NMOS_DUMMY_NET)] + sink + [dummy(sink[-1], NMOS_DUMMY_NET)], NMOS_GAP),
+        (Row("pair", dummied(pair, PAIR_DUMMY_NET), PMOS_GAP, guard=True),
+         Row("pmos", [unit(devices[name]) for name in PMOS_ROW], PMOS_GAP)),
+        (nmos("cascode_upper", cascode_upper), nmos("cascode_lower", cascode_lower)),
+        (nmos("sink_upper", sink_upper), nmos("sink_lower", sink_lower)),
     ]
 
 
@@ -262,6 +358,15 @@ def device_parameters(unit):
         "guard": 1, "glc": 1, "grc": 1, "gtc": 1, "gbc": 1,
         "topc": 1, "botc": 0, "full_metal": 1, "doverlap": 1, "poverlap": 0,
         "diffcov": 100, "polycov": 100, "viasrc": 100, "viadrn": 100, "viagate": 100,
+        "viagl": 100, "viagr": 0, "viagt": 0, "viagb": 0,
+    }
+    return " ".join(f"{key} {value}" for key, value in values.items())
+
+
+def resistor_parameters(resistor):
+    values = {
+        "w": RES_WIDTH, "l": resistor.length, "nx": resistor.count, "m": 1, "snake": 0,
+        "guard": 1, "glc": 1, "grc": 1, "gtc": 1, "gbc": 1, "full_metal": 1, "vias": 1,
         "viagl": 100, "viagr": 0, "viagt": 0, "viagb": 0,
     }
     return " ".join(f"{key} {value}" for key, value in values.items())
@@ -324,9 +429,10 @@ class Canvas:
         half = CUTS[kind] / 2
         self.box(kind, x - half, y - half, x + half, y + half)
 
-    def place(self, cell, dx, dy):
+    def place(self, cell, dx, dy, rotation=0):
         dbu = self.layout.dbu
-        self.top.insert(self.db.CellInstArray(cell.cell_index(), self.db.Trans(round(snap(dx) / dbu), round(snap(dy) / dbu))))
+        trans = self.db.Trans(rotation, False, round(snap(dx) / dbu), round(snap(dy) / dbu))
+        self.top.insert(self.db.CellInstArray(cell.cell_index(), trans))
 
     def label(self, text, x, y):
         dbu = self.layout.dbu
@@ -341,6 +447,19 @@ def boxes(db, layout, cell, pair):
 
 def bounds(items):
     return (min(b[0] for b in items), min(b[1] for b in items), max(b[2] for b in items), max(b[3] for b in items))
+
+
+def lanes(tile, dx, nets, blocked):
+    # stubs pushed past the tile's edge by blocked lanes widen the tile
+    xs = []
+    x = tile.left + dx + TILE_MARGIN + STUB_PITCH / 2
+    for net in nets:
+        while blocked is not None and blocked(net, x):
+            x = snap(x + 10 * GRID)
+        xs.append(x)
+        x = snap(x + STUB_PITCH)
+    right = max(tile.right + dx, snap(xs[-1] + STUB_PITCH / 2 + TILE_MARGIN))
+    return xs, right
 
 
 class MosTile:
@@ -387,7 +506,7 @@ class MosTile:
         self.left = snap(middle - width / 2)
         self.right = snap(middle + width / 2)
         self.bottom = self.frame[1] if self.inside else self.bars["b"] - BAR / 2
-        self.top = self.frame[3]
+        self.top = max(self.frame[3], self.bars["g"] + BAR / 2)
 
     @property
     def width(self):
@@ -397,7 +516,7 @@ class MosTile:
     def height(self):
         return self.top - self.bottom
 
-    def draw(self, canvas, x0, y0):
+    def draw(self, canvas, x0, y0, blocked=None):
         dx = snap(x0 - self.left)
         dy = snap(y0 - self.bottom)
         canvas.place(self.cell, dx, dy)
@@ -421,17 +540,106 @@ class MosTile:
                 canvas.box("met1", x - width / 2 + dx, strip[1] + 0.1 + dy, x + width / 2 + dx, bar - BAR / 2 + dy)
             canvas.cut("via1", x + dx, bar + dy)
 
+        xs, right = lanes(self, dx, self.nets, blocked)
         for terminal, y in self.bars.items():
-            canvas.box("met2", self.left + dx, y - BAR / 2 + dy, self.right + dx, y + BAR / 2 + dy)
+            canvas.box("met2", self.left + dx, y - BAR / 2 + dy, right, y + BAR / 2 + dy)
 
         stubs = []
-        for index, net in enumerate(self.nets):
-            x = self.left + TILE_MARGIN + (index + 0.5) * STUB_PITCH + dx
+        for net, x in zip(self.nets, xs):
             levels = [self.bars[terminal] for terminal in TERMINALS if self.unit.nets[terminal] == net]
             for y in levels:
                 canvas.cut("via2", x, y + dy)
-            stubs.append(Stub(net, x, max(levels) + BAR / 2 + dy))
-        return stubs
+            stubs.append(Stub(net, x, min(levels) - BAR / 2 + dy, max(levels) + BAR / 2 + dy))
+        return stubs, right
+
+
+class ResTile:
+    def __init__(self, db, layout, resistor):
+        self.resistor = resistor
+        self.cell = layout.cell(resistor.cell)
+        if self.cell is None:
+            raise LayoutError(f"magic wrote no cell {resistor.cell}")
+        dbu = layout.dbu
+        frame = self.cell.bbox()
+        self.frame = turned((frame.left * dbu, frame.bottom * dbu, frame.right * dbu, frame.top * dbu))
+        metal = [turned(b) for b in boxes(db, layout, self.cell, LAYERS["met1"])]
+        ring = [b for b in metal if b[2] - b[0] > (self.frame[2] - self.frame[0]) / 2]
+        pads = [b for b in metal if b not in ring]
+        self.left_pads = sorted((b for b in pads if b[2] < 0), key=lambda b: b[1])
+        self.right_pads = sorted((b for b in pads if b[0] > 0), key=lambda b: b[1])
+        count = resistor.count
+        if len(ring) != 1 or len(self.left_pads) != count or len(self.right_pads) != count:
+            raise LayoutError(f"cell {resistor.cell} from magic has an unexpected metal 1 pattern")
+        self.ring = ring[0]
+
+        first, second, body = resistor.nets
+        last_pads = self.left_pads if count % 2 == 0 else self.right_pads
+        self.ends = [(first, self.left_pads[0], "left"), (second, last_pads[-1], "left" if count % 2 == 0 else "right")]
+        self.levels = {first: centre(self.left_pads[0]), second: centre(last_pads[-1]), body: centre(self.ring)}
+        self.nets = [first, second, body]
+
+        width = max(self.frame[2] - self.frame[0], 2 * TILE_MARGIN + len(self.nets) * STUB_PITCH)
+        middle = (self.frame[0] + self.frame[2]) / 2
+        self.left = snap(middle - width / 2)
+        self.right = snap(middle + width / 2)
+        self.bottom = self.frame[1]
+        self.top = self.frame[3]
+
+    @property
+    def width(self):
+        return self.right - self.left
+
+    @property
+    def height(self):
+        return self.top - self.bottom
+
+    def draw(self, canvas, x0, y0, blocked=None):
+        dx = snap(x0 - self.left)
+        dy = snap(y0 - self.bottom)
+
+        # segments turned a quarter to run along the row
+        canvas.place(self.cell, dx, dy, rotation=1)
+
+        # series joints, alternating between the two ends
+        for index in range(self.resistor.count - 1):
+            pads = self.right_pads if index % 2 == 0 else self.left_pads
+            lower, upper = pads[index], pads[index + 1]
+            if index % 2 == 0:
+                x1, x2 = lower[2] - STRAP, lower[2]
+            else:
+                x1, x2 = lower[0], lower[0] + STRAP
+            canvas.box("met1", x1 + dx, lower[1] + dy, x2 + dx, upper[3] + dy)
+
+        # ends and ring down to their bars
+        for net, pad, side in self.ends:
+            x = pad[0] + 0.2 if side == "left" else pad[2] - 0.2
+            y = self.levels[net]
+            canvas.box("met1", x - 0.2 + dx, y - EXTENSION / 2 + dy, x + 0.2 + dx, y + EXTENSION / 2 + dy)
+            canvas.cut("via1", x + dx, y + dy)
+        body = self.nets[2]
+        y = self.levels[body]
+        for x in (self.ring[0] + 0.6, self.ring[2] - 0.6):
+            canvas.box("met1", x - 0.2 + dx, y - EXTENSION / 2 + dy, x + 0.2 + dx, y + EXTENSION / 2 + dy)
+            canvas.cut("via1", x + dx, y + dy)
+
+        stubs = []
+        xs, right = lanes(self, dx, self.nets, blocked)
+        for net, x in zip(self.nets, xs):
+            y = self.levels[net] + dy
+            canvas.box("met2", self.left + dx, y - BAR / 2, right, y + BAR / 2)
+            canvas.cut("via2", x, y)
+            stubs.append(Stub(net, x, y - BAR / 2, y + BAR / 2))
+        return stubs, right
+
+
+def turned(box):
+    # a quarter turn counterclockwise about the cell origin
+    left, bottom, right, top = box
+    return (-top, left, -bottom, right)
+
+
+def centre(box):
+    return (box[1] + box[3]) / 2
 
 
 class CapTile:
@@ -446,10 +654,10 @@ class CapTile:
             raise LayoutError(f"cell {cap.cell} from magic has an unexpected plate pattern")
         self.plate = plates[0]
         self.upper = tops[-1]
-        self.via = self.plate[1] - CAP_CLEAR - 0.2
-        self.left = self.plate[0] - CAP_CLEAR
+        self.lead = self.plate[0] - CAP_CLEAR - STUB / 2
+        self.left = self.lead - CAP_LEAD
         self.right = self.plate[2] + CAP_CLEAR
-        self.bottom = self.via - 0.2
+        self.bottom = self.plate[1] - CAP_CLEAR
         self.top = self.plate[3] + CAP_CLEAR
 
     @property
@@ -460,21 +668,25 @@ class CapTile:
     def height(self):
         return self.top - self.bottom
 
-    def draw(self, canvas, x0, y0):
+    def draw(self, canvas, x0, y0, blocked=None):
         dx = snap(x0 - self.left)
         dy = snap(y0 - self.bottom)
         canvas.place(self.cell, dx, dy)
 
-        # top plate lead on metal 4, down past the bottom plate
-        x_top = self.upper[0] + 0.5 + dx
-        canvas.box("met4", x_top - STUB / 2, self.upper[1] + 0.2 + dy, x_top + STUB / 2, self.via - 0.2 + dy)
-        canvas.cut("via3", x_top, self.via + dy)
+        # top plate lead on metal 4, out past the bottom plate's left edge
+        y_top = snap(centre(self.upper)) + dy
+        x_top = self.lead + dx
+        canvas.box("met4", x_top - STUB / 2, y_top - STUB / 2, self.upper[0] + 0.5 + dx, y_top + STUB / 2)
+        canvas.cut("via3", x_top, y_top)
 
+        # the bottom plate is reached beside the top plate, clear of the cap layer
         x_bottom = self.plate[2] - 0.6 + dx
-        return [
-            Stub(self.cap.top, x_top, self.via + 0.2 + dy),
-            Stub(self.cap.bottom, x_bottom, self.plate[1] + 0.3 + dy),
+        y_bottom = snap(centre(self.plate)) + dy
+        stubs = [
+            Stub(self.cap.top, x_top, y_top - STUB / 2, y_top + STUB / 2),
+            Stub(self.cap.bottom, x_bottom, y_bottom - STUB / 2, y_bottom + STUB / 2),
         ]
+        return stubs, self.right + dx
 
 
 def row_width(tiles, gap):
@@ -482,8 +694,9 @@ def row_width(tiles, gap):
 
 
 def build(netlist_path, gds_path, run_dir=None):
-    devices, caps = read_devices(netlist_path)
-    rows = plan(devices)
+    devices, resistors, caps = read_devices(netlist_path)
+    bands = plan(devices, resistors)
+    rows = [row for band in bands for row in band]
 
     try:
         import klayout.db as db
@@ -503,6 +716,8 @@ def build(netlist_path, gds_path, run_dir=None):
     for item in [item for row in rows for item in row.units] + caps:
         if isinstance(item, CapUnit):
             commands[item.cell] = f"fvf_device {item.cell} {MIM} {{{cap_parameters(item)}}}"
+        elif isinstance(item, ResUnit):
+            commands[item.cell] = f"fvf_device {item.cell} {RES} {{{resistor_parameters(item)}}}"
         else:
             commands[item.cell] = f"fvf_device {item.cell} {item.model} {{{device_parameters(item)}}}"
     run_magic(run_dir, list(commands.values()))
@@ -513,7 +728,8 @@ def build(netlist_path, gds_path, run_dir=None):
         read_gds(layout, os.path.join(run_dir, name + ".gds"))
 
     for row in rows:
-        row.tiles = [MosTile(db, layout, item) for item in row.units]
+        row.tiles = [ResTile(db, layout, item) if isinstance(item, ResUnit) else MosTile(db, layout, item)
+                     for item in row.units]
     cap_tiles = [CapTile(db, layout, cap) for cap in caps]
 
     # guard ring around the pair row, drawn once its size is known
@@ -531,17 +747,17 @@ def build(netlist_path, gds_path, run_dir=None):
     if abs(drawn.width() * layout.dbu - ring_width - 2 * RING_HALF) > 0.01:
         raise LayoutError(f"magic drew the guard ring {drawn.width() * layout.dbu:.3f} um wide, expected {ring_width + 2 * RING_HALF:.3f} um")
 
-    # the caps go into the open row that gives the smallest block
+    # the caps go beside the band that gives the smallest block
     ring = (layout.cell(ring_name), ring_width, ring_height)
-    hosts = [index for index, row in enumerate(rows) if not row.guard] if cap_tiles else [None]
+    hosts = [index for index, band in enumerate(bands) if not band[0].guard] if cap_tiles else [None]
     areas = {}
     for host in hosts:
         trial = layout.create_cell("fvf_trial")
-        draw(Canvas(db, layout, trial), rows, cap_tiles, host, ring)
+        draw(Canvas(db, layout, trial), bands, cap_tiles, host, ring)
         areas[host] = trial.bbox().area()
         layout.delete_cell(trial.cell_index())
     top = layout.create_cell(CELL)
-    draw(Canvas(db, layout, top), rows, cap_tiles, min(hosts, key=lambda host: areas[host]), ring)
+    draw(Canvas(db, layout, top), bands, cap_tiles, min(hosts, key=lambda host: areas[host]), ring)
 
     os.makedirs(out_dir, exist_ok=True)
     partial = os.path.join(out_dir, f".{os.path.basename(gds_path)}.{os.getpid()}.partial")
@@ -562,81 +778,109 @@ def read_gds(layout, path):
     layout.read(path)
 
 
-def draw(canvas, rows, caps, host, ring):
+def draw(canvas, bands, caps, host, ring):
     ports = set(PORTS)
-    row_nets = []
-    for index, row in enumerate(rows):
-        nets = {net for tile in row.tiles for net in tile.nets}
-        if row.guard:
+    band_nets = []
+    for index, band in enumerate(bands):
+        nets = {net for row in band for tile in row.tiles for net in tile.nets}
+        if band[0].guard:
             nets.add(NMOS_DUMMY_NET)
         if index == host:
             nets.update(net for cap in caps for net in (cap.cap.top, cap.cap.bottom))
-        row_nets.append(nets)
-    trunked = sorted(net for net in set().union(*row_nets)
-                     if net in ports or sum(net in nets for nets in row_nets) > 1)
+        band_nets.append(nets)
+    trunked = sorted(net for net in set().union(*band_nets)
+                     if net in ports or sum(net in nets for nets in band_nets) > 1)
 
-    # trunks at the left, rows to their right
+    # trunks at the left, bands to their right
     trunks = {net: snap(STUB / 2 + index * STUB_PITCH) for index, net in enumerate(trunked)}
     x0 = snap(len(trunked) * STUB_PITCH + TRUNK_GAP)
-    full = max(ring[1] + 2 * RING_HALF if row.guard else row_width(row.tiles, row.gap) for row in rows)
+    full = max(extent(row, ring) for band in bands for row in band)
 
     cursor = 0.0
-    bands = []
-    channels = []
-    for index, (row, nets) in enumerate(zip(rows, row_nets)):
-        if row.guard:
-            stubs, row_bottom, row_right = place_guarded(canvas, row, cursor, x0, ring)
-        else:
-            row_bottom = cursor - max(tile.height for tile in row.tiles)
-            if index == host:
-                # the caps sit at the right edge and rise past any narrower rows above
-                cap_left = snap(max(x0 + row_width(row.tiles, row.gap) + row.gap, x0 + full - row_width(caps, row.gap)))
-                limit = min((below for right, below in bands if right > cap_left), default=0.0)
-                row_bottom = min(row_bottom, limit - max(cap.height for cap in caps))
-            stubs, row_right = place(canvas, row.tiles, x0, row_bottom, row.gap)
-            if index == host:
-                cap_stubs, row_right = place(canvas, caps, cap_left, row_bottom, row.gap)
-                stubs += cap_stubs
-
-        check_stubs(row, stubs)
-        counts = {net: sum(stub.net == net for stub in stubs) for net in nets}
-        tracked = sorted(net for net in nets if net in trunked or counts[net] > 1)
-        first = snap(row_bottom - CHANNEL_GAP - BAR / 2)
-        tracks = {net: snap(first - number * PITCH) for number, net in enumerate(tracked)}
-        channels.append((stubs, tracks))
-        cursor = snap(first - (len(tracked) - 1) * PITCH - BAR / 2 - ROW_GAP) if tracked else row_bottom - ROW_GAP
-        bands.append((max([row_right] + [stub.x + STUB for stub in stubs]), cursor))
-
     levels = {net: [] for net in trunked}
-    for stubs, tracks in channels:
+    for index, ((upper, lower), nets) in enumerate(zip(bands, band_nets)):
+        top = cursor
+        if upper.guard:
+            stubs, upper_bottom = place_guarded(canvas, upper, cursor, x0, ring)
+            upper_right = x0 + extent(upper, ring)
+        else:
+            upper_bottom = cursor - max(tile.height for tile in upper.tiles)
+            stubs, upper_right = place(canvas, upper.tiles, x0, upper_bottom, upper.gap)
+        check_stubs(upper, stubs)
+
+        # one track for each net that leaves the band or has several stubs in it
+        above = {stub.net for stub in stubs}
+        below = {net for tile in lower.tiles for net in tile.nets}
+        counts = {net: sum(stub.net == net for stub in stubs) + sum(net in tile.nets for tile in lower.tiles)
+                  for net in nets}
+        if index == host:
+            for cap in caps:
+                for net in (cap.cap.top, cap.cap.bottom):
+                    counts[net] += 1
+        tracked = sorted((net for net in nets if net in trunked or counts[net] > 1),
+                         key=lambda net: (0 if net not in below else 2 if net not in above else 1, net))
+        first = snap(upper_bottom - CHANNEL_GAP - TRACK / 2)
+        tracks = {net: snap(first - number * TRACK_PITCH) for number, net in enumerate(tracked)}
+        floor = min(tracks.values()) - TRACK / 2 if tracks else upper_bottom
+
+        # the lower row reaches up into the channel, clear of the upper row's stubs
+        upper_stubs = [stub for stub in stubs if stub.net in tracks]
+
+        def blocked(net, x):
+            if net not in tracks:
+                return False
+            return any(abs(stub.x - x) < STUB_PITCH - 1e-6 and tracks[stub.net] - tracks[net] - STUB < MET3_SPACE - 1e-6
+                       for stub in upper_stubs)
+
+        lower_bottom = snap(floor - CHANNEL_GAP) - max(tile.height for tile in lower.tiles)
+        lower_stubs, lower_right = place(canvas, lower.tiles, x0, lower_bottom, lower.gap, blocked)
+        check_stubs(lower, lower_stubs)
+        stubs += lower_stubs
+        bottom = lower_bottom
+
+        # caps at the band's right end, hanging from its top
+        if index == host:
+            left = snap(max(max(upper_right, lower_right) + NMOS_GAP, x0 + full - row_width(caps, NMOS_GAP)))
+            for cap in caps:
+                drawn, right = cap.draw(canvas, left, top - cap.height)
+                stubs += drawn
+                bottom = min(bottom, top - cap.height)
+                left = right + NMOS_GAP
+
         for net, y in tracks.items():
             xs = [stub.x for stub in stubs if stub.net == net]
             for stub in stubs:
                 if stub.net == net:
-                    canvas.box("met3", stub.x - STUB / 2, stub.top, stub.x + STUB / 2, y - BAR / 2)
+                    canvas.box("met3", stub.x - STUB / 2, min(stub.low, y - STUB / 2), stub.x + STUB / 2, max(stub.high, y + STUB / 2))
                     canvas.cut("via2", stub.x, y)
             if net in trunks:
                 xs.append(trunks[net])
                 canvas.cut("via2", trunks[net], y)
                 levels[net].append(y)
-            canvas.box("met2", min(xs) - 0.3, y - BAR / 2, max(xs) + 0.3, y + BAR / 2)
+            canvas.box("met2", min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
+        cursor = snap(bottom - ROW_GAP)
 
     for net, x in trunks.items():
         ys = levels[net]
         low, high = min(ys), max(ys)
         if high - low < 2.0:
             high = low + 2.0
-        canvas.box("met3", x - STUB / 2, low - BAR / 2, x + STUB / 2, high + BAR / 2)
+        canvas.box("met3", x - STUB / 2, low - STUB / 2, x + STUB / 2, high + STUB / 2)
         if net in ports:
             canvas.label(net, x, (low + high) / 2)
 
 
-def place(canvas, tiles, left, bottom, gap):
+def extent(row, ring):
+    return ring[1] + 2 * RING_HALF if row.guard else row_width(row.tiles, row.gap)
+
+
+def place(canvas, tiles, left, bottom, gap, blocked=None):
     stubs = []
     x = left
     for tile in tiles:
-        stubs += tile.draw(canvas, x, bottom)
-        x += tile.width + gap
+        drawn, right = tile.draw(canvas, x, bottom, blocked)
+        stubs += drawn
+        x = right + gap
     return stubs, x - gap
 
 
@@ -656,8 +900,8 @@ def place_guarded(canvas, row, top, x0, ring):
         canvas.cut("via1", x, bottom)
     x = left + 0.65
     canvas.cut("via2", x, bottom)
-    stubs.append(Stub(NMOS_DUMMY_NET, x, bottom + BAR / 2))
-    return stubs, bottom - RING_HALF, left + ring_width + RING_HALF
+    stubs.append(Stub(NMOS_DUMMY_NET, x, bottom - BAR / 2, bottom + BAR / 2))
+    return stubs, bottom - RING_HALF
 
 
 def check_stubs(row, stubs):

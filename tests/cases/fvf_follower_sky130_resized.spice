@@ -1,23 +1,26 @@
-* the provisional follower with other sizes and a second MIM cap, a layout test case
+* the first-cut follower with other sizes, other resistor lengths and a second MIM cap, a layout test case
 .subckt fvf_follower vdd vss in out ibias
-XM1 m1d g out in sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=6 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XM2 m2d g out out sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=6 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XM1C x vcp m1d out sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=2 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XM2C g vcp m2d out sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=2 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMD vcp vcp out out sky130_fd_pr__pfet_01v8_lvt L=2 W=1 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XM3 out x vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XM4 n4 n4 vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=16 nf=4 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XM6 x ibias n4 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=2 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XM5 n5 n7 vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=4 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XM5C g ibias n5 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=2 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XM7 n7 n7 vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=4 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XM8 ibias ibias n7 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=2 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XM11 vp n7 vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=10 nf=2 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XM12 vcp n7 vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=2 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XM10 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XM9 out vpa vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=36 nf=9 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMR vpa vdd vp vp sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XC1 vpa x sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
-XC2 x out sky130_fd_pr__cap_mim_m3_1 W=10 L=12 MF=1 m=1
+XM1 m1d g out in sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=6 m=1
+XM2 m2d g out out sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=6 m=1
+XM1C x vcp m1d out sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=2 m=1
+XM2C g vcp m2d out sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=2 m=1
+XM3 out x vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4 m=1
+XM4 n4 n4 vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=16 nf=4 m=1
+XM6 x ibias n4 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=2 m=1
+XM5 n5 n7 vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=4 m=1
+XM5C g vbn n5 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=2 m=1
+XM7 n7 n7 vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=4 m=1
+XM8 ibias ibias n7 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=2 m=1
+XM11 vp n7 vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=10 nf=2 m=1
+XM12 vcp n7 vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=2 m=1
+XM14 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 m=1
+XM10 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 m=1
+XM13 vbn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=2 m=1
+XM9 out vpa vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=36 nf=9 m=1
+XMR vpa vdd vp vp sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 m=1
+XCZ vdd xz vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=10 nf=2 m=1
+XRD vcp g vss sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
+XRZ x xz vss sky130_fd_pr__res_high_po_0p35 L=41.5 mult=1 m=1
+XC1 vpa x sky130_fd_pr__cap_mim_m3_1 W=15 L=15 m=1
+XC2 x out sky130_fd_pr__cap_mim_m3_1 W=10 L=12 m=1
 .ends
-.end
