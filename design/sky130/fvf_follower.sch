@@ -283,18 +283,18 @@ N 1280 -470 1280 -500 {lab=vdd}
 C {lab_pin.sym} 1280 -500 0 1 {name=l_M9_s lab=vdd}
 N 1280 -440 1410 -440 {lab=vdd}
 C {lab_pin.sym} 1410 -440 0 1 {name=l_M9_b lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -440 0 0 {name=MR
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -440 0 0 {name=MR
 W=0.42
-L=1
+L=20
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 N 1700 -410 1700 -380 {lab=vpa}
 C {lab_pin.sym} 1700 -380 0 1 {name=l_MR_d lab=vpa}
-N 1660 -440 1600 -440 {lab=vdd}
-C {lab_pin.sym} 1600 -440 0 0 {name=l_MR_g lab=vdd}
+N 1660 -440 1600 -440 {lab=vss}
+C {lab_pin.sym} 1600 -440 0 0 {name=l_MR_g lab=vss}
 N 1700 -470 1700 -500 {lab=vp}
 C {lab_pin.sym} 1700 -500 0 1 {name=l_MR_s lab=vp}
 N 1700 -440 1830 -440 {lab=vp}

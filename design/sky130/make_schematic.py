@@ -23,7 +23,7 @@ DEVICES = [
     ("M10", "pfet_01v8_lvt", ("vp", "vp", "vdd", "vdd"), 5, 1, 1),
     ("M13", "pfet_01v8_lvt", ("vbn", "vp", "vdd", "vdd"), 2.5, 1, 1),
     ("M9", "pfet_01v8_lvt", ("out", "vpa", "vdd", "vdd"), 40, 1, 8),
-    ("MR", "pfet_01v8", ("vpa", "vdd", "vp", "vp"), 0.42, 1, 1),
+    ("MR", "pfet_01v8_lvt", ("vpa", "vss", "vp", "vp"), 0.42, 20, 1),
     ("CZ", "pfet_01v8_lvt", ("vdd", "xz", "vdd", "vdd"), 20, 9, 4),
     ("RD", "res_high_po_0p35", ("g", "vcp", "vss"), None, 33, 1),
     ("RZ", "res_high_po_0p35", ("x", "xz", "vss"), None, 35, 1),

@@ -29,7 +29,7 @@ ROLES = {
     "M10": (PFET_LVT, ("vp", "vp", "vdd", "vdd")),
     "M13": (PFET_LVT, ("vbn", "vp", "vdd", "vdd")),
     "CZ": (PFET_LVT, ("vdd", "xz", "vdd", "vdd")),
-    "MR": (PFET, ("vpa", "vdd", "vp", "vp")),
+    "MR": (PFET_LVT, ("vpa", "vss", "vp", "vp")),
     "M3": (NFET, ("out", "x", "vss", "vss")),
     "M4": (NFET_LVT, ("n4", "n4", "vss", "vss")),
     "M5": (NFET_LVT, ("n5", "n7", "vss", "vss")),

@@ -17,7 +17,7 @@ XM14 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 m=1
 XM10 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 m=1
 XM13 vbn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=2 m=1
 XM9 out vpa vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=36 nf=9 m=1
-XMR vpa vdd vp vp sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 m=1
+XMR vpa vss vp vp sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 m=1
 XCZ vdd xz vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=10 nf=2 m=1
 XRD vcp g vss sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
 XRZ x xz vss sky130_fd_pr__res_high_po_0p35 L=41.5 mult=1 m=1
