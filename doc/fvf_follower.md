@@ -126,20 +126,37 @@ Every device is saturated at both corners except M2C at ff_hot (0.137 V against 
 
 | corner | gain | rout (ohm) | bw (MHz) | peaking (dB) | sr_rise (V/us) | sr_fall (V/us) | iq (uA) | offset (mV) | input range (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.973 | 161 | 27.8 | 1.26 | 11.0 | 37.1 | 60.4 | 2.9 | 40.8 |
+| tt | 0.973 | 161 | 27.5 | 1.27 | 11.0 | 37.1 | 60.4 | 2.9 | 40.8 |
 | tt_low | 0.966 | 159 | 26.3 | 1.19 | 10.5 | 33.1 | 58.9 | 6.9 | 33.1 |
 | ss_hot | 0.968 | 190 | 22.0 | 1.76 | 9.5 | 26.1 | 59.4 | 5.8 | 31.3 |
 | ss_cold | 0.965 | 81 | 37.2 | 1.07 | 12.7 | 49.0 | 56.8 | 10.7 | 30.9 |
 | ff_hot | 0.960 | 262 | 18.3 | 1.36 | 8.5 | 21.2 | 61.3 | -8.1 | 30.9 |
 | ff_cold | 0.969 | 148 | 31.6 | 0.83 | 11.6 | 45.0 | 60.3 | 2.0 | 41.7 |
-| sf | 0.968 | 114 | 29.0 | 0.91 | 10.8 | 38.2 | 58.2 | 8.9 | 32.8 |
-| fs | 0.957 | 206 | 24.0 | 1.25 | 9.7 | 27.6 | 59.7 | 4.2 | 29.7 |
+| sf | 0.968 | 114 | 28.5 | 0.93 | 10.8 | 38.2 | 58.2 | 8.9 | 32.8 |
+| fs | 0.957 | 206 | 24.2 | 1.24 | 9.7 | 27.6 | 59.7 | 4.2 | 29.7 |
 
 | yield corner | tt_low | ss_hot | ff_hot | sf | fs |
 |---|---|---|---|---|---|
 | passing samples of 40 | 39 | 40 | 38 | 39 | 40 |
 
 The output settles within 0.13 mV of its held level after each slew edge at every corner, and after a 10 us supply ramp from zero the output follows the input within 10.6 mV at every corner with the nominal quiescent current.
+
+## Figures after extraction
+
+`signoff run signoff/fvf_sky130.toml` on the layout drawn by `lofvf layout --kit sky130` (Magic extraction with wiring capacitance, 955 fF in all), in a clean clone run by `.ci/run`. The run ended in SIGNOFF PASS with DRC and LVS clean.
+
+| corner | gain | rout (ohm) | bw (MHz) | peaking (dB) | sr_rise (V/us) | sr_fall (V/us) | iq (uA) | offset (mV) | input range (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.975 | 155 | 23.5 | 0.45 | 9.3 | 26.7 | 60.4 | 3.2 | 40.8 |
+| tt_low | 0.969 | 151 | 22.3 | 0.30 | 8.8 | 24.5 | 58.9 | 6.8 | 33.4 |
+| ss_hot | 0.971 | 186 | 18.4 | 0.76 | 8.0 | 19.8 | 59.1 | 5.6 | 31.2 |
+| ss_cold | 0.966 | 81 | 29.6 | 0.43 | 10.4 | 35.2 | 56.3 | 10.2 | 30.3 |
+| ff_hot | 0.964 | 246 | 16.3 | 0.40 | 7.3 | 16.4 | 61.6 | -7.1 | 31.6 |
+| ff_cold | 0.972 | 139 | 27.1 | 0.20 | 9.9 | 31.9 | 60.8 | 2.5 | 41.9 |
+| sf | 0.970 | 114 | 23.6 | 0.20 | 8.8 | 27.2 | 57.3 | 8.9 | 32.2 |
+| fs | 0.960 | 191 | 21.0 | 0.33 | 8.4 | 21.4 | 60.5 | 4.0 | 29.7 |
+
+All 40 mismatch samples pass at each of the five yield corners. The offset of the extracted samples has a standard deviation of 5.5 mV at tt_low, ff_hot and sf (read from the sample logs of the same run), against 6.8 to 7.5 mV on the schematic, where each device is one instance. The wiring capacitance at x lowers the peaking and the bandwidth against the schematic. The settling error stays under 0.02 mV and the start-up error under 10 mV at every corner. The bounding box is 7601 um2.
 
 ## Known limits of the first cut
 
