@@ -9,7 +9,7 @@ lofvf sizes, draws and characterises flipped voltage follower (FVF) cells on the
 | `make` | sets up `.venv`, writes the netlist, draws the layout and runs the sign-off, on the default kit sky130 |
 | `make test` | runs the tests |
 
-Add `KIT=ihp-sg13g2` to run on the other kit. Build output goes under `build/`, which is never committed, and `make clean` removes it.
+The follower is drawn on sky130 only so far; `KIT=ihp-sg13g2` is accepted by the Makefile but finds no design yet, and its rows stand on `signoff/pending`. Build output goes under `build/`, which is never committed, and `make clean` removes it.
 
 The sign-off is the machine's `signoff` command, run as `signoff run signoff/fvf_<short>.toml` from the project root. A block counts as signed off only when the last line of that run is `SIGNOFF PASS`. Items not yet met are listed in `signoff/pending`, which CI prints after the run.
 
