@@ -6,7 +6,7 @@ SHORT := $(if $(filter ihp-sg13g2,$(KIT)),sg13g2,$(if $(filter sky130,$(KIT)),sk
 # pip keeps its cache under build, so an empty or read-only HOME still installs
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 
-.PHONY: all venv netlist layout signoff test clean
+.PHONY: all venv netlist layout check-rules signoff test clean
 
 all: venv netlist layout signoff
 
@@ -20,6 +20,10 @@ netlist:
 
 layout:
 	$(PYTHON) -m lofvf.cli layout --kit $(KIT)
+
+# a copied project may come without its venv, and the machine's python has klayout too
+check-rules:
+	$(if $(wildcard $(PYTHON)),$(PYTHON),$${PYTHON_EXE:?neither $(PYTHON) nor PYTHON_EXE is there}) rules/guard_ring.py build/gds/$(SHORT)/fvf_follower.gds
 
 signoff:
 	$(PYTHON) -m lofvf.cli signoff --kit $(KIT)
