@@ -21,7 +21,7 @@ Findings against the architecture, each with the case that fails, its severity, 
      - M6 as a cascode over a high-impedance sink gives Rx no larger than ro1, so shorting M6 moves rout from 190 to 240 ohm and hides the fault.
      - high
      - M6 is a common-gate stage over the diode M4. The hand calculation gives 9.6 kohm with M6 shorted at tt_low, and a second simulation 7.0 to 8.9 kohm at all eight corners.
-     - doc/fvf_follower.md (Hand calculations). The cascode_short fault entry is not written yet (``fvf_sky130:faults``, ``lofvf:fault:cascode_short_sky130``).
+     - doc/fvf_follower.md (Hand calculations), and the cascode_short fault entry in ``signoff/fvf_sky130.toml``, held to the rout row.
    * - R3
      - Rx has a narrow window between rout at ss_hot and peaking at ff_cold, ff_hot and fs (165 to 330 kohm with 85 fF on sky130).
      - high
@@ -46,7 +46,7 @@ Findings against the architecture, each with the case that fails, its severity, 
      - Quartering M1 raises the offset but lowers rout, and a schematic-only patch leaves the old M1 in the layout.
      - medium
      - One fault entry held to spec:yield, with a build that remakes netlist and layout.
-     - Not written yet (``lofvf:fault:input_quarter_w_sky130``).
+     - The input_quarter_w fault entry in ``signoff/fvf_sky130.toml``, held to the yield row.
    * - R8
      - ``--kit ihp-sg13g2`` would name files that do not exist, and process names in ``--corners`` are not locked corner names.
      - medium
