@@ -45,7 +45,7 @@ Findings against the architecture, each with the case that fails, its severity, 
    * - R7
      - Quartering M1 raises the offset but lowers rout, and a schematic-only patch leaves the old M1 in the layout.
      - medium
-     - One fault entry held to spec:yield, with a build that remakes netlist and layout.
+     - One fault entry held to spec:yield, with a build that remakes netlist and layout. On this design the quartered M1 raises rout instead (2.6 to 4.5 kohm after extraction), because M1 must then carry the sink current at four times the replica's density and the loop no longer holds; the offset reaches +407 to +472 mV.
      - The input_quarter_w fault entry in ``signoff/fvf_sky130.toml``, held to the yield row.
    * - R8
      - ``--kit ihp-sg13g2`` would name files that do not exist, and process names in ``--corners`` are not locked corner names.
