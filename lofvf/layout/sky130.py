@@ -462,7 +462,20 @@ def lanes(tile, dx, nets, blocked):
     return xs, right
 
 
-class MosTile:
+class Tile:
+    @property
+    def width(self):
+        return self.right - self.left
+
+    @property
+    def height(self):
+        return self.top - self.bottom
+
+    def offset(self, x0, y0):
+        return snap(x0 - self.left), snap(y0 - self.bottom)
+
+
+class MosTile(Tile):
     def __init__(self, db, layout, unit):
         self.unit = unit
         self.cell = layout.cell(unit.cell)
@@ -508,17 +521,8 @@ class MosTile:
         self.bottom = self.frame[1] if self.inside else self.bars["b"] - BAR / 2
         self.top = max(self.frame[3], self.bars["g"] + BAR / 2)
 
-    @property
-    def width(self):
-        return self.right - self.left
-
-    @property
-    def height(self):
-        return self.top - self.bottom
-
     def draw(self, canvas, x0, y0, blocked=None):
-        dx = snap(x0 - self.left)
-        dy = snap(y0 - self.bottom)
+        dx, dy = self.offset(x0, y0)
         canvas.place(self.cell, dx, dy)
 
         # gate strap
@@ -553,7 +557,7 @@ class MosTile:
         return stubs, right
 
 
-class ResTile:
+class ResTile(Tile):
     def __init__(self, db, layout, resistor):
         self.resistor = resistor
         self.cell = layout.cell(resistor.cell)
@@ -585,17 +589,8 @@ class ResTile:
         self.bottom = self.frame[1]
         self.top = self.frame[3]
 
-    @property
-    def width(self):
-        return self.right - self.left
-
-    @property
-    def height(self):
-        return self.top - self.bottom
-
     def draw(self, canvas, x0, y0, blocked=None):
-        dx = snap(x0 - self.left)
-        dy = snap(y0 - self.bottom)
+        dx, dy = self.offset(x0, y0)
 
         # segments turned a quarter to run along the row
         canvas.place(self.cell, dx, dy, rotation=1)
@@ -642,7 +637,7 @@ def centre(box):
     return (box[1] + box[3]) / 2
 
 
-class CapTile:
+class CapTile(Tile):
     def __init__(self, db, layout, cap):
         self.cap = cap
         self.cell = layout.cell(cap.cell)
@@ -660,17 +655,8 @@ class CapTile:
         self.bottom = self.plate[1] - CAP_CLEAR
         self.top = self.plate[3] + CAP_CLEAR
 
-    @property
-    def width(self):
-        return self.right - self.left
-
-    @property
-    def height(self):
-        return self.top - self.bottom
-
     def draw(self, canvas, x0, y0, blocked=None):
-        dx = snap(x0 - self.left)
-        dy = snap(y0 - self.bottom)
+        dx, dy = self.offset(x0, y0)
         canvas.place(self.cell, dx, dy)
 
         # top plate lead on metal 4, out past the bottom plate's left edge
