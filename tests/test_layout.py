@@ -48,48 +48,25 @@ def test_empty_netlist(tmp_path):
     refused(tmp_path, str(path), "no .subckt fvf_follower")
 
 
-def test_garbled_width(tmp_path):
-    netlist = edited(tmp_path, r"^(XM1 .*?) W=80 ", r"\1 W=abc ")
-    refused(tmp_path, netlist, "M1 has W=abc")
+REFUSED_EDITS = [
+    (r"^(XM1 .*?) W=80 ", r"\1 W=abc ", "M1 has W=abc"),
+    (r"^(XM4 .*?) L=4 ", r"\1 ", "M4 has no L"),
+    (r"^(XM3 .*?) sky130_fd_pr__nfet_01v8 ", r"\1 sky130_fd_pr__nfet_bogus ", "unknown model"),
+    (r"^XM6 x ibias n4 vss", "XM6 x ibias n5 vss", "M6 connects"),
+    (r"^XRZ .*\n", "", "lacks RZ"),
+    (r"^XRD g vcp vss", "XRD g vcp vdd", "RD connects"),
+    (r"^(XRD .*) mult=1 m=1", r"\1 mult=2 m=2", "draws single resistors"),
+    (r"^(XRD .*) L=33 ", r"\1 L=33.333 ", "no equal segments"),
+]
 
 
-def test_missing_length(tmp_path):
-    netlist = edited(tmp_path, r"^(XM4 .*?) L=4 ", r"\1 ")
-    refused(tmp_path, netlist, "M4 has no L")
-
-
-def test_unknown_model(tmp_path):
-    netlist = edited(tmp_path, r"^(XM3 .*?) sky130_fd_pr__nfet_01v8 ", r"\1 sky130_fd_pr__nfet_bogus ")
-    refused(tmp_path, netlist, "unknown model")
-
-
-def test_wrong_role(tmp_path):
-    netlist = edited(tmp_path, r"^XM6 x ibias n4 vss", "XM6 x ibias n5 vss")
-    refused(tmp_path, netlist, "M6 connects")
+@pytest.mark.parametrize("pattern, replacement, message", REFUSED_EDITS)
+def test_edited_netlist_refused(tmp_path, pattern, replacement, message):
+    refused(tmp_path, edited(tmp_path, pattern, replacement), message)
 
 
 def test_provisional_netlist_refused(tmp_path):
     refused(tmp_path, PROVISIONAL, "MD is no device of the follower")
-
-
-def test_missing_resistor(tmp_path):
-    netlist = edited(tmp_path, r"^XRZ .*\n", "")
-    refused(tmp_path, netlist, "lacks RZ")
-
-
-def test_resistor_body_off_ground(tmp_path):
-    netlist = edited(tmp_path, r"^XRD g vcp vss", "XRD g vcp vdd")
-    refused(tmp_path, netlist, "RD connects")
-
-
-def test_parallel_resistor_refused(tmp_path):
-    netlist = edited(tmp_path, r"^(XRD .*) mult=1 m=1", r"\1 mult=2 m=2")
-    refused(tmp_path, netlist, "draws single resistors")
-
-
-def test_resistor_length_off_grid(tmp_path):
-    netlist = edited(tmp_path, r"^(XRD .*) L=33 ", r"\1 L=33.333 ")
-    refused(tmp_path, netlist, "no equal segments")
 
 
 def test_other_kit_not_drawn(tmp_path):
