@@ -6,13 +6,28 @@ SHORT := $(if $(filter ihp-sg13g2,$(KIT)),sg13g2,$(if $(filter sky130,$(KIT)),sk
 # pip keeps its cache under build, so an empty or read-only HOME still installs
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 
-.PHONY: all venv netlist layout check-rules signoff test clean
+.PHONY: all venv lut bench-lut netlist layout check-rules signoff test clean
 
 all: venv netlist layout signoff
 
 venv:
 	test -x .venv/bin/python || python3 -m venv .venv
 	.venv/bin/python -m pip install -q --disable-pip-version-check -e ".[test]"
+
+LUT_JOBS ?= 2
+BENCH_JOBS ?= $(shell nproc)
+LUT_VBS := --vbs=-0.4:0.4 --vbs-step 0.05
+LUT := $(PYTHON) -m lofvf.cli lut
+
+lut:
+	$(LUT) --kit sky130 --dev pfet_01v8_lvt --L 0.35,0.5,1,2 $(LUT_VBS) --jobs $(LUT_JOBS)
+	$(LUT) --kit sky130 --dev nfet_01v8_lvt --L 0.5,1,2 $(LUT_VBS) --jobs $(LUT_JOBS)
+	$(LUT) --kit sky130 --dev nfet_01v8 --L 0.15,0.5,1,2 $(LUT_VBS) --jobs $(LUT_JOBS)
+	$(LUT) --kit ihp-sg13g2 --dev sg13_lv_pmos --L 0.13,0.3,0.5,1 $(LUT_VBS) --jobs $(LUT_JOBS)
+	$(LUT) --kit ihp-sg13g2 --dev sg13_lv_nmos --L 0.13,0.3,0.5,1 $(LUT_VBS) --jobs $(LUT_JOBS)
+
+bench-lut:
+	$(PYTHON) -m lofvf.lut bench runs/lut.md 1,$(BENCH_JOBS) -- $(LUT) --kit sky130 --dev pfet_01v8_lvt --L 0.35,0.5,1.0 --vbs=-0.3:0.3
 
 netlist:
 	mkdir -p build/netlist/$(SHORT) $(HOME)/.xschem

@@ -5,7 +5,7 @@ import sys
 
 from lofvf import kits
 
-PENDING = ("lut", "size", "bench", "views")
+PENDING = ("size", "bench", "views")
 
 
 def fail(command, message):
@@ -32,6 +32,39 @@ def run_layout(args, short):
         message = " ".join(str(error).split()) or type(error).__name__
         return fail("layout", message)
     return 0
+
+
+def run_lut(args, short):
+    from lofvf import lut
+
+    try:
+        if not args.dev:
+            raise lut.LutError("--dev is required, such as --dev pfet_01v8_lvt")
+        lut.device(short, args.dev)
+        lengths = lut.parse_lengths(args.lengths)
+        vbs_range = lut.parse_vbs(args.vbs)
+        vbs_step = lut.parse_step(args.vbs_step)
+        jobs = lut.parse_jobs(args.jobs)
+        table = lut.build(args.kit, args.dev, lengths, vbs_range, vbs_step, jobs)
+    except lut.LutError as error:
+        return fail("lut", " ".join(str(error).split()))
+
+    print(f"lofvf lut: {table} ({lut.describe(table)})")
+    return 0
+
+
+# a range such as -0.3:0.3 looks like an option to argparse, so it is glued to its flag
+def glue_vbs(argv):
+    if "lut" not in argv:
+        return list(argv)
+    glued = []
+    arguments = iter(argv)
+    for argument in arguments:
+        if argument == "--vbs":
+            glued.append(f"--vbs={next(arguments, '')}")
+        else:
+            glued.append(argument)
+    return glued
 
 
 def run_signoff(args, short):
@@ -74,6 +107,14 @@ def parser():
     kit_option(signoff)
     signoff.add_argument("extra", nargs=argparse.REMAINDER, help="arguments after -- go to signoff run")
 
+    lut = commands.add_parser("lut", help="build the gm/ID table of one device")
+    kit_option(lut)
+    lut.add_argument("--dev", help="device, such as pfet_01v8_lvt or sg13_lv_pmos")
+    lut.add_argument("--L", dest="lengths", help="channel lengths in um, separated by commas")
+    lut.add_argument("--vbs", default="0:0", help="VBS range a:b in V, negative for reverse bias (default 0:0)")
+    lut.add_argument("--vbs-step", default="0.05", help="VBS step in V (default 0.05)")
+    lut.add_argument("--jobs", default="1", help="ngspice workers (default 1)")
+
     for name in PENDING:
         pending = commands.add_parser(name, help="not built yet, see signoff/pending")
         kit_option(pending)
@@ -83,6 +124,7 @@ def parser():
 
 
 def main(argv=None):
+    argv = glue_vbs(sys.argv[1:] if argv is None else argv)
     args = parser().parse_args(argv)
 
     if args.command in PENDING:
@@ -96,6 +138,8 @@ def main(argv=None):
 
     if args.command == "layout":
         return run_layout(args, short)
+    if args.command == "lut":
+        return run_lut(args, short)
     return run_signoff(args, short)
 
 

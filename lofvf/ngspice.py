@@ -1,0 +1,149 @@
+import glob
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+# model library and section of the typical corner, relative to PDK_ROOT
+LIBRARIES = {
+    "sky130": ("sky130A/libs.tech/combined/sky130.lib.spice", "tt"),
+    "sg13g2": ("ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib", "mos_tt"),
+}
+
+OSDI_FOLDER = "ihp-sg13g2/libs.tech/ngspice/osdi"
+
+# ngspice often exits 0 after a failed reset or sweep, so the log is read as well
+FAILURE = re.compile(r"error|abort|iteration limit|singular|timestep too small|not parsed", re.IGNORECASE)
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NgspiceError("PDK_ROOT is not set, so the kit models cannot be found")
+    return Path(root)
+
+
+def library(short):
+    relative, section = LIBRARIES[short]
+    path = pdk_root() / relative
+    if not path.is_file():
+        raise NgspiceError(f"the model library $PDK_ROOT/{relative} is not there")
+    return path, section
+
+
+def library_name(short):
+    relative, section = LIBRARIES[short]
+    return f"$PDK_ROOT/{relative}", section
+
+
+def spiceinit(short):
+    lines = ["set num_threads=1"]
+    if short == "sky130":
+        lines.append("set ngbehavior=hsa")
+    else:
+        modules = sorted(glob.glob(str(pdk_root() / OSDI_FOLDER / "*.osdi")))
+        if not modules:
+            raise NgspiceError(f"no OSDI modules in $PDK_ROOT/{OSDI_FOLDER}")
+        lines += [f"osdi '{module}'" for module in modules]
+    return "\n".join(lines) + "\n"
+
+
+def prepare(folder, short):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit(short))
+    return folder
+
+
+def environment(short):
+    values = dict(os.environ, OMP_NUM_THREADS="1")
+    if short == "sg13g2":
+        values.setdefault("PDK", "ihp-sg13g2")
+    return values
+
+
+def start(folder, deck, short, log="ngspice.log"):
+    if shutil.which("ngspice") is None:
+        raise NgspiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    with open(folder / log, "w") as handle:
+        return subprocess.Popen(
+            ["ngspice", "-b", deck],
+            cwd=folder,
+            env=environment(short),
+            stdin=subprocess.DEVNULL,
+            stdout=handle,
+            stderr=subprocess.STDOUT,
+        )
+
+
+def failure(log, status):
+    # the first line that reports trouble, or the exit status when there is none
+    text = Path(log).read_text(errors="replace")
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            return " ".join(line.split())
+    if status != 0:
+        return f"ngspice exited with status {status}"
+    return None
+
+
+def run(folder, deck, short, log="ngspice.log"):
+    process = start(folder, deck, short, log)
+    status = process.wait()
+    problem = failure(Path(folder) / log, status)
+    if problem:
+        raise NgspiceError(f"{problem}, see {Path(folder) / log}")
+
+
+def read_raw(path):
+    data = Path(path).read_bytes()
+    plots = []
+    position = 0
+    marker = b"Binary:\n"
+    while position < len(data):
+        end = data.find(marker, position)
+        if end < 0:
+            raise NgspiceError(f"{path} is not a binary raw file")
+        names = []
+        count = points = None
+        listing = False
+        for line in data[position:end].decode(errors="replace").splitlines():
+            if line.startswith("No. Variables:"):
+                count = int(line.split(":")[1])
+            elif line.startswith("No. Points:"):
+                points = int(line.split(":")[1])
+            elif line.startswith("Variables:"):
+                listing = True
+            elif listing and line.startswith("\t"):
+                names.append(line.split("\t")[2])
+        if count is None or points is None or len(names) != count:
+            raise NgspiceError(f"{path} has an unreadable header")
+        start_of_values = end + len(marker)
+        size = 8 * count * points
+        if start_of_values + size > len(data):
+            raise NgspiceError(f"{path} stops short of its {points} points")
+        values = np.frombuffer(data, dtype="<f8", count=count * points, offset=start_of_values)
+        values = values.reshape(points, count)
+        plots.append({name: values[:, index].copy() for index, name in enumerate(names)})
+        position = start_of_values + size
+    return plots
+
+
+def version():
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        return "unknown"
+    match = re.search(r"ngspice-\S+", result.stdout)
+    return match[0] if match else "unknown"
