@@ -30,7 +30,7 @@ Every command takes `--kit` with one of the two names and defaults to sky130. Pa
 
 | command | step | state |
 |---|---|---|
-| `lofvf lut` | device tables | on `signoff/pending` |
+| `lofvf lut` | gm/ID tables with the bulk axis, into `build/lut/<short>/` (`make lut` builds the ones the follower needs) | built |
 | `lofvf size` | sizing | on `signoff/pending` |
 | `lofvf bench` | characterisation over corners and mismatch | on `signoff/pending` |
 | `lofvf layout` | GDS from the netlist, into `build/gds/<short>/` | built |
