@@ -55,8 +55,8 @@ Findings against the architecture, each with the case that fails, its severity, 
    * - R9
      - A fit at VBS = 0 cannot separate gamma from 2phiF, and a gm and gmb swap hides at small VBS.
      - medium
-     - Not built yet.
-     - ``lofvf:proof:op_sky130`` and ``lofvf:proof:op_sg13g2`` on the pending list.
+     - gamma and 2phiF are fitted from the threshold over the VBS axis of the tables with the test points left out, beta from the current at VBS = 0, and the fits call no gm or gmb function. ihp-sg13g2 agrees within 12.3 %. On sky130 gm agrees, but gmb misses by +31 and +76 % and VDSsat by +22 and +17 %: the model's threshold moves 84 and 105 mV at VBS = -0.3 and +0.3 V while the gate voltage at the test current moves only 60 and 70 mV, and the model's VDSsat carries a bulk-charge factor that the square law lacks. Those four cases stay as listed misses.
+     - tests/test_op_agreement.py (the sky130 gmb and VDSsat cases as strict expected failures) and the gm_gmb_swapped fault entry in ``signoff/fvf_sky130.toml``; ``lofvf:proof:op_sky130`` stays on the pending list.
    * - R10
      - Sizing at low supply and 27 C missed the hot, cold and nominal-supply corners that bind.
      - medium
