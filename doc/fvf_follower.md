@@ -39,7 +39,7 @@ The cascode gate vcp is taken from g through RD. Because g follows out, vcp foll
 
 M6 is a common-gate stage over the diode M4, so the node x that drives M3 sees Rx = ro6 (1 + (gm6 + gmb6) / gm4), a value that tracks the corners. Shorting M6 leaves about 1/gm4 at x. M4 is drawn 4 % wider than M7 to return the current that the finite Rx loses between the reference drain voltage (ibias) and x.
 
-The output stage is class AB. M3 sinks whatever x asks for. M9 is biased as a copy of M10 through MR, and C1 couples the falls of x onto its gate, so M9 drives the rising edge with more than its quiescent current. MR is an on PMOS of several megohms, so vpa settles to vp within a few microseconds after power-up. An off device in that place left vpa to leakage and gave a quiescent current of 48 to 140 uA for seconds after a supply ramp.
+The output stage is class AB. M3 sinks whatever x asks for. M9 is biased as a copy of M10 through MR, and C1 couples the falls of x onto its gate, so M9 drives the rising edge with more than its quiescent current. MR is an on PMOS of a few megohms, so vpa settles to vp within microseconds after power-up, and 30 us after a supply ramp the quiescent current is within 1 uA of its operating-point value at every corner. An off device in that place left vpa to leakage alone and gave 48 to 140 uA of quiescent current 30 us after the ramp.
 
 The lead-lag network RZ, CZ turns the impedance at x from Rx at low frequency to RZ above 1/(2 pi RZ CZ), about 3 MHz. That holds the low-frequency loop gain for rout while the loop crosses over on RZ with the output pole alone, which sets the peaking.
 
