@@ -1,28 +1,16 @@
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from command import lofvf as run_lofvf
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def lofvf(*args, path=None):
-    environment = dict(os.environ)
-    environment["PYTHONPATH"] = os.pathsep.join(
-        part for part in (str(ROOT), environment.get("PYTHONPATH")) if part
-    )
-    if path is not None:
-        environment["PATH"] = os.pathsep.join((str(path), environment["PATH"]))
-    return subprocess.run(
-        [sys.executable, "-m", "lofvf.cli", *args],
-        cwd=ROOT,
-        env=environment,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
+    return run_lofvf(*args, path=path, timeout=60)
 
 
 @pytest.fixture

@@ -1,15 +1,12 @@
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from lofvf import lut, ngspice
+from command import lofvf
 
-ROOT = Path(__file__).resolve().parents[1]
 
 # one L, three VBS planes and a 0.1 V grid keep each table to a few seconds
 TINY = {
@@ -25,20 +22,6 @@ TINY_STEP = 0.1
 POINT = {"sky130": (0.8, 1.1, -0.2), "sg13g2": (0.6, 0.9, -0.2)}
 
 OP_VALUE = re.compile(r"^\s*(\S+\[(\w+)\])\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)")
-
-
-def lofvf(*args, cwd):
-    environment = dict(os.environ)
-    environment["PYTHONPATH"] = os.pathsep.join(
-        part for part in (str(ROOT), environment.get("PYTHONPATH")) if part
-    )
-    return subprocess.run(
-        [sys.executable, "-m", "lofvf.cli", *args],
-        cwd=cwd,
-        env=environment,
-        capture_output=True,
-        text=True,
-    )
 
 
 def refused(result, cwd):
