@@ -9,8 +9,8 @@ from command import lofvf as run_lofvf
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def lofvf(*args, path=None):
-    return run_lofvf(*args, path=path, timeout=60)
+def lofvf(*args, path=None, module="lofvf.cli"):
+    return run_lofvf(*args, path=path, timeout=60, module=module)
 
 
 @pytest.fixture
@@ -32,11 +32,25 @@ def stub(tmp_path):
     return make
 
 
-def test_help():
-    result = lofvf("--help")
+@pytest.mark.parametrize("module", ["lofvf.cli", "lofvf"])
+def test_help(module):
+    result = lofvf("--help", module=module)
     assert result.returncode == 0
     for command in ("layout", "signoff", "lut", "size", "bench", "views"):
         assert command in result.stdout
+
+
+def test_module_passes_status_through(stub):
+    path, record = stub(3)
+    result = lofvf("signoff", "--kit", "sky130", path=path, module="lofvf")
+    assert result.returncode == 3
+    assert record.read_text().splitlines() == ["run", "signoff/fvf_sky130.toml"]
+
+
+def test_module_refuses_unknown_kit():
+    result = lofvf("layout", "--kit", "nokit", module="lofvf")
+    assert result.returncode == 2
+    assert len(result.stderr.splitlines()) == 1
 
 
 @pytest.mark.parametrize("command", ["layout", "signoff"])

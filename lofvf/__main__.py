@@ -1,0 +1,5 @@
+import sys
+
+from lofvf.cli import main
+
+sys.exit(main())
