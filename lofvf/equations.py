@@ -41,6 +41,7 @@ def gmb(gamma, beta, drain_current, vbs, phi2):
 
 
 def vdsat(beta, drain_current):
+    """Square-law VDSsat, which is also the overdrive that carries the current."""
     _positive("beta", beta)
     _positive("drain current", drain_current)
     return math.sqrt(2 * drain_current / beta)
@@ -50,12 +51,25 @@ def threshold(vbs, vt0, gamma, phi2):
     return vt0 + gamma * (_surface(phi2, vbs) - math.sqrt(phi2))
 
 
+# bulk charge
+
+def body_factor(gamma, phi2, vbs):
+    """n = 1 + gamma / (2 sqrt(2phiF - VBS))."""
+    _positive("gamma", gamma)
+    return 1 + gamma / (2 * _surface(phi2, vbs))
+
+
+def vdsat_bulk_charge(beta, drain_current, gamma, phi2, vbs):
+    """VDSsat with the bulk charge, the overdrive over the body factor."""
+    return vdsat(beta, drain_current) / body_factor(gamma, phi2, vbs)
+
+
 def operating_point(beta, gamma, phi2, drain_current, vbs):
     """gm, gmb and VDSsat of one device at a drain current and vbs."""
     return {
         "gm": gm(beta, drain_current),
         "gmb": gmb(gamma, beta, drain_current, vbs, phi2),
-        "vdsat": vdsat(beta, drain_current),
+        "vdsat": vdsat_bulk_charge(beta, drain_current, gamma, phi2, vbs),
     }
 
 
@@ -142,11 +156,19 @@ def ffvf_vs_max(vdd, iy, iz, beta_n, beta_p):
 # fits
 
 def fit_body(vbs, vt):
-    """vt0, gamma and phi2 (2phiF) by least squares over the vbs axis."""
+    """vt0, gamma and phi2 (2phiF) by least squares over the vbs axis.
+
+    vt is the threshold or the gate voltage at one drain current, which the square law moves
+    alike. gmb/gm is exactly minus the slope of the gate voltage, so that is the one to fit
+    where a model's threshold moves further with vbs than its gate voltage does, and vt0 is
+    then the gate voltage at vbs = 0.
+    """
     vbs = np.asarray(vbs, dtype=float)
     vt = np.asarray(vt, dtype=float)
     if vbs.shape != vt.shape or vbs.size < 3:
         raise ValueError("fit_body needs matching vbs and vt arrays of three points or more")
+    if not np.all(np.isfinite(vbs)) or not np.all(np.isfinite(vt)):
+        raise ValueError("fit_body needs finite vbs and vt values")
 
     # the model is written out here so that the fit shares no code with the predictions
     def residual(parameters):

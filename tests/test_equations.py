@@ -42,11 +42,109 @@ def test_threshold():
     assert equations.threshold(0.0, 0.45, 0.4, 0.81) == pytest.approx(0.45)
 
 
+def test_gmb_over_gm_is_the_gate_slope():
+    # at fixed current the gate voltage moves with the threshold, whose slope at -0.3 V is
+    # gamma / (2 sqrt(0.7 + 0.3)) = 0.2
+    step = 1e-4
+    low = equations.threshold(-0.3 - step, 0.45, 0.4, 0.7)
+    high = equations.threshold(-0.3 + step, 0.45, 0.4, 0.7)
+    slope = (low - high) / (2 * step)
+    ratio = equations.gmb(0.4, 400e-6, 50e-6, -0.3, 0.7) / equations.gm(400e-6, 50e-6)
+    assert ratio == pytest.approx(0.2)
+    assert slope == pytest.approx(ratio, rel=1e-6)
+
+
 def test_operating_point():
+    # VDSsat is the 0.5 V overdrive over n = 1 + 0.4 / (2 sqrt(0.7 + 0.3)) = 1.2
     point = equations.operating_point(400e-6, 0.4, 0.7, 50e-6, -0.3)
     assert point["gm"] == pytest.approx(2e-4)
     assert point["gmb"] == pytest.approx(4e-5)
-    assert point["vdsat"] == pytest.approx(0.5)
+    assert point["vdsat"] == pytest.approx(0.5 / 1.2)
+
+
+# bulk charge
+
+@pytest.mark.parametrize(
+    "vbs, expected",
+    [
+        # sqrt(0.7 + 0.3) = 1, so n = 1 + 0.4 / 2
+        (-0.3, 1.2),
+        # sqrt(0.7) = 0.83666, so n = 1 + 0.4 / 1.67332
+        (0.0, 1.0 + 0.4 / 1.67332),
+        # sqrt(0.7 - 0.34) = 0.6, so n = 1 + 0.4 / 1.2
+        (0.34, 1.0 + 1.0 / 3.0),
+        # sqrt(0.7 - 0.69) = 0.1, so n = 1 + 0.4 / 0.2, just short of 2phiF
+        (0.69, 3.0),
+    ],
+    ids=["reverse", "zero", "forward", "just short of 2phiF"],
+)
+def test_body_factor(vbs, expected):
+    assert equations.body_factor(0.4, 0.7, vbs) == pytest.approx(expected, rel=1e-5)
+
+
+def test_body_factor_is_one_plus_gmb_over_gm():
+    for vbs in (-0.3, 0.0, 0.3):
+        ratio = equations.gmb(0.44, 100e-6, 3e-6, vbs, 1.05) / equations.gm(100e-6, 3e-6)
+        assert equations.body_factor(0.44, 1.05, vbs) == pytest.approx(1 + ratio)
+
+
+def test_vdsat_bulk_charge():
+    # overdrive sqrt(2 * 50 uA / 400 uA/V2) = 0.5 V, n = 1.2 reverse and 4 / 3 forward
+    assert equations.vdsat_bulk_charge(400e-6, 50e-6, 0.4, 0.7, -0.3) == pytest.approx(0.5 / 1.2)
+    assert equations.vdsat_bulk_charge(400e-6, 50e-6, 0.4, 0.7, 0.34) == pytest.approx(0.375)
+
+
+def test_vdsat_bulk_charge_falls_with_forward_bias():
+    reverse = equations.vdsat_bulk_charge(400e-6, 50e-6, 0.4, 0.7, -0.3)
+    forward = equations.vdsat_bulk_charge(400e-6, 50e-6, 0.4, 0.7, 0.3)
+    assert forward < reverse < equations.vdsat(400e-6, 50e-6)
+
+
+def test_vdsat_bulk_charge_calls_no_gm_or_gmb(monkeypatch):
+    # a gm and gmb exchange must not reach VDSsat
+    def refuse(*arguments, **keywords):
+        raise AssertionError("VDSsat called gm or gmb")
+
+    monkeypatch.setattr(equations, "gm", refuse)
+    monkeypatch.setattr(equations, "gmb", refuse)
+    assert equations.vdsat_bulk_charge(400e-6, 50e-6, 0.4, 0.7, -0.3) == pytest.approx(0.5 / 1.2)
+
+
+@pytest.mark.parametrize(
+    "call",
+    [
+        lambda: equations.body_factor(0.4, 0.7, 0.7 + 1e-6),
+        lambda: equations.body_factor(0.4, 0.7, 0.7),
+        lambda: equations.body_factor(-0.4, 0.7, -0.3),
+        lambda: equations.body_factor(0.4, -0.7, -0.3),
+        lambda: equations.body_factor(0.4, 0.7, float("nan")),
+        lambda: equations.body_factor(float("nan"), 0.7, -0.3),
+        lambda: equations.vdsat_bulk_charge(400e-6, -50e-6, 0.4, 0.7, -0.3),
+        lambda: equations.vdsat_bulk_charge(0.0, 50e-6, 0.4, 0.7, -0.3),
+        lambda: equations.vdsat_bulk_charge(400e-6, 50e-6, 0.4, 0.7, 0.7 + 1e-6),
+        lambda: equations.vdsat_bulk_charge(400e-6, 50e-6, float("nan"), 0.7, -0.3),
+    ],
+    ids=[
+        "n just past 2phiF",
+        "n at 2phiF",
+        "n negative gamma",
+        "n negative 2phiF",
+        "n vbs not a number",
+        "n gamma not a number",
+        "vdsat negative current",
+        "vdsat zero beta",
+        "vdsat just past 2phiF",
+        "vdsat gamma not a number",
+    ],
+)
+def test_bulk_charge_refuses(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+def test_bulk_charge_refuses_text():
+    with pytest.raises(TypeError):
+        equations.body_factor(0.4, 0.7, "-0.3")
 
 
 @pytest.mark.parametrize(
@@ -267,6 +365,14 @@ def test_fit_body_without_zero():
     assert equations.fit_body(axis, vt) == pytest.approx((0.36, 0.35, 1.1), rel=1e-6)
 
 
+def test_fit_body_on_gate_voltage():
+    # at fixed current the square law holds VGS - VT at its overdrive, 0.25 V here, so the fit
+    # keeps gamma and 2phiF and returns VGS at VBS = 0, 0.45 + 0.25 = 0.70 V
+    axis = VBS_AXIS[np.abs(np.abs(VBS_AXIS) - 0.3) > 1e-9]
+    gate = [equations.threshold(vbs, 0.45, 0.44, 1.05) + 0.25 for vbs in axis]
+    assert equations.fit_body(axis, gate) == pytest.approx((0.70, 0.44, 1.05), rel=1e-6)
+
+
 def test_fit_beta_recovers_beta():
     vgs = np.array([0.7, 0.75, 0.8])
     current = 300e-6 / 2 * (vgs - 0.45) ** 2
@@ -294,11 +400,21 @@ def test_fits_share_no_code_with_gm_and_gmb(monkeypatch):
     [
         lambda: equations.fit_body([-0.2, 0.0], [0.5, 0.45]),
         lambda: equations.fit_body([-0.2, 0.0, 0.2], [0.5, 0.45]),
+        lambda: equations.fit_body([-0.2, 0.0, 0.2], [0.5, float("nan"), 0.4]),
+        lambda: equations.fit_body([-0.2, 0.0, 0.2], ["0.5", "0.45", "vt"]),
         lambda: equations.fit_beta([1e-6, -1e-6], [0.6, 0.65], 0.45),
         lambda: equations.fit_beta([1e-6, 2e-6], [0.6, 0.4], 0.45),
         lambda: equations.fit_beta([1e-6, 2e-6], [0.6], 0.45),
     ],
-    ids=["two points", "unequal lengths", "negative current", "vgs below vt", "beta unequal lengths"],
+    ids=[
+        "two points",
+        "unequal lengths",
+        "gate voltage not a number",
+        "gate voltage as text",
+        "negative current",
+        "vgs below vt",
+        "beta unequal lengths",
+    ],
 )
 def test_fits_refuse(call):
     with pytest.raises(ValueError):
