@@ -62,19 +62,21 @@ def fit(table, device):
     vbs_axis = table.axes["vbs"]
     current = table.at_gm_id("id", GM_ID, device.length, VDS, 0.0)
 
-    # VT where the device carries the target current, at every VBS but the test points
-    vt = np.array([table.at("vt", device.length, vbs, vgs_at(table, device, current, vbs), VDS) for vbs in vbs_axis])
+    # gate voltage that carries the target current, at every VBS but the test points, as gmb/gm
+    # is minus its slope and the model's vth moves further than it does
+    gate = np.array([vgs_at(table, device, current, vbs) for vbs in vbs_axis])
     kept = np.all(np.abs(vbs_axis[:, None] - np.array(POINTS)[None, :]) > 1e-6, axis=1)
-    vt0, gamma, phi2 = equations.fit_body(vbs_axis[kept], vt[kept])
+    vgs0, gamma, phi2 = equations.fit_body(vbs_axis[kept], gate[kept])
 
     # beta from the strong-inversion current at VBS = 0 on the grid within 50 mV of the target
     zero = int(np.argmin(np.abs(vbs_axis)))
-    vgs_zero = vgs_at(table, device, current, 0.0)
+    vgs_zero = gate[zero]
+    vt0 = table.at("vt", device.length, vbs_axis[zero], vgs_zero, VDS)
     vgs_grid = table.axes["vgs"]
     near = np.abs(vgs_grid - vgs_zero) <= 0.05 + 1e-9
     drain = table.at("id", device.length, vbs_axis[zero], vgs_grid[near], VDS)
-    beta = equations.fit_beta(drain, vgs_grid[near], vt[zero])
-    return {"current": current, "vt0": vt0, "gamma": gamma, "phi2": phi2, "beta": beta}
+    beta = equations.fit_beta(drain, vgs_grid[near], vt0)
+    return {"current": current, "vgs0": vgs0, "vt0": vt0, "gamma": gamma, "phi2": phi2, "beta": beta}
 
 
 def op_deck(device, width, current):
@@ -142,8 +144,8 @@ def report(device, fitted, rows):
     lines = [
         f"{device.kit} {device.dev} L = {device.length:g} um, VDS = {VDS:g} V, "
         f"ID = {fitted['current'] * 1e6:.3f} uA (gm/ID = {GM_ID:g} /V at VBS = 0)",
-        f"fit: VT0 = {fitted['vt0']:.4f} V, gamma = {fitted['gamma']:.4f} V^0.5, "
-        f"2phiF = {fitted['phi2']:.4f} V, beta = {fitted['beta'] * 1e6:.2f} uA/V2",
+        f"fit: VGS0 = {fitted['vgs0']:.4f} V, gamma = {fitted['gamma']:.4f} V^0.5, "
+        f"2phiF = {fitted['phi2']:.4f} V, VT0 = {fitted['vt0']:.4f} V, beta = {fitted['beta'] * 1e6:.2f} uA/V2",
         f"{'quantity':<8} {'VBS':>6} {'predicted':>12} {'simulated':>12} {'error':>8} {'swapped':>8}",
     ]
     for row in rows:
@@ -191,30 +193,13 @@ def factory(tmp_path_factory):
     return tmp_path_factory
 
 
-# sky130 misses on gmb and vdsat. BSIM4's vth moves 84 mV from VBS = 0 to -0.3 V and 105 mV to
-# +0.3 V, while VGS at the test current moves 60 and 70 mV, so gamma and 2phiF fitted from vth
-# overstate gmb. Its vdsat is near the overdrive over the bulk-charge factor, which the square law lacks.
-BODY_SLOPE = "BSIM4's vth moves about 1.4 times as far with VBS as VGS at fixed current"
-BULK_CHARGE = "BSIM4's vdsat is near the overdrive over its bulk-charge factor, which the square law lacks"
-
-MISSES = {
-    ("sky130", "gmb", -0.3): f"sky130 gmb predicted +30.8 % (6.49 against 4.96 uS); {BODY_SLOPE}",
-    ("sky130", "gmb", 0.3): f"sky130 gmb predicted +76.2 % (10.03 against 5.69 uS); {BODY_SLOPE}",
-    ("sky130", "vdsat", -0.3): f"sky130 vdsat predicted +22.4 % (246 against 201 mV); {BULK_CHARGE}",
-    ("sky130", "vdsat", 0.3): f"sky130 vdsat predicted +16.6 % (246 against 211 mV); {BULK_CHARGE}",
-}
+# PSP's vdss is near the inversion charge over its body factor plus a thermal voltage, which the
+# textbook VDSsat lacks, so ihp-sg13g2 sits about 14 % under at both points
+CASES = [(kit, quantity, vbs) for kit in DEVICES for quantity in QUANTITIES for vbs in POINTS]
+NAMES = [f"{kit}-{quantity}-{vbs:+.1f}" for kit, quantity, vbs in CASES]
 
 
-def case(kit, quantity, vbs):
-    reason = MISSES.get((kit, quantity, vbs))
-    marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
-    return pytest.param(kit, quantity, vbs, marks=marks, id=f"{kit}-{quantity}-{vbs:+.1f}")
-
-
-CASES = [case(kit, quantity, vbs) for kit in DEVICES for quantity in QUANTITIES for vbs in POINTS]
-
-
-@pytest.mark.parametrize("kit, quantity, vbs", CASES)
+@pytest.mark.parametrize("kit, quantity, vbs", CASES, ids=NAMES)
 def test_agreement(kit, quantity, vbs, factory):
     rows, text = results(kit, factory)
     row = next(row for row in rows if row["quantity"] == quantity and row["vbs"] == vbs)
@@ -224,13 +209,20 @@ def test_agreement(kit, quantity, vbs, factory):
     )
 
 
-# a module with gm and gmb exchanged errs, by the table's swapped column,
-#   sky130      gm -75.4 %, gmb +404.2 % at VBS = -0.3 V; gm -55.5 %, gmb +339.7 % at +0.3 V
-#   ihp-sg13g2  gm -83.2 %, gmb +565.5 % at VBS = -0.3 V; gm -78.5 %, gmb +359.4 % at +0.3 V
+# the swapped errors are printed past the capture, so a passing run still shows them
 @pytest.mark.parametrize("kit", list(DEVICES))
-def test_swap_is_caught(kit, factory):
+def test_swap_is_caught(kit, factory, capsys):
     rows, text = results(kit, factory)
-    missed = [row for row in rows if row["swapped"] is not None and abs(row["swapped"]) <= BOUND]
+    swapped = [row for row in rows if row["swapped"] is not None]
+    points = "; ".join(
+        ", ".join(f"{row['quantity']} {100 * row['swapped']:+.1f} %" for row in swapped if row["vbs"] == vbs)
+        + f" at VBS = {vbs:+.1f} V"
+        for vbs in POINTS
+    )
+    with capsys.disabled():
+        print(f"\n{kit} with gm and gmb exchanged errs by {points}")
+
+    missed = [row for row in swapped if abs(row["swapped"]) <= BOUND]
     assert not missed, (
         f"gm and gmb exchanged would pass at "
         + ", ".join(f"{row['quantity']} VBS = {row['vbs']:+.1f} V" for row in missed)
