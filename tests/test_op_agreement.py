@@ -220,7 +220,7 @@ def test_swap_is_caught(kit, factory, capsys):
         for vbs in POINTS
     )
     with capsys.disabled():
-        print(f"\n{kit} with gm and gmb exchanged errs by {points}")
+        print(f"\n{kit} with the module's gm and gmb exchanged errs by {points}")
 
     missed = [row for row in swapped if abs(row["swapped"]) <= BOUND]
     assert not missed, (
