@@ -6,21 +6,42 @@ x1 vdd 0 in out ibias fvf_follower
 cl out 0 {cload}
 
 .control
+* ngspice 45 falls back on a transient from zero when an operating point fails and reports that
+* state as converged, so switch the fallback off and keep its default first iteration, gmin
+* stepping and source stepping in the first three arguments
+optran 1 1 1 0 1u 0
+
 op
-let offset_mv = (v(out) - v(in)) * 1000
-let iq_ua = -i(vsup) * 1e6
-print offset_mv iq_ua
-let supply = v(vdd)
-set supply = "$&supply"
+if $sim_status = 0
+  set operating = $curplot
+  let offset_mv = (v(out) - v(in)) * 1000
+  let iq_ua = -i(vsup) * 1e6
+  let supply = v(vdd)
+  set supply = "$&supply"
+  let mid = v(in)
+  set mid = "$&mid"
+else
+  echo "the operating point at mid-input failed, so the dc bench prints no figures"
+  quit 1
+end
 
 * widest input span with slope >= 0.9 and |out - in| <= 25 mV
 * both sweeps start at mid-input and walk outwards, so every point starts from a solved neighbour
-let mid = v(in)
-set mid = "$&mid"
 dc vin $mid $supply 0.005
-let good = (deriv(out) ge 0.9) * (abs(out - in) le 0.025)
+if $sim_status = 0
+  let good = (deriv(out) ge 0.9) * (abs(out - in) le 0.025)
+else
+  echo "the rising dc sweep failed, so the dc bench prints no figures"
+  quit 1
+end
 dc vin $mid 0 -0.005
-let good = (deriv(out) ge 0.9) * (abs(out - in) le 0.025)
+if $sim_status = 0
+  let good = (deriv(out) ge 0.9) * (abs(out - in) le 0.025)
+else
+  echo "the falling dc sweep failed, so the dc bench prints no figures"
+  quit 1
+end
+
 let n_up = length(dc1.good)
 let n_down = length(good)
 
@@ -49,6 +70,8 @@ repeat $&rest
   let k = k + 1
 end
 let input_range_pct = 100 * 0.005 * max(best - 1, 0) / $supply
-print input_range_pct
+let offset_mv = {$operating}.offset_mv
+let iq_ua = {$operating}.iq_ua
+print offset_mv iq_ua input_range_pct
 .endc
 .end

@@ -12,18 +12,38 @@ cl out 0 {cload}
 .csparam max_offset = {pass_offset}
 
 .control
+* ngspice 45 falls back on a transient from zero when an operating point fails and reports that
+* state as converged, so switch the fallback off and keep its default first iteration, gmin
+* stepping and source stepping in the first three arguments
+optran 1 1 1 0 1u 0
+
 op
-let offset = v(out) - v(in)
-set offset = "$&offset"
+if $sim_status = 0
+  let offset = v(out) - v(in)
+  set offset = "$&offset"
+else
+  echo "the operating point at mid-input failed, so the mc bench prints no figures"
+  quit 1
+end
 
 ac lin 1 $&fgain $&fgain
-let gain = abs(v(out))
-set gain = "$&gain"
+if $sim_status = 0
+  let gain = abs(v(out))
+  set gain = "$&gain"
+else
+  echo "the gain run failed, so the mc bench prints no figures"
+  quit 1
+end
 
 alter vin ac = 0
 alter itest ac = 1
 ac lin 1 $&frout $&frout
-let rout_ohm = abs(v(out))
+if $sim_status = 0
+  let rout_ohm = abs(v(out))
+else
+  echo "the output resistance run failed, so the mc bench prints no figures"
+  quit 1
+end
 let gain = $gain
 let offset_mv = 1000 * $offset
 let pass = (gain ge min_gain) * (rout_ohm le max_rout) * (abs(offset_mv) le 1000 * max_offset)

@@ -8,19 +8,39 @@ cl out 0 {cload}
 .csparam low = {vin_mid - vstep/2}
 
 .control
+* ngspice 45 falls back on a transient from zero when an operating point fails and reports that
+* state as converged, so switch the fallback off and keep its default first iteration, gmin
+* stepping and source stepping in the first three arguments
+optran 1 1 1 0 1u 0
+
 * output levels held at each input level
 op
-let level = v(out)
-set out_low = "$&level"
+if $sim_status = 0
+  let level = v(out)
+  set out_low = "$&level"
+else
+  echo "the operating point at the low input level failed, so the slew bench prints no figures"
+  quit 1
+end
 alter vin dc = $&low + $&step
 op
-let level = v(out)
-set out_high = "$&level"
+if $sim_status = 0
+  let level = v(out)
+  set out_high = "$&level"
+else
+  echo "the operating point at the high input level failed, so the slew bench prints no figures"
+  quit 1
+end
 alter vin dc = $&low
 
 tran 0.5n 9u
-let out_low = $out_low
-let out_high = $out_high
+if $sim_status = 0
+  let out_low = $out_low
+  let out_high = $out_high
+else
+  echo "the transient failed, so the slew bench prints no figures"
+  quit 1
+end
 let span = out_high - out_low
 let v20 = out_low + 0.2 * span
 let v80 = out_low + 0.8 * span

@@ -448,3 +448,79 @@ def test_broken_standin(tmp_path, bench, standin):
     assert result.returncode != 0 or "error" in output.lower(), output
     printed = [name for name in FIGURES[bench] if name in figures]
     assert not printed, f"{bench} printed {', '.join(printed)} on a broken stand-in"
+
+
+# failed operating points, where ngspice's own fallback would hand the benches a transient state from zero
+
+UNSOLVED = {"unsolved_above": 0.0, "unsolved_below": -1.0}
+
+REFUSALS = {
+    "dc": "the operating point at mid-input failed, so the dc bench prints no figures",
+    "ac": "the ac operating point failed, so the ac bench prints no figures",
+    "mc": "the operating point at mid-input failed, so the mc bench prints no figures",
+    "slew": "the operating point at the low input level failed, so the slew bench prints no figures",
+}
+
+
+@pytest.mark.parametrize("bench", REFUSALS)
+@pytest.mark.parametrize(
+    "standin, values",
+    [
+        pytest.param("undriven.spice", {}, id="undriven_output"),
+        pytest.param("floating_node.spice", {"hold_conductance": 0.0}, id="floating_node"),
+        pytest.param("no_solution.spice", UNSOLVED, id="no_solution"),
+    ],
+)
+def test_failed_operating_point(tmp_path, bench, standin, values):
+    result, figures = simulate(tmp_path, bench, standin, **values)
+    output = result.stdout + result.stderr
+    assert result.returncode != 0, output
+    assert REFUSALS[bench] in result.stdout.splitlines(), output
+    printed = [name for name in FIGURES[bench] if name in figures]
+    assert not printed, f"{bench} printed {', '.join(printed)} after a failed operating point"
+
+
+@pytest.mark.parametrize(
+    "bench, values, line",
+    [
+        pytest.param(
+            "slew",
+            {"unsolved_above": MID, "unsolved_below": -1.0},
+            "the operating point at the high input level failed",
+            id="slew_high_level",
+        ),
+        pytest.param(
+            "dc",
+            {"unsolved_above": MID + 0.1, "unsolved_below": -1.0},
+            "the rising dc sweep failed",
+            id="dc_rising_sweep",
+        ),
+        pytest.param(
+            "dc",
+            {"unsolved_above": 10.0, "unsolved_below": MID - 0.1},
+            "the falling dc sweep failed",
+            id="dc_falling_sweep",
+        ),
+    ],
+)
+def test_failed_later_analysis(tmp_path, bench, values, line):
+    result, figures = simulate(tmp_path, bench, "no_solution.spice", **values)
+    output = result.stdout + result.stderr
+    assert result.returncode != 0, output
+    assert any(text.startswith(line) for text in result.stdout.splitlines()), output
+    printed = [name for name in FIGURES[bench] if name in figures]
+    assert not printed, f"{bench} printed {', '.join(printed)} after a failed analysis"
+
+
+# the same node with a DC path to vss solves, and the benches print the unity follower's figures
+@pytest.mark.parametrize(
+    "bench, hand",
+    [
+        pytest.param("dc", {"offset_mv": 0.0, "input_range_pct": 100.0}, id="dc"),
+        pytest.param("mc", {"gain": 1.0, "offset_mv": 0.0, "pass": 1.0}, id="mc"),
+        pytest.param("slew", {"settle_mv": 0.0}, id="slew"),
+    ],
+)
+def test_floating_node_with_a_path(tmp_path, bench, hand):
+    figures = measured(tmp_path, bench, "floating_node.spice", hold_conductance=1e-12)
+    compare(bench, figures, hand, {name: absolute(0.01) for name in hand})
