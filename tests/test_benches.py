@@ -37,8 +37,9 @@ FIGURES = {
     "startup": ("startup_mv", "startup_iq_ua"),
 }
 
-# the dc sweeps step the input by 5 mV, and a kink in the transfer costs the point next to it
-SWEEP_STEP_PCT = 100 * 0.005 / SUPPLY
+# the dc sweeps step the input by 5 mV from mid-input
+SWEEP_STEP = 0.005
+SWEEP_STEP_PCT = 100 * SWEEP_STEP / SUPPLY
 
 
 def simulate(tmp_path, bench, standin, **values):
@@ -206,6 +207,23 @@ def damping_for_peaking(peaking_db):
     return math.sqrt((1 - math.sqrt(1 - 1 / top**2)) / 2)
 
 
+def rolloff_end(curvature):
+    # the parabola's slope reaches 0.9 at 0.05 / curvature, and its deviation 25 mV at sqrt(0.025 / |curvature|)
+    slope_end = 0.05 / curvature if curvature > 0 else math.inf
+    return min(slope_end, math.sqrt(0.025 / abs(curvature)))
+
+
+def rolloff(high, high_curvature, low, low_curvature):
+    values = {
+        "rolloff_high": high,
+        "rolloff_high_curvature": high_curvature,
+        "rolloff_low": low,
+        "rolloff_low_curvature": low_curvature,
+    }
+    width = min(high + rolloff_end(high_curvature), SUPPLY) - max(low - rolloff_end(low_curvature), 0.0)
+    return values, width
+
+
 def follower(offset=0.0, slope=1.0, low=0.0, high=SUPPLY, pole=100e6, rout=1e-3, supply=0.0):
     return {
         "follower_offset": offset,
@@ -221,7 +239,21 @@ def follower(offset=0.0, slope=1.0, low=0.0, high=SUPPLY, pole=100e6, rout=1e-3,
 # dc bench
 
 def range_tolerance(expected):
-    return expected - 3 * SWEEP_STEP_PCT, expected + SWEEP_STEP_PCT / 2
+    return expected - SWEEP_STEP_PCT, expected + SWEEP_STEP_PCT
+
+
+# a follower that is straight between its kinks gives the range exactly, while a join of the two
+# half-sweeps that repeats, drops or shifts a point moves an end by a whole step or splits the range
+def exact_range_tolerance(expected):
+    return expected - SWEEP_STEP_PCT / 10, expected + SWEEP_STEP_PCT / 10
+
+
+def grid(steps):
+    return MID + steps * SWEEP_STEP
+
+
+SMOOTH_FLATTENING = rolloff(grid(20.26), 2.0, grid(-80.34), 2.0)
+SMOOTH_STEEPENING = rolloff(grid(20.26), -2.0, grid(-80.34), -2.0)
 
 
 @pytest.mark.parametrize(
@@ -254,10 +286,15 @@ def test_dc_offset_and_iq(tmp_path, values):
         # slope 0.95 everywhere, so |out - in| reaches 25 mV at 0.602 V below and 0.398 V above mid-input
         pytest.param("follower.spice", follower(slope=0.95, offset=-0.0051), 1.0, id="range_error_bound"),
         pytest.param("follower.spice", follower(slope=0.89), 0.0, id="range_slope_089"),
+        # slope 0.91 everywhere, so |out - in| reaches 25 mV at 0.025 / 0.09 V either side of mid-input
+        pytest.param("follower.spice", follower(slope=0.91), 0.05 / 0.09, id="range_slope_091"),
+        pytest.param("follower.spice", follower(offset=0.024), SUPPLY, id="range_offset_24mv"),
+        pytest.param("follower.spice", follower(offset=0.026), 0.0, id="range_offset_26mv"),
+        # the climb into the second window counts from where out comes within 25 mV of in, 0.025 / 19 V below it
         pytest.param(
             "windows.spice",
             {"window1_low": 0.9, "window1_high": 1.2, "window2_low": 1.3, "window2_high": 1.75},
-            0.45,
+            0.45 + 0.025 / 19,
             id="range_wider_window_above_mid",
         ),
         pytest.param(
@@ -275,6 +312,72 @@ def test_dc_input_range(tmp_path, standin, values, width):
         compare("dc", figures, hand, {"input_range_pct": absolute(1e-9)})
     else:
         compare("dc", figures, hand, {"input_range_pct": range_tolerance})
+
+
+# ends on and between grid points, each limited by a kink in the slope, by the 25 mV error or by a
+# smooth bend, above mid-input (rising sweep) and below it (falling sweep)
+@pytest.mark.parametrize(
+    "standin, values, width",
+    [
+        pytest.param(
+            "follower.spice",
+            follower(low=grid(-120), high=grid(42.3)),
+            162.3 * SWEEP_STEP,
+            id="kink_above_between_grid_points",
+        ),
+        pytest.param(
+            "follower.spice",
+            follower(low=grid(-120.3), high=grid(40)),
+            160.3 * SWEEP_STEP,
+            id="kink_below_between_grid_points",
+        ),
+        pytest.param(
+            "follower.spice",
+            follower(low=grid(-120), high=grid(40.95)),
+            160.95 * SWEEP_STEP,
+            id="kink_above_just_short_of_grid_point",
+        ),
+        pytest.param(
+            "follower.spice",
+            follower(low=grid(-120.95), high=grid(40)),
+            160.95 * SWEEP_STEP,
+            id="kink_below_just_short_of_grid_point",
+        ),
+        # slope 0.95 and offset -5 mV, so |out - in| reaches 25 mV on grid points 80 steps above and 120 below
+        pytest.param("follower.spice", follower(slope=0.95, offset=-0.005), 1.0, id="error_bound_on_grid_points"),
+        pytest.param(
+            "follower.spice",
+            follower(slope=0.95, offset=-0.005, high=grid(42.3)),
+            162.3 * SWEEP_STEP,
+            id="kink_above_error_below",
+        ),
+        pytest.param(
+            "follower.spice",
+            follower(slope=0.95, offset=-0.005, low=grid(-60.26)),
+            140.26 * SWEEP_STEP,
+            id="error_above_kink_below",
+        ),
+        pytest.param("rolloff.spice", *SMOOTH_FLATTENING, id="smooth_slope_bound"),
+        pytest.param("rolloff.spice", *SMOOTH_STEEPENING, id="smooth_error_bound"),
+    ],
+)
+def test_dc_input_range_ends(tmp_path, standin, values, width):
+    figures = measured(tmp_path, "dc", standin, **values)
+    compare("dc", figures, {"input_range_pct": 100 * width / SUPPLY}, {"input_range_pct": range_tolerance})
+
+
+@pytest.mark.parametrize(
+    "values, width",
+    [
+        pytest.param(follower(low=grid(-60), high=MID), 60 * SWEEP_STEP, id="ends_at_mid"),
+        pytest.param(follower(low=MID, high=grid(60)), 60 * SWEEP_STEP, id="starts_at_mid"),
+        pytest.param(follower(low=grid(-2.46), high=grid(1.64)), 4.1 * SWEEP_STEP, id="narrow_across_mid"),
+        pytest.param(follower(low=grid(-1), high=grid(1)), 2 * SWEEP_STEP, id="two_steps_across_mid"),
+    ],
+)
+def test_dc_input_range_at_mid_input(tmp_path, values, width):
+    figures = measured(tmp_path, "dc", "follower.spice", **values)
+    compare("dc", figures, {"input_range_pct": 100 * width / SUPPLY}, {"input_range_pct": exact_range_tolerance})
 
 
 # ac bench
