@@ -24,6 +24,12 @@ OSDI_FOLDER = "ihp-sg13g2/libs.tech/ngspice/osdi"
 FAILURE = re.compile(r"error|abort|iteration limit|singular|timestep too small|not parsed", re.IGNORECASE)
 
 
+# sky130 corner files as the sign-off's decks include them, relative to PDK_ROOT
+SKY130_COMBINED = "sky130A/libs.tech/combined"
+SKY130_MODELS = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
+SKY130_PARAMETER_CORNER = {"typical": "nom", "high": "high", "low": "low"}
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -53,6 +59,43 @@ def spiceinit(short):
         if not modules:
             raise NgspiceError(f"no OSDI modules in $PDK_ROOT/{OSDI_FOLDER}")
         lines += [f"osdi '{module}'" for module in modules]
+    return "\n".join(lines) + "\n"
+
+
+def corner_header(short, corner):
+    """Model and corner lines of a deck at one corner, mismatch off."""
+    if short != "sky130":
+        raise NgspiceError(f"no corner header is written for {short} yet")
+    for name, value in (("res", corner.res), ("cap", corner.cap)):
+        if value not in SKY130_PARAMETER_CORNER:
+            raise NgspiceError(f"corner {corner.name} has {name} = {value!r}, not typical, high or low")
+    combined = pdk_root() / SKY130_COMBINED
+    process = corner.process
+    files = [
+        combined / "continuous" / f"parameters_fet_{process}.spice",
+        combined / "continuous" / f"parameters_res_{SKY130_PARAMETER_CORNER[corner.res]}.spice",
+        combined / "continuous" / f"parameters_cap_{SKY130_PARAMETER_CORNER[corner.cap]}.spice",
+        *(combined / "continuous" / f"models_{kind}.spice" for kind in SKY130_MODELS),
+        combined / "corners" / f"{process}.spice",
+        combined / "corners" / process / "specialized_cells.spice",
+        combined / "rescap" / f"res_{corner.res}__cap_{corner.cap}.spice",
+        combined / "rescap" / f"res_{corner.res}__cap_{corner.cap}__lin.spice",
+    ]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise NgspiceError(f"corner {corner.name} needs {missing[0]}, which is not there")
+    lines = [
+        f"* {corner.name}: {process}, {corner.vdd:g} V, {corner.temp:g} C, res {corner.res}, cap {corner.cap}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+    ]
+    lines += [f".include {path}" for path in files]
+    lines.append(f".temp {corner.temp:g}")
+    lines.append(f".param vdd={corner.vdd!r}")
+    lines += [f".param {name}={value!r}" for name, value in corner.params.items()]
     return "\n".join(lines) + "\n"
 
 

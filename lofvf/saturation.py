@@ -1,0 +1,212 @@
+import argparse
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from lofvf import config, kits, ngspice
+
+CASCODE_HEADROOM = 0.05
+
+TRANSISTOR = re.compile(r"^x(\S+)\s.*?\b(sky130_fd_pr__[np]fet_\w+)\b", re.IGNORECASE)
+RECORD = re.compile(r"^saturation (\S+) vds (\S+) vdsat (\S+) id (\S+)$")
+
+
+class SaturationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Margin:
+    device: str
+    role: str
+    vds: float
+    vdsat: float
+    drain_current: float
+
+    @property
+    def required(self):
+        return abs(self.vdsat) + (CASCODE_HEADROOM if self.role == "cascode" else 0.0)
+
+    @property
+    def margin(self):
+        return abs(self.vds) - self.required
+
+
+def read_roles(path):
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SaturationError(f"{path} is not there") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SaturationError(f"{path} cannot be read: {error}") from None
+
+    roles = {}
+    for role in ("saturated", "cascode"):
+        for device in data.get(role, []):
+            if device in roles:
+                raise SaturationError(f"{device} has two roles in {path}")
+            roles[device] = role
+    for device, reason in data.get("excluded", {}).items():
+        if device in roles:
+            raise SaturationError(f"{device} has two roles in {path}")
+        if not str(reason).strip():
+            raise SaturationError(f"{device} is excluded in {path} without a reason")
+        roles[device] = "excluded"
+    if not any(role != "excluded" for role in roles.values()):
+        raise SaturationError(f"{path} holds no device that must be saturated")
+    return roles
+
+
+def transistors(netlist, cell="fvf_follower"):
+    """Instance name and model of every transistor of the cell, in netlist order."""
+    found = []
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            match = TRANSISTOR.match(line)
+            if match:
+                found.append((match[1], match[2].lower()))
+    if not found:
+        raise SaturationError(f"{netlist} holds no transistor of {cell}")
+    return found
+
+
+def checked(devices, roles):
+    """The transistors held to saturation; a transistor with no role is refused."""
+    unknown = [name for name, _ in devices if name not in roles]
+    if unknown:
+        raise SaturationError(f"no role for {', '.join(unknown)}")
+    absent = sorted(set(name for name, role in roles.items() if role != "excluded") - {name for name, _ in devices})
+    if absent:
+        raise SaturationError(f"the netlist has no {', '.join(absent)}")
+    return [(name, model) for name, model in devices if roles[name] != "excluded"]
+
+
+def deck(short, corner, netlist, devices, options=""):
+    lines = [f"* saturation margins of fvf_follower at mid-input, corner {corner.name}"]
+    lines.append(ngspice.corner_header(short, corner).rstrip("\n"))
+    if options:
+        lines.append(options)
+    lines += [
+        f".include {Path(netlist).resolve()}",
+        "vsup vdd 0 {vdd}",
+        "vin in 0 {vin_mid}",
+        "iref vdd ibias {ibias}",
+        "x1 vdd 0 in out ibias fvf_follower",
+        "cl out 0 {cload}",
+        ".control",
+        "op",
+    ]
+    for name, model in devices:
+        path = f"@m.x1.x{name.lower()}.m{model}"
+        lines += [
+            f"let vds = {path}[vds]",
+            f"let vdsat = {path}[vdsat]",
+            f"let drain = {path}[id]",
+            f"echo saturation {name} vds $&vds vdsat $&vdsat id $&drain",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse(text, devices, roles):
+    records = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("saturation "):
+            continue
+        match = RECORD.match(line)
+        if not match:
+            raise SaturationError(f"unreadable line: {line}")
+        try:
+            values = [float(match[index]) for index in (2, 3, 4)]
+        except ValueError:
+            raise SaturationError(f"unreadable line: {line}") from None
+        if match[1] in records:
+            raise SaturationError(f"{match[1]} is printed twice")
+        records[match[1]] = values
+
+    margins = []
+    for name, _ in devices:
+        if name not in records:
+            raise SaturationError(f"the operating point gives nothing for {name}")
+        vds, vdsat, drain = records[name]
+        margins.append(Margin(name, roles[name], vds, vdsat, drain))
+    return margins
+
+
+def worst(margins):
+    if not margins:
+        raise SaturationError("no margin to judge")
+    return min(margins, key=lambda margin: margin.margin)
+
+
+def measure(short, corner, netlist, roles, folder, options=""):
+    devices = checked(transistors(netlist), roles)
+    folder = ngspice.prepare(folder, short)
+    (folder / "saturation.sp").write_text(deck(short, corner, netlist, devices, options))
+    try:
+        ngspice.run(folder, "saturation.sp", short)
+    except ngspice.NgspiceError as error:
+        raise SaturationError(f"the operating point at {corner.name} failed: {error}") from None
+    return parse((folder / "ngspice.log").read_text(errors="replace"), devices, roles)
+
+
+def table(results):
+    lines = [f"{'corner':<8} {'device':<6} {'role':<9} {'VDS':>8} {'VDSsat':>8} {'needed':>8} {'margin':>8}"]
+    for corner, margins in results:
+        for item in margins:
+            lines.append(
+                f"{corner:<8} {item.device:<6} {item.role:<9} {abs(item.vds):8.3f} {abs(item.vdsat):8.3f} "
+                f"{item.required:8.3f} {item.margin:+8.3f}"
+            )
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lofvf.saturation")
+    parser.add_argument("configuration")
+    parser.add_argument("--kit", default=kits.DEFAULT)
+    parser.add_argument("--netlist")
+    parser.add_argument("--roles")
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--folder", default="build/saturation")
+    args = parser.parse_args(argv)
+
+    try:
+        short = kits.short(args.kit)
+        netlist = args.netlist or f"build/netlist/{short}/fvf_follower.spice"
+        roles = read_roles(args.roles or f"design/{short}/roles.toml")
+        loaded = config.load(args.configuration)
+        options = config.spice_options(loaded)
+        corners = [corner for corner in config.corners(loaded) if not args.corner or corner.name in args.corner]
+        if args.corner and len(corners) != len(set(args.corner)):
+            raise config.ConfigError(f"unknown corner among {', '.join(args.corner)}")
+        results = [
+            (corner.name, measure(short, corner, netlist, roles, Path(args.folder) / corner.name, options))
+            for corner in corners
+        ]
+    except (kits.KitError, config.ConfigError, SaturationError, ngspice.NgspiceError, OSError) as error:
+        print(f"saturation: {' '.join(str(error).split())}", file=sys.stderr)
+        return 2
+
+    print(table(results))
+    failures = [(corner, item) for corner, margins in results for item in margins if item.margin < 0]
+    for corner, item in failures:
+        print(f"{corner}: {item.device} out of saturation by {-1000 * item.margin:.1f} mV")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

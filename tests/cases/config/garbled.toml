@@ -1,0 +1,3 @@
+include = "limits.toml"
+[[corner]
+name = "tt"

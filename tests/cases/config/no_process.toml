@@ -1,0 +1,4 @@
+[[corner]]
+name = "tt"
+vdd = 1.8
+temp = 27

@@ -1,0 +1,2 @@
+include = "limits.toml"
+kind = "analog"

@@ -1,0 +1,2 @@
+saturated = ["M1", "M2"]
+cascode = ["M2"]

@@ -1,0 +1,2 @@
+[excluded]
+CZ = "MOS capacitor"

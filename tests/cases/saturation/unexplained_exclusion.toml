@@ -1,0 +1,4 @@
+saturated = ["M1"]
+
+[excluded]
+CZ = ""
