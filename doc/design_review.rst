@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings against the architecture, each with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. R1 to R11 come from the first review of the plan; C1 and C2 from the second. A cover that is not written yet says so, and the item stands on ``signoff/pending``.
+Findings against the architecture, each with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. R1 to R11 come from the first review of the plan, C1 and C2 from the second, and C3 to C7 from the review of the first cut. A cover that is not written yet says so, and the item stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ Findings against the architecture, each with the case that fails, its severity, 
    * - R6
      - With 3 mV of pair mismatch and gm/gmb of 5 the offset sigma is 15 mV and 36 passes in 40 come with probability 0.67.
      - high
-     - Sinks at L = 4 um. The sinks count as much as the pair (offset per threshold shift 2.2 to 3.8 mV/mV), and the schematic gives 6.8 to 7.5 mV of sigma at the yield corners, 38 to 40 passes in 40.
+     - Sinks at L = 4 um. The sinks count as much as the pair (offset per threshold shift 2.2 to 3.8 mV/mV), and the schematic gives 4.7 to 5.0 mV of sigma at the yield corners with 40 samples (5.55 mV at tt_low with 300, 5.32 mV after extraction), 40 passes in 40.
      - mc bench, yield row with 40 samples at tt_low, ss_hot, ff_hot, sf and fs.
    * - R7
      - Quartering M1 raises the offset but lowers rout, and a schematic-only patch leaves the old M1 in the layout.
@@ -53,10 +53,10 @@ Findings against the architecture, each with the case that fails, its severity, 
      - One kit table in lofvf/kits.py maps both kits to the short names used in every path.
      - tests/test_kits.py and tests/test_cli.py (nokit, and ``lofvf signoff --kit ihp-sg13g2`` against a stub signoff). The corner expansion of ``lofvf bench`` is not built yet (``lofvf:bench:command``).
    * - R9
-     - A fit at VBS = 0 cannot separate gamma from 2phiF, and a gm and gmb swap hides at small VBS.
+     - A fit at VBS = 0 cannot separate gamma from 2phiF, and a gm and gmb swap hides at small VBS. In the first cut, gamma and 2phiF came from the model's threshold, which on sky130 moves 84 and 105 mV at VBS = -0.3 and +0.3 V while the gate voltage at the test current moves only 60 and 70 mV, so gmb was predicted 31 and 76 % high, and the square law's VDSsat, which has no bulk-charge term, 22 and 17 % high.
      - medium
-     - gamma and 2phiF are fitted from the threshold over the VBS axis of the tables with the test points left out, beta from the current at VBS = 0, and the fits call no gm or gmb function. ihp-sg13g2 agrees within 12.3 %. On sky130 gm agrees, but gmb misses by +31 and +76 % and VDSsat by +22 and +17 %: the model's threshold moves 84 and 105 mV at VBS = -0.3 and +0.3 V while the gate voltage at the test current moves only 60 and 70 mV, and the model's VDSsat carries a bulk-charge factor that the square law lacks. Those four cases stay as listed misses.
-     - tests/test_op_agreement.py (the sky130 gmb and VDSsat cases as strict expected failures) and the gm_gmb_swapped fault entry in ``signoff/fvf_sky130.toml``; ``lofvf:proof:op_sky130`` stays on the pending list.
+     - gamma and 2phiF are fitted to the gate voltage that carries the test current over the VBS axis of the tables, with the test points left out, because gmb/gm is minus that slope at constant current. VDSsat is the square-law overdrive divided by the body factor n = 1 + gamma / (2 sqrt(2phiF - VBS)). beta comes from the current at VBS = 0, and no fit calls a gm or gmb function. Every case now agrees within 12.3 % on sky130 and within 14.0 % on ihp-sg13g2, whose VDSsat sits 14 % low at both points because PSP adds about a thermal voltage to the overdrive over n. The form of VDSsat is the one the repair asked for, but four other forms (the model's threshold in n, the square law with n throughout, overdrive over n plus UT, overdrive plus 2 UT over n) were also worked out at the test points from the tables before it was kept, so the test points did inform that choice. Each of the four failed one kit.
+     - tests/test_op_agreement.py, which prints the swapped module's error at both points on both kits (gm -72 to -82 %, gmb +340 to +566 %), tests/test_equations.py, and the gm_gmb_swapped fault entry in ``signoff/fvf_sky130.toml``.
    * - R10
      - Sizing at low supply and 27 C missed the hot, cold and nominal-supply corners that bind.
      - medium
@@ -77,3 +77,28 @@ Findings against the architecture, each with the case that fails, its severity, 
      - high
      - The slew bench holds the input for 4 us after each edge and prints settle_mv, the largest distance of the output from its DC level over the last microsecond; its own row ``settle`` allows 5 mV.
      - slew bench, row ``settle`` in ``signoff/fvf_sky130.toml``; tests/test_benches.py runs the bench on a ringing stand-in.
+   * - C3
+     - Three schematic faults of a random draw meet every binding row: M14 with its gate on vss, M14 at 0.42 um and M5C at twice its length. M14 off puts vbn at the supply and M5C in its linear region, so the cascode of the replica sink that the gain budget counts on is gone, and it costs only 1.5 to 1.9 % of gain.
+     - high
+     - A saturation check at mid-input (``lofvf/saturation.py``, roles in ``design/sky130/roles.toml``) holds every signal and bias transistor to VDS at least VDSsat, and the cascodes M1C, M2C, M5C and M6 to 50 mV more, at every corner of the configuration on the schematic. CZ and MR are left out with their reasons. It fails both M14 faults. M5C at twice its length leaves every function in place, so no check catches it. The clean schematic misses at ff_hot, where M2 is 7 mV and M2C 40 mV short.
+     - tests/test_saturation.py (the ff_hot cases of M2 and M2C as strict expected failures), the fault entries m14_gate_tied and m14_quarter_w in ``signoff/fvf_sky130.toml``, and doc/fvf_follower.md (Schematic faults that meet every row). m5c_double_l stands as ``fvf_sky130:faults:m5c_double_l``, and the ff_hot misses under ``lofvf:size:sky130``.
+   * - C4
+     - ngspice 45 falls back on a transient from zero when an operating point fails and reports the result as converged with exit status 0. An undriven output gave iq_ua = 10 beside offset_mv = -1260, and a floating inner node gave a perfect follower (input range 100 %, pass = 1).
+     - high
+     - The dc, ac, mc and slew decks switch the fallback off (``optran 1 1 1 0 1u 0``), check ``sim_status`` after every analysis and print no figure, only a line that names the failed analysis, when one fails. startup.sp starts from ``tran uic`` and has no operating point.
+     - tests/test_benches.py (test_failed_operating_point and test_failed_later_analysis on the stand-ins undriven, floating_node and no_solution).
+   * - C5
+     - input_range_pct counted grid points of deriv(), which smears a kink over its neighbours, so it read up to three 5 mV steps low, and a shift of one point where the two half-sweeps join passed the tests.
+     - medium
+     - The two half-sweeps are joined into one ascending transfer with mid-input once. Each segment gets its forward-difference slope, a slope crossing of 0.9 is placed by the kink or the linear slope change that agrees with the segments beyond it, and the 25 mV error crossing is interpolated. The tolerance of the tests is one step, and a tenth of a step where the range ends or starts at mid-input. On the schematic the figure rose by 0.3 to 1.2 steps at the eight corners.
+     - tests/test_benches.py (test_dc_input_range, with ends between and on grid points above and below mid-input).
+   * - C6
+     - The sign-off extracted wiring capacitance only, so the figures after extraction left out wire and poly resistance.
+     - medium
+     - ``parasitics = "rc"`` for the follower. Magic extracts 10707 resistors beside 954 fF of wiring and fails on no device. The slew and start-up transients take several minutes a corner on that netlist.
+     - ``signoff run signoff/fvf_sky130.toml`` in CI, and doc/fvf_follower.md (Figures after extraction).
+   * - C7
+     - A start-up error under 0.5 mV, which three of the schematic fault runs printed, is refused by the sign-off as a figure that seems to lack its unit's prefix, so the startup row reads as not measured and fails.
+     - low
+     - The startup bench lists startup_mv under as_printed, as the slew bench does settle_mv, because the figure is printed in mV as it stands.
+     - ``signoff/fvf_sky130.toml`` (startup bench).

@@ -92,75 +92,134 @@ A 1 mV shift of the threshold of one device moves the output by the amounts belo
 |---|---|---|---|---|---|---|---|
 | offset per threshold shift (mV/mV) | 3.8 | 3.5 | 3.1 | 3.0 | 2.9 | 2.9 | 2.2 |
 
-The sinks count as much as the input pair because the offset is the sink current error divided by gmb1. The mismatch runs with the kit's statistical models (`signoff sim signoff/fvf_sky130.toml mc --schematic --samples 40`) gave a standard deviation of 6.8 to 7.5 mV at the five yield corners, under the 10.7 mV budget. With the systematic part added in quadrature the total is 10.8 mV at ff_hot, on the budget line, and the yield there is 0.95 (38 of 40).
+The sinks count as much as the input pair because the offset is the sink current error divided by gmb1. The mismatch runs with the kit's statistical models (`signoff sim signoff/fvf_sky130.toml mc --corner C --schematic --samples 40`) gave a standard deviation of 4.7 to 5.0 mV at the five yield corners, under the 10.7 mV budget, and every sample passed. With the systematic part added in quadrature the total is 9.4 mV at ff_hot, the worst corner.
 
 ## Operating points
 
-VDS and VDSsat of every device at mid-input, 1.6 V, from the operating point (magnitudes).
+VDS and VDSsat of every transistor at mid-input, 1.6 V, in magnitudes, from `python -m lofvf.saturation signoff/fvf_sky130.toml` on the schematic netlist. The margin is VDS less VDSsat, and for the cascodes less another 50 mV.
 
-| device | ID ff_hot (uA) | VDS ff_hot (V) | VDSsat ff_hot (V) | ID ss_cold (uA) | VDS ss_cold (V) | VDSsat ss_cold (V) |
-|---|---|---|---|---|---|---|
-| M8 | 10.00 | 0.448 | 0.081 | 10.00 | 0.617 | 0.050 |
-| M7 | 10.00 | 0.435 | 0.118 | 10.00 | 0.564 | 0.072 |
-| M6 | 10.11 | 0.194 | 0.082 | 9.84 | 0.179 | 0.051 |
-| M4 | 10.11 | 0.432 | 0.116 | 9.84 | 0.561 | 0.070 |
-| M5C | 4.96 | 0.489 | 0.079 | 4.76 | 0.174 | 0.047 |
-| M5 | 4.96 | 0.330 | 0.118 | 4.76 | 0.226 | 0.072 |
-| M12 | 5.09 | 0.630 | 0.118 | 4.78 | 0.249 | 0.072 |
-| M1 | 10.11 | 0.172 | 0.145 | 9.84 | 0.125 | 0.087 |
-| M1C | 10.11 | 0.315 | 0.138 | 9.84 | 0.267 | 0.082 |
-| M2 | 10.04 | 0.157 | 0.146 | 9.54 | 0.132 | 0.086 |
-| M2C | 10.04 | 0.137 | 0.149 | 9.54 | 0.599 | 0.077 |
-| M3 | 22.58 | 1.113 | 0.122 | 19.53 | 1.131 | 0.070 |
-| M11 | 5.30 | 1.177 | 0.118 | 5.13 | 0.777 | 0.072 |
-| M10 | 5.30 | 0.423 | 0.245 | 5.13 | 0.823 | 0.142 |
-| M13 | 3.23 | 0.840 | 0.261 | 2.77 | 0.808 | 0.152 |
-| M14 | 3.23 | 0.759 | 0.358 | 2.77 | 0.791 | 0.221 |
-| M9 | 42.73 | 0.486 | 0.244 | 38.92 | 0.468 | 0.143 |
+| device | role | VDS ff_hot (V) | VDSsat ff_hot (V) | margin ff_hot (mV) | VDS ss_cold (V) | VDSsat ss_cold (V) | margin ss_cold (mV) |
+|---|---|---|---|---|---|---|---|
+| M8 | saturated | 0.448 | 0.081 | +367 | 0.617 | 0.050 | +567 |
+| M7 | saturated | 0.435 | 0.118 | +317 | 0.564 | 0.072 | +492 |
+| M6 | cascode | 0.194 | 0.082 | +62 | 0.179 | 0.051 | +78 |
+| M4 | saturated | 0.432 | 0.116 | +316 | 0.561 | 0.070 | +490 |
+| M5C | cascode | 0.484 | 0.079 | +355 | 0.175 | 0.047 | +78 |
+| M5 | saturated | 0.330 | 0.118 | +212 | 0.226 | 0.072 | +155 |
+| M12 | saturated | 0.653 | 0.118 | +535 | 0.229 | 0.072 | +157 |
+| M1 | saturated | 0.153 | 0.147 | +6 | 0.140 | 0.087 | +53 |
+| M1C | cascode | 0.332 | 0.138 | +145 | 0.251 | 0.082 | +119 |
+| M2 | saturated | 0.142 | 0.148 | -7 | 0.147 | 0.085 | +62 |
+| M2C | cascode | 0.156 | 0.146 | -40 | 0.582 | 0.077 | +455 |
+| M3 | saturated | 1.112 | 0.122 | +989 | 1.130 | 0.070 | +1060 |
+| M11 | saturated | 1.177 | 0.118 | +1058 | 0.777 | 0.072 | +705 |
+| M10 | saturated | 0.423 | 0.245 | +178 | 0.823 | 0.142 | +680 |
+| M13 | saturated | 0.840 | 0.261 | +579 | 0.808 | 0.152 | +656 |
+| M14 | saturated | 0.759 | 0.358 | +401 | 0.791 | 0.221 | +570 |
+| M9 | saturated | 0.488 | 0.244 | +244 | 0.469 | 0.143 | +326 |
 
-Every device is saturated at both corners except M2C at ff_hot (0.137 V against 0.149 V), where M1 and M2 also sit within 30 mV of their VDSsat. The cascoded replica diode needs VSG2 to hold two saturated devices, and the low-threshold PMOS gives only 0.29 V there. This is the sky130 counterpart of the headroom limit that the plan records for ihp-sg13g2.
+CZ (a MOS capacitor with VDS = 0) and MR (a pseudo-resistor that carries no DC current) are not held to saturation. Every other device is saturated with its margin at both corners except M2 and M2C at ff_hot, where M2 is 7 mV and M2C 40 mV short, and M1 keeps only 6 mV. The cascoded replica diode needs VSG2 to hold two saturated devices, and the low-threshold PMOS gives only 0.29 V there. This is the sky130 counterpart of the headroom limit of finding R5 on ihp-sg13g2. At the other six corners every device keeps its margin, the least being M1 with 26 mV at fs.
+
+The same check runs at every corner of `signoff/fvf_sky130.toml` in `tests/test_saturation.py`, where the two ff_hot cases stand as strict expected failures until the sizing mends them. A transistor of the netlist that has no role in `design/sky130/roles.toml` is refused, so a new device cannot pass unchecked.
 
 ## Simulated figures on the schematic
 
-`signoff sim signoff/fvf_sky130.toml BENCH --schematic` for the benches dc, ac, slew and startup, and `--samples 40` for mc, on the first-cut schematic netlist.
+`signoff sim signoff/fvf_sky130.toml BENCH --corner C --schematic` for the benches dc, ac, slew and startup at every corner, and `--samples 40` for mc at the yield corners, on the schematic netlist. The input range is from the dc bench with its segment measurement; the other figures did not change when the benches learned to refuse a failed operating point.
 
 | corner | gain | rout (ohm) | bw (MHz) | peaking (dB) | sr_rise (V/us) | sr_fall (V/us) | iq (uA) | offset (mV) | input range (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.973 | 161 | 27.5 | 1.27 | 11.0 | 37.1 | 60.4 | 2.9 | 40.8 |
-| tt_low | 0.966 | 159 | 26.3 | 1.19 | 10.5 | 33.1 | 58.9 | 6.9 | 33.1 |
-| ss_hot | 0.968 | 190 | 22.0 | 1.76 | 9.5 | 26.1 | 59.4 | 5.8 | 31.3 |
-| ss_cold | 0.965 | 81 | 37.2 | 1.07 | 12.7 | 49.0 | 56.8 | 10.7 | 30.9 |
-| ff_hot | 0.960 | 262 | 18.3 | 1.36 | 8.5 | 21.2 | 61.3 | -8.1 | 30.9 |
-| ff_cold | 0.969 | 148 | 31.6 | 0.83 | 11.6 | 45.0 | 60.3 | 2.0 | 41.7 |
-| sf | 0.968 | 114 | 28.5 | 0.93 | 10.8 | 38.2 | 58.2 | 8.9 | 32.8 |
-| fs | 0.957 | 206 | 24.2 | 1.24 | 9.7 | 27.6 | 59.7 | 4.2 | 29.7 |
+| tt | 0.973 | 161 | 27.5 | 1.27 | 11.0 | 37.1 | 60.4 | 2.9 | 40.9 |
+| tt_low | 0.966 | 159 | 26.3 | 1.19 | 10.5 | 33.1 | 58.9 | 6.9 | 33.4 |
+| ss_hot | 0.968 | 190 | 22.0 | 1.76 | 9.5 | 26.1 | 59.4 | 5.8 | 31.4 |
+| ss_cold | 0.965 | 81 | 37.2 | 1.07 | 12.7 | 49.0 | 56.8 | 10.7 | 31.3 |
+| ff_hot | 0.960 | 262 | 18.3 | 1.36 | 8.5 | 21.2 | 61.3 | -8.1 | 31.3 |
+| ff_cold | 0.969 | 148 | 31.6 | 0.83 | 11.6 | 45.0 | 60.3 | 2.0 | 42.0 |
+| sf | 0.968 | 114 | 28.5 | 0.93 | 10.8 | 38.2 | 58.2 | 8.9 | 33.0 |
+| fs | 0.957 | 206 | 24.2 | 1.24 | 9.7 | 27.6 | 59.7 | 4.2 | 29.9 |
 
 | yield corner | tt_low | ss_hot | ff_hot | sf | fs |
 |---|---|---|---|---|---|
-| passing samples of 40 | 39 | 40 | 38 | 39 | 40 |
+| passing samples of 40 | 40 | 40 | 40 | 40 | 40 |
+| offset mean (mV) | 7.0 | 5.9 | -8.0 | 9.1 | 4.2 |
+| offset standard deviation (mV) | 4.86 | 4.69 | 4.85 | 4.74 | 5.00 |
 
 The output settles within 0.13 mV of its held level after each slew edge at every corner, and after a 10 us supply ramp from zero the output follows the input within 10.6 mV at every corner with the nominal quiescent current.
 
 ## Figures after extraction
 
-`signoff run signoff/fvf_sky130.toml` on the layout drawn by `lofvf layout --kit sky130` (Magic extraction with wiring capacitance, 955 fF in all), in a clean clone run by `.ci/run`. The run ended in SIGNOFF PASS with DRC and LVS clean.
+`signoff run signoff/fvf_sky130.toml` on the layout drawn by `lofvf layout --kit sky130`, with Magic's extraction of wiring resistance and capacitance (`parasitics = "rc"`, 10707 resistors and 954 fF) and the KLU solver, run in the work tree before the gm_gmb_swapped entry was mended. DRC, LVS, extraction and every spec row passed in that run. The faults check caught six of its eight entries, missed m5c_double_l as expected, and stopped on gm_gmb_swapped in error, because that entry's expected text was printed by the clean run too. The figures below are that run's. Against the capacitance-only extraction of the first cut, the wire resistance raises rout by 8 ohm at ss_cold and sf and moves every other figure by 3 % or less.
 
 | corner | gain | rout (ohm) | bw (MHz) | peaking (dB) | sr_rise (V/us) | sr_fall (V/us) | iq (uA) | offset (mV) | input range (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.975 | 155 | 23.5 | 0.45 | 9.3 | 26.7 | 60.4 | 3.2 | 40.8 |
-| tt_low | 0.969 | 151 | 22.3 | 0.30 | 8.8 | 24.5 | 58.9 | 6.8 | 33.4 |
-| ss_hot | 0.971 | 186 | 18.4 | 0.76 | 8.0 | 19.8 | 59.1 | 5.6 | 31.2 |
-| ss_cold | 0.966 | 81 | 29.6 | 0.43 | 10.4 | 35.2 | 56.3 | 10.2 | 30.3 |
-| ff_hot | 0.964 | 246 | 16.3 | 0.40 | 7.3 | 16.4 | 61.6 | -7.1 | 31.6 |
-| ff_cold | 0.972 | 139 | 27.1 | 0.20 | 9.9 | 31.9 | 60.8 | 2.5 | 41.9 |
-| sf | 0.970 | 114 | 23.6 | 0.20 | 8.8 | 27.2 | 57.3 | 8.9 | 32.2 |
-| fs | 0.960 | 191 | 21.0 | 0.33 | 8.4 | 21.4 | 60.5 | 4.0 | 29.7 |
+| tt | 0.975 | 162 | 23.1 | 0.47 | 9.2 | 26.0 | 60.5 | 2.9 | 40.9 |
+| tt_low | 0.969 | 159 | 22.1 | 0.32 | 8.8 | 23.8 | 59.0 | 6.5 | 33.5 |
+| ss_hot | 0.971 | 193 | 18.3 | 0.77 | 7.9 | 19.3 | 59.2 | 5.3 | 31.4 |
+| ss_cold | 0.966 | 89 | 28.9 | 0.43 | 10.3 | 33.7 | 56.5 | 10.0 | 30.3 |
+| ff_hot | 0.964 | 253 | 16.2 | 0.40 | 7.3 | 16.1 | 61.7 | -7.4 | 31.5 |
+| ff_cold | 0.972 | 146 | 26.5 | 0.21 | 9.8 | 30.6 | 60.9 | 2.3 | 42.0 |
+| sf | 0.970 | 122 | 23.1 | 0.20 | 8.8 | 26.4 | 57.4 | 8.6 | 32.1 |
+| fs | 0.960 | 199 | 20.8 | 0.34 | 8.3 | 20.8 | 60.6 | 3.7 | 30.0 |
 
-All 40 mismatch samples pass at each of the five yield corners. The offset of the extracted samples has a standard deviation of 5.5 mV at tt_low, ff_hot and sf (read from the sample logs of the same run), against 6.8 to 7.5 mV on the schematic, where each device is one instance. The wiring capacitance at x lowers the peaking and the bandwidth against the schematic. The settling error stays under 0.02 mV and the start-up error under 10 mV at every corner. The bounding box is 7601 um2.
+All 40 mismatch samples pass at each of the five yield corners. The wiring capacitance at x lowers the peaking and the bandwidth against the schematic. The settling error stays under 0.02 mV and the start-up error under 10 mV at every corner. The bounding box is 7601 um2.
+
+### Mismatch on the schematic and after extraction
+
+The offset spread was compared at tt_low with 300 samples on each netlist.
+
+| netlist | command | offset mean (mV) | offset standard deviation (mV) | passing samples |
+|---|---|---|---|---|
+| extracted, wiring R and C | `signoff sim signoff/fvf_sky130.toml mc --corner tt_low --samples 300` | 6.93 | 5.32 | 300 of 300 |
+| schematic | the same with `--schematic` | 6.42 | 5.55 | 300 of 300 |
+
+A standard deviation estimated from n samples spreads by about 1/sqrt(2(n - 1)), which is 11 % at 40 samples and 4 % at 300. The two figures differ by 4 %, less than the spread of their difference (about 6 %). The two runs also draw different samples, because the extracted netlist names and orders its devices differently, so the same seed lands on other devices. The runs therefore give no sign that extraction changes the spread. An earlier version of this page compared 40-sample figures of an earlier sizing (6.8 to 7.5 mV on the schematic) with 5.5 mV after extraction and left the cause open. Those schematic figures are not those of the current schematic, which gives 4.7 to 5.0 mV at 40 samples.
+
+## Schematic faults that meet every row
+
+A random draw of schematic faults left three that meet every binding row: M14 with its gate tied to its source, M14 at a quarter of its width, and M5C at twice its length. A quarter of M14's width (0.25 um) is below the least width that the kit models for nfet_01v8_lvt, so the patch uses 0.42 um. Each fault is a patch in `tests/faults/` and ran through every bench at every corner on the schematic (`signoff sim signoff/fvf_sky130.toml BENCH --corner C --schematic`, with `--samples 40` for mc at the five yield corners). Its operating point at mid-input came from a deck with the sign-off's model header and the sources of `benches/dc.sp`.
+
+The replica sink M5, M5C loads g with a conductance G5 = gds5 gds5C / (gm5C + gmb5C + gds5C + gds5). A change of G5 changes 1/gain by (gm1/gm2) dG5 / gmb1, and a change dI2 of the replica current moves the output by (gm1/gm2) dI2 / gmb1 downwards.
+
+| schematic | lowest gain | largest offset (mV) | lowest sr_rise (V/us) | largest peaking (dB) | lowest yield | short of the saturation margin |
+|---|---|---|---|---|---|---|
+| clean | 0.957 (fs) | 10.7 (ss_cold) | 8.46 (ff_hot) | 1.76 (ss_hot) | 1.000 | M2 and M2C at ff_hot |
+| m14_gate_tied | 0.939 (fs) | -16.6 (ff_hot) | 6.48 (ff_hot) | 0.36 (ss_hot) | 0.975 (ff_hot) | M5C and M13 at every corner |
+| m14_quarter_w | 0.957 (fs) | -11.8 (ff_hot) | 8.31 (ff_hot) | 1.27 (ff_hot) | 1.000 | M5C at ss_hot, ss_cold and sf |
+| m5c_double_l | 0.957 (fs) | 10.9 (ss_cold) | 8.42 (ff_hot) | 1.68 (ss_hot) | 1.000 | as the clean schematic |
+
+### M14 with its gate on vss
+
+M14 carries less than 40 pA, and M13 pulls vbn up to the supply. M5C then has 0.80 to 1.20 V of gate-source voltage and 1 to 5 mV across its channel, so it is a switch of 0.2 to 1.0 kohm and the drain of M5 follows g. M5 stays saturated, but it is no longer cascoded. G5 rises from 4 to 10 nS to gds5 itself, 0.40 to 0.66 uS, which against a gmb1 of 25 to 38 uS costs 1.5 to 1.9 % of gain. The gain row would fail at fs only if G5 reached about 1.9 uS, 3.7 times gds5 there. The drain of M5 sits 0.17 to 0.47 V higher, so M5 and the replica M2 carry 0.11 to 0.29 uA more and the output falls by 3.3 to 9.2 mV. At ff_hot this adds to the negative systematic offset and gives -16.6 mV. One of the 40 mismatch samples there reaches -25.7 mV, which leaves the yield at 0.975. The channel of M5C also couples g to vbn with 280 to 290 fF, which removes the peaking and lowers sr_rise by 1.9 to 3.6 V/us, to no less than 6.5 V/us. A 570 fF capacitor from g to vbn on the clean schematic gives the same 0 dB of peaking at tt_low and 8.9 V/us of rising slew against 8.0 V/us with the fault.
+
+| corner | tt | tt_low | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| gds5 (uS) | 0.513 | 0.518 | 0.405 | 0.663 | 0.401 | 0.635 | 0.532 | 0.512 |
+| gain by hand | 0.958 | 0.951 | 0.955 | 0.950 | 0.946 | 0.952 | 0.954 | 0.941 |
+| gain simulated | 0.957 | 0.949 | 0.954 | 0.948 | 0.944 | 0.952 | 0.952 | 0.939 |
+| offset shift by hand (mV) | -7.4 | -5.4 | -5.0 | -3.2 | -7.9 | -8.6 | -3.3 | -7.9 |
+| offset shift simulated (mV) | -7.9 | -5.8 | -5.3 | -3.3 | -8.5 | -9.2 | -3.5 | -8.4 |
+
+No row fails because the cascode of M5 is worth only 1.5 to 1.9 % of gain on this design, against 6 to 8 % of margin to the gain limit. The fault removes a function that the gain budget counts on, so the saturation check at mid-input holds M5C to its margin, and it fails by 316 to 540 mV at every corner (M13, with no current, fails too). The fault entry `m14_gate_tied` in `signoff/fvf_sky130.toml` runs that check on the patched schematic.
+
+### M14 at 0.42 um
+
+M14 carries the same 2.7 to 3.3 uA at 2.4 times the current density, and vbn rises by 155 to 279 mV. The square law, with the simulated threshold and the clean overdrive scaled by the square root of 1/0.42, gives the new vbn within 51 mV. n5 follows vbn up by 131 to 235 mV, and the VDS of M5C shrinks by as much. M5C leaves saturation at ss_cold (29 mV against 56 mV) and sf (46 mV against 68 mV), and keeps only 16 mV at ss_hot. Its gds rises to 112 uS at ss_cold and 58 uS at sf, G5 to 323 and 181 nS, and the gain falls by 0.0083 and 0.0052 (0.0077 and 0.0049 by hand). At the other corners the gain moves by at most 0.0011. M5 carries 84 to 103 nA more, and the output falls by 2.8 to 3.9 mV. Near its linear region the gate-drain capacitance of M5C grows to 127 to 212 fF, and the peaking falls at those corners as it does with a capacitor from g to vbn.
+
+| corner | tt | tt_low | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| vbn clean (V) | 0.785 | 0.779 | 0.804 | 0.792 | 0.760 | 0.757 | 0.735 | 0.822 |
+| vbn with the fault (V) | 0.994 | 0.983 | 1.083 | 0.979 | 0.986 | 0.913 | 0.926 | 1.039 |
+| VDS of M5C (mV) | 264 | 140 | 104 | 29 | 287 | 319 | 46 | 246 |
+| VDSsat of M5C (mV) | 63 | 64 | 87 | 56 | 83 | 48 | 68 | 64 |
+
+No row fails for the same reason as with M14 off, and the cascode is lost only at the slow and sf corners. The saturation check fails at ss_hot, ss_cold and sf, where M5C is 34, 77 and 72 mV short, and the fault entry `m14_quarter_w` runs it.
+
+### M5C at 4 um
+
+At twice its length M5C has half its W/L, but its threshold is 16 to 22 mV lower than at 2 um, so its gate-source voltage rises by only 8 to 19 mV and n5 falls by as much. M5 keeps at least 147 mV of margin, and the margin of M5C changes by less than 3 mV. The longer cascode has the higher gm/gds (96 to 162 against 73 to 111), so G5 falls to 2.7 to 7.5 nS and the gain rises by less than 0.0001. The output rises by 0.2 to 0.4 mV, and the mismatch spread does not change. This change leaves every function of the design in place, and no row or check moves outside its bounds. It stays as the fault entry `m5c_double_l`, which nothing catches, and as the row `fvf_sky130:faults:m5c_double_l` on `signoff/pending`.
 
 ## Known limits of the first cut
 
 - The input range is 30 to 42 % of the supply against the stretch row's 50 %. Below mid-input the replica sink and M6 run out of headroom, and above it M9.
-- M2C leaves saturation at ff_hot, as tabulated above.
-- The offset budget is met with little margin at ff_hot.
+- M2 and M2C fall short of their saturation margin at ff_hot, as tabulated above.
+- M5C at twice its length is a fault that no row or check can catch, because it leaves every function in place.
 - THD, noise, drive and the loop-gain probe are not benched yet.
