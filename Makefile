@@ -6,7 +6,7 @@ SHORT := $(if $(filter ihp-sg13g2,$(KIT)),sg13g2,$(if $(filter sky130,$(KIT)),sk
 # pip keeps its cache under build, so an empty or read-only HOME still installs
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 
-.PHONY: all venv lut bench-lut netlist layout check-rules signoff test clean
+.PHONY: all venv lut bench-lut netlist layout check-rules check-saturation signoff test clean
 
 all: venv netlist layout signoff
 
@@ -39,6 +39,9 @@ layout:
 # a copied project may come without its venv, and the machine's python has klayout too
 check-rules:
 	$(if $(wildcard $(PYTHON)),$(PYTHON),$${PYTHON_EXE:?neither $(PYTHON) nor PYTHON_EXE is there}) rules/guard_ring.py build/gds/$(SHORT)/fvf_follower.gds
+
+check-saturation:
+	$(PYTHON) -m lofvf.saturation signoff/fvf_$(SHORT).toml --kit $(KIT)
 
 signoff:
 	$(PYTHON) -m lofvf.cli signoff --kit $(KIT)

@@ -8,6 +8,7 @@ lofvf sizes, draws and characterises flipped voltage follower (FVF) cells on the
 |---|---|
 | `make` | sets up `.venv`, writes the netlist, draws the layout and runs the sign-off, on the default kit sky130 |
 | `make test` | runs the tests |
+| `make check-saturation` | prints VDS, VDSsat and the saturation margin of every transistor at mid-input at every corner of the configuration, on the schematic netlist, and exits 1 when one falls short |
 
 The follower is drawn on sky130 only so far; `KIT=ihp-sg13g2` is accepted by the Makefile but finds no design yet, and its rows stand on `signoff/pending`. Build output goes under `build/`, which is never committed, and `make clean` removes it.
 
@@ -37,4 +38,4 @@ Every command takes `--kit` with one of the two names and defaults to sky130. Pa
 | `lofvf signoff` | `signoff run signoff/fvf_<short>.toml`, output and exit status passed through | built |
 | `lofvf views` | symbol, LEF, Verilog-A and datasheet | on `signoff/pending` |
 
-A command that is not built yet says so on stderr and exits with status 2. Arguments after `--` on `lofvf signoff` go to `signoff run`, as in `lofvf signoff -- --only drc`.
+`python -m lofvf` runs the same command. A command that is not built yet says so on stderr and exits with status 2. Arguments after `--` on `lofvf signoff` go to `signoff run`, as in `lofvf signoff -- --only drc`.
