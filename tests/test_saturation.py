@@ -72,13 +72,13 @@ CASE_ROLES = {"M1": "saturated", "M3": "saturated"}
 
 
 def test_records_are_read():
-    margins = saturation.parse((CASES / "two_devices.log").read_text(), DEVICES, CASE_ROLES)
+    margins = saturation.parse((CASES / "two_devices.txt").read_text(), DEVICES, CASE_ROLES)
     assert [item.device for item in margins] == ["M1", "M3"]
     assert margins[0].vds == pytest.approx(-0.153)
     assert margins[1].margin == pytest.approx(1.112 - 0.122)
 
 
-@pytest.mark.parametrize("case", ["garbled.log", "missing_device.log", "repeated_device.log", "empty.log"])
+@pytest.mark.parametrize("case", ["garbled.txt", "missing_device.txt", "repeated_device.txt", "empty.txt"])
 def test_broken_records_fail(case):
     with pytest.raises(SaturationError):
         saturation.parse((CASES / case).read_text(), DEVICES, CASE_ROLES)
