@@ -178,3 +178,15 @@ def test_saturated_at_mid_input(corner, device, factory):
         f"{device} at {corner.name}: VDS {abs(item.vds):.3f} V against {item.required:.3f} V "
         f"({item.role}), {1000 * item.margin:+.1f} mV\n" + saturation.table([(corner.name, margins)])
     )
+
+
+def test_first_cut_falls_short_only_at_ff_hot(tmp_path):
+    # S1 of the sizing review expected M2C alone; M2 is 7 mV short there as well
+    roles = saturation.read_roles(ROLES)
+    first_cut = ROOT / "tests" / "cases" / "fvf_follower_sky130_first_cut.spice"
+    locked = config.corners(config.load(ROOT / "signoff" / "fvf_sky130.limits.toml", root=ROOT))
+    short = set()
+    for corner in locked:
+        margins = saturation.measure("sky130", corner, first_cut, roles, tmp_path / corner.name, OPTIONS)
+        short |= {(corner.name, item.device) for item in margins if item.margin < 0}
+    assert short == {("ff_hot", "M2"), ("ff_hot", "M2C")}
