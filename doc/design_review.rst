@@ -102,3 +102,8 @@ Findings against the architecture, each with the case that fails, its severity, 
      - low
      - The startup bench lists startup_mv under as_printed, as the slew bench does settle_mv, because the figure is printed in mV as it stands.
      - ``signoff/fvf_sky130.toml`` (startup bench).
+   * - S2
+     - fs at 1.6 V and 125 C had a nominal offset of -21.4 mV and 33 of 40 passing mismatch samples, and neither the sizing nor ``signoff run`` sampled it.
+     - high
+     - fs_hot is a corner of ``signoff/fvf_sky130.toml``, so every row holds there after extraction, with its own yield row yield_fs_hot of 40 samples. The locked pending list takes no row of a new name, so yield_fs_hot is a stretch row until a sizing meets it, and its miss stands under ``lofvf:crossings:sky130``. After extraction with wire resistance it gives 32 of 40 (0.80), and 30 of 40 on the schematic. The cause is the replica headroom: at fs_hot M2C has 102 mV across it against a VDSsat of 168 mV.
+     - ``signoff run signoff/fvf_sky130.toml`` (the row is measured and printed), tests/test_saturation.py (M2 and M2C at fs_hot as strict expected failures). The sizing's confirmation at fs_hot is not built yet.

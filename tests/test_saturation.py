@@ -148,10 +148,12 @@ def test_figures_against_the_operating_point(tmp_path):
 # the follower at every corner
 
 # the replica diode needs VSG2 to hold M2 and M2C saturated, and at ff_hot the
-# low-threshold PMOS gives only about 0.29 V, which sizing has to mend
+# low-threshold PMOS gives only about 0.29 V, which sizing has to mend; fs_hot is worse
 MISSES = {
     ("ff_hot", "M2"): "M2 at ff_hot: VDS 0.142 V against VDSsat 0.148 V",
     ("ff_hot", "M2C"): "M2C at ff_hot: VDS 0.156 V against VDSsat 0.146 V plus 50 mV",
+    ("fs_hot", "M2"): "M2 at fs_hot: VDS 0.141 V against VDSsat 0.155 V",
+    ("fs_hot", "M2C"): "M2C at fs_hot: VDS 0.102 V against VDSsat 0.168 V plus 50 mV",
 }
 
 

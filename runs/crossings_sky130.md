@@ -29,3 +29,5 @@ Every binding row holds at every crossing corner on nominal devices. The offset 
 | ff_hot_nom | -20.4 to 2.8 | 5.6 | 40 of 40 |
 
 fs_hot is not one of the yield row's corners, but a block that yields 0.825 there is short of the row's 0.90. The case stands as a listed miss on the pending list under `lofvf:crossings:sky130` until the replica headroom at hot, fast PMOS corners is reworked.
+
+fs_hot has since become a corner of `signoff/fvf_sky130.toml`, with its own yield row. On the layout extracted with wire resistance, `signoff sim signoff/fvf_sky130.toml BENCH --corner fs_hot` gave an offset of -21.8 mV, gain 0.952, rout 269 ohm, bandwidth 16.9 MHz, sr_rise 7.3 and sr_fall 15.7 V/us, and a start-up error of 21.8 mV, and the mismatch bench with 40 samples passed 32 (0.80, offset sigma 5.45 mV). On the schematic it passed 30 of 40 (0.75). The saturation check puts M2C at fs_hot 66 mV into its linear region, which is where the offset comes from.
