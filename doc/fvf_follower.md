@@ -220,6 +220,6 @@ At twice its length M5C has half its W/L, but its threshold is 16 to 22 mV lower
 ## Known limits of the first cut
 
 - The input range is 30 to 42 % of the supply against the stretch row's 50 %. Below mid-input the replica sink and M6 run out of headroom, and above it M9.
-- M2 and M2C fall short of their saturation margin at ff_hot, as tabulated above.
+- M2 and M2C fall short of their saturation margin at ff_hot, as tabulated above, and at the own corner fs_hot (fs, 1.6 V, 125 C), where M2C has 102 mV against a VDSsat of 168 mV. The offset there is -21.8 mV after extraction and the mismatch yield 0.80 of 40, below its own row (yield_fs_hot, a stretch row until the sizing meets it).
 - M5C at twice its length is a fault that no row or check can catch, because it leaves every function in place.
 - THD, noise, drive and the loop-gain probe are not benched yet.
