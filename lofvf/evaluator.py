@@ -442,22 +442,27 @@ class Evaluator:
             values[name] = number(value, keys[name])
         return values
 
-    def evaluate(self, sizes, corners=None):
+    def evaluate(self, sizes, corners=None, benches=None):
+        """Figures of one sizing at each corner, by corner and bench; a failed bench has no figures."""
         names = list(self.corners) if corners is None else list(corners)
         unknown = [name for name in names if name not in self.corners]
         if unknown:
             raise EvaluatorError(f"no corner named {', '.join(unknown)}; the corners are {', '.join(self.corners)}")
+        chosen = list(self.benches) if benches is None else list(benches)
+        unknown = [name for name in chosen if name not in self.benches]
+        if unknown:
+            raise EvaluatorError(f"no bench named {', '.join(unknown)}; the benches are {', '.join(self.benches)}")
         result = Evaluation()
         try:
             values = self.candidate(sizes)
         except CandidateError as error:
-            result.failures = {name: {bench: str(error) for bench in self.benches} for name in names}
+            result.failures = {name: {bench: str(error) for bench in chosen} for name in names}
             return result
         with self.lock:
             tasks = {
                 (corner, bench): self.pool.submit(self._run, corner, bench, values)
                 for corner in names
-                for bench in self.benches
+                for bench in chosen
             }
             for (corner, bench), task in tasks.items():
                 reply, seconds = task.result()
