@@ -1,0 +1,4 @@
+** a transistor without its width
+.subckt fvf_follower vdd vss in out ibias
+XM1 m1d g out in sky130_fd_pr__pfet_01v8_lvt L=2 nf=16 m=1
+.ends
