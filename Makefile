@@ -6,7 +6,7 @@ SHORT := $(if $(filter ihp-sg13g2,$(KIT)),sg13g2,$(if $(filter sky130,$(KIT)),sk
 # pip keeps its cache under build, so an empty or read-only HOME still installs
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 
-.PHONY: all venv lut bench-lut netlist layout check-rules check-saturation signoff test clean
+.PHONY: all venv lut bench-lut bench-evaluator netlist layout check-rules check-saturation signoff test clean
 
 all: venv netlist layout signoff
 
@@ -28,6 +28,9 @@ lut:
 
 bench-lut:
 	$(PYTHON) -m lofvf.lut bench runs/lut.md 1,$(BENCH_JOBS) -- $(LUT) --kit sky130 --dev pfet_01v8_lvt --L 0.35,0.5,1.0 --vbs=-0.3:0.3
+
+bench-evaluator:
+	$(PYTHON) -m lofvf.evaluator signoff/fvf_$(SHORT).toml --kit $(KIT) --corner tt_low --corner ss_hot --candidates 5 --jobs 2 --record runs/evaluator_$(SHORT).md
 
 netlist:
 	mkdir -p build/netlist/$(SHORT) $(HOME)/.xschem

@@ -1,16 +1,19 @@
+import argparse
 import ctypes
 import ctypes.util
 import math
 import multiprocessing
 import os
 import re
+import statistics
+import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lofvf import config, ngspice
+from lofvf import config, kits, ngspice
 
 SEED = 1
 CELL = "fvf_follower"
@@ -202,6 +205,7 @@ class Simulator:
     def __init__(self, path):
         self.output = []
         self.faults = []
+        self.log = []
         self.library = ctypes.CDLL(path)
         self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.library.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
@@ -232,6 +236,7 @@ class Simulator:
 
     def take(self):
         lines, self.output = self.output, []
+        self.log += lines
         return lines
 
     def trouble(self, lines):
@@ -241,7 +246,6 @@ class Simulator:
 
 
 def load(simulator, deck):
-    simulator.take()
     simulator.circuit(deck)
     lines = simulator.take()
     problem = simulator.trouble(lines)
@@ -249,7 +253,6 @@ def load(simulator, deck):
         raise CandidateError(f"the deck does not load: {problem}")
     if not any(COMPATIBILITY in line for line in lines):
         raise CandidateError(f"ngspice did not print '{COMPATIBILITY}', so set ngbehavior=hsa is not in force")
-    return lines
 
 
 def resize(simulator, sizes, probes):
@@ -262,15 +265,14 @@ def resize(simulator, sizes, probes):
         raise CandidateError(f"the sizes do not load: {problem}")
     if not any(RESET in line for line in lines):
         raise CandidateError("reset did not load the circuit again")
-    if probes:
-        # one print per device, since a print line of a few thousand characters comes back garbled
-        for group in probes:
-            simulator.command("print " + " ".join(group))
-        lines = simulator.take()
-        problem = simulator.trouble(lines)
-        if problem:
-            raise CandidateError(f"the sizes of the loaded circuit cannot be read: {problem}")
-        check(lines, sizes)
+    # one print per device, since a print line of a few thousand characters comes back garbled
+    for group in probes:
+        simulator.command("print " + " ".join(group))
+    lines = simulator.take()
+    problem = simulator.trouble(lines)
+    if problem:
+        raise CandidateError(f"the sizes of the loaded circuit cannot be read: {problem}")
+    check(lines, sizes)
 
 
 def check(lines, sizes):
@@ -300,21 +302,24 @@ def serve(connection, folder, path):
         if request[0] == "stop":
             break
         started = time.perf_counter()
-        reply = {"ok": True, "log": []}
+        simulator.log = []
+        reply = {"ok": True}
         try:
             if request[0] == "load":
-                reply["log"] = load(simulator, request[1])
+                load(simulator, request[1])
                 reply["load"] = time.perf_counter() - started
             else:
                 _, sizes, probes, control, required = request
                 resize(simulator, sizes, probes)
                 resized = time.perf_counter()
+                # reset parses the stored deck again but does not run its .control section, so the
+                # section is sourced as a script; its plots go afterwards, so that a name the next
+                # candidate fails to make cannot be read from this one
                 simulator.command(f"source {control}")
                 lines = simulator.take()
                 problem = simulator.trouble(lines)
                 simulator.command("destroy all")
                 simulator.take()
-                reply["log"] = lines
                 reply["reset"] = resized - started
                 reply["run"] = time.perf_counter() - resized
                 if problem:
@@ -331,6 +336,7 @@ def serve(connection, folder, path):
         except CandidateError as error:
             reply["ok"] = False
             reply["message"] = str(error)
+        reply["log"] = simulator.log
         connection.send(reply)
         if not reply["ok"]:
             break
@@ -385,10 +391,10 @@ class Evaluator:
         self.benches = self._benches(loaded)
         text, self.sizes = parametrise(netlist)
         self.defaults = {size.name: number(size.default, size.key) for size in self.sizes}
-        self.probes = {}
+        probes = {}
         for size, model in self._transistors(netlist):
-            self.probes.setdefault(size.device, []).append(f"@m.{INSTANCE}.x{size.device}.m{model}[{size.key}]")
-        self.probes = list(self.probes.values())
+            probes.setdefault(size.device, []).append(f"@m.{INSTANCE}.x{size.device}.m{model}[{size.key}]")
+        self.probes = list(probes.values())
         self.folder.mkdir(parents=True, exist_ok=True)
         self.netlist = self.folder / f"{CELL}.spice"
         self.netlist.write_text(text)
@@ -502,6 +508,7 @@ class Evaluator:
         except ngspice.NgspiceError as error:
             raise EvaluatorError(str(error)) from None
         worker = Worker(self.context, self.folder / corner / bench, self.short, deck, self.path)
+        # a first line of *ng_script makes ngspice run every line as a command, with no circuit to load
         (worker.folder / "control.sp").write_text("*ng_script\n" + "\n".join(control) + "\n")
         reply = worker.ask(("load", deck))
         (worker.folder / "load.log").write_text("".join(line + "\n" for line in reply.get("log", [])))
@@ -522,3 +529,111 @@ class Evaluator:
 
     def __exit__(self, *exception):
         self.close()
+
+
+# timing record
+
+def resident(process):
+    try:
+        text = Path(f"/proc/{process.pid}/status").read_text()
+    except OSError:
+        return math.nan
+    return int(text.split("VmRSS:")[1].split()[0]) / 1024
+
+
+def widened(sizes, step):
+    return {size.name: size.default * (1 + step) for size in sizes if size.key == "w"}
+
+
+def timing(evaluator, corners, count):
+    """Seconds of each bench over count candidates, each a little wider than the last."""
+    load = os.getloadavg()[0]
+    rows = {}
+    walls = []
+    failures = []
+    for index in range(count):
+        started = time.perf_counter()
+        result = evaluator.evaluate(widened(evaluator.sizes, 0.02 * index), corners)
+        walls.append(time.perf_counter() - started)
+        failures += [f"candidate {index}, {corner} {bench}: {message}"
+                     for corner, benches in result.failures.items() for bench, message in benches.items()]
+        for corner, benches in result.seconds.items():
+            for bench, seconds in benches.items():
+                rows.setdefault(bench, []).append(seconds)
+    memory = [resident(worker.process) for worker in evaluator.workers.values()]
+    return rows, walls, memory, failures, (load, os.getloadavg()[0])
+
+
+def record(path, command, evaluator, corners, count, rows, walls, memory, load):
+    def mean(values):
+        values = [value for value in values if not math.isnan(value)]
+        return statistics.fmean(values) if values else math.nan
+
+    lines = [
+        "# Evaluator timing",
+        "",
+        f"This record is written by `{command}`. It evaluates {count} candidates at {', '.join(corners)} with "
+        f"{evaluator.jobs} simulations at once, the first at the schematic's sizes and each next one with every "
+        "width 2 % wider. Each corner and bench has its own process with one loaded libngspice: with two bench "
+        "circuits in one ngspice 45, a reset of one frees the stored deck of the other, whose alterparam then "
+        "says 'No internal deck available' and whose reset loads the first bench's circuit. A load is paid once "
+        "per process; a candidate pays the alterparam and reset of every size and the bench's .control section."
+        f" The machine has {os.cpu_count()} cores, "
+        f"and ngspice is {ngspice.version()}. Other work shares the machine: its one-minute load average was "
+        f"{load[0]:.1f} at the start and {load[1]:.1f} at the end.",
+        "",
+        "| bench | load, once (s) | alterparam and reset (s) | .control section (s) | per candidate (s) |",
+        "|---|---|---|---|---|",
+    ]
+    for bench, samples in rows.items():
+        load = mean([sample["load"] for sample in samples if "load" in sample])
+        reset = mean([sample["reset"] for sample in samples])
+        run = mean([sample["run"] for sample in samples])
+        total = mean([sample["total"] for sample in samples])
+        lines.append(f"| {bench} | {load:.3f} | {reset:.3f} | {run:.3f} | {total:.3f} |")
+    lines += [
+        "",
+        f"Wall time of a candidate at {len(corners)} corner(s): first {walls[0]:.2f} s with the loads, "
+        f"then {mean(walls[1:]):.2f} s on average. Resident memory of a simulator process: "
+        f"{min(memory):.0f} to {max(memory):.0f} MB over {len(memory)} processes.",
+        "",
+    ]
+    Path(path).write_text("\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lofvf.evaluator")
+    parser.add_argument("configuration")
+    parser.add_argument("--kit", default=kits.DEFAULT)
+    parser.add_argument("--netlist")
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--candidates", type=int, default=5)
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--folder", default="build/evaluator")
+    parser.add_argument("--record")
+    args = parser.parse_args(argv)
+
+    try:
+        short = kits.short(args.kit)
+        netlist = args.netlist or f"build/netlist/{short}/fvf_follower.spice"
+        if args.candidates < 2:
+            raise EvaluatorError("at least 2 candidates are needed, the first one pays the loads")
+        with Evaluator(short, args.configuration, netlist, args.folder, args.jobs) as evaluator:
+            corners = args.corner or list(evaluator.corners)
+            rows, walls, memory, failures, load = timing(evaluator, corners, args.candidates)
+            if args.record:
+                command = "python -m lofvf.evaluator " + " ".join(argv if argv is not None else sys.argv[1:])
+                record(args.record, command, evaluator, corners, args.candidates, rows, walls, memory, load)
+    except (kits.KitError, config.ConfigError, EvaluatorError, OSError) as error:
+        print(f"evaluator: {' '.join(str(error).split())}", file=sys.stderr)
+        return 2
+
+    for bench, samples in rows.items():
+        print(f"{bench}: " + ", ".join(f"{sample['total']:.3f}" for sample in samples) + " s")
+    for failure in failures:
+        print(failure)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,6 +9,7 @@ lofvf sizes, draws and characterises flipped voltage follower (FVF) cells on the
 | `make` | sets up `.venv`, writes the netlist, draws the layout and runs the sign-off, on the default kit sky130 |
 | `make test` | runs the tests |
 | `make check-saturation` | prints VDS, VDSsat and the saturation margin of every transistor at mid-input at every corner of the configuration, on the schematic netlist, and exits 1 when one falls short |
+| `make bench-evaluator` | times the evaluator that `lofvf size` will call (every bench of the configuration per candidate, one loaded libngspice per corner and bench) at tt_low and ss_hot, into `runs/evaluator_<short>.md` |
 
 The follower is drawn on sky130 only so far; `KIT=ihp-sg13g2` is accepted by the Makefile but finds no design yet, and its rows stand on `signoff/pending`. Build output goes under `build/`, which is never committed, and `make clean` removes it.
 
