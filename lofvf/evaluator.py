@@ -585,13 +585,19 @@ def record(path, command, evaluator, corners, count, rows, walls, memory, load):
         "| bench | load, once (s) | alterparam and reset (s) | .control section (s) | per candidate (s) |",
         "|---|---|---|---|---|",
     ]
+    loaded = reloaded = 0.0
     for bench, samples in rows.items():
         load = mean([sample["load"] for sample in samples if "load" in sample])
         reset = mean([sample["reset"] for sample in samples])
         run = mean([sample["run"] for sample in samples])
         total = mean([sample["total"] for sample in samples])
+        loaded += total
+        reloaded += load + run
         lines.append(f"| {bench} | {load:.3f} | {reset:.3f} | {run:.3f} | {total:.3f} |")
     lines += [
+        "",
+        f"At one corner a candidate spends {loaded:.2f} s in the benches. Loading each bench's deck again for "
+        f"every candidate, as one process per corner would have to, costs {reloaded:.2f} s.",
         "",
         f"Wall time of a candidate at {len(corners)} corner(s): first {walls[0]:.2f} s with the loads, "
         f"then {mean(walls[1:]):.2f} s on average. Resident memory of a simulator process: "
