@@ -179,10 +179,18 @@ def figures_of(lines):
 
 
 def trouble(lines):
-    for line in lines:
+    for index, line in enumerate(lines):
         if ngspice.FAILURE.search(line):
-            return line.split(" ", 1)[-1].strip()
+            message = plain(line)
+            # ngspice names the card and the reason on the two lines after such an error
+            if message.endswith(":"):
+                message = " ".join([message] + [plain(after)[:100] for after in lines[index + 1:index + 3]])
+            return message
     return None
+
+
+def plain(line):
+    return " ".join(line.split(" ", 1)[-1].split())
 
 
 def library_path():
@@ -279,7 +287,7 @@ def check(lines, sizes):
     # the loaded circuit must carry the candidate's sizes, since a failed reset can leave the last one
     seen = 0
     for line in lines:
-        match = PROBE.match(line.split(" ", 1)[-1].strip())
+        match = PROBE.match(plain(line))
         if not match:
             continue
         key = match[2].lower()

@@ -142,7 +142,7 @@ def test_unparsable_size_fails_and_the_next_candidate_is_its_own(follower):
 
     assert bad.failed
     assert set(bad.failures[CORNER]) == set(benches)
-    assert all("do not load" in message for message in bad.failures[CORNER].values()), bad.failures
+    assert all("could not find a valid modelname" in message for message in bad.failures[CORNER].values()), bad.failures
     assert bad.figures == {}
     assert figures(after) == figures(before)
     for bench in benches:
@@ -161,6 +161,17 @@ def test_same_candidate_twice_gives_the_same_figures(follower):
     first = figures(evaluated(follower, "wider", WIDER))
     second = figures(follower.evaluate(WIDER, [CORNER]))
     assert first == second
+
+
+def test_simulators_run_as_the_signoff_decks_do(follower):
+    evaluated(follower, "schematic", {})
+    for bench in follower.benches:
+        folder = follower.folder / CORNER / bench
+        assert (folder / ".spiceinit").read_text().splitlines() == ["set num_threads=1", "set ngbehavior=hsa"]
+        assert evaluator.COMPATIBILITY in (folder / "load.log").read_text()
+        deck = (folder / "circuit.sp").read_text().splitlines()
+        assert ".option seed=1" in deck and ".option klu" in deck
+        assert deck.index(".option klu") < deck.index(f".include {follower.netlist}") < deck.index("x1 vdd 0 in out ibias fvf_follower")
 
 
 def test_seconds_of_each_bench_are_measured(follower):
