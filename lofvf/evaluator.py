@@ -16,6 +16,8 @@ from pathlib import Path
 from lofvf import config, kits, ngspice
 
 SEED = 1
+# a bench may take this long per candidate unless its entry in the configuration gives minutes
+MINUTES = 10
 CELL = "fvf_follower"
 INSTANCE = "x1"
 
@@ -364,9 +366,12 @@ class Worker:
         self.process.start()
         child.close()
 
-    def ask(self, request):
+    def ask(self, request, seconds=None):
         try:
             self.connection.send(request)
+            if not self.connection.poll(seconds):
+                self.process.terminate()
+                return {"ok": False, "message": f"the bench ran past {seconds:g} s and was stopped", "log": []}
             return self.connection.recv()
         except (EOFError, OSError, BrokenPipeError):
             return {"ok": False, "message": f"the simulator process ended with status {self.process.exitcode}", "log": []}
@@ -425,7 +430,11 @@ class Evaluator:
                 raise EvaluatorError(f"bench {name}: the deck {deck} is not there")
             circuit, control = split(name, path)
             required = [row["figure"].split(".", 1)[1] for row in rows if row.get("figure", "").startswith(f"{name}.")]
-            benches[name] = (circuit, control, required)
+            try:
+                limit = 60 * float(entry.get("minutes", MINUTES))
+            except (TypeError, ValueError):
+                raise EvaluatorError(f"bench {name}: minutes = {entry['minutes']!r} is not a number") from None
+            benches[name] = (circuit, control, required, limit)
         if not benches:
             raise EvaluatorError("the configuration names no bench")
         return benches
@@ -496,7 +505,8 @@ class Evaluator:
             worker = self._start(corner, bench)
             seconds["load"] = time.perf_counter() - started
         started = time.perf_counter()
-        reply = worker.ask(("run", values, self.probes, "control.sp", self.benches[bench][2]))
+        _, _, required, limit = self.benches[bench]
+        reply = worker.ask(("run", values, self.probes, "control.sp", required), limit)
         seconds["reset"] = reply.get("reset", math.nan)
         seconds["run"] = reply.get("run", math.nan)
         seconds["total"] = time.perf_counter() - started
@@ -510,7 +520,7 @@ class Evaluator:
         return reply, seconds
 
     def _start(self, corner, bench):
-        circuit, control, _ = self.benches[bench]
+        circuit, control, _, _ = self.benches[bench]
         try:
             deck = assemble(self.short, self.corners[corner], self.options, self.netlist, circuit, bench)
         except ngspice.NgspiceError as error:
@@ -518,7 +528,7 @@ class Evaluator:
         worker = Worker(self.context, self.folder / corner / bench, self.short, deck, self.path)
         # a first line of *ng_script makes ngspice run every line as a command, with no circuit to load
         (worker.folder / "control.sp").write_text("*ng_script\n" + "\n".join(control) + "\n")
-        reply = worker.ask(("load", deck))
+        reply = worker.ask(("load", deck), self.benches[bench][3])
         (worker.folder / "load.log").write_text("".join(line + "\n" for line in reply.get("log", [])))
         if not reply["ok"]:
             worker.close()

@@ -227,6 +227,7 @@ def faulty(tmp_path_factory):
         pytest.param("silent", "printed no figure", id="no_figure"),
         pytest.param("unreadable", "unreadable figure gain = nan", id="unreadable"),
         pytest.param("quits", "quit with status 1", id="quits"),
+        pytest.param("endless", "ran past 3 s and was stopped", id="endless"),
     ],
 )
 def test_misbehaving_bench_fails_the_candidate(faulty, bench, says):

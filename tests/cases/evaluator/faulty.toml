@@ -11,3 +11,8 @@ deck = "tests/cases/evaluator/unreadable.sp"
 [[bench]]
 name = "quits"
 deck = "tests/cases/evaluator/quits.sp"
+
+[[bench]]
+name = "endless"
+deck = "tests/cases/evaluator/endless.sp"
+minutes = 0.05
