@@ -57,6 +57,14 @@ class Evaluation:
 
 
 @dataclass(frozen=True)
+class Bench:
+    circuit: list
+    control: list
+    required: list
+    seconds: float
+
+
+@dataclass(frozen=True)
 class Size:
     name: str
     device: str
@@ -431,10 +439,10 @@ class Evaluator:
             circuit, control = split(name, path)
             required = [row["figure"].split(".", 1)[1] for row in rows if row.get("figure", "").startswith(f"{name}.")]
             try:
-                limit = 60 * float(entry.get("minutes", MINUTES))
+                seconds = 60 * float(entry.get("minutes", MINUTES))
             except (TypeError, ValueError):
                 raise EvaluatorError(f"bench {name}: minutes = {entry['minutes']!r} is not a number") from None
-            benches[name] = (circuit, control, required, limit)
+            benches[name] = Bench(circuit, control, required, seconds)
         if not benches:
             raise EvaluatorError("the configuration names no bench")
         return benches
@@ -505,8 +513,8 @@ class Evaluator:
             worker = self._start(corner, bench)
             seconds["load"] = time.perf_counter() - started
         started = time.perf_counter()
-        _, _, required, limit = self.benches[bench]
-        reply = worker.ask(("run", values, self.probes, "control.sp", required), limit)
+        reply = worker.ask(("run", values, self.probes, "control.sp", self.benches[bench].required),
+                           self.benches[bench].seconds)
         seconds["reset"] = reply.get("reset", math.nan)
         seconds["run"] = reply.get("run", math.nan)
         seconds["total"] = time.perf_counter() - started
@@ -520,15 +528,15 @@ class Evaluator:
         return reply, seconds
 
     def _start(self, corner, bench):
-        circuit, control, _, _ = self.benches[bench]
+        entry = self.benches[bench]
         try:
-            deck = assemble(self.short, self.corners[corner], self.options, self.netlist, circuit, bench)
+            deck = assemble(self.short, self.corners[corner], self.options, self.netlist, entry.circuit, bench)
         except ngspice.NgspiceError as error:
             raise EvaluatorError(str(error)) from None
         worker = Worker(self.context, self.folder / corner / bench, self.short, deck, self.path)
         # a first line of *ng_script makes ngspice run every line as a command, with no circuit to load
-        (worker.folder / "control.sp").write_text("*ng_script\n" + "\n".join(control) + "\n")
-        reply = worker.ask(("load", deck), self.benches[bench][3])
+        (worker.folder / "control.sp").write_text("*ng_script\n" + "\n".join(entry.control) + "\n")
+        reply = worker.ask(("load", deck), entry.seconds)
         (worker.folder / "load.log").write_text("".join(line + "\n" for line in reply.get("log", [])))
         if not reply["ok"]:
             worker.close()
