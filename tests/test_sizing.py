@@ -1,0 +1,144 @@
+import math
+
+import pytest
+
+from lofvf import margins, sizing
+from lofvf.margins import Row
+
+
+class Variable:
+    def __init__(self, name, low, high, step):
+        self.name, self.low, self.high, self.step = name, low, high, step
+
+
+class Spec:
+    # a pair whose fingers raise the gain and the current, and a length that lowers the current
+    margins = {"gain": 0.02}
+
+    def sizes(self, values):
+        return {"M1": {"W": 5.0 * values["pair.fingers"], "L": values["pair.length"], "nf": values["pair.fingers"]}}
+
+
+VARIABLES = [Variable("pair.fingers", 2, 16, 1), Variable("pair.length", 0.5, 2.0, 0.01)]
+ROWS = [Row("gain", "ac", "gain", low=0.90), Row("iq", "dc", "iq_ua", high=80.0)]
+
+
+class Evaluation:
+    def __init__(self, figures, failures=None):
+        self.figures, self.failures = figures, failures or {}
+
+    @property
+    def failed(self):
+        return bool(self.failures)
+
+
+class Evaluator:
+    def __init__(self, broken=()):
+        self.broken = set(broken)
+        self.calls = []
+
+    def evaluate(self, parameters, corners=None):
+        self.calls.append(dict(parameters))
+        fingers, length = parameters["nf_m1"], parameters["l_m1"]
+        if fingers in self.broken:
+            return Evaluation({}, {"tt": {"ac": "did not converge"}})
+        gain = 1 - 0.6 / fingers
+        iq = 20 + 4 * fingers / length
+        return Evaluation({name: {"ac": {"gain": gain}, "dc": {"iq_ua": iq}} for name in ("tt", "ff_hot")})
+
+
+def iq(figures):
+    return max(corner["dc"]["iq_ua"] for corner in figures.values())
+
+
+def problem(evaluator):
+    return sizing.Problem(Spec(), evaluator, ROWS, iq, 80.0, corners=["tt", "ff_hot"])
+
+
+def test_parameters_follow_the_evaluator_names():
+    assert sizing.parameters({"M1": {"W": 80.0, "L": 2.0, "nf": 16}, "RD": {"L": 33.0}}) == {
+        "w_m1": 80.0, "l_m1": 2.0, "nf_m1": 16, "l_rd": 33.0
+    }
+
+
+def test_space_rounds_to_steps_and_bounds():
+    space = sizing.Space(VARIABLES)
+    assert space.values([0.0, 1.0]) == {"pair.fingers": 2, "pair.length": 2.0}
+    assert space.values([1.2, -0.3]) == {"pair.fingers": 16, "pair.length": 0.5}
+    assert space.values(space.point({"pair.fingers": 9, "pair.length": 1.23})) == {"pair.fingers": 9, "pair.length": 1.23}
+
+
+@pytest.mark.parametrize(
+    "worst, objective, feasible",
+    [(0.001, 79.0, True), (-0.001, 20.0, False), (None, 20.0, False)],
+)
+def test_a_shortfall_outweighs_every_objective(worst, objective, feasible):
+    assert (sizing.cost(worst, objective, 80.0) <= 1.0) == feasible
+
+
+def test_feasible_candidates_rank_by_objective():
+    assert sizing.cost(0.1, 40.0, 80.0) < sizing.cost(0.1, 60.0, 80.0)
+    assert sizing.cost(-0.01, 40.0, 80.0) < sizing.cost(-0.02, 40.0, 80.0)
+
+
+def test_row_just_past_its_margin_is_short():
+    outcome = problem(Evaluator())({"pair.fingers": 8, "pair.length": 2.0})
+    # gain 0.925 against 0.90 plus 2 %, 0.918
+    assert outcome.worst.margin > 0
+    outcome = problem(Evaluator())({"pair.fingers": 7, "pair.length": 2.0})
+    # gain 0.914 falls short of 0.918
+    assert outcome.worst.row == "gain" and outcome.worst.margin < 0
+
+
+def test_failed_candidate_is_worst_never_zero():
+    outcome = problem(Evaluator(broken={8}))({"pair.fingers": 8, "pair.length": 2.0})
+    assert outcome.failed and outcome.worst is None
+    assert outcome.cost == sizing.cost(margins.FAILED, math.inf, 80.0)
+    assert outcome.cost > problem(Evaluator())({"pair.fingers": 2, "pair.length": 0.5}).cost
+
+
+def test_refinement_meets_the_rows_and_lowers_the_current():
+    start = {"pair.fingers": 4, "pair.length": 1.0}
+    best, count = sizing.refine(problem(Evaluator()), sizing.Space(VARIABLES), start, seed=7, evaluations=60)
+    assert count <= 60
+    assert best.worst.margin >= 0
+    assert best.objective < problem(Evaluator())({"pair.fingers": 8, "pair.length": 1.0}).objective
+
+
+def test_same_seed_same_result():
+    start = {"pair.fingers": 4, "pair.length": 1.0}
+    first = sizing.refine(problem(Evaluator()), sizing.Space(VARIABLES), start, seed=3, evaluations=30)
+    second = sizing.refine(problem(Evaluator()), sizing.Space(VARIABLES), start, seed=3, evaluations=30)
+    assert first[0].values == second[0].values and first[1] == second[1]
+
+
+def test_count_of_evaluations_is_a_cap():
+    evaluator = Evaluator()
+    start = {"pair.fingers": 4, "pair.length": 1.0}
+    _, count = sizing.refine(problem(evaluator), sizing.Space(VARIABLES), start, seed=1, evaluations=5)
+    assert count == 5 and len(evaluator.calls) == 5
+
+
+def test_failed_candidates_do_not_end_the_refinement():
+    start = {"pair.fingers": 4, "pair.length": 1.0}
+    best, _ = sizing.refine(problem(Evaluator(broken={4})), sizing.Space(VARIABLES), start, seed=7, evaluations=40)
+    assert not best.failed and best.worst.margin >= 0
+
+
+@pytest.mark.parametrize("evaluations", [0, -1])
+def test_no_evaluation_fails(evaluations):
+    with pytest.raises(sizing.SizingError):
+        sizing.refine(problem(Evaluator()), sizing.Space(VARIABLES), {"pair.fingers": 4, "pair.length": 1.0}, 1, evaluations)
+
+
+def test_empty_space_fails():
+    with pytest.raises(sizing.SizingError):
+        sizing.Space([])
+
+
+def test_progress_names_stage_count_and_margin(capsys):
+    start = {"pair.fingers": 8, "pair.length": 1.0}
+    sizing.refine(problem(Evaluator()), sizing.Space(VARIABLES), start, 1, 2, report=sizing.progress("refinement"))
+    lines = capsys.readouterr().err.splitlines()
+    assert lines[0].startswith("lofvf size: refinement 1 of 2, best worst margin +")
+    assert lines[-1].startswith("lofvf size: refinement 2 of 2")
