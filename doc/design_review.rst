@@ -107,3 +107,8 @@ Findings against the architecture, each with the case that fails, its severity, 
      - high
      - fs_hot is a corner of ``signoff/fvf_sky130.toml``, so every row holds there after extraction, with its own yield row yield_fs_hot of 40 samples. The locked pending list takes no row of a new name, so yield_fs_hot is a stretch row until a sizing meets it, and its miss stands under ``lofvf:crossings:sky130``. After extraction with wire resistance it gives 32 of 40 (0.80), and 30 of 40 on the schematic. The cause is the replica headroom: at fs_hot M2C has 102 mV across it against a VDSsat of 168 mV.
      - ``signoff run signoff/fvf_sky130.toml`` (the row is measured and printed), tests/test_saturation.py (M2 and M2C at fs_hot as strict expected failures). The sizing's confirmation at fs_hot is not built yet.
+   * - S1
+     - A saturation constraint on every device can never be met by MR, which carries no DC current, or by CZ, whose VDS is zero, and M2C needs far more width at ff_hot.
+     - high
+     - Each transistor has a role, and the saturation check holds only signal, bias and cascode transistors. On the first cut it finds M2 (7 mV) and M2C (40 mV) short at ff_hot and nothing else at the eight locked corners, where the finding expected M2C alone. The MOS capacitor's inversion and MR's resistance window are not checked yet.
+     - tests/test_saturation.py (test_first_cut_falls_short_only_at_ff_hot, on tests/cases/fvf_follower_sky130_first_cut.spice).
