@@ -4,6 +4,7 @@ import re
 import klayout.db as db
 import pytest
 
+from command import lofvf
 from lofvf.layout import LayoutError, build
 
 HERE = os.path.dirname(__file__)
@@ -57,12 +58,24 @@ REFUSED_EDITS = [
     (r"^XRD g vcp vss", "XRD g vcp vdd", "RD connects"),
     (r"^(XRD .*) mult=1 m=1", r"\1 mult=2 m=2", "draws single resistors"),
     (r"^(XRD .*) L=33 ", r"\1 L=33.333 ", "no equal segments"),
+    (r"^(XM1 .*?) W=80 nf=16 ", r"\1 W=75 nf=15 ", "M1 needs an even finger count to split into two units"),
+    (r"^(XM2 .*?) W=80 nf=16 ", r"\1 W=85 nf=17 ", "M2 needs an even finger count to split into two units"),
+    (r"^(XM5 .*?) W=20 nf=4 ", r"\1 W=15 nf=3 ", "M5 needs an even finger count to split over two rows"),
 ]
 
 
 @pytest.mark.parametrize("pattern, replacement, message", REFUSED_EDITS)
 def test_edited_netlist_refused(tmp_path, pattern, replacement, message):
     refused(tmp_path, edited(tmp_path, pattern, replacement), message)
+
+
+def test_odd_pair_refused_by_the_command(tmp_path):
+    netlist = edited(tmp_path, r"^(XM1 .*?) W=80 nf=16 ", r"\1 W=75 nf=15 ")
+    gds = tmp_path / "out" / "fvf_follower.gds"
+    result = lofvf("layout", "--kit", "sky130", "--netlist", netlist, "--out", str(gds), timeout=120)
+    assert result.returncode == 2
+    assert result.stderr.splitlines() == ["lofvf layout: M1 needs an even finger count to split into two units, it has 15"]
+    assert not gds.exists()
 
 
 def test_provisional_netlist_refused(tmp_path):
