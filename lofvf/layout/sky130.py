@@ -60,6 +60,9 @@ ROW_EXTRAS = {"cascode_upper": ("M3", "RD"), "cascode_lower": ("RZ",), "sink_upp
 PAIR_DUMMY_NET = "out"
 NMOS_DUMMY_NET = "vss"
 
+# sides of a MIM cap that the generator draws, in um
+MIM_SIDE = (2.0, 30.0)
+
 # a resistor is drawn as equal segments of at most this length in um, wired in series
 SEGMENT_MAX = 7.0
 SEGMENT_COUNT_MAX = 40
@@ -201,8 +204,9 @@ def read_devices(path):
                 raise LayoutError(f"{where}: {card.name} needs two plates")
             w = netlist.microns(netlist.size(card, "w", path))
             l = netlist.microns(netlist.size(card, "l", path))
-            if not (2.0 <= w <= 30.0 and 2.0 <= l <= 30.0):
-                raise LayoutError(f"{where}: {card.name} is {w} x {l} um, the generator draws 2 to 30 um")
+            low, high = MIM_SIDE
+            if not (low <= w <= high and low <= l <= high):
+                raise LayoutError(f"{where}: {card.name} is {w} x {l} um, the generator draws {low:g} to {high:g} um")
             caps += [CapUnit(snap(w), snap(l), nets[0], nets[1]) for _ in range(multiplier(card, path))]
             continue
         if model == RES:
@@ -293,6 +297,13 @@ def check_size(device, path):
         raise LayoutError(f"{path}: {device.name} has L={device.l} um, the generator alternates gate contacts under 0.26 um")
     if device.nf > 200:
         raise LayoutError(f"{path}: {device.name} has {device.nf} fingers, more than the layout draws")
+
+
+def units(name):
+    # the pair is split in two for ABBA, and the cascode and sink rows cross each device's halves
+    if name in PAIR_ROW + CASCODE_ROWS + SINK_ROWS:
+        return 2
+    return 1
 
 
 def unit(device, nf=None):
