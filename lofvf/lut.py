@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 import time
+import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,18 +24,21 @@ class LutError(ValueError):
 class Device:
     polarity: str
     min_length: float
+    max_length: float
+    min_width: float
 
 
+# lengths and finger widths in um, sky130's from its model bins, ihp-sg13g2's from its PCell limits
 DEVICES = {
     "sky130": {
-        "nfet_01v8": Device("nmos", 0.15),
-        "nfet_01v8_lvt": Device("nmos", 0.15),
-        "pfet_01v8": Device("pmos", 0.15),
-        "pfet_01v8_lvt": Device("pmos", 0.35),
+        "nfet_01v8": Device("nmos", 0.15, 20.0, 0.42),
+        "nfet_01v8_lvt": Device("nmos", 0.15, 20.0, 0.42),
+        "pfet_01v8": Device("pmos", 0.15, 20.0, 0.42),
+        "pfet_01v8_lvt": Device("pmos", 0.35, 20.0, 0.42),
     },
     "sg13g2": {
-        "sg13_lv_nmos": Device("nmos", 0.13),
-        "sg13_lv_pmos": Device("pmos", 0.13),
+        "sg13_lv_nmos": Device("nmos", 0.13, 10.0, 0.15),
+        "sg13_lv_pmos": Device("pmos", 0.13, 10.0, 0.15),
     },
 }
 
@@ -397,6 +401,18 @@ def build(kit, dev, lengths, vbs_range=(0.0, 0.0), vbs_step=VBS_STEP, jobs=1, ou
         for task in chunk:
             (folder / raw_name(*task)).unlink(missing_ok=True)
     return target
+
+
+def meta(table):
+    """The description stored with a table, read without loading its arrays."""
+    table = Path(table)
+    if not table.is_file():
+        raise LutError(f"no table at {table}, build it with lofvf lut")
+    try:
+        with np.load(table, allow_pickle=False) as data:
+            return json.loads(str(data["meta"]))
+    except (OSError, ValueError, KeyError, zipfile.BadZipFile) as error:
+        raise LutError(f"the table {table} cannot be read ({' '.join(str(error).split())})") from None
 
 
 def describe(table):
