@@ -1,0 +1,539 @@
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from lofvf import config, kits, lut
+from lofvf.layout import LayoutError, drawer
+from lofvf.layout import netlist as spice
+
+CELL = "fvf_follower"
+
+# signal, bias and cascode devices are sized from the tables and held to saturation
+SATURATED = ("signal", "bias")
+TABLE_ROLES = SATURATED + ("cascode",)
+MOS_ROLES = TABLE_ROLES + ("mos_capacitor", "pseudo_resistor")
+ROLES = MOS_ROLES + ("resistor", "capacitor")
+EXCLUDED = {
+    "mos_capacitor": "MOS capacitor, held to its inversion rather than to saturation",
+    "pseudo_resistor": "pseudo-resistor, held to a resistance window rather than to saturation",
+}
+OBJECTIVES = ("iq", "area")
+
+GROUP_KEYS = {"role", "devices", "ratio", "shared"}
+KIT_KEYS = {
+    "mos": {"model", "finger_width", "fingers", "length", "units", "devices"},
+    "resistor": {"model", "length", "devices"},
+    "capacitor": {"model", "side", "devices"},
+}
+
+# transistor lengths are chosen on a 10 nm grid
+LENGTH_STEP = 0.01
+GRID_TOLERANCE = 1e-6
+
+
+@dataclass(frozen=True)
+class Passive:
+    kind: str
+    width: float | None
+    low: float
+    high: float
+    step: float
+
+
+def _passives():
+    from lofvf.layout import sky130
+
+    # every length on a 0.1 um step from 1 to 70 um splits into equal segments of the layout
+    return {
+        "sky130": {
+            "res_high_po_0p35": Passive("resistor", sky130.RES_WIDTH, 1.0, 70.0, 0.1),
+            "cap_mim_m3_1": Passive("capacitor", None, *sky130.MIM_SIDE, 0.1),
+        },
+        "sg13g2": {
+            "rhigh": Passive("resistor", 0.5, 0.96, 1000.0, 0.01),
+            "cap_cmim": Passive("capacitor", None, 1.14, 1000.0, 0.01),
+        },
+    }
+
+
+PASSIVES = _passives()
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Variable:
+    name: str
+    low: float
+    high: float
+    step: float
+
+
+@dataclass
+class Group:
+    name: str
+    role: str
+    devices: tuple
+    ratio: dict
+    shared: bool
+    models: dict
+    finger_width: float | None = None
+    fingers: tuple | None = None
+    length: tuple | None = None
+    side: tuple | None = None
+    units: dict = field(default_factory=dict)
+
+    @property
+    def kind(self):
+        return self.role if self.role in ("resistor", "capacitor") else "mos"
+
+
+@dataclass
+class Spec:
+    path: Path
+    kit: str
+    objective: str
+    margins: dict
+    groups: list
+    rows: dict
+    corners: list
+
+    def group(self, device):
+        return next(group for group in self.groups if device in group.devices)
+
+    def role(self, device):
+        return self.group(device).role
+
+    def variables(self):
+        found = []
+        for group in self.groups:
+            scopes = [group.name] if group.shared else [f"{group.name}.{device}" for device in group.devices]
+            for scope in scopes:
+                if group.kind == "mos":
+                    found.append(Variable(f"{scope}.fingers", *group.fingers, 1))
+                    found.append(Variable(f"{scope}.length", *group.length, LENGTH_STEP))
+                elif group.kind == "resistor":
+                    found.append(Variable(f"{scope}.length", *group.length, passive(self.kit, group, group.devices[0]).step))
+                else:
+                    found.append(Variable(f"{scope}.side", *group.side, passive(self.kit, group, group.devices[0]).step))
+        return found
+
+    def sizes(self, values):
+        """Device sizes in um for one value of every variable, as the sizes file holds them."""
+        known = {variable.name: variable for variable in self.variables()}
+        unknown = sorted(set(values) - set(known))
+        missing = sorted(set(known) - set(values))
+        if unknown or missing:
+            raise SpecError(f"values {'for unknown ' + ', '.join(unknown) if unknown else 'lack ' + ', '.join(missing)}")
+        for name, variable in known.items():
+            value = values[name]
+            if not (variable.low - GRID_TOLERANCE <= value <= variable.high + GRID_TOLERANCE):
+                raise SpecError(f"{name} = {value:g} is outside its bounds {variable.low:g} to {variable.high:g}")
+            if variable.step == 1 and value != int(value):
+                raise SpecError(f"{name} = {value:g} is not a whole number of fingers")
+
+        sizes = {}
+        for group in self.groups:
+            for device in group.devices:
+                scope = group.name if group.shared else f"{group.name}.{device}"
+                if group.kind == "mos":
+                    fingers = int(values[f"{scope}.fingers"]) * group.units[device] * group.ratio.get(device, 1)
+                    sizes[device] = {"W": fingers * group.finger_width, "L": values[f"{scope}.length"], "nf": fingers}
+                elif group.kind == "resistor":
+                    sizes[device] = {"L": values[f"{scope}.length"]}
+                else:
+                    side = values[f"{scope}.side"]
+                    sizes[device] = {"W": side, "L": side}
+        return sizes
+
+    def target(self, row):
+        """The row's limits with the spec's margin taken off, as (least, most), None where unbounded."""
+        if row not in self.rows:
+            raise SpecError(f"no row named {row}")
+        return tightened(self.rows[row], self.margins.get(row, 0.0))
+
+
+def tightened(row, margin):
+    low, high = row.get("min"), row.get("max")
+    low = None if low is None else low + margin * abs(low)
+    high = None if high is None else high - margin * abs(high)
+    return low, high
+
+
+def fail(path, message):
+    raise SpecError(f"{path}: {message}")
+
+
+def parse(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise SpecError(f"{path} is not there") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path} cannot be read: {error}") from None
+    except OSError as error:
+        raise SpecError(f"{path} cannot be read: {error.strerror}") from None
+
+
+def check_structure(path, data):
+    short_names = {kit.short for kit in kits.KITS.values()}
+    for key in data:
+        if key not in {"objective", "margins", "group"} | short_names:
+            fail(path, f"unknown section {key}")
+    if data.get("objective") not in OBJECTIVES:
+        fail(path, f"objective must be one of {', '.join(OBJECTIVES)}, not {data.get('objective')!r}")
+    margins = data.get("margins", {})
+    if not isinstance(margins, dict):
+        fail(path, "margins must be a table of rows")
+    for row, margin in margins.items():
+        if not is_number(margin) or not 0 <= margin < 1:
+            fail(path, f"the margin of {row} must be a fraction from 0 up to 1, not {margin!r}")
+
+    groups = data.get("group")
+    if not isinstance(groups, dict) or not groups:
+        fail(path, "no [group.*] table")
+    for name, group in groups.items():
+        where = f"group {name}"
+        if not isinstance(group, dict):
+            fail(path, f"{where} must be a table")
+        extra = sorted(set(group) - GROUP_KEYS)
+        if extra:
+            fail(path, f"{where} has unknown key {extra[0]}")
+        if group.get("role") not in ROLES:
+            fail(path, f"{where} has role {group.get('role')!r}, the roles are {', '.join(ROLES)}")
+        devices = group.get("devices")
+        if not isinstance(devices, list) or not devices or not all(isinstance(device, str) and device for device in devices):
+            fail(path, f"{where} needs a list of devices")
+        if len(devices) != len(set(devices)):
+            fail(path, f"{where} names a device twice")
+        ratio = group.get("ratio", {})
+        if not isinstance(ratio, dict):
+            fail(path, f"{where} has a ratio that is not a table of devices")
+        for device, value in ratio.items():
+            if device not in devices:
+                fail(path, f"{where} gives a ratio for {device}, which is not one of its devices")
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                fail(path, f"{where} gives {device} a ratio of {value!r}, not a whole number from 1")
+        if ratio and group["role"] not in MOS_ROLES:
+            fail(path, f"{where} is a {group['role']}, which takes no ratio")
+        if not isinstance(group.get("shared", True), bool):
+            fail(path, f"{where} has shared = {group['shared']!r}, not true or false")
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def bounds(path, where, value, name, whole=False):
+    if not (isinstance(value, list) and len(value) == 2 and all(is_number(item) for item in value)):
+        fail(path, f"{where} needs {name} = [least, most]")
+    low, high = value
+    if whole and not all(isinstance(item, int) for item in value):
+        fail(path, f"{where} has {name} = {value}, which are not whole numbers of fingers")
+    if low <= 0:
+        fail(path, f"{where} has {name} = {value}, which must stay above zero")
+    if low > high:
+        fail(path, f"{where} has {name} = {value}, which runs downwards")
+    return float(low) if not whole else low, float(high) if not whole else high
+
+
+def on_grid(value, step):
+    return abs(value / step - round(value / step)) < GRID_TOLERANCE
+
+
+def resolve(path, data, short):
+    tables = data.get(short)
+    if tables is None:
+        fail(path, f"no [{short}.*] tables for the kit")
+    if not isinstance(tables, dict):
+        fail(path, f"{short} must hold one table per group")
+    unknown = sorted(set(tables) - set(data["group"]))
+    if unknown:
+        fail(path, f"[{short}.{unknown[0]}] names an unknown group")
+
+    groups = []
+    for name, entry in data["group"].items():
+        where = f"group {name} on {short}"
+        table = tables.get(name)
+        if not isinstance(table, dict):
+            fail(path, f"{where} has no [{short}.{name}] table")
+        role = entry["role"]
+        kind = role if role in ("resistor", "capacitor") else "mos"
+        extra = sorted(set(table) - KIT_KEYS[kind])
+        if extra:
+            if extra[0] == "nf" and kind == "mos":
+                fail(path, f"{where} bounds nf, but a group bounds fingers per unit and the layout fixes the unit count")
+            fail(path, f"{where} has unknown key {extra[0]}")
+
+        devices = table.get("devices", entry["devices"])
+        if not isinstance(devices, list) or not devices or not all(isinstance(device, str) for device in devices):
+            fail(path, f"{where} needs a list of devices")
+        model = table.get("model")
+        if isinstance(model, str):
+            models = {device: model for device in devices}
+        elif isinstance(model, dict) and set(model) == set(devices) and all(isinstance(item, str) for item in model.values()):
+            models = dict(model)
+        else:
+            fail(path, f"{where} needs one model, or a table with the model of each of {', '.join(devices)}")
+        group = Group(name, role, tuple(devices), dict(entry.get("ratio", {})), entry.get("shared", True), models)
+
+        if kind == "mos":
+            width = table.get("finger_width")
+            if not is_number(width) or width <= 0:
+                fail(path, f"{where} needs a finger_width in um")
+            group.finger_width = float(width)
+            group.fingers = bounds(path, where, table.get("fingers"), "fingers", whole=True)
+            group.length = bounds(path, where, table.get("length"), "length")
+            units = table.get("units")
+            if units is not None and (not isinstance(units, int) or isinstance(units, bool) or units < 1):
+                fail(path, f"{where} has units = {units!r}, not a whole number from 1")
+            group.units = {device: units for device in devices} if units is not None else {}
+        elif kind == "resistor":
+            group.length = bounds(path, where, table.get("length"), "length")
+        else:
+            group.side = bounds(path, where, table.get("side"), "side")
+        groups.append(group)
+
+    named = [device for group in groups for device in group.devices]
+    repeated = sorted({device for device in named if named.count(device) > 1})
+    if repeated:
+        fail(path, f"{repeated[0]} is in two groups on {short}")
+    return groups
+
+
+def passive(short, group, device):
+    return PASSIVES[short][group.models[device]]
+
+
+def table_path(root, short, model):
+    return Path(root) / lut.path(short, model)
+
+
+def check_ranges(path, groups, short, root):
+    transistors = lut.DEVICES[short]
+    passives = PASSIVES[short]
+    for group in groups:
+        where = f"group {group.name} on {short}"
+        for device, model in group.models.items():
+            known = transistors if group.kind == "mos" else {name: item for name, item in passives.items() if item.kind == group.kind}
+            if model not in known:
+                fail(path, f"{where} names model {model}, which is no {group.kind if group.kind != 'mos' else 'transistor'} of {short} ({', '.join(known)})")
+
+        if group.kind == "mos":
+            check_transistors(path, where, group, short, root)
+        else:
+            model = next(iter(group.models.values()))
+            item = passives[model]
+            low, high = group.length if group.kind == "resistor" else group.side
+            name = "length" if group.kind == "resistor" else "side"
+            if len(set(group.models.values())) > 1:
+                fail(path, f"{where} mixes models, which cannot share one {name}")
+            if low < item.low - GRID_TOLERANCE:
+                fail(path, f"{where} has a least {name} of {low:g} um, under the {item.low:g} um of {model}")
+            if high > item.high + GRID_TOLERANCE:
+                fail(path, f"{where} has a most {name} of {high:g} um, over the {item.high:g} um of {model}")
+            for value in (low, high):
+                if not on_grid(value, item.step):
+                    fail(path, f"{where} has a {name} bound of {value:g} um, off the {item.step:g} um step of {model}")
+
+
+def check_transistors(path, where, group, short, root):
+    transistors = lut.DEVICES[short]
+    low, high = group.length
+
+    # the strictest model of the group decides, whatever the order of its devices
+    shortest = max(group.devices, key=lambda device: (transistors[group.models[device]].min_length, device))
+    longest = min(group.devices, key=lambda device: (transistors[group.models[device]].max_length, device))
+    narrowest = max(group.devices, key=lambda device: (transistors[group.models[device]].min_width, device))
+    least = transistors[group.models[shortest]].min_length
+    most = transistors[group.models[longest]].max_length
+    if low < least - GRID_TOLERANCE:
+        fail(path, f"{where} has a least length of {low:g} um, under the {least:g} um of {group.models[shortest]} ({shortest})")
+    if high > most + GRID_TOLERANCE:
+        fail(path, f"{where} has a most length of {high:g} um, over the {most:g} um of {group.models[longest]} ({longest})")
+    for value in (low, high):
+        if not on_grid(value, LENGTH_STEP):
+            fail(path, f"{where} has a length bound of {value:g} um, off the {LENGTH_STEP:g} um step")
+    narrow = transistors[group.models[narrowest]].min_width
+    if group.finger_width < narrow - GRID_TOLERANCE:
+        fail(path, f"{where} has {group.finger_width:g} um fingers, under the {narrow:g} um of {group.models[narrowest]} ({narrowest})")
+
+    # sky130 is binned in W, so a device that is sized from the tables keeps their finger width
+    if group.role not in TABLE_ROLES:
+        return
+    for model in sorted(set(group.models.values())):
+        table = table_path(root, short, model)
+        if not table.is_file():
+            fail(path, f"{where} needs the table {lut.path(short, model)}, which is not built; run make lut")
+        try:
+            taken = float(lut.meta(table)["finger_width_um"])
+        except (lut.LutError, KeyError, TypeError, ValueError) as error:
+            fail(path, f"{where} cannot read the finger width of {lut.path(short, model)} ({error}); run make lut")
+        if abs(group.finger_width - taken) > GRID_TOLERANCE:
+            fail(path, f"{where} has {group.finger_width:g} um fingers, but the {model} table is taken at {taken:g} um")
+
+
+def check_netlist(path, groups, short, netlist):
+    if not Path(netlist).is_file():
+        fail(path, f"the schematic netlist {netlist} is not there; run make netlist KIT={kit_name(short)}")
+    try:
+        _, cards = spice.read_subckt(netlist, CELL)
+    except LayoutError as error:
+        fail(path, str(error))
+    found = {card.name: card for card in cards}
+
+    for group in groups:
+        for device, model in group.models.items():
+            card = found.get(device)
+            if card is None:
+                fail(path, f"group {group.name} names {device}, which the schematic netlist {netlist} does not hold")
+            expected = lut.model_name(short, model)
+            if card.model.lower() != expected.lower():
+                fail(path, f"group {group.name} gives {device} the model {model}, the schematic has {card.model}")
+    named = {device for group in groups for device in group.devices}
+    loose = [name for name in found if name not in named]
+    if loose:
+        fail(path, f"{loose[0]} of the schematic netlist is in no group")
+
+
+def check_layout(path, groups, short):
+    try:
+        generator = drawer(short)
+    except LayoutError as error:
+        fail(path, f"the finger counts cannot be checked against the layout: {error}")
+
+    for group in groups:
+        if group.kind != "mos":
+            continue
+        where = f"group {group.name} on {short}"
+        for device in group.devices:
+            drawn = generator.units(device)
+            stated = group.units.get(device)
+            if stated is not None and stated != drawn:
+                fail(path, f"{where} has units = {stated}, but the layout draws {device} in {drawn} units, "
+                           f"so a finger count that does not divide by {drawn} could not be placed")
+            group.units[device] = drawn
+
+            # the largest count at the least length is the hardest to draw
+            ratio = group.ratio.get(device, 1)
+            model = lut.model_name(short, group.models[device])
+            for fingers in group.fingers:
+                count = fingers * drawn * ratio
+                candidate = generator.Device(device, model, count * group.finger_width, group.length[0], count, {})
+                try:
+                    generator.check_size(candidate, f"{where}, {fingers} fingers per unit")
+                except LayoutError as error:
+                    fail(path, str(error))
+
+
+def check_rows(path, spec_data, configuration, configuration_path):
+    rows = {}
+    for row in configuration.get("spec", []):
+        if not isinstance(row, dict) or "name" not in row:
+            fail(path, f"{configuration_path} has a row without a name")
+        rows[row["name"]] = row
+    margins = {row: float(margin) for row, margin in spec_data.get("margins", {}).items()}
+    for row, margin in margins.items():
+        if row not in rows:
+            fail(path, f"a margin is given on row {row}, which {configuration_path} lacks (its rows are {', '.join(rows)})")
+        limits = [rows[row].get(key) for key in ("min", "max") if rows[row].get(key) is not None]
+        if margin > 0 and any(limit == 0 for limit in limits):
+            fail(path, f"row {row} has a limit of zero, of which a margin of {margin:g} is nothing")
+        low, high = tightened(rows[row], margin)
+        if low is not None and high is not None and low > high:
+            fail(path, f"a margin of {margin:g} on row {row} leaves no value between its limits")
+        if rows[row].get("unit") == "fraction" and low is not None and low > 1:
+            fail(path, f"a margin of {margin:g} on row {row} asks for a share of {low:.4g}, above 1")
+    if spec_data["objective"] == "iq" and "iq" not in rows:
+        fail(path, f"the objective is iq, which {configuration_path} has no row for")
+    return rows, margins
+
+
+def kit_name(short):
+    return next(kit.name for kit in kits.KITS.values() if kit.short == short)
+
+
+def load(path, kit, root=".", netlist=None, configuration=None):
+    path = Path(path)
+    data = parse(path if path.is_absolute() else Path(root) / path)
+    return validate(data, path, kit, root, netlist, configuration)
+
+
+def validate(data, path, kit, root=".", netlist=None, configuration=None):
+    """The spec for one kit, checked against the kit, its tables, the schematic, the layout and the configuration."""
+    try:
+        short = kits.short(kit)
+    except kits.KitError as error:
+        raise SpecError(str(error)) from None
+    root = Path(root)
+    path = Path(path)
+    check_structure(path, data)
+    groups = resolve(path, data, short)
+    check_ranges(path, groups, short, root)
+    check_netlist(path, groups, short, netlist or root / "build" / "netlist" / short / f"{CELL}.spice")
+    check_layout(path, groups, short)
+
+    configuration = configuration or Path("signoff") / f"fvf_{short}.toml"
+    try:
+        loaded = config.load(configuration, root=root)
+        corners = config.corners(loaded)
+    except config.ConfigError as error:
+        fail(path, str(error))
+    rows, margins = check_rows(path, data, loaded, configuration)
+    return Spec(path, short, data["objective"], margins, groups, rows, corners)
+
+
+def check_supplies(spec, vdd, vdd_low):
+    supplies = sorted({corner.vdd for corner in spec.corners})
+    asked = sorted({vdd, vdd_low})
+    if any(abs(first - second) > 1e-9 for first, second in zip(supplies, asked)) or len(supplies) != len(asked):
+        said = " and ".join(f"{value:g}" for value in supplies)
+        raise SpecError(f"--vdd {vdd:g} and --vdd-low {vdd_low:g} are not the supplies of the configuration's corners, {said} V")
+
+
+def roles_text(spec):
+    transistors = [(device, group.role) for group in spec.groups if group.kind == "mos" for device in group.devices]
+    saturated = [device for device, role in transistors if role in SATURATED]
+    cascode = [device for device, role in transistors if role == "cascode"]
+    lines = [
+        f"# generated by make roles (python -m lofvf.spec) from the groups of {spec.path.as_posix()}",
+        "# saturated and cascode devices are held to |VDS| >= |VDSsat|, cascodes with 50 mV more",
+        "saturated = [" + ", ".join(f'"{device}"' for device in saturated) + "]",
+        "cascode = [" + ", ".join(f'"{device}"' for device in cascode) + "]",
+        "",
+        "[excluded]",
+    ]
+    lines += [f'{device} = "{EXCLUDED[role]}"' for device, role in transistors if role in EXCLUDED]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lofvf.spec")
+    parser.add_argument("spec")
+    parser.add_argument("--kit", default=kits.DEFAULT)
+    parser.add_argument("--roles", help="write the roles of the kit's transistors to this file")
+    args = parser.parse_args(argv)
+
+    try:
+        spec = load(args.spec, args.kit)
+    except SpecError as error:
+        print(f"spec: {' '.join(str(error).split())}", file=sys.stderr)
+        return 2
+
+    if args.roles:
+        Path(args.roles).write_text(roles_text(spec))
+    variables = spec.variables()
+    free = sum(variable.low < variable.high for variable in variables)
+    print(f"{args.spec}: {len(spec.groups)} groups, {free} free variables of {len(variables)} on {spec.kit}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

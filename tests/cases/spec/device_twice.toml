@@ -1,0 +1,2 @@
+[group.reference]
+devices = ["M8", "M5C"]

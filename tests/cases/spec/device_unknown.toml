@@ -1,0 +1,2 @@
+[group.pair]
+devices = ["M1", "M2", "M99"]

@@ -1,0 +1,3 @@
+objective = "iq"
+[group.pair
+role = "signal"

@@ -1,0 +1,2 @@
+[sky130.nogroup]
+model = "pfet_01v8_lvt"

@@ -1,0 +1,2 @@
+[margins]
+rout = -0.01

@@ -1,0 +1,2 @@
+[margins]
+nothere = 0.1

@@ -1,0 +1,2 @@
+[margins]
+gain = 1.0

@@ -1,0 +1,2 @@
+[sky130.mr]
+length = [5.0, 20.01]

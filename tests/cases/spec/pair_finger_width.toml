@@ -1,0 +1,2 @@
+[sky130.pair]
+finger_width = 4.99

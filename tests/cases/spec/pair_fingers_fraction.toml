@@ -1,0 +1,2 @@
+[sky130.pair]
+fingers = [2.5, 16]

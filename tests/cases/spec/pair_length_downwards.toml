@@ -1,0 +1,2 @@
+[sky130.pair]
+length = [2.0, 0.5]

@@ -1,0 +1,2 @@
+[sky130.pair]
+nf = [15, 32]

@@ -1,0 +1,2 @@
+[sky130.pair]
+units = 1

@@ -1,0 +1,2 @@
+[group.sinks]
+ratio = {M4 = 2, M9 = 2}

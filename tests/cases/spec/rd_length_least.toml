@@ -1,0 +1,2 @@
+[sky130.rd]
+length = [1.0, 60.0]

@@ -1,0 +1,2 @@
+[sky130.rd]
+length = [10.0, 70.1]

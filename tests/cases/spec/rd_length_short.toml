@@ -1,0 +1,2 @@
+[sky130.rd]
+length = [0.9, 60.0]

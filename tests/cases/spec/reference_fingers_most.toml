@@ -1,0 +1,2 @@
+[sky130.reference]
+fingers = [1, 100]

@@ -1,0 +1,2 @@
+[group.pair]
+role = "input"

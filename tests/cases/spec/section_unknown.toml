@@ -1,0 +1,2 @@
+[nokit.pair]
+model = "pfet_01v8_lvt"

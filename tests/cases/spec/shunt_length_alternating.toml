@@ -1,0 +1,2 @@
+[sky130.shunt]
+length = [0.25, 1.0]

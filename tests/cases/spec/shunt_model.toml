@@ -1,0 +1,2 @@
+[sky130.shunt]
+model = "nfet_01v8_lvt"

@@ -1,0 +1,3 @@
+[margins]
+startup = 0.3
+settle = 0.3

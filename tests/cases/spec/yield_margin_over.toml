@@ -1,0 +1,2 @@
+[margins]
+yield = 0.112

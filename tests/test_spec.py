@@ -1,0 +1,286 @@
+import copy
+import shutil
+from pathlib import Path
+
+import pytest
+
+from command import lofvf
+from lofvf import spec
+from lofvf.layout import sky130
+from lofvf.spec import SpecError
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "specs" / "fvf_follower.toml"
+CASES = ROOT / "tests" / "cases" / "spec"
+ROLES = ROOT / "design" / "sky130" / "roles.toml"
+
+
+def merged(base, fragment):
+    result = copy.deepcopy(base)
+    for key, value in fragment.items():
+        if isinstance(value, dict) and isinstance(result.get(key), dict):
+            result[key] = merged(result[key], value)
+        else:
+            result[key] = value
+    return result
+
+
+def case(name, without=()):
+    data = merged(spec.parse(SPEC), spec.parse(CASES / f"{name}.toml"))
+    for path in without:
+        table = data
+        for key in path[:-1]:
+            table = table[key]
+        del table[path[-1]]
+    return data
+
+
+def checked(data, kit="sky130", root=ROOT, **options):
+    return spec.validate(data, "case.toml", kit, root, **options)
+
+
+def refused(data, match, kit="sky130", **options):
+    with pytest.raises(SpecError, match=match) as caught:
+        checked(data, kit, **options)
+    assert "\n" not in str(caught.value)
+    return str(caught.value)
+
+
+def test_committed_spec_holds_on_sky130():
+    loaded = spec.load(SPEC, "sky130", ROOT)
+    assert [group.name for group in loaded.groups][:2] == ["pair", "cascodes"]
+    assert loaded.role("M2C") == "cascode" and loaded.role("MR") == "pseudo_resistor"
+    assert loaded.group("M1").units == {"M1": 2, "M2": 2}
+
+
+def test_roles_file_is_generated_from_the_spec():
+    loaded = spec.load("specs/fvf_follower.toml", "sky130", ROOT)
+    assert ROLES.read_text() == spec.roles_text(loaded)
+
+
+# a case just past each limit, and the one at it
+
+PAST = [
+    ("pair_length_short", "under the 0.35 um of pfet_01v8_lvt"),
+    ("pair_length_downwards", "runs downwards"),
+    ("mr_length_long", "over the 20 um of pfet_01v8_lvt"),
+    ("pair_finger_width", "table is taken at 5 um"),
+    ("mr_finger_width_narrow", "under the 0.42 um"),
+    ("pair_fingers_fraction", "not whole numbers of fingers"),
+    ("reference_fingers_over", "M8 has 202 fingers, more than the layout draws"),
+    ("shunt_length_alternating", "alternates gate contacts under 0.26 um"),
+    ("shunt_model", "the schematic has sky130_fd_pr__nfet_01v8"),
+    ("pair_unknown_model", "names model pfet_bogus, which is no transistor of sky130"),
+    ("rd_length_short", "under the 1 um of res_high_po_0p35"),
+    ("rd_length_long", "over the 70 um of res_high_po_0p35"),
+    ("rd_length_off_step", "off the 0.1 um step"),
+    ("c1_side_small", "under the 2 um of cap_mim_m3_1"),
+    ("c1_side_large", "over the 30 um of cap_mim_m3_1"),
+    ("yield_margin_over", "asks for a share of 1.001, above 1"),
+    ("margin_whole", "must be a fraction from 0 up to 1"),
+    ("margin_negative", "must be a fraction from 0 up to 1"),
+    ("margin_unknown_row", "row nothere, which signoff/fvf_sky130.toml lacks"),
+    ("objective_unknown", "objective must be one of iq, area"),
+    ("role_unknown", "role 'input'"),
+    ("device_unknown", "M99, which the schematic netlist"),
+    ("device_twice", "M5C is in two groups"),
+    ("group_unknown", r"\[sky130.nogroup\] names an unknown group"),
+    ("section_unknown", "unknown section nokit"),
+    ("ratio_fraction", "ratio of 1.5"),
+    ("ratio_stranger", "ratio for M9, which is not one of its devices"),
+]
+
+AT = [
+    "pair_length_least",
+    "reference_fingers_most",
+    "shunt_length_least",
+    "shunt_one_finger_short",
+    "rd_length_least",
+    "rd_length_most",
+    "c1_side_least",
+    "yield_margin_most",
+    "objective_area",
+]
+
+
+@pytest.mark.parametrize("name, match", PAST)
+def test_case_past_a_limit_is_refused(name, match):
+    refused(case(name), match)
+
+
+@pytest.mark.parametrize("name", AT)
+def test_case_at_a_limit_holds(name):
+    checked(case(name))
+
+
+def test_margin_tightens_each_side():
+    loaded = checked(case("yield_margin_most"))
+    assert loaded.target("yield")[0] == pytest.approx(0.9 * 1.111)
+    low, high = loaded.target("offset")
+    assert (low, high) == (pytest.approx(-15.0), pytest.approx(15.0))
+    assert loaded.target("gain") == (pytest.approx(0.918), None)
+    assert loaded.target("iq") == (None, pytest.approx(76.0))
+    assert loaded.target("thd") == (None, pytest.approx(1.0))
+    with pytest.raises(SpecError):
+        loaded.target("nothere")
+
+
+def test_startup_margin_is_accepted():
+    loaded = checked(case("startup_margin"))
+    assert loaded.margins["startup"] == 0.3
+    assert loaded.target("startup") == (None, pytest.approx(17.5))
+    assert loaded.target("settle") == (None, pytest.approx(3.5))
+
+
+# the pair keeps two units per device in ABBA
+
+def test_pair_bounded_by_finger_count_is_refused():
+    refused(case("pair_nf"), "bounds nf, but a group bounds fingers per unit")
+
+
+def test_pair_in_one_unit_is_refused():
+    refused(case("pair_one_unit"), "the layout draws M1 in 2 units")
+
+
+def test_every_bound_gives_a_count_the_layout_places():
+    loaded = spec.load(SPEC, "sky130", ROOT)
+    variables = loaded.variables()
+    for corner in ("low", "high"):
+        values = {variable.name: getattr(variable, corner) for variable in variables}
+        sizes = loaded.sizes(values)
+        for name in ("M1", "M2", "M4", "M5", "M5C", "M6", "M7", "M8", "M11", "M12"):
+            assert sizes[name]["nf"] % 2 == 0, (corner, name)
+        assert sizes["M1"] == sizes["M2"]
+        assert sizes["M4"]["nf"] == 2 * sizes["M5"]["nf"]
+        for name, size in sizes.items():
+            if "nf" in size:
+                model = spec.lut.model_name("sky130", loaded.group(name).models[name])
+                sky130.check_size(sky130.Device(name, model, size["W"], size["L"], size["nf"], {}), "sizes")
+
+
+def test_sizes_of_one_point():
+    loaded = spec.load(SPEC, "sky130", ROOT)
+    values = {variable.name: variable.low for variable in loaded.variables()}
+    values["pair.fingers"] = 8
+    values["pair.length"] = 2.0
+    sizes = loaded.sizes(values)
+    assert sizes["M1"] == {"W": 80.0, "L": 2.0, "nf": 16}
+    assert sizes["M10"]["nf"] == 1 and sizes["M11"]["nf"] == 2
+    assert sizes["C1"] == {"W": 5.0, "L": 5.0}
+    assert sizes["RD"] == {"L": 10.0}
+
+    with pytest.raises(SpecError, match="outside its bounds"):
+        loaded.sizes({**values, "pair.fingers": 17})
+    with pytest.raises(SpecError, match="not a whole number"):
+        loaded.sizes({**values, "pair.fingers": 7.5})
+    del values["rd.length"]
+    with pytest.raises(SpecError, match="lack rd.length"):
+        loaded.sizes(values)
+
+
+def test_every_length_step_of_the_resistor_splits_into_segments():
+    for step in range(10, 701):
+        piece, count = sky130.segments(step / 10)
+        assert count is not None, step / 10
+
+
+# the strictest model of a group decides, whatever the order of its devices
+
+@pytest.mark.parametrize("name", ["bias_length_short", "bias_length_short_reversed"])
+def test_group_of_two_models_takes_the_longer_minimum(name):
+    message = refused(case(name), "under the 0.35 um of pfet_01v8_lvt")
+    assert "(M13)" in message
+
+
+# missing and garbled input
+
+def test_garbled_spec_is_refused():
+    with pytest.raises(SpecError, match="cannot be read"):
+        spec.load(CASES / "garbled.toml", "sky130", ROOT)
+
+
+def test_empty_spec_is_refused():
+    with pytest.raises(SpecError, match="objective"):
+        spec.load(CASES / "empty.toml", "sky130", ROOT)
+
+
+def test_absent_spec_is_refused():
+    with pytest.raises(SpecError, match="is not there"):
+        spec.load(CASES / "absent.toml", "sky130", ROOT)
+
+
+def test_unknown_kit_is_refused():
+    refused(spec.parse(SPEC), "unknown kit 'nokit'", kit="nokit")
+
+
+def test_group_without_kit_table_is_refused():
+    refused(case("startup_margin", without=[("sky130", "cz")]), r"group cz on sky130 has no \[sky130.cz\] table")
+
+
+def test_device_in_no_group_is_refused():
+    refused(case("startup_margin", without=[("group", "sink_cascode"), ("sky130", "sink_cascode")]),
+            "M5C of the schematic netlist is in no group")
+
+
+def test_missing_bound_is_refused():
+    refused(case("startup_margin", without=[("sky130", "pair", "length")]), r"needs length = \[least, most\]")
+
+
+def test_missing_table_names_make_lut(tmp_path):
+    message = refused(spec.parse(SPEC), "run make lut", root=tmp_path)
+    assert "build/lut/sky130/pfet_01v8_lvt.npz" in message
+
+
+def test_garbled_table_is_refused(tmp_path):
+    folder = tmp_path / "build" / "lut" / "sky130"
+    folder.mkdir(parents=True)
+    for table in (ROOT / "build" / "lut" / "sky130").glob("*.npz"):
+        (folder / table.name).symlink_to(table)
+    (folder / "pfet_01v8_lvt.npz").unlink()
+    (folder / "pfet_01v8_lvt.npz").write_text("not a table\n")
+    refused(spec.parse(SPEC), "cannot read the finger width", root=tmp_path)
+
+
+def test_missing_netlist_names_make_netlist(tmp_path):
+    refused(spec.parse(SPEC), "run make netlist KIT=sky130", netlist=tmp_path / "absent.spice")
+
+
+def test_missing_configuration_is_refused(tmp_path):
+    refused(spec.parse(SPEC), "is not there", configuration=tmp_path / "absent.toml")
+
+
+# ihp-sg13g2 has bounds but no design yet
+
+def test_sg13g2_bounds_fit_the_kit():
+    data = spec.parse(SPEC)
+    groups = spec.resolve("case.toml", data, "sg13g2")
+    spec.check_ranges("case.toml", groups, "sg13g2", ROOT)
+    assert {model for group in groups for model in group.models.values()} == {
+        "sg13_lv_pmos", "sg13_lv_nmos", "rhigh", "cap_cmim"}
+
+
+def test_sg13g2_is_refused_without_a_layout():
+    groups = spec.resolve("case.toml", spec.parse(SPEC), "sg13g2")
+    with pytest.raises(SpecError, match="ihp-sg13g2 layout is not drawn yet"):
+        spec.check_layout("case.toml", groups, "sg13g2")
+
+
+# the command
+
+def test_size_checks_the_spec_and_stops():
+    result = lofvf("size", "specs/fvf_follower.toml", "--kit", "sky130", "--vdd", "1.8", "--vdd-low", "1.6", timeout=120)
+    assert result.returncode == 2
+    assert result.stderr.splitlines() == ["lofvf size: specs/fvf_follower.toml checked on sky130, the sizing itself is not built yet"]
+
+
+@pytest.mark.parametrize("arguments, match", [
+    (["tests/cases/spec/garbled.toml"], "lofvf size: tests/cases/spec/garbled.toml cannot be read"),
+    (["specs/fvf_follower.toml", "--vdd", "1.8", "--vdd-low", "1.5"], "lofvf size: --vdd 1.8 and --vdd-low 1.5 are not the supplies"),
+    (["specs/fvf_follower.toml", "--vdd", "1.8"], "lofvf size: --vdd and --vdd-low go together"),
+    (["specs/fvf_follower.toml", "--kit", "nokit"], "lofvf size: unknown kit 'nokit'"),
+])
+def test_size_refuses_in_one_line(arguments, match):
+    result = lofvf("size", *arguments, timeout=120)
+    assert result.returncode == 2
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith(match), lines
