@@ -6,7 +6,7 @@ SHORT := $(if $(filter ihp-sg13g2,$(KIT)),sg13g2,$(if $(filter sky130,$(KIT)),sk
 # pip keeps its cache under build, so an empty or read-only HOME still installs
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 
-.PHONY: all venv lut bench-lut netlist layout check-rules check-saturation signoff test clean
+.PHONY: all venv lut bench-lut netlist layout roles check-rules check-saturation signoff test clean
 
 all: venv netlist layout signoff
 
@@ -35,6 +35,10 @@ netlist:
 
 layout:
 	$(PYTHON) -m lofvf.cli layout --kit $(KIT)
+
+# the saturation check's roles, from the spec's groups
+roles:
+	$(PYTHON) -m lofvf.spec specs/fvf_follower.toml --kit $(KIT) --roles design/$(SHORT)/roles.toml
 
 # a copied project may come without its venv, and the machine's python has klayout too
 check-rules:
