@@ -5,7 +5,7 @@ import sys
 
 from lofvf import kits
 
-PENDING = ("size", "bench", "views")
+PENDING = ("bench", "views")
 
 
 def fail(command, message):
@@ -32,6 +32,27 @@ def run_layout(args, short):
         message = " ".join(str(error).split()) or type(error).__name__
         return fail("layout", message)
     return 0
+
+
+def run_size(args, short):
+    # only the spec is checked so far, the sizing itself stands on signoff/pending
+    if args.spec is None:
+        print("lofvf size: not built yet", file=sys.stderr)
+        return 2
+
+    from lofvf import spec
+
+    try:
+        loaded = spec.load(args.spec, args.kit)
+        if args.vdd is not None or args.vdd_low is not None:
+            if args.vdd is None or args.vdd_low is None:
+                raise spec.SpecError("--vdd and --vdd-low go together")
+            spec.check_supplies(loaded, args.vdd, args.vdd_low)
+    except spec.SpecError as error:
+        return fail("size", " ".join(str(error).split()))
+
+    print(f"lofvf size: {args.spec} checked on {loaded.kit}, the sizing itself is not built yet", file=sys.stderr)
+    return 2
 
 
 def run_lut(args, short):
@@ -115,6 +136,12 @@ def parser():
     lut.add_argument("--vbs-step", default="0.05", help="VBS step in V (default 0.05)")
     lut.add_argument("--jobs", default="1", help="ngspice workers (default 1)")
 
+    size = commands.add_parser("size", help="size the follower from a spec (only the spec is checked so far)")
+    kit_option(size)
+    size.add_argument("spec", nargs="?", help="sizing spec, such as specs/fvf_follower.toml")
+    size.add_argument("--vdd", type=float, help="nominal supply in V, which the configuration's corners must use")
+    size.add_argument("--vdd-low", type=float, help="low supply in V, which the configuration's corners must use")
+
     for name in PENDING:
         pending = commands.add_parser(name, help="not built yet, see signoff/pending")
         kit_option(pending)
@@ -140,6 +167,8 @@ def main(argv=None):
         return run_layout(args, short)
     if args.command == "lut":
         return run_lut(args, short)
+    if args.command == "size":
+        return run_size(args, short)
     return run_signoff(args, short)
 
 
