@@ -1,0 +1,5 @@
+written_by = "lofvf size"
+run = "garbled case"
+
+[M1
+W = 80.0
