@@ -109,6 +109,11 @@ class Spec:
     def role(self, device):
         return self.group(device).role
 
+    def kinds(self):
+        """Every device with its kind, as the sizes file takes it."""
+        names = {"mos": "transistor", "resistor": "resistor", "capacitor": "capacitor"}
+        return {device: names[group.kind] for group in self.groups for device in group.devices}
+
     def variables(self):
         found = []
         for group in self.groups:

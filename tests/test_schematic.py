@@ -6,6 +6,9 @@ from pathlib import Path
 
 import pytest
 
+from lofvf import sizes
+from lofvf.spec import load as load_spec
+
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sky130"
 SCRIPT = DESIGN / "make_schematic.py"
@@ -56,22 +59,25 @@ def parse_subckt(text):
     return header[1], header[2:], devices
 
 
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
+def netlisted(schematic, out):
     xschem = shutil.which("xschem")
     assert xschem, "xschem is not on PATH"
     (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
-    out = tmp_path_factory.mktemp("netlist")
     result = subprocess.run(
         [xschem, "-n", "-s", "-q", "-x", "--rcfile", "xschemrc",
          "--tcl", "set undo_type memory", "-o", str(out),
-         "-N", "fvf_follower.spice", "fvf_follower.sch"],
+         "-N", "fvf_follower.spice", str(schematic)],
         cwd=DESIGN, capture_output=True, text=True, timeout=120,
     )
     assert result.returncode == 0, result.stdout + result.stderr
     path = out / "fvf_follower.spice"
     assert path.is_file(), result.stdout + result.stderr
     return path.read_text()
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    return netlisted("fvf_follower.sch", tmp_path_factory.mktemp("netlist"))
 
 
 def test_ports(netlist):
@@ -139,3 +145,64 @@ def test_committed_view_is_generated(tmp_path):
     target = tmp_path / "fvf_follower.sch"
     subprocess.run([sys.executable, str(SCRIPT), str(target)], check=True, timeout=60)
     assert target.read_text() == (DESIGN / "fvf_follower.sch").read_text()
+
+
+# sizes written by lofvf size
+
+def table_sizes():
+    kinds = make_schematic.kinds()
+    found = {}
+    for name, _, _, width, length, last in make_schematic.DEVICES:
+        if kinds[name] == "transistor":
+            found[name] = {"W": width, "L": length, "nf": last}
+        elif kinds[name] == "resistor":
+            found[name] = {"L": length}
+        else:
+            found[name] = {"W": width, "L": length}
+    return found
+
+
+def typed_out(tmp_path, values):
+    path = sizes.write(tmp_path / "sizes.toml", values, make_schematic.kinds(), "test of make_schematic.py")
+    target = tmp_path / "fvf_follower.sch"
+    subprocess.run([sys.executable, str(SCRIPT), "--sizes", str(path), str(target)], check=True, timeout=60)
+    return target
+
+
+def test_table_sizes_give_the_committed_view(tmp_path):
+    target = typed_out(tmp_path, table_sizes())
+    assert target.read_text() == (DESIGN / "fvf_follower.sch").read_text()
+
+
+@pytest.mark.parametrize("device, size, card", [
+    ("M5", {"W": 30.0, "L": 3.0, "nf": 6}, "XM5 n5 n7 vss vss sky130_fd_pr__nfet_01v8_lvt L=3 W=30 nf=6 m=1"),
+    ("RZ", {"L": 40.5}, "XRZ x xz vss sky130_fd_pr__res_high_po_0p35 L=40.5 mult=1 m=1"),
+    ("C1", {"W": 12.0, "L": 12.0}, "XC1 vpa x sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=1"),
+])
+def test_changed_size_moves_only_its_card(tmp_path, netlist, device, size, card):
+    values = table_sizes()
+    values[device] = size
+    changed = netlisted(typed_out(tmp_path, values), tmp_path)
+    before = netlist_cards(netlist)
+    after = netlist_cards(changed)
+    assert len(before) == len(after)
+    moved = [(old, new) for old, new in zip(before, after) if old != new]
+    assert len(moved) == 1
+    assert moved[0][0].startswith(f"X{device} ")
+    assert moved[0][1] == card
+
+
+def test_garbled_sizes_write_no_view(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text('written_by = "lofvf size"\n[M1\n')
+    target = tmp_path / "fvf_follower.sch"
+    result = subprocess.run([sys.executable, str(SCRIPT), "--sizes", str(path), str(target)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert len(result.stderr.splitlines()) == 1 and "cannot be read" in result.stderr
+    assert not target.exists()
+
+
+def test_spec_sizes_the_devices_of_the_table():
+    loaded = load_spec("specs/fvf_follower.toml", "sky130", ROOT)
+    assert loaded.kinds() == make_schematic.kinds()

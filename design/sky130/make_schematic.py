@@ -1,5 +1,6 @@
-"""Type out the xschem schematic of fvf_follower for sky130 from the device table."""
+"""Type out the xschem schematic of fvf_follower for sky130 from the device table, or with the sizes of a file."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -111,7 +112,7 @@ def resistor(name, symbol, nets, width, length, multiplier, x, y):
     return lines
 
 
-def schematic():
+def schematic(devices=DEVICES):
     lines = [
         "v {xschem version=3.4.7 file_version=1.2}",
         "G {}",
@@ -126,7 +127,7 @@ def schematic():
     for index, (net, kind) in enumerate(PORTS):
         y = ROW_TOP + 60 * index
         lines.append(f"C {{{kind}.sym}} {PORT_X} {y} 0 0 {{name=p_{net} lab={net}}}")
-    for name, symbol, nets, width, length, size in DEVICES:
+    for name, symbol, nets, width, length, size in devices:
         column, row = PLACEMENT[name]
         x = COLUMN_PITCH * column
         y = ROW_TOP + ROW_PITCH * row
@@ -140,9 +141,42 @@ def schematic():
     return "\n".join(lines) + "\n"
 
 
+def kinds():
+    return {
+        name: "capacitor" if symbol.startswith("cap") else "resistor" if symbol.startswith("res") else "transistor"
+        for name, symbol, *_ in DEVICES
+    }
+
+
+def sized(path):
+    """The device table with the sizes of a file that lofvf size wrote."""
+    sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+    from lofvf import sizes
+
+    _, chosen = sizes.read(path, kinds())
+    rows = []
+    for name, symbol, nets, width, length, last in DEVICES:
+        size = chosen[name]
+        if "nf" in size:
+            rows.append((name, symbol, nets, size["W"], size["L"], size["nf"]))
+        else:
+            rows.append((name, symbol, nets, size.get("W", width), size["L"], last))
+    return rows
+
+
 def main():
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("fvf_follower.sch")
-    target.write_text(schematic())
+    parser = argparse.ArgumentParser(description="Type out the fvf_follower schematic.")
+    parser.add_argument("--sizes", help="sizes file written by lofvf size, in place of the device table's sizes")
+    parser.add_argument("output", nargs="?", default=Path(__file__).with_name("fvf_follower.sch"))
+    args = parser.parse_args()
+
+    devices = DEVICES
+    if args.sizes:
+        try:
+            devices = sized(args.sizes)
+        except ValueError as error:
+            sys.exit(f"make_schematic.py: {' '.join(str(error).split())}")
+    Path(args.output).write_text(schematic(devices))
 
 
 if __name__ == "__main__":
