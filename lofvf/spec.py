@@ -8,6 +8,7 @@ from pathlib import Path
 from lofvf import config, kits, lut
 from lofvf.layout import LayoutError, drawer
 from lofvf.layout import netlist as spice
+from lofvf.layout import sky130 as sky130_layout
 
 CELL = "fvf_follower"
 
@@ -24,7 +25,7 @@ OBJECTIVES = ("iq", "area")
 
 GROUP_KEYS = {"role", "devices", "ratio", "shared"}
 KIT_KEYS = {
-    "mos": {"model", "finger_width", "fingers", "length", "units", "devices"},
+    "transistor": {"model", "finger_width", "fingers", "length", "units", "devices"},
     "resistor": {"model", "length", "devices"},
     "capacitor": {"model", "side", "devices"},
 }
@@ -37,29 +38,23 @@ GRID_TOLERANCE = 1e-6
 @dataclass(frozen=True)
 class Passive:
     kind: str
-    width: float | None
     low: float
     high: float
     step: float
 
 
-def _passives():
-    from lofvf.layout import sky130
-
-    # every length on a 0.1 um step from 1 to 70 um splits into equal segments of the layout
-    return {
-        "sky130": {
-            "res_high_po_0p35": Passive("resistor", sky130.RES_WIDTH, 1.0, 70.0, 0.1),
-            "cap_mim_m3_1": Passive("capacitor", None, *sky130.MIM_SIDE, 0.1),
-        },
-        "sg13g2": {
-            "rhigh": Passive("resistor", 0.5, 0.96, 1000.0, 0.01),
-            "cap_cmim": Passive("capacitor", None, 1.14, 1000.0, 0.01),
-        },
-    }
-
-
-PASSIVES = _passives()
+# least and most resistor length or capacitor side in um, with the step they are chosen on;
+# every length on a 0.1 um step from 1 to 70 um splits into the equal segments of the sky130 layout
+PASSIVES = {
+    "sky130": {
+        "res_high_po_0p35": Passive("resistor", 1.0, 70.0, 0.1),
+        "cap_mim_m3_1": Passive("capacitor", *sky130_layout.MIM_SIDE, 0.1),
+    },
+    "sg13g2": {
+        "rhigh": Passive("resistor", 0.96, 1000.0, 0.01),
+        "cap_cmim": Passive("capacitor", 1.14, 1000.0, 0.01),
+    },
+}
 
 
 class SpecError(ValueError):
@@ -90,7 +85,7 @@ class Group:
 
     @property
     def kind(self):
-        return self.role if self.role in ("resistor", "capacitor") else "mos"
+        return self.role if self.role in ("resistor", "capacitor") else "transistor"
 
 
 @dataclass
@@ -111,15 +106,14 @@ class Spec:
 
     def kinds(self):
         """Every device with its kind, as the sizes file takes it."""
-        names = {"mos": "transistor", "resistor": "resistor", "capacitor": "capacitor"}
-        return {device: names[group.kind] for group in self.groups for device in group.devices}
+        return {device: group.kind for group in self.groups for device in group.devices}
 
     def variables(self):
         found = []
         for group in self.groups:
             scopes = [group.name] if group.shared else [f"{group.name}.{device}" for device in group.devices]
             for scope in scopes:
-                if group.kind == "mos":
+                if group.kind == "transistor":
                     found.append(Variable(f"{scope}.fingers", *group.fingers, 1))
                     found.append(Variable(f"{scope}.length", *group.length, LENGTH_STEP))
                 elif group.kind == "resistor":
@@ -133,8 +127,10 @@ class Spec:
         known = {variable.name: variable for variable in self.variables()}
         unknown = sorted(set(values) - set(known))
         missing = sorted(set(known) - set(values))
-        if unknown or missing:
-            raise SpecError(f"values {'for unknown ' + ', '.join(unknown) if unknown else 'lack ' + ', '.join(missing)}")
+        if unknown:
+            raise SpecError(f"no variable is named {', '.join(unknown)}")
+        if missing:
+            raise SpecError(f"the values lack {', '.join(missing)}")
         for name, variable in known.items():
             value = values[name]
             if not (variable.low - GRID_TOLERANCE <= value <= variable.high + GRID_TOLERANCE):
@@ -146,7 +142,7 @@ class Spec:
         for group in self.groups:
             for device in group.devices:
                 scope = group.name if group.shared else f"{group.name}.{device}"
-                if group.kind == "mos":
+                if group.kind == "transistor":
                     fingers = int(values[f"{scope}.fingers"]) * group.units[device] * group.ratio.get(device, 1)
                     sizes[device] = {"W": fingers * group.finger_width, "L": values[f"{scope}.length"], "nf": fingers}
                 elif group.kind == "resistor":
@@ -270,10 +266,10 @@ def resolve(path, data, short):
         if not isinstance(table, dict):
             fail(path, f"{where} has no [{short}.{name}] table")
         role = entry["role"]
-        kind = role if role in ("resistor", "capacitor") else "mos"
+        kind = role if role in ("resistor", "capacitor") else "transistor"
         extra = sorted(set(table) - KIT_KEYS[kind])
         if extra:
-            if extra[0] == "nf" and kind == "mos":
+            if extra[0] == "nf" and kind == "transistor":
                 fail(path, f"{where} bounds nf, but a group bounds fingers per unit and the layout fixes the unit count")
             fail(path, f"{where} has unknown key {extra[0]}")
 
@@ -289,7 +285,7 @@ def resolve(path, data, short):
             fail(path, f"{where} needs one model, or a table with the model of each of {', '.join(devices)}")
         group = Group(name, role, tuple(devices), dict(entry.get("ratio", {})), entry.get("shared", True), models)
 
-        if kind == "mos":
+        if kind == "transistor":
             width = table.get("finger_width")
             if not is_number(width) or width <= 0:
                 fail(path, f"{where} needs a finger_width in um")
@@ -317,21 +313,17 @@ def passive(short, group, device):
     return PASSIVES[short][group.models[device]]
 
 
-def table_path(root, short, model):
-    return Path(root) / lut.path(short, model)
-
-
 def check_ranges(path, groups, short, root):
     transistors = lut.DEVICES[short]
     passives = PASSIVES[short]
     for group in groups:
         where = f"group {group.name} on {short}"
-        for device, model in group.models.items():
-            known = transistors if group.kind == "mos" else {name: item for name, item in passives.items() if item.kind == group.kind}
+        known = transistors if group.kind == "transistor" else [name for name, item in passives.items() if item.kind == group.kind]
+        for model in group.models.values():
             if model not in known:
-                fail(path, f"{where} names model {model}, which is no {group.kind if group.kind != 'mos' else 'transistor'} of {short} ({', '.join(known)})")
+                fail(path, f"{where} names model {model}, which is no {group.kind} of {short} ({', '.join(known)})")
 
-        if group.kind == "mos":
+        if group.kind == "transistor":
             check_transistors(path, where, group, short, root)
         else:
             model = next(iter(group.models.values()))
@@ -374,7 +366,7 @@ def check_transistors(path, where, group, short, root):
     if group.role not in TABLE_ROLES:
         return
     for model in sorted(set(group.models.values())):
-        table = table_path(root, short, model)
+        table = Path(root) / lut.path(short, model)
         if not table.is_file():
             fail(path, f"{where} needs the table {lut.path(short, model)}, which is not built; run make lut")
         try:
@@ -387,7 +379,7 @@ def check_transistors(path, where, group, short, root):
 
 def check_netlist(path, groups, short, netlist):
     if not Path(netlist).is_file():
-        fail(path, f"the schematic netlist {netlist} is not there; run make netlist KIT={kit_name(short)}")
+        fail(path, f"the schematic netlist {netlist} is not there; run make netlist KIT={lut.kit_name(short)}")
     try:
         _, cards = spice.read_subckt(netlist, CELL)
     except LayoutError as error:
@@ -415,7 +407,7 @@ def check_layout(path, groups, short):
         fail(path, f"the finger counts cannot be checked against the layout: {error}")
 
     for group in groups:
-        if group.kind != "mos":
+        if group.kind != "transistor":
             continue
         where = f"group {group.name} on {short}"
         for device in group.devices:
@@ -450,7 +442,7 @@ def check_rows(path, spec_data, configuration, configuration_path):
             fail(path, f"a margin is given on row {row}, which {configuration_path} lacks (its rows are {', '.join(rows)})")
         limits = [rows[row].get(key) for key in ("min", "max") if rows[row].get(key) is not None]
         if margin > 0 and any(limit == 0 for limit in limits):
-            fail(path, f"row {row} has a limit of zero, of which a margin of {margin:g} is nothing")
+            fail(path, f"row {row} has a limit of zero, so a margin given as a share of it means nothing")
         low, high = tightened(rows[row], margin)
         if low is not None and high is not None and low > high:
             fail(path, f"a margin of {margin:g} on row {row} leaves no value between its limits")
@@ -459,10 +451,6 @@ def check_rows(path, spec_data, configuration, configuration_path):
     if spec_data["objective"] == "iq" and "iq" not in rows:
         fail(path, f"the objective is iq, which {configuration_path} has no row for")
     return rows, margins
-
-
-def kit_name(short):
-    return next(kit.name for kit in kits.KITS.values() if kit.short == short)
 
 
 def load(path, kit, root=".", netlist=None, configuration=None):
@@ -504,7 +492,7 @@ def check_supplies(spec, vdd, vdd_low):
 
 
 def roles_text(spec):
-    transistors = [(device, group.role) for group in spec.groups if group.kind == "mos" for device in group.devices]
+    transistors = [(device, group.role) for group in spec.groups if group.kind == "transistor" for device in group.devices]
     saturated = [device for device, role in transistors if role in SATURATED]
     cascode = [device for device, role in transistors if role == "cascode"]
     lines = [
