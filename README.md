@@ -8,6 +8,7 @@ lofvf sizes, draws and characterises flipped voltage follower (FVF) cells on the
 |---|---|
 | `make` | sets up `.venv`, writes the netlist, draws the layout and runs the sign-off, on the default kit sky130 |
 | `make test` | runs the tests |
+| `make roles` | writes `design/<short>/roles.toml`, the role of every transistor for the saturation check, from the groups of `specs/fvf_follower.toml` |
 | `make check-saturation` | prints VDS, VDSsat and the saturation margin of every transistor at mid-input at every corner of the configuration, on the schematic netlist, and exits 1 when one falls short |
 
 The follower is drawn on sky130 only so far; `KIT=ihp-sg13g2` is accepted by the Makefile but finds no design yet, and its rows stand on `signoff/pending`. Build output goes under `build/`, which is never committed, and `make clean` removes it.
@@ -32,10 +33,29 @@ Every command takes `--kit` with one of the two names and defaults to sky130. Pa
 | command | step | state |
 |---|---|---|
 | `lofvf lut` | gm/ID tables with the bulk axis, into `build/lut/<short>/` (`make lut` builds the ones the follower needs) | built |
-| `lofvf size` | sizing | on `signoff/pending` |
+| `lofvf size` | sizing from `specs/fvf_follower.toml` | the spec is checked, the sizing is on `signoff/pending` |
 | `lofvf bench` | characterisation over corners and mismatch | on `signoff/pending` |
 | `lofvf layout` | GDS from the netlist, into `build/gds/<short>/` | built |
 | `lofvf signoff` | `signoff run signoff/fvf_<short>.toml`, output and exit status passed through | built |
 | `lofvf views` | symbol, LEF, Verilog-A and datasheet | on `signoff/pending` |
 
 `python -m lofvf` runs the same command. A command that is not built yet says so on stderr and exits with status 2. Arguments after `--` on `lofvf signoff` go to `signoff run`, as in `lofvf signoff -- --only drc`.
+
+## Sizing spec
+
+`specs/fvf_follower.toml` holds only the sizing's own choices, for both kits. Rows, limits, corners and bench parameters are read from `signoff/fvf_<short>.toml` and its included limits, so the sizer and `signoff run` judge the same table.
+
+| section | holds |
+|---|---|
+| `objective` | `iq` or `area`, minimised once every row holds with its margin |
+| `[margins]` | the share of a row's limit that the schematic must clear, from 0 up to 1, for any row of the configuration (settle and startup included) |
+| `[group.NAME]` | `role`, `devices`, and for transistors an optional `ratio` (a fixed whole multiple of the group's fingers per device) and `shared` (false gives each device its own variables) |
+| `[<short>.NAME]` | the group's `model` (one, or one per device), and its bounds: `finger_width`, `fingers` per unit and `length` for transistors, `length` for resistors, `side` for the MIM capacitor |
+
+The roles are `signal`, `bias`, `cascode`, `mos_capacitor`, `pseudo_resistor`, `resistor` and `capacitor`. The layout fixes how many units each device is drawn in (two for M1 and M2 in ABBA, two for every device of the crossed cascode and sink rows, one otherwise), so a device gets that count times its ratio times the group's fingers per unit. A group may state `units`, which must then equal the layout's count, and a group that bounds `nf` instead is refused. Devices sized from the tables keep the finger width that the tables were taken at.
+
+`python -m lofvf.spec specs/fvf_follower.toml --kit K` and `lofvf size specs/fvf_follower.toml --kit K --vdd V --vdd-low VL` check the spec (the second also holds the two supplies to those of the configuration's corners) and end with a one-line error at the first problem: a garbled file, an unknown section, group, role, model or device, a device of the schematic netlist in no group, a bound outside the kit's range or off its step, a finger count that the layout cannot draw, a margin on a row that the configuration lacks, or a missing table (which names `make lut`). On ihp-sg13g2 the bounds are checked against the kit and its tables, and the check then stops at the missing schematic netlist, because no design exists there yet.
+
+## Sizes file
+
+`lofvf size` will write its result to `design/<short>/sizes.toml` through `lofvf/sizes.py`. The file says `written_by = "lofvf size"`, names its `run`, and has one table per device: `W`, `L` and `nf` of a transistor, `L` of a resistor, `W` and `L` of the MIM capacitor, all in um. A file that is garbled, not written by `lofvf size`, without a run, or with a device or size missing or extra, is refused. `python design/sky130/make_schematic.py --sizes FILE OUTPUT` types out the schematic with those sizes. Without `--sizes` it uses its own device table, which was sized by hand and gives the committed `fvf_follower.sch`.
