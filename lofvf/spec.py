@@ -99,7 +99,10 @@ class Spec:
     corners: list
 
     def group(self, device):
-        return next(group for group in self.groups if device in group.devices)
+        for group in self.groups:
+            if device in group.devices:
+                return group
+        raise SpecError(f"no group holds {device}")
 
     def role(self, device):
         return self.group(device).role

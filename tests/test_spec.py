@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from command import lofvf
-from lofvf import spec
+from lofvf import lut, spec
 from lofvf.layout import sky130
 from lofvf.spec import SpecError
 
@@ -51,6 +51,8 @@ def test_committed_spec_holds_on_sky130():
     assert [group.name for group in loaded.groups][:2] == ["pair", "cascodes"]
     assert loaded.role("M2C") == "cascode" and loaded.role("MR") == "pseudo_resistor"
     assert loaded.group("M1").units == {"M1": 2, "M2": 2}
+    with pytest.raises(SpecError, match="no group holds M99"):
+        loaded.group("M99")
 
 
 def test_roles_file_is_generated_from_the_spec():
@@ -154,7 +156,7 @@ def test_every_bound_gives_a_count_the_layout_places():
         assert sizes["M4"]["nf"] == 2 * sizes["M5"]["nf"]
         for name, size in sizes.items():
             if "nf" in size:
-                model = spec.lut.model_name("sky130", loaded.group(name).models[name])
+                model = lut.model_name("sky130", loaded.group(name).models[name])
                 sky130.check_size(sky130.Device(name, model, size["W"], size["L"], size["nf"], {}), "sizes")
 
 
