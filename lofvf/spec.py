@@ -30,7 +30,7 @@ KIT_KEYS = {
     "capacitor": {"model", "side", "devices"},
 }
 
-# transistor lengths are chosen on a 10 nm grid
+# transistor lengths and finger widths sit on a 10 nm grid
 LENGTH_STEP = 0.01
 GRID_TOLERANCE = 1e-6
 
@@ -364,6 +364,8 @@ def check_transistors(path, where, group, short, root):
     narrow = transistors[group.models[narrowest]].min_width
     if group.finger_width < narrow - GRID_TOLERANCE:
         fail(path, f"{where} has {group.finger_width:g} um fingers, under the {narrow:g} um of {group.models[narrowest]} ({narrowest})")
+    if not on_grid(group.finger_width, LENGTH_STEP):
+        fail(path, f"{where} has {group.finger_width:g} um fingers, off the {LENGTH_STEP:g} um grid that fingers are drawn on")
 
     # sky130 is binned in W, so a device that is sized from the tables keeps their finger width
     if group.role not in TABLE_ROLES:

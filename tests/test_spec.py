@@ -68,6 +68,7 @@ PAST = [
     ("mr_length_long", "over the 20 um of pfet_01v8_lvt"),
     ("pair_finger_width", "table is taken at 5 um"),
     ("mr_finger_width_narrow", "under the 0.42 um"),
+    ("mr_finger_width_off_grid", "off the 0.01 um grid that fingers are drawn on"),
     ("pair_fingers_fraction", "not whole numbers of fingers"),
     ("reference_fingers_over", "M8 has 202 fingers, more than the layout draws"),
     ("shunt_length_alternating", "alternates gate contacts under 0.26 um"),
