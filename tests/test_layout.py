@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from command import lofvf
-from lofvf.layout import LayoutError, build
+from lofvf.layout import LayoutError, build, sky130
 
 HERE = os.path.dirname(__file__)
 FIRST_CUT = os.path.join(HERE, "cases", "fvf_follower_sky130_first_cut.spice")
@@ -144,3 +144,69 @@ def test_resized_layout(tmp_path):
     assert "fvf_plvt_w4_l0p5_n9" in names
     assert {"fvf_rhp_l5_n4", "fvf_rhp_l4p15_n10"} <= set(names)
     assert segment_count(layout) == 14
+
+
+# common centroid in the drawn GDS
+
+CENTROID_GROUPS = {"pair": ("M1", "M2"), "cascode": ("M6", "M5C", "M8"), "sink": ("M4", "M5", "M7", "M11", "M12")}
+ROW_GAP_UM = 3.0
+
+
+def drawn_rows(layout):
+    # rows of instances, split wherever a gap of more than 3 um opens in height
+    top = layout.cell("fvf_follower")
+    placed = []
+    for instance in top.each_inst():
+        box = instance.bbox()
+        placed.append((box.center().y * layout.dbu, box.center().x * layout.dbu, layout.cell(instance.cell_index).name))
+    placed.sort()
+    rows = [[placed[0]]]
+    for item in placed[1:]:
+        if item[0] - rows[-1][-1][0] > ROW_GAP_UM:
+            rows.append([])
+        rows[-1].append(item)
+    return [[(x, name) for _, x, name in sorted(row, key=lambda item: item[1])] for row in rows]
+
+
+def unit_centres(netlist, layout):
+    devices, resistors, _ = sky130.read_devices(netlist)
+    by_nets = {tuple(sorted(device.nets.items())): name for name, device in devices.items()}
+    drawn = [[item for item in row if not item[1].startswith("fvf_guard_")] for row in drawn_rows(layout)]
+    centres = {}
+    for band in sky130.plan(devices, resistors):
+        for row in band:
+            names = [unit.cell for unit in row.units]
+            matches = [items for items in drawn if [name for _, name in items] == names]
+            assert len(matches) == 1, f"row {row.name} is not drawn once in the order planned"
+            for unit, (x, _) in zip(row.units, matches[0]):
+                device = by_nets.get(tuple(sorted(unit.nets.items()))) if isinstance(unit, sky130.Unit) else None
+                if device is not None:
+                    centres.setdefault(device, []).append((row.name, x))
+    return centres
+
+
+CROSSED_LANES = (
+    "the lower cascode row widens its tiles to keep its stubs clear of the upper row's, "
+    "so M6, M5C and M8 of the resized case centre at 25.15, 23.43 and 21.33 um"
+)
+
+
+@pytest.mark.parametrize("netlist", [
+    pytest.param(FIRST_CUT, id="first_cut"),
+    pytest.param(RESIZED, id="resized", marks=pytest.mark.xfail(strict=True, reason=CROSSED_LANES)),
+])
+def test_units_share_their_centroid(tmp_path, netlist):
+    gds = tmp_path / "fvf_follower.gds"
+    build("sky130", netlist, str(gds))
+    layout = db.Layout()
+    layout.read(str(gds))
+    centres = unit_centres(netlist, layout)
+
+    for group, names in CENTROID_GROUPS.items():
+        rows = {name: sorted(row for row, _ in centres[name]) for name in names}
+        for name in names:
+            assert len(centres[name]) == 2, (group, name, centres[name])
+            assert rows[name] == rows[names[0]], (group, name, rows)
+        means = {name: sum(x for _, x in centres[name]) / 2 for name in names}
+        for name in names:
+            assert means[name] == pytest.approx(means[names[0]], abs=0.005), (group, means)
