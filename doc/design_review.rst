@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings against the architecture, each with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. R1 to R11 come from the first review of the plan, C1 and C2 from the second, and C3 to C7 from the review of the first cut. A cover that is not written yet says so, and the item stands on ``signoff/pending``.
+Findings against the architecture, each with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. R1 to R11 come from the first review of the plan, C1 and C2 from the second, C3 to C7 from the review of the first cut, and S3 and S4 from the review of the sizing plan. A cover that is not written yet says so, and the item stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,13 @@ Findings against the architecture, each with the case that fails, its severity, 
      - low
      - The startup bench lists startup_mv under as_printed, as the slew bench does settle_mv, because the figure is printed in mV as it stands.
      - ``signoff/fvf_sky130.toml`` (startup bench).
+   * - S3
+     - settle and startup are rows of ``signoff/fvf_sky130.toml`` and not of the locked limits, so a sizer that reads only the locked file refuses a margin on them and never runs their transients.
+     - high
+     - The sizing spec ``specs/fvf_follower.toml`` holds no row. ``lofvf/spec.py`` reads the rows from the project's configuration with its included limits, so a margin may stand on any of them, settle and startup included. Running every bench of the configuration on each candidate belongs to the refinement, which is not built yet.
+     - tests/test_spec.py (test_startup_margin_is_accepted, and the margin_unknown_row case refused); the refinement stands under ``lofvf:size:sky130``.
+   * - S4
+     - A pair of 15 fingers is split 8 and 7 in ABBA, which moves each device's centroid, and LVS compares only the total size.
+     - medium
+     - A transistor group is bounded in fingers per unit, and the layout gives the unit count (two for M1 and M2, and for every device of the crossed cascode and sink rows). The spec refuses bounds on nf and a unit count other than the layout's, and ``lofvf layout`` refuses an odd count on the pair or a crossed row in one line. The drawn cascode rows lose their centroid where the lower row widens its tiles for stub lanes, which the resized layout test case shows.
+     - tests/test_spec.py (the pair_nf and pair_one_unit cases, and an even count at every bound), tests/test_layout.py (odd counts of M1, M2 and M5, the command's one-line refusal, and test_units_share_their_centroid, whose resized case is a strict expected failure standing as ``lofvf:layout:centroid_sky130``).
