@@ -19,7 +19,7 @@ class Corner:
     params: dict = field(default_factory=dict)
 
 
-def _read(path):
+def read_toml(path):
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
@@ -27,6 +27,8 @@ def _read(path):
         raise ConfigError(f"{path} is not there") from None
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path} cannot be read: {error}") from None
+    except OSError as error:
+        raise ConfigError(f"{path} cannot be read: {error.strerror}") from None
 
 
 def load(path, root=None):
@@ -39,7 +41,7 @@ def load(path, root=None):
 def _load(path, root, chain):
     if path in chain:
         raise ConfigError(f"{path} includes itself")
-    data = _read(path)
+    data = read_toml(path)
     include = data.pop("include", None)
     names = [] if include is None else [include] if isinstance(include, str) else include
 

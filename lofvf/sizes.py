@@ -1,7 +1,8 @@
 import math
 import os
-import tomllib
 from pathlib import Path
+
+from lofvf import config
 
 WRITER = "lofvf size"
 
@@ -83,12 +84,9 @@ def read(path, kinds):
     """The sizes that lofvf size wrote, refused when the file is garbled, foreign or incomplete."""
     path = Path(path)
     try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SizesError(f"{path} is not there") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{path} cannot be read: {error}") from None
+        data = config.read_toml(path)
+    except config.ConfigError as error:
+        raise SizesError(str(error)) from None
 
     writer = data.pop("written_by", None)
     if writer != WRITER:

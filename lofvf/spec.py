@@ -1,7 +1,6 @@
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -174,16 +173,10 @@ def fail(path, message):
 
 
 def parse(path):
-    path = Path(path)
     try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise SpecError(f"{path} is not there") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path} cannot be read: {error}") from None
-    except OSError as error:
-        raise SpecError(f"{path} cannot be read: {error.strerror}") from None
+        return config.read_toml(path)
+    except config.ConfigError as error:
+        raise SpecError(str(error)) from None
 
 
 def check_structure(path, data):
