@@ -483,10 +483,9 @@ def validate(data, path, kit, root=".", netlist=None, configuration=None):
 
 def check_supplies(spec, vdd, vdd_low):
     supplies = sorted({corner.vdd for corner in spec.corners})
-    asked = sorted({vdd, vdd_low})
-    if any(abs(first - second) > 1e-9 for first, second in zip(supplies, asked)) or len(supplies) != len(asked):
+    if len(supplies) != 2 or abs(supplies[0] - vdd_low) > 1e-9 or abs(supplies[1] - vdd) > 1e-9:
         said = " and ".join(f"{value:g}" for value in supplies)
-        raise SpecError(f"--vdd {vdd:g} and --vdd-low {vdd_low:g} are not the supplies of the configuration's corners, {said} V")
+        raise SpecError(f"--vdd {vdd:g} and --vdd-low {vdd_low:g} are not the nominal and low supplies of the configuration's corners, {said} V")
 
 
 def roles_text(spec):

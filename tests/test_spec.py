@@ -278,7 +278,8 @@ def test_size_checks_the_spec_and_stops():
 
 @pytest.mark.parametrize("arguments, match", [
     (["tests/cases/spec/garbled.toml"], "lofvf size: tests/cases/spec/garbled.toml cannot be read"),
-    (["specs/fvf_follower.toml", "--vdd", "1.8", "--vdd-low", "1.5"], "lofvf size: --vdd 1.8 and --vdd-low 1.5 are not the supplies"),
+    (["specs/fvf_follower.toml", "--vdd", "1.8", "--vdd-low", "1.5"], "lofvf size: --vdd 1.8 and --vdd-low 1.5 are not the nominal"),
+    (["specs/fvf_follower.toml", "--vdd", "1.6", "--vdd-low", "1.8"], "lofvf size: --vdd 1.6 and --vdd-low 1.8 are not the nominal"),
     (["specs/fvf_follower.toml", "--vdd", "1.8"], "lofvf size: --vdd and --vdd-low go together"),
     (["specs/fvf_follower.toml", "--kit", "nokit"], "lofvf size: unknown kit 'nokit'"),
 ])
