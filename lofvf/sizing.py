@@ -59,7 +59,10 @@ class Problem:
         if evaluation.failed:
             return Outcome(values, None, math.inf, cost(None, math.inf, self.scale), failures=evaluation.failures)
 
-        judged = margins.judge(self.table, evaluation.figures, self.spec.margins, corners=self.corners)
+        # the yield row's margin belongs to the mismatch estimate, not to the nominal rows
+        judged_rows = {row.name for row in self.table}
+        design = {row: margin for row, margin in self.spec.margins.items() if row in judged_rows}
+        judged = margins.judge(self.table, evaluation.figures, design, corners=self.corners)
         if self.constraints is not None:
             judged += self.constraints(sizes)
         worst = margins.worst(judged)

@@ -13,7 +13,7 @@ class Variable:
 
 class Spec:
     # a pair whose fingers raise the gain and the current, and a length that lowers the current
-    margins = {"gain": 0.02}
+    margins = {"gain": 0.02, "yield": 0.05}
 
     def sizes(self, values):
         return {"M1": {"W": 5.0 * values["pair.fingers"], "L": values["pair.length"], "nf": values["pair.fingers"]}}
