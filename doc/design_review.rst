@@ -105,8 +105,8 @@ Findings against the architecture, each with the case that fails, its severity, 
    * - S1
      - A saturation constraint on every device can never be met by MR, which carries no DC current, or by CZ, whose VDS is zero, and M2C needs far more width at ff_hot.
      - high
-     - Each transistor has a role, and the saturation check holds only signal, bias and cascode transistors. On the first cut it finds M2 (7 mV) and M2C (40 mV) short at ff_hot and nothing else at the eight locked corners, where the finding expected M2C alone. The MOS capacitor's inversion and MR's resistance window are not checked yet.
-     - tests/test_saturation.py (test_first_cut_falls_short_only_at_ff_hot, on tests/cases/fvf_follower_sky130_first_cut.spice).
+     - Each transistor has a role, and the saturation check holds only signal, bias and cascode transistors. On the first cut it finds M2 (7 mV) and M2C (40 mV) short at ff_hot and nothing else at the eight locked corners, where the finding expected M2C alone. A wider M2C does not mend it on this design: its VDS is its VSG less the drop of RD, so doubling M2C lowers its VDS at ff_hot from 156 to 79 mV, while a shorter RD (20 um for 33 um) raises it. The sizer's saturation constraint (``lofvf.sizing.Saturation``) takes the margin of each device over the VDS that its role needs. The MOS capacitor's inversion and MR's resistance window are not checked yet.
+     - tests/test_saturation.py (test_first_cut_falls_short_only_at_ff_hot, on tests/cases/fvf_follower_sky130_first_cut.spice), tests/test_sizing.py (test_saturation_margins_of_a_candidate).
    * - S2
      - fs at 1.6 V and 125 C had a nominal offset of -21.4 mV and 33 of 40 passing mismatch samples, and neither the sizing nor ``signoff run`` sampled it.
      - high

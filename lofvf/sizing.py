@@ -1,11 +1,15 @@
 import math
+import re
 import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 from scipy import optimize
 
-from lofvf import margins
+from lofvf import margins, saturation
+
+PARAMETER = re.compile(r"\{(\w+)\}")
 
 
 class SizingError(RuntimeError):
@@ -141,3 +145,50 @@ def progress(stage):
         margin = "failed" if best.worst is None else f"{best.worst.margin:+.3f} ({best.worst.row} at {best.worst.corner})"
         print(f"lofvf size: {stage} {count} of {total}, best worst margin {margin}", file=sys.stderr)
     return report
+
+
+def substituted(parametrised, parameters, path):
+    """A plain netlist of one candidate from the evaluator's netlist with sizes as parameters."""
+    text = Path(parametrised).read_text()
+    for name, value in parameters.items():
+        token = "{" + name + "}"
+        if token not in text:
+            raise SizingError(f"the netlist has no size {name}")
+        text = text.replace(token, str(int(value)) if name.startswith("nf_") else repr(float(value)))
+    body = [line for line in text.splitlines() if not line.lower().startswith(".param ")]
+    left = sorted(set(PARAMETER.findall("\n".join(body))))
+    if left:
+        raise SizingError(f"the candidate leaves sizes unset: {', '.join(left)}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(body) + "\n")
+    return path
+
+
+class Saturation:
+    """Saturation margins of a candidate at mid-input, each over the VDS that its role needs."""
+
+    def __init__(self, short, parametrised, defaults, roles, corners, options, folder):
+        self.short = short
+        self.parametrised = parametrised
+        self.defaults = dict(defaults)
+        self.roles = roles
+        self.corners = list(corners)
+        self.options = options
+        self.folder = Path(folder)
+
+    def __call__(self, sizes):
+        values = dict(self.defaults)
+        values.update(parameters(sizes))
+        netlist = substituted(self.parametrised, values, self.folder / "candidate.spice")
+        judged = []
+        for corner in self.corners:
+            try:
+                found = saturation.measure(self.short, corner, netlist, self.roles, self.folder / corner.name, self.options)
+            except saturation.SaturationError:
+                return [margins.Margin("saturation", corner.name, None, margins.FAILED)]
+            judged += [
+                margins.Margin(f"saturation {item.device}", corner.name, abs(item.vds), item.margin / item.required)
+                for item in found
+            ]
+        return judged

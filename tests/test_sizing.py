@@ -1,8 +1,9 @@
 import math
+from pathlib import Path
 
 import pytest
 
-from lofvf import margins, sizing
+from lofvf import config, evaluator, margins, saturation, sizing
 from lofvf.margins import Row
 
 
@@ -142,3 +143,50 @@ def test_progress_names_stage_count_and_margin(capsys):
     lines = capsys.readouterr().err.splitlines()
     assert lines[0].startswith("lofvf size: refinement 1 of 2, best worst margin +")
     assert lines[-1].startswith("lofvf size: refinement 2 of 2")
+
+
+# candidate netlists and saturation margins on the follower
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "netlist" / "sky130" / "fvf_follower.spice"
+
+
+def parametrised(tmp_path):
+    if not NETLIST.is_file():
+        raise AssertionError(f"{NETLIST} is not there; run make netlist KIT=sky130")
+    text, sizes = evaluator.parametrise(NETLIST)
+    path = tmp_path / "parametrised.spice"
+    path.write_text(text)
+    return path, {size.name: size.default for size in sizes}
+
+
+def test_substituted_netlist_has_the_defaults(tmp_path):
+    path, defaults = parametrised(tmp_path)
+    plain = sizing.substituted(path, defaults, tmp_path / "plain.spice")
+    assert saturation.transistors(plain) == saturation.transistors(NETLIST)
+    assert "XM1 m1d g out in sky130_fd_pr__pfet_01v8_lvt L=2.0 W=80.0 nf=16 m=1" in plain.read_text()
+
+
+def test_substituted_netlist_refuses_unknown_or_missing_sizes(tmp_path):
+    path, defaults = parametrised(tmp_path)
+    with pytest.raises(sizing.SizingError):
+        sizing.substituted(path, {**defaults, "w_m99": 1.0}, tmp_path / "plain.spice")
+    del defaults["w_m1"]
+    with pytest.raises(sizing.SizingError, match="w_m1"):
+        sizing.substituted(path, defaults, tmp_path / "plain.spice")
+
+
+def test_saturation_margins_of_a_candidate(tmp_path):
+    path, defaults = parametrised(tmp_path)
+    configuration = config.load(ROOT / "signoff" / "fvf_sky130.toml", root=ROOT)
+    ff_hot = config.corner(configuration, "ff_hot")
+    roles = saturation.read_roles(ROOT / "design" / "sky130" / "roles.toml")
+    check = sizing.Saturation("sky130", path, defaults, roles, [ff_hot], config.spice_options(configuration), tmp_path / "run")
+    judged = {item.row: item for item in check({})}
+    # M2C: 156 mV against 146 mV plus 50 mV, so 40 mV short of 196 mV
+    assert judged["saturation M2C"].margin == pytest.approx(-0.040 / 0.196, abs=0.01)
+    # VDS of M2C is its VSG less the drop of RD, so a wider M2C loses margin and a shorter RD gains it
+    wider = {item.row: item for item in check({"M2C": {"W": 160.0, "L": 1.0, "nf": 32}})}
+    shorter = {item.row: item for item in check({"RD": {"L": 20.0}})}
+    assert wider["saturation M2C"].margin < judged["saturation M2C"].margin
+    assert shorter["saturation M2C"].margin > judged["saturation M2C"].margin
