@@ -51,7 +51,8 @@ def library_name(short):
 
 
 def spiceinit(short):
-    lines = ["set num_threads=1"]
+    # the sign-off's own decks start with these settings, so own runs take them too
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     if short == "sky130":
         lines.append("set ngbehavior=hsa")
     else:

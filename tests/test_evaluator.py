@@ -167,7 +167,9 @@ def test_simulators_run_as_the_signoff_decks_do(follower):
     evaluated(follower, "schematic", {})
     for bench in follower.benches:
         folder = follower.folder / CORNER / bench
-        assert (folder / ".spiceinit").read_text().splitlines() == ["set num_threads=1", "set ngbehavior=hsa"]
+        assert (folder / ".spiceinit").read_text().splitlines() == [
+            "set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"
+        ]
         assert evaluator.COMPATIBILITY in (folder / "load.log").read_text()
         deck = (folder / "circuit.sp").read_text().splitlines()
         assert ".option seed=1" in deck and ".option klu" in deck
