@@ -122,3 +122,8 @@ Findings against the architecture, each with the case that fails, its severity, 
      - medium
      - A transistor group is bounded in fingers per unit, and the layout gives the unit count (two for M1 and M2, and for every device of the crossed cascode and sink rows). The spec refuses bounds on nf and a unit count other than the layout's, and ``lofvf layout`` refuses an odd count on the pair or a crossed row in one line. The drawn cascode rows lose their centroid where the lower row widens its tiles for stub lanes, which the resized layout test case shows.
      - tests/test_spec.py (the pair_nf and pair_one_unit cases, and an even count at every bound), tests/test_layout.py (odd counts of M1, M2 and M5, the command's one-line refusal, and test_units_share_their_centroid, whose resized case is a strict expected failure standing under ``lofvf:size:sky130``).
+   * - C8
+     - The plan warns that every reset redraws the kit's mismatch unless the seed is set first. In ngspice 45 a loaded deck keeps its sample: the schematic mc deck of fs_hot loaded with ``.option seed=1`` gave an offset of -19.71 mV, and the same deck with ``setseed 15``, ``option seed=15`` or ``set rndseed=15``, each followed by ``reset`` (once with an ``alterparam`` as well), gave -19.71 mV again, while a fresh load with ``.option seed=15`` gave sample 15's -28.23 mV, as the sign-off does.
+     - medium
+     - A mismatch sample in the sizer's confirmation is a fresh load of the deck with its own seed, as in the sign-off, and never a reset of a loaded one.
+     - tests/test_seed.py, which loads the mc bench on the schematic at fs_hot with the kit's mismatch on and shows that a reset after a new seed repeats the loaded sample. The confirmation stage is not built yet (``lofvf:size:sky130``).
