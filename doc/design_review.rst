@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings against the architecture, each with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. R1 to R11 come from the first review of the plan, C1 and C2 from the second, C3 to C7 from the review of the first cut, and S1 to S4 from the review of the sizing plan. A cover that is not written yet says so, and the item stands on ``signoff/pending``.
+Findings against the architecture, each with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. R1 to R11 come from the first review of the plan, C1 and C2 from the second, C3 to C8 from the review of the first cut and the work after it, and S1 to S4 from the review of the sizing plan. A cover that is not written yet says so, and the item stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
