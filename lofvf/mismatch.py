@@ -13,15 +13,21 @@ from lofvf.evaluator import CandidateError, Evaluator, EvaluatorError
 
 BENCH = "mismatch"
 YIELD_FIGURE = "mc.pass"
-# each threshold is moved by this much either way, and the offset's slope taken between the two
+# each threshold is moved by this much either way, and each resistance by this share, and the
+# offset's slope taken between the two
 SHIFT = 0.001
+STEP = 0.01
 
 SKY130_GLOBAL = "continuous/models_global.spice"
 SKY130_FETS = "continuous/models_fet.spice"
-SKY130_MODELS = ("sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8")
+SKY130_RESISTORS = "continuous/models_resistors.spice"
+SKY130_RESISTOR_CELLS = "rescap/sky130_fd_pr__model__res.model.spice"
 SWITCH = "mc_mm_switch"
 
-TRANSISTOR = re.compile(r"^x(\S+)\s.*?\b(sky130_fd_pr__[np]fet_\w+)\b", re.IGNORECASE)
+DEVICE = re.compile(r"^x(\S+)\s.*?\b(sky130_fd_pr__\w+)\b", re.IGNORECASE)
+FET = re.compile(r"__[np]fet_")
+RESISTOR = re.compile(r"__res_")
+CAPACITOR = re.compile(r"__cap_")
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^{}]*\}|[^\s{}=]+)")
 TOKEN = re.compile(r"\s*(?:(\d+\.?\d*(?:e[+-]?\d+)?|\.\d+(?:e[+-]?\d+)?)(?![\w.])|([a-z_]\w*)|([-+*/(),]))")
 FUNCTIONS = {"sqrt": math.sqrt, "exp": math.exp, "log": math.log, "abs": abs, "min": min, "max": max}
@@ -107,24 +113,45 @@ def evaluate(expression, values, draw):
 
 
 @dataclass(frozen=True)
-class Threshold:
-    """The kit's threshold mismatch of one transistor model."""
+class Term:
+    """One mismatch term of a kit device: what it moves, and the kit's expression for it."""
 
     model: str
+    element: str
+    constant: str
     coefficient: float
-    parameters: dict
     expression: str
+    parameters: dict
     matching: dict
+    relative: bool = False
+    inner: tuple = ()
 
-    def sigma(self, width, length, mult=1.0):
-        """Standard deviation of the threshold in V, from the kit's expression at this size."""
-        fixed = {"w": width, "l": length, "mult": mult, SWITCH: 1.0, "mismatch_factor": 1.0}
+    @property
+    def threshold(self):
+        return not self.relative
+
+    def sigma(self, sizes):
+        """Standard deviation in V of a threshold, or as a fraction of a resistance."""
+        outer = {"mult": 1.0, **{name.lower(): float(value) for name, value in sizes.items()}}
+        fixed = dict(outer)
+        for name, expression in self.inner:
+            fixed[name] = evaluate(expression, lambda inner: self._outer(outer, inner), 0.0)
+        fixed.update({SWITCH: 1.0, "mismatch_factor": 1.0})
         # names that the mismatch term does not multiply (corner shifts, process draws) take two
         # different fillers, and the term must come out the same with both
-        terms = [self._value(fixed, 1.0, filler) - self._value(fixed, 0.0, filler) for filler in (0.5, 1.5)]
+        terms = []
+        for filler in (0.5, 1.5):
+            drawn = self._value(fixed, 1.0, filler)
+            nominal = self._value(fixed, 0.0, filler)
+            terms.append((drawn - nominal) / nominal if self.relative else drawn - nominal)
         if not math.isclose(terms[0], terms[1], rel_tol=1e-9, abs_tol=1e-15):
-            raise MismatchError(f"{self.model}: the threshold mismatch depends on more than the device's size")
+            raise MismatchError(f"{self.model}: the mismatch of {self.element} depends on more than the device's size")
         return abs(terms[0])
+
+    def _outer(self, outer, name):
+        if name not in outer:
+            raise MismatchError(f"{self.model}: the size {name} of its inner cell is not given")
+        return outer[name]
 
     def _value(self, fixed, draw, filler):
         def values(name, seen=()):
@@ -182,46 +209,90 @@ def reached(parameters, expression):
     return found
 
 
-def read_threshold(model, fets_text, matching):
-    body = subcircuit(fets_text, model)
+def parts(body):
+    """Parameters, model cards and elements (name, kind, model card, assignments) of a kit subcircuit."""
     parameters = {}
-    instance = {}
     models = {}
+    elements = []
     for card in body:
-        keyword = card.split()[0].lower()
+        words = card.split()
+        keyword = words[0].lower()
         if keyword == ".param":
             parameters.update(assignments(card))
         elif keyword == ".model":
-            models[card.split()[1].lower()] = assignments(card)
-        elif keyword.startswith("m"):
-            if instance:
-                raise MismatchError(f"{model} holds more than one transistor")
-            instance = assignments(card)
-    if not instance:
-        raise MismatchError(f"{model} holds no transistor")
+            models[words[1].lower()] = assignments(card)
+        elif keyword[0] in "mr" and len(words) > 3:
+            reference = words[5 if keyword[0] == "m" else 3].lower()
+            elements.append((keyword, keyword[0], reference, assignments(card)))
+    return parameters, models, elements
+
+
+def moved_by_mismatch(parameters, models, elements):
     moving = dependent(parameters, {SWITCH})
-    moved = sorted(name for name, expression in instance.items() if names_in(expression) & moving)
-    moved += sorted(
-        f"{card}.{name}" for card, entries in models.items()
-        for name, expression in entries.items() if names_in(expression) & moving
-    )
-    if moved != ["delvto"]:
-        raise MismatchError(
-            f"{model}: the kit's mismatch moves {', '.join(moved) or 'nothing'}, and only a delvto is estimated"
-        )
-    constant = f"sw_mm_vth0_{model}"
-    if constant not in reached(parameters, instance["delvto"]) or constant not in matching:
-        raise MismatchError(f"the kit gives no threshold matching constant {constant} for the delvto of {model}")
-    return Threshold(model, matching[constant], parameters, instance["delvto"], matching)
+    moved = []
+    for name, _, _, entries in elements:
+        moved += [(name, key, value) for key, value in entries.items() if names_in(value) & moving]
+    for card, entries in models.items():
+        moved += [(card, key, value) for key, value in entries.items() if names_in(value) & moving]
+    return moved
 
 
-def kit_thresholds(short, models=SKY130_MODELS):
-    """Threshold mismatch of each model, from the kit's continuous models."""
+def constant_of(model, parameters, expression, matching):
+    found = sorted(name for name in reached(parameters, expression) if name.startswith("sw_mm_"))
+    if len(found) != 1 or found[0] not in matching:
+        raise MismatchError(f"{model}: the kit gives no single matching constant for its mismatch, only {found}")
+    return found[0]
+
+
+def read_transistor(model, fets_text, matching):
+    parameters, models, elements = parts(subcircuit(fets_text, model))
+    transistors_inside = [element for element in elements if element[1] == "m"]
+    if len(transistors_inside) != 1:
+        raise MismatchError(f"{model} holds {len(transistors_inside)} transistors, not one")
+    name, _, _, entries = transistors_inside[0]
+    moved = moved_by_mismatch(parameters, models, elements)
+    if [(element, key) for element, key, _ in moved] != [(name, "delvto")]:
+        listed = ", ".join(f"{element}.{key}" for element, key, _ in moved) or "nothing"
+        raise MismatchError(f"{model}: the kit's mismatch moves {listed}, and only a delvto is estimated")
+    constant = constant_of(model, parameters, entries["delvto"], matching)
+    if constant != f"sw_mm_vth0_{model}":
+        raise MismatchError(f"{model}: its delvto moves with {constant}, not with its own threshold constant")
+    return [Term(model, "delvto", constant, matching[constant], entries["delvto"], parameters, matching)]
+
+
+def read_resistor(model, wrappers_text, resistors_text, matching):
+    """Mismatch terms of a resistor cell, each the sheet resistance of one element of the kit's inner cell."""
+    wrapper = subcircuit(wrappers_text, model)
+    calls = [card for card in wrapper if card.split()[0].lower().startswith("x")]
+    if len(calls) != 1:
+        raise MismatchError(f"{model} calls {len(calls)} cells, not one")
+    words = calls[0].split()
+    bare = [word for word in words if "=" not in word]
+    instance, inner_model = words[0].lower(), bare[-1].lower()
+    inner = tuple(assignments(calls[0]).items())
+    parameters, models, elements = parts(subcircuit(resistors_text, inner_model))
+    moved = moved_by_mismatch(parameters, models, elements)
+    if not moved or any(key != "rsh" or card not in models for card, key, _ in moved):
+        listed = ", ".join(f"{card}.{key}" for card, key, _ in moved) or "nothing"
+        raise MismatchError(f"{inner_model}: the kit's mismatch moves {listed}, and only sheet resistances are estimated")
+    terms = []
+    for card, _, expression in moved:
+        users = [name for name, kind, reference, _ in elements if kind == "r" and reference == card]
+        if len(users) != 1:
+            raise MismatchError(f"{inner_model}: {len(users)} resistors use the model {card}, not one")
+        constant = constant_of(inner_model, parameters, expression, matching)
+        terms.append(Term(model, f"{instance}.{users[0]}", constant, matching[constant], expression, parameters,
+                          matching, relative=True, inner=inner))
+    return terms
+
+
+def read_kit(short, transistor_models, resistor_models):
+    """Mismatch terms of each model, from the kit's continuous models."""
     if short != "sky130":
         raise MismatchError(f"no mismatch is read for {short} yet")
     combined = ngspice.pdk_root() / ngspice.SKY130_COMBINED
     texts = {}
-    for relative in (SKY130_GLOBAL, SKY130_FETS):
+    for relative in (SKY130_GLOBAL, SKY130_FETS, SKY130_RESISTORS, SKY130_RESISTOR_CELLS):
         path = combined / relative
         if not path.is_file():
             raise MismatchError(f"{path} is not there")
@@ -229,12 +300,16 @@ def kit_thresholds(short, models=SKY130_MODELS):
     matching = matching_constants(texts[SKY130_GLOBAL])
     if not matching:
         raise MismatchError(f"{combined / SKY130_GLOBAL} gives no matching constant")
-    return {model: read_threshold(model, texts[SKY130_FETS], matching) for model in models}
+    terms = {model: read_transistor(model, texts[SKY130_FETS], matching) for model in transistor_models}
+    for model in resistor_models:
+        terms[model] = read_resistor(model, texts[SKY130_RESISTOR_CELLS], texts[SKY130_RESISTORS], matching)
+    return terms
 
 
-# sensitivity bench: the mc bench's nominal figures, then the offset per threshold shift of each device
+# sensitivity bench: the mc bench's nominal figures, then the offset per shift of each mismatch term
 
-def transistors(netlist, cell=evaluator.CELL):
+def kit_devices(netlist, cell=evaluator.CELL):
+    """Device name, model and kind of every kit device of the cell; capacitors are left out."""
     found = []
     inside = False
     for line in Path(netlist).read_text().splitlines():
@@ -246,14 +321,23 @@ def transistors(netlist, cell=evaluator.CELL):
             inside = len(words) > 1 and words[1] == cell
         elif keyword == ".ends":
             inside = False
-        elif inside and (match := TRANSISTOR.match(line)):
-            multiplier = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
-            if multiplier.get("m", "1") != "1" or multiplier.get("mult", "1") != "1":
+        elif inside and (match := DEVICE.match(line)):
+            model = match[2].lower()
+            kind = "fet" if FET.search(model) else "res" if RESISTOR.search(model) else "cap" if CAPACITOR.search(model) else None
+            if kind is None:
+                raise MismatchError(f"{netlist}: no mismatch is known for {model} of X{match[1]}")
+            given = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+            if given.get("m", "1") != "1" or given.get("mult", "1") != "1":
                 raise MismatchError(f"{netlist}: X{match[1]} has a multiplier, which the estimate does not take")
-            found.append((match[1].lower(), match[2].lower()))
-    if not found:
+            if kind != "cap":
+                found.append((match[1].lower(), model, kind))
+    if not any(kind == "fet" for _, _, kind in found):
         raise MismatchError(f"{netlist} holds no transistor of {cell}")
     return found
+
+
+def figure(device, term):
+    return f"sensitivity_{device}" if term.threshold else f"sensitivity_{device}_{term.element.replace('.', '_')}"
 
 
 def operating(label):
@@ -263,25 +347,38 @@ def operating(label):
         "  let offset = v(out) - v(in)",
         f'  set {label} = "$&offset"',
         "else",
-        f'  echo "the operating point with {label} thresholds failed, so the mismatch bench prints no figures"',
+        f'  echo "the operating point with {label} parameters failed, so the mismatch bench prints no figures"',
         "  quit 1",
         "end",
     ]
 
 
-def bench_control(control, devices, instance=evaluator.INSTANCE):
+def moved(path, raised, lowered):
+    lines = [f"let moved = {path}", 'set moved = "$&moved"', f"alter {path} = {raised.format('$moved')}"]
+    lines += operating("raised")
+    lines.append(f"alter {path} = {lowered.format('$moved')}")
+    lines += operating("lowered")
+    lines.append(f"alter {path} = $moved")
+    return lines
+
+
+def bench_control(control, devices, terms, instance=evaluator.INSTANCE):
     lines = list(control) + operating("nominal")
-    paths = [(device, f"@m.{instance}.x{device}.m{model}") for device, model in devices]
-    for device, path in paths:
-        lines += [f"let current_{device} = abs({path}[id])", f"print current_{device}"]
-    for device, path in paths:
-        lines += [f"let delvto = {path}[delvto]", 'set delvto = "$&delvto"']
-        lines.append(f"alter {path}[delvto] = $delvto + {SHIFT!r}")
-        lines += operating("raised")
-        lines.append(f"alter {path}[delvto] = $delvto - {SHIFT!r}")
-        lines += operating("lowered")
-        lines.append(f"alter {path}[delvto] = $delvto")
-        lines += [f"let sensitivity_{device} = ($raised - $lowered) / {2 * SHIFT!r}", f"print sensitivity_{device}"]
+    for device, model, kind in devices:
+        if kind == "fet":
+            lines += [f"let current_{device} = abs(@m.{instance}.x{device}.m{model}[id])", f"print current_{device}"]
+    for device, model, kind in devices:
+        for term in terms[model]:
+            if term.threshold:
+                path = f"@m.{instance}.x{device}.m{model}[delvto]"
+                lines += moved(path, f"{{}} + {SHIFT!r}", f"{{}} - {SHIFT!r}")
+                step = 2 * SHIFT
+            else:
+                path = f"@r.{instance}.x{device}.{term.element}[resistance]"
+                lines += moved(path, f"{{}} * {1 + STEP!r}", f"{{}} * {1 - STEP!r}")
+                step = 2 * STEP
+            name = figure(device, term)
+            lines += [f"let {name} = ($raised - $lowered) / {step!r}", f"print {name}"]
     return lines
 
 
@@ -289,13 +386,15 @@ def bench_control(control, devices, instance=evaluator.INSTANCE):
 class Contribution:
     device: str
     model: str
+    element: str
     sensitivity: float
-    sigma_threshold: float
+    sigma: float
+    relative: bool = False
 
     @property
     def offset(self):
-        """Standard deviation of the offset from this device alone, in mV."""
-        return abs(self.sensitivity) * self.sigma_threshold
+        """Standard deviation of the offset from this term alone, in mV."""
+        return 1000 * abs(self.sensitivity * self.sigma)
 
 
 @dataclass(frozen=True)
@@ -320,6 +419,10 @@ class Estimate:
     @property
     def sigma(self):
         return math.sqrt(sum(item.offset ** 2 for item in self.contributions))
+
+    @property
+    def threshold_sigma(self):
+        return math.sqrt(sum(item.offset ** 2 for item in self.contributions if not item.relative))
 
     @property
     def largest(self):
@@ -400,20 +503,18 @@ def limits(corner):
 
 
 class Estimator:
-    """Offset sigma and predicted yield of one sizing at the yield corners, from threshold sensitivities."""
+    """Offset sigma and predicted yield of one sizing at the yield corners, from the offset's sensitivities."""
 
     def __init__(self, short, configuration, netlist, folder, jobs=1, root=None):
         self.root = Path(root) if root is not None else Path.cwd()
         loaded = configuration if isinstance(configuration, dict) else config.load(configuration, self.root)
         self.rows = yield_rows(loaded)
         self.corners = {corner.name: corner for corner in config.corners(loaded)}
-        self.thresholds = kit_thresholds(short)
         if not Path(netlist).is_file():
             raise MismatchError(f"the netlist {netlist} is not there")
-        self.devices = transistors(netlist)
-        unknown = sorted({model for _, model in self.devices} - set(self.thresholds))
-        if unknown:
-            raise MismatchError(f"no threshold mismatch is read for {', '.join(unknown)}")
+        self.devices = kit_devices(netlist)
+        self.terms = read_kit(short, sorted({model for _, model, kind in self.devices if kind == "fet"}),
+                              sorted({model for _, model, kind in self.devices if kind == "res"}))
         benches = {entry.get("name"): entry for entry in loaded.get("bench", [])}
         if "mc" not in benches or not benches["mc"].get("deck"):
             raise MismatchError("the configuration has no mc bench deck")
@@ -421,11 +522,15 @@ class Estimator:
         folder = Path(folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / f"{BENCH}.sp"
-        lines = [f"* offset per threshold shift of each device, generated by lofvf.mismatch from {benches['mc']['deck']}"]
-        lines += circuit + [".control"] + bench_control(control, self.devices) + [".endc", ".end"]
+        lines = [f"* offset per mismatch term of each device, generated by lofvf.mismatch from {benches['mc']['deck']}"]
+        lines += circuit + [".control"] + bench_control(control, self.devices, self.terms) + [".endc", ".end"]
         deck.write_text("\n".join(lines) + "\n")
         own = dict(loaded, bench=[{"name": BENCH, "deck": str(deck)}])
         self.evaluator = Evaluator(short, own, netlist, folder, jobs=jobs, root=self.root)
+
+    def sizes_of(self, values, device, kind):
+        keys = ("w", "l") if kind == "fet" else ("l",)
+        return {key: float(values[f"{key}_{device}"]) for key in keys}
 
     def estimate(self, sizes=None, corners=None):
         """Estimate at each corner, by corner name; a failed simulation raises CandidateError."""
@@ -441,15 +546,14 @@ class Estimator:
         estimates = {}
         for name in names:
             figures = result.figures[name][BENCH]
-            missing = [f"sensitivity_{device}" for device, _ in self.devices if f"sensitivity_{device}" not in figures]
-            missing += [key for key in ("gain", "rout_ohm", "offset_mv") if key not in figures]
+            wanted = [figure(device, term) for device, model, _ in self.devices for term in self.terms[model]]
+            missing = [key for key in wanted + ["gain", "rout_ohm", "offset_mv"] if key not in figures]
             if missing:
                 raise CandidateError(f"{name}: the mismatch bench printed no {', '.join(missing)}")
             contributions = tuple(
-                Contribution(device, model, figures[f"sensitivity_{device}"],
-                             1000 * self.thresholds[model].sigma(float(values[f"w_{device}"]),
-                                                                 float(values[f"l_{device}"])))
-                for device, model in self.devices
+                Contribution(device, model, term.element, figures[figure(device, term)],
+                             term.sigma(self.sizes_of(values, device, kind)), term.relative)
+                for device, model, kind in self.devices for term in self.terms[model]
             )
             limit, gain_limit, rout_limit = limits(self.corners[name])
             estimates[name] = Estimate(name, figures["offset_mv"], limit, figures["gain"], gain_limit,
@@ -461,7 +565,7 @@ class Estimator:
         if result.failed:
             raise CandidateError(result.failures[corner][BENCH])
         figures = result.figures[corner][BENCH]
-        return {device: figures[f"current_{device}"] for device, _ in self.devices}
+        return {device: figures[f"current_{device}"] for device, _, kind in self.devices if kind == "fet"}
 
     def close(self):
         self.evaluator.close()
@@ -565,71 +669,121 @@ def read_sampled(path):
 
 # run record
 
-def record(path, command, estimator, estimates, thresholds_used, lone, sampled, seconds):
+def short_name(model):
+    return model.removeprefix("sky130_fd_pr__")
+
+
+def shown(item):
+    """Sensitivity and sigma of a contribution in the units of the record: mV/mV and mV, or mV/% and %."""
+    if item.relative:
+        return f"{10 * item.sensitivity:+.4f} mV/%", f"{100 * item.sigma:.3f} %"
+    return f"{item.sensitivity:+.3f} mV/mV", f"{1000 * item.sigma:.3f} mV"
+
+
+def record(path, command, estimator, estimates, lone, recorded, seconds):
     first = next(iter(estimates.values()))
+    values = estimator.evaluator.candidate({})
     lines = [
         "# Mismatch estimate",
         "",
-        f"This record is written by `{command}` on the schematic netlist. For each yield corner it runs the mc bench's "
-        "nominal operating point and AC points, then moves the threshold (the instance's delvto) of each transistor "
-        f"by {1000 * SHIFT:g} mV either way and takes the slope of the offset, out - in at mid-input. The offset sigma is "
-        "the root sum of squares of each slope times the device's threshold sigma. The predicted yield takes the "
-        "offset as normal about the systematic offset at that corner; gain and rout are judged at their nominal "
-        "values, since mismatch moves them little against their limits. The probability is that of at least the "
-        "row's share of passes among its samples, drawn independently with the predicted yield.",
+        f"Generated by `{command}` on the schematic netlist. For each yield corner the bench runs the mc bench's "
+        "nominal operating point and AC points, then moves each mismatch term of each device either way, "
+        f"a transistor's threshold (its instance delvto) by {1000 * SHIFT:g} mV and a resistor's sheet resistance "
+        f"by {100 * STEP:g} %, and takes the slope of the offset, out - in at mid-input. The offset sigma is the root "
+        "sum of squares of each slope times the term's sigma. The predicted yield takes the offset as normal about "
+        "the systematic offset at that corner; gain and rout are taken at their nominal values, and a corner whose "
+        "nominal gain or rout fails has no yield. The probability is that of at least the row's share of passes "
+        "among its samples, each passing with the predicted yield.",
         "",
-        "## Threshold mismatch of the kit",
+        "## Mismatch of the kit",
         "",
-        "Read from the kit's continuous models, `$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice` "
-        "(each model's delvto expression) and `models_global.spice` (its matching constant). For these three models "
-        "the kit's mismatch moves the delvto of the transistor and nothing else: the deltox line is commented out, "
-        "and no model card parameter carries MC_MM_SWITCH. The area is the total W times L, whatever the fingers. "
-        "The lone device column is the standard deviation of VGS of a diode-connected device at the drain current "
-        f"it has in the cell at {lone['corner']}, over {lone['samples']} seeds with MC_MM_SWITCH=1.",
+        "Read from the kit's continuous models under `$PDK_ROOT/sky130A/libs.tech/combined`: the expressions in "
+        f"`{SKY130_FETS}`, `{SKY130_RESISTORS}` and `{SKY130_RESISTOR_CELLS}`, and the matching constants in "
+        f"`{SKY130_GLOBAL}`. In these transistor models the kit's mismatch moves delvto and nothing else (the deltox "
+        "line is commented out, and no model card parameter carries MC_MM_SWITCH); the area is the total W times L, "
+        "whatever the fingers. In the high-resistance poly it moves the sheet resistance of the body and of the "
+        "head, each with its own draw. The MIM capacitor carries no current at the operating point, so it is left out.",
         "",
-        "| model | matching constant (mV um) | device | W x L (um) | sigma VT read (mV) | sigma VT x sqrt(WL) (mV um) | lone device, sampled (mV) |",
+        "| device | model | term | matching constant | size (um) | sigma | sigma x sqrt(area) |",
         "|---|---|---|---|---|---|---|",
     ]
-    for model, device, width, length, sigma in thresholds_used:
-        sampled_sigma = lone["sigmas"].get(device)
-        lines.append(
-            f"| {model} | {1000 * estimator.thresholds[model].coefficient:.3f} | {device.upper()} | {width:g} x {length:g} "
-            f"| {1000 * sigma:.3f} | {1000 * sigma * math.sqrt(width * length):.3f} "
-            f"| {'' if sampled_sigma is None else f'{1000 * sampled_sigma:.3f}'} |"
-        )
+    for device, model, kind in estimator.devices:
+        sizes = estimator.sizes_of(values, device, kind)
+        for term in estimator.terms[model]:
+            sigma = term.sigma(sizes)
+            if term.threshold:
+                area = sizes["w"] * sizes["l"]
+                lines.append(
+                    f"| {device.upper()} | {short_name(model)} | delvto | {1000 * term.coefficient:.3f} mV um "
+                    f"| {sizes['w']:g} x {sizes['l']:g} | {1000 * sigma:.3f} mV | {1000 * sigma * math.sqrt(area):.3f} mV um |"
+                )
+            else:
+                lines.append(
+                    f"| {device.upper()} | {short_name(model)} | {term.element} | {100 * term.coefficient:.2f} % "
+                    f"| L {sizes['l']:g} | {100 * sigma:.3f} % | |"
+                )
     lines += [
         "",
-        "The kit also varies its poly resistors and the MIM capacitor. The capacitor carries no current at the "
-        "operating point. A 1 % change of the body of RD moved the offset at tt_low by -0.015 mV and of RZ by "
-        "less than 0.001 mV, against a body sigma of 0.6 % at 0.35 x 33 um, so the resistors are left out.",
+        "The kit's nfet_01v8 multiplies its threshold draw by a factor of W and L, so its sigma times sqrt(area) "
+        "is above its matching constant.",
+        "",
+        "## Against the kit's own statistical models",
+        "",
+        f"One device of each transistor model, diode-connected at the drain current it has in the cell at "
+        f"{lone['corner']}, over seeds 1 to {lone['samples']} with MC_MM_SWITCH=1. The slope and what is left "
+        "unexplained come from a least-squares line of VGS against the sample's delvto; a residual at the 1 uV "
+        "resolution of the printed figures means that the threshold is all that the kit's mismatch moves.",
+        "",
+        "| device | model | sigma read (mV) | sampled delvto sigma (mV) | sampled VGS sigma (mV) | dVGS/dVT | VGS left unexplained (uV) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for device, sampled in lone["results"].items():
+        model = next(model for name, model, _ in estimator.devices if name == device)
+        sigma = estimator.terms[model][0].sigma(estimator.sizes_of(values, device, "fet"))
+        lines.append(
+            f"| {device.upper()} | {short_name(model)} | {1000 * sigma:.3f} | {1000 * sampled.threshold:.3f} "
+            f"| {1000 * sampled.gate:.3f} | {sampled.slope:+.3f} | {1e6 * sampled.residual:.2f} |"
+        )
+    for device, sampled in lone["results"].items():
+        if abs(abs(sampled.slope) - 1) > 0.05:
+            lines += [
+                "",
+                f"VGS of {device.upper()} moves {abs(sampled.slope):.2f} mV per mV of delvto, so a source in series with "
+                f"its gate, which moves VGS, would put its offset per threshold shift {100 * (1 / abs(sampled.slope) - 1):.0f} % "
+                "high. The bench moves delvto itself, as the kit's mismatch does.",
+            ]
+    lines += [
         "",
         f"## Contributions at {first.corner}",
         "",
-        "| device | model | offset per threshold shift (mV/mV) | sigma VT (mV) | offset sigma (mV) | share of variance |",
-        "|---|---|---|---|---|---|",
+        "| device | model | term | offset per shift | sigma | offset sigma (mV) | share of variance |",
+        "|---|---|---|---|---|---|---|",
     ]
     variance = first.sigma ** 2
     for item in sorted(first.contributions, key=lambda item: -item.offset):
+        sensitivity, sigma = shown(item)
         lines.append(
-            f"| {item.device.upper()} | {item.model.removeprefix('sky130_fd_pr__')} | {item.sensitivity:+.3f} "
-            f"| {item.sigma_threshold:.3f} | {item.offset:.3f} | {100 * item.offset ** 2 / variance:.1f} % |"
+            f"| {item.device.upper()} | {short_name(item.model)} | {item.element} | {sensitivity} | {sigma} "
+            f"| {item.offset:.3f} | {100 * item.offset ** 2 / variance:.2f} % |"
         )
     lines += [
         "",
         "## Estimate at each yield corner",
         "",
-        "| corner | systematic offset (mV) | offset sigma (mV) | largest | gain | rout (ohm) | predicted yield | row | passes needed | probability |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| corner | systematic offset (mV) | offset sigma, thresholds only (mV) | offset sigma (mV) | largest | gain "
+        "| rout (ohm) | predicted yield | row | passes needed | probability |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for estimate in estimates.values():
         for row in estimate.rows:
             lines.append(
-                f"| {estimate.corner} | {estimate.systematic:+.2f} | {estimate.sigma:.2f} | {estimate.largest.device.upper()} "
-                f"| {estimate.gain:.4f} | {estimate.rout:.1f} | {100 * estimate.fraction:.4f} % | {row.name} "
-                f"| {needed(row.minimum, row.samples)} of {row.samples} | {estimate.probability(row):.6f} |"
+                f"| {estimate.corner} | {estimate.systematic:+.2f} | {estimate.threshold_sigma:.3f} | {estimate.sigma:.3f} "
+                f"| {estimate.largest.device.upper()} | {estimate.gain:.4f} | {estimate.rout:.1f} "
+                f"| {100 * estimate.fraction:.3f} % | {row.name} | {needed(row.minimum, row.samples)} of {row.samples} "
+                f"| {estimate.probability(row):.4f} |"
             )
-    if sampled:
-        corner, figures = sampled
+    if recorded:
+        corner, source, figures = recorded
         estimate = estimates[corner]
         ratio = estimate.sigma / figures["offset_sigma_mv"]
         lines += [
@@ -637,7 +791,7 @@ def record(path, command, estimator, estimates, thresholds_used, lone, sampled, 
             "## Against the mc bench",
             "",
             f"`signoff sim signoff/fvf_sky130.toml mc --corner {corner} --samples {int(figures['samples'])} --schematic` "
-            "on the same netlist (its figures are kept in tests/cases/mismatch/signoff_mc_tt_low.txt):",
+            f"on the same netlist, as kept in `{source}`:",
             "",
             "| figure | estimate | mc bench |",
             "|---|---|---|",
@@ -645,13 +799,31 @@ def record(path, command, estimator, estimates, thresholds_used, lone, sampled, 
             f"| offset mean (mV) | {estimate.systematic:.3f} | {figures['offset_mean_mv']:.3f} |",
             f"| gain | {estimate.gain:.5f} | {figures['gain_mean']:.5f}, sigma {figures['gain_sigma']:.6f} |",
             f"| rout (ohm) | {estimate.rout:.2f} | {figures['rout_mean_ohm']:.2f}, sigma {figures['rout_sigma_ohm']:.2f} |",
-            f"| passing samples | {100 * estimate.fraction:.4f} % | {int(figures['passes'])} of {int(figures['samples'])} |",
+            f"| passing samples | {100 * estimate.fraction:.3f} % | {int(figures['passes'])} of {int(figures['samples'])} |",
             "",
-            f"The estimate is {100 * (ratio - 1):+.1f} % off the sampled sigma. With {int(figures['samples'])} samples "
-            f"the sampled sigma itself has a standard error of about {100 / math.sqrt(2 * (figures['samples'] - 1)):.1f} %.",
+            f"The estimate is {100 * (ratio - 1):+.1f} % off the sampled sigma, whose own standard error with "
+            f"{int(figures['samples'])} samples is about {100 / math.sqrt(2 * (figures['samples'] - 1)):.1f} %.",
         ]
-    lines += ["", f"The estimate took {seconds:.1f} s for {len(estimates)} corners, ngspice {ngspice.version()}.", ""]
+    lines += ["", f"The estimate took {seconds:.1f} s for {len(estimates)} corners, with {ngspice.version()}.", ""]
     Path(path).write_text("\n".join(lines))
+
+
+def lone_devices(estimator, estimate, samples, options, folder):
+    """The largest contributor of each transistor model, sampled alone."""
+    values = estimator.evaluator.candidate({})
+    currents = estimator.currents(estimate.corner)
+    fingers = {size.device: int(float(size.default)) for size in estimator.evaluator.sizes if size.key == "nf"}
+    chosen = {}
+    for item in sorted(estimate.contributions, key=lambda item: -item.offset):
+        if not item.relative:
+            chosen.setdefault(item.model, item.device)
+    results = {}
+    for model, device in chosen.items():
+        sizes = estimator.sizes_of(values, device, "fet")
+        results[device] = sampled_threshold(
+            estimator.evaluator.short, estimator.corners[estimate.corner], options, model, sizes["w"], sizes["l"],
+            fingers[device], currents[device], samples, Path(folder) / "lone" / device)
+    return {"corner": estimate.corner, "samples": samples, "results": results}
 
 
 def main(argv=None):
@@ -663,45 +835,30 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--folder", default="build/mismatch")
     parser.add_argument("--record")
-    parser.add_argument("--sampled", help="a recorded mc bench run to set beside the estimate")
+    parser.add_argument("--sampled", help="a recorded mc bench run to set beside the estimate in the record")
     parser.add_argument("--lone-samples", type=int, default=300)
     args = parser.parse_args(argv)
 
     try:
         short = kits.short(args.kit)
         netlist = args.netlist or f"build/netlist/{short}/fvf_follower.spice"
+        recorded = None
+        if args.sampled:
+            digest, figures = read_sampled(args.sampled)
+            if digest != netlist_hash(netlist):
+                raise MismatchError(f"{args.sampled} was recorded on another netlist than {netlist}")
         started = time.perf_counter()
         with Estimator(short, args.configuration, netlist, args.folder, args.jobs) as estimator:
             estimates = estimator.estimate(corners=args.corner)
             seconds = time.perf_counter() - started
             if args.record:
-                first = next(iter(estimates))
-                values = estimator.evaluator.candidate({})
-                used = []
-                for device, model in estimator.devices:
-                    width, length = float(values[f"w_{device}"]), float(values[f"l_{device}"])
-                    used.append((model, device, width, length, estimator.thresholds[model].sigma(width, length)))
-                currents = estimator.currents(first)
-                loaded = config.load(args.configuration)
-                lone = {"corner": first, "samples": args.lone_samples, "sigmas": {}}
-                fingers = {size.device: int(float(size.default)) for size in estimator.evaluator.sizes if size.key == "nf"}
-                # one device of each model, the largest contributor of its kind at the first corner
-                chosen = {}
-                for item in sorted(estimates[first].contributions, key=lambda item: -item.offset):
-                    chosen.setdefault(item.model, item.device)
-                for model, device in chosen.items():
-                    width, length = float(values[f"w_{device}"]), float(values[f"l_{device}"])
-                    lone["sigmas"][device] = sampled_threshold(
-                        short, estimator.corners[first], config.spice_options(loaded), model, width, length,
-                        fingers[device], currents[device], args.lone_samples, Path(args.folder) / "lone" / device)
-                sampled = None
+                first = next(iter(estimates.values()))
+                options = config.spice_options(config.load(args.configuration))
+                lone = lone_devices(estimator, first, args.lone_samples, options, args.folder)
                 if args.sampled:
-                    digest, figures = read_sampled(args.sampled)
-                    if digest != netlist_hash(netlist):
-                        raise MismatchError(f"{args.sampled} was recorded on another netlist than {netlist}")
-                    sampled = (first, figures)
+                    recorded = (first.corner, args.sampled, figures)
                 command = "python -m lofvf.mismatch " + " ".join(argv if argv is not None else sys.argv[1:])
-                record(args.record, command, estimator, estimates, used, lone, sampled, seconds)
+                record(args.record, command, estimator, estimates, lone, recorded, seconds)
     except (kits.KitError, config.ConfigError, MismatchError, EvaluatorError, CandidateError,
             ngspice.NgspiceError, OSError) as error:
         print(f"mismatch: {' '.join(str(error).split())}", file=sys.stderr)
@@ -709,8 +866,9 @@ def main(argv=None):
 
     for estimate in estimates.values():
         top = estimate.largest
-        print(f"{estimate.corner}: systematic {estimate.systematic:+.2f} mV, sigma {estimate.sigma:.2f} mV, "
-              f"largest {top.device.upper()} {top.offset:.2f} mV, yield {100 * estimate.fraction:.3f} %, "
+        print(f"{estimate.corner}: systematic {estimate.systematic:+.2f} mV, sigma {estimate.sigma:.2f} mV "
+              f"({estimate.threshold_sigma:.2f} from thresholds), largest {top.device.upper()} {top.offset:.2f} mV, "
+              f"yield {100 * estimate.fraction:.3f} %, "
               + ", ".join(f"{row.name} {estimate.probability(row):.4f}" for row in estimate.rows))
     return 0
 
