@@ -13,8 +13,8 @@ from lofvf.evaluator import CandidateError, Evaluator, EvaluatorError
 
 BENCH = "mismatch"
 YIELD_FIGURE = "mc.pass"
-# each threshold is moved by this much either way, and each resistance by this share, and the
-# offset's slope taken between the two
+# the bench moves each threshold by SHIFT volts and each resistance by the share STEP, either way,
+# and takes the offset's slope between the two
 SHIFT = 0.001
 STEP = 0.01
 
@@ -25,9 +25,7 @@ SKY130_RESISTOR_CELLS = "rescap/sky130_fd_pr__model__res.model.spice"
 SWITCH = "mc_mm_switch"
 
 DEVICE = re.compile(r"^x(\S+)\s.*?\b(sky130_fd_pr__\w+)\b", re.IGNORECASE)
-FET = re.compile(r"__[np]fet_")
-RESISTOR = re.compile(r"__res_")
-CAPACITOR = re.compile(r"__cap_")
+KINDS = (("fet", re.compile(r"__[np]fet_")), ("res", re.compile(r"__res_")), ("cap", re.compile(r"__cap_")))
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^{}]*\}|[^\s{}=]+)")
 TOKEN = re.compile(r"\s*(?:(\d+\.?\d*(?:e[+-]?\d+)?|\.\d+(?:e[+-]?\d+)?)(?![\w.])|([a-z_]\w*)|([-+*/(),]))")
 FUNCTIONS = {"sqrt": math.sqrt, "exp": math.exp, "log": math.log, "abs": abs, "min": min, "max": max}
@@ -38,7 +36,7 @@ class MismatchError(RuntimeError):
     pass
 
 
-# the kit's threshold mismatch, read from its statistical model files
+# the kit's mismatch terms, read from its model files
 
 def cards(text):
     """Cards of a spice file, continuation lines joined, comments dropped."""
@@ -104,7 +102,7 @@ def evaluate(expression, values, draw):
         elif name in FUNCTIONS or name == "agauss":
             code.append(name)
         else:
-            code.append(repr(values(name)))
+            code.append(f"({values(name)!r})")
     scope = dict(FUNCTIONS, agauss=lambda nominal, spread, sigmas: nominal + spread * draw / sigmas)
     try:
         return float(eval(" ".join(code), {"__builtins__": {}}, scope))
@@ -274,7 +272,9 @@ def read_resistor(model, wrappers_text, resistors_text, matching):
     moved = moved_by_mismatch(parameters, models, elements)
     if not moved or any(key != "rsh" or card not in models for card, key, _ in moved):
         listed = ", ".join(f"{card}.{key}" for card, key, _ in moved) or "nothing"
-        raise MismatchError(f"{inner_model}: the kit's mismatch moves {listed}, and only sheet resistances are estimated")
+        raise MismatchError(
+            f"{inner_model}: the kit's mismatch moves {listed}, and only sheet resistances are estimated"
+        )
     terms = []
     for card, _, expression in moved:
         users = [name for name, kind, reference, _ in elements if kind == "r" and reference == card]
@@ -323,14 +323,14 @@ def kit_devices(netlist, cell=evaluator.CELL):
             inside = False
         elif inside and (match := DEVICE.match(line)):
             model = match[2].lower()
-            kind = "fet" if FET.search(model) else "res" if RESISTOR.search(model) else "cap" if CAPACITOR.search(model) else None
-            if kind is None:
+            kinds = [kind for kind, pattern in KINDS if pattern.search(model)]
+            if not kinds:
                 raise MismatchError(f"{netlist}: no mismatch is known for {model} of X{match[1]}")
             given = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
             if given.get("m", "1") != "1" or given.get("mult", "1") != "1":
                 raise MismatchError(f"{netlist}: X{match[1]} has a multiplier, which the estimate does not take")
-            if kind != "cap":
-                found.append((match[1].lower(), model, kind))
+            if kinds[0] != "cap":
+                found.append((match[1].lower(), model, kinds[0]))
     if not any(kind == "fet" for _, _, kind in found):
         raise MismatchError(f"{netlist} holds no transistor of {cell}")
     return found
@@ -595,6 +595,8 @@ def lone_deck(short, corner, options, model, width, length, fingers, current, sa
     else:
         lines += ["vs s 0 0", f"id 0 g {current!r}", f"xm g g s s {model} W={width!r} L={length!r} nf={fingers}"]
         sense = "v(g) - v(s)"
+    # sample k is drawn from seed k by setseed before its reset; an .option seed line would seed
+    # every reset again with the same number, and every sample would be the same
     lines += [
         ".control",
         "let sample = 1",
@@ -637,8 +639,11 @@ def sampled_threshold(short, corner, options, model, width, length, fingers, cur
         ngspice.run(folder, "lone.sp", short)
     except ngspice.NgspiceError as error:
         raise MismatchError(f"the lone {model} did not run: {error}") from None
+    log = (folder / "ngspice.log").read_text(errors="replace")
+    if evaluator.COMPATIBILITY not in log:
+        raise MismatchError(f"ngspice did not print '{evaluator.COMPATIBILITY}', so set ngbehavior=hsa is not in force")
     values = {}
-    for line in (folder / "ngspice.log").read_text(errors="replace").splitlines():
+    for line in log.splitlines():
         match = SAMPLE.match(line.strip())
         if match:
             values[int(match[1])] = (float(match[2]), float(match[3]))
@@ -715,7 +720,8 @@ def record(path, command, estimator, estimates, lone, recorded, seconds):
                 area = sizes["w"] * sizes["l"]
                 lines.append(
                     f"| {device.upper()} | {short_name(model)} | delvto | {1000 * term.coefficient:.3f} mV um "
-                    f"| {sizes['w']:g} x {sizes['l']:g} | {1000 * sigma:.3f} mV | {1000 * sigma * math.sqrt(area):.3f} mV um |"
+                    f"| {sizes['w']:g} x {sizes['l']:g} | {1000 * sigma:.3f} mV "
+                    f"| {1000 * sigma * math.sqrt(area):.3f} mV um |"
                 )
             else:
                 lines.append(
@@ -724,8 +730,8 @@ def record(path, command, estimator, estimates, lone, recorded, seconds):
                 )
     lines += [
         "",
-        "The kit's nfet_01v8 multiplies its threshold draw by a factor of W and L, so its sigma times sqrt(area) "
-        "is above its matching constant.",
+        "The kit's nfet_01v8 multiplies its threshold draw by a factor that depends on W and L, so its sigma "
+        "times sqrt(area) is above its matching constant.",
         "",
         "## Against the kit's own statistical models",
         "",
@@ -734,7 +740,8 @@ def record(path, command, estimator, estimates, lone, recorded, seconds):
         "unexplained come from a least-squares line of VGS against the sample's delvto; a residual at the 1 uV "
         "resolution of the printed figures means that the threshold is all that the kit's mismatch moves.",
         "",
-        "| device | model | sigma read (mV) | sampled delvto sigma (mV) | sampled VGS sigma (mV) | dVGS/dVT | VGS left unexplained (uV) |",
+        "| device | model | sigma read (mV) | sampled delvto sigma (mV) | sampled VGS sigma (mV) | dVGS/dVT "
+        "| VGS left unexplained (uV) |",
         "|---|---|---|---|---|---|---|",
     ]
     for device, sampled in lone["results"].items():
@@ -749,8 +756,9 @@ def record(path, command, estimator, estimates, lone, recorded, seconds):
             lines += [
                 "",
                 f"VGS of {device.upper()} moves {abs(sampled.slope):.2f} mV per mV of delvto, so a source in series with "
-                f"its gate, which moves VGS, would put its offset per threshold shift {100 * (1 / abs(sampled.slope) - 1):.0f} % "
-                "high. The bench moves delvto itself, as the kit's mismatch does.",
+                "its gate, which moves VGS, would put its offset per threshold shift "
+                f"{100 * (1 / abs(sampled.slope) - 1):.0f} % high. "
+                "The bench moves delvto itself, as the kit's mismatch does.",
             ]
     lines += [
         "",

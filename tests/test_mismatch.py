@@ -222,7 +222,8 @@ def test_recorded_run_without_its_sigma_is_refused():
 def estimator(tmp_path_factory):
     if not NETLIST.is_file():
         raise AssertionError(f"{NETLIST} is not there; run make netlist KIT=sky130")
-    with Estimator("sky130", CONFIGURATION, NETLIST, tmp_path_factory.mktemp("mismatch"), jobs=2, root=ROOT) as instance:
+    folder = tmp_path_factory.mktemp("mismatch")
+    with Estimator("sky130", CONFIGURATION, NETLIST, folder, jobs=2, root=ROOT) as instance:
         yield instance
 
 

@@ -32,7 +32,7 @@ Read from the kit's continuous models under `$PDK_ROOT/sky130A/libs.tech/combine
 | RZ | res_high_po_0p35 | x0.rhead | 6.30 % | L 35 | 10.649 % | |
 | RZ | res_high_po_0p35 | x0.rbody | 2.06 % | L 35 | 0.589 % | |
 
-The kit's nfet_01v8 multiplies its threshold draw by a factor of W and L, so its sigma times sqrt(area) is above its matching constant.
+The kit's nfet_01v8 multiplies its threshold draw by a factor that depends on W and L, so its sigma times sqrt(area) is above its matching constant.
 
 ## Against the kit's own statistical models
 
@@ -99,4 +99,4 @@ VGS of M2 moves 0.87 mV per mV of delvto, so a source in series with its gate, w
 
 The estimate is -1.4 % off the sampled sigma, whose own standard error with 300 samples is about 4.1 %.
 
-The estimate took 4.1 s for 6 corners, with ngspice-45.
+The estimate took 5.2 s for 6 corners, with ngspice-45.
