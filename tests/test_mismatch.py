@@ -318,3 +318,11 @@ def test_lone_device_spreads_as_read(kit, tmp_path, model, width, length, finger
     # 200 samples give the sigma to about 5 %
     assert sampled.threshold == pytest.approx(term.sigma({"w": width, "l": length}), rel=0.15)
     assert sampled.residual < 0.01 * sampled.gate
+
+
+def test_lone_device_without_the_hsa_mode_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setattr(mismatch.ngspice, "spiceinit", lambda short: "set num_threads=1\n")
+    corner = config.corner(LOADED, CORNER)
+    with pytest.raises(MismatchError, match="ngbehavior=hsa"):
+        mismatch.sampled_threshold("sky130", corner, config.spice_options(LOADED), PFET, 80.0, 2.0, 16, 10e-6, 3,
+                                   tmp_path)
