@@ -326,3 +326,31 @@ def test_lone_device_without_the_hsa_mode_is_refused(monkeypatch, tmp_path):
     with pytest.raises(MismatchError, match="ngbehavior=hsa"):
         mismatch.sampled_threshold("sky130", corner, config.spice_options(LOADED), PFET, 80.0, 2.0, 16, 10e-6, 3,
                                    tmp_path)
+
+
+def signoff_run(folder, seeds, figures="gain = 0.96\nrout_ohm = 160\noffset_mv = 6.5\npass = 1\n"):
+    for seed in seeds:
+        sample = folder / "spec" / "mc" / f"tt_low_sample_{seed}"
+        sample.mkdir(parents=True)
+        (sample / "run.sp").write_text(f".param MC_MM_SWITCH=1\n.option seed={seed} klu\n")
+        (sample / "run.log").write_text(figures)
+    return folder
+
+
+def test_signoff_samples_are_read_by_seed(tmp_path):
+    samples = mismatch.signoff_samples(signoff_run(tmp_path, [1, 2, 3]), "tt_low")
+    assert sorted(samples) == [1, 2, 3]
+    assert samples[2] == {"gain": 0.96, "rout_ohm": 160.0, "offset_mv": 6.5, "pass": 1.0}
+
+
+@pytest.mark.parametrize(
+    "seeds, figures, says",
+    [
+        pytest.param([1, 3], "gain = 0.96\nrout_ohm = 160\noffset_mv = 6.5\npass = 1\n", "seeds 1 to 2", id="seed_gap"),
+        pytest.param([1], "gain = 0.96\nrout_ohm = 160\npass = 1\n", "no offset_mv", id="no_offset"),
+        pytest.param([], "", "no sample", id="empty"),
+    ],
+)
+def test_signoff_run_that_cannot_be_read_is_refused(tmp_path, seeds, figures, says):
+    with pytest.raises(MismatchError, match=says):
+        mismatch.signoff_samples(signoff_run(tmp_path, seeds, figures), "tt_low")

@@ -99,4 +99,4 @@ VGS of M2 moves 0.87 mV per mV of delvto, so a source in series with its gate, w
 
 The estimate is -1.4 % off the sampled sigma, whose own standard error with 300 samples is about 4.1 %.
 
-The estimate took 5.2 s for 6 corners, with ngspice-45.
+The estimate took 5.0 s for 6 corners, with ngspice-45.
