@@ -92,6 +92,8 @@ A 1 mV shift of the threshold of one device moves the output by the amounts belo
 |---|---|---|---|---|---|---|---|
 | offset per threshold shift (mV/mV) | 3.8 | 3.5 | 3.1 | 3.0 | 2.9 | 2.9 | 2.2 |
 
+The sizer's mismatch estimate (`lofvf/mismatch.py`, run record `runs/mismatch_sky130.md`) shifts each device's threshold parameter delvto instead of adding a gate source, and gives 3.33 mV/mV for M1 and M2, because at this bias a PMOS's VGS moves only 0.87 mV per mV of threshold. With the kit's matching constants it predicts an offset sigma of 5.47 mV at tt_low, 1.4 % below the 5.55 mV of 300 mismatch samples on the schematic.
+
 The sinks count as much as the input pair because the offset is the sink current error divided by gmb1. The mismatch runs with the kit's statistical models (`signoff sim signoff/fvf_sky130.toml mc --corner C --schematic --samples 40`) gave a standard deviation of 4.7 to 5.0 mV at the five yield corners, under the 10.7 mV budget, and every sample passed. With the systematic part added in quadrature the total is 9.4 mV at ff_hot, the worst corner.
 
 ## Operating points
