@@ -99,16 +99,16 @@ class Space:
         return np.array(shares, dtype=float)
 
 
-def refine(problem, space, start, seed, evaluations, report=None):
-    """Nelder-Mead from the start over a seeded simplex, with a fixed count of new evaluations."""
+def refine(problem, space, start, seed, evaluations, report=None, known=()):
+    """Nelder-Mead from the start over a seeded simplex, with a fixed count of evaluations, known outcomes included."""
     if evaluations < 1:
         raise SizingError("the refinement needs at least one evaluation")
     random = np.random.default_rng(seed)
     centre = space.point(start)
     simplex = [centre] + [np.clip(centre + random.uniform(-0.15, 0.15, centre.size), 0, 1) for _ in range(centre.size)]
 
-    seen = {}
-    best = [None]
+    seen = {tuple(sorted(outcome.values.items())): outcome for outcome in known}
+    best = [min(known, key=lambda outcome: outcome.cost)] if known else [None]
 
     class Spent(Exception):
         pass

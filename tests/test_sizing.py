@@ -190,3 +190,12 @@ def test_saturation_margins_of_a_candidate(tmp_path):
     shorter = {item.row: item for item in check({"RD": {"L": 20.0}})}
     assert wider["saturation M2C"].margin < judged["saturation M2C"].margin
     assert shorter["saturation M2C"].margin > judged["saturation M2C"].margin
+
+
+def test_known_outcomes_count_and_are_not_simulated_again():
+    evaluator = Evaluator()
+    start = {"pair.fingers": 4, "pair.length": 1.0}
+    first = problem(evaluator)(start)
+    _, count = sizing.refine(problem(evaluator), sizing.Space(VARIABLES), start, seed=1, evaluations=3, known=[first])
+    assert count == 3 and len(evaluator.calls) == 3
+    assert evaluator.calls.count({"w_m1": 20.0, "l_m1": 1.0, "nf_m1": 4}) == 1
