@@ -677,13 +677,25 @@ def work(d, pelgrom):
     bw_least = target(spec, d.rows, "bw", "min") * 1e6
     peak_most = target(spec, d.rows, "peaking", "max")
 
+    # the loop gmb1 Zx gm3 Zout, with the pole at M1C's source, closed with unity feedback
+    c_source = cgg[d.model("M1C")] * m1c.fingers * lut.FINGER_WIDTH * m1c.length + d.kit.drain[d.model("M1")] * m1.fingers * lut.FINGER_WIDTH
+    source_pole = (m1c.gm + m1c.gmb + m1c.gds) / (2 * math.pi * c_source)
+    frequencies = np.logspace(4, 9.5, 800)
+    rx_guess = 1 / m6_trial.gds * (1 + (m6_trial.gm + m6_trial.gmb) / d.devices["M4"].gm)
+
     def loop(rz):
         crossover = gm3 * gmb1 * rz / (2 * math.pi * cload)
         pole = 1 / (2 * math.pi * rz * cx)
-        natural = math.sqrt(crossover * pole)
         damping = 0.5 * math.sqrt(pole / crossover)
-        bandwidth = natural * math.sqrt(1 - 2 * damping ** 2 + math.sqrt(4 * damping ** 4 - 4 * damping ** 2 + 2))
-        peaking = 0.0 if damping >= 1 / math.sqrt(2) else -20 * math.log10(2 * damping * math.sqrt(1 - damping ** 2))
+        cz = ZERO_SPACING / (2 * math.pi * rz * crossover)
+        omega = 2j * math.pi * frequencies
+        zx = 1 / (1 / rx_guess + omega * cx + 1 / (rz + 1 / (omega * cz)))
+        gain = gmb1 * zx * gm3 / (omega * cload + m3.gds + m9.gds) / (1 + omega / (2 * math.pi * source_pole))
+        closed = np.abs(gain / (1 + gain))
+        closed = closed / closed[0]
+        below = np.nonzero(closed < 1 / math.sqrt(2))[0]
+        bandwidth = float(frequencies[below[0]]) if below.size else float(frequencies[-1])
+        peaking = max(0.0, 20 * math.log10(float(closed.max())))
         return crossover, pole, damping, bandwidth, peaking
 
     rz_low, rz_high = spec.group("RZ").length
@@ -793,8 +805,9 @@ def work(d, pelgrom):
     predicted = [
         Prediction("gain", gain, "V/V", f"gmb1 / (gmb1 + gds12 + G5) = {gmb1 * 1e6:.2f} / ({gmb1 * 1e6:.2f} + {gds12 * 1e6:.3f} + {g5 * 1e9:.2f}n) uS"),
         Prediction("rout", rout, "ohm", f"1 / (gmb1 gm3 |Zx|), gm3 = {gm3 * 1e6:.0f} uS, |Zx| = {zx / 1e3:.0f} kohm"),
-        Prediction("bw", bandwidth / 1e6, "MHz", f"two-pole loop, fc = {crossover / 1e6:.1f} MHz, pole {pole / 1e6:.1f} MHz, damping {damping:.2f}"),
-        Prediction("peaking", peaking, "dB", f"-20 log(2 z sqrt(1 - z^2)) at damping z = {damping:.2f}"),
+        Prediction("bw", bandwidth / 1e6, "MHz", f"closed loop gmb1 Zx gm3 / (s CL), fc = {crossover / 1e6:.1f} MHz, "
+                                                 f"poles {pole / 1e6:.1f} MHz at x and {source_pole / 1e6:.1f} MHz at M1C's source"),
+        Prediction("peaking", peaking, "dB", f"the same closed loop's largest rise, damping {damping:.2f} from the x pole alone"),
         Prediction("sr_rise", rise / 1e6, "V/us", f"class-A floor (I9 - I2) / CL, before C1's boost"),
         Prediction("sr_fall", fall / 1e6, "V/us", f"class AB, so the small-signal edge: 0.6 vstep / (ln 4 tau) at the bandwidth"),
         Prediction("iq", iq * 1e6, "uA", f"ibias + I10 + I13 + I9 = {ibias * 1e6:.1f} + {i10 * 1e6:.1f} + {i13 * 1e6:.2f} + {i9 * 1e6:.1f}"),
@@ -932,7 +945,22 @@ def record(path, command, spec, values, hand, table, checked, result, seconds):
         "|---|---|",
     ]
     lines += [f"| {name} | {value:g} |" for name, value in values.items()]
-    lines += ["", "## Predicted and simulated", "", table, ""]
+    lines += ["", "## Rules", "",
+              "- Lengths past the tables' longest (2 um) keep the 2 um table's gm/ID, VGS and VDSsat, with ID and the "
+              "conductances per finger scaled as 2/L; `make lut` was not extended.",
+              "- The VGS shift and VDSsat ratio of each model at ff_hot and ss_cold come from one ngspice operating point "
+              "per model and corner at the density of gm/ID = 12 /V, L = 1 um, against its table; the junction and "
+              "overlap capacitance per um, cgg per um2 and the resistance of res_high_po_0p35 come from the same probe "
+              "at tt_low.",
+              "- Pelgrom coefficients are the kit's sw_mm_vth0 values, passed in as a parameter until the mismatch "
+              "module reads them.",
+              "- A device whose wanted size the spec cannot reach takes the nearest count it allows, and says so in "
+              "its notes: M13 and M14 at one 5 um finger (2.5 um and 1 um wide in the hand-sized table), the cascodes "
+              "and M6 at their most fingers, and M4 on the 5 um finger grid (5.2 um fingers in the hand-sized table).",
+              "- The offset row's hand figure is the mismatch sigma; the simulated offset is the systematic part alone, "
+              "so the two are not compared as a ratio.",
+              ""]
+    lines += ["## Predicted and simulated", "", table, ""]
     if result.failures:
         lines += ["Failed benches:", ""]
         lines += [f"- {corner} {bench}: {message}" for corner, benches in result.failures.items() for bench, message in benches.items()]
