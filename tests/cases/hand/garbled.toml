@@ -1,0 +1,3 @@
+include = "signoff/fvf_sky130.limits.toml"
+[[corner]
+name = "fs_hot"

@@ -1,0 +1,170 @@
+import copy
+import dataclasses
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lofvf import config, equations, hand, lut, spec
+from lofvf.hand import HandError
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "specs" / "fvf_follower.toml"
+CONFIGURATION = ROOT / "signoff" / "fvf_sky130.toml"
+CASES = ROOT / "tests" / "cases" / "hand"
+
+
+@pytest.fixture(scope="module")
+def loaded():
+    return spec.load(SPEC, "sky130", ROOT)
+
+
+@pytest.fixture(scope="module")
+def configuration():
+    return config.load(CONFIGURATION, ROOT)
+
+
+@pytest.fixture(scope="module")
+def started(loaded, configuration, tmp_path_factory):
+    return hand.start(loaded, hand.tables(loaded, ROOT), configuration, folder=tmp_path_factory.mktemp("hand"))
+
+
+def hand_sized():
+    path = ROOT / "design" / "sky130" / "make_schematic.py"
+    module_spec = importlib.util.spec_from_file_location("make_schematic", path)
+    module = importlib.util.module_from_spec(module_spec)
+    module_spec.loader.exec_module(module)
+    return {name: (width, length, count) for name, _, _, width, length, count in module.DEVICES}
+
+
+def predicted(started, row):
+    return next(item for item in started[1].predicted if item.row == row)
+
+
+def test_start_lies_inside_every_bound_and_on_every_step(loaded, started):
+    values, _ = started
+    variables = loaded.variables()
+    assert set(values) == {variable.name for variable in variables}
+    for variable in variables:
+        value = values[variable.name]
+        assert variable.low - 1e-9 <= value <= variable.high + 1e-9, variable.name
+        steps = (value - variable.low) / variable.step
+        assert abs(steps - round(steps)) < 1e-6, variable.name
+        if variable.step == 1:
+            assert isinstance(value, int), variable.name
+    loaded.sizes(values)
+
+
+def test_start_differs_from_the_hand_sized_table(loaded, started):
+    sizes = loaded.sizes(started[0])
+    table = hand_sized()
+    transistors = [name for name, kind in loaded.kinds().items() if kind == "transistor"]
+    differing = [
+        name for name in transistors
+        if not (math.isclose(sizes[name]["W"], table[name][0]) and math.isclose(sizes[name]["L"], table[name][1])
+                and sizes[name]["nf"] == table[name][2])
+    ]
+    assert len(differing) >= len(transistors) - 2, f"only {differing} differ"
+
+
+def test_branch_currents_follow_the_slew_and_iq_rows(loaded, configuration, started):
+    rows = {row["name"]: row for row in configuration["spec"]}
+    corner = config.corner(configuration, "tt_low")
+    ibias, cload = corner.params["ibias"], corner.params["cload"]
+    slew = rows["sr_rise"]["min"] * (1 + loaded.margins["sr_rise"]) * 1e6
+
+    # M5 and M12 carry half of ibias each, M4 as much as M7, and M10 one sink unit
+    replica = ibias
+    pull_up = replica + cload * slew
+    worked = ibias + ibias / 2 + ibias / 4 + pull_up
+    assert pull_up == pytest.approx(40e-6, rel=1e-9)
+    assert predicted(started, "iq").value == pytest.approx(worked * 1e6, rel=1e-6)
+    assert predicted(started, "sr_rise").value == pytest.approx((pull_up - replica) / cload / 1e6, rel=1e-6)
+    assert predicted(started, "iq").value <= rows["iq"]["max"] * (1 - loaded.margins["iq"])
+
+
+def test_gmb1_agrees_with_equation_1(started):
+    m1 = started[1].devices["M1"]
+    assert m1.vbs == 0
+    table = lut.Table(ROOT / lut.path("sky130", m1.model))
+
+    # gamma and 2phiF from the gate voltage that carries M1's finger current over the VBS axis
+    per_finger = m1.id / m1.fingers
+    vbs = table.axes["vbs"][table.axes["vbs"] <= 0.2]
+    vgs = table.axes["vgs"]
+    gate = []
+    for value in vbs:
+        currents = np.array([table.at("id", m1.length, value, point, m1.vds) for point in vgs])
+        gate.append(float(np.interp(per_finger, currents, vgs)))
+    _, gamma, phi2 = equations.fit_body(vbs, gate)
+
+    # beta is taken so that sqrt(2 beta ID) is the start's gm1
+    beta = m1.gm ** 2 / (2 * m1.id)
+    assert m1.gmb == pytest.approx(equations.gmb(gamma, beta, m1.id, 0.0, phi2), rel=0.05)
+
+
+def test_working_is_printed_for_every_row(started):
+    text = started[1].table()
+    for row in ("gain", "rout", "bw", "peaking", "sr_rise", "sr_fall", "iq", "offset"):
+        assert any(line.startswith(row) for line in text.splitlines()), row
+    for device in ("M1", "M4", "M14"):
+        assert any(line.startswith(device + " ") for line in text.splitlines()), device
+
+
+def test_missing_table_names_make_lut(loaded, tmp_path):
+    with pytest.raises(HandError, match="make lut"):
+        hand.tables(loaded, tmp_path)
+
+
+def test_a_table_left_out_names_make_lut(loaded, configuration):
+    tables = hand.tables(loaded, ROOT)
+    del tables["nfet_01v8"]
+    with pytest.raises(HandError, match="make lut"):
+        hand.start(loaded, tables, configuration)
+
+
+def test_garbled_configuration_is_refused(loaded):
+    with pytest.raises(HandError, match="cannot be read"):
+        hand.start(loaded, {}, CASES / "garbled.toml")
+
+
+def test_configuration_without_a_worked_corner_is_refused(loaded, configuration):
+    broken = copy.deepcopy(configuration)
+    broken["corner"] = [corner for corner in broken["corner"] if corner["name"] != "ff_hot"]
+    with pytest.raises(HandError, match="no corner ff_hot"):
+        hand.start(loaded, {}, broken)
+
+
+def test_configuration_with_a_garbled_load_is_refused(loaded, configuration):
+    broken = copy.deepcopy(configuration)
+    for corner in broken["corner"]:
+        corner["params"] = dict(corner["params"], cload="5 pF")
+    with pytest.raises(HandError, match="cload"):
+        hand.start(loaded, {}, broken)
+
+
+def test_configuration_without_the_slew_row_is_refused(loaded, configuration):
+    broken = copy.deepcopy(configuration)
+    broken["spec"] = [row for row in broken["spec"] if row.get("name") != "sr_rise"]
+    with pytest.raises(HandError, match="sr_rise"):
+        hand.start(loaded, {}, broken)
+
+
+def test_spec_that_is_not_loaded_is_refused(configuration):
+    with pytest.raises(HandError, match="not a loaded sizing spec"):
+        hand.start(spec.parse(SPEC), {}, configuration)
+
+
+def test_spec_without_a_device_is_refused(loaded, configuration):
+    broken = dataclasses.replace(loaded, groups=[group for group in loaded.groups if group.name != "rz"])
+    with pytest.raises(HandError, match="RZ"):
+        hand.start(broken, {}, configuration)
+
+
+def test_garbled_spec_file_is_refused_in_one_line(capsys):
+    status = hand.main(["signoff/fvf_sky130.toml", "--spec", "tests/cases/spec/garbled.toml", "--folder", "build/hand-test"])
+    error = capsys.readouterr().err.strip()
+    assert status == 2
+    assert error.startswith("hand: ") and "\n" not in error
