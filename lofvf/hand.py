@@ -1,5 +1,4 @@
 import argparse
-import cmath
 import math
 import re
 import sys
@@ -681,7 +680,7 @@ def work(d, pelgrom):
     c_source = cgg[d.model("M1C")] * m1c.fingers * lut.FINGER_WIDTH * m1c.length + d.kit.drain[d.model("M1")] * m1.fingers * lut.FINGER_WIDTH
     source_pole = (m1c.gm + m1c.gmb + m1c.gds) / (2 * math.pi * c_source)
     frequencies = np.logspace(4, 9.5, 800)
-    rx_guess = 1 / m6_trial.gds * (1 + (m6_trial.gm + m6_trial.gmb) / d.devices["M4"].gm)
+    rx_guess = 1 / m6_trial.gds + equations.cascode_factor(m6_trial.gm, m6_trial.gmb, 1 / m6_trial.gds) / d.devices["M4"].gm
 
     def loop(rz):
         crossover = gm3 * gmb1 * rz / (2 * math.pi * cload)
@@ -739,7 +738,7 @@ def work(d, pelgrom):
     gm4 = d.devices["M4"].gm
 
     def rout_of(six):
-        rx = (1 / six.gds) * (1 + (six.gm + six.gmb) / gm4) + 1 / gm4
+        rx = 1 / six.gds + equations.cascode_factor(six.gm, six.gmb, 1 / six.gds) / gm4 + 1 / gm4
         zx = 1 / (1 / rx + 1 / (rz + 1 / (1j * omega * cz)))
         return rx, abs(zx), 1 / (gmb1 * gm3 * abs(zx))
 
@@ -754,7 +753,7 @@ def work(d, pelgrom):
     rx, zx, rout = rout_of(m6)
     m8 = d.copy("M8", "M6", ibias, m6.values["vgs"], -vgs4)
     d.note(f"common gate: gm/ID = {gm_id6:g} /V; L6 = {m6.length:g} um, the shortest with rout under "
-           f"{rout_most / CORNER_ROOM:.0f} ohm: Rx = ro6 (1 + (gm6 + gmb6)/gm4) + 1/gm4 = {rx / 1e3:.0f} kohm, "
+           f"{rout_most / CORNER_ROOM:.0f} ohm: Rx = ro6 + (gm6 + gmb6) ro6 / gm4 + 1/gm4 = {rx / 1e3:.0f} kohm, "
            f"|Zx| at {p['rout_freq'] / 1e3:g} kHz = {zx / 1e3:.0f} kohm; M8 copies M6, so VDS4 = VGS7")
 
     # sink cascode and the vbn diode

@@ -57,6 +57,10 @@ The roles are `signal`, `bias`, `cascode`, `mos_capacitor`, `pseudo_resistor`, `
 
 `python -m lofvf.spec specs/fvf_follower.toml --kit K` and `lofvf size specs/fvf_follower.toml --kit K --vdd V --vdd-low VL` check the spec (the second also holds the two supplies to those of the configuration's corners) and end with a one-line error at the first problem: a garbled file, an unknown section, group, role, model or device, a device of the schematic netlist in no group, a bound outside the kit's range or off its step, a finger count that the layout cannot draw, a margin on a row that the configuration lacks, or a missing table (which names `make lut`). On ihp-sg13g2 the bounds are checked against the kit and its tables, and the check then stops at the missing schematic netlist, because no design exists there yet.
 
+## Hand start
+
+`python -m lofvf.hand signoff/fvf_sky130.toml --kit sky130 --jobs 2 --record runs/hand_start_sky130.md` runs the first stage of `lofvf size`. `lofvf.hand.start(spec, tables, configuration)` gives one value of every spec variable, inside its bounds and on its step, and the hand figures of the gain, rout, bw, peaking, sr_rise, sr_fall, iq and offset rows with their working. It takes the branch currents from the slew and iq rows, each group's length from the gain row's gds terms or from an intrinsic gain of 30, gm/ID from the headroom each device has at ff_hot and ss_cold, the pair and sink areas from the 10.7 mV offset sigma, and RZ and CZ from the loop's crossover with Cx from the sized cascodes. A short ngspice probe gives each model's VGS shift and VDSsat ratio at ff_hot and ss_cold against its table, and the capacitances and resistance of the passives. The command then simulates the start at every corner of the configuration, runs the saturation check on it, and prints the hand figures beside the simulated ones. A missing table names `make lut`, and a garbled spec or configuration ends with a one-line error.
+
 ## Sizes file
 
 `lofvf size` will write its result to `design/<short>/sizes.toml` through `lofvf/sizes.py`. The file says `written_by = "lofvf size"`, names its `run`, and has one table per device: `W`, `L` and `nf` of a transistor, `L` of a resistor, `W` and `L` of the MIM capacitor, all in um. A file that is garbled, not written by `lofvf size`, without a run, or with a device or size missing or extra, is refused. `python design/sky130/make_schematic.py --sizes FILE OUTPUT` types out the schematic with those sizes. Without `--sizes` it uses its own device table, which was sized by hand and gives the committed `fvf_follower.sch`.
