@@ -1,6 +1,6 @@
 # Hand start on sky130
 
-`python -m lofvf.hand signoff/fvf_sky130.toml --kit sky130 --jobs 2 --record runs/hand_start_sky130.md` computed the start in 10.9 s, simulated it at every corner of the configuration in 76.7 s and ran the saturation check, 92.8 s in all. The hand figures are worked at tt_low; the simulated ones are the schematic netlist's with the start's sizes.
+`python -m lofvf.hand signoff/fvf_sky130.toml --kit sky130 --jobs 2 --record runs/hand_start_sky130.md` computed the start in 7.6 s, simulated it at every corner of the configuration in 60.0 s and ran the saturation check, 70.9 s in all. The hand figures are worked at tt_low; the simulated ones are the schematic netlist's with the start's sizes.
 
 ## Values
 
@@ -126,7 +126,7 @@ sinks: gm/ID = 16 /V, the lowest with M12 and M5 saturated at ss_cold (VDS 0.321
 shunt: gm/ID = 17.5 /V, the highest with VGS3 - VGS4 over VDSsat6 + 75 mV at ff_hot and ss_cold; L3 = 0.3 um for gm/gds >= 30
 pull-up: one finger of M10 per I10 at gm/ID = 9.3 /V, the highest with gm/gds >= 30, M9 saturated by 100 mV at ff_hot and M11 at ss_cold; M9 is 8 fingers of M10 at L = 0.94 um
 RZ: no length meets both the bandwidth and the peaking with their room for the corners, so the one with the larger of the two shortfalls least: RZ = 38.1 kohm with Cx = 154 fF (cgg3 8 fF, C1 in series with cgg9 131 fF, drains of M1C and M6 48 fF from the probe's junction and overlap per um); crossover gm3 gmb1 RZ / (2 pi CL) = 11.8 MHz, pole 1/(2 pi RZ Cx) = 27.1 MHz, damping 0.76; CZ = 4 / (2 pi RZ fc) = 1.42 pF at 7.39 fF/um2
-common gate: gm/ID = 25.8 /V; L6 = 0.5 um, the shortest with rout under 267 ohm: Rx = ro6 (1 + (gm6 + gmb6)/gm4) + 1/gm4 = 459 kohm, |Zx| at 100 kHz = 420 kohm; M8 copies M6, so VDS4 = VGS7
+common gate: gm/ID = 25.8 /V; L6 = 0.5 um, the shortest with rout under 267 ohm: Rx = ro6 + (gm6 + gmb6) ro6 / gm4 + 1/gm4 = 459 kohm, |Zx| at 100 kHz = 420 kohm; M8 copies M6, so VDS4 = VGS7
 replica sink cascode: gm/ID = 24.9 /V, so vbn = VDS5 + VGS5C = 0.711 V with VDS5 = 0.238 V, at most VDS12 and with M5C saturated at ss_cold; M14 and M13 take 2.50 uA at one finger, so their lengths set it
 MR at its longest length, for the most resistance on its one finger
 ```
