@@ -33,6 +33,9 @@ PELGROM = {
 
 # the sinks' offset grows with their gm/ID, so they stay in moderate inversion or below
 SINK_GM_ID_MOST = 16.0
+# on sky130 the replica's room at ff_hot is bound by its cascode and hardly moves with the pair's gm/ID,
+# so the pair starts in moderate inversion and is widened to its area
+PAIR_GM_ID = 12.0
 # devices outside the gain row take the shortest length with this gm/gds
 INTRINSIC_GAIN = 30.0
 # cascodes run at this share of the peak gm/ID, for a small VDSsat at a sane width
@@ -529,7 +532,7 @@ def work(d, pelgrom):
     a_pair = pelgrom[d.model("M1")]
     rd_least = d.kit.ohm_offset + d.kit.ohm_per_um * spec.group("RD").length[0]
     rd_most = d.kit.ohm_offset + d.kit.ohm_per_um * spec.group("RD").length[1]
-    gm_id = 12.0
+    gm_id = PAIR_GM_ID
     for _ in range(3):
         gm_gmb = (lambda v: v["gm"] / v["gmb"])(per_finger(pair, gm_id, length1, vsd1, 0.0))
         area1 = 2 * (a_pair * gm_gmb / sigma_pair_most) ** 2
@@ -564,7 +567,8 @@ def work(d, pelgrom):
     fitted = "with their margins" if margin >= 0 else f"{-1000 * margin:.0f} mV short of their margins, the least shortfall found"
     d.note(f"pair: L1 = {length1:g} um, the shortest with gds1/gmb1 <= {budget / 2:.4f}; sigma {1e3 * random:.2f} mV after "
            f"the systematic share, {PAIR_SHARE:.0%} of its variance over M1 and M2 at gm1/gmb1 = {gm_gmb:.2f} with "
-           f"A = {1e3 * a_pair:.2f} mV um, so W L >= {area1:.0f} um2, which sets gm/ID = {m1.gm_id:.1f} /V")
+           f"A = {1e3 * a_pair:.2f} mV um, so W L >= {area1:.0f} um2; M1 starts at {PAIR_GM_ID:g} /V, widened to that area, "
+           f"and runs at {m1.gm_id:.1f} /V")
     d.note(f"cascodes: gm/ID = {gm_id_c:g} /V and RD chosen for the replica at ff_hot, where VSG2 is "
            f"{d.vgs_at('M2', vsg2, FAST):.3f} V: M2 and M2C are {fitted}")
 

@@ -105,6 +105,19 @@ def test_gmb1_agrees_with_equation_1(started):
     assert m1.gmb == pytest.approx(equations.gmb(gamma, beta, m1.id, 0.0, phi2), rel=0.05)
 
 
+def test_a_larger_pelgrom_coefficient_widens_the_pair_to_its_budget(loaded, configuration, started, tmp_path):
+    model = started[1].devices["M1"].model
+    coefficient = 1.5 * hand.PELGROM["sky130"][model]
+    _, larger = hand.start(loaded, hand.tables(loaded, ROOT), configuration, pelgrom={model: coefficient}, folder=tmp_path)
+    before, after = started[1].devices["M1"], larger.devices["M1"]
+    assert after.fingers > before.fingers
+
+    # two devices at gm1/gmb1 each, against the pair's share of what the systematic share leaves
+    sigma = math.sqrt(2) * coefficient * after.gm / after.gmb / math.sqrt(after.fingers * 5.0 * after.length)
+    share = hand.OFFSET_SIGMA * math.sqrt((1 - hand.SYSTEMATIC_SHARE) * hand.PAIR_SHARE)
+    assert sigma <= 1.05 * share
+
+
 def test_working_is_printed_for_every_row(started):
     text = started[1].table()
     for row in ("gain", "rout", "bw", "peaking", "sr_rise", "sr_fall", "iq", "offset"):
@@ -164,7 +177,8 @@ def test_spec_without_a_device_is_refused(loaded, configuration):
 
 
 def test_garbled_spec_file_is_refused_in_one_line(capsys):
-    status = hand.main(["signoff/fvf_sky130.toml", "--spec", "tests/cases/spec/garbled.toml", "--folder", "build/hand-test"])
+    status = hand.main([str(CONFIGURATION), "--spec", str(ROOT / "tests" / "cases" / "spec" / "garbled.toml"),
+                        "--folder", str(ROOT / "build" / "hand-test")])
     error = capsys.readouterr().err.strip()
     assert status == 2
     assert error.startswith("hand: ") and "\n" not in error
