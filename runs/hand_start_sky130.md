@@ -1,6 +1,6 @@
 # Hand start on sky130
 
-`python -m lofvf.hand signoff/fvf_sky130.toml --kit sky130 --jobs 2 --record runs/hand_start_sky130.md` computed the start in 7.6 s, simulated it at every corner of the configuration in 60.0 s and ran the saturation check, 70.9 s in all. The hand figures are worked at tt_low; the simulated ones are the schematic netlist's with the start's sizes.
+`python -m lofvf.hand signoff/fvf_sky130.toml --kit sky130 --jobs 2 --record runs/hand_start_sky130.md` computed the start in 11.3 s, simulated it at every corner of the configuration in 71.6 s and ran the saturation check, 87.1 s in all. The hand figures are worked at tt_low; the simulated ones are the schematic netlist's with the start's sizes.
 
 ## Values
 
@@ -119,7 +119,7 @@ M13       2.50    1.68    1    9.7  0.889  0.000    24.30     5.63    0.268   0.
 
 currents: I1 = I4 = 10.0 uA and I2 = I5 + I12 = 10.0 uA from the sinks' ratio to M7 at ibias; I9 = I2 + CL SR = 10.0 + 5 pF x 6.0 V/us, rounded to 8 copies of I10 = 40.0 uA; I3 = I9 - I1 - I2 = 20.0 uA; I13 = I10/2
 gain budget: 1/0.918 - 1 = 0.0893 of gmb1, half to gds1 and half to gds12 + G5
-pair: L1 = 2 um, the shortest with gds1/gmb1 <= 0.0447; sigma 7.57 mV after the systematic share, 80% of its variance over M1 and M2 at gm1/gmb1 = 4.00 with A = 10.89 mV um, so W L >= 83 um2, which sets gm/ID = 12.0 /V
+pair: L1 = 2 um, the shortest with gds1/gmb1 <= 0.0447; sigma 7.57 mV after the systematic share, 80% of its variance over M1 and M2 at gm1/gmb1 = 4.00 with A = 10.89 mV um, so W L >= 83 um2; M1 starts at 12 /V, widened to that area, and runs at 12.0 /V
 cascodes: gm/ID = 17.9 /V and RD chosen for the replica at ff_hot, where VSG2 is 0.306 V: M2 and M2C are 15 mV short of their margins, the least shortfall found
 RD = (VSG2C at ff_hot - VDSsat2C - 75 mV) / I12 = 10.9 kohm; VSD1 = VSD2 = VSG2 - VSD2C = 0.167 V at tt
 sinks: gm/ID = 16 /V, the lowest with M12 and M5 saturated at ss_cold (VDS 0.321 and 0.238 V) and room for M6 over M4 under the highest gm/ID of M3; L from gds12/gmb1 <= 0.0447 gives 1 um; M7's error reaches M1 and M2 alike and is left out, so M4, M5 and M12 need W L >= 75 um2 per unit of M5 (A = 5.456 mV um); past 2 um, ID and gds per finger fall as 1/L at the 2 um table's gm/ID and VDSsat
