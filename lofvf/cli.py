@@ -2,6 +2,7 @@ import argparse
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 from lofvf import kits
 
@@ -35,24 +36,56 @@ def run_layout(args, short):
 
 
 def run_size(args, short):
-    # only the spec is checked so far, the sizing itself stands on signoff/pending
     if args.spec is None:
-        print("lofvf size: not built yet", file=sys.stderr)
-        return 2
+        return fail("size", "a sizing spec is needed, such as specs/fvf_follower.toml")
 
-    from lofvf import spec
+    from lofvf import config, hand, size, spec
 
     try:
         loaded = spec.load(args.spec, args.kit)
-        if args.vdd is not None or args.vdd_low is not None:
-            if args.vdd is None or args.vdd_low is None:
-                raise spec.SpecError("--vdd and --vdd-low go together")
-            spec.check_supplies(loaded, args.vdd, args.vdd_low)
-    except spec.SpecError as error:
+        if args.vdd is None or args.vdd_low is None:
+            raise spec.SpecError("--vdd and --vdd-low go together")
+        spec.check_supplies(loaded, args.vdd, args.vdd_low)
+        if args.evaluations < 1 or args.jobs < 1:
+            raise spec.SpecError("--evaluations and --jobs must be at least 1")
+        configuration_path = f"signoff/fvf_{short}.toml"
+        configuration = config.load(configuration_path)
+        tables = hand.tables(loaded)
+        netlist = f"build/netlist/{short}/fvf_follower.spice"
+        run_name = f"size_{short}_seed{args.seed}_{args.evaluations}"
+        settings = size.Settings(args.seed, args.evaluations, args.jobs, Path(args.folder), run_name)
+
+        def start(spec_loaded, configuration_loaded):
+            return hand.start(spec_loaded, tables, configuration_loaded, folder=Path(args.folder) / "hand")
+
+        run = size.size(loaded, configuration, netlist, settings, start)
+    except (spec.SpecError, config.ConfigError, hand.HandError, size.StageError) as error:
         return fail("size", " ".join(str(error).split()))
 
-    print(f"lofvf size: {args.spec} checked on {loaded.kit}, the sizing itself is not built yet", file=sys.stderr)
-    return 2
+    command = "lofvf size " + " ".join(sys.argv[2:]) if len(sys.argv) > 2 else "lofvf size"
+    own = {name: float(value) for name, value in run_defaults(args.folder).items()}
+    best = {**own, **size.sizing.parameters(loaded.sizes(run.best.values))}
+    record = Path(args.record or f"runs/size_{short}.md")
+    size.record(record, run, command, own, best, os.cpu_count())
+    print(f"lofvf size: run record in {record}", file=sys.stderr)
+    if not run.met:
+        print("lofvf size: the finalist does not meet every row with its margin, so nothing is written back",
+              file=sys.stderr)
+        return 1
+    target = Path(args.sizes or Path("design") / short / "sizes.toml")
+    size.write_back(run, loaded, target)
+    print(f"lofvf size: sizes written to {target}")
+    return 0
+
+
+def run_defaults(folder):
+    text = (Path(folder) / "evaluator" / "fvf_follower.spice").read_text()
+    found = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param "):
+            name, _, value = line[7:].partition("=")
+            found[name.strip()] = value.strip()
+    return found
 
 
 def run_lut(args, short):
@@ -136,11 +169,17 @@ def parser():
     lut.add_argument("--vbs-step", default="0.05", help="VBS step in V (default 0.05)")
     lut.add_argument("--jobs", default="1", help="ngspice workers (default 1)")
 
-    size = commands.add_parser("size", help="size the follower from a spec (only the spec is checked so far)")
+    size = commands.add_parser("size", help="size the follower from a spec: hand start, refinement, confirmation, write-back")
     kit_option(size)
     size.add_argument("spec", nargs="?", help="sizing spec, such as specs/fvf_follower.toml")
     size.add_argument("--vdd", type=float, help="nominal supply in V, which the configuration's corners must use")
     size.add_argument("--vdd-low", type=float, help="low supply in V, which the configuration's corners must use")
+    size.add_argument("--seed", type=int, default=7, help="seed of the refinement's first simplex (default 7)")
+    size.add_argument("--evaluations", type=int, default=200, help="candidates the refinement may simulate (default 200)")
+    size.add_argument("--jobs", type=int, default=2, help="simulations at once (default 2)")
+    size.add_argument("--folder", default="build/size", help="run folder (default build/size)")
+    size.add_argument("--record", help="run record (default runs/size_<short>.md)")
+    size.add_argument("--sizes", help="sizes file to write back (default design/<short>/sizes.toml)")
 
     for name in PENDING:
         pending = commands.add_parser(name, help="not built yet, see signoff/pending")

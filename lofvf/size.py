@@ -127,3 +127,97 @@ def write_back(run, spec, target):
     if not run.met:
         raise StageError("the finalist does not meet every row with its margin, so nothing is written back")
     sizes.write(target, spec.sizes(run.best.values), spec.kinds(), run.settings.run)
+
+
+def device_area(parameters):
+    """Summed W L of every transistor and the MIM capacitor, in um2, from netlist parameters."""
+    total = 0.0
+    for name, value in parameters.items():
+        if name.startswith("w_") and f"l_{name[2:]}" in parameters:
+            total += float(value) * float(parameters[f"l_{name[2:]}"])
+    return total
+
+
+def worst_per_row(judged):
+    found = {}
+    for item in judged:
+        if item.row not in found or item.margin < found[item.row].margin:
+            found[item.row] = item
+    return found
+
+
+def record(path, run, command, own_parameters, best_parameters, cores):
+    lines = [
+        f"# Sizing run {run.settings.run}",
+        "",
+        f"This record is written by `{command}`. The refinement used seed {run.settings.seed} and "
+        f"{run.count} of its {run.settings.evaluations} evaluations, with {run.settings.jobs} simulations at once "
+        f"on a machine of {cores} cores.",
+        "",
+        "| stage | seconds |",
+        "|---|---|",
+        *(f"| {stage} | {seconds:.1f} |" for stage, seconds in run.seconds.items()),
+        "",
+        "## Hand start",
+        "",
+        "The first point comes from `lofvf.hand`, not from the schematic's own sizes. Its hand figures are worked at tt_low, "
+        "and the simulated ones span every corner of the configuration.",
+        "",
+        "| row | hand | simulated, least | simulated, most | working |",
+        "|---|---|---|---|---|",
+        *hand_rows(run),
+        "",
+        "## Rows at their worst corner",
+        "",
+        "| row | sized: corner | sized: value | sized: margin | schematic's own sizes: corner | value | margin |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    sized = worst_per_row(run.best.judged) if run.best is not None else {}
+    own = worst_per_row(run.hand)
+    for name in list(dict.fromkeys([*sized, *own])):
+        left = sized.get(name)
+        right = own.get(name)
+        cells = []
+        for item in (left, right):
+            if item is None:
+                cells += ["not judged", "", ""]
+            else:
+                value = "failed" if item.value is None else f"{item.value:.4g}"
+                cells += [item.corner, value, f"{item.margin:+.3f}"]
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    lines += [
+        "",
+        "The schematic's own sizes are judged on the rows alone, without the saturation and yield constraints.",
+        "",
+        "## Quiescent current and area",
+        "",
+        "| design | iq, worst corner (uA) | summed W L of transistors and C1 (um2) |",
+        "|---|---|---|",
+        f"| sized | {run.best.objective:.1f} | {device_area(best_parameters):.0f} |",
+        f"| schematic's own sizes | {max((item.value for item in run.hand if item.row == 'iq'), default=float('nan')):.1f} "
+        f"| {device_area(own_parameters):.0f} |",
+        "",
+        "## Yield: estimate and confirmation",
+        "",
+        "| corner | estimated share | confirmed passes | samples |",
+        "|---|---|---|---|",
+    ]
+    for name, confirmed in run.confirmed.items():
+        estimate = run.estimated.get(name)
+        shown = "not estimated" if estimate is None else f"{estimate.fraction:.3f}"
+        lines.append(f"| {name} | {shown} | {confirmed.passes} | {len(confirmed.samples)} |")
+    lines += ["", "Every row is met with its margin and confirmed." if run.met else
+              "The finalist does not meet every row with its margin, so nothing was written back."]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def hand_rows(run):
+    lines = []
+    predictions = getattr(run.predicted, "predicted", [])
+    for item in predictions:
+        values = [margin.value for margin in run.first.judged if margin.row == item.row and margin.value is not None]
+        least, most = (f"{min(values):.4g}", f"{max(values):.4g}") if values else ("not simulated", "")
+        lines.append(f"| {item.row} ({item.unit}) | {item.value:.4g} | {least} | {most} | {item.working} |")
+    if not lines:
+        lines.append("| none | | | | the start gave no hand figures |")
+    return lines

@@ -98,7 +98,7 @@ def test_signoff_missing_command_fails(tmp_path):
     assert result.returncode != 0
 
 
-@pytest.mark.parametrize("command", ["size", "bench", "views"])
+@pytest.mark.parametrize("command", ["bench", "views"])
 def test_placeholders_fail(command):
     result = lofvf(command)
     assert result.returncode != 0

@@ -270,12 +270,6 @@ def test_sg13g2_is_refused_without_a_layout():
 
 # the command
 
-def test_size_checks_the_spec_and_stops():
-    result = lofvf("size", "specs/fvf_follower.toml", "--kit", "sky130", "--vdd", "1.8", "--vdd-low", "1.6", timeout=120)
-    assert result.returncode == 2
-    assert result.stderr.splitlines() == ["lofvf size: specs/fvf_follower.toml checked on sky130, the sizing itself is not built yet"]
-
-
 @pytest.mark.parametrize("arguments, match", [
     (["tests/cases/spec/garbled.toml"], "lofvf size: tests/cases/spec/garbled.toml cannot be read"),
     (["specs/fvf_follower.toml", "--vdd", "1.8", "--vdd-low", "1.5"], "lofvf size: --vdd 1.8 and --vdd-low 1.5 are not the nominal"),
