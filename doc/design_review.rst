@@ -60,8 +60,8 @@ Findings against the architecture, each with the case that fails, its severity, 
    * - R10
      - Sizing at low supply and 27 C missed the hot, cold and nominal-supply corners that bind.
      - medium
-     - The first cut is sized by hand against all eight locked corners with ``signoff sim``. ``lofvf size`` is not built yet.
-     - ``lofvf:size:sky130`` on the pending list.
+     - ``lofvf size`` reads every corner of ``signoff/fvf_sky130.toml``, the eight locked ones and the own corner fs_hot, and judges every binding row at each of them, with saturation at every corner and the mismatch estimate and confirmation at every corner that a yield row names.
+     - tests/test_config.py (the configuration's corners begin with the locked ones), tests/test_size.py (a short sizing whose record lists every yield corner), tests/test_confirm.py.
    * - R11
      - An interrupted Optuna study neither resumes nor reproduces.
      - medium

@@ -34,7 +34,7 @@ Every command takes `--kit` with one of the two names and defaults to sky130. Pa
 | command | step | state |
 |---|---|---|
 | `lofvf lut` | gm/ID tables with the bulk axis, into `build/lut/<short>/` (`make lut` builds the ones the follower needs) | built |
-| `lofvf size` | sizing from `specs/fvf_follower.toml` | the spec is checked, the sizing is on `signoff/pending` |
+| `lofvf size` | sizing from `specs/fvf_follower.toml`: hand start, refinement, confirmation with the kit's statistical models, write-back to `design/<short>/sizes.toml` and a run record in `runs/size_<short>.md` | runs on sky130; no run has met every row yet, see `signoff/pending` |
 | `lofvf bench` | characterisation over corners and mismatch | on `signoff/pending` |
 | `lofvf layout` | GDS from the netlist, into `build/gds/<short>/` | built |
 | `lofvf signoff` | `signoff run signoff/fvf_<short>.toml`, output and exit status passed through | built |
