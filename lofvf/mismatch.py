@@ -312,17 +312,9 @@ def read_kit(short, transistor_models, resistor_models):
 def kit_devices(netlist, cell=evaluator.CELL):
     """Device name, model and kind of every kit device of the cell; capacitors are left out."""
     found = []
-    inside = False
-    for line in Path(netlist).read_text().splitlines():
+    for line in ngspice.cell_lines(netlist, cell):
         words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif keyword == ".ends":
-            inside = False
-        elif inside and (match := DEVICE.match(line)):
+        if match := DEVICE.match(line):
             model = match[2].lower()
             kinds = [kind for kind, pattern in KINDS if pattern.search(model)]
             if not kinds:

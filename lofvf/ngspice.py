@@ -63,6 +63,22 @@ def spiceinit(short):
     return "\n".join(lines) + "\n"
 
 
+def cell_lines(netlist, cell):
+    """The lines of one subcircuit of a netlist, between its .subckt and .ends cards."""
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            yield line
+
+
 def corner_header(short, corner):
     """Model and corner lines of a deck at one corner, mismatch off."""
     if short != "sky130":

@@ -63,20 +63,10 @@ def read_roles(path):
 def transistors(netlist, cell="fvf_follower"):
     """Instance name and model of every transistor of the cell, in netlist order."""
     found = []
-    inside = False
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif keyword == ".ends":
-            inside = False
-        elif inside:
-            match = TRANSISTOR.match(line)
-            if match:
-                found.append((match[1], match[2].lower()))
+    for line in ngspice.cell_lines(netlist, cell):
+        match = TRANSISTOR.match(line)
+        if match:
+            found.append((match[1], match[2].lower()))
     if not found:
         raise SaturationError(f"{netlist} holds no transistor of {cell}")
     return found
