@@ -39,7 +39,7 @@ def run_size(args, short):
     if args.spec is None:
         return fail("size", "a sizing spec is needed, such as specs/fvf_follower.toml")
 
-    from lofvf import config, hand, size, spec
+    from lofvf import config, confirm, evaluator, hand, mismatch, ngspice, saturation, size, spec
 
     try:
         loaded = spec.load(args.spec, args.kit)
@@ -59,11 +59,13 @@ def run_size(args, short):
             return hand.start(spec_loaded, tables, configuration_loaded, folder=Path(args.folder) / "hand")
 
         run = size.size(loaded, configuration, netlist, settings, start)
-    except (spec.SpecError, config.ConfigError, hand.HandError, size.StageError) as error:
+    except (spec.SpecError, config.ConfigError, hand.HandError, size.StageError, evaluator.EvaluatorError,
+            saturation.SaturationError, mismatch.MismatchError, confirm.ConfirmError, ngspice.NgspiceError,
+            size.sizing.SizingError, OSError) as error:
         return fail("size", " ".join(str(error).split()))
 
     command = "lofvf size " + " ".join(sys.argv[2:]) if len(sys.argv) > 2 else "lofvf size"
-    own = {name: float(value) for name, value in run_defaults(args.folder).items()}
+    own = run.defaults
     best = {**own, **size.sizing.parameters(loaded.sizes(run.best.values))}
     record = Path(args.record or f"runs/size_{short}.md")
     size.record(record, run, command, own, best, os.cpu_count())
@@ -76,16 +78,6 @@ def run_size(args, short):
     size.write_back(run, loaded, target)
     print(f"lofvf size: sizes written to {target}")
     return 0
-
-
-def run_defaults(folder):
-    text = (Path(folder) / "evaluator" / "fvf_follower.spice").read_text()
-    found = {}
-    for line in text.splitlines():
-        if line.lower().startswith(".param "):
-            name, _, value = line[7:].partition("=")
-            found[name.strip()] = value.strip()
-    return found
 
 
 def run_lut(args, short):

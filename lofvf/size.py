@@ -33,6 +33,7 @@ class Run:
     estimated: dict = field(default_factory=dict)
     confirmed: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)
+    defaults: dict = field(default_factory=dict)
 
     @property
     def met(self):
@@ -112,6 +113,7 @@ def size(spec, configuration, netlist, settings, start, root="."):
         parameters = {**evaluator.defaults, **sizing.parameters(spec.sizes(best.values))}
         estimated = constraints.estimates.get(tuple(sorted(sizing.parameters(spec.sizes(best.values)).items())), {})
         finalist = sizing.substituted(evaluator.netlist, parameters, folder / "finalist.spice")
+        defaults = {name: float(value) for name, value in evaluator.defaults.items()}
 
     began = time.perf_counter()
     confirmed = {}
@@ -120,7 +122,7 @@ def size(spec, configuration, netlist, settings, start, root="."):
         confirmed = confirm.confirm(spec.kit, configuration, finalist, folder / "confirm", root, settings.jobs)
     seconds["confirmation"] = time.perf_counter() - began
     return Run(settings, values, predicted, first, hand, best, count, mismatch.yield_rows(configuration),
-               estimated, confirmed, seconds)
+               estimated, confirmed, seconds, defaults)
 
 
 def write_back(run, spec, target):
