@@ -6,7 +6,7 @@ SHORT := $(if $(filter ihp-sg13g2,$(KIT)),sg13g2,$(if $(filter sky130,$(KIT)),sk
 # pip keeps its cache under build, so an empty or read-only HOME still installs
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 
-.PHONY: all venv lut bench-lut bench-evaluator netlist layout roles check-rules check-saturation signoff test clean
+.PHONY: all venv lut bench-lut bench-evaluator netlist layout roles check-rules check-saturation check-held signoff test clean
 
 all: venv netlist layout signoff
 
@@ -49,6 +49,9 @@ check-rules:
 
 check-saturation:
 	$(PYTHON) -m lofvf.saturation signoff/fvf_$(SHORT).toml --kit $(KIT)
+
+check-held:
+	$(PYTHON) -m lofvf.held signoff/fvf_$(SHORT).toml --kit $(KIT)
 
 signoff:
 	$(PYTHON) -m lofvf.cli signoff --kit $(KIT)

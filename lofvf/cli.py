@@ -39,7 +39,7 @@ def run_size(args, short):
     if args.spec is None:
         return fail("size", "a sizing spec is needed, such as specs/fvf_follower.toml")
 
-    from lofvf import config, confirm, evaluator, hand, mismatch, ngspice, saturation, size, spec
+    from lofvf import config, confirm, evaluator, hand, held, mismatch, ngspice, saturation, size, spec
 
     try:
         loaded = spec.load(args.spec, args.kit)
@@ -60,7 +60,7 @@ def run_size(args, short):
 
         run = size.size(loaded, configuration, netlist, settings, start)
     except (spec.SpecError, config.ConfigError, hand.HandError, size.StageError, evaluator.EvaluatorError,
-            saturation.SaturationError, mismatch.MismatchError, confirm.ConfirmError, ngspice.NgspiceError,
+            saturation.SaturationError, held.HeldError, mismatch.MismatchError, confirm.ConfirmError, ngspice.NgspiceError,
             size.sizing.SizingError, OSError) as error:
         return fail("size", " ".join(str(error).split()))
 

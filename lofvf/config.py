@@ -53,6 +53,20 @@ def _load(path, root, chain):
     return merged
 
 
+def included_corners(path, root=None):
+    """Names of the corners that the configuration's included files give, which are the lock's own."""
+    root = Path(root) if root is not None else Path.cwd()
+    path = Path(path)
+    data = read_toml(path if path.is_absolute() else root / path)
+    include = data.get("include")
+    names = [] if include is None else [include] if isinstance(include, str) else include
+    found = []
+    for name in names:
+        included = _load(root / os.path.expandvars(name), root, (path,))
+        found += [entry.get("name") for entry in included.get("corner", [])]
+    return tuple(found)
+
+
 def _add(merged, data, path):
     for key, value in data.items():
         if isinstance(value, list) and isinstance(merged.get(key), list):

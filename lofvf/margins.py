@@ -28,6 +28,8 @@ class Margin:
     corner: str
     value: float
     margin: float
+    # a stretch item is judged and reported, and weighs only once every binding item is met
+    stretch: bool = False
 
 
 def rows(configuration, kept=None):
@@ -103,6 +105,14 @@ def judge(table, figures, margins=None, corners=None):
 
 
 def worst(judged):
-    if not judged:
-        raise MarginError("no margin to judge")
-    return min(judged, key=lambda item: item.margin)
+    """The least margin of the binding items."""
+    binding = [item for item in judged if not item.stretch]
+    if not binding:
+        raise MarginError("no binding margin to judge")
+    return min(binding, key=lambda item: item.margin)
+
+
+def worst_stretch(judged):
+    """The least margin of the stretch items, or None where there is none."""
+    stretch = [item for item in judged if item.stretch]
+    return min(stretch, key=lambda item: item.margin) if stretch else None

@@ -395,6 +395,7 @@ class Row:
     name: str
     minimum: float
     samples: int
+    stretch: bool = False
 
 
 @dataclass(frozen=True)
@@ -475,7 +476,7 @@ def yield_rows(configuration):
         if entry.get("statistic", "mean") != "mean":
             raise MismatchError(f"row {entry.get('name')} takes the {entry['statistic']} of its samples, not the mean")
         try:
-            row = Row(entry["name"], float(entry["min"]), int(entry["samples"]))
+            row = Row(entry["name"], float(entry["min"]), int(entry["samples"]), bool(entry.get("stretch", False)))
         except (KeyError, TypeError, ValueError):
             raise MismatchError(f"row {entry.get('name', '?')} gives no min or samples") from None
         for corner in entry.get("corners", names):

@@ -1,9 +1,10 @@
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lofvf import confirm, config, margins, mismatch, saturation, sizes, sizing
+from lofvf import confirm, config, held, margins, mismatch, saturation, sizes, sizing
 from lofvf.evaluator import CandidateError, Evaluator
 
 
@@ -43,6 +44,21 @@ class Run:
             name in self.confirmed and self.confirmed[name].fraction >= row.minimum
             for name, corner_rows in self.rows.items()
             for row in corner_rows
+            if not row.stretch
+        )
+
+    @property
+    def stretch_met(self):
+        """Every stretch item of the finalist, its role margins at the stretch corners and its stretch yield rows."""
+        if not self.met:
+            return False
+        if self.best.stretch is not None and self.best.stretch.margin < 0:
+            return False
+        return all(
+            name in self.confirmed and self.confirmed[name].fraction >= row.minimum
+            for name, corner_rows in self.rows.items()
+            for row in corner_rows
+            if row.stretch
         )
 
 
@@ -60,16 +76,22 @@ class Constraints:
         self.estimates = {}
 
     def __call__(self, sizes_of_devices):
-        judged = self.check(sizes_of_devices)
-        try:
-            estimates = self.estimator.estimate(sizing.parameters(sizes_of_devices))
-        except (mismatch.MismatchError, CandidateError):
+        # the operating points of the role check run while the mismatch bench does
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            checked = pool.submit(self.check, sizes_of_devices)
+            try:
+                estimates = self.estimator.estimate(sizing.parameters(sizes_of_devices))
+            except (mismatch.MismatchError, CandidateError):
+                estimates = None
+            judged = checked.result()
+        if estimates is None:
             return judged + [margins.Margin("yield", "estimate", None, margins.FAILED)]
         self.estimates[tuple(sorted(sizing.parameters(sizes_of_devices).items()))] = estimates
         for name, estimate in estimates.items():
             for row in estimate.rows:
                 needed = min(row.minimum * (1 + self.yield_margin), 1.0)
-                judged.append(margins.Margin(row.name, name, estimate.fraction, (estimate.fraction - needed) / row.minimum))
+                judged.append(margins.Margin(row.name, name, estimate.fraction, (estimate.fraction - needed) / row.minimum,
+                                             row.stretch))
         return judged
 
 
@@ -82,6 +104,9 @@ def size(spec, configuration, netlist, settings, start, root="."):
     corners = config.corners(configuration)
     options = config.spice_options(configuration)
     roles = saturation.read_roles(root / "design" / spec.kit / "roles.toml")
+    limits = held.read_limits(root / "design" / spec.kit / "roles.toml")
+    # role margins at a corner that the lock does not give are judged as stretch items
+    stretch = [corner.name for corner in corners if spec.locked and corner.name not in spec.locked]
     if spec.objective != "iq":
         raise StageError(f"the objective {spec.objective} is not built yet")
 
@@ -92,7 +117,7 @@ def size(spec, configuration, netlist, settings, start, root="."):
     with Evaluator(spec.kit, configuration, netlist, folder / "evaluator", settings.jobs, root) as evaluator, \
             mismatch.Estimator(spec.kit, configuration, netlist, folder / "mismatch", settings.jobs, root) as estimator:
         check = sizing.Saturation(spec.kit, evaluator.netlist, evaluator.defaults, roles, corners, options,
-                                  folder / "saturation")
+                                  folder / "saturation", limits, stretch, settings.jobs)
         constraints = Constraints(check, estimator, spec.margins.get("yield", 0.0))
         problem = sizing.Problem(spec, evaluator, table, iq, 80.0, constraints=constraints)
 

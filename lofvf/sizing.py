@@ -1,13 +1,14 @@
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 from scipy import optimize
 
-from lofvf import margins, saturation
+from lofvf import held, margins, saturation
 
 PARAMETER = re.compile(r"\{(\w+)\}")
 
@@ -24,6 +25,7 @@ class Outcome:
     cost: float
     judged: list = field(default_factory=list)
     failures: dict = field(default_factory=dict)
+    stretch: margins.Margin | None = None
 
     @property
     def failed(self):
@@ -35,12 +37,15 @@ def parameters(sizes):
     return {f"{key.lower()}_{device.lower()}": value for device, keys in sizes.items() for key, value in keys.items()}
 
 
-def cost(worst, objective, scale):
-    """Lower is better: a row short of its margin outweighs every objective value."""
+def cost(worst, objective, scale, stretch=None):
+    """Lower is better: a binding item short of its margin outweighs every stretch item, and a stretch item short
+    of its margin outweighs every objective value."""
     if worst is None or worst < 0:
         shortfall = -margins.FAILED if worst is None else -worst
-        return 1.0 + 10.0 * shortfall
-    return min(objective / scale, 1.0) - min(worst, 1.0) * 1e-3
+        return 2.0 + 10.0 * shortfall
+    if stretch is not None and stretch < 0:
+        return 1.0 + -stretch / (1.0 - stretch)
+    return 0.999 * min(objective / scale, 1.0) - min(worst, 1.0) * 1e-4
 
 
 class Problem:
@@ -59,19 +64,23 @@ class Problem:
     def __call__(self, values):
         self.count += 1
         sizes = self.spec.sizes(values)
-        evaluation = self.evaluator.evaluate(parameters(sizes), corners=self.corners)
+        # the role and yield constraints simulate in their own processes while the benches run
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            constrained = pool.submit(self.constraints, sizes) if self.constraints is not None else None
+            evaluation = self.evaluator.evaluate(parameters(sizes), corners=self.corners)
+            held_items = constrained.result() if constrained is not None else []
         if evaluation.failed:
             return Outcome(values, None, math.inf, cost(None, math.inf, self.scale), failures=evaluation.failures)
 
         # the yield row's margin belongs to the mismatch estimate, not to the nominal rows
         judged_rows = {row.name for row in self.table}
         design = {row: margin for row, margin in self.spec.margins.items() if row in judged_rows}
-        judged = margins.judge(self.table, evaluation.figures, design, corners=self.corners)
-        if self.constraints is not None:
-            judged += self.constraints(sizes)
+        judged = margins.judge(self.table, evaluation.figures, design, corners=self.corners) + held_items
         worst = margins.worst(judged)
+        stretch = margins.worst_stretch(judged)
         value = self.objective(evaluation.figures)
-        return Outcome(values, worst, value, cost(worst.margin, value, self.scale), judged)
+        return Outcome(values, worst, value, cost(worst.margin, value, self.scale, None if stretch is None else stretch.margin),
+                       judged, stretch=stretch)
 
 
 class Space:
@@ -103,9 +112,8 @@ def refine(problem, space, start, seed, evaluations, report=None, known=()):
     """Nelder-Mead from the start over a seeded simplex, with a fixed count of evaluations, known outcomes included."""
     if evaluations < 1:
         raise SizingError("the refinement needs at least one evaluation")
-    random = np.random.default_rng(seed)
     centre = space.point(start)
-    simplex = [centre] + [np.clip(centre + random.uniform(-0.15, 0.15, centre.size), 0, 1) for _ in range(centre.size)]
+    simplex = [centre] + first_steps(space, centre, seed)
 
     seen = {tuple(sorted(outcome.values.items())): outcome for outcome in known}
     best = [min(known, key=lambda outcome: outcome.cost)] if known else [None]
@@ -140,10 +148,34 @@ def refine(problem, space, start, seed, evaluations, report=None, known=()):
     return best[0], len(seen)
 
 
+# each first vertex moves one variable by this share of its range, or by two of its steps where that is more
+FIRST_STEP = 0.1
+
+
+def first_steps(space, centre, seed):
+    """One vertex per variable, each moving that variable alone up or down by a seeded sign, kept inside the cube;
+    a vertex that changes a single size says what that size does, which a vertex moving all of them cannot."""
+    random = np.random.default_rng(seed)
+    signs = random.choice([-1.0, 1.0], size=centre.size)
+    vertices = []
+    for index, variable in enumerate(space.variables):
+        span = variable.high - variable.low
+        step = FIRST_STEP if span == 0 else max(FIRST_STEP, 2 * variable.step / span)
+        vertex = centre.copy()
+        moved = centre[index] + signs[index] * step
+        if not 0.0 <= moved <= 1.0:
+            moved = centre[index] - signs[index] * step
+        vertex[index] = min(max(moved, 0.0), 1.0)
+        vertices.append(vertex)
+    return vertices
+
+
 def progress(stage):
     def report(count, total, best):
         margin = "failed" if best.worst is None else f"{best.worst.margin:+.3f} ({best.worst.row} at {best.worst.corner})"
-        print(f"lofvf size: {stage} {count} of {total}, best worst margin {margin}", file=sys.stderr)
+        stretch = "" if best.stretch is None else (
+            f", stretch {best.stretch.margin:+.3f} ({best.stretch.row} at {best.stretch.corner})")
+        print(f"lofvf size: {stage} {count} of {total}, best worst margin {margin}{stretch}", file=sys.stderr)
     return report
 
 
@@ -166,29 +198,45 @@ def substituted(parametrised, parameters, path):
 
 
 class Saturation:
-    """Saturation margins of a candidate at mid-input, each over the VDS that its role needs."""
+    """Role margins of a candidate at mid-input: saturation over the VDS that each role needs, and the MOS
+    capacitor's inversion and the pseudo-resistor's window; items at a stretch corner are marked stretch."""
 
-    def __init__(self, short, parametrised, defaults, roles, corners, options, folder):
+    def __init__(self, short, parametrised, defaults, roles, corners, options, folder, limits=(), stretch=(), jobs=1):
         self.short = short
         self.parametrised = parametrised
         self.defaults = dict(defaults)
         self.roles = roles
+        self.limits = list(limits)
         self.corners = list(corners)
         self.options = options
         self.folder = Path(folder)
+        self.stretch = set(stretch)
+        self.jobs = jobs
+
+    def _corner(self, corner, netlist):
+        stretch = corner.name in self.stretch
+        try:
+            found = saturation.measure(self.short, corner, netlist, self.roles, self.folder / corner.name, self.options)
+            kept = held.measure(self.short, corner, netlist, self.limits, self.folder / corner.name / "held",
+                                self.options) if self.limits else []
+        except (saturation.SaturationError, held.HeldError):
+            return [margins.Margin("saturation", corner.name, None, margins.FAILED)]
+        judged = [
+            margins.Margin(f"saturation {item.device}", corner.name, abs(item.vds), item.margin / item.required, stretch)
+            for item in found
+        ]
+        judged += [margins.Margin(f"{item.kind} {item.device}", corner.name, item.value, item.margin, stretch)
+                   for item in kept]
+        return judged
 
     def __call__(self, sizes):
         values = dict(self.defaults)
         values.update(parameters(sizes))
         netlist = substituted(self.parametrised, values, self.folder / "candidate.spice")
-        judged = []
-        for corner in self.corners:
-            try:
-                found = saturation.measure(self.short, corner, netlist, self.roles, self.folder / corner.name, self.options)
-            except saturation.SaturationError:
-                return [margins.Margin("saturation", corner.name, None, margins.FAILED)]
-            judged += [
-                margins.Margin(f"saturation {item.device}", corner.name, abs(item.vds), item.margin / item.required)
-                for item in found
-            ]
-        return judged
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            found = list(pool.map(lambda corner: self._corner(corner, netlist), self.corners))
+        # a failed operating point at any corner fails the candidate as a binding item
+        failed = [items for items in found if any(item.value is None for item in items)]
+        if failed:
+            return failed[0]
+        return [item for items in found for item in items]

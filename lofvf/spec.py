@@ -24,7 +24,7 @@ OBJECTIVES = ("iq", "area")
 
 GROUP_KEYS = {"role", "devices", "ratio", "shared"}
 KIT_KEYS = {
-    "transistor": {"model", "finger_width", "fingers", "length", "units", "devices"},
+    "transistor": {"model", "finger_width", "fingers", "length", "units", "devices", "overdrive", "resistance"},
     "resistor": {"model", "length", "devices"},
     "capacitor": {"model", "side", "devices"},
 }
@@ -81,6 +81,8 @@ class Group:
     length: tuple | None = None
     side: tuple | None = None
     units: dict = field(default_factory=dict)
+    overdrive: float | None = None
+    resistance: tuple | None = None
 
     @property
     def kind(self):
@@ -96,6 +98,7 @@ class Spec:
     groups: list
     rows: dict
     corners: list
+    locked: tuple = ()
 
     def group(self, device):
         for group in self.groups:
@@ -292,6 +295,7 @@ def resolve(path, data, short):
             if units is not None and (not isinstance(units, int) or isinstance(units, bool) or units < 1):
                 fail(path, f"{where} has units = {units!r}, not a whole number from 1")
             group.units = {device: units for device in devices} if units is not None else {}
+            held(path, where, group, table)
         elif kind == "resistor":
             group.length = bounds(path, where, table.get("length"), "length")
         else:
@@ -303,6 +307,22 @@ def resolve(path, data, short):
     if repeated:
         fail(path, f"{repeated[0]} is in two groups on {short}")
     return groups
+
+
+def held(path, where, group, table):
+    """A MOS capacitor's least overdrive in V and a pseudo-resistor's window in ohm; no other role takes them."""
+    overdrive = table.get("overdrive")
+    resistance = table.get("resistance")
+    if group.role == "mos_capacitor":
+        if not is_number(overdrive) or overdrive <= 0:
+            fail(path, f"{where} is a MOS capacitor and needs overdrive, the least |VGS| - |VTH| in V that holds it in inversion")
+        group.overdrive = float(overdrive)
+    elif overdrive is not None:
+        fail(path, f"{where} is a {group.role}, which takes no overdrive")
+    if group.role == "pseudo_resistor":
+        group.resistance = bounds(path, where, resistance, "resistance")
+    elif resistance is not None:
+        fail(path, f"{where} is a {group.role}, which takes no resistance window")
 
 
 def passive(short, group, device):
@@ -475,10 +495,11 @@ def validate(data, path, kit, root=".", netlist=None, configuration=None):
     try:
         loaded = config.load(configuration, root=root)
         corners = config.corners(loaded)
+        locked = config.included_corners(configuration, root=root)
     except config.ConfigError as error:
         fail(path, str(error))
     rows, margins = check_rows(path, data, loaded, configuration)
-    return Spec(path, short, data["objective"], margins, groups, rows, corners)
+    return Spec(path, short, data["objective"], margins, groups, rows, corners, locked)
 
 
 def check_supplies(spec, vdd, vdd_low):
@@ -501,6 +522,14 @@ def roles_text(spec):
         "[excluded]",
     ]
     lines += [f'{device} = "{EXCLUDED[role]}"' for device, role in transistors if role in EXCLUDED]
+    capacitors = [(device, group) for group in spec.groups if group.role == "mos_capacitor" for device in group.devices]
+    resistors = [(device, group) for group in spec.groups if group.role == "pseudo_resistor" for device in group.devices]
+    if capacitors:
+        lines += ["", "# least |VGS| - |VTH| in V, read by lofvf.held", "[inversion]"]
+        lines += [f"{device} = {group.overdrive:g}" for device, group in capacitors]
+    if resistors:
+        lines += ["", "# least and most 1/gds in ohm, read by lofvf.held", "[window]"]
+        lines += [f"{device} = [{group.resistance[0]:g}, {group.resistance[1]:g}]" for device, group in resistors]
     return "\n".join(lines) + "\n"
 
 

@@ -103,3 +103,19 @@ def test_empty_inputs_fail():
         margins.rows({"spec": []})
     with pytest.raises(MarginError):
         margins.rows({"spec": [{"name": "odd", "figure": "gain", "min": 1}]})
+
+
+@pytest.mark.parametrize("order", ["tighter_first", "tighter_last"])
+def test_stretch_items_have_their_own_worst(order):
+    binding = margins.Margin("gain", "tt", 0.95, 0.05)
+    tight = margins.Margin("saturation M2C", "fs_hot", 0.1, -0.3, stretch=True)
+    loose = margins.Margin("saturation M2", "fs_hot", 0.1, -0.1, stretch=True)
+    judged = [binding, tight, loose] if order == "tighter_first" else [loose, binding, tight]
+    assert margins.worst(judged) is binding
+    assert margins.worst_stretch(judged) is tight
+
+
+def test_no_stretch_item_gives_none_and_no_binding_item_fails():
+    assert margins.worst_stretch([margins.Margin("gain", "tt", 0.95, 0.05)]) is None
+    with pytest.raises(margins.MarginError):
+        margins.worst([margins.Margin("saturation M2", "fs_hot", 0.1, -0.1, stretch=True)])

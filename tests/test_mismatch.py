@@ -175,7 +175,7 @@ def test_largest_of_nothing_fails():
 def test_yield_rows_of_the_project():
     rows = mismatch.yield_rows(LOADED)
     assert list(rows) == ["tt_low", "ss_hot", "ff_hot", "sf", "fs", "fs_hot"]
-    assert rows["fs_hot"] == (Row("yield_fs_hot", 0.90, 40),)
+    assert rows["fs_hot"] == (Row("yield_fs_hot", 0.90, 40, stretch=True),)
     assert all(row.samples == 40 and row.minimum == 0.90 for corners in rows.values() for row in corners)
 
 

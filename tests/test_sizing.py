@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from lofvf import config, evaluator, margins, saturation, sizing
+from lofvf import config, evaluator, held, margins, saturation, sizing
 from lofvf.margins import Row
 
 
@@ -199,3 +199,81 @@ def test_known_outcomes_count_and_are_not_simulated_again():
     _, count = sizing.refine(problem(evaluator), sizing.Space(VARIABLES), start, seed=1, evaluations=3, known=[first])
     assert count == 3 and len(evaluator.calls) == 3
     assert evaluator.calls.count({"w_m1": 20.0, "l_m1": 1.0, "nf_m1": 4}) == 1
+
+
+# binding and stretch items
+
+def test_a_stretch_shortfall_sits_between_binding_shortfall_and_objective():
+    met = sizing.cost(0.1, 79.0, 80.0)
+    stretch_short = sizing.cost(0.1, 20.0, 80.0, stretch=-0.001)
+    binding_short = sizing.cost(-0.001, 20.0, 80.0, stretch=0.5)
+    assert met < stretch_short < binding_short
+    assert sizing.cost(0.1, 20.0, 80.0, stretch=margins.FAILED) < binding_short
+
+
+@pytest.mark.parametrize("order", ["smaller_first", "smaller_last"])
+def test_stretch_shortfalls_rank_by_size(order):
+    small, large = sizing.cost(0.1, 40.0, 80.0, stretch=-0.1), sizing.cost(0.1, 40.0, 80.0, stretch=-0.2)
+    pair = [small, large] if order == "smaller_first" else [large, small]
+    assert min(pair) == small
+
+
+def test_a_met_stretch_item_leaves_the_objective_to_decide():
+    assert sizing.cost(0.1, 40.0, 80.0, stretch=0.3) == sizing.cost(0.1, 40.0, 80.0)
+
+
+class StretchConstraint:
+    """A stretch item that is met only with more than eight fingers."""
+
+    def __call__(self, sizes):
+        fingers = sizes["M1"]["nf"]
+        return [margins.Margin("saturation M2", "fs_hot", fingers, (fingers - 8.5) / 8.5, stretch=True)]
+
+
+def test_stretch_item_does_not_set_the_worst_margin():
+    outcome = sizing.Problem(Spec(), Evaluator(), ROWS, iq, 80.0, corners=["tt", "ff_hot"],
+                             constraints=StretchConstraint())({"pair.fingers": 8, "pair.length": 2.0})
+    assert outcome.worst.row == "gain" and outcome.worst.margin > 0
+    assert outcome.stretch.row == "saturation M2" and outcome.stretch.margin < 0
+    assert 1.0 <= outcome.cost < 2.0
+
+
+def test_refinement_meets_a_stretch_item_when_it_can():
+    start = {"pair.fingers": 8, "pair.length": 2.0}
+    chosen = sizing.Problem(Spec(), Evaluator(), ROWS, iq, 80.0, corners=["tt", "ff_hot"], constraints=StretchConstraint())
+    best, _ = sizing.refine(chosen, sizing.Space(VARIABLES), start, seed=7, evaluations=40)
+    assert best.worst.margin >= 0 and best.stretch.margin >= 0
+
+
+def test_first_steps_move_one_variable_each_within_the_cube():
+    space = sizing.Space(VARIABLES)
+    centre = space.point({"pair.fingers": 16, "pair.length": 1.0})
+    vertices = sizing.first_steps(space, centre, 7)
+    assert len(vertices) == 2
+    for index, vertex in enumerate(vertices):
+        moved = [position for position in range(2) if vertex[position] != centre[position]]
+        assert moved == [index]
+        assert 0.0 <= vertex[index] <= 1.0
+    # fingers sit at their most, so their step goes down whatever the sign
+    assert vertices[0][0] < centre[0]
+    # two steps of one finger over a span of 14 are more than a tenth of it
+    assert abs(vertices[0][0] - centre[0]) == pytest.approx(2 / 14)
+    assert all((a == b).all() for a, b in zip(vertices, sizing.first_steps(space, centre, 7)))
+
+
+def test_role_margins_at_a_stretch_corner_are_stretch_items(tmp_path):
+    path, defaults = parametrised(tmp_path)
+    configuration = config.load(ROOT / "signoff" / "fvf_sky130.toml", root=ROOT)
+    corners = [config.corner(configuration, "tt_low"), config.corner(configuration, "fs_hot")]
+    roles = saturation.read_roles(ROOT / "design" / "sky130" / "roles.toml")
+    limits = held.read_limits(ROOT / "design" / "sky130" / "roles.toml")
+    check = sizing.Saturation("sky130", path, defaults, roles, corners, config.spice_options(configuration),
+                              tmp_path / "run", limits, stretch=["fs_hot"])
+    judged = check({})
+    assert {item.corner for item in judged if item.stretch} == {"fs_hot"}
+    assert {item.corner for item in judged if not item.stretch} == {"tt_low"}
+    rows = {item.row for item in judged if item.corner == "tt_low"}
+    assert {"inversion CZ", "window MR", "saturation M2C"} <= rows
+    # the first cut's M2C is short at fs_hot, which is a stretch corner, so the binding worst lies elsewhere
+    assert margins.worst_stretch(judged).row == "saturation M2C"
+    assert margins.worst(judged).corner == "tt_low"

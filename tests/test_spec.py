@@ -91,6 +91,11 @@ PAST = [
     ("section_unknown", "unknown section nokit"),
     ("ratio_fraction", "ratio of 1.5"),
     ("ratio_stranger", "ratio for M9, which is not one of its devices"),
+    ("cz_overdrive_zero", "is a MOS capacitor and needs overdrive"),
+    ("mr_window_downwards", "resistance = .* runs downwards"),
+    ("mr_window_zero", "resistance = .* must stay above zero"),
+    ("pair_window", "is a signal, which takes no resistance window"),
+    ("mr_overdrive", "is a pseudo_resistor, which takes no overdrive"),
 ]
 
 AT = [
@@ -103,6 +108,7 @@ AT = [
     "c1_side_least",
     "yield_margin_most",
     "objective_area",
+    "cz_overdrive_least",
 ]
 
 
@@ -114,6 +120,20 @@ def test_case_past_a_limit_is_refused(name, match):
 @pytest.mark.parametrize("name", AT)
 def test_case_at_a_limit_holds(name):
     checked(case(name))
+
+
+def test_cz_without_overdrive_is_refused():
+    refused(case("startup_margin", without=[("sky130", "cz", "overdrive")]), "needs overdrive")
+
+
+def test_mr_without_window_is_refused():
+    refused(case("startup_margin", without=[("sky130", "mr", "resistance")]), "needs resistance")
+
+
+def test_locked_corners_come_from_the_included_file():
+    loaded = spec.load(SPEC, "sky130", ROOT)
+    assert loaded.locked == ("tt", "tt_low", "ss_hot", "ss_cold", "ff_hot", "ff_cold", "sf", "fs")
+    assert [corner.name for corner in loaded.corners][-1] == "fs_hot"
 
 
 def test_margin_tightens_each_side():

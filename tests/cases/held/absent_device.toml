@@ -1,0 +1,3 @@
+# hand-written: a device the netlist lacks
+[inversion]
+CZ9 = 0.1

@@ -1,0 +1,3 @@
+# hand-written: not TOML
+[window
+MR = [5e5, 2e7]

@@ -1,0 +1,3 @@
+# hand-written: a window of one number
+[window]
+MR = 5e5

@@ -1,0 +1,3 @@
+# hand-written: no overdrive above zero
+[inversion]
+CZ = 0
