@@ -199,7 +199,7 @@ def record(path, run, command, own_parameters, best_parameters, cores):
         "| row | sized: corner | sized: value | sized: margin | schematic's own sizes: corner | value | margin |",
         "|---|---|---|---|---|---|---|",
     ]
-    sized = worst_per_row(run.best.judged) if run.best is not None else {}
+    sized = worst_per_row([item for item in run.best.judged if not item.stretch]) if run.best is not None else {}
     own = worst_per_row(run.hand)
     for name in list(dict.fromkeys([*sized, *own])):
         left = sized.get(name)
@@ -212,9 +212,25 @@ def record(path, run, command, own_parameters, best_parameters, cores):
                 value = "failed" if item.value is None else f"{item.value:.4g}"
                 cells += [item.corner, value, f"{item.margin:+.3f}"]
         lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    stretch = worst_per_row([item for item in run.best.judged if item.stretch]) if run.best is not None else {}
     lines += [
         "",
-        "The schematic's own sizes are judged on the rows alone, without the saturation and yield constraints.",
+        "The schematic's own sizes are judged on the rows alone, without the role and yield constraints.",
+        "",
+        "## Stretch items",
+        "",
+        "Role margins at a corner that the lock does not give, and stretch yield rows, weigh only once every binding "
+        "item is met, and they decide nothing about write-back.",
+        "",
+        "| item | corner | value | margin |",
+        "|---|---|---|---|",
+    ]
+    if not stretch:
+        lines.append("| none | | | |")
+    for name, item in stretch.items():
+        value = "failed" if item.value is None else f"{item.value:.4g}"
+        lines.append(f"| {name} | {item.corner} | {value} | {item.margin:+.3f} |")
+    lines += [
         "",
         "## Quiescent current and area",
         "",
@@ -226,15 +242,21 @@ def record(path, run, command, own_parameters, best_parameters, cores):
         "",
         "## Yield: estimate and confirmation",
         "",
-        "| corner | estimated share | confirmed passes | samples |",
-        "|---|---|---|---|",
+        "| corner | row | estimated share | confirmed passes | samples |",
+        "|---|---|---|---|---|",
     ]
     for name, confirmed in run.confirmed.items():
         estimate = run.estimated.get(name)
         shown = "not estimated" if estimate is None else f"{estimate.fraction:.3f}"
-        lines.append(f"| {name} | {shown} | {confirmed.passes} | {len(confirmed.samples)} |")
-    lines += ["", "Every row is met with its margin and confirmed." if run.met else
-              "The finalist does not meet every row with its margin, so nothing was written back."]
+        named = ", ".join(f"{row.name} (stretch)" if row.stretch else row.name for row in run.rows.get(name, ()))
+        lines.append(f"| {name} | {named} | {shown} | {confirmed.passes} | {len(confirmed.samples)} |")
+    if run.met:
+        verdict = "Every binding row and role is met with its margin, and every binding yield row is confirmed."
+        verdict += (" Every stretch item is met too." if run.stretch_met else
+                    " Not every stretch item is met, and the stretch items stand on the pending list.")
+    else:
+        verdict = "The finalist does not meet every row with its margin, so nothing was written back."
+    lines += ["", verdict]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
