@@ -127,28 +127,3 @@ Findings against the architecture, each with the case that fails, its severity, 
      - medium
      - The sizer's confirmation loads each sample afresh with its own ``.option seed``, as the sign-off does. The lone-device runs of ``lofvf/mismatch.py`` leave ``.option seed`` out and call ``setseed`` before each reset.
      - tests/test_seed.py (a reset after a new seed repeats the loaded sample of a deck with ``.option seed``). The confirmation stage is not built yet (``lofvf:size:sky130``).
-   * - S1
-     - A saturation constraint on every device can never be met by MR, which carries no DC current, or by CZ, whose VDS is zero, and M2C needs far more width at ff_hot.
-     - high
-     - Each transistor has a role, and the saturation check holds only signal, bias and cascode transistors. On the first cut it finds M2 (7 mV) and M2C (40 mV) short at ff_hot and nothing else at the eight locked corners, where the finding expected M2C alone. A wider M2C does not mend it on this design: its VDS is its VSG less the drop of RD, so doubling M2C lowers its VDS at ff_hot from 156 to 79 mV, while a shorter RD (20 um for 33 um) raises it. The sizer's saturation constraint (``lofvf.sizing.Saturation``) takes the margin of each device over the VDS that its role needs. The MOS capacitor's inversion and MR's resistance window are not checked yet.
-     - tests/test_saturation.py (test_first_cut_falls_short_only_at_ff_hot, on tests/cases/fvf_follower_sky130_first_cut.spice), tests/test_sizing.py (test_saturation_margins_of_a_candidate).
-   * - S2
-     - fs at 1.6 V and 125 C had a nominal offset of -21.4 mV and 33 of 40 passing mismatch samples, and neither the sizing nor ``signoff run`` sampled it.
-     - high
-     - fs_hot is a corner of ``signoff/fvf_sky130.toml``, so every row holds there after extraction, with its own yield row yield_fs_hot of 40 samples. The locked pending list takes no row of a new name, so yield_fs_hot is a stretch row until a sizing meets it, and its miss stands under ``lofvf:crossings:sky130``. After extraction with wire resistance it gives 32 of 40 (0.80), and 30 of 40 on the schematic. The cause is the replica headroom: at fs_hot M2C has 102 mV across it against a VDSsat of 168 mV.
-     - ``signoff run signoff/fvf_sky130.toml`` (the row is measured and printed), tests/test_saturation.py (M2 and M2C at fs_hot as strict expected failures). The sizing's confirmation at fs_hot is not built yet.
-   * - S3
-     - settle and startup are rows of ``signoff/fvf_sky130.toml`` and not of the locked limits, so a sizer that reads only the locked file refuses a margin on them and never runs their transients.
-     - high
-     - The sizing spec ``specs/fvf_follower.toml`` holds no row. ``lofvf/spec.py`` reads the rows from the project's configuration with its included limits, so a margin may stand on any of them, settle and startup included. Running every bench of the configuration on each candidate belongs to the refinement, which is not built yet.
-     - tests/test_spec.py (test_startup_margin_is_accepted, and the margin_unknown_row case refused); the refinement stands under ``lofvf:size:sky130``.
-   * - S4
-     - A pair of 15 fingers is split 8 and 7 in ABBA, which moves each device's centroid, and LVS compares only the total size.
-     - medium
-     - A transistor group is bounded in fingers per unit, and the layout gives the unit count (two for M1 and M2, and for every device of the crossed cascode and sink rows). The spec refuses bounds on nf and a unit count other than the layout's, and ``lofvf layout`` refuses an odd count on the pair or a crossed row in one line. The drawn cascode rows lose their centroid where the lower row widens its tiles for stub lanes, which the resized layout test case shows.
-     - tests/test_spec.py (the pair_nf and pair_one_unit cases, and an even count at every bound), tests/test_layout.py (odd counts of M1, M2 and M5, the command's one-line refusal, and test_units_share_their_centroid, whose resized case is a strict expected failure standing under ``lofvf:size:sky130``).
-   * - C8
-     - The plan warns that every reset redraws the kit's mismatch unless the seed is set first. In ngspice 45 a loaded deck keeps its sample: the schematic mc deck of fs_hot loaded with ``.option seed=1`` gave an offset of -19.71 mV, and the same deck with ``setseed 15``, ``option seed=15`` or ``set rndseed=15``, each followed by ``reset`` (once with an ``alterparam`` as well), gave -19.71 mV again, while a fresh load with ``.option seed=15`` gave sample 15's -28.23 mV, as the sign-off does.
-     - medium
-     - A mismatch sample in the sizer's confirmation is a fresh load of the deck with its own seed, as in the sign-off, and never a reset of a loaded one.
-     - tests/test_seed.py, which loads the mc bench on the schematic at fs_hot with the kit's mismatch on and shows that a reset after a new seed repeats the loaded sample. The confirmation stage is not built yet (``lofvf:size:sky130``).

@@ -1,9 +1,12 @@
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from command import lofvf
-from lofvf import margins, mismatch, size, sizing
+from lofvf import config, held, margins, mismatch, size, sizing
 from lofvf.confirm import Confirmed
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -64,3 +67,41 @@ def test_a_binding_item_just_short_blocks_write_back(binding, passes):
 
 def test_an_unconfirmed_binding_corner_blocks_write_back():
     assert not run_of(0.05, 0.5, {"fs_hot": 40}).met
+
+
+# review finding S3: a copy whose start-up goes wrong ends without write-back
+
+def test_copy_with_mr_off_is_not_written_back(tmp_path):
+    """tests/faults/mr_off.patch turns MR off: 30 us after a supply ramp the supply current stood well away from
+    the operating point's, while the output still followed the input, so the startup row alone does not see it.
+    MR's resistance window is a binding role item, so the candidate is short and write-back is refused."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "design" / "sky130", copy / "design" / "sky130")
+    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(ROOT / "tests" / "faults" / "mr_off.patch")],
+                   check=True, capture_output=True)
+    (tmp_path / "home" / ".xschem").mkdir(parents=True)
+    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschemrc", "--tcl", "set undo_type memory",
+                    "-o", str(tmp_path), "-N", "fvf_follower.spice", "fvf_follower.sch"],
+                   cwd=copy / "design" / "sky130", check=True, capture_output=True,
+                   env={**os.environ, "HOME": str(tmp_path / "home")})
+    netlist = tmp_path / "fvf_follower.spice"
+    assert "XMR vpa vp vp vp " in netlist.read_text()
+
+    configuration = config.load(ROOT / "signoff" / "fvf_sky130.toml", root=ROOT)
+    corner = config.corner(configuration, "tt_low")
+    limits = held.read_limits(ROOT / "design" / "sky130" / "roles.toml")
+    found = held.measure("sky130", corner, netlist, limits, tmp_path / "held", config.spice_options(configuration))
+    window = next(item for item in found if item.device == "MR")
+    assert window.value > window.high and window.margin < 0
+
+    judged = [margins.Margin("gain", "tt_low", 0.96, 0.05),
+              margins.Margin("window MR", "tt_low", window.value, window.margin)]
+    best = sizing.Outcome({}, margins.worst(judged), 60.0, 2.5, judged)
+    rows = {"tt_low": (mismatch.Row("yield", 0.9, 40),)}
+    run = size.Run(size.Settings(7, 10, 1, tmp_path, "case"), {}, {}, best, [], best, 10, rows,
+                   confirmed={"tt_low": Confirmed("tt_low", [{"pass": 1}] * 40)})
+    assert best.worst.row == "window MR" and not run.met
+    target = tmp_path / "sizes.toml"
+    with pytest.raises(size.StageError, match="nothing is written back"):
+        size.write_back(run, None, target)
+    assert not target.exists()

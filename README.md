@@ -10,6 +10,7 @@ lofvf sizes, draws and characterises flipped voltage follower (FVF) cells on the
 | `make test` | runs the tests |
 | `make roles` | writes `design/<short>/roles.toml`, the role of every transistor for the saturation check, from the groups of `specs/fvf_follower.toml` |
 | `make check-saturation` | prints VDS, VDSsat and the saturation margin of every transistor at mid-input at every corner of the configuration, on the schematic netlist, and exits 1 when one falls short |
+| `make check-held` | prints the overdrive of the MOS capacitor CZ and the small-signal resistance of the pseudo-resistor MR at mid-input at every corner, against the limits that `make roles` copies from the spec, and exits 1 when one falls outside |
 | `make bench-evaluator` | times the evaluator that `lofvf size` will call (every bench of the configuration per candidate, one loaded libngspice per corner and bench) at tt_low and ss_hot, into `runs/evaluator_<short>.md` |
 
 The follower is drawn on sky130 only so far; `KIT=ihp-sg13g2` is accepted by the Makefile but finds no design yet, and its rows stand on `signoff/pending`. Build output goes under `build/`, which is never committed, and `make clean` removes it.
@@ -51,7 +52,7 @@ Every command takes `--kit` with one of the two names and defaults to sky130. Pa
 | `objective` | `iq` or `area`, minimised once every row holds with its margin |
 | `[margins]` | the share of a row's limit that the schematic must clear, from 0 up to 1, for any row of the configuration (settle and startup included) |
 | `[group.NAME]` | `role`, `devices`, and for transistors an optional `ratio` (a fixed whole multiple of the group's fingers per device) and `shared` (false gives each device its own variables) |
-| `[<short>.NAME]` | the group's `model` (one, or one per device), and its bounds: `finger_width`, `fingers` per unit and `length` for transistors, `length` for resistors, `side` for the MIM capacitor |
+| `[<short>.NAME]` | the group's `model` (one, or one per device), and its bounds: `finger_width`, `fingers` per unit and `length` for transistors, `length` for resistors, `side` for the MIM capacitor; a MOS capacitor also needs `overdrive` (the least \|VGS\| - \|VTH\| in V that holds it in inversion) and a pseudo-resistor `resistance` (its window of 1/gds, [least, most] in ohm), and no other role takes them |
 
 The roles are `signal`, `bias`, `cascode`, `mos_capacitor`, `pseudo_resistor`, `resistor` and `capacitor`. The layout fixes how many units each device is drawn in (two for M1 and M2 in ABBA, two for every device of the crossed cascode and sink rows, one otherwise), so a device gets that count times its ratio times the group's fingers per unit. A group may state `units`, which must then equal the layout's count, and a group that bounds `nf` instead is refused. Devices sized from the tables keep the finger width that the tables were taken at.
 
