@@ -48,6 +48,16 @@ def cost(worst, objective, scale, stretch=None):
     return 0.999 * min(objective / scale, 1.0) - min(worst, 1.0) * 1e-4
 
 
+def stretch_standing(judged):
+    """Minus the summed shortfall of the stretch items where one falls short, so that a step that mends one of
+    several counts; else their least margin; None without stretch items."""
+    stretch = [item.margin for item in judged if item.stretch]
+    if not stretch:
+        return None
+    shortfall = sum(-margin for margin in stretch if margin < 0)
+    return -shortfall if shortfall > 0 else min(stretch)
+
+
 class Problem:
     """One candidate from variable values to a cost, through the spec, an evaluator and the rows."""
 
@@ -79,7 +89,7 @@ class Problem:
         worst = margins.worst(judged)
         stretch = margins.worst_stretch(judged)
         value = self.objective(evaluation.figures)
-        return Outcome(values, worst, value, cost(worst.margin, value, self.scale, None if stretch is None else stretch.margin),
+        return Outcome(values, worst, value, cost(worst.margin, value, self.scale, stretch_standing(judged)),
                        judged, stretch=stretch)
 
 
@@ -109,7 +119,8 @@ class Space:
 
 
 def refine(problem, space, start, seed, evaluations, report=None, known=()):
-    """Nelder-Mead from the start over a seeded simplex, with a fixed count of evaluations, known outcomes included."""
+    """Nelder-Mead from the start over a seeded simplex, then single steps of one variable from the best, within a
+    fixed count of evaluations, known outcomes included."""
     if evaluations < 1:
         raise SizingError("the refinement needs at least one evaluation")
     centre = space.point(start)
@@ -122,7 +133,9 @@ def refine(problem, space, start, seed, evaluations, report=None, known=()):
         pass
 
     def evaluate(point):
-        values = space.values(point)
+        return judge(space.values(point))
+
+    def judge(values):
         key = tuple(sorted(values.items()))
         if key in seen:
             return seen[key].cost
@@ -144,8 +157,43 @@ def refine(problem, space, start, seed, evaluations, report=None, known=()):
             options={"initial_simplex": np.array(simplex), "maxfev": 100 * evaluations, "xatol": 1e-4, "fatol": 1e-9},
         )
     except Spent:
+        return best[0], len(seen)
+
+    # the simplex has shrunk below the grid or run its course: step one variable at a time from the best
+    try:
+        moved = True
+        while moved and best[0] is not None:
+            moved = False
+            centre = best[0]
+            for values in neighbours(space, centre.values):
+                judge(values)
+                if best[0] is not centre:
+                    moved = True
+                    break
+    except Spent:
         pass
     return best[0], len(seen)
+
+
+# a polishing step moves a length or passive by this share of its range, and a finger count by one
+POLISH_STEP = 0.05
+
+
+def neighbours(space, values):
+    """The values with one variable moved up or down by one polishing step, inside its bounds, in variable order."""
+    found = []
+    for variable in space.variables:
+        span = variable.high - variable.low
+        if variable.step == 1:
+            delta = 1
+        else:
+            delta = max(variable.step, round(POLISH_STEP * span / variable.step) * variable.step)
+        for sign in (1, -1):
+            moved = min(max(values[variable.name] + sign * delta, variable.low), variable.high)
+            moved = int(round(moved)) if variable.step == 1 else round(moved, 6)
+            if moved != values[variable.name]:
+                found.append({**values, variable.name: moved})
+    return found
 
 
 # each first vertex moves one variable by this share of its range, or by two of its steps where that is more

@@ -277,3 +277,36 @@ def test_role_margins_at_a_stretch_corner_are_stretch_items(tmp_path):
     # the first cut's M2C is short at fs_hot, which is a stretch corner, so the binding worst lies elsewhere
     assert margins.worst_stretch(judged).row == "saturation M2C"
     assert margins.worst(judged).corner == "tt_low"
+
+
+def test_stretch_standing_sums_the_shortfalls():
+    items = [margins.Margin("gain", "tt", 0.95, 0.05),
+             margins.Margin("saturation M2", "fs_hot", 0.1, -0.1, stretch=True),
+             margins.Margin("saturation M2C", "fs_hot", 0.1, -0.3, stretch=True),
+             margins.Margin("yield_fs_hot", "fs_hot", 0.95, 0.2, stretch=True)]
+    assert sizing.stretch_standing(items) == pytest.approx(-0.4)
+    # mending the smaller shortfall alone is a step forward, which the least margin would not show
+    mended = [items[0], margins.Margin("saturation M2", "fs_hot", 0.1, 0.01, stretch=True), items[2], items[3]]
+    assert sizing.stretch_standing(mended) > sizing.stretch_standing(items)
+    assert sizing.stretch_standing([items[0], items[3]]) == pytest.approx(0.2)
+    assert sizing.stretch_standing([items[0]]) is None
+
+
+def test_neighbours_move_one_variable_a_step_inside_its_bounds():
+    space = sizing.Space(VARIABLES)
+    found = sizing.neighbours(space, {"pair.fingers": 16, "pair.length": 1.0})
+    # fingers at their most can only go down; the length moves by 5 % of its 1.5 um range either way
+    assert found == [{"pair.fingers": 15, "pair.length": 1.0},
+                     {"pair.fingers": 16, "pair.length": 1.08}, {"pair.fingers": 16, "pair.length": 0.92}]
+
+
+def test_polishing_spends_the_count_left_and_keeps_the_best():
+    evaluator = Evaluator()
+    start = {"pair.fingers": 12, "pair.length": 1.0}
+    best, count = sizing.refine(problem(evaluator), sizing.Space(VARIABLES), start, seed=2, evaluations=80)
+    assert count == len(evaluator.calls) <= 80
+    assert best.worst.margin >= 0
+    # no single step from the finalist that meets the rows has a lower current
+    for values in sizing.neighbours(sizing.Space(VARIABLES), best.values):
+        outcome = problem(Evaluator())(values)
+        assert outcome.cost >= best.cost
