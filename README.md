@@ -62,6 +62,15 @@ The roles are `signal`, `bias`, `cascode`, `mos_capacitor`, `pseudo_resistor`, `
 
 `python -m lofvf.hand signoff/fvf_sky130.toml --kit sky130 --jobs 2 --record runs/hand_start_sky130.md` runs the first stage of `lofvf size`. `lofvf.hand.start(spec, tables, configuration)` gives one value of every spec variable, inside its bounds and on its step, and the hand figures of the gain, rout, bw, peaking, sr_rise, sr_fall, iq and offset rows with their working. It takes the branch currents from the slew and iq rows, each group's length from the gain row's gds terms or from an intrinsic gain of 30, gm/ID from the headroom each device has at ff_hot and ss_cold, the pair and sink areas from the 10.7 mV offset sigma, and RZ and CZ from the loop's crossover with Cx from the sized cascodes. A short ngspice probe gives each model's VGS shift and VDSsat ratio at ff_hot and ss_cold against its table, and the capacitances and resistance of the passives. The command then simulates the start at every corner of the configuration, runs the saturation check on it, and prints the hand figures beside the simulated ones. A missing table names `make lut`, and a garbled spec or configuration ends with a one-line error.
 
+## Refinement and confirmation
+
+`lofvf size specs/fvf_follower.toml --kit sky130 --vdd 1.8 --vdd-low 1.6 --seed S --evaluations N --jobs J` runs four stages and prints its progress on stderr: the stage, the evaluation count of the total, and the best worst margin so far with its row and corner.
+
+1. The hand start of `lofvf.hand`, above.
+2. The refinement. Every candidate runs every bench of the configuration at every corner through `lofvf.evaluator` (one loaded libngspice per corner and bench, sizes changed by `alterparam` and `reset`), the role checks at mid-input at every corner (`lofvf.saturation` and `lofvf.held`), and the mismatch estimate of `lofvf.mismatch` at every corner that a yield row names. Each row is judged with its design margin from the spec. The items are binding or stretch: the rows at every corner, the role checks at the lock's corners and the yield rows that are not marked stretch are binding; the role checks at a corner that only the configuration adds (fs_hot) and a stretch yield row (yield_fs_hot) are stretch items. The cost ranks the least binding margin first, then the summed shortfall of the stretch items, then the objective, so no stretch item and no microampere is bought with a binding shortfall. SciPy's Nelder-Mead starts from a simplex that moves one variable per vertex by a tenth of its range (at least two of its steps) with a sign drawn from `--seed`; once it ends, single steps of one variable (one finger, or 5 % of a length's range) polish the best candidate. `--evaluations` caps the simulated candidates, never a time; a candidate seen before is not simulated again. A candidate whose simulation fails counts with the worst margin.
+3. The confirmation. The best candidate runs the mc bench with the kit's statistical models, 40 samples per yield corner, each sample a fresh load with the seed that `signoff run` gives it, and its passes are printed beside the estimate.
+4. The write-back to `design/<short>/sizes.toml`, only when every binding item holds with its margin and every binding yield row is confirmed. Otherwise the command exits 1 and writes nothing under `design/`. The run record `runs/size_<short>.md` (or `--record`) lists the stage times, the hand figures beside the simulated ones, each row's worst corner and margin for the sized design and the schematic's own sizes, the stretch items, iq and summed device area of both, and the estimated and confirmed yield.
+
 ## Sizes file
 
 `lofvf size` will write its result to `design/<short>/sizes.toml` through `lofvf/sizes.py`. The file says `written_by = "lofvf size"`, names its `run`, and has one table per device: `W`, `L` and `nf` of a transistor, `L` of a resistor, `W` and `L` of the MIM capacitor, all in um. A file that is garbled, not written by `lofvf size`, without a run, or with a device or size missing or extra, is refused. `python design/sky130/make_schematic.py --sizes FILE OUTPUT` types out the schematic with those sizes. Without `--sizes` it uses its own device table, which was sized by hand and gives the committed `fvf_follower.sch`.
