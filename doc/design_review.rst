@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings against the architecture, each with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. R1 to R11 come from the first review of the plan, C1 and C2 from the second, C3 to C8 from the review of the first cut and the work after it, and S1 to S4 from the review of the sizing plan. A cover that is not written yet says so, and the item stands on ``signoff/pending``.
+Findings against the architecture, each with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. R1 to R11 come from the first review of the plan, C1 and C2 from the second, C3 to C8 from the review of the first cut and the work after it, S1 to S4 from the review of the sizing plan, and A1 to A8 from a fresh review of the sizing amendment (stretch items, the role checks of CZ and MR, the first simplex), which read the requirements, the plan and the amendment and ran single-device operating points. A cover that is not written yet says so, and the item stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ Findings against the architecture, each with the case that fails, its severity, 
    * - R10
      - Sizing at low supply and 27 C missed the hot, cold and nominal-supply corners that bind.
      - medium
-     - ``lofvf size`` reads every corner of ``signoff/fvf_sky130.toml``, the eight locked ones and the own corner fs_hot, and judges every binding row at each of them, with saturation at every corner and the mismatch estimate and confirmation at every corner that a yield row names.
+     - ``lofvf size`` reads every corner of ``signoff/fvf_sky130.toml``, the eight locked ones and the own corner fs_hot, and judges every row at each of them, with the role checks binding at the lock's corners and stretch at fs_hot (A1), and the mismatch estimate and confirmation at every corner that a yield row names.
      - tests/test_config.py (the configuration's corners begin with the locked ones), tests/test_size.py (a short sizing whose record lists every yield corner), tests/test_confirm.py.
    * - R11
      - An interrupted Optuna study neither resumes nor reproduces.
@@ -105,18 +105,18 @@ Findings against the architecture, each with the case that fails, its severity, 
    * - S1
      - A saturation constraint on every device can never be met by MR, which carries no DC current, or by CZ, whose VDS is zero, and M2C needs far more width at ff_hot.
      - high
-     - Each transistor has a role, and the saturation check holds only signal, bias and cascode transistors. On the first cut it finds M2 (7 mV) and M2C (40 mV) short at ff_hot and nothing else at the eight locked corners, where the finding expected M2C alone. A wider M2C does not mend it on this design: its VDS is its VSG less the drop of RD, so doubling M2C lowers its VDS at ff_hot from 156 to 79 mV, while a shorter RD (20 um for 33 um) raises it. The sizer's saturation constraint (``lofvf.sizing.Saturation``) takes the margin of each device over the VDS that its role needs. The MOS capacitor's inversion and MR's resistance window are not checked yet.
-     - tests/test_saturation.py (test_first_cut_falls_short_only_at_ff_hot, on tests/cases/fvf_follower_sky130_first_cut.spice), tests/test_sizing.py (test_saturation_margins_of_a_candidate).
+     - Each transistor has a role, and the saturation check holds only signal, bias and cascode transistors. On the first cut it finds M2 (7 mV) and M2C (40 mV) short at ff_hot and nothing else at the eight locked corners, where the finding expected M2C alone. A wider M2C does not mend it on this design: its VDS is its VSG less the drop of RD, so doubling M2C lowers its VDS at ff_hot from 156 to 79 mV, while a shorter RD (20 um for 33 um) raises it. The sizer's role constraint (``lofvf.sizing.Saturation``) takes the margin of each device over the VDS that its role needs, and ``lofvf.held`` holds CZ to an overdrive of at least 0.1 V and MR to a 1/gds of 0.5 to 20 Mohm at every corner (A6, A7).
+     - tests/test_saturation.py (test_first_cut_falls_short_only_at_ff_hot, on tests/cases/fvf_follower_sky130_first_cut.spice), tests/test_sizing.py (test_saturation_margins_of_a_candidate, test_role_margins_at_a_stretch_corner_are_stretch_items), tests/test_held.py.
    * - S2
      - fs at 1.6 V and 125 C had a nominal offset of -21.4 mV and 33 of 40 passing mismatch samples, and neither the sizing nor ``signoff run`` sampled it.
      - high
      - fs_hot is a corner of ``signoff/fvf_sky130.toml``, so every row holds there after extraction, with its own yield row yield_fs_hot of 40 samples. The locked pending list takes no row of a new name, so yield_fs_hot is a stretch row until a sizing meets it, and its miss stands under ``lofvf:crossings:sky130``. After extraction with wire resistance it gives 32 of 40 (0.80), and 30 of 40 on the schematic. The cause is the replica headroom: at fs_hot M2C has 102 mV across it against a VDSsat of 168 mV.
-     - ``signoff run signoff/fvf_sky130.toml`` (the row is measured and printed), tests/test_saturation.py (M2 and M2C at fs_hot as strict expected failures). The sizing's confirmation at fs_hot is not built yet.
+     - ``signoff run signoff/fvf_sky130.toml`` (the row is measured and printed), tests/test_saturation.py (M2 and M2C at fs_hot as strict expected failures), tests/test_confirm.py, and the confirmation of ``lofvf size`` at fs_hot beside the five locked yield corners (runs/size_sky130.md).
    * - S3
      - settle and startup are rows of ``signoff/fvf_sky130.toml`` and not of the locked limits, so a sizer that reads only the locked file refuses a margin on them and never runs their transients.
      - high
-     - The sizing spec ``specs/fvf_follower.toml`` holds no row. ``lofvf/spec.py`` reads the rows from the project's configuration with its included limits, so a margin may stand on any of them, settle and startup included. Running every bench of the configuration on each candidate belongs to the refinement, which is not built yet.
-     - tests/test_spec.py (test_startup_margin_is_accepted, and the margin_unknown_row case refused); the refinement stands under ``lofvf:size:sky130``.
+     - The sizing spec ``specs/fvf_follower.toml`` holds no row. ``lofvf/spec.py`` reads the rows from the project's configuration with its included limits, so a margin may stand on any of them, settle and startup included. The evaluator of ``lofvf size`` runs every bench of the configuration for every candidate, the settle and start-up transients included. No patched copy was found whose start-up row fails while its operating point holds: with MR off, the supply current 30 us after the ramp stood at 82.5 to 146 uA against about 60 uA, but the output followed the input within 10 mV, so the startup row passed. An own row, startup_iq, now holds that current to the iq row's 80 uA, and MR's resistance window refuses the copy as well.
+     - tests/test_spec.py (test_startup_margin_is_accepted, and the margin_unknown_row case refused), tests/test_size.py (test_copy_with_mr_off_is_not_written_back, on tests/faults/mr_off.patch: startup_iq and the window fail, the startup row holds).
    * - S4
      - A pair of 15 fingers is split 8 and 7 in ABBA, which moves each device's centroid, and LVS compares only the total size.
      - medium
@@ -126,4 +126,44 @@ Findings against the architecture, each with the case that fails, its severity, 
      - The plan warns that every reset redraws the kit's mismatch unless the seed is set first. In ngspice 45 that holds only for a deck without ``.option seed``. With ``.option seed=1`` in the deck, as the sign-off writes each sample, every reset seeds the draw with 1 again: the schematic mc deck at fs_hot gave an offset of -19.71 mV, the same deck with ``setseed 15``, ``option seed=15`` or ``set rndseed=15`` before a reset (once with an ``alterparam`` as well) gave -19.71 mV again, and a fresh load with ``.option seed=15`` gave sample 15's -28.23 mV, as the sign-off's own sample 15 does.
      - medium
      - The sizer's confirmation loads each sample afresh with its own ``.option seed``, as the sign-off does. The lone-device runs of ``lofvf/mismatch.py`` leave ``.option seed`` out and call ``setseed`` before each reset.
-     - tests/test_seed.py (a reset after a new seed repeats the loaded sample of a deck with ``.option seed``). The confirmation stage is not built yet (``lofvf:size:sky130``).
+     - tests/test_seed.py (a reset after a new seed repeats the loaded sample of a deck with ``.option seed``), tests/test_confirm.py (the confirmation's 40 samples at fs_hot equal the sign-off's).
+   * - A1
+     - The amendment judges the role checks at fs_hot as stretch items, while the plan holds signal and bias transistors saturated at every corner. The replica stack gives VSD2 + VSD2C = VSG2, which is 0.24 V at fs_hot against about 0.37 V that M2 and M2C need, so the block could be signed off with the replica in triode there.
+     - high
+     - No sizing within the spec's bounds closes it: a denser pair raises VSG2 but also the VDSsat it needs, and pushes M5C and M5 below g at ss_cold and M1C above x elsewhere, and the standard-threshold PMOS puts g at 0.19 V (runs/replica_headroom_sky130.md, attempts 1 to 4). The review's fix, a level shift that closes the replica above the cascode's drain, and a low-threshold M3 change the schematic and the layout and are left to the next issue. Every row stays binding at fs_hot; only the role checks there and yield_fs_hot are stretch, and they stand as a miss under ``lofvf:crossings:sky130`` with the best figure.
+     - tests/test_sizing.py (test_role_margins_at_a_stretch_corner_are_stretch_items), runs/size_sky130.md (Stretch items), runs/replica_headroom_sky130.md.
+   * - A2
+     - M2 and M2C are short at ff_hot, a locked corner, on the hand-sized design (7 and 40 mV), and fixing it costs gmb/ID, which the gain and rout rows rely on.
+     - medium
+     - The role checks at ff_hot are binding, so no candidate short there is written back. The sizing's finalist holds them with the rows (runs/size_sky130.md, Rows at their worst corner).
+     - runs/size_sky130.md; tests/test_size.py (a short binding item blocks write-back).
+   * - A3
+     - With the least stretch margin as the second tier, one stuck item hides every other one, and iq is never reached.
+     - medium
+     - The second tier is the summed shortfall of the stretch items, so mending any one counts. Every row item is judged with the spec's design margin, a saturation margin is taken over the VDS its role needs, and the inversion and window margins over the limit passed. iq is still reached only once every stretch item holds; a designer here prefers the corner's robustness to a few microamperes, and the iq row is binding with its margin.
+     - tests/test_sizing.py (test_stretch_standing_sums_the_shortfalls, the tier order in both directions).
+   * - A4
+     - A stretch item that stays short stands on ``signoff/pending`` for good and blocks every release.
+     - medium
+     - No change: every figure not met stands on the pending list. A row that analysis and three recorded attempts show out of reach may stand at a release as unmet with its best figure, which runs/replica_headroom_sky130.md prepares.
+     - ``signoff/pending`` (``lofvf:crossings:sky130``).
+   * - A5
+     - Write-back can pass a design that ``signoff run`` then fails: a true yield of 0.90 passes 36 of 40 in 63 % of draws, and an independent draw fails it in 37 %.
+     - high
+     - The confirmation draws the same 40 samples that ``signoff run`` draws (a fresh load per sample with the sign-off's own seed), so on the schematic both give the same count. The estimate must also clear the yield row with the spec's 5 % margin. What is left is the change after extraction, which the sign-off of the laid-out sized design must show; a second draw on other seeds is not added.
+     - tests/test_confirm.py (the confirmation's samples equal the sign-off's at fs_hot); the sign-off of the sized layout stands under ``lofvf:size:sky130``.
+   * - A6
+     - A PMOS with its gate on its source measures 10.5 Mohm at fs_hot and 765 Gohm at ss_cold, a spread no window of 0.5 to 20 Mohm holds, and 0.5 Mohm is only 1.5 to 3 times Rx.
+     - medium
+     - MR's gate is on vss, so it conducts with VSG near 1 V; on the hand-sized schematic 1/gds runs from 0.86 Mohm (ff_cold) to 7.9 Mohm (ss_cold) (``make check-held``). Its loading of x through C1 reaches the rout and peaking rows, which the benches judge at every corner. The window's bounds come from the coupling time constant with C1 and M9's gate, as the spec's comment says; a window on that time constant itself is not built.
+     - tests/test_held.py (1/gds against a second simulation of MR alone within 5 %), the mr_off fault entry in ``signoff/fvf_sky130.toml`` and tests/test_size.py (test_copy_with_mr_off_is_not_written_back).
+   * - A7
+     - 0.1 V of overdrive leaves CZ at 0.47 to 0.59 of its strong-inversion capacitance, and its spread moves the zero of RZ and CZ by about 2 times.
+     - medium
+     - Not changed: CZ's VSG is vdd less the DC level of x, which sizes barely move, and the hand-sized schematic has 0.19 V at ss_cold, so 0.3 V would refuse every candidate there. The capacitance that CZ really has reaches the bw and peaking rows, judged at every corner. A MIM capacitor in its place is a schematic change left to the next issue.
+     - ``make check-held``; the ac bench rows bw and peaking.
+   * - A8
+     - A one-variable first simplex clipped at a bound degenerates, small steps round to designs already seen, and integer counts are never searched one finger at a time.
+     - medium
+     - A first vertex that would leave the cube takes the other sign; a design seen before is not simulated again; and once Nelder-Mead ends, single steps of one finger (or 5 % of a length's range) polish the best candidate within the count.
+     - tests/test_sizing.py (test_first_steps_move_one_variable_each_within_the_cube, test_neighbours_move_one_variable_a_step_inside_its_bounds, test_polishing_spends_the_count_left_and_keeps_the_best).

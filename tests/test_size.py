@@ -8,6 +8,7 @@ import pytest
 from command import lofvf
 from lofvf import config, held, margins, mismatch, size, sizing
 from lofvf.confirm import Confirmed
+from lofvf.evaluator import Evaluator
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -73,8 +74,8 @@ def test_an_unconfirmed_binding_corner_blocks_write_back():
 
 def test_copy_with_mr_off_is_not_written_back(tmp_path):
     """tests/faults/mr_off.patch turns MR off: 30 us after a supply ramp the supply current stood well away from
-    the operating point's, while the output still followed the input, so the startup row alone does not see it.
-    MR's resistance window is a binding role item, so the candidate is short and write-back is refused."""
+    the operating point's, while the output still followed the input, so the startup row does not see it; the
+    startup_iq row and MR's resistance window do, and write-back is refused."""
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "design" / "sky130", copy / "design" / "sky130")
     subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(ROOT / "tests" / "faults" / "mr_off.patch")],
@@ -93,6 +94,13 @@ def test_copy_with_mr_off_is_not_written_back(tmp_path):
     found = held.measure("sky130", corner, netlist, limits, tmp_path / "held", config.spice_options(configuration))
     window = next(item for item in found if item.device == "MR")
     assert window.value > window.high and window.margin < 0
+
+    with Evaluator("sky130", configuration, netlist, tmp_path / "evaluator") as evaluator:
+        evaluation = evaluator.evaluate({}, corners=["ff_hot"], benches=["startup"])
+    assert not evaluation.failed
+    rows = {row.name: row for row in margins.rows(configuration)}
+    ramp = margins.judge([rows["startup"], rows["startup_iq"]], evaluation.figures, corners=["ff_hot"])
+    assert [item.margin > 0 for item in ramp] == [True, False]
 
     judged = [margins.Margin("gain", "tt_low", 0.96, 0.05),
               margins.Margin("window MR", "tt_low", window.value, window.margin)]
