@@ -242,14 +242,20 @@ def record(path, run, command, own_parameters, best_parameters, cores):
         "",
         "## Yield: estimate and confirmation",
         "",
-        "| corner | row | estimated share | confirmed passes | samples |",
-        "|---|---|---|---|---|",
+        "| corner | row | estimated share | confirmed passes | samples | offset sigma, estimated (mV) | "
+        "offset sigma of the samples (mV) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for name, confirmed in run.confirmed.items():
         estimate = run.estimated.get(name)
         shown = "not estimated" if estimate is None else f"{estimate.fraction:.3f}"
+        sigma = "not estimated" if estimate is None else f"{estimate.sigma:.2f}"
+        sampled = f"{confirmed.offset_sigma:.2f}" if len(confirmed.samples) > 1 else "too few samples"
         named = ", ".join(f"{row.name} (stretch)" if row.stretch else row.name for row in run.rows.get(name, ()))
-        lines.append(f"| {name} | {named} | {shown} | {confirmed.passes} | {len(confirmed.samples)} |")
+        lines.append(f"| {name} | {named} | {shown} | {confirmed.passes} | {len(confirmed.samples)} | {sigma} | {sampled} |")
+    lines += ["", "The estimate takes each device's threshold and resistance sensitivities times the kit's Pelgrom "
+              "sigma; the run record of python -m lofvf.mismatch (runs/mismatch_<short>.md) holds it against 300 samples of "
+              "the mc bench at one corner."]
     if run.met:
         verdict = "Every binding row and role is met with its margin, and every binding yield row is confirmed."
         verdict += (" Every stretch item is met too." if run.stretch_met else
