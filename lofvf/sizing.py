@@ -119,8 +119,8 @@ class Space:
 
 
 def refine(problem, space, start, seed, evaluations, report=None, known=()):
-    """Nelder-Mead from the start over a seeded simplex, then single steps of one variable from the best, within a
-    fixed count of evaluations, known outcomes included."""
+    """Nelder-Mead from the start over a seeded simplex for three quarters of a fixed count of evaluations, then
+    single steps of one variable from the best for the rest, known outcomes included."""
     if evaluations < 1:
         raise SizingError("the refinement needs at least one evaluation")
     centre = space.point(start)
@@ -132,6 +132,9 @@ def refine(problem, space, start, seed, evaluations, report=None, known=()):
     class Spent(Exception):
         pass
 
+    # Nelder-Mead may spend three quarters of the count, and the polishing steps the rest
+    cap = [evaluations - evaluations // 4]
+
     def evaluate(point):
         return judge(space.values(point))
 
@@ -139,7 +142,7 @@ def refine(problem, space, start, seed, evaluations, report=None, known=()):
         key = tuple(sorted(values.items()))
         if key in seen:
             return seen[key].cost
-        if len(seen) >= evaluations:
+        if len(seen) >= cap[0]:
             raise Spent
         outcome = problem(values)
         seen[key] = outcome
@@ -157,9 +160,10 @@ def refine(problem, space, start, seed, evaluations, report=None, known=()):
             options={"initial_simplex": np.array(simplex), "maxfev": 100 * evaluations, "xatol": 1e-4, "fatol": 1e-9},
         )
     except Spent:
-        return best[0], len(seen)
+        pass
 
-    # the simplex has shrunk below the grid or run its course: step one variable at a time from the best
+    # step one variable at a time from the best, which the simplex cannot do once it has shrunk below the grid
+    cap[0] = evaluations
     try:
         moved = True
         while moved and best[0] is not None:

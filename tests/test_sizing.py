@@ -310,3 +310,26 @@ def test_polishing_spends_the_count_left_and_keeps_the_best():
     for values in sizing.neighbours(sizing.Space(VARIABLES), best.values):
         outcome = problem(Evaluator())(values)
         assert outcome.cost >= best.cost
+
+
+class Counting:
+    """A problem that records the order of its candidates, each a pair that the cost ranks by closeness to 9."""
+
+    def __init__(self):
+        self.seen = []
+
+    def __call__(self, values):
+        self.seen.append(dict(values))
+        distance = abs(values["pair.fingers"] - 9) + abs(values["pair.length"] - 1.5)
+        worst = margins.Margin("gain", "tt", 0.95, 1.0 - distance)
+        return sizing.Outcome(values, worst, 40.0, sizing.cost(worst.margin, 40.0, 80.0) + distance)
+
+
+def test_simplex_spends_three_quarters_and_polishing_the_rest():
+    chosen = Counting()
+    _, count = sizing.refine(chosen, sizing.Space(VARIABLES), {"pair.fingers": 3, "pair.length": 0.6}, 1, 20)
+    assert count == 20 == len(chosen.seen)
+    # every candidate after the fifteenth is one step of one variable from a candidate seen before it
+    for index in range(15, 20):
+        earlier = chosen.seen[:index]
+        assert any(chosen.seen[index] in sizing.neighbours(sizing.Space(VARIABLES), values) for values in earlier)
