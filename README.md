@@ -35,7 +35,7 @@ Every command takes `--kit` with one of the two names and defaults to sky130. Pa
 | command | step | state |
 |---|---|---|
 | `lofvf lut` | gm/ID tables with the bulk axis, into `build/lut/<short>/` (`make lut` builds the ones the follower needs) | built |
-| `lofvf size` | sizing from `specs/fvf_follower.toml`: hand start, refinement, confirmation with the kit's statistical models, write-back to `design/<short>/sizes.toml` and a run record in `runs/size_<short>.md` | runs on sky130; no run has met every row yet, see `signoff/pending` |
+| `lofvf size` | sizing from `specs/fvf_follower.toml`: hand start, refinement, confirmation with the kit's statistical models, write-back to `design/<short>/sizes.toml` and a run record in `runs/size_<short>.md` | on sky130 the run in `runs/size_sky130.md` meets every binding row and role on the schematic and is written back; its layout and sign-off stand on `signoff/pending` |
 | `lofvf bench` | characterisation over corners and mismatch | on `signoff/pending` |
 | `lofvf layout` | GDS from the netlist, into `build/gds/<short>/` | built |
 | `lofvf signoff` | `signoff run signoff/fvf_<short>.toml`, output and exit status passed through | built |
@@ -73,4 +73,4 @@ The roles are `signal`, `bias`, `cascode`, `mos_capacitor`, `pseudo_resistor`, `
 
 ## Sizes file
 
-`lofvf size` will write its result to `design/<short>/sizes.toml` through `lofvf/sizes.py`. The file says `written_by = "lofvf size"`, names its `run`, and has one table per device: `W`, `L` and `nf` of a transistor, `L` of a resistor, `W` and `L` of the MIM capacitor, all in um. A file that is garbled, not written by `lofvf size`, without a run, or with a device or size missing or extra, is refused. `python design/sky130/make_schematic.py --sizes FILE OUTPUT` types out the schematic with those sizes. Without `--sizes` it uses its own device table, which was sized by hand and gives the committed `fvf_follower.sch`.
+`lofvf size` writes its result to `design/<short>/sizes.toml` through `lofvf/sizes.py`. The file says `written_by = "lofvf size"`, names its `run`, and has one table per device: `W`, `L` and `nf` of a transistor, `L` of a resistor, `W` and `L` of the MIM capacitor, all in um. A file that is garbled, not written by `lofvf size`, without a run, or with a device or size missing or extra, is refused. `python design/sky130/make_schematic.py --sizes FILE OUTPUT` types out the schematic with those sizes. Without `--sizes` it uses its own device table, which was sized by hand and gives the committed `fvf_follower.sch`.

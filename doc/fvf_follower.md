@@ -219,6 +219,25 @@ No row fails for the same reason as with M14 off, and the cascode is lost only a
 
 At twice its length M5C has half its W/L, but its threshold is 16 to 22 mV lower than at 2 um, so its gate-source voltage rises by only 8 to 19 mV and n5 falls by as much. M5 keeps at least 147 mV of margin, and the margin of M5C changes by less than 3 mV. The longer cascode has the higher gm/gds (96 to 162 against 73 to 111), so G5 falls to 2.7 to 7.5 nS and the gain rises by less than 0.0001. The output rises by 0.2 to 0.4 mV, and the mismatch spread does not change. This change leaves every function of the design in place, and no row or check moves outside its bounds. It stays as the fault entry `m5c_double_l`, which nothing catches, and as the row `fvf_sky130:faults:m5c_double_l` on `signoff/pending`.
 
+## Sized by lofvf size
+
+`lofvf size specs/fvf_follower.toml --kit sky130 --vdd 1.8 --vdd-low 1.6 --seed 7 --evaluations 200 --jobs 8` started from the hand start of `lofvf.hand`, not from the table above, and wrote `design/sky130/sizes.toml`; `runs/size_sky130.md` is its record. It took 200 evaluations and 25.4 minutes on this 8-core machine (24.8 of them in the refinement). Every row holds with the spec's design margin at all nine corners of the configuration, every role check at the eight locked corners, and the yield is 40 of 40 at the five yield corners with the kit's statistical models, and 40 of 40 at fs_hot.
+
+| | hand-sized table | sized |
+|---|---|---|
+| M1, M2 | 80/2, nf 16 | 40/2, nf 8 |
+| M1C, M2C | 40/1, nf 8 | 145/0.99, nf 29 |
+| RD | 33 um | 10.7 um |
+| iq at its worst corner (fs_hot) | 61.9 uA | 72.3 uA |
+| summed W L of the transistors and C1 | 1836 um2 | 1873 um2 |
+| least margin of a binding row | +0.055, gain at fs_hot | +0.008, gain at fs_hot |
+| M2 and M2C at ff_hot | 7 and 40 mV short | saturated (+4.7 and +27 mV) |
+| M2 and M2C at fs_hot | 14 and 117 mV short | 0.2 and 36 mV short |
+| offset at fs_hot | -21.2 mV | -4.6 mV |
+| input range at fs | 30.0 % after extraction | 26.1 % on the schematic |
+
+The sizer halved the pair, which raises VSG2 so that the replica holds both M2 and M2C at ff_hot, widened the cascodes to lower their VDSsat, and cut RD to a third so that vcp sits higher and M2C keeps more of VSG2. The denser pair loses gmb1, which the gain at fs_hot shows. At tt_low the pull-up M9 and the shunt M3 carry 49 and 30 uA against 41 and 21 uA on the hand-sized schematic (operating points of `make check-saturation`), which is where the extra iq goes; by the hand relation rout = 1 / (gmb1 gm3 Rx) the larger gm3 makes up part of the lost gmb1. The systematic offset at fs_hot falls from -21 to -5 mV because M2C is far less deep in its linear region there, and with it the yield at fs_hot rises from 30 of 40 to 40 of 40 on the schematic. The figures at fs_hot were checked by `signoff sim signoff/fvf_sky130.toml ac --schematic --corner fs_hot` and `dc` on the netlist of `make_schematic.py --sizes design/sky130/sizes.toml`, which gave the record's gain (0.9254), rout (348.7 ohm), bw (15.91 MHz) and iq (72.27 uA), and `make check-saturation` on it found M2 and M2C short at fs_hot alone. The sized design is not laid out yet.
+
 ## Known limits of the first cut
 
 - The input range is 30 to 42 % of the supply against the stretch row's 50 %. Below mid-input the replica sink and M6 run out of headroom, and above it M9.
