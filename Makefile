@@ -6,7 +6,7 @@ SHORT := $(if $(filter ihp-sg13g2,$(KIT)),sg13g2,$(if $(filter sky130,$(KIT)),sk
 # pip keeps its cache under build, so an empty or read-only HOME still installs
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 
-.PHONY: all venv lut bench-lut bench-evaluator netlist layout roles check-rules check-saturation check-held signoff test clean
+.PHONY: all venv lut bench-lut bench-evaluator bench-size netlist layout roles check-rules check-saturation check-held signoff test clean
 
 all: venv netlist layout signoff
 
@@ -49,6 +49,12 @@ check-rules:
 
 check-saturation:
 	$(PYTHON) -m lofvf.saturation signoff/fvf_$(SHORT).toml --kit $(KIT)
+
+# fewer simulations at once than cores, so that other runs can share the machine
+BENCH_SIZE_JOBS ?= $(shell echo $$(( $$(nproc) > 2 ? $$(nproc) - 2 : 1 )))
+
+bench-size:
+	$(PYTHON) -m lofvf.bench_size specs/fvf_follower.toml --kit $(KIT) --jobs $(BENCH_SIZE_JOBS) --record runs/size_bench.md
 
 check-held:
 	$(PYTHON) -m lofvf.held signoff/fvf_$(SHORT).toml --kit $(KIT)

@@ -63,10 +63,15 @@ Findings against the architecture, each with the case that fails, its severity, 
      - ``lofvf size`` reads every corner of ``signoff/fvf_sky130.toml``, the eight locked ones and the own corner fs_hot, and judges every row at each of them, with the role checks binding at the lock's corners and stretch at fs_hot (A1), and the mismatch estimate and confirmation at every corner that a yield row names.
      - tests/test_config.py (the configuration's corners begin with the locked ones), tests/test_size.py (a short sizing whose record lists every yield corner), tests/test_confirm.py.
    * - R11
-     - An interrupted Optuna study neither resumes nor reproduces.
+     - An interrupted Optuna study neither resumes nor reproduces: the killed trial stays RUNNING for good, a sampler with the same seed draws the same start-up trials again, and ``n_trials`` adds N more trials.
      - medium
-     - Not built yet.
-     - ``lofvf:size:sky130`` on the pending list.
+     - ``lofvf size --optimizer optuna`` (``lofvf/study.py``) counts finished trials under a lock beside the storage before every new trial, so a resumed study ends at exactly the cap; every start marks the RUNNING trials of dead processes on its host as failed and enqueues their sizes again; the sampler is seeded from the seed, the worker's index and the finished count; and the run record says that a resumed run is not bit-identical. Optuna's heartbeat is not used, because the journal storage of several workers has none; one mechanism serves both storages.
+     - tests/test_study.py (test_one_worker_killed_mid_trial_resumes_to_the_cap, on SQLite), tests/test_size.py (test_short_study_of_two_workers_records_both).
+   * - S5
+     - Optuna's journal storage has no heartbeat, so a worker killed mid-trial leaves its trial RUNNING for good, and two workers started together see zero finished trials, seed their samplers alike and propose the same start-up trials.
+     - medium
+     - Every trial records its host and process id; every worker's start marks the RUNNING trials of dead processes on its own host as failed and enqueues their sizes again; each worker's sampler is seeded from the seed, its index and the finished count at its start. Workers are set by ``--workers`` (``--jobs`` stays the simulations at once per worker). A dead worker on another host is not detected; its trial stays RUNNING until the study is resumed on that host, and the command then says that the count falls short.
+     - tests/test_study.py (test_two_workers_one_killed_mid_trial_then_resumed: one worker killed by its process id while simulating, the other finishing, a resume; no trial stays RUNNING, the finished count equals the cap, the failed trial's sizes are run again, and the two workers' first trials differ), tests/test_size.py (the garbled, wrong-kind and foreign storage files refused in one line with nothing under design written).
    * - C1
      - With M5 mirrored from M4, the replica closes a loop of gain about 1 through M1 and M4, so the node that drives M3 sees Rx/(1 - T), and zero current in M1, M2, M4 and M5 is also a solution.
      - high

@@ -39,21 +39,25 @@ def run_size(args, short):
     if args.spec is None:
         return fail("size", "a sizing spec is needed, such as specs/fvf_follower.toml")
 
-    from lofvf import config, confirm, evaluator, hand, held, mismatch, ngspice, saturation, size, spec
+    from lofvf import config, confirm, evaluator, hand, held, mismatch, ngspice, saturation, size, spec, study
 
     try:
         loaded = spec.load(args.spec, args.kit)
         if args.vdd is None or args.vdd_low is None:
             raise spec.SpecError("--vdd and --vdd-low go together")
         spec.check_supplies(loaded, args.vdd, args.vdd_low)
-        if args.evaluations < 1 or args.jobs < 1:
-            raise spec.SpecError("--evaluations and --jobs must be at least 1")
+        if args.evaluations < 1 or args.jobs < 1 or args.workers < 1:
+            raise spec.SpecError("--evaluations, --jobs and --workers must be at least 1")
+        if args.optimizer == "scipy" and (args.workers != 1 or args.storage):
+            raise spec.SpecError("--workers and --storage belong to --optimizer optuna")
         configuration_path = f"signoff/fvf_{short}.toml"
         configuration = config.load(configuration_path)
         tables = hand.tables(loaded)
         netlist = f"build/netlist/{short}/fvf_follower.spice"
-        run_name = f"size_{short}_seed{args.seed}_{args.evaluations}"
-        settings = size.Settings(args.seed, args.evaluations, args.jobs, Path(args.folder), run_name)
+        kind = "" if args.optimizer == "scipy" else f"_{args.optimizer}"
+        run_name = f"size_{short}{kind}_seed{args.seed}_{args.evaluations}"
+        settings = size.Settings(args.seed, args.evaluations, args.jobs, Path(args.folder), run_name, args.optimizer,
+                                 args.workers, Path(args.storage) if args.storage else None, Path(configuration_path))
 
         def start(spec_loaded, configuration_loaded):
             return hand.start(spec_loaded, tables, configuration_loaded, folder=Path(args.folder) / "hand")
@@ -61,7 +65,7 @@ def run_size(args, short):
         run = size.size(loaded, configuration, netlist, settings, start)
     except (spec.SpecError, config.ConfigError, hand.HandError, size.StageError, evaluator.EvaluatorError,
             saturation.SaturationError, held.HeldError, mismatch.MismatchError, confirm.ConfirmError, ngspice.NgspiceError,
-            size.sizing.SizingError, OSError) as error:
+            study.StudyError, size.sizing.SizingError, OSError) as error:
         return fail("size", " ".join(str(error).split()))
 
     command = "lofvf size " + " ".join(sys.argv[2:]) if len(sys.argv) > 2 else "lofvf size"
@@ -168,7 +172,14 @@ def parser():
     size.add_argument("--vdd-low", type=float, help="low supply in V, which the configuration's corners must use")
     size.add_argument("--seed", type=int, default=7, help="seed of the refinement's first simplex (default 7)")
     size.add_argument("--evaluations", type=int, default=200, help="candidates the refinement may simulate (default 200)")
-    size.add_argument("--jobs", type=int, default=2, help="simulations at once (default 2)")
+    size.add_argument("--jobs", type=int, default=2, help="simulations at once, per worker (default 2)")
+    size.add_argument("--optimizer", choices=["scipy", "optuna"], default="scipy",
+                      help="SciPy's Nelder-Mead (default) or an Optuna TPE study")
+    size.add_argument("--workers", type=int, default=1,
+                      help="processes of the Optuna study, each with its own simulators (default 1)")
+    size.add_argument("--storage", help="the Optuna study's file, SQLite for one worker and a journal for several "
+                                        "(default study.db or study.journal in the run folder); a run that finds "
+                                        "its study there resumes it")
     size.add_argument("--folder", default="build/size", help="run folder (default build/size)")
     size.add_argument("--record", help="run record (default runs/size_<short>.md)")
     size.add_argument("--sizes", help="sizes file to write back (default design/<short>/sizes.toml)")

@@ -1,10 +1,12 @@
+import multiprocessing
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lofvf import confirm, config, held, margins, mismatch, saturation, sizes, sizing
+from lofvf import confirm, config, held, margins, mismatch, saturation, sizes, sizing, study
 from lofvf.evaluator import CandidateError, Evaluator
 
 
@@ -19,6 +21,17 @@ class Settings:
     jobs: int
     folder: Path
     run: str
+    optimizer: str = "scipy"
+    workers: int = 1
+    storage: Path | None = None
+    configuration: Path | None = None
+
+    @property
+    def study_path(self):
+        """The Optuna storage: SQLite for one worker, the journal file for several."""
+        if self.storage is not None:
+            return Path(self.storage)
+        return Path(self.folder) / ("study.db" if self.workers == 1 else "study.journal")
 
 
 @dataclass
@@ -35,6 +48,7 @@ class Run:
     confirmed: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)
     defaults: dict = field(default_factory=dict)
+    workers: list = field(default_factory=list)
 
     @property
     def met(self):
@@ -95,11 +109,11 @@ class Constraints:
         return judged
 
 
-def size(spec, configuration, netlist, settings, start, root="."):
-    """Hand start, refinement and confirmation on one schematic netlist; nothing is written under design."""
+@contextmanager
+def candidate_problem(spec, configuration, netlist, folder, jobs, root="."):
+    """The problem that judges one candidate, with its evaluator, mismatch estimator and role checks in one folder."""
     root = Path(root)
-    folder = Path(settings.folder)
-    seconds = {}
+    folder = Path(folder)
     table = margins.rows(configuration)
     corners = config.corners(configuration)
     options = config.spice_options(configuration)
@@ -107,20 +121,37 @@ def size(spec, configuration, netlist, settings, start, root="."):
     limits = held.read_limits(root / "design" / spec.kit / "roles.toml")
     # role margins at a corner that the lock does not give are judged as stretch items
     stretch = [corner.name for corner in corners if spec.locked and corner.name not in spec.locked]
+    with Evaluator(spec.kit, configuration, netlist, folder / "evaluator", jobs, root) as evaluator, \
+            mismatch.Estimator(spec.kit, configuration, netlist, folder / "mismatch", jobs, root) as estimator:
+        check = sizing.Saturation(spec.kit, evaluator.netlist, evaluator.defaults, roles, corners, options,
+                                  folder / "saturation", limits, stretch, jobs)
+        constraints = Constraints(check, estimator, spec.margins.get("yield", 0.0))
+        yield sizing.Problem(spec, evaluator, table, iq, 80.0, constraints=constraints), evaluator, constraints
+
+
+def size(spec, configuration, netlist, settings, start, root="."):
+    """Hand start, refinement and confirmation on one schematic netlist; nothing is written under design."""
+    root = Path(root)
+    folder = Path(settings.folder)
+    seconds = {}
+    table = margins.rows(configuration)
+    corners = config.corners(configuration)
+    space = sizing.Space(spec.variables())
     if spec.objective != "iq":
         raise StageError(f"the objective {spec.objective} is not built yet")
+    if settings.optimizer not in ("scipy", "optuna"):
+        raise StageError(f"the optimizer {settings.optimizer} is not one of scipy and optuna")
+    if settings.optimizer == "optuna":
+        # a garbled or foreign storage is refused before anything runs
+        study.opened(settings.study_path, settings.workers, spec.kit, spec.path, settings.seed, settings.evaluations,
+                     space)
 
     began = time.perf_counter()
     values, predicted = start(spec, configuration)
     seconds["hand start"] = time.perf_counter() - began
 
-    with Evaluator(spec.kit, configuration, netlist, folder / "evaluator", settings.jobs, root) as evaluator, \
-            mismatch.Estimator(spec.kit, configuration, netlist, folder / "mismatch", settings.jobs, root) as estimator:
-        check = sizing.Saturation(spec.kit, evaluator.netlist, evaluator.defaults, roles, corners, options,
-                                  folder / "saturation", limits, stretch, settings.jobs)
-        constraints = Constraints(check, estimator, spec.margins.get("yield", 0.0))
-        problem = sizing.Problem(spec, evaluator, table, iq, 80.0, constraints=constraints)
-
+    workers = []
+    with candidate_problem(spec, configuration, netlist, folder, settings.jobs, root) as (problem, evaluator, constraints):
         # the schematic's own sizes, for the comparison only
         began = time.perf_counter()
         own = evaluator.evaluate({})
@@ -132,11 +163,18 @@ def size(spec, configuration, netlist, settings, start, root="."):
         seconds["first point"] = time.perf_counter() - began
 
         began = time.perf_counter()
-        best, count = sizing.refine(problem, sizing.Space(spec.variables()), values, settings.seed,
-                                    settings.evaluations, sizing.progress("refinement"), known=[first])
+        if settings.optimizer == "scipy":
+            best, count = sizing.refine(problem, space, values, settings.seed, settings.evaluations,
+                                        sizing.progress("refinement"), known=[first])
+        else:
+            best, count, workers = optimise(spec, settings, space, problem, first, netlist, root)
         seconds["refinement"] = time.perf_counter() - began
+        key = tuple(sorted(sizing.parameters(spec.sizes(best.values)).items()))
+        if key not in constraints.estimates and not best.failed:
+            # a candidate of another worker process has its estimate made again here
+            constraints(spec.sizes(best.values))
+        estimated = constraints.estimates.get(key, {})
         parameters = {**evaluator.defaults, **sizing.parameters(spec.sizes(best.values))}
-        estimated = constraints.estimates.get(tuple(sorted(sizing.parameters(spec.sizes(best.values)).items())), {})
         finalist = sizing.substituted(evaluator.netlist, parameters, folder / "finalist.spice")
         defaults = {name: float(value) for name, value in evaluator.defaults.items()}
 
@@ -147,7 +185,58 @@ def size(spec, configuration, netlist, settings, start, root="."):
         confirmed = confirm.confirm(spec.kit, configuration, finalist, folder / "confirm", root, settings.jobs)
     seconds["confirmation"] = time.perf_counter() - began
     return Run(settings, values, predicted, first, hand, best, count, mismatch.yield_rows(configuration),
-               estimated, confirmed, seconds, defaults)
+               estimated, confirmed, seconds, defaults, workers)
+
+
+def optimise(spec, settings, space, problem, first, netlist, root):
+    """The Optuna study in place of the SciPy refinement: this process for one worker, spawned processes for
+    several, each with its own simulators and folder."""
+    path = settings.study_path
+    arguments = (spec.kit, spec.path, settings.seed, settings.evaluations)
+    if settings.workers == 1:
+        records = [study.work(problem, space, path, 1, 0, spec.kit, spec.path, settings.seed, settings.evaluations,
+                              known=[first], report=study.progress(0))]
+    else:
+        if settings.configuration is None:
+            raise StageError("several workers need the configuration's path")
+        study.prepare(path, settings.workers, *arguments, space, [first])
+        context = multiprocessing.get_context("spawn")
+        processes = []
+        for index in range(settings.workers):
+            folder = Path(settings.folder) / f"worker{index}"
+            job = (str(spec.path), spec.kit, str(settings.configuration), str(netlist), str(folder), settings.jobs,
+                   str(Path(root).resolve()), str(path), settings.workers, index, settings.seed, settings.evaluations)
+            process = context.Process(target=study_worker, args=(job,))
+            process.start()
+            processes.append((process, folder))
+        records = []
+        for process, folder in processes:
+            process.join()
+            if process.exitcode != 0:
+                raise StageError(f"study worker {folder.name} ended with status {process.exitcode}; "
+                                 f"start the same command again to resume the study")
+            records.append(study.read_record(folder / "worker.json"))
+    finished, states, best = study.summary(path, settings.workers, *arguments, space)
+    if best is None:
+        raise StageError(f"the study in {path} has no finished trial")
+    if finished != settings.evaluations:
+        raise StageError(f"the study in {path} has {finished} finished trials of {settings.evaluations} "
+                         f"({', '.join(f'{name} {count}' for name, count in sorted(states.items()))}); "
+                         f"start the same command again to resume it")
+    return best, finished, records
+
+
+def study_worker(job):
+    """One spawned worker of the study, with its own simulators in its own folder."""
+    spec_path, kit, configuration_path, netlist, folder, jobs, root, path, workers, index, seed, cap = job
+    from lofvf import spec as spec_module
+
+    loaded = spec_module.load(spec_path, kit, root)
+    configuration = config.load(configuration_path, root)
+    with candidate_problem(loaded, configuration, netlist, folder, jobs, root) as (problem, _, _):
+        record = study.work(problem, sizing.Space(loaded.variables()), path, workers, index, kit, spec_path, seed, cap,
+                            report=study.progress(index))
+    study.write_record(Path(folder) / "worker.json", record)
 
 
 def write_back(run, spec, target):
@@ -177,14 +266,18 @@ def record(path, run, command, own_parameters, best_parameters, cores):
     lines = [
         f"# Sizing run {run.settings.run}",
         "",
-        f"This record is written by `{command}`. The refinement used seed {run.settings.seed} and "
-        f"{run.count} of its {run.settings.evaluations} evaluations, with {run.settings.jobs} simulations at once "
-        f"on a machine of {cores} cores.",
+        f"This record is written by `{command}`. "
+        + ("The refinement used" if run.settings.optimizer == "scipy" else "The Optuna study used")
+        + f" seed {run.settings.seed} and {run.count} of its {run.settings.evaluations} evaluations, with "
+        f"{run.settings.jobs} simulations at once"
+        + ("" if run.settings.optimizer == "scipy" else " per worker")
+        + f" on a machine of {cores} cores.",
         "",
         "| stage | seconds |",
         "|---|---|",
         *(f"| {stage} | {seconds:.1f} |" for stage, seconds in run.seconds.items()),
         "",
+        *study_lines(run),
         "## Hand start",
         "",
         "The first point comes from `lofvf.hand`, not from the schematic's own sizes. Its hand figures are worked at tt_low, "
@@ -264,6 +357,28 @@ def record(path, run, command, own_parameters, best_parameters, cores):
         verdict = "The finalist does not meet every row with its margin, so nothing was written back."
     lines += ["", verdict]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def study_lines(run):
+    """The Optuna study's workers, each with the seed of its sampler and the finished count it started from."""
+    if run.settings.optimizer != "optuna":
+        return []
+    lines = [
+        "## Study",
+        "",
+        f"An Optuna TPE study in {run.settings.study_path} replaced the SciPy refinement, with {run.settings.workers} "
+        f"worker(s) and a cap of {run.settings.evaluations} finished trials. Each worker's sampler is seeded from the "
+        "seed, its index and the finished count at its start. A resumed or parallel study is not bit-identical to an "
+        "uninterrupted one: the trials that a worker sees finished at each ask depend on the others' timing.",
+        "",
+        "| worker | host | process | finished at its start | sampler seed | trials it ran | trials of dead workers enqueued again |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for record in run.workers:
+        lines.append(f"| {record['index']} | {record['host']} | {record['pid']} | {record['finished']} | "
+                     f"{record['sampler_seed']} | {len(record['trials'])} | "
+                     f"{', '.join(str(number) for number in record['recovered']) or 'none'} |")
+    return lines + [""]
 
 
 def hand_rows(run):

@@ -113,3 +113,48 @@ def test_copy_with_mr_off_is_not_written_back(tmp_path):
     with pytest.raises(size.StageError, match="nothing is written back"):
         size.write_back(run, None, target)
     assert not target.exists()
+
+
+# the Optuna option
+
+@pytest.mark.parametrize("case, workers", [("text.db", "1"), ("garbled.journal", "2"), ("foreign.journal", "2")])
+def test_bad_study_storage_is_refused_in_one_line(tmp_path, case, workers):
+    design = {path.name: path.read_bytes() for path in (ROOT / "design" / "sky130").iterdir()}
+    storage = tmp_path / case
+    shutil.copy(ROOT / "tests" / "cases" / "study" / case, storage)
+    result = lofvf(
+        "size", "specs/fvf_follower.toml", "--kit", "sky130", "--vdd", "1.8", "--vdd-low", "1.6",
+        "--optimizer", "optuna", "--workers", workers, "--storage", str(storage), "--evaluations", "2",
+        "--folder", str(tmp_path / "run"), "--record", str(tmp_path / "size.md"), "--sizes", str(tmp_path / "sizes.toml"),
+        timeout=600,
+    )
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1 and result.stderr.startswith("lofvf size: ")
+    assert {path.name: path.read_bytes() for path in (ROOT / "design" / "sky130").iterdir()} == design
+    assert not (tmp_path / "size.md").exists()
+
+
+def test_workers_and_storage_belong_to_optuna(tmp_path):
+    result = lofvf("size", "specs/fvf_follower.toml", "--kit", "sky130", "--vdd", "1.8", "--vdd-low", "1.6",
+                   "--workers", "2", "--folder", str(tmp_path / "run"), timeout=600)
+    assert result.returncode == 2 and "belong to --optimizer optuna" in result.stderr
+
+
+def test_short_study_of_two_workers_records_both(tmp_path):
+    # three finished trials cannot reach every row, so the run ends without write-back
+    sizes = tmp_path / "sizes.toml"
+    record = tmp_path / "size.md"
+    result = lofvf(
+        "size", "specs/fvf_follower.toml", "--kit", "sky130", "--vdd", "1.8", "--vdd-low", "1.6",
+        "--optimizer", "optuna", "--workers", "2", "--evaluations", "3", "--seed", "7", "--jobs", "2",
+        "--folder", str(tmp_path / "run"), "--record", str(record), "--sizes", str(sizes),
+        timeout=1800,
+    )
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert not sizes.exists()
+    assert (tmp_path / "run" / "study.journal").is_file()
+    text = record.read_text()
+    assert "## Study" in text and "The Optuna study used seed 7 and 3 of its 3 evaluations" in text
+    rows = [line for line in text.splitlines() if line.startswith("| 0 |") or line.startswith("| 1 |")]
+    assert len(rows) == 2
+    assert "lofvf size: study worker 0" in result.stderr and "lofvf size: study worker 1" in result.stderr

@@ -19,7 +19,7 @@ The sign-off is the machine's `signoff` command, run as `signoff run signoff/fvf
 
 ## Tools
 
-The flow needs ngspice, xschem, Magic, netgen, KLayout and the machine's `signoff` command on PATH, and Python 3.11 or later. `make` installs the Python dependencies (numpy, scipy, klayout, pytest) into `.venv`.
+The flow needs ngspice, xschem, Magic, netgen, KLayout and the machine's `signoff` command on PATH, and Python 3.11 or later. `make` installs the Python dependencies (numpy, scipy, klayout, optuna, pytest) into `.venv`.
 
 ## Kits
 
@@ -70,6 +70,12 @@ The roles are `signal`, `bias`, `cascode`, `mos_capacitor`, `pseudo_resistor`, `
 2. The refinement. Every candidate runs every bench of the configuration at every corner through `lofvf.evaluator` (one loaded libngspice per corner and bench, sizes changed by `alterparam` and `reset`), the role checks at mid-input at every corner (`lofvf.saturation` and `lofvf.held`), and the mismatch estimate of `lofvf.mismatch` at every corner that a yield row names. Each row is judged with its design margin from the spec. The items are binding or stretch: the rows at every corner, the role checks at the lock's corners and the yield rows that are not marked stretch are binding; the role checks at a corner that only the configuration adds (fs_hot) and a stretch yield row (yield_fs_hot) are stretch items. The cost ranks the least binding margin first, then the summed shortfall of the stretch items, then the objective, so no stretch item and no microampere is bought with a binding shortfall. SciPy's Nelder-Mead starts from a simplex that moves one variable per vertex by a tenth of its range (at least two of its steps) with a sign drawn from `--seed`, and may spend three quarters of `--evaluations`; single steps of one variable (one finger, or 5 % of a length's range) from the best candidate spend the rest. `--evaluations` caps the simulated candidates, never a time; a candidate seen before is not simulated again. A candidate whose simulation fails counts with the worst margin.
 3. The confirmation. The best candidate runs the mc bench with the kit's statistical models, 40 samples per yield corner, each sample a fresh load with the seed that `signoff run` gives it, and its passes are printed beside the estimate.
 4. The write-back to `design/<short>/sizes.toml`, only when every binding item holds with its margin and every binding yield row is confirmed. Otherwise the command exits 1 and writes nothing under `design/`. The run record `runs/size_<short>.md` (or `--record`) lists the stage times, the hand figures beside the simulated ones, each row's worst corner and margin for the sized design and the schematic's own sizes, the stretch items, iq and summed device area of both, and the estimated and confirmed yield.
+
+## The Optuna option
+
+`lofvf size ... --optimizer optuna [--workers N] [--storage FILE]` replaces the SciPy refinement with an Optuna TPE study over the same candidates, items and cost, with the hand start as its first, finished trial. The study stops at `--evaluations` finished trials, counted under a lock beside the storage before every new trial, never by `n_trials` or time. One worker keeps the study in a SQLite file, several in Optuna's journal file (SQLite refuses concurrent writers); by default the file is `study.db` or `study.journal` in the run folder. Each worker is a process with its own simulators in its own folder (`worker<N>` under the run folder), running `--jobs` simulations at once. Workers on other machines may share one journal file with its lock on a shared path, which is Optuna's own distributed mode.
+
+The journal has no heartbeat, so every trial records its host and process id, and every worker's start marks the RUNNING trials of dead processes on its host as failed and enqueues their sizes again. Each worker's sampler is seeded from `--seed`, its index and the finished count at its start, and the run record lists all three, so two workers never propose the same first trials. A study that was interrupted is resumed by the same command; the resumed run is not bit-identical to an uninterrupted one, and its record says so. A storage file that is garbled, of the wrong kind for the worker count, foreign (another study, or a study of another kit, spec, seed, cap or set of variables) ends the command with a one-line error before anything runs.
 
 ## Sizes file
 
