@@ -11,6 +11,7 @@ lofvf sizes, draws and characterises flipped voltage follower (FVF) cells on the
 | `make roles` | writes `design/<short>/roles.toml`, the role of every transistor for the saturation check, from the groups of `specs/fvf_follower.toml` |
 | `make check-saturation` | prints VDS, VDSsat and the saturation margin of every transistor at mid-input at every corner of the configuration, on the schematic netlist, and exits 1 when one falls short |
 | `make check-held` | prints the overdrive of the MOS capacitor CZ and the small-signal resistance of the pseudo-resistor MR at mid-input at every corner, against the limits that `make roles` copies from the spec, and exits 1 when one falls outside |
+| `make bench-size` | writes `runs/size_bench.md`: the cost of one sizing candidate through the loaded evaluator and with a fresh ngspice process per simulation, the solve time as the floor, the growth with corners and simulations at once, and the evaluations that the SciPy and the Optuna refinements take from the hand start to meet every binding item; it runs two fewer simulations at once than the machine has cores (`BENCH_SIZE_JOBS`) and takes most of an hour |
 | `make bench-evaluator` | times the evaluator that `lofvf size` will call (every bench of the configuration per candidate, one loaded libngspice per corner and bench) at tt_low and ss_hot, into `runs/evaluator_<short>.md` |
 
 The follower is drawn on sky130 only so far; `KIT=ihp-sg13g2` is accepted by the Makefile but finds no design yet, and its rows stand on `signoff/pending`. Build output goes under `build/`, which is never committed, and `make clean` removes it.
