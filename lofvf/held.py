@@ -89,20 +89,7 @@ def chosen(netlist, limits):
 
 
 def deck(short, corner, netlist, devices, options=""):
-    lines = [f"* inversion and resistance windows of fvf_follower at mid-input, corner {corner.name}"]
-    lines.append(ngspice.corner_header(short, corner).rstrip("\n"))
-    if options:
-        lines.append(options)
-    lines += [
-        f".include {Path(netlist).resolve()}",
-        "vsup vdd 0 {vdd}",
-        "vin in 0 {vin_mid}",
-        "iref vdd ibias {ibias}",
-        "x1 vdd 0 in out ibias fvf_follower",
-        "cl out 0 {cload}",
-        ".control",
-        "op",
-    ]
+    lines = []
     for limit, model in devices:
         path = f"@m.x1.x{limit.device.lower()}.m{model}"
         lines += [
@@ -111,8 +98,7 @@ def deck(short, corner, netlist, devices, options=""):
             f"let gds = {path}[gds]",
             f"echo held {limit.device} vgs $&vgs vth $&vth gds $&gds",
         ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return saturation.mid_input(short, corner, netlist, options, "inversion and resistance windows", lines)
 
 
 def parse(text, devices):

@@ -83,8 +83,9 @@ def checked(devices, roles):
     return [(name, model) for name, model in devices if roles[name] != "excluded"]
 
 
-def deck(short, corner, netlist, devices, options=""):
-    lines = [f"* saturation margins of fvf_follower at mid-input, corner {corner.name}"]
+def mid_input(short, corner, netlist, options, title, probes):
+    """An operating-point deck of the follower at mid-input with the bench's sources, printing the probe lines."""
+    lines = [f"* {title} of fvf_follower at mid-input, corner {corner.name}"]
     lines.append(ngspice.corner_header(short, corner).rstrip("\n"))
     if options:
         lines.append(options)
@@ -97,7 +98,15 @@ def deck(short, corner, netlist, devices, options=""):
         "cl out 0 {cload}",
         ".control",
         "op",
+        *probes,
+        ".endc",
+        ".end",
     ]
+    return "\n".join(lines) + "\n"
+
+
+def deck(short, corner, netlist, devices, options=""):
+    lines = []
     for name, model in devices:
         path = f"@m.x1.x{name.lower()}.m{model}"
         lines += [
@@ -106,8 +115,7 @@ def deck(short, corner, netlist, devices, options=""):
             f"let drain = {path}[id]",
             f"echo saturation {name} vds $&vds vdsat $&vdsat id $&drain",
         ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return mid_input(short, corner, netlist, options, "saturation margins", lines)
 
 
 def parse(text, devices, roles):
