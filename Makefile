@@ -6,7 +6,7 @@ SHORT := $(if $(filter ihp-sg13g2,$(KIT)),sg13g2,$(if $(filter sky130,$(KIT)),sk
 # pip keeps its cache under build, so an empty or read-only HOME still installs
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 
-.PHONY: all venv lut bench-lut bench-evaluator bench-size netlist layout roles check-rules check-saturation check-held signoff test clean
+.PHONY: all venv lut bench-lut bench-evaluator bench-size schematic netlist layout roles check-rules check-saturation check-held signoff test clean
 
 all: venv netlist layout signoff
 
@@ -31,6 +31,10 @@ bench-lut:
 
 bench-evaluator:
 	$(PYTHON) -m lofvf.evaluator signoff/fvf_$(SHORT).toml --kit $(KIT) --corner tt_low --corner ss_hot --candidates 5 --jobs 2 --record runs/evaluator_$(SHORT).md
+
+# the schematic from the sizes that lofvf size wrote; make_schematic.py without --sizes gives the hand-sized first cut
+schematic:
+	$(PYTHON) design/$(SHORT)/make_schematic.py --sizes design/$(SHORT)/sizes.toml design/$(SHORT)/fvf_follower.sch
 
 netlist:
 	mkdir -p build/netlist/$(SHORT) $(HOME)/.xschem

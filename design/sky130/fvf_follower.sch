@@ -4,17 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by make_schematic.py from its device table.
-Change the table and rerun the script rather than editing this view.} -480 -600 0 0 0.4 0.4 {}
+T {Typed out by make_schematic.py from the sizes of design/sky130/sizes.toml.
+Change that and rerun the script rather than editing this view.} -480 -600 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -440 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p_vss lab=vss}
 C {ipin.sym} -400 -320 0 0 {name=p_in lab=in}
 C {opin.sym} -400 -260 0 0 {name=p_out lab=out}
 C {ipin.sym} -400 -200 0 0 {name=p_ibias lab=ibias}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1
-W=80
+W=40
 L=2
-nf=16
+nf=8
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -28,9 +28,9 @@ C {lab_pin.sym} 20 -60 0 1 {name=l_M1_s lab=out}
 N 20 0 150 0 {lab=in}
 C {lab_pin.sym} 150 0 0 1 {name=l_M1_b lab=in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=M2
-W=80
+W=40
 L=2
-nf=16
+nf=8
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -44,9 +44,9 @@ C {lab_pin.sym} 440 -60 0 1 {name=l_M2_s lab=out}
 N 440 0 570 0 {lab=out}
 C {lab_pin.sym} 570 0 0 1 {name=l_M2_b lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -220 0 0 {name=M1C
-W=40
-L=1
-nf=8
+W=145
+L=0.99
+nf=29
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -60,9 +60,9 @@ C {lab_pin.sym} 20 -280 0 1 {name=l_M1C_s lab=m1d}
 N 20 -220 150 -220 {lab=out}
 C {lab_pin.sym} 150 -220 0 1 {name=l_M1C_b lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -220 0 0 {name=M2C
-W=40
-L=1
-nf=8
+W=145
+L=0.99
+nf=29
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -76,9 +76,9 @@ C {lab_pin.sym} 440 -280 0 1 {name=l_M2C_s lab=m2d}
 N 440 -220 570 -220 {lab=out}
 C {lab_pin.sym} 570 -220 0 1 {name=l_M2C_b lab=out}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 440 0 0 {name=M3
-W=10
-L=0.5
-nf=2
+W=5
+L=0.3
+nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -92,8 +92,8 @@ C {lab_pin.sym} 1700 500 0 1 {name=l_M3_s lab=vss}
 N 1700 440 1830 440 {lab=vss}
 C {lab_pin.sym} 1830 440 0 1 {name=l_M3_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 440 0 0 {name=M4
-W=41.6
-L=4
+W=40
+L=5.57
 nf=8
 mult=1
 model=nfet_01v8_lvt
@@ -108,9 +108,9 @@ C {lab_pin.sym} 20 500 0 1 {name=l_M4_s lab=vss}
 N 20 440 150 440 {lab=vss}
 C {lab_pin.sym} 150 440 0 1 {name=l_M4_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 220 0 0 {name=M6
-W=80
-L=2
-nf=16
+W=160
+L=0.5
+nf=32
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -125,7 +125,7 @@ N 20 220 150 220 {lab=vss}
 C {lab_pin.sym} 150 220 0 1 {name=l_M6_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 440 0 0 {name=M5
 W=20
-L=4
+L=5.57
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -140,9 +140,9 @@ C {lab_pin.sym} 440 500 0 1 {name=l_M5_s lab=vss}
 N 440 440 570 440 {lab=vss}
 C {lab_pin.sym} 570 440 0 1 {name=l_M5_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 220 0 0 {name=M5C
-W=40
-L=2
-nf=8
+W=60
+L=0.51
+nf=12
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -157,7 +157,7 @@ N 440 220 570 220 {lab=vss}
 C {lab_pin.sym} 570 220 0 1 {name=l_M5C_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 440 0 0 {name=M7
 W=40
-L=4
+L=5.57
 nf=8
 mult=1
 model=nfet_01v8_lvt
@@ -172,9 +172,9 @@ C {lab_pin.sym} 1280 500 0 1 {name=l_M7_s lab=vss}
 N 1280 440 1410 440 {lab=vss}
 C {lab_pin.sym} 1410 440 0 1 {name=l_M7_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 220 0 0 {name=M8
-W=80
-L=2
-nf=16
+W=150
+L=0.5
+nf=30
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -189,7 +189,7 @@ N 1280 220 1410 220 {lab=vss}
 C {lab_pin.sym} 1410 220 0 1 {name=l_M8_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 440 0 0 {name=M11
 W=20
-L=4
+L=4.48
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -205,7 +205,7 @@ N 2120 440 2250 440 {lab=vss}
 C {lab_pin.sym} 2250 440 0 1 {name=l_M11_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 440 0 0 {name=M12
 W=20
-L=4
+L=5.57
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -220,8 +220,8 @@ C {lab_pin.sym} 860 500 0 1 {name=l_M12_s lab=vss}
 N 860 440 990 440 {lab=vss}
 C {lab_pin.sym} 990 440 0 1 {name=l_M12_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 440 0 0 {name=M14
-W=1
-L=4
+W=5
+L=7.98
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -237,7 +237,7 @@ N 2540 440 2670 440 {lab=vss}
 C {lab_pin.sym} 2670 440 0 1 {name=l_M14_b lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -440 0 0 {name=M10
 W=5
-L=1
+L=0.95
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -252,8 +252,8 @@ C {lab_pin.sym} 2120 -500 0 1 {name=l_M10_s lab=vdd}
 N 2120 -440 2250 -440 {lab=vdd}
 C {lab_pin.sym} 2250 -440 0 1 {name=l_M10_b lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 -440 0 0 {name=M13
-W=2.5
-L=1
+W=5
+L=1.66
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -269,7 +269,7 @@ N 2540 -440 2670 -440 {lab=vdd}
 C {lab_pin.sym} 2670 -440 0 1 {name=l_M13_b lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -440 0 0 {name=M9
 W=40
-L=1
+L=0.94
 nf=8
 mult=1
 model=pfet_01v8_lvt
@@ -285,7 +285,7 @@ N 1280 -440 1410 -440 {lab=vdd}
 C {lab_pin.sym} 1410 -440 0 1 {name=l_M9_b lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -440 0 0 {name=MR
 W=0.42
-L=20
+L=19.96
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -300,9 +300,9 @@ C {lab_pin.sym} 1700 -500 0 1 {name=l_MR_s lab=vp}
 N 1700 -440 1830 -440 {lab=vp}
 C {lab_pin.sym} 1830 -440 0 1 {name=l_MR_b lab=vp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -440 0 0 {name=CZ
-W=20
-L=9
-nf=4
+W=15
+L=12.77
+nf=3
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -316,7 +316,7 @@ C {lab_pin.sym} 440 -500 0 1 {name=l_CZ_s lab=vdd}
 N 440 -440 570 -440 {lab=vdd}
 C {lab_pin.sym} 570 -440 0 1 {name=l_CZ_b lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 -220 0 0 {name=RD
-L=33
+L=10.7
 model=res_high_po_0p35
 mult=1
 spiceprefix=X
@@ -328,7 +328,7 @@ C {lab_pin.sym} 840 -160 0 1 {name=l_RD_m lab=g}
 N 820 -220 760 -220 {lab=vss}
 C {lab_pin.sym} 760 -220 0 0 {name=l_RD_b lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1260 -220 0 0 {name=RZ
-L=35
+L=37.2
 model=res_high_po_0p35
 mult=1
 spiceprefix=X
@@ -341,8 +341,8 @@ N 1240 -220 1180 -220 {lab=vss}
 C {lab_pin.sym} 1180 -220 0 0 {name=l_RZ_b lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -440 0 0 {name=C1
 model=cap_mim_m3_1
-W=15
-L=15
+W=13.8
+L=13.8
 MF=1
 spiceprefix=X
 }

@@ -112,7 +112,7 @@ def resistor(name, symbol, nets, width, length, multiplier, x, y):
     return lines
 
 
-def schematic(devices=DEVICES):
+def schematic(devices=DEVICES, source="its device table"):
     lines = [
         "v {xschem version=3.4.7 file_version=1.2}",
         "G {}",
@@ -120,8 +120,8 @@ def schematic(devices=DEVICES):
         "V {}",
         "S {}",
         "E {}",
-        f"T {{Typed out by make_schematic.py from its device table.\n"
-        f"Change the table and rerun the script rather than editing this view.}} "
+        f"T {{Typed out by make_schematic.py from {source}.\n"
+        f"Change that and rerun the script rather than editing this view.}} "
         f"{PORT_X - 80} {ROW_TOP - 160} 0 0 0.4 0.4 {{}}",
     ]
     for index, (net, kind) in enumerate(PORTS):
@@ -171,12 +171,14 @@ def main():
     args = parser.parse_args()
 
     devices = DEVICES
+    source = "its device table"
     if args.sizes:
         try:
             devices = sized(args.sizes)
         except ValueError as error:
             sys.exit(f"make_schematic.py: {' '.join(str(error).split())}")
-    Path(args.output).write_text(schematic(devices))
+        source = f"the sizes of {Path(args.sizes).as_posix()}"
+    Path(args.output).write_text(schematic(devices, source))
 
 
 if __name__ == "__main__":
