@@ -36,8 +36,8 @@ def test_samples_equal_the_signoff_samples(tmp_path):
         offset, passed = samples[sample["seed"]]
         assert sample["offset_mv"] == pytest.approx(offset, abs=1e-3), f"sample {sample['seed']}"
         assert sample["pass"] == passed
-    assert found.passes == sum(passed for _, passed in samples.values()) == 30
-    assert found.fraction == pytest.approx(0.75)
+    assert found.passes == sum(passed for _, passed in samples.values()) == 40
+    assert found.fraction == pytest.approx(1.0)
 
 
 def test_yield_corners_follow_the_rows():

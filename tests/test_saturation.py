@@ -147,13 +147,11 @@ def test_figures_against_the_operating_point(tmp_path):
 
 # the follower at every corner
 
-# the replica diode needs VSG2 to hold M2 and M2C saturated, and at ff_hot the
-# low-threshold PMOS gives only about 0.29 V, which sizing has to mend; fs_hot is worse
+# the replica diode needs VSG2 to hold M2 and M2C saturated; the sizing of lofvf size holds both at ff_hot,
+# and at fs_hot no size within the spec's bounds does (runs/replica_headroom_sky130.md)
 MISSES = {
-    ("ff_hot", "M2"): "M2 at ff_hot: VDS 0.142 V against VDSsat 0.148 V",
-    ("ff_hot", "M2C"): "M2C at ff_hot: VDS 0.156 V against VDSsat 0.146 V plus 50 mV",
-    ("fs_hot", "M2"): "M2 at fs_hot: VDS 0.141 V against VDSsat 0.155 V",
-    ("fs_hot", "M2C"): "M2C at fs_hot: VDS 0.102 V against VDSsat 0.168 V plus 50 mV",
+    ("fs_hot", "M2"): "M2 at fs_hot: VDS 0.199 V against VDSsat 0.199 V",
+    ("fs_hot", "M2C"): "M2C at fs_hot: VDS 0.111 V against VDSsat 0.098 V plus 50 mV",
 }
 
 

@@ -92,9 +92,19 @@ def test_no_model_lines(netlist):
         assert not card.lower().startswith((".lib", ".include", ".inc", ".param", ".model")), card
 
 
+def committed_sizes():
+    return sizes.read(DESIGN / "sizes.toml", make_schematic.kinds())[1]
+
+
+def without_source(text):
+    """A view without its line that names where its sizes came from."""
+    return "\n".join(line for line in text.splitlines() if not line.startswith("T {Typed out by make_schematic.py"))
+
+
 def test_devices(netlist):
     _, _, devices = parse_subckt(netlist)
-    expected = {"X" + row[0]: row for row in make_schematic.DEVICES}
+    # the committed view takes its nets and models from the device table and its sizes from sizes.toml
+    expected = {"X" + row[0]: row for row in make_schematic.sized(DESIGN / "sizes.toml")}
     assert sorted(devices) == sorted(expected)
 
     for card_name, (name, symbol, nets, width, length, count) in expected.items():
@@ -118,8 +128,11 @@ def test_devices(netlist):
         assert float(params["L"]) == pytest.approx(length), card_name
 
 
-def test_first_cut_table(netlist):
-    _, ports, devices = parse_subckt(netlist)
+def test_first_cut_table(tmp_path):
+    # the device table without sizes.toml types out the hand-sized first cut
+    target = tmp_path / "first_cut.sch"
+    subprocess.run([sys.executable, str(SCRIPT), str(target)], check=True, timeout=60)
+    _, ports, devices = parse_subckt(netlisted(target, tmp_path))
     _, first_ports, first_devices = parse_subckt(FIRST_CUT.read_text())
     assert ports == first_ports
     assert sorted(devices) == sorted(first_devices)
@@ -143,7 +156,8 @@ def test_nets(netlist):
 
 def test_committed_view_is_generated(tmp_path):
     target = tmp_path / "fvf_follower.sch"
-    subprocess.run([sys.executable, str(SCRIPT), str(target)], check=True, timeout=60)
+    subprocess.run([sys.executable, str(SCRIPT), "--sizes", "design/sky130/sizes.toml", str(target)], check=True,
+                   timeout=60, cwd=ROOT)
     assert target.read_text() == (DESIGN / "fvf_follower.sch").read_text()
 
 
@@ -169,9 +183,16 @@ def typed_out(tmp_path, values):
     return target
 
 
-def test_table_sizes_give_the_committed_view(tmp_path):
+def test_table_sizes_give_the_first_cut_view(tmp_path):
     target = typed_out(tmp_path, table_sizes())
-    assert target.read_text() == (DESIGN / "fvf_follower.sch").read_text()
+    first_cut = tmp_path / "first_cut.sch"
+    subprocess.run([sys.executable, str(SCRIPT), str(first_cut)], check=True, timeout=60)
+    assert without_source(target.read_text()) == without_source(first_cut.read_text())
+
+
+def test_committed_sizes_give_the_committed_view(tmp_path):
+    target = typed_out(tmp_path, committed_sizes())
+    assert without_source(target.read_text()) == without_source((DESIGN / "fvf_follower.sch").read_text())
 
 
 @pytest.mark.parametrize("device, size, card", [
@@ -180,7 +201,7 @@ def test_table_sizes_give_the_committed_view(tmp_path):
     ("C1", {"W": 12.0, "L": 12.0}, "XC1 vpa x sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=1"),
 ])
 def test_changed_size_moves_only_its_card(tmp_path, netlist, device, size, card):
-    values = table_sizes()
+    values = committed_sizes()
     values[device] = size
     changed = netlisted(typed_out(tmp_path, values), tmp_path)
     before = netlist_cards(netlist)

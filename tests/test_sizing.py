@@ -151,10 +151,14 @@ ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "sky130" / "fvf_follower.spice"
 
 
-def parametrised(tmp_path):
-    if not NETLIST.is_file():
-        raise AssertionError(f"{NETLIST} is not there; run make netlist KIT=sky130")
-    text, sizes = evaluator.parametrise(NETLIST)
+# the hand-sized first cut, whose margins these tests know
+FIRST_CUT = ROOT / "tests" / "cases" / "fvf_follower_sky130_first_cut.spice"
+
+
+def parametrised(tmp_path, netlist=FIRST_CUT):
+    if not netlist.is_file():
+        raise AssertionError(f"{netlist} is not there; run make netlist KIT=sky130")
+    text, sizes = evaluator.parametrise(netlist)
     path = tmp_path / "parametrised.spice"
     path.write_text(text)
     return path, {size.name: size.default for size in sizes}
@@ -163,8 +167,11 @@ def parametrised(tmp_path):
 def test_substituted_netlist_has_the_defaults(tmp_path):
     path, defaults = parametrised(tmp_path)
     plain = sizing.substituted(path, defaults, tmp_path / "plain.spice")
-    assert saturation.transistors(plain) == saturation.transistors(NETLIST)
+    assert saturation.transistors(plain) == saturation.transistors(FIRST_CUT)
     assert "XM1 m1d g out in sky130_fd_pr__pfet_01v8_lvt L=2.0 W=80.0 nf=16 m=1" in plain.read_text()
+    path, defaults = parametrised(tmp_path, NETLIST)
+    plain = sizing.substituted(path, defaults, tmp_path / "plain.spice")
+    assert saturation.transistors(plain) == saturation.transistors(NETLIST)
 
 
 def test_substituted_netlist_refuses_unknown_or_missing_sizes(tmp_path):

@@ -8,29 +8,29 @@ Read from the kit's continuous models under `$PDK_ROOT/sky130A/libs.tech/combine
 
 | device | model | term | matching constant | size (um) | sigma | sigma x sqrt(area) |
 |---|---|---|---|---|---|---|
-| M1 | pfet_01v8_lvt | delvto | 10.890 mV um | 80 x 2 | 0.861 mV | 10.890 mV um |
-| M2 | pfet_01v8_lvt | delvto | 10.890 mV um | 80 x 2 | 0.861 mV | 10.890 mV um |
-| M1C | pfet_01v8_lvt | delvto | 10.890 mV um | 40 x 1 | 1.722 mV | 10.890 mV um |
-| M2C | pfet_01v8_lvt | delvto | 10.890 mV um | 40 x 1 | 1.722 mV | 10.890 mV um |
-| M3 | nfet_01v8 | delvto | 3.356 mV um | 10 x 0.5 | 1.680 mV | 3.757 mV um |
-| M4 | nfet_01v8_lvt | delvto | 5.456 mV um | 41.6 x 4 | 0.423 mV | 5.456 mV um |
-| M6 | nfet_01v8_lvt | delvto | 5.456 mV um | 80 x 2 | 0.431 mV | 5.456 mV um |
-| M5 | nfet_01v8_lvt | delvto | 5.456 mV um | 20 x 4 | 0.610 mV | 5.456 mV um |
-| M5C | nfet_01v8_lvt | delvto | 5.456 mV um | 40 x 2 | 0.610 mV | 5.456 mV um |
-| M7 | nfet_01v8_lvt | delvto | 5.456 mV um | 40 x 4 | 0.431 mV | 5.456 mV um |
-| M8 | nfet_01v8_lvt | delvto | 5.456 mV um | 80 x 2 | 0.431 mV | 5.456 mV um |
-| M11 | nfet_01v8_lvt | delvto | 5.456 mV um | 20 x 4 | 0.610 mV | 5.456 mV um |
-| M12 | nfet_01v8_lvt | delvto | 5.456 mV um | 20 x 4 | 0.610 mV | 5.456 mV um |
-| M14 | nfet_01v8_lvt | delvto | 5.456 mV um | 1 x 4 | 2.728 mV | 5.456 mV um |
-| M10 | pfet_01v8_lvt | delvto | 10.890 mV um | 5 x 1 | 4.870 mV | 10.890 mV um |
-| M13 | pfet_01v8_lvt | delvto | 10.890 mV um | 2.5 x 1 | 6.887 mV | 10.890 mV um |
-| M9 | pfet_01v8_lvt | delvto | 10.890 mV um | 40 x 1 | 1.722 mV | 10.890 mV um |
-| MR | pfet_01v8_lvt | delvto | 10.890 mV um | 0.42 x 20 | 3.757 mV | 10.890 mV um |
-| CZ | pfet_01v8_lvt | delvto | 10.890 mV um | 20 x 9 | 0.812 mV | 10.890 mV um |
-| RD | res_high_po_0p35 | x0.rhead | 6.30 % | L 33 | 10.649 % | |
-| RD | res_high_po_0p35 | x0.rbody | 2.06 % | L 33 | 0.606 % | |
-| RZ | res_high_po_0p35 | x0.rhead | 6.30 % | L 35 | 10.649 % | |
-| RZ | res_high_po_0p35 | x0.rbody | 2.06 % | L 35 | 0.589 % | |
+| M1 | pfet_01v8_lvt | delvto | 10.890 mV um | 40 x 2 | 1.218 mV | 10.890 mV um |
+| M2 | pfet_01v8_lvt | delvto | 10.890 mV um | 40 x 2 | 1.218 mV | 10.890 mV um |
+| M1C | pfet_01v8_lvt | delvto | 10.890 mV um | 145 x 0.99 | 0.909 mV | 10.890 mV um |
+| M2C | pfet_01v8_lvt | delvto | 10.890 mV um | 145 x 0.99 | 0.909 mV | 10.890 mV um |
+| M3 | nfet_01v8 | delvto | 3.356 mV um | 5 x 0.3 | 3.471 mV | 4.251 mV um |
+| M4 | nfet_01v8_lvt | delvto | 5.456 mV um | 40 x 5.57 | 0.366 mV | 5.456 mV um |
+| M6 | nfet_01v8_lvt | delvto | 5.456 mV um | 160 x 0.5 | 0.610 mV | 5.456 mV um |
+| M5 | nfet_01v8_lvt | delvto | 5.456 mV um | 20 x 5.57 | 0.517 mV | 5.456 mV um |
+| M5C | nfet_01v8_lvt | delvto | 5.456 mV um | 60 x 0.51 | 0.986 mV | 5.456 mV um |
+| M7 | nfet_01v8_lvt | delvto | 5.456 mV um | 40 x 5.57 | 0.366 mV | 5.456 mV um |
+| M8 | nfet_01v8_lvt | delvto | 5.456 mV um | 150 x 0.5 | 0.630 mV | 5.456 mV um |
+| M11 | nfet_01v8_lvt | delvto | 5.456 mV um | 20 x 4.48 | 0.576 mV | 5.456 mV um |
+| M12 | nfet_01v8_lvt | delvto | 5.456 mV um | 20 x 5.57 | 0.517 mV | 5.456 mV um |
+| M14 | nfet_01v8_lvt | delvto | 5.456 mV um | 5 x 7.98 | 0.864 mV | 5.456 mV um |
+| M10 | pfet_01v8_lvt | delvto | 10.890 mV um | 5 x 0.95 | 4.997 mV | 10.890 mV um |
+| M13 | pfet_01v8_lvt | delvto | 10.890 mV um | 5 x 1.66 | 3.780 mV | 10.890 mV um |
+| M9 | pfet_01v8_lvt | delvto | 10.890 mV um | 40 x 0.94 | 1.776 mV | 10.890 mV um |
+| MR | pfet_01v8_lvt | delvto | 10.890 mV um | 0.42 x 19.96 | 3.761 mV | 10.890 mV um |
+| CZ | pfet_01v8_lvt | delvto | 10.890 mV um | 15 x 12.77 | 0.787 mV | 10.890 mV um |
+| RD | res_high_po_0p35 | x0.rhead | 6.30 % | L 10.7 | 10.649 % | |
+| RD | res_high_po_0p35 | x0.rbody | 2.06 % | L 10.7 | 1.064 % | |
+| RZ | res_high_po_0p35 | x0.rhead | 6.30 % | L 37.2 | 10.649 % | |
+| RZ | res_high_po_0p35 | x0.rbody | 2.06 % | L 37.2 | 0.571 % | |
 
 The kit's nfet_01v8 multiplies its threshold draw by a factor that depends on W and L, so its sigma times sqrt(area) is above its matching constant.
 
@@ -40,50 +40,50 @@ One device of each transistor model, diode-connected at the drain current it has
 
 | device | model | sigma read (mV) | sampled delvto sigma (mV) | sampled VGS sigma (mV) | dVGS/dVT | VGS left unexplained (uV) |
 |---|---|---|---|---|---|---|
-| M2 | pfet_01v8_lvt | 0.861 | 0.891 | 0.776 | -0.870 | 0.29 |
-| M12 | nfet_01v8_lvt | 0.610 | 0.631 | 0.627 | +0.992 | 0.28 |
-| M3 | nfet_01v8 | 1.680 | 1.739 | 1.716 | +0.987 | 0.36 |
+| M2 | pfet_01v8_lvt | 1.218 | 1.260 | 1.067 | -0.846 | 0.31 |
+| M8 | nfet_01v8_lvt | 0.630 | 0.652 | 0.636 | +0.976 | 0.29 |
+| M3 | nfet_01v8 | 3.471 | 3.593 | 3.483 | +0.969 | 1.22 |
 
-VGS of M2 moves 0.87 mV per mV of delvto, so a source in series with its gate, which moves VGS, would put its offset per threshold shift 15 % high. The bench moves delvto itself, as the kit's mismatch does.
+VGS of M2 moves 0.85 mV per mV of delvto, so a source in series with its gate, which moves VGS, would put its offset per threshold shift 18 % high. The bench moves delvto itself, as the kit's mismatch does.
 
 ## Contributions at tt_low
 
 | device | model | term | offset per shift | sigma | offset sigma (mV) | share of variance |
 |---|---|---|---|---|---|---|
-| M2 | pfet_01v8_lvt | delvto | +3.331 mV/mV | 0.861 mV | 2.868 | 27.48 % |
-| M1 | pfet_01v8_lvt | delvto | -3.326 mV/mV | 0.861 mV | 2.863 | 27.39 % |
-| M12 | nfet_01v8_lvt | delvto | +2.909 mV/mV | 0.610 mV | 1.774 | 10.52 % |
-| M5 | nfet_01v8_lvt | delvto | +2.832 mV/mV | 0.610 mV | 1.727 | 9.97 % |
-| M4 | nfet_01v8_lvt | delvto | -3.542 mV/mV | 0.423 mV | 1.498 | 7.50 % |
-| M6 | nfet_01v8_lvt | delvto | -3.066 mV/mV | 0.431 mV | 1.322 | 5.84 % |
-| M8 | nfet_01v8_lvt | delvto | +3.038 mV/mV | 0.431 mV | 1.310 | 5.74 % |
-| M7 | nfet_01v8_lvt | delvto | -2.151 mV/mV | 0.431 mV | 0.928 | 2.88 % |
-| M1C | pfet_01v8_lvt | delvto | -0.367 mV/mV | 1.722 mV | 0.631 | 1.33 % |
-| M2C | pfet_01v8_lvt | delvto | +0.342 mV/mV | 1.722 mV | 0.589 | 1.16 % |
-| M13 | pfet_01v8_lvt | delvto | -0.023 mV/mV | 6.887 mV | 0.158 | 0.08 % |
-| M10 | pfet_01v8_lvt | delvto | -0.027 mV/mV | 4.870 mV | 0.130 | 0.06 % |
-| M3 | nfet_01v8 | delvto | +0.056 mV/mV | 1.680 mV | 0.095 | 0.03 % |
-| M9 | pfet_01v8_lvt | delvto | +0.050 mV/mV | 1.722 mV | 0.086 | 0.02 % |
-| M14 | nfet_01v8_lvt | delvto | -0.019 mV/mV | 2.728 mV | 0.051 | 0.01 % |
-| M11 | nfet_01v8_lvt | delvto | -0.060 mV/mV | 0.610 mV | 0.036 | 0.00 % |
-| M5C | nfet_01v8_lvt | delvto | +0.019 mV/mV | 0.610 mV | 0.011 | 0.00 % |
-| RD | res_high_po_0p35 | x0.rbody | -0.0158 mV/% | 0.606 % | 0.010 | 0.00 % |
-| RD | res_high_po_0p35 | x0.rhead | -0.0003 mV/% | 10.649 % | 0.003 | 0.00 % |
-| MR | pfet_01v8_lvt | delvto | +0.000 mV/mV | 3.757 mV | 0.000 | 0.00 % |
-| CZ | pfet_01v8_lvt | delvto | +0.000 mV/mV | 0.812 mV | 0.000 | 0.00 % |
+| M2 | pfet_01v8_lvt | delvto | +3.376 mV/mV | 1.218 mV | 4.111 | 31.57 % |
+| M1 | pfet_01v8_lvt | delvto | -3.361 mV/mV | 1.218 mV | 4.092 | 31.29 % |
+| M8 | nfet_01v8_lvt | delvto | +3.692 mV/mV | 0.630 mV | 2.326 | 10.11 % |
+| M6 | nfet_01v8_lvt | delvto | -3.745 mV/mV | 0.610 mV | 2.285 | 9.75 % |
+| M12 | nfet_01v8_lvt | delvto | +3.343 mV/mV | 0.517 mV | 1.728 | 5.58 % |
+| M5 | nfet_01v8_lvt | delvto | +3.156 mV/mV | 0.517 mV | 1.632 | 4.97 % |
+| M4 | nfet_01v8_lvt | delvto | -4.333 mV/mV | 0.366 mV | 1.584 | 4.69 % |
+| M7 | nfet_01v8_lvt | delvto | -2.143 mV/mV | 0.366 mV | 0.783 | 1.15 % |
+| M1C | pfet_01v8_lvt | delvto | -0.434 mV/mV | 0.909 mV | 0.394 | 0.29 % |
+| M2C | pfet_01v8_lvt | delvto | +0.396 mV/mV | 0.909 mV | 0.360 | 0.24 % |
+| M3 | nfet_01v8 | delvto | +0.096 mV/mV | 3.471 mV | 0.332 | 0.21 % |
+| M13 | pfet_01v8_lvt | delvto | -0.047 mV/mV | 3.780 mV | 0.177 | 0.06 % |
+| M10 | pfet_01v8_lvt | delvto | -0.030 mV/mV | 4.997 mV | 0.152 | 0.04 % |
+| M9 | pfet_01v8_lvt | delvto | +0.079 mV/mV | 1.776 mV | 0.140 | 0.04 % |
+| M5C | nfet_01v8_lvt | delvto | +0.062 mV/mV | 0.986 mV | 0.061 | 0.01 % |
+| M14 | nfet_01v8_lvt | delvto | -0.062 mV/mV | 0.864 mV | 0.054 | 0.01 % |
+| M11 | nfet_01v8_lvt | delvto | -0.066 mV/mV | 0.576 mV | 0.038 | 0.00 % |
+| RD | res_high_po_0p35 | x0.rbody | -0.0114 mV/% | 1.064 % | 0.012 | 0.00 % |
+| RD | res_high_po_0p35 | x0.rhead | -0.0007 mV/% | 10.649 % | 0.008 | 0.00 % |
+| MR | pfet_01v8_lvt | delvto | +0.000 mV/mV | 3.761 mV | 0.000 | 0.00 % |
+| CZ | pfet_01v8_lvt | delvto | +0.000 mV/mV | 0.787 mV | 0.000 | 0.00 % |
 | RZ | res_high_po_0p35 | x0.rhead | +0.0000 mV/% | 10.649 % | 0.000 | 0.00 % |
-| RZ | res_high_po_0p35 | x0.rbody | +0.0000 mV/% | 0.589 % | 0.000 | 0.00 % |
+| RZ | res_high_po_0p35 | x0.rbody | +0.0000 mV/% | 0.571 % | 0.000 | 0.00 % |
 
 ## Estimate at each yield corner
 
 | corner | systematic offset (mV) | offset sigma, thresholds only (mV) | offset sigma (mV) | largest | gain | rout (ohm) | predicted yield | row | passes needed | probability |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_low | +6.89 | 5.471 | 5.471 | M2 | 0.9657 | 159.2 | 99.953 % | yield | 36 of 40 | 1.0000 |
-| ss_hot | +5.35 | 5.218 | 5.218 | M1 | 0.9684 | 190.0 | 99.992 % | yield | 36 of 40 | 1.0000 |
-| ff_hot | -7.65 | 5.609 | 5.609 | M1 | 0.9596 | 261.8 | 99.901 % | yield | 36 of 40 | 1.0000 |
-| sf | +8.90 | 5.285 | 5.285 | M2 | 0.9680 | 113.8 | 99.884 % | yield | 36 of 40 | 1.0000 |
-| fs | +4.16 | 5.686 | 5.686 | M1 | 0.9570 | 206.1 | 99.988 % | yield | 36 of 40 | 1.0000 |
-| fs_hot | -21.23 | 5.405 | 5.405 | M1 | 0.9499 | 277.1 | 75.709 % | yield_fs_hot | 36 of 40 | 0.0204 |
+| tt_low | +5.62 | 7.316 | 7.316 | M2 | 0.9525 | 211.3 | 99.594 % | yield | 36 of 40 | 1.0000 |
+| ss_hot | +5.86 | 6.939 | 6.939 | M2 | 0.9533 | 239.3 | 99.709 % | yield | 36 of 40 | 1.0000 |
+| ff_hot | -0.88 | 7.198 | 7.198 | M1 | 0.9503 | 299.3 | 99.943 % | yield | 36 of 40 | 1.0000 |
+| sf | +7.70 | 7.099 | 7.099 | M2 | 0.9594 | 149.8 | 99.259 % | yield | 36 of 40 | 1.0000 |
+| fs | +3.44 | 7.517 | 7.517 | M1 | 0.9335 | 280.2 | 99.786 % | yield | 36 of 40 | 1.0000 |
+| fs_hot | -4.65 | 7.091 | 7.091 | M1 | 0.9254 | 348.7 | 99.793 % | yield_fs_hot | 36 of 40 | 1.0000 |
 
 ## Against the mc bench
 
@@ -91,12 +91,12 @@ VGS of M2 moves 0.87 mV per mV of delvto, so a source in series with its gate, w
 
 | figure | estimate | mc bench |
 |---|---|---|
-| offset sigma (mV) | 5.471 | 5.551 |
-| offset mean (mV) | 6.893 | 6.418 |
-| gain | 0.96573 | 0.96576, sigma 0.000789 |
-| rout (ohm) | 159.23 | 160.02, sigma 10.88 |
-| passing samples | 99.953 % | 300 of 300 |
+| offset sigma (mV) | 7.316 | 7.503 |
+| offset mean (mV) | 5.623 | 5.145 |
+| gain | 0.95249 | 0.95237, sigma 0.001490 |
+| rout (ohm) | 211.27 | 211.90, sigma 9.61 |
+| passing samples | 99.594 % | 299 of 300 |
 
-The estimate is -1.4 % off the sampled sigma, whose own standard error with 300 samples is about 4.1 %.
+The estimate is -2.5 % off the sampled sigma, whose own standard error with 300 samples is about 4.1 %.
 
-The estimate took 5.0 s for 6 corners, with ngspice-45.
+The estimate took 3.3 s for 6 corners, with ngspice-45.
