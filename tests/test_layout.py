@@ -191,18 +191,39 @@ CROSSED_LANES = (
 )
 
 
-@pytest.mark.parametrize("netlist", [
-    pytest.param(FIRST_CUT, id="first_cut"),
-    pytest.param(RESIZED, id="resized", marks=pytest.mark.xfail(strict=True, reason=CROSSED_LANES)),
+SIZED_LANES = (
+    "listed miss: on the sizes of lofvf size (M6 in 32 fingers, M8 in 30, M5C in 12) the crossed cascode row "
+    "centres M6 at 32.93 um and M5C and M8 at 32.785 um"
+)
+
+# the netlist of the committed schematic, which carries the sizes of lofvf size
+SIZED = os.path.join(os.path.dirname(HERE), "build", "netlist", "sky130", "fvf_follower.spice")
+
+
+def centroid_case(netlist, name, group, reason=None):
+    marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
+    return pytest.param(netlist, group, id=f"{name}-{group}", marks=marks)
+
+
+@pytest.mark.parametrize("netlist, group", [
+    *(centroid_case(FIRST_CUT, "first_cut", group) for group in CENTROID_GROUPS),
+    centroid_case(RESIZED, "resized", "pair"),
+    centroid_case(RESIZED, "resized", "cascode", CROSSED_LANES),
+    centroid_case(RESIZED, "resized", "sink"),
+    centroid_case(SIZED, "sized", "pair"),
+    centroid_case(SIZED, "sized", "cascode", SIZED_LANES),
+    centroid_case(SIZED, "sized", "sink"),
 ])
-def test_units_share_their_centroid(tmp_path, netlist):
+def test_units_share_their_centroid(tmp_path, netlist, group):
+    if not os.path.isfile(netlist):
+        raise AssertionError(f"{netlist} is not there; run make netlist KIT=sky130")
     gds = tmp_path / "fvf_follower.gds"
     build("sky130", netlist, str(gds))
     layout = db.Layout()
     layout.read(str(gds))
     centres = unit_centres(netlist, layout)
 
-    for group, names in CENTROID_GROUPS.items():
+    for names in [CENTROID_GROUPS[group]]:
         rows = {name: sorted(row for row, _ in centres[name]) for name in names}
         for name in names:
             assert len(centres[name]) == 2, (group, name, centres[name])
