@@ -126,7 +126,7 @@ Findings against the architecture, each with the case that fails, its severity, 
      - A pair of 15 fingers is split 8 and 7 in ABBA, which moves each device's centroid, and LVS compares only the total size.
      - medium
      - A transistor group is bounded in fingers per unit, and the layout gives the unit count (two for M1 and M2, and for every device of the crossed cascode and sink rows). The spec refuses bounds on nf and a unit count other than the layout's, and ``lofvf layout`` refuses an odd count on the pair or a crossed row in one line. The drawn cascode rows lose their centroid where the lower row widens its tiles for stub lanes, which the resized layout test case shows.
-     - tests/test_spec.py (the pair_nf and pair_one_unit cases, and an even count at every bound), tests/test_layout.py (odd counts of M1, M2 and M5, the command's one-line refusal, and test_units_share_their_centroid, whose resized case is a strict expected failure standing under ``lofvf:size:sky130``).
+     - tests/test_spec.py (the pair_nf and pair_one_unit cases, and an even count at every bound), tests/test_layout.py (odd counts of M1, M2 and M5, the command's one-line refusal, and test_units_share_their_centroid per group on the first cut, a resized case and the committed sizes of ``lofvf size``: the pair and the sinks share their centroid on all three, and the crossed cascode row of the resized case and of the tool's sizes are strict expected failures standing under ``lofvf:size:sky130``).
    * - C8
      - The plan warns that every reset redraws the kit's mismatch unless the seed is set first. In ngspice 45 that holds only for a deck without ``.option seed``. With ``.option seed=1`` in the deck, as the sign-off writes each sample, every reset seeds the draw with 1 again: the schematic mc deck at fs_hot gave an offset of -19.71 mV, the same deck with ``setseed 15``, ``option seed=15`` or ``set rndseed=15`` before a reset (once with an ``alterparam`` as well) gave -19.71 mV again, and a fresh load with ``.option seed=15`` gave sample 15's -28.23 mV, as the sign-off's own sample 15 does.
      - medium

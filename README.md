@@ -8,6 +8,7 @@ lofvf sizes, draws and characterises flipped voltage follower (FVF) cells on the
 |---|---|
 | `make` | sets up `.venv`, writes the netlist, draws the layout and runs the sign-off, on the default kit sky130 |
 | `make test` | runs the tests |
+| `make schematic` | types `design/<short>/fvf_follower.sch` out from the sizes that `lofvf size` wrote to `design/<short>/sizes.toml` |
 | `make roles` | writes `design/<short>/roles.toml`, the role of every transistor for the saturation check, from the groups of `specs/fvf_follower.toml` |
 | `make check-saturation` | prints VDS, VDSsat and the saturation margin of every transistor at mid-input at every corner of the configuration, on the schematic netlist, and exits 1 when one falls short |
 | `make check-held` | prints the overdrive of the MOS capacitor CZ and the small-signal resistance of the pseudo-resistor MR at mid-input at every corner, against the limits that `make roles` copies from the spec, and exits 1 when one falls outside |
@@ -36,7 +37,7 @@ Every command takes `--kit` with one of the two names and defaults to sky130. Pa
 | command | step | state |
 |---|---|---|
 | `lofvf lut` | gm/ID tables with the bulk axis, into `build/lut/<short>/` (`make lut` builds the ones the follower needs) | built |
-| `lofvf size` | sizing from `specs/fvf_follower.toml`: hand start, refinement, confirmation with the kit's statistical models, write-back to `design/<short>/sizes.toml` and a run record in `runs/size_<short>.md` | on sky130 the run in `runs/size_sky130.md` meets every binding row and role on the schematic and is written back; its layout and sign-off stand on `signoff/pending` |
+| `lofvf size` | sizing from `specs/fvf_follower.toml`: hand start, refinement, confirmation with the kit's statistical models, write-back to `design/<short>/sizes.toml` and a run record in `runs/size_<short>.md` | on sky130 the run in `runs/size_sky130.md` meets every binding row and role on the schematic, and its sizes are the committed design's |
 | `lofvf bench` | characterisation over corners and mismatch | on `signoff/pending` |
 | `lofvf layout` | GDS from the netlist, into `build/gds/<short>/` | built |
 | `lofvf signoff` | `signoff run signoff/fvf_<short>.toml`, output and exit status passed through | built |
@@ -80,4 +81,4 @@ The journal has no heartbeat, so every trial records its host and process id, an
 
 ## Sizes file
 
-`lofvf size` writes its result to `design/<short>/sizes.toml` through `lofvf/sizes.py`. The file says `written_by = "lofvf size"`, names its `run`, and has one table per device: `W`, `L` and `nf` of a transistor, `L` of a resistor, `W` and `L` of the MIM capacitor, all in um. A file that is garbled, not written by `lofvf size`, without a run, or with a device or size missing or extra, is refused. `python design/sky130/make_schematic.py --sizes FILE OUTPUT` types out the schematic with those sizes. Without `--sizes` it uses its own device table, which was sized by hand and gives the committed `fvf_follower.sch`.
+`lofvf size` writes its result to `design/<short>/sizes.toml` through `lofvf/sizes.py`. The file says `written_by = "lofvf size"`, names its `run`, and has one table per device: `W`, `L` and `nf` of a transistor, `L` of a resistor, `W` and `L` of the MIM capacitor, all in um. A file that is garbled, not written by `lofvf size`, without a run, or with a device or size missing or extra, is refused. `python design/sky130/make_schematic.py --sizes FILE OUTPUT` types out the schematic with those sizes, and `make schematic` does so with `design/<short>/sizes.toml` into the committed `fvf_follower.sch`. Without `--sizes` the script uses its own device table, which was sized by hand and gives the first cut, kept for comparison (`tests/cases/fvf_follower_sky130_first_cut.spice` is its netlist).
