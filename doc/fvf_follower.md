@@ -307,6 +307,29 @@ VDS and VDSsat at mid-input from `python -m lofvf.saturation signoff/fvf_sky130.
 | M13 | saturated | 1.008 / 0.249 | +759 | 0.937 / 0.144 | +793 | 0.958 / 0.261 | +697 |
 | M9 | saturated | 0.480 / 0.259 | +221 | 0.469 / 0.151 | +318 | 0.484 / 0.272 | +212 |
 
+### Figures after extraction
+
+From `signoff run signoff/fvf_sky130.toml` on the sized layout (`make schematic netlist layout`), with wire resistance and capacitance (`parasitics = "rc"`), read from `build/signoff/fvf_sky130/spec/values.csv`; yield is the mean pass of 40 mismatch samples at its corner. Every binding row holds at every corner, and the stretch row yield_fs_hot with it. The input range (a stretch row) is 23.5 to 38.7 % of the supply against 50 %, and the bounding box 10960 um2 against 2500 um2 (7600.8 um2 for the first cut).
+
+| row (unit) | tt | tt_low | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| gain (V/V) | 0.965 | 0.953 | 0.953 | 0.951 | 0.95 | 0.96 | 0.96 | 0.931 | 0.92 |
+| rout (ohm) | 226 | 226 | 260 | 142 | 316 | 215 | 169 | 299 | 375 |
+| bw (MHz) | 17.4 | 16.6 | 14.7 | 20.8 | 12.7 | 18.8 | 18.0 | 14.9 | 12.4 |
+| peaking (dB) | 0.0632 | 0.0593 | 0.0586 | 0.0256 | 0.0899 | 0.0582 | 0.0698 | 0.0382 | 0.0308 |
+| sr_rise (V/us) | 9.18 | 8.50 | 7.68 | 10.5 | 6.92 | 9.54 | 9.38 | 7.21 | 6.09 |
+| sr_fall (V/us) | 14.8 | 13.7 | 11.6 | 17.6 | 10.4 | 16.3 | 15.5 | 11.7 | 9.48 |
+| iq (uA) | 70.6 | 68.9 | 69.6 | 65.7 | 72.3 | 70.6 | 67.4 | 70.3 | 73.0 |
+| offset (mV) | 0.0237 | 5.18 | 4.94 | 9.18 | -0.586 | -0.414 | 7.58 | 2.72 | -5.55 |
+| yield (fraction) |  | 1.00 | 1.00 |  | 1.00 |  | 0.975 | 1.00 |  |
+| input_range (%) | 37.7 | 29.7 | 27.7 | 30.2 | 27.9 | 38.7 | 32.5 | 25.6 | 23.5 |
+| settle (mV) | 0.005 | 0.0149 | 0.0857 | 0.062 | 0.005 | 0.003 | 0.0262 | 0.0056 | 0.0198 |
+| startup (mV) | 0.024 | 5.18 | 4.94 | 8.45 | 0.586 | 0.414 | 7.57 | 2.72 | 5.55 |
+| startup_iq (uA) | 70.6 | 68.9 | 69.6 | 61.7 | 72.3 | 70.6 | 67.4 | 70.3 | 73.0 |
+| yield_fs_hot (fraction) |  |  |  |  |  |  |  |  | 1.00 |
+
+Against the schematic, extraction lowers the peaking from as much as 1.29 dB (ss_cold) to under 0.1 dB, and the slew at fs_hot by about a quarter on each edge (sr_rise 6.09 against 8.33 V/us, sr_fall 9.48 against 13.24 V/us); which parasitic does it was not traced. The gain at fs_hot falls from 0.925 to 0.920, against the 0.90 limit.
+
 ## Known limits of the first cut
 
 - The input range is 30 to 42 % of the supply against the stretch row's 50 %. Below mid-input the replica sink and M6 run out of headroom, and above it M9.
