@@ -50,14 +50,18 @@ def run_size(args, short):
             raise spec.SpecError("--evaluations, --jobs and --workers must be at least 1")
         if args.optimizer == "scipy" and (args.workers != 1 or args.storage):
             raise spec.SpecError("--workers and --storage belong to --optimizer optuna")
+        if args.objective is not None:
+            loaded.objective = args.objective
         configuration_path = f"signoff/fvf_{short}.toml"
         configuration = config.load(configuration_path)
         tables = hand.tables(loaded)
         netlist = f"build/netlist/{short}/fvf_follower.spice"
         kind = "" if args.optimizer == "scipy" else f"_{args.optimizer}"
+        kind += "" if loaded.objective == "iq" else f"_{loaded.objective}"
         run_name = f"size_{short}{kind}_seed{args.seed}_{args.evaluations}"
         settings = size.Settings(args.seed, args.evaluations, args.jobs, Path(args.folder), run_name, args.optimizer,
-                                 args.workers, Path(args.storage) if args.storage else None, Path(configuration_path))
+                                 args.workers, Path(args.storage) if args.storage else None, Path(configuration_path),
+                                 loaded.objective)
 
         def start(spec_loaded, configuration_loaded):
             return hand.start(spec_loaded, tables, configuration_loaded, folder=Path(args.folder) / "hand")
@@ -173,6 +177,8 @@ def parser():
     size.add_argument("--seed", type=int, default=7, help="seed of the refinement's first simplex (default 7)")
     size.add_argument("--evaluations", type=int, default=200, help="candidates the refinement may simulate (default 200)")
     size.add_argument("--jobs", type=int, default=2, help="simulations at once, per worker (default 2)")
+    size.add_argument("--objective", choices=["iq", "area"],
+                      help="what to lower once every item holds, in place of the spec's objective")
     size.add_argument("--optimizer", choices=["scipy", "optuna"], default="scipy",
                       help="SciPy's Nelder-Mead (default) or an Optuna TPE study")
     size.add_argument("--workers", type=int, default=1,

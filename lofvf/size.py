@@ -25,6 +25,7 @@ class Settings:
     workers: int = 1
     storage: Path | None = None
     configuration: Path | None = None
+    objective: str = "iq"
 
     @property
     def study_path(self):
@@ -76,8 +77,18 @@ class Run:
         )
 
 
-def iq(figures):
+def iq(figures, parameters=None):
+    """The quiescent current at its worst corner, in uA."""
     return max(corner["dc"]["iq_ua"] for corner in figures.values())
+
+
+def area(figures, parameters):
+    """The summed W L of the transistors and C1, in um2."""
+    return device_area(parameters)
+
+
+# each objective with the value that a cost of 1 stands for
+OBJECTIVES = {"iq": (iq, 80.0), "area": (area, 1e4)}
 
 
 class Constraints:
@@ -126,7 +137,8 @@ def candidate_problem(spec, configuration, netlist, folder, jobs, root="."):
         check = sizing.Saturation(spec.kit, evaluator.netlist, evaluator.defaults, roles, corners, options,
                                   folder / "saturation", limits, stretch, jobs)
         constraints = Constraints(check, estimator, spec.margins.get("yield", 0.0))
-        yield sizing.Problem(spec, evaluator, table, iq, 80.0, constraints=constraints), evaluator, constraints
+        objective, scale = OBJECTIVES[spec.objective]
+        yield sizing.Problem(spec, evaluator, table, objective, scale, constraints=constraints), evaluator, constraints
 
 
 def size(spec, configuration, netlist, settings, start, root="."):
@@ -137,14 +149,14 @@ def size(spec, configuration, netlist, settings, start, root="."):
     table = margins.rows(configuration)
     corners = config.corners(configuration)
     space = sizing.Space(spec.variables())
-    if spec.objective != "iq":
-        raise StageError(f"the objective {spec.objective} is not built yet")
+    if spec.objective not in OBJECTIVES:
+        raise StageError(f"the objective {spec.objective} is not one of {', '.join(OBJECTIVES)}")
     if settings.optimizer not in ("scipy", "optuna"):
         raise StageError(f"the optimizer {settings.optimizer} is not one of scipy and optuna")
     if settings.optimizer == "optuna":
         # a garbled or foreign storage is refused before anything runs
         study.opened(settings.study_path, settings.workers, spec.kit, spec.path, settings.seed, settings.evaluations,
-                     space)
+                     space, spec.objective)
 
     began = time.perf_counter()
     values, predicted = start(spec, configuration)
@@ -195,17 +207,18 @@ def optimise(spec, settings, space, problem, first, netlist, root):
     arguments = (spec.kit, spec.path, settings.seed, settings.evaluations)
     if settings.workers == 1:
         records = [study.work(problem, space, path, 1, 0, spec.kit, spec.path, settings.seed, settings.evaluations,
-                              known=[first], report=study.progress(0))]
+                              known=[first], report=study.progress(0), objective=spec.objective)]
     else:
         if settings.configuration is None:
             raise StageError("several workers need the configuration's path")
-        study.prepare(path, settings.workers, *arguments, space, [first])
+        study.prepare(path, settings.workers, *arguments, space, [first], spec.objective)
         context = multiprocessing.get_context("spawn")
         processes = []
         for index in range(settings.workers):
             folder = Path(settings.folder) / f"worker{index}"
             job = (str(spec.path), spec.kit, str(settings.configuration), str(netlist), str(folder), settings.jobs,
-                   str(Path(root).resolve()), str(path), settings.workers, index, settings.seed, settings.evaluations)
+                   str(Path(root).resolve()), str(path), settings.workers, index, settings.seed, settings.evaluations,
+                   spec.objective)
             process = context.Process(target=study_worker, args=(job,))
             process.start()
             processes.append((process, folder))
@@ -216,7 +229,7 @@ def optimise(spec, settings, space, problem, first, netlist, root):
                 raise StageError(f"study worker {folder.name} ended with status {process.exitcode}; "
                                  f"start the same command again to resume the study")
             records.append(study.read_record(folder / "worker.json"))
-    finished, states, best = study.summary(path, settings.workers, *arguments, space)
+    finished, states, best = study.summary(path, settings.workers, *arguments, space, spec.objective)
     if best is None:
         raise StageError(f"the study in {path} has no finished trial")
     if finished != settings.evaluations:
@@ -228,14 +241,15 @@ def optimise(spec, settings, space, problem, first, netlist, root):
 
 def study_worker(job):
     """One spawned worker of the study, with its own simulators in its own folder."""
-    spec_path, kit, configuration_path, netlist, folder, jobs, root, path, workers, index, seed, cap = job
+    spec_path, kit, configuration_path, netlist, folder, jobs, root, path, workers, index, seed, cap, objective = job
     from lofvf import spec as spec_module
 
     loaded = spec_module.load(spec_path, kit, root)
+    loaded.objective = objective
     configuration = config.load(configuration_path, root)
     with candidate_problem(loaded, configuration, netlist, folder, jobs, root) as (problem, _, _):
         record = study.work(problem, sizing.Space(loaded.variables()), path, workers, index, kit, spec_path, seed, cap,
-                            report=study.progress(index))
+                            report=study.progress(index), objective=objective)
     study.write_record(Path(folder) / "worker.json", record)
 
 
@@ -271,7 +285,9 @@ def record(path, run, command, own_parameters, best_parameters, cores):
         + f" seed {run.settings.seed} and {run.count} of its {run.settings.evaluations} evaluations, with "
         f"{run.settings.jobs} simulations at once"
         + ("" if run.settings.optimizer == "scipy" else " per worker")
-        + f" on a machine of {cores} cores.",
+        + f" on a machine of {cores} cores. Once every binding and stretch item held, it lowered the objective, "
+        + ("the quiescent current at its worst corner." if run.settings.objective == "iq" else
+           "the summed W L of the transistors and C1."),
         "",
         "| stage | seconds |",
         "|---|---|",
@@ -329,9 +345,12 @@ def record(path, run, command, own_parameters, best_parameters, cores):
         "",
         "| design | iq, worst corner (uA) | summed W L of transistors and C1 (um2) |",
         "|---|---|---|",
-        f"| sized | {run.best.objective:.1f} | {device_area(best_parameters):.0f} |",
+        f"| sized | {max((item.value for item in run.best.judged if item.row == 'iq'), default=float('nan')):.1f} "
+        f"| {device_area(best_parameters):.0f} |",
         f"| schematic's own sizes | {max((item.value for item in run.hand if item.row == 'iq'), default=float('nan')):.1f} "
         f"| {device_area(own_parameters):.0f} |",
+        "",
+        input_range_line(run),
         "",
         "## Yield: estimate and confirmation",
         "",
@@ -357,6 +376,17 @@ def record(path, run, command, own_parameters, best_parameters, cores):
         verdict = "The finalist does not meet every row with its margin, so nothing was written back."
     lines += ["", verdict]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def input_range_line(run):
+    """The stretch row of the input range, which the sizing does not judge, from the finalist's dc figures."""
+    found = {corner: benches.get("dc", {}).get("input_range_pct") for corner, benches in run.best.figures.items()}
+    found = {corner: value for corner, value in found.items() if value is not None}
+    if not found:
+        return "The finalist's input range was not kept, so it is not given here."
+    corner = min(found, key=found.get)
+    return (f"The input range of the finalist, a stretch row that the sizing does not judge, is "
+            f"{found[corner]:.1f} % of the supply at its least ({corner}) and {max(found.values()):.1f} % at its most.")
 
 
 def study_lines(run):

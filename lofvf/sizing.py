@@ -26,6 +26,8 @@ class Outcome:
     judged: list = field(default_factory=list)
     failures: dict = field(default_factory=dict)
     stretch: margins.Margin | None = None
+    # the candidate's figures by corner and bench, where they were kept
+    figures: dict = field(default_factory=dict)
 
     @property
     def failed(self):
@@ -88,9 +90,9 @@ class Problem:
         judged = margins.judge(self.table, evaluation.figures, design, corners=self.corners) + held_items
         worst = margins.worst(judged)
         stretch = margins.worst_stretch(judged)
-        value = self.objective(evaluation.figures)
+        value = self.objective(evaluation.figures, parameters(sizes))
         return Outcome(values, worst, value, cost(worst.margin, value, self.scale, stretch_standing(judged)),
-                       judged, stretch=stretch)
+                       judged, stretch=stretch, figures=evaluation.figures)
 
 
 class Space:

@@ -23,7 +23,7 @@ STUDY = "lofvf_size"
 SQLITE_MAGIC = b"SQLite format 3\x00"
 OPTUNA_TABLES = {"studies", "trials", "version_info"}
 # settings that a study keeps and that a resumed run must repeat
-KEPT = ("kit", "spec", "seed", "cap", "variables")
+KEPT = ("kit", "spec", "seed", "cap", "variables", "objective")
 
 
 class StudyError(RuntimeError):
@@ -121,15 +121,16 @@ def alive(pid):
     return True
 
 
-def settings_of(kit, spec, seed, cap, space):
+def settings_of(kit, spec, seed, cap, space, objective):
     return {"kit": kit, "spec": str(spec), "seed": seed, "cap": cap,
-            "variables": [[variable.name, variable.low, variable.high, variable.step] for variable in space.variables]}
+            "variables": [[variable.name, variable.low, variable.high, variable.step] for variable in space.variables],
+            "objective": objective}
 
 
-def opened(path, workers, kit, spec, seed, cap, space):
+def opened(path, workers, kit, spec, seed, cap, space, objective="iq"):
     """The study in its storage, created with its settings or checked against them."""
     module = optuna()
-    kept = settings_of(kit, spec, seed, cap, space)
+    kept = settings_of(kit, spec, seed, cap, space, objective)
     store = storage(path, workers)
     names = [summary.study_name for summary in module.get_all_study_summaries(store)]
     if names and names != [STUDY]:
@@ -212,9 +213,9 @@ def finite(value):
     return value if math.isfinite(value) else 1e300
 
 
-def prepare(path, workers, kit, spec, seed, cap, space, known=()):
+def prepare(path, workers, kit, spec, seed, cap, space, known=(), objective="iq"):
     """Open or create the study and add the known outcomes to a new one; returns the study."""
-    study = opened(path, workers, kit, spec, seed, cap, space)
+    study = opened(path, workers, kit, spec, seed, cap, space, objective)
     with locked(path):
         if not study.get_trials(deepcopy=False):
             for outcome in known:
@@ -222,11 +223,11 @@ def prepare(path, workers, kit, spec, seed, cap, space, known=()):
     return study
 
 
-def work(problem, space, path, workers, index, kit, spec, seed, cap, known=(), report=None):
+def work(problem, space, path, workers, index, kit, spec, seed, cap, known=(), report=None, objective="iq"):
     """One worker: recover dead workers' trials, then ask, simulate and tell until the study has cap finished
     trials. Returns the worker's record."""
     module = optuna()
-    study = prepare(path, workers, kit, spec, seed, cap, space, known)
+    study = prepare(path, workers, kit, spec, seed, cap, space, known, objective)
     with locked(path):
         again = recover(study)
         finished, _ = counted(study)
@@ -282,10 +283,10 @@ def best(study):
     return rebuilt(min(complete, key=lambda trial: (trial.value, trial.number)))
 
 
-def summary(path, workers, kit, spec, seed, cap, space):
+def summary(path, workers, kit, spec, seed, cap, space, objective="iq"):
     """The study's finished count, its states, and its best outcome."""
     module = optuna()
-    study = opened(path, workers, kit, spec, seed, cap, space)
+    study = opened(path, workers, kit, spec, seed, cap, space, objective)
     states = {}
     for trial in study.get_trials(deepcopy=False):
         states[trial.state.name] = states.get(trial.state.name, 0) + 1

@@ -158,3 +158,28 @@ def test_short_study_of_two_workers_records_both(tmp_path):
     rows = [line for line in text.splitlines() if line.startswith("| 0 |") or line.startswith("| 1 |")]
     assert len(rows) == 2
     assert "lofvf size: study worker 0" in result.stderr and "lofvf size: study worker 1" in result.stderr
+
+
+# the objectives
+
+def test_area_objective_is_the_summed_device_area():
+    parameters = {"w_m1": 40.0, "l_m1": 2.0, "nf_m1": 8, "w_c1": 10.0, "l_c1": 10.0, "l_rd": 10.7}
+    # 40 x 2 of M1 and 10 x 10 of C1; the resistor's length has no width beside it
+    assert size.area({}, parameters) == pytest.approx(180.0)
+    assert size.OBJECTIVES["area"][0] is size.area and size.OBJECTIVES["iq"][0] is size.iq
+
+
+@pytest.mark.parametrize("order", ["smaller_first", "smaller_last"])
+def test_input_range_line_names_the_least_corner(order):
+    pairs = [("fs", 25.6), ("tt", 37.7)]
+    figures = {corner: {"dc": {"input_range_pct": value}} for corner, value in (pairs if order == "smaller_first" else pairs[::-1])}
+    best = sizing.Outcome({}, None, 60.0, 0.5, figures=figures)
+    run = size.Run(size.Settings(7, 1, 1, Path("run"), "case"), {}, {}, best, [], best, 1, {})
+    assert size.input_range_line(run) == ("The input range of the finalist, a stretch row that the sizing does not "
+                                          "judge, is 25.6 % of the supply at its least (fs) and 37.7 % at its most.")
+
+
+def test_input_range_line_says_when_it_was_not_kept():
+    best = sizing.Outcome({}, None, 60.0, 0.5)
+    run = size.Run(size.Settings(7, 1, 1, Path("run"), "case"), {}, {}, best, [], best, 1, {})
+    assert "was not kept" in size.input_range_line(run)

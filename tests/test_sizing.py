@@ -48,7 +48,7 @@ class Evaluator:
         return Evaluation({name: {"ac": {"gain": gain}, "dc": {"iq_ua": iq}} for name in ("tt", "ff_hot")})
 
 
-def iq(figures):
+def iq(figures, parameters=None):
     return max(corner["dc"]["iq_ua"] for corner in figures.values())
 
 

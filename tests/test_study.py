@@ -190,13 +190,15 @@ def test_sqlite_file_for_several_workers_is_refused(tmp_path):
         study.opened(path, 2, "sky130", "spec.toml", 7, CAP, SPACE)
 
 
-@pytest.mark.parametrize("change", ["seed", "cap", "kit"])
+@pytest.mark.parametrize("change", ["seed", "cap", "kit", "objective"])
 def test_study_with_other_settings_is_not_resumed(tmp_path, change):
     path = tmp_path / "study.db"
     worker(path, 1, 0, cap=1)
-    settings = {"kit": "sky130", "seed": 7, "cap": 1, **{"seed": {"seed": 8}, "cap": {"cap": 2}, "kit": {"kit": "nokit"}}[change]}
+    changes = {"seed": {"seed": 8}, "cap": {"cap": 2}, "kit": {"kit": "nokit"}, "objective": {"objective": "area"}}
+    settings = {"kit": "sky130", "seed": 7, "cap": 1, "objective": "iq", **changes[change]}
     with pytest.raises(StudyError, match=f"another {change}"):
-        study.opened(path, 1, settings["kit"], "spec.toml", settings["seed"], settings["cap"], SPACE)
+        study.opened(path, 1, settings["kit"], "spec.toml", settings["seed"], settings["cap"], SPACE,
+                     settings["objective"])
 
 
 def test_study_of_another_name_is_foreign(tmp_path):
