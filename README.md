@@ -51,7 +51,7 @@ Every command takes `--kit` with one of the two names and defaults to sky130. Pa
 
 | section | holds |
 |---|---|
-| `objective` | `iq` or `area`, minimised once every row holds with its margin |
+| `objective` | `iq` (the quiescent current at its worst corner) or `area` (the summed W L of the transistors and C1), lowered once every item holds with its margin; `lofvf size --objective` overrides it for one run |
 | `[margins]` | the share of a row's limit that the schematic must clear, from 0 up to 1, for any row of the configuration (settle and startup included) |
 | `[group.NAME]` | `role`, `devices`, and for transistors an optional `ratio` (a fixed whole multiple of the group's fingers per device) and `shared` (false gives each device its own variables) |
 | `[<short>.NAME]` | the group's `model` (one, or one per device), and its bounds: `finger_width`, `fingers` per unit and `length` for transistors, `length` for resistors, `side` for the MIM capacitor; a MOS capacitor also needs `overdrive` (the least \|VGS\| - \|VTH\| in V that holds it in inversion) and a pseudo-resistor `resistance` (its window of 1/gds, [least, most] in ohm), and no other role takes them |
