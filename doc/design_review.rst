@@ -145,7 +145,7 @@ Findings against the architecture, each with the case that fails, its severity, 
    * - A3
      - With the least stretch margin as the second tier, one stuck item hides every other one, and iq is never reached.
      - medium
-     - The second tier is the summed shortfall of the stretch items, so mending any one counts. Every row item is judged with the spec's design margin, a saturation margin is taken over the VDS its role needs, and the inversion and window margins over the limit passed. iq is still reached only once every stretch item holds; a designer here prefers the corner's robustness to a few microamperes, and the iq row is binding with its margin.
+     - The second tier is the summed shortfall of the stretch items, so mending any one counts. Every row item is judged with the spec's design margin, a saturation margin is taken over the VDS its role needs, and the inversion and window margins over the limit passed. iq is still reached only once every stretch item holds; a designer here prefers the corner's robustness to a few microamperes, and the iq row is binding with its margin. The finding's failing case stands, though: M2C at fs_hot never holds, so the objective never acts, and a run with ``--objective area`` repeated the iq run's first 78 evaluations exactly (their progress lines on stderr compared line by line). A weighting that lets the objective act while a stretch item stays short is not built.
      - tests/test_sizing.py (test_stretch_standing_sums_the_shortfalls, the tier order in both directions).
    * - A4
      - A stretch item that stays short stands on ``signoff/pending`` for good and blocks every release.
