@@ -31,3 +31,28 @@ Every binding row holds at every crossing corner on nominal devices. The offset 
 fs_hot is not one of the yield row's corners, but a block that yields 0.825 there is short of the row's 0.90. The case stands as a listed miss on the pending list under `lofvf:crossings:sky130` until the replica headroom at hot, fast PMOS corners is reworked.
 
 fs_hot has since become a corner of `signoff/fvf_sky130.toml`, with its own yield row. On the layout extracted with wire resistance, `signoff sim signoff/fvf_sky130.toml BENCH --corner fs_hot` gave an offset of -21.8 mV, gain 0.952, rout 269 ohm, bandwidth 16.9 MHz, sr_rise 7.3 and sr_fall 15.7 V/us, and a start-up error of 21.8 mV, and the mismatch bench with 40 samples passed 32 (0.80, offset sigma 5.45 mV). On the schematic it passed 30 of 40 (0.75). The saturation check puts M2C at fs_hot 66 mV into its linear region, which is where the offset comes from.
+
+## On the sized layout
+
+The same crossings were run again on the extracted netlist of the layout of the sizing of `lofvf size` (run size_sky130_seed7_200, `make schematic netlist layout`), with `signoff sim runs/crossings_sky130.toml dc`, `ac` and `slew`, each over every corner of that configuration, which adds fifteen of these corners to the configuration's nine (fs_hot is one of the nine). Wire resistance is extracted with the capacitance (`parasitics = "rc"`), which the first-cut runs above did not have.
+
+| corner | definition | gain | rout (ohm) | bw (MHz) | peaking (dB) | sr_rise (V/us) | sr_fall (V/us) | settle (mV) | iq (uA) | offset (mV) | input range (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_nom | ss, 1.8 V, -40 C, high R and C | 0.964 | 155 | 21.5 | 0.03 | 11.1 | 18.7 | 0.007 | 67.7 | 3.8 | 38.1 |
+| ss_hot_nom | ss, 1.8 V, 125 C, high R and C | 0.968 | 253 | 15.4 | 0.07 | 8.6 | 12.9 | 0.004 | 71.1 | 0.2 | 35.8 |
+| ff_hot_nom | ff, 1.8 V, 125 C, low R and C | 0.965 | 292 | 13.5 | 0.11 | 7.6 | 11.4 | 0.004 | 73.9 | -5.7 | 36.1 |
+| ff_cold_low | ff, 1.6 V, -40 C, low R and C | 0.949 | 218 | 17.9 | 0.06 | 9.0 | 15.2 | 0.011 | 68.6 | 5.4 | 30.8 |
+| tt_hot | tt, 1.6 V, 125 C | 0.952 | 293 | 13.9 | 0.07 | 7.3 | 11.1 | 0.023 | 70.8 | 2.9 | 27.9 |
+| tt_cold | tt, 1.6 V, -40 C | 0.951 | 177 | 19.5 | 0.04 | 9.7 | 16.5 | 0.015 | 67.2 | 7.3 | 30.7 |
+| ss_hot_lowrc | ss, 1.6 V, 125 C, low R and C | 0.949 | 282 | 12.3 | 0.14 | 6.8 | 10.1 | 0.027 | 69.6 | 5.1 | 27.5 |
+| ff_hot_highrc | ff, 1.6 V, 125 C, high R and C | 0.954 | 299 | 15.0 | 0.03 | 7.8 | 11.9 | 0.017 | 72.3 | -0.3 | 28.2 |
+| ss_cold_lowrc | ss, 1.6 V, -40 C, low R and C | 0.947 | 155 | 18.1 | 0.08 | 9.4 | 15.5 | 0.004 | 65.7 | 10.1 | 30.0 |
+| ff_cold_highrc | ff, 1.8 V, -40 C, high R and C | 0.964 | 203 | 21.3 | 0.09 | 10.8 | 18.7 | 0.003 | 70.6 | -0.3 | 38.9 |
+| sf_hot | sf, 1.6 V, 125 C | 0.962 | 239 | 15.0 | 0.09 | 8.2 | 12.5 | 0.029 | 69.5 | 6.0 | 31.6 |
+| sf_cold | sf, 1.6 V, -40 C | 0.954 | 127 | 21.8 | 0.02 | 10.7 | 19.1 | 0.068 | 65.4 | 9.6 | 30.7 |
+| fs_hot | fs, 1.6 V, 125 C | 0.920 | 375 | 12.4 | 0.03 | 6.1 | 9.5 | 0.020 | 73.0 | -5.6 | 23.4 |
+| fs_cold | fs, 1.6 V, -40 C | 0.932 | 253 | 17.6 | 0.03 | 8.2 | 14.0 | 0.004 | 68.8 | 5.3 | 26.7 |
+| sf_nom_highrc | sf, 1.8 V, 27 C, high R and C | 0.969 | 180 | 19.7 | 0.12 | 10.4 | 17.3 | 0.003 | 69.2 | 3.0 | 40.2 |
+| fs_nom_lowrc | fs, 1.8 V, 27 C, low R and C | 0.958 | 265 | 14.5 | 0.09 | 7.9 | 12.2 | 0.003 | 72.1 | -4.1 | 34.0 |
+
+Every binding row holds at every crossing corner on nominal devices. The least margins are the gain (0.920 at fs_hot), rout (375 ohm at fs_hot), sr_rise (6.09 V/us at fs_hot) and bw (12.3 MHz at ss_hot_lowrc). The offset stays within -5.7 to +10.1 mV, and at fs_hot it is -5.6 mV where the first cut had -21.4 mV. The mismatch bench at fs_hot gives 40 of 40 passing samples after extraction in `signoff run signoff/fvf_sky130.toml` (row yield_fs_hot); it was not run at the other crossings. The input range, a stretch row, runs from 23.4 % (fs_hot) to 40.2 % against 50 %.
