@@ -330,6 +330,15 @@ From `signoff run signoff/fvf_sky130.toml` on the sized layout (`make schematic 
 
 Against the schematic, extraction lowers the peaking from as much as 1.29 dB (ss_cold) to under 0.1 dB, and the slew at fs_hot by about a quarter on each edge (sr_rise 6.09 against 8.33 V/us, sr_fall 9.48 against 13.24 V/us); which parasitic does it was not traced. The gain at fs_hot falls from 0.925 to 0.920, against the 0.90 limit.
 
+### Known limits of the sized design
+
+- M2 and M2C stay 0.2 and 36 mV short of their saturation margin at fs_hot, a corner the configuration adds to the lock's eight; no size within the spec's bounds closes it (runs/replica_headroom_sky130.md). Every row holds there, and 40 of 40 mismatch samples pass after extraction.
+- The input range is 23.4 to 40.2 % of the supply over the configuration's corners and the crossings, against the stretch row's 50 %, and the bounding box 10960 um2 against 2500 um2.
+- The crossed cascode row draws M6 (32 fingers), M5C (12) and M8 (30) with centres 0.145 um apart, so that row is not in common centroid; the pair and the sinks are.
+- M5C at twice its length is still a fault that no row or check catches.
+- No hand calculation of every row has been worked for the sized design.
+- The objective of the sizing (iq or area) never acted in this run, because the stretch items at fs_hot never held; the iq rose from 61.9 to 72.3 uA at its worst corner against the hand-sized first cut, within the 80 uA limit.
+
 ## Known limits of the first cut
 
 - The input range is 30 to 42 % of the supply against the stretch row's 50 %. Below mid-input the replica sink and M6 run out of headroom, and above it M9.
