@@ -170,6 +170,7 @@ def main(argv=None):
     parser.add_argument("--kit", default=kits.DEFAULT)
     parser.add_argument("--netlist")
     parser.add_argument("--roles")
+    parser.add_argument("--corner", action="append")
     parser.add_argument("--folder", default="build/held")
     args = parser.parse_args(argv)
 
@@ -179,12 +180,9 @@ def main(argv=None):
         limits = read_limits(args.roles or f"design/{short}/roles.toml")
         if not limits:
             raise HeldError("the roles file holds no [inversion] or [window] device")
-        loaded = config.load(args.configuration)
-        options = config.spice_options(loaded)
-        results = [
-            (corner.name, measure(short, corner, netlist, limits, Path(args.folder) / corner.name, options))
-            for corner in config.corners(loaded)
-        ]
+        results = saturation.each_corner(args.configuration, args.corner,
+                                         lambda corner, options: measure(short, corner, netlist, limits,
+                                                                         Path(args.folder) / corner.name, options))
     except (kits.KitError, config.ConfigError, HeldError, saturation.SaturationError, ngspice.NgspiceError,
             OSError) as error:
         print(f"held: {' '.join(str(error).split())}", file=sys.stderr)

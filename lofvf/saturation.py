@@ -161,6 +161,16 @@ def measure(short, corner, netlist, roles, folder, options=""):
     return parse((folder / "ngspice.log").read_text(errors="replace"), devices, roles)
 
 
+def each_corner(configuration, names, measure_at):
+    """(corner, result) of measure_at(corner, options) at each corner of a configuration, or at the named ones."""
+    loaded = config.load(configuration)
+    options = config.spice_options(loaded)
+    corners = [corner for corner in config.corners(loaded) if not names or corner.name in names]
+    if names and len(corners) != len(set(names)):
+        raise config.ConfigError(f"unknown corner among {', '.join(names)}")
+    return [(corner.name, measure_at(corner, options)) for corner in corners]
+
+
 def table(results):
     lines = [f"{'corner':<8} {'device':<6} {'role':<9} {'VDS':>8} {'VDSsat':>8} {'needed':>8} {'margin':>8}"]
     for corner, margins in results:
@@ -186,15 +196,9 @@ def main(argv=None):
         short = kits.short(args.kit)
         netlist = args.netlist or f"build/netlist/{short}/fvf_follower.spice"
         roles = read_roles(args.roles or f"design/{short}/roles.toml")
-        loaded = config.load(args.configuration)
-        options = config.spice_options(loaded)
-        corners = [corner for corner in config.corners(loaded) if not args.corner or corner.name in args.corner]
-        if args.corner and len(corners) != len(set(args.corner)):
-            raise config.ConfigError(f"unknown corner among {', '.join(args.corner)}")
-        results = [
-            (corner.name, measure(short, corner, netlist, roles, Path(args.folder) / corner.name, options))
-            for corner in corners
-        ]
+        results = each_corner(args.configuration, args.corner,
+                              lambda corner, options: measure(short, corner, netlist, roles,
+                                                              Path(args.folder) / corner.name, options))
     except (kits.KitError, config.ConfigError, SaturationError, ngspice.NgspiceError, OSError) as error:
         print(f"saturation: {' '.join(str(error).split())}", file=sys.stderr)
         return 2

@@ -156,3 +156,13 @@ def test_command_prints_both_devices_at_every_corner(tmp_path, capsys):
 def test_command_refuses_nokit(capsys):
     assert held.main([str(ROOT / "signoff" / "fvf_sky130.toml"), "--kit", "nokit"]) == 2
     assert capsys.readouterr().err.startswith("held: ")
+
+
+def test_command_takes_the_named_corners_and_refuses_an_unknown_one(tmp_path, capsys):
+    arguments = [str(ROOT / "signoff" / "fvf_sky130.toml"), "--kit", "sky130", "--netlist", str(netlist()),
+                 "--roles", str(ROLES), "--folder", str(tmp_path)]
+    assert held.main(arguments + ["--corner", "ff_hot"]) == 0
+    out = capsys.readouterr().out
+    assert re.search(r"^ff_hot\s+MR\s+window", out, re.MULTILINE) and not re.search(r"^tt\s", out, re.MULTILINE)
+    assert held.main(arguments + ["--corner", "nocorner"]) == 2
+    assert "unknown corner" in capsys.readouterr().err
