@@ -68,6 +68,13 @@ def solve_seconds(evaluation):
     return total
 
 
+def mismatch_bench_name(estimator):
+    names = list(estimator.evaluator.benches)
+    if len(names) != 1:
+        raise BenchError(f"the mismatch estimator runs {len(names)} benches, not one")
+    return names[0]
+
+
 def timed(function, *arguments, **keywords):
     started = time.perf_counter()
     result = function(*arguments, **keywords)
@@ -108,10 +115,14 @@ def measure(loaded_spec, configuration, netlist, folder, jobs, seed, scipy_cap, 
         result["benches loaded"], _ = timed(loaded.evaluate, parameters)
         result["constraints loaded"], _ = timed(constraints, loaded_spec.sizes(values))
 
-        decks = fresh_decks(loaded, parameters, corners, folder / "fresh")
-        mismatch_bench = constraints.estimator.evaluator
-        decks += fresh_decks(mismatch_bench, parameters, list(constraints.estimator.rows), folder / "fresh_mismatch")
-        result["benches fresh"] = run_fresh(decks, loaded.short, jobs)
+        # the benches alone either way, so that the two costs cover the same simulations
+        result["benches fresh"] = run_fresh(fresh_decks(loaded, parameters, corners, folder / "fresh"), loaded.short,
+                                            jobs)
+        estimator = constraints.estimator
+        rows = list(estimator.rows)
+        result["mismatch loaded"], _ = timed(estimator.evaluator.evaluate, parameters, rows, [mismatch_bench_name(estimator)])
+        result["mismatch fresh"] = run_fresh(fresh_decks(estimator.evaluator, parameters, rows,
+                                                         folder / "fresh_mismatch"), loaded.short, jobs)
 
         result["by corners"] = []
         for count in sorted({1, min(3, len(corners)), len(corners)}):
@@ -161,12 +172,15 @@ def record(path, command, result, scipy_cap, optuna_cap, target):
         f"| loaded evaluator, a candidate: benches, role checks and mismatch estimate | {result['loaded']:.2f} |",
         f"| loaded evaluator, the benches alone | {result['benches loaded']:.2f} |",
         f"| the role checks and mismatch estimate alone | {result['constraints loaded']:.2f} |",
-        f"| a fresh ngspice process per simulation: the benches and the mismatch bench | {result['benches fresh']:.2f} |",
+        f"| a fresh ngspice process per simulation: the benches | {result['benches fresh']:.2f} |",
+        f"| loaded evaluator, the mismatch bench at the yield corners | {result['mismatch loaded']:.2f} |",
+        f"| a fresh ngspice process per simulation: the mismatch bench | {result['mismatch fresh']:.2f} |",
         f"| solve time of the benches' .control sections, summed | {result['solve']:.2f} |",
         f"| that sum over {jobs} simulations at once, the floor | {result['solve'] / jobs:.2f} |",
         "",
         f"A fresh process per simulation costs {result['benches fresh'] / result['benches loaded']:.2f} times the "
-        f"loaded evaluator's benches, which in turn cost {result['benches loaded'] / (result['solve'] / jobs):.2f} "
+        f"loaded evaluator on the benches and {result['mismatch fresh'] / result['mismatch loaded']:.2f} times it on "
+        f"the mismatch bench; the loaded benches cost {result['benches loaded'] / (result['solve'] / jobs):.2f} "
         "times the floor. The role checks run their operating points in fresh processes either way.",
         "",
         "## Growth",

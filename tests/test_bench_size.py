@@ -54,13 +54,14 @@ def test_failed_fresh_run_fails(tmp_path):
 
 def test_record_gives_the_ratios(tmp_path):
     result = {"corners": ["tt", "ss"], "jobs": 2, "load": 1.0, "load end": 2.0, "first load": 20.0, "loaded": 10.0,
-              "benches loaded": 6.0, "constraints loaded": 4.0, "benches fresh": 18.0, "solve": 8.0,
+              "benches loaded": 6.0, "constraints loaded": 4.0, "benches fresh": 18.0, "solve": 8.0, "mismatch loaded": 2.0, "mismatch fresh": 5.0,
               "by corners": [(1, 3.5), (2, 6.0)], "by jobs": [(1, 11.0), (2, 6.0)],
               "scipy": (54, 80, 0.038), "optuna": (None, 100, -0.2), "scipy seconds": 800.0, "optuna seconds": 1000.0}
     path = tmp_path / "bench.md"
     bench_size.record(path, "python -m lofvf.bench_size case", result, 80, 100, 0.0)
     text = path.read_text()
-    # 18 s fresh over 6 s loaded, and 6 s loaded over 8 s of solves on 2 simulations at once
-    assert "costs 3.00 times the loaded evaluator's benches, which in turn cost 1.50 times the floor" in text
+    # 18 s fresh over 6 s loaded, 5 s over 2 s on the mismatch bench, and 6 s loaded over 8 s of solves on 2 at once
+    assert ("costs 3.00 times the loaded evaluator on the benches and 2.50 times it on the mismatch bench; "
+            "the loaded benches cost 1.50 times the floor") in text
     assert "| SciPy Nelder-Mead | 54 | 80 | +0.038 | 800 |" in text
     assert "| Optuna TPE | not within 100 | 100 | -0.200 | 1000 |" in text
