@@ -52,16 +52,18 @@ def run_size(args, short):
             raise spec.SpecError("--workers and --storage belong to --optimizer optuna")
         if args.objective is not None:
             loaded.objective = args.objective
+        loaded.stretch = args.stretch
         configuration_path = f"signoff/fvf_{short}.toml"
         configuration = config.load(configuration_path)
         tables = hand.tables(loaded)
         netlist = f"build/netlist/{short}/fvf_follower.spice"
         kind = "" if args.optimizer == "scipy" else f"_{args.optimizer}"
         kind += "" if loaded.objective == "iq" else f"_{loaded.objective}"
+        kind += "" if loaded.stretch == "rank" else "_stretchprinted"
         run_name = f"size_{short}{kind}_seed{args.seed}_{args.evaluations}"
         settings = size.Settings(args.seed, args.evaluations, args.jobs, Path(args.folder), run_name, args.optimizer,
                                  args.workers, Path(args.storage) if args.storage else None, Path(configuration_path),
-                                 loaded.objective)
+                                 loaded.objective, loaded.stretch)
 
         def start(spec_loaded, configuration_loaded):
             return hand.start(spec_loaded, tables, configuration_loaded, folder=Path(args.folder) / "hand")
@@ -179,6 +181,9 @@ def parser():
     size.add_argument("--jobs", type=int, default=2, help="simulations at once, per worker (default 2)")
     size.add_argument("--objective", choices=["iq", "area"],
                       help="what to lower once every item holds, in place of the spec's objective")
+    size.add_argument("--stretch", choices=["rank", "print"], default="rank",
+                      help="rank (default): the stretch items rank after the binding items and before the objective; "
+                           "print: they are judged and printed, and the objective acts once the binding items hold")
     size.add_argument("--optimizer", choices=["scipy", "optuna"], default="scipy",
                       help="SciPy's Nelder-Mead (default) or an Optuna TPE study")
     size.add_argument("--workers", type=int, default=1,

@@ -26,6 +26,7 @@ class Settings:
     storage: Path | None = None
     configuration: Path | None = None
     objective: str = "iq"
+    stretch: str = "rank"
 
     @property
     def study_path(self):
@@ -89,6 +90,7 @@ def area(figures, parameters):
 
 # each objective with the value that a cost of 1 stands for
 OBJECTIVES = {"iq": (iq, 80.0), "area": (area, 1e4)}
+STRETCH = ("rank", "print")
 
 
 class Constraints:
@@ -138,7 +140,9 @@ def candidate_problem(spec, configuration, netlist, folder, jobs, root="."):
                                   folder / "saturation", limits, stretch, jobs)
         constraints = Constraints(check, estimator, spec.margins.get("yield", 0.0))
         objective, scale = OBJECTIVES[spec.objective]
-        yield sizing.Problem(spec, evaluator, table, objective, scale, constraints=constraints), evaluator, constraints
+        problem = sizing.Problem(spec, evaluator, table, objective, scale, constraints=constraints,
+                                 rank_stretch=spec.stretch == "rank")
+        yield problem, evaluator, constraints
 
 
 def size(spec, configuration, netlist, settings, start, root="."):
@@ -151,12 +155,14 @@ def size(spec, configuration, netlist, settings, start, root="."):
     space = sizing.Space(spec.variables())
     if spec.objective not in OBJECTIVES:
         raise StageError(f"the objective {spec.objective} is not one of {', '.join(OBJECTIVES)}")
+    if spec.stretch not in STRETCH:
+        raise StageError(f"the stretch items' weight {spec.stretch} is not one of {', '.join(STRETCH)}")
     if settings.optimizer not in ("scipy", "optuna"):
         raise StageError(f"the optimizer {settings.optimizer} is not one of scipy and optuna")
     if settings.optimizer == "optuna":
         # a garbled or foreign storage is refused before anything runs
         study.opened(settings.study_path, settings.workers, spec.kit, spec.path, settings.seed, settings.evaluations,
-                     space, spec.objective)
+                     space, spec.objective_key)
 
     began = time.perf_counter()
     values, predicted = start(spec, configuration)
@@ -207,18 +213,18 @@ def optimise(spec, settings, space, problem, first, netlist, root):
     arguments = (spec.kit, spec.path, settings.seed, settings.evaluations)
     if settings.workers == 1:
         records = [study.work(problem, space, path, 1, 0, spec.kit, spec.path, settings.seed, settings.evaluations,
-                              known=[first], report=study.progress(0), objective=spec.objective)]
+                              known=[first], report=study.progress(0), objective=spec.objective_key)]
     else:
         if settings.configuration is None:
             raise StageError("several workers need the configuration's path")
-        study.prepare(path, settings.workers, *arguments, space, [first], spec.objective)
+        study.prepare(path, settings.workers, *arguments, space, [first], spec.objective_key)
         context = multiprocessing.get_context("spawn")
         processes = []
         for index in range(settings.workers):
             folder = Path(settings.folder) / f"worker{index}"
             job = (str(spec.path), spec.kit, str(settings.configuration), str(netlist), str(folder), settings.jobs,
                    str(Path(root).resolve()), str(path), settings.workers, index, settings.seed, settings.evaluations,
-                   spec.objective)
+                   spec.objective, spec.stretch)
             process = context.Process(target=study_worker, args=(job,))
             process.start()
             processes.append((process, folder))
@@ -229,7 +235,7 @@ def optimise(spec, settings, space, problem, first, netlist, root):
                 raise StageError(f"study worker {folder.name} ended with status {process.exitcode}; "
                                  f"start the same command again to resume the study")
             records.append(study.read_record(folder / "worker.json"))
-    finished, states, best = study.summary(path, settings.workers, *arguments, space, spec.objective)
+    finished, states, best = study.summary(path, settings.workers, *arguments, space, spec.objective_key)
     if best is None:
         raise StageError(f"the study in {path} has no finished trial")
     if finished != settings.evaluations:
@@ -241,15 +247,17 @@ def optimise(spec, settings, space, problem, first, netlist, root):
 
 def study_worker(job):
     """One spawned worker of the study, with its own simulators in its own folder."""
-    spec_path, kit, configuration_path, netlist, folder, jobs, root, path, workers, index, seed, cap, objective = job
+    (spec_path, kit, configuration_path, netlist, folder, jobs, root, path, workers, index, seed, cap, objective,
+     stretch) = job
     from lofvf import spec as spec_module
 
     loaded = spec_module.load(spec_path, kit, root)
     loaded.objective = objective
+    loaded.stretch = stretch
     configuration = config.load(configuration_path, root)
     with candidate_problem(loaded, configuration, netlist, folder, jobs, root) as (problem, _, _):
         record = study.work(problem, sizing.Space(loaded.variables()), path, workers, index, kit, spec_path, seed, cap,
-                            report=study.progress(index), objective=objective)
+                            report=study.progress(index), objective=loaded.objective_key)
     study.write_record(Path(folder) / "worker.json", record)
 
 
@@ -285,7 +293,9 @@ def record(path, run, command, own_parameters, best_parameters, cores):
         + f" seed {run.settings.seed} and {run.count} of its {run.settings.evaluations} evaluations, with "
         f"{run.settings.jobs} simulations at once"
         + ("" if run.settings.optimizer == "scipy" else " per worker")
-        + f" on a machine of {cores} cores. Once every binding and stretch item held, it lowered the objective, "
+        + f" on a machine of {cores} cores. Once every binding"
+        + (" and stretch" if run.settings.stretch == "rank" else "")
+        + " item held, it lowered the objective, "
         + ("the quiescent current at its worst corner." if run.settings.objective == "iq" else
            "the summed W L of the transistors and C1."),
         "",
@@ -328,8 +338,11 @@ def record(path, run, command, own_parameters, best_parameters, cores):
         "",
         "## Stretch items",
         "",
-        "Role margins at a corner that the lock does not give, and stretch yield rows, weigh only once every binding "
-        "item is met, and they decide nothing about write-back.",
+        ("Role margins at a corner that the lock does not give, and stretch yield rows, weigh only once every binding "
+         "item is met, and they decide nothing about write-back." if run.settings.stretch == "rank" else
+         "Role margins at a corner that the lock does not give, and stretch yield rows, were judged and are printed "
+         "here, but with `--stretch print` they did not weigh in the refinement, and they decide nothing about "
+         "write-back."),
         "",
         "| item | corner | value | margin |",
         "|---|---|---|---|",

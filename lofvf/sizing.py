@@ -63,8 +63,9 @@ def stretch_standing(judged):
 class Problem:
     """One candidate from variable values to a cost, through the spec, an evaluator and the rows."""
 
-    def __init__(self, spec, evaluator, table, objective, scale, corners=None, constraints=None):
+    def __init__(self, spec, evaluator, table, objective, scale, corners=None, constraints=None, rank_stretch=True):
         self.spec = spec
+        self.rank_stretch = rank_stretch
         self.evaluator = evaluator
         self.table = table
         self.objective = objective
@@ -91,7 +92,8 @@ class Problem:
         worst = margins.worst(judged)
         stretch = margins.worst_stretch(judged)
         value = self.objective(evaluation.figures, parameters(sizes))
-        return Outcome(values, worst, value, cost(worst.margin, value, self.scale, stretch_standing(judged)),
+        standing = stretch_standing(judged) if self.rank_stretch else None
+        return Outcome(values, worst, value, cost(worst.margin, value, self.scale, standing),
                        judged, stretch=stretch, figures=evaluation.figures)
 
 

@@ -99,6 +99,13 @@ class Spec:
     rows: dict
     corners: list
     locked: tuple = ()
+    # rank: the stretch items rank before the objective; print: they are judged and printed but leave the cost alone
+    stretch: str = "rank"
+
+    @property
+    def objective_key(self):
+        """The objective as a study keeps it, with the stretch items' weight where they leave the cost alone."""
+        return self.objective if self.stretch == "rank" else f"{self.objective}, stretch printed"
 
     def group(self, device):
         for group in self.groups:

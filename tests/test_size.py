@@ -140,6 +140,24 @@ def test_workers_and_storage_belong_to_optuna(tmp_path):
     assert result.returncode == 2 and "belong to --optimizer optuna" in result.stderr
 
 
+@pytest.mark.parametrize("weight", ["printed", ""])
+def test_unknown_stretch_weight_is_refused(tmp_path, weight):
+    result = lofvf("size", "specs/fvf_follower.toml", "--kit", "sky130", "--vdd", "1.8", "--vdd-low", "1.6",
+                   "--stretch", weight, "--folder", str(tmp_path / "run"), timeout=600)
+    assert result.returncode == 2 and "--stretch" in result.stderr
+    assert not (tmp_path / "run").exists()
+
+
+def test_unknown_stretch_weight_in_the_spec_is_refused(tmp_path):
+    from lofvf import spec as spec_module
+
+    loaded = spec_module.load("specs/fvf_follower.toml", "sky130", ROOT)
+    loaded.stretch = "nokind"
+    settings = size.Settings(7, 2, 1, tmp_path / "run", "case")
+    with pytest.raises(size.StageError, match="stretch items' weight nokind"):
+        size.size(loaded, config.load("signoff/fvf_sky130.toml", ROOT), "unused.spice", settings, None, ROOT)
+
+
 def test_short_study_of_two_workers_records_both(tmp_path):
     # three finished trials cannot reach every row, so the run ends without write-back
     sizes = tmp_path / "sizes.toml"

@@ -252,6 +252,34 @@ def test_refinement_meets_a_stretch_item_when_it_can():
     assert best.worst.margin >= 0 and best.stretch.margin >= 0
 
 
+@pytest.mark.parametrize("fingers", [8, 9])
+def test_printed_stretch_items_leave_the_cost_to_the_objective(fingers):
+    values = {"pair.fingers": fingers, "pair.length": 2.0}
+    printed = sizing.Problem(Spec(), Evaluator(), ROWS, iq, 80.0, corners=["tt", "ff_hot"],
+                             constraints=StretchConstraint(), rank_stretch=False)(values)
+    ranked = sizing.Problem(Spec(), Evaluator(), ROWS, iq, 80.0, corners=["tt", "ff_hot"],
+                            constraints=StretchConstraint())(values)
+    assert printed.stretch.row == "saturation M2"
+    assert printed.cost == sizing.cost(printed.worst.margin, printed.objective, 80.0)
+    assert printed.cost < 1.0
+    # eight fingers leave the stretch item short, nine meet it
+    assert (ranked.cost == printed.cost) == (fingers == 9)
+
+
+def test_printed_stretch_items_let_the_objective_act():
+    # the stretch item wants more fingers, and the current wants fewer
+    start = {"pair.fingers": 12, "pair.length": 2.0}
+    printed = sizing.Problem(Spec(), Evaluator(), ROWS, iq, 80.0, corners=["tt", "ff_hot"],
+                             constraints=StretchConstraint(), rank_stretch=False)
+    ranked = sizing.Problem(Spec(), Evaluator(), ROWS, iq, 80.0, corners=["tt", "ff_hot"],
+                            constraints=StretchConstraint())
+    best_printed, _ = sizing.refine(printed, sizing.Space(VARIABLES), start, seed=7, evaluations=40)
+    best_ranked, _ = sizing.refine(ranked, sizing.Space(VARIABLES), start, seed=7, evaluations=40)
+    assert best_printed.worst.margin >= 0 and best_ranked.stretch.margin >= 0
+    assert best_printed.objective < best_ranked.objective
+    assert best_printed.stretch.margin < 0
+
+
 def test_first_steps_move_one_variable_each_within_the_cube():
     space = sizing.Space(VARIABLES)
     centre = space.point({"pair.fingers": 16, "pair.length": 1.0})

@@ -201,6 +201,18 @@ def test_study_with_other_settings_is_not_resumed(tmp_path, change):
                      settings["objective"])
 
 
+def test_study_with_printed_stretch_items_is_not_resumed_with_ranked_ones(tmp_path):
+    from lofvf.spec import Spec
+
+    ranked = Spec("spec.toml", "sky130", "iq", {}, [], {}, [])
+    printed = Spec("spec.toml", "sky130", "iq", {}, [], {}, [], stretch="print")
+    assert ranked.objective_key == "iq" and printed.objective_key != ranked.objective_key
+    path = tmp_path / "study.db"
+    worker(path, 1, 0, cap=1)
+    with pytest.raises(StudyError, match="another objective"):
+        study.opened(path, 1, "sky130", "spec.toml", 7, 1, SPACE, printed.objective_key)
+
+
 def test_study_of_another_name_is_foreign(tmp_path):
     path = tmp_path / "study.db"
     optuna = study.optuna()
