@@ -146,6 +146,16 @@ def test_resized_layout(tmp_path):
     assert segment_count(layout) == 14
 
 
+def test_unsettled_pitches_refused(tmp_path, monkeypatch):
+    # the resized cascode band settles on its second trial placement
+    monkeypatch.setattr(sky130, "PITCH_ROUNDS", 1)
+    gds = tmp_path / "fvf_follower.gds"
+    message = "rows cascode_upper and cascode_lower find no common tile pitches, the limit is 1 trial placements"
+    with pytest.raises(LayoutError, match=message):
+        build("sky130", RESIZED, str(gds))
+    assert not gds.exists()
+
+
 # common centroid in the drawn GDS
 
 CENTROID_GROUPS = {"pair": ("M1", "M2"), "cascode": ("M6", "M5C", "M8"), "sink": ("M4", "M5", "M7", "M11", "M12")}
@@ -185,33 +195,21 @@ def unit_centres(netlist, layout):
     return centres
 
 
-CROSSED_LANES = (
-    "the lower cascode row widens its tiles to keep its stubs clear of the upper row's, "
-    "so M6, M5C and M8 of the resized case centre at 25.15, 23.43 and 21.33 um"
-)
-
-
-SIZED_LANES = (
-    "listed miss: on the sizes of lofvf size (M6 in 32 fingers, M8 in 30, M5C in 12) the crossed cascode row "
-    "centres M6 at 32.93 um and M5C and M8 at 32.785 um"
-)
-
 # the netlist of the committed schematic, which carries the sizes of lofvf size
 SIZED = os.path.join(os.path.dirname(HERE), "build", "netlist", "sky130", "fvf_follower.spice")
 
 
-def centroid_case(netlist, name, group, reason=None):
-    marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
-    return pytest.param(netlist, group, id=f"{name}-{group}", marks=marks)
+def centroid_case(netlist, name, group):
+    return pytest.param(netlist, group, id=f"{name}-{group}")
 
 
 @pytest.mark.parametrize("netlist, group", [
     *(centroid_case(FIRST_CUT, "first_cut", group) for group in CENTROID_GROUPS),
     centroid_case(RESIZED, "resized", "pair"),
-    centroid_case(RESIZED, "resized", "cascode", CROSSED_LANES),
+    centroid_case(RESIZED, "resized", "cascode"),
     centroid_case(RESIZED, "resized", "sink"),
     centroid_case(SIZED, "sized", "pair"),
-    centroid_case(SIZED, "sized", "cascode", SIZED_LANES),
+    centroid_case(SIZED, "sized", "cascode"),
     centroid_case(SIZED, "sized", "sink"),
 ])
 def test_units_share_their_centroid(tmp_path, netlist, group):

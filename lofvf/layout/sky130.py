@@ -103,6 +103,9 @@ TRACK = 0.30
 TRACK_PITCH = 0.46
 CAP_LEAD = 0.60
 
+# trial placements that a crossed band may take to find tile pitches common to its two rows
+PITCH_ROUNDS = 20
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -165,6 +168,7 @@ class Row:
     units: list
     gap: float
     guard: bool = False
+    crossed: int = 0
     tiles: list = field(default_factory=list)
 
 
@@ -351,8 +355,9 @@ def plan(devices, resistors):
     cascode_upper, cascode_lower = crossed([devices[name] for name in CASCODE_ROWS])
     sink_upper, sink_lower = crossed([devices[name] for name in SINK_ROWS])
 
+    # the leading tiles of a crossed row, dummies included, mirror those of the other row
     def nmos(name, units):
-        return Row(name, dummied(units, NMOS_DUMMY_NET) + extras(name), NMOS_GAP)
+        return Row(name, dummied(units, NMOS_DUMMY_NET) + extras(name), NMOS_GAP, crossed=len(units) + 2)
 
     # each band is a row above and a row below one shared routing channel
     return [
@@ -450,6 +455,14 @@ class Canvas:
         self.top.shapes(self.index["met3.label"]).insert(self.db.Text(text, round(snap(x) / dbu), round(snap(y) / dbu)))
 
 
+class Sketch:
+    # trial placements draw nothing
+    def box(self, *args, **options):
+        pass
+
+    cut = place = label = box
+
+
 def boxes(db, layout, cell, pair):
     region = db.Region(cell.begin_shapes_rec(layout.layer(*pair))).merged()
     dbu = layout.dbu
@@ -460,7 +473,7 @@ def bounds(items):
     return (min(b[0] for b in items), min(b[1] for b in items), max(b[2] for b in items), max(b[3] for b in items))
 
 
-def lanes(tile, dx, nets, blocked):
+def lanes(tile, dx, nets, blocked, edge):
     # stubs pushed past the tile's edge by blocked lanes widen the tile
     xs = []
     x = tile.left + dx + TILE_MARGIN + STUB_PITCH / 2
@@ -469,7 +482,7 @@ def lanes(tile, dx, nets, blocked):
             x = snap(x + 10 * GRID)
         xs.append(x)
         x = snap(x + STUB_PITCH)
-    right = max(tile.right + dx, snap(xs[-1] + STUB_PITCH / 2 + TILE_MARGIN))
+    right = max(edge, snap(xs[-1] + STUB_PITCH / 2 + TILE_MARGIN))
     return xs, right
 
 
@@ -484,6 +497,13 @@ class Tile:
 
     def offset(self, x0, y0):
         return snap(x0 - self.left), snap(y0 - self.bottom)
+
+    def fit(self, x0, slot, align):
+        # a tile in a slot wider than itself stands at one end, so that mirrored slots keep their centres
+        spare = snap(slot - self.width) if slot else 0.0
+        if align == "right":
+            return snap(x0 + spare), snap(x0 + spare + self.width)
+        return x0, snap(x0 + self.width + spare)
 
 
 class MosTile(Tile):
@@ -532,8 +552,9 @@ class MosTile(Tile):
         self.bottom = self.frame[1] if self.inside else self.bars["b"] - BAR / 2
         self.top = max(self.frame[3], self.bars["g"] + BAR / 2)
 
-    def draw(self, canvas, x0, y0, blocked=None):
-        dx, dy = self.offset(x0, y0)
+    def draw(self, canvas, x0, y0, blocked=None, slot=None, align="left"):
+        left, edge = self.fit(x0, slot, align)
+        dx, dy = self.offset(left, y0)
         canvas.place(self.cell, dx, dy)
 
         # gate strap
@@ -555,7 +576,7 @@ class MosTile(Tile):
                 canvas.box("met1", x - width / 2 + dx, strip[1] + 0.1 + dy, x + width / 2 + dx, bar - BAR / 2 + dy)
             canvas.cut("via1", x + dx, bar + dy)
 
-        xs, right = lanes(self, dx, self.nets, blocked)
+        xs, right = lanes(self, dx, self.nets, blocked, edge)
         for terminal, y in self.bars.items():
             canvas.box("met2", self.left + dx, y - BAR / 2 + dy, right, y + BAR / 2 + dy)
 
@@ -600,8 +621,9 @@ class ResTile(Tile):
         self.bottom = self.frame[1]
         self.top = self.frame[3]
 
-    def draw(self, canvas, x0, y0, blocked=None):
-        dx, dy = self.offset(x0, y0)
+    def draw(self, canvas, x0, y0, blocked=None, slot=None, align="left"):
+        left, edge = self.fit(x0, slot, align)
+        dx, dy = self.offset(left, y0)
 
         # segments turned a quarter to run along the row
         canvas.place(self.cell, dx, dy, rotation=1)
@@ -629,7 +651,7 @@ class ResTile(Tile):
             canvas.cut("via1", x + dx, y + dy)
 
         stubs = []
-        xs, right = lanes(self, dx, self.nets, blocked)
+        xs, right = lanes(self, dx, self.nets, blocked, edge)
         for net, x in zip(self.nets, xs):
             y = self.levels[net] + dy
             canvas.box("met2", self.left + dx, y - BAR / 2, right, y + BAR / 2)
@@ -795,50 +817,16 @@ def draw(canvas, bands, caps, host, ring):
 
     cursor = 0.0
     levels = {net: [] for net in trunked}
-    for index, ((upper, lower), nets) in enumerate(zip(bands, band_nets)):
+    for index, (band, nets) in enumerate(zip(bands, band_nets)):
         top = cursor
-        if upper.guard:
-            stubs, upper_bottom = place_guarded(canvas, upper, cursor, x0, ring)
-            upper_right = x0 + extent(upper, ring)
-        else:
-            upper_bottom = cursor - max(tile.height for tile in upper.tiles)
-            stubs, upper_right = place(canvas, upper.tiles, x0, upper_bottom, upper.gap)
-        check_stubs(upper, stubs)
-
-        # one track for each net that leaves the band or has several stubs in it
-        above = {stub.net for stub in stubs}
-        below = {net for tile in lower.tiles for net in tile.nets}
-        counts = {net: sum(stub.net == net for stub in stubs) + sum(net in tile.nets for tile in lower.tiles)
-                  for net in nets}
-        if index == host:
-            for cap in caps:
-                for net in (cap.cap.top, cap.cap.bottom):
-                    counts[net] += 1
-        tracked = sorted((net for net in nets if net in trunked or counts[net] > 1),
-                         key=lambda net: (0 if net not in below else 2 if net not in above else 1, net))
-        first = snap(upper_bottom - CHANNEL_GAP - TRACK / 2)
-        tracks = {net: snap(first - number * TRACK_PITCH) for number, net in enumerate(tracked)}
-        floor = min(tracks.values()) - TRACK / 2 if tracks else upper_bottom
-
-        # the lower row reaches up into the channel, clear of the upper row's stubs
-        upper_stubs = [stub for stub in stubs if stub.net in tracks]
-
-        def blocked(net, x):
-            if net not in tracks:
-                return False
-            return any(abs(stub.x - x) < STUB_PITCH - 1e-6 and tracks[stub.net] - tracks[net] - STUB < MET3_SPACE - 1e-6
-                       for stub in upper_stubs)
-
-        lower_bottom = snap(floor - CHANNEL_GAP) - max(tile.height for tile in lower.tiles)
-        lower_stubs, lower_right = place(canvas, lower.tiles, x0, lower_bottom, lower.gap, blocked)
-        check_stubs(lower, lower_stubs)
-        stubs += lower_stubs
-        bottom = lower_bottom
+        hosted = caps if index == host else []
+        slots = pitches(band, nets, trunked, hosted, top, x0, ring)
+        stubs, tracks, right, bottom, _ = place_band(canvas, band, nets, trunked, hosted, top, x0, ring, slots)
 
         # caps at the band's right end, hanging from its top
-        if index == host:
-            left = snap(max(max(upper_right, lower_right) + NMOS_GAP, x0 + full - row_width(caps, NMOS_GAP)))
-            for cap in caps:
+        if hosted:
+            left = snap(max(right + NMOS_GAP, x0 + full - row_width(caps, NMOS_GAP)))
+            for cap in hosted:
                 drawn, right = cap.draw(canvas, left, top - cap.height)
                 stubs += drawn
                 bottom = min(bottom, top - cap.height)
@@ -871,14 +859,81 @@ def extent(row, ring):
     return ring[1] + 2 * RING_HALF if row.guard else row_width(row.tiles, row.gap)
 
 
-def place(canvas, tiles, left, bottom, gap, blocked=None):
+def place_band(canvas, band, nets, trunked, caps, top, x0, ring, slots=()):
+    upper, lower = band
+    if upper.guard:
+        stubs, upper_bottom = place_guarded(canvas, upper, top, x0, ring)
+        upper_right = x0 + extent(upper, ring)
+        upper_edges = []
+    else:
+        upper_bottom = top - max(tile.height for tile in upper.tiles)
+        stubs, upper_edges = spans(canvas, upper.tiles, x0, upper_bottom, upper.gap, slots=slots, align="right")
+        upper_right = upper_edges[-1][1]
+    check_stubs(upper, stubs)
+
+    # one track for each net that leaves the band or has several stubs in it
+    above = {stub.net for stub in stubs}
+    below = {net for tile in lower.tiles for net in tile.nets}
+    counts = {net: sum(stub.net == net for stub in stubs) + sum(net in tile.nets for tile in lower.tiles)
+              for net in nets}
+    for cap in caps:
+        for net in (cap.cap.top, cap.cap.bottom):
+            counts[net] += 1
+    tracked = sorted((net for net in nets if net in trunked or counts[net] > 1),
+                     key=lambda net: (0 if net not in below else 2 if net not in above else 1, net))
+    first = snap(upper_bottom - CHANNEL_GAP - TRACK / 2)
+    tracks = {net: snap(first - number * TRACK_PITCH) for number, net in enumerate(tracked)}
+    floor = min(tracks.values()) - TRACK / 2 if tracks else upper_bottom
+
+    # the lower row reaches up into the channel, clear of the upper row's stubs
+    upper_stubs = [stub for stub in stubs if stub.net in tracks]
+
+    def blocked(net, x):
+        if net not in tracks:
+            return False
+        return any(abs(stub.x - x) < STUB_PITCH - 1e-6 and tracks[stub.net] - tracks[net] - STUB < MET3_SPACE - 1e-6
+                   for stub in upper_stubs)
+
+    lower_bottom = snap(floor - CHANNEL_GAP) - max(tile.height for tile in lower.tiles)
+    lower_stubs, lower_edges = spans(canvas, lower.tiles, x0, lower_bottom, lower.gap, blocked, slots[::-1])
+    check_stubs(lower, lower_stubs)
+    right = max(upper_right, lower_edges[-1][1])
+    return stubs + lower_stubs, tracks, right, lower_bottom, (upper_edges, lower_edges)
+
+
+def pitches(band, nets, trunked, caps, top, x0, ring):
+    # the lower row widens a tile wherever its stubs must clear the upper row's, so each pair of
+    # mirrored tiles takes the wider of the two as a common slot until no tile outgrows its slot
+    upper, lower = band
+    count = upper.crossed
+    if not count:
+        return []
+    slots = [tile.width for tile in upper.tiles[:count]]
+    for _ in range(PITCH_ROUNDS):
+        *_, (upper_edges, lower_edges) = place_band(Sketch(), band, nets, trunked, caps, top, x0, ring, slots)
+        drawn = [max(a[1] - a[0], b[1] - b[0]) for a, b in zip(upper_edges[:count], lower_edges[count - 1::-1])]
+        if all(width <= slot + GRID / 2 for width, slot in zip(drawn, slots)):
+            return slots
+        slots = [snap(max(width, slot)) for width, slot in zip(drawn, slots)]
+    raise LayoutError(f"rows {upper.name} and {lower.name} find no common tile pitches, the limit is {PITCH_ROUNDS} trial placements")
+
+
+def spans(canvas, tiles, left, bottom, gap, blocked=None, slots=(), align="left"):
     stubs = []
+    edges = []
     x = left
-    for tile in tiles:
-        drawn, right = tile.draw(canvas, x, bottom, blocked)
+    for index, tile in enumerate(tiles):
+        slot = slots[index] if index < len(slots) else None
+        drawn, right = tile.draw(canvas, x, bottom, blocked, slot, align)
         stubs += drawn
+        edges.append((x, right))
         x = right + gap
-    return stubs, x - gap
+    return stubs, edges
+
+
+def place(canvas, tiles, left, bottom, gap, blocked=None):
+    stubs, edges = spans(canvas, tiles, left, bottom, gap, blocked)
+    return stubs, edges[-1][1]
 
 
 def place_guarded(canvas, row, top, x0, ring):

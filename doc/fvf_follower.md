@@ -334,7 +334,7 @@ Against the schematic, extraction lowers the peaking from as much as 1.29 dB (ss
 
 - M2 and M2C stay 0.2 and 36 mV short of their saturation margin at fs_hot, a corner the configuration adds to the lock's eight; no size within the spec's bounds closes it (runs/replica_headroom_sky130.md). Every row holds there, and 40 of 40 mismatch samples pass after extraction.
 - The input range is 23.4 to 40.2 % of the supply over the configuration's corners and the crossings, against the stretch row's 50 %, and the bounding box 10960 um2 against 2500 um2.
-- The crossed cascode row draws M6 (32 fingers), M5C (12) and M8 (30) with centres 0.145 um apart, so that row is not in common centroid; the pair and the sinks are.
+- In the crossed cascode and sink rows, a lower tile is widened wherever its stubs must step clear of the upper row's, and its mirror in the upper row is widened as far, so M6, M5C and M8 share one centroid as the pair and the sinks do. On the sized design this widens the upper M5C tile by 0.89 um and leaves the bounding box at 10960 um2 (`make netlist layout KIT=sky130`, then `signoff run signoff/fvf_sky130.toml --only drc,lvs`, which passes both). The figures after extraction above were taken before this change and have not been run again.
 - M5C at twice its length is still a fault that no row or check catches.
 - No hand calculation of every row has been worked for the sized design.
 - The objective of the sizing (iq or area) never acted in this run, because the stretch items at fs_hot never held; the iq rose from 61.9 to 72.3 uA at its worst corner against the hand-sized first cut, within the 80 uA limit.
