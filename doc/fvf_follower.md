@@ -281,7 +281,83 @@ Quiescent currents at tt_low, mid-input, from the operating point of `python -m 
 | M9 pull-up, which feeds M1 (9.8), M2 (9.8) and M3 (29.8) | 49.4 |
 | total from vdd | 68.8 |
 
-The dc bench gives 68.8 uA at tt_low on the same netlist (`signoff sim signoff/fvf_sky130.toml dc --schematic --corner tt_low`), and 66.2 (ss_cold) to 72.3 uA (fs_hot) over the corners. No hand calculation of every row has been worked for the sized design yet; the hand figures beside the simulated ones in `runs/size_sky130.md` are those of the hand start, which the refinement moved from.
+The dc bench gives 68.8 uA at tt_low on the same netlist (`signoff sim signoff/fvf_sky130.toml dc --schematic --corner tt_low`), and 66.2 (ss_cold) to 72.3 uA (fs_hot) over the corners. The hand figures beside the simulated ones in `runs/size_sky130.md` are those of the hand start, which the refinement moved from. The section Hand calculations below works every row on the sized design itself.
+
+### Hand calculations
+
+Every row is worked by hand at tt_low (1.6 V, 27 C, in = 1.12 V) and at fs_hot (fs, 1.6 V, 125 C), where the gain keeps the least margin of any row (0.9254 on the schematic against the 0.918 that the sizing held it to). The small-signal values come from the operating point at mid-input of the sized schematic netlist (`make netlist KIT=sky130`), in the deck that `lofvf.saturation.mid_input` writes with the sign-off's model header, `set ngbehavior=hsa` and the sources of the dc bench, printing the drain current, gm, gmbs, gds and the capacitances of every transistor. That deck puts the output at the dc bench's offset (5.63 and -4.64 mV) and draws its iq (68.81 and 72.27 uA). RZ, RD and C1 come from an ac point of each element alone under the same header. The scripts that printed these values, and the ac, dc and transient runs named below, are not kept. The simulated figures are from `signoff sim signoff/fvf_sky130.toml BENCH --corner C --schematic` with the benches dc, ac, slew and startup at both corners, and mc with `--samples 40` at tt_low.
+
+| quantity | tt_low | fs_hot |
+|---|---|---|
+| gm1, gmb1, gds1 (uS) | 97.7, 23.2, 15.0 | 77.9, 18.5, 13.5 |
+| gm2, gds2 (uS) | 98.3, 13.5 | 76.8, 15.0 |
+| gm1C, gmb1C, gds1C (uS) | 167.4, 40.3, 7.7 | 141.1, 33.4, 13.8 |
+| gm2C, gmb2C, gds2C (uS) | 166.2, 39.8, 4.0 | 134.1, 31.7, 34.6 |
+| gm3, gds3 (uS) | 431.5, 5.7 | 387.8, 5.4 |
+| gm9, gds9 (uS) | 420.7, 11.2 | 342.4, 12.4 |
+| gm4 (uS) | 150.7 | 126.9 |
+| gm6, gmb6, gds6 (uS) | 253.0, 35.7, 5.06 | 200.2, 30.6, 4.21 |
+| gm5, gm12, gds12 (uS) | 73.2, 76.1, 0.47 | 61.9, 64.3, 0.35 |
+| G at g, G5 + gds12 / (1 + gds12 RD) (uS) | 0.489 | 0.365 |
+| conductance of MR, gMR (uS) | 0.54 | 0.96 |
+| I1, I2, I3, I9 (uA) | 9.81, 9.76, 29.79, 49.36 | 9.95, 9.94, 32.63, 52.52 |
+| RZ, RD (kohm) | 38.0, 11.6 | 40.3, 12.3 |
+| CZ, C1 (fF) | 1333, 389 | 1408, 389 |
+| Cvpa, gate of M9 and drain of MR (fF) | 205 | 220 |
+
+G5 is the conductance of the cascoded sink, gds5 gds5C / (gm5C + gmb5C + gds5C + gds5), 23 nS at tt_low and 12 nS at fs_hot.
+
+| row | calculation | hand tt_low | simulated tt_low | hand fs_hot | simulated fs_hot |
+|---|---|---|---|---|---|
+| gain | gmb1 / (gmb1 + gm1 e + gds1 ed + Gx) | 0.9526 | 0.9525 | 0.9256 | 0.9254 |
+| rout (ohm) | 1 / (Gm abs(gm3 + gm9 kpa) abs(Zx)) at 100 kHz | 210 | 211.2 | 347 | 348.7 |
+| bw (MHz) | -3 dB point of (gmb1' / Gm) T / (1 + T) | 24.7 | 21.4 | 18.3 | 15.9 |
+| peaking (dB) | peak of the same over its 1 kHz value | 1.18 | 0.94 | 1.11 | 0.79 |
+| sr_rise (V/us) | above the class-A floor I3 / CL, below the linear edge | 5.96 to 17.9 | 11.38 | 6.53 to 12.9 | 8.33 |
+| sr_fall (V/us) | linear edge, 0.6 x 0.3 V x gain over the 20 to 80 % time of the closed loop | 17.9 | 20.34 | 12.9 | 13.24 |
+| iq (uA) | Iref + I11 (1 + I13/I11 + I9/I11) by the mirror ratios | 70.0 | 68.81 | 70.0 | 72.27 |
+| offset (mV) | ((I1 - I2) - gds1 (VSD1 - VSD2)) / gmb1 | 5.85 | 5.63 | -4.36 | -4.64 |
+| offset sigma (mV) | root sum of squares of sensitivity times threshold sigma | 7.19 | 6.58 | 7.06 | not run |
+| yield | probability of abs(offset) <= 25 mV, offset normal | 0.996 | 1.000 | 0.998 | not run |
+| settle (mV) | gm9 Rdc dvpa exp(-3 us / tau) | 0.069 | 0.106 | 0.050 | 0.053 |
+| startup (mV) | abs(offset), vpa having settled | 5.85 | 5.63 | 4.36 | 4.64 |
+| startup_iq (uA) | iq | 70.0 | 68.81 | 70.0 | 72.27 |
+| input range (%, stretch) | (VSD1C - VDSsat1C + VSD9 - VDSsat9) / vdd | 26.4 | 30.2 | 17.8 | 24.2 |
+
+The gain and rout need the lags of three nodes behind out. The replica gate g lags by e = (vo - vg)/vo, which solves the current balances of M2 and M2C with G at g and with vcp a share gds12 RD / (1 + gds12 RD) = 0.54 % (0.43 % at fs_hot) behind g. It is 0.42 % (0.39 %), close to G/gm2. The drain of M1 lags by ed = (gm1C (e + 0.54 %) + gds1C (1 - vx/vo)) / (gm1C + gmb1C + gds1C) = 4.49 % (8.27 %), because M1C's gds works against x, which the loop holds nearly still (vx/vo = -(gds3 + gds9 + G)/gm3 = -0.040). The current into x that moves M3's gate is Gx = (gds3 + gds9 + G)/(gm3 Rx) = 0.070 uS, with Rx = ro6 (1 + (gm6 + gmb6)/gm4) = 576 kohm (670 kohm).
+
+The gain terms are 0.41, 0.67 and 0.07 uS against gmb1 = 23.2 uS at tt_low, and 0.30, 1.11 and 0.07 uS against 18.5 uS at fs_hot. The term that sets the gain at fs_hot is therefore gds1 ed. M1C keeps only 23 mV of its saturation margin there, so its gds is 13.8 uS, and M1's own gds of 13.5 uS turns the lag of m1d into current. The first cut's form gmb1 / (gmb1 + G) would give 0.979 and 0.981, because it leaves out both lags.
+
+With the input held, out drives a current Gm vo into x, Gm = (gmb1 + gm1 e + gds1 ed0) / (1 + gds1 / (gm1C + gmb1C + gds1C)) = 22.7 uS (18.5 uS), where ed0 is ed with x held (4.34 % and 7.93 %) and the denominator (1.070) is the share of M1's current lost in its own gds. Zx is Rx in parallel with M1C's drain resistance Rup = ro1C + ro1 + (gm1C + gmb1C) ro1C ro1 (1.98 Mohm and 1.09 Mohm), with RZ + 1/(j w CZ) (1.19 Mohm at 100 kHz), and with C1 in series with Cvpa and gMR, so abs(Zx) is 390 kohm (366 kohm) at 100 kHz. A rise of x opens M3 and, through C1, lifts the gate of M9 by kpa = j w C1 / (j w (C1 + Cvpa) + gMR), abs(kpa) = 0.374 (0.238), so that abs(gm3 + gm9 kpa) = 537 uS (425 uS). Without M9's share the hand rout would be 260 ohm, 23 % high.
+
+The loop gain is T = Gm (gm3 + gm9 kpa) Zx / (j w CL + gds3 + gds9), and the gain from in to out is (gmb1' / Gm) T / (1 + T), with gmb1' = gmb1 / 1.070. Above the lead-lag zero, 1/(2 pi RZ CZ) = 3.1 MHz, Zx is RZ in parallel with the capacitance at x, which is C1 in series with Cvpa (134 fF) and 15 fF of the transistors (cdd and cgd of M6, cdd of M1C, cgg of M3). T crosses unity at 15.1 MHz (11.4 MHz) with 57 (60) degrees of phase margin. The bandwidth and peaking in the table are that expression evaluated on a grid of frequencies. The bandwidth comes out 15 % high at both corners and the peaking 26 % and 40 % high. The calculation leaves out the lag of g behind out above 10 MHz, where g falls to 0.90 of out at 20 MHz in an ac run of the operating-point deck, and the drain junctions at x (capbd of M6 and M1C, 45 fF). Taken into the same calculation, the lag of g through the gate-bulk capacitance of M1 lowers the peaking by 0.4 dB (0.3 dB) and raises the bandwidth, and the junctions raise the peaking by 0.4 dB (0.2 dB) and lower the bandwidth by 1.1 MHz (0.4 MHz). With both, the peaking comes within 3 % (16 %) of the simulation and the bandwidth stays 24 % (22 %) high. The rest of the bandwidth difference was not traced.
+
+On a rising step the bulk of M1 rises, M1 sheds current, x falls and M3 turns off, and C1 carries the fall of x onto the gate of M9, which then gives more than its quiescent 49.4 uA. Without that boost the edge runs at the class-A floor (I9 - I1 - I2)/CL = I3/CL. With no current limit the edge would follow the linear step of the closed loop, taken as a second-order response with the hand bandwidth and peaking (damping 0.51, natural frequency 19.5 MHz and 14.5 MHz), which runs from 20 to 80 % in 9.6 ns (12.9 ns). The simulated rise lies between the two at both corners. On a falling step x rises, and M3 sinks what the edge needs (about 100 uA at 20 V/us) with x about 0.12 V above its rest level by the square law (0.124 V in the copy of the slew deck described below), so the fall has no current limit and follows the linear edge. The fall is 12 % faster than the hand value at tt_low. A rise faster than the fall would mean swapped edges.
+
+Once the loop has settled, within RZ CZ = 51 ns (57 ns), the slowest node is vpa, which MR returns to vp. The loop moves x against M9's current error (vx = -(gm9/gm3) vpa), so C1 charges from both ends and the time constant is tau = (Cvpa + C1 (1 + gm9/gm3)) / gMR = 1.81 us (1.00 us). A copy of the slew bench's deck with vpa measured gave 2.25 mV on vpa 1 us after the rising edge and 0.76 mV 3 us after it, a tail of 1.84 us. During an edge x moves by about the overdrive of M3, 2 I3/gm3 = 138 mV (168 mV), for RZ CZ plus the 25 ns of the edge, so MR puts gMR kpa 2 I3/gm3 (RZ CZ + 25 ns) = 3.7 fC (8.4 fC) onto vpa, which over the 973 fF (953 fF) of the time constant is dvpa = 3.8 mV (8.8 mV). At the start of the settle window, 3 us after the edge, 0.72 mV (0.44 mV) of it is left, and M9's current error over the low-frequency output resistance Rdc = 229 ohm (335 ohm) gives the table's figure. The hand value is the same after both edges and leaves out their difference. In the copy of the deck the output sat 0.02 mV from its held level after the rise and 0.106 mV after the fall, which is the bench's figure.
+
+The loop sets I1 equal to the current of M6 and the replica sets I2 equal to I5 + I12. M1 and M2 share gate and source, so out - in is ((I1 - I2) - gds1 (VSD1 - VSD2)) / gmb1 with the currents and drain voltages of the operating point. At tt_low I1 exceeds I2 by 55 nA (+2.4 mV), and VSD1 is 5.4 mV below VSD2 (+3.5 mV). At fs_hot the currents differ by 15 nA (+0.8 mV), but VSD2 is 7.1 mV below VSD1 (-5.2 mV), because M2C is 36 mV short of its margin there. The offset at fs_hot takes its sign from the replica's headroom.
+
+A threshold shift that gives M1 more current at the same terminal voltages moves out down by that current over gmb1 + gm1 e + gds1 ed + Gx = 24.4 uS (20.0 uS at fs_hot). One that adds to the current of M6 moves it up, and one that adds to I2 moves it down. M4 and M6 act on the current of M6 directly, M8 and M7 through the gate of M6, and M7 also through the sinks M5 and M12. The factor k is how far VGS moves per mV of the kit's delvto at a fixed current, 0.85 for the PMOS and 0.98 for the NMOS (run record Mismatch estimate, section Against the kit's own statistical models), and the threshold sigmas are the kit's (same record, section Mismatch of the kit). Every sign agrees with the record's, and the root sum of squares is 7.19 mV at tt_low and 7.06 mV at fs_hot. M3, M9, M5C, the bias devices and the resistors move the output by less than 0.1 mV per mV (or per %) in the record and are left out.
+
+| device | offset per threshold shift by hand | hand at tt_low (mV/mV) | record at tt_low (mV/mV) | threshold sigma (mV) |
+|---|---|---|---|---|
+| M1 | -k gm1 / 24.4 uS | -3.39 | -3.361 | 1.218 |
+| M2 | +k gm2 / 24.4 uS | +3.41 | +3.376 | 1.218 |
+| M8 | +k gm6 gm4 / (gm4 + gm6 + gmb6) / 24.4 uS | +3.47 | +3.692 | 0.630 |
+| M6 | -k gm6 gm4 / (gm4 + gm6 + gmb6) / 24.4 uS | -3.47 | -3.745 | 0.610 |
+| M12 | +k gm12 / 24.4 uS | +3.05 | +3.343 | 0.517 |
+| M5 | +k gm5 / 24.4 uS | +2.93 | +3.156 | 0.517 |
+| M4 | -k gm4 (gm6 + gmb6) / (gm4 + gm6 + gmb6) / 24.4 uS | -3.96 | -4.333 | 0.366 |
+| M7 | +k (gm6 gm4 / (gm4 + gm6 + gmb6) - gm5 - gm12) / 24.4 uS | -2.50 | -2.143 | 0.366 |
+| M1C | -k gds1 / 24.4 uS | -0.52 | -0.434 | 0.909 |
+| M2C | +k gds2 / 24.4 uS | +0.47 | +0.396 | 0.909 |
+
+A mismatch sample passes when abs(offset) <= 25 mV, because gain and rout stay far from their thresholds (0.95 with a spread of 0.0014, and 211 ohm with 10 ohm, in the 40 samples). With the offset normal about 5.85 mV with 7.19 mV, a sample passes with 0.996, so 40 of 40 come out with probability 0.86 and the row's 36 of 40 with more than 0.9999. The mc bench passed 40 of 40 at tt_low, with a mean of 5.86 mV and a standard deviation of 6.58 mV, 12 % below the 7.50 mV of the 300 samples in the record (section Against the mc bench), about one standard error of a 40-sample figure (11 %). The mc bench was not run at fs_hot for this section.
+
+The start-up figures are read 18 us after the supply has reached its level, ten times the time constant of vpa, so the startup row is the offset and startup_iq is iq. The currents of iq follow the mirror ratios of W/L: I11 = 0.622 Iref, I9 = 8.08 I11 and I13 = 0.572 I11 give 70.0 uA at every corner, against 68.8 and 72.3 uA simulated.
+
+Below mid-input M1C leaves saturation first, because x stays at M3's gate voltage while m1d follows out, after VSD1C - VDSsat1C = 145 mV (73 mV). Above it M9 does, after VSD9 - VDSsat9 = 277 mV (212 mV). The hand range is 12 % low at tt_low and 27 % low at fs_hot. A dc sweep of the operating-point deck shows what it leaves out. The slope falls to 0.9 while M1C still has 47 mV (45 mV) over VDSsat, which shortens the lower part, and it stays above 0.9 until M9 is 81 mV (124 mV) into its linear region, which lengthens the upper part by more.
 
 ### Operating points at ff_hot, ss_cold and fs_hot
 
@@ -330,13 +406,42 @@ From `signoff run signoff/fvf_sky130.toml` on the sized layout (`make schematic 
 
 Against the schematic, extraction lowers the peaking from as much as 1.29 dB (ss_cold) to under 0.1 dB, and the slew at fs_hot by about a quarter on each edge (sr_rise 6.09 against 8.33 V/us, sr_fall 9.48 against 13.24 V/us); which parasitic does it was not traced. The gain at fs_hot falls from 0.925 to 0.920, against the 0.90 limit.
 
+### First cut against sized design
+
+The tables below give the figures of both designs after extraction, taken from the tables of the sections Figures after extraction of the first cut and Figures after extraction and from the sentences beside them (yield, settle, start-up and the bounding box). The summed device area is from the table at the head of The sized design. The margin is the distance to the limit as a fraction of the limit, positive when the row holds. The first cut's table has eight corners and no fs_hot, and the sized design's nine, so every worst figure of the sized design at fs_hot has no counterpart in the first cut.
+
+| figure | first cut | sized |
+|---|---|---|
+| iq at its worst corner (uA) | 61.7 (ff_hot) | 73.0 (fs_hot) |
+| summed W L of the transistors and C1 (um2) | 1836 | 1873 |
+| bounding box (um2) | 7601 | 10960 |
+
+| row | limit | first cut, worst corner | margin | sized, worst corner | margin |
+|---|---|---|---|---|---|
+| gain | at least 0.90 | 0.960 (fs) | +0.067 | 0.92 (fs_hot) | +0.022 |
+| rout | at most 500 ohm | 253 (ff_hot) | +0.494 | 375 (fs_hot) | +0.250 |
+| bw | at least 10 MHz | 16.2 (ff_hot) | +0.62 | 12.4 (fs_hot) | +0.24 |
+| peaking | at most 3 dB | 0.77 (ss_hot) | +0.74 | 0.0899 (ff_hot) | +0.970 |
+| sr_rise | at least 5 V/us | 7.3 (ff_hot) | +0.46 | 6.09 (fs_hot) | +0.218 |
+| sr_fall | at least 5 V/us | 16.1 (ff_hot) | +2.22 | 9.48 (fs_hot) | +0.896 |
+| iq | at most 80 uA | 61.7 (ff_hot) | +0.229 | 73.0 (fs_hot) | +0.088 |
+| offset | within 25 mV | 10.0 (ss_cold) | +0.60 | 9.18 (ss_cold) | +0.633 |
+| yield | at least 0.90 | 1.00 (every yield corner) | +0.111 | 0.975 (sf) | +0.083 |
+| settle | at most 5 mV | under 0.02 (every corner) | above +0.996 | 0.0857 (ss_hot) | +0.983 |
+| startup | at most 25 mV | under 10 (every corner) | above +0.60 | 8.45 (ss_cold) | +0.662 |
+| startup_iq | at most 80 uA | not tabulated | | 73.0 (fs_hot) | +0.088 |
+| yield_fs_hot (stretch) | at least 0.90 | not run | | 1.00 (fs_hot) | +0.111 |
+| input range (stretch) | at least 50 % | 30.0 (fs) | -0.40 | 23.5 (fs_hot) | -0.53 |
+| area (stretch) | at most 2500 um2 | 7601 | -2.04 | 10960 | -3.38 |
+
+Over the eight corners that both tables share, the sized design's least gain is 0.931 (fs, +0.034) and its greatest iq 72.3 uA (ff_hot, +0.096).
+
 ### Known limits of the sized design
 
 - M2 and M2C stay 0.2 and 36 mV short of their saturation margin at fs_hot, a corner the configuration adds to the lock's eight; no size within the spec's bounds closes it (runs/replica_headroom_sky130.md). Every row holds there, and 40 of 40 mismatch samples pass after extraction.
 - The input range is 23.4 to 40.2 % of the supply over the configuration's corners and the crossings, against the stretch row's 50 %, and the bounding box 10960 um2 against 2500 um2.
 - The crossed cascode row draws M6 (32 fingers), M5C (12) and M8 (30) with centres 0.145 um apart, so that row is not in common centroid; the pair and the sinks are.
 - M5C at twice its length is still a fault that no row or check catches.
-- No hand calculation of every row has been worked for the sized design.
 - The objective of the sizing (iq or area) never acted in this run, because the stretch items at fs_hot never held; the iq rose from 61.9 to 72.3 uA at its worst corner against the hand-sized first cut, within the 80 uA limit.
 
 ## Known limits of the first cut
