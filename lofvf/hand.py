@@ -473,7 +473,7 @@ def start(spec, tables, configuration, pelgrom=None, folder="build/hand"):
     pelgrom = dict(PELGROM.get(spec.kit, {}), **(pelgrom or {}))
     configuration, corners, params, rows = settings(configuration)
     needed = {"M1", "M2", "M1C", "M2C", "M3", "M4", "M5", "M5C", "M6", "M7", "M8", "M9", "M10", "M11", "M12",
-              "M13", "M14", "MR", "CZ", "RD", "RZ", "C1"}
+              "M13", "M14", "M15", "M16", "MR", "CZ", "RD", "RZ", "C1"}
     held = set(spec.kinds())
     if held != needed:
         raise HandError(f"the hand start knows the follower's devices, and the spec differs in {', '.join(sorted(held ^ needed))}")
@@ -520,7 +520,8 @@ def work(d, pelgrom):
     budget = 1 / gain_least - 1
     d.note(f"gain budget: 1/{gain_least:.3f} - 1 = {budget:.4f} of gmb1, half to gds1 and half to gds12 + G5")
 
-    # pair: L from gds1/gmb1, area from the offset budget, the cascodes and RD from the replica's headroom at ff_hot
+    # pair: L from gds1/gmb1, area from the offset budget, the cascodes and the level shift from the replica's
+    # headroom at ff_hot; M2C is a diode on vcp, so VSD2 = VSG2 + I15 RD - VSG2C
     pair = d.table("M1")
     cascode_table = d.table("M2C")
     vsd1, vsd2c = 0.3, 0.2
@@ -548,20 +549,18 @@ def work(d, pelgrom):
             vdsat2c_fast = d.vdsat_at("M2C", cascode["vdsat"], FAST)
             vsg2_fast = d.vgs_at("M2", two["vgs"], FAST)
             vdsat2_fast = d.vdsat_at("M2", two["vdsat"], FAST)
-            # RD gives M2C its margin, or splits a shortfall evenly between M2 and M2C
-            drop_c = vsg2c_fast - vdsat2c_fast - CASCODE_HEADROOM - HEADROOM
-            drop_even = (2 * vsg2c_fast - vdsat2c_fast - CASCODE_HEADROOM - vsg2_fast + vdsat2_fast) / 2
-            rd = min(max(min(drop_c, drop_even) / i12, rd_least), rd_most)
-            vsd2c_fast = vsg2c_fast - rd * i12
-            short_c = vsd2c_fast - vdsat2c_fast - CASCODE_HEADROOM - HEADROOM
-            short_2 = vsg2_fast - vsd2c_fast - vdsat2_fast - HEADROOM
+            # the least shift that gives M2 its margin at ff_hot, within what RD can carry
+            i15 = shift_current(pair, i2, m1.fingers, two["vgs"], length1, vsd1)
+            rd = min(max((vsg2c_fast + vdsat2_fast + HEADROOM - vsg2_fast) / i15, rd_least), rd_most)
+            short_c = vsg2c_fast - vdsat2c_fast - CASCODE_HEADROOM - HEADROOM
+            short_2 = vsg2_fast + rd * i15 - vsg2c_fast - vdsat2_fast - HEADROOM
             margin = min(short_c, short_2)
             if best is None or margin > best[0] + 1e-9:
-                best = (margin, gm_id_c, length_c, rd, cascode)
-        margin, gm_id_c, length_c, rd, cascode = best
+                best = (margin, gm_id_c, length_c, rd, cascode, i15)
+        margin, gm_id_c, length_c, rd, cascode, i15 = best
         vsg2, vsg2c = two["vgs"], cascode["vgs"]
-        vsd2c = vsg2c - rd * i12
-        vsd1 = vsg2 - vsd2c
+        vsd2c = vsg2c
+        vsd1 = vsg2 + rd * i15 - vsd2c
     m2 = d.copy("M2", "M1", i2, vsd1, 0.0)
     gmb1 = m1.gmb
     fitted = "with their margins" if margin >= 0 else f"{-1000 * margin:.0f} mV short of their margins, the least shortfall found"
@@ -571,22 +570,24 @@ def work(d, pelgrom):
            f"and runs at {m1.gm_id:.1f} /V")
     d.note(f"cascodes: gm/ID = {gm_id_c:g} /V and RD chosen for the replica at ff_hot, where VSG2 is "
            f"{d.vgs_at('M2', vsg2, FAST):.3f} V: M2 and M2C are {fitted}")
+    m15 = d.place("M15", i15, length1, d.least_fingers("M15"), vsg2, 0.0, gm_id)
+    d.note(f"level shift: M15, one finger of M2 at VSD = VSG2, carries I15 = {i15 * 1e6:.2f} uA, so g sits "
+           f"I15 RD = {1e3 * i15 * rd:.0f} mV above vcp")
 
     # cascodes on the pair's current, bulks on out
     m1c = d.size("M1C", i1, gm_id_c, length_c, vsd2c, -vsd1)
     m2c = d.copy("M2C", "M1C", i2, vsd2c, -vsd1)
     rd_length = (rd - d.kit.ohm_offset) / d.kit.ohm_per_um
-    d.note(f"RD = (VSG2C at ff_hot - VDSsat2C - {1000 * (CASCODE_HEADROOM + HEADROOM):.0f} mV) / I12 = {rd / 1e3:.1f} kohm; "
-           f"VSD1 = VSD2 = VSG2 - VSD2C = {vsd1:.3f} V at tt")
+    d.note(f"RD = (VSG2C + VDSsat2 + {1000 * HEADROOM:.0f} mV - VSG2, at ff_hot) / I15 = {rd / 1e3:.1f} kohm; "
+           f"VSD1 = VSD2 = VSG2 + I15 RD - VSG2C = {vsd1:.3f} V at tt")
 
     # sinks: L from gds12/gmb1, gm/ID from M12's VDS at ss_cold, area from the offset budget
-    vcp = out - vsg2 - rd * i12
-    vcp_slow = out - d.vgs_at("M2", vsg2, SLOW) - rd * i12
-    g_slow = out - d.vgs_at("M2", vsg2, SLOW)
+    vcp = out - vsg2 - rd * i15
+    vcp_slow = out - d.vgs_at("M2", vsg2, SLOW) - rd * i15
     sink_cascode = d.table("M5C")
     gm_id5c = d.cascode_gm_id("M5C", 1.0, 0.4, -0.2)
     vdsat5c = per_finger(sink_cascode, gm_id5c, 1.0, 0.4, -0.2)["vdsat"]
-    n5 = min(vcp_slow, g_slow - d.vdsat_at("M5C", vdsat5c, SLOW) - CASCODE_HEADROOM - 2 * HEADROOM)
+    n5 = vcp_slow - d.vdsat_at("M5C", vdsat5c, SLOW) - CASCODE_HEADROOM - 2 * HEADROOM
     sink = d.table("M12")
     shunt = d.table("M3")
     sink_gm_id = None
@@ -622,6 +623,13 @@ def work(d, pelgrom):
     m5 = d.size("M5", i5, sink_gm_id, length_s, n5, 0.0, area=area_s)
     for device, current in (("M12", i12), ("M4", i1), ("M7", ibias)):
         d.copy(device, "M5", current, vcp if device == "M12" else base["vgs"], 0.0)
+    # M16 is one finger of the sinks' width, its length scaled from theirs to carry I15
+    per_sink_finger = i5 / m5.fingers
+    low16, high16 = d.length_bounds("M16")
+    length16 = min(max(round(m5.length * per_sink_finger / i15, 2), low16), high16)
+    d.place("M16", i15, length16, d.least_fingers("M16"), vcp, 0.0, sink_gm_id)
+    d.note(f"M16: one finger of the sinks at L = {m5.length:g} um x {1e6 * per_sink_finger:.2f} / {1e6 * i15:.2f} uA = "
+           f"{length16:g} um takes I15 out of vcp")
     d.note(f"sinks: gm/ID = {sink_gm_id:g} /V, the lowest with M12 and M5 saturated at ss_cold (VDS {vcp_slow:.3f} and {n5:.3f} V) and room "
            f"for M6 over M4 under the highest gm/ID of M3; L from gds12/gmb1 <= {budget / 2:.4f} gives {length_s:g} um; M7's error reaches M1 and M2 alike "
            f"and is left out, so M4, M5 and M12 need W L >= {area_s:.0f} um2 per unit of M5 (A = {1e3 * a_sink:.3f} mV um); "
@@ -763,7 +771,7 @@ def work(d, pelgrom):
     # sink cascode and the vbn diode
     vds5 = n5
     length5c = d.intrinsic_length("M5C", gm_id5c, 0.4, -vds5)
-    m5c = d.size("M5C", i5, gm_id5c, length5c, out - vsg2 - vds5, -vds5)
+    m5c = d.size("M5C", i5, gm_id5c, length5c, vcp - vds5, -vds5)
     vbn = vds5 + m5c.values["vgs"]
     fourteen = d.table("M14")
 
@@ -782,7 +790,8 @@ def work(d, pelgrom):
     d.note(f"replica sink cascode: gm/ID = {gm_id5c:g} /V, so vbn = VDS5 + VGS5C = {vbn:.3f} V with VDS5 = {vds5:.3f} V, at most VDS12 and with M5C saturated at ss_cold; "
            f"M14 and M13 take {i13 * 1e6:.2f} uA at one finger, so their lengths set it")
 
-    for device in ("M1", "M2", "M1C", "M2C", "M3", "M4", "M5", "M5C", "M6", "M7", "M8", "M9", "M10", "M11", "M12", "M13", "M14"):
+    for device in ("M1", "M2", "M1C", "M2C", "M3", "M4", "M5", "M5C", "M6", "M7", "M8", "M9", "M10", "M11", "M12", "M13", "M14",
+                   "M15", "M16"):
         d.set_transistor(device)
     d.values["rd.length"] = round(min(max(rd_length, spec.group("RD").length[0]), spec.group("RD").length[1]), 1)
     d.values["rz.length"] = rz_length
@@ -795,7 +804,7 @@ def work(d, pelgrom):
     d.note("MR at its longest length, for the most resistance on its one finger")
 
     # predictions at the design corner
-    gds12 = d.devices["M12"].gds
+    gds12 = d.devices["M12"].gds + d.devices["M16"].gds
     g5 = d.devices["M5"].gds * m5c.gds / (m5c.gm + m5c.gmb + m5c.gds + d.devices["M5"].gds)
     gain = gmb1 / (gmb1 + gds12 + g5)
     rise = (i9 - i2) / cload
@@ -818,6 +827,11 @@ def work(d, pelgrom):
                                                 f"against {OFFSET_SIGMA * 1e3:.1f} mV total"),
     ]
     return snapped(spec, d.values), Hand(predicted, d.working, d.devices)
+
+
+def shift_current(table, current, fingers, vgs, length, vds):
+    """A finger of M2 with its drain on its gate: M2's current per finger, raised from VSD2 to VSD = VSG2."""
+    return current / fingers * at_vgs(table, vgs, length, vgs, 0.0)["id"] / at_vgs(table, vgs, length, vds, 0.0)["id"]
 
 
 def snapped(spec, raw):

@@ -83,6 +83,8 @@ class Group:
     units: dict = field(default_factory=dict)
     overdrive: float | None = None
     resistance: tuple | None = None
+    # the shared group whose length variable this group takes, in place of its own
+    length_of: str | None = None
 
     @property
     def kind(self):
@@ -127,7 +129,8 @@ class Spec:
             for scope in scopes:
                 if group.kind == "transistor":
                     found.append(Variable(f"{scope}.fingers", *group.fingers, 1))
-                    found.append(Variable(f"{scope}.length", *group.length, LENGTH_STEP))
+                    if group.length_of is None:
+                        found.append(Variable(f"{scope}.length", *group.length, LENGTH_STEP))
                 elif group.kind == "resistor":
                     found.append(Variable(f"{scope}.length", *group.length, passive(self.kit, group, group.devices[0]).step))
                 else:
@@ -156,7 +159,8 @@ class Spec:
                 scope = group.name if group.shared else f"{group.name}.{device}"
                 if group.kind == "transistor":
                     fingers = int(values[f"{scope}.fingers"]) * group.units[device] * group.ratio.get(device, 1)
-                    sizes[device] = {"W": fingers * group.finger_width, "L": values[f"{scope}.length"], "nf": fingers}
+                    length = values[f"{group.length_of or scope}.length"]
+                    sizes[device] = {"W": fingers * group.finger_width, "L": length, "nf": fingers}
                 elif group.kind == "resistor":
                     sizes[device] = {"L": values[f"{scope}.length"]}
                 else:
@@ -297,7 +301,10 @@ def resolve(path, data, short):
                 fail(path, f"{where} needs a finger_width in um")
             group.finger_width = float(width)
             group.fingers = bounds(path, where, table.get("fingers"), "fingers", whole=True)
-            group.length = bounds(path, where, table.get("length"), "length")
+            if isinstance(table.get("length"), str):
+                group.length_of = table["length"]
+            else:
+                group.length = bounds(path, where, table.get("length"), "length")
             units = table.get("units")
             if units is not None and (not isinstance(units, int) or isinstance(units, bool) or units < 1):
                 fail(path, f"{where} has units = {units!r}, not a whole number from 1")
@@ -313,7 +320,25 @@ def resolve(path, data, short):
     repeated = sorted({device for device in named if named.count(device) > 1})
     if repeated:
         fail(path, f"{repeated[0]} is in two groups on {short}")
+    tie_lengths(path, groups, short)
     return groups
+
+
+def tie_lengths(path, groups, short):
+    """A group whose length names another group takes that group's length variable and bounds."""
+    by_name = {group.name: group for group in groups}
+    for group in groups:
+        if group.length_of is None:
+            continue
+        where = f"group {group.name} on {short}"
+        other = by_name.get(group.length_of)
+        if other is None or other.kind != "transistor":
+            fail(path, f"{where} takes the length of {group.length_of}, which is no transistor group")
+        if other.length_of is not None:
+            fail(path, f"{where} takes the length of {other.name}, which takes its own from {other.length_of}")
+        if not other.shared:
+            fail(path, f"{where} takes the length of {other.name}, whose devices have a length each")
+        group.length = other.length
 
 
 def held(path, where, group, table):

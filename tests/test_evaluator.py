@@ -75,8 +75,8 @@ def test_sizes_of_each_device_kind():
 def test_every_device_of_the_follower_is_sized():
     _, sizes = evaluator.parametrise(NETLIST)
     devices = {size.device for size in sizes}
-    assert {"m1", "m2", "m3", "m9", "mr", "cz", "rd", "rz", "c1"} <= devices
-    assert len(devices) == 22
+    assert {"m1", "m2", "m3", "m9", "m15", "m16", "mr", "cz", "rd", "rz", "c1"} <= devices
+    assert len(devices) == 24
 
 
 def test_device_without_width_is_refused():

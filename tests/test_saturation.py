@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "saturation"
 NETLIST = ROOT / "build" / "netlist" / "sky130" / "fvf_follower.spice"
 ROLES = ROOT / "design" / "sky130" / "roles.toml"
+FIRST_CUT_ROLES = ROOT / "tests" / "cases" / "saturation" / "roles_first_cut.toml"
 CONFIGURATION = config.load(ROOT / "signoff" / "fvf_sky130.toml", root=ROOT)
 CORNERS = config.corners(CONFIGURATION)
 OPTIONS = config.spice_options(CONFIGURATION)
@@ -147,12 +148,9 @@ def test_figures_against_the_operating_point(tmp_path):
 
 # the follower at every corner
 
-# the replica diode needs VSG2 to hold M2 and M2C saturated; the sizing of lofvf size holds both at ff_hot,
-# and at fs_hot no size within the spec's bounds does (runs/replica_headroom_sky130.md)
-MISSES = {
-    ("fs_hot", "M2"): "M2 at fs_hot: VDS 0.199 V against VDSsat 0.199 V",
-    ("fs_hot", "M2C"): "M2C at fs_hot: VDS 0.111 V against VDSsat 0.098 V plus 50 mV",
-}
+# the replica closes on vcp a level shift below g, which holds M2 and M2C saturated at fs_hot as well;
+# a case that falls short goes here with its figures
+MISSES = {}
 
 
 def held_devices():
@@ -182,7 +180,7 @@ def test_saturated_at_mid_input(corner, device, factory):
 
 def test_first_cut_falls_short_only_at_ff_hot(tmp_path):
     # S1 of the sizing review expected M2C alone; M2 is 7 mV short there as well
-    roles = saturation.read_roles(ROLES)
+    roles = saturation.read_roles(FIRST_CUT_ROLES)
     first_cut = ROOT / "tests" / "cases" / "fvf_follower_sky130_first_cut.spice"
     locked = config.corners(config.load(ROOT / "signoff" / "fvf_sky130.limits.toml", root=ROOT))
     short = set()

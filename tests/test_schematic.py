@@ -128,15 +128,23 @@ def test_devices(netlist):
         assert float(params["L"]) == pytest.approx(length), card_name
 
 
+# the level shift moves the drains of M2C and M5C from g to vcp and adds M15 and M16
+LEVEL_SHIFT = {"XM2C": ("vcp", "vcp", "m2d", "out"), "XM5C": ("vcp", "vbn", "n5", "vss")}
+LEVEL_SHIFT_DEVICES = {"XM15", "XM16"}
+
+
 def test_first_cut_table(tmp_path):
-    # the device table without sizes.toml types out the hand-sized first cut
+    # the device table without sizes.toml types out the hand-sized first cut with the level shift added
     target = tmp_path / "first_cut.sch"
     subprocess.run([sys.executable, str(SCRIPT), str(target)], check=True, timeout=60)
     _, ports, devices = parse_subckt(netlisted(target, tmp_path))
     _, first_ports, first_devices = parse_subckt(FIRST_CUT.read_text())
     assert ports == first_ports
-    assert sorted(devices) == sorted(first_devices)
+    assert sorted(devices) == sorted(set(first_devices) | LEVEL_SHIFT_DEVICES)
+    for card_name in LEVEL_SHIFT_DEVICES:
+        assert devices[card_name][0][2] in ("out", "vss"), card_name
     for card_name, (nets, model, params) in first_devices.items():
+        nets = list(LEVEL_SHIFT.get(card_name, nets))
         found_nets, found_model, found_params = devices[card_name]
         assert found_nets == nets, card_name
         assert found_model == model, card_name

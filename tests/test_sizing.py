@@ -155,6 +155,10 @@ NETLIST = ROOT / "build" / "netlist" / "sky130" / "fvf_follower.spice"
 FIRST_CUT = ROOT / "tests" / "cases" / "fvf_follower_sky130_first_cut.spice"
 
 
+# the first cut has no level shift, so its roles lack M15 and M16
+FIRST_CUT_ROLES = Path(__file__).resolve().parent / "cases" / "saturation" / "roles_first_cut.toml"
+
+
 def parametrised(tmp_path, netlist=FIRST_CUT):
     if not netlist.is_file():
         raise AssertionError(f"{netlist} is not there; run make netlist KIT=sky130")
@@ -187,7 +191,7 @@ def test_saturation_margins_of_a_candidate(tmp_path):
     path, defaults = parametrised(tmp_path)
     configuration = config.load(ROOT / "signoff" / "fvf_sky130.toml", root=ROOT)
     ff_hot = config.corner(configuration, "ff_hot")
-    roles = saturation.read_roles(ROOT / "design" / "sky130" / "roles.toml")
+    roles = saturation.read_roles(FIRST_CUT_ROLES)
     check = sizing.Saturation("sky130", path, defaults, roles, [ff_hot], config.spice_options(configuration), tmp_path / "run")
     judged = {item.row: item for item in check({})}
     # M2C: 156 mV against 146 mV plus 50 mV, so 40 mV short of 196 mV
@@ -300,8 +304,8 @@ def test_role_margins_at_a_stretch_corner_are_stretch_items(tmp_path):
     path, defaults = parametrised(tmp_path)
     configuration = config.load(ROOT / "signoff" / "fvf_sky130.toml", root=ROOT)
     corners = [config.corner(configuration, "tt_low"), config.corner(configuration, "fs_hot")]
-    roles = saturation.read_roles(ROOT / "design" / "sky130" / "roles.toml")
-    limits = held.read_limits(ROOT / "design" / "sky130" / "roles.toml")
+    roles = saturation.read_roles(FIRST_CUT_ROLES)
+    limits = held.read_limits(FIRST_CUT_ROLES)
     check = sizing.Saturation("sky130", path, defaults, roles, corners, config.spice_options(configuration),
                               tmp_path / "run", limits, stretch=["fs_hot"])
     judged = check({})

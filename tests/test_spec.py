@@ -201,6 +201,29 @@ def test_sizes_of_one_point():
         loaded.sizes(values)
 
 
+def test_m15_takes_the_pair_length():
+    loaded = spec.load(SPEC, "sky130", ROOT)
+    names = [variable.name for variable in loaded.variables()]
+    assert "shift_source.fingers" in names and "shift_source.length" not in names
+    values = {variable.name: variable.low for variable in loaded.variables()}
+    for length in (0.5, 2.0):
+        sizes = loaded.sizes({**values, "pair.length": length})
+        assert sizes["M15"] == {"W": 5.0, "L": length, "nf": 1}
+        assert sizes["M1"]["L"] == length
+
+
+@pytest.mark.parametrize("target, match", [
+    ("nogroup", "takes the length of nogroup, which is no transistor group"),
+    ("rd", "takes the length of rd, which is no transistor group"),
+    ("bias", "takes the length of bias, whose devices have a length each"),
+    ("shift_source", "takes the length of shift_source, which takes its own from pair"),
+])
+def test_length_of_another_group_is_refused_where_it_cannot_be_taken(target, match):
+    data = spec.parse(SPEC)
+    data["sky130"]["shift_sink"]["length"] = target
+    refused(data, match)
+
+
 def test_every_length_step_of_the_resistor_splits_into_segments():
     for step in range(10, 701):
         piece, count = sky130.segments(step / 10)

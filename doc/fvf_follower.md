@@ -14,20 +14,23 @@
 
 ## Topology
 
-The sizes in this table are those of the hand-sized first cut.
+The table gives the nets of the committed design, with the level shift in the replica, and the sizes of the hand-sized first cut. The first cut had no M15 and M16, and the drains of M2C and M5C sat on g, with RD carrying the current of M12.
 
-| device | model | W/L (um) x fingers | drain, gate, source, bulk | function |
+| device | model | W/L (um) x fingers, first cut | drain, gate, source, bulk | function |
 |---|---|---|---|---|
 | M1 | pfet_01v8_lvt | 80/2 x 16 | m1d, g, out, in | bulk-driven input |
 | M2 | pfet_01v8_lvt | 80/2 x 16 | m2d, g, out, out | replica of M1 |
-| M1C, M2C | pfet_01v8_lvt | 40/1 x 8 | x or g, vcp, m1d or m2d, out | matched cascodes on one gate; the replica diode closes through M2C |
-| RD | res_high_po_0p35 | L = 33 (31 kohm) | g to vcp | cascode gate one IR drop below g |
-| M12 | nfet_01v8_lvt | 20/4 x 4 | vcp, n7, vss | 5 uA through RD |
+| M1C | pfet_01v8_lvt | 40/1 x 8 | x, vcp, m1d, out | cascode of M1 |
+| M2C | pfet_01v8_lvt | 40/1 x 8 | vcp, vcp, m2d, out | cascode of M2, a diode on vcp that closes the replica |
+| M15 | pfet_01v8_lvt | 5/2 x 1 (not in the first cut) | g, g, out, out | one finger of M2 with its drain on g, source of the level shift |
+| RD | res_high_po_0p35 | L = 33 (31 kohm) | g to vcp | level shift I15 RD between g and vcp |
+| M16 | nfet_01v8_lvt | 5/4 x 1 (not in the first cut) | vcp, n7, vss | takes I15 back out of vcp |
+| M12 | nfet_01v8_lvt | 20/4 x 4 | vcp, n7, vss | 5 uA of the replica current |
 | M3 | nfet_01v8 | 10/0.5 x 2 | out, x, vss | shunt device |
 | M6 | nfet_01v8_lvt | 80/2 x 16 | x, ibias, n4 | common gate over M4 |
 | M4 | nfet_01v8_lvt | 41.6/4 x 8 | n4, n4, vss | diode that defines Rx with M6 |
 | M8, M7 | nfet_01v8_lvt | 80/2 x 16, 40/4 x 8 | reference stack carrying ibias | bias of M6 and of every sink |
-| M5C, M5 | nfet_01v8_lvt | 40/2 x 8, 20/4 x 4 | g, vbn, n5 and n5, n7, vss | cascoded replica sink, 5 uA |
+| M5C, M5 | nfet_01v8_lvt | 40/2 x 8, 20/4 x 4 | vcp, vbn, n5 and n5, n7, vss | cascoded replica sink, 5 uA |
 | M14, M13 | nfet/pfet_01v8_lvt | 1/4, 2.5/1 | vbn diode fed from vp | low cascode bias vbn of M5C |
 | M10, M11 | pfet/nfet_01v8_lvt | 5/1, 20/4 x 4 | vp diode and its sink | bias of the pull-up |
 | M9 | pfet_01v8_lvt | 40/1 x 8 | out, vpa, vdd | class-AB pull-up |
@@ -37,7 +40,7 @@ The sizes in this table are those of the hand-sized first cut.
 
 M1 carries the current of the M6/M4 stack, which is a copy of the reference. The replica M2 carries the sum of M5 and M12, both mirrored from M7 at the same current density as M1. With equal current, gate and source, M1 can only carry the same current as M2 when its bulk sits at its source, so out follows in. M5 is mirrored from the reference M7 and not from M4, so the replica current does not depend on the current of M1 and no positive feedback loop closes through the replica.
 
-The cascode gate vcp is taken from g through RD. Because g follows out, vcp follows out too, and the drain-source voltage of M1 and M2 is held constant at about VSG2 + RD x I12 - VSG1C. This bootstraps the output conductance of M1 out of the gain, and keeps VSD1 equal to VSD2 as long as M2C is saturated.
+The replica closes on vcp, the common gate of the cascodes M1C and M2C, and the gate g of M1 and M2 sits a level shift I15 RD above it. M15 shares gate, source and bulk with M2, so it carries a share of the replica current that tracks M2's, and that current leaves g through RD alone. M16, a copy of the sinks, takes it back out of vcp, so M2 keeps I5 + I12 while I15 equals I16. Because g follows out, vcp follows out too, and the source-drain voltage of M1 and M2 is held at VSG2 + I15 RD - VSG2C. This bootstraps the output conductance of M1 out of the gain and keeps VSD1 equal to VSD2. M2C is a diode and cannot leave saturation, and M2 keeps its VDSsat wherever VSG2 + I15 RD exceeds VSG2C + VDSsat2. In the first cut the replica closed on g and vcp sat one drop of RD below it, so VSD2 + VSD2C was VSG2 alone, which at the fast-PMOS hot corners (0.24 V at fs_hot) could not hold both M2 and M2C saturated (runs/replica_headroom_sky130.md).
 
 M6 is a common-gate stage over the diode M4, so the node x that drives M3 sees Rx = ro6 (1 + (gm6 + gmb6) / gm4), a value that tracks the corners. Shorting M6 leaves about 1/gm4 at x. M4 is drawn 4 % wider than M7 to return the current that the finite Rx loses between the reference drain voltage (ibias) and x.
 
