@@ -43,6 +43,14 @@ ROLES = {
 }
 TERMINALS = ("d", "g", "s", "b")
 
+# the replica's level shift: M15 feeds g from the output, RD drops its current onto vcp and M16 sinks it
+LEVEL_SHIFT = {
+    "M2C": (PFET_LVT, ("vcp", "vcp", "m2d", "out")),
+    "M5C": (NFET_LVT, ("vcp", "vbn", "n5", "vss")),
+    "M15": (PFET_LVT, ("g", "g", "out", "out")),
+    "M16": (NFET_LVT, ("vcp", "n7", "vss", "vss")),
+}
+
 # two ends and the body of each poly resistor
 RESISTOR_ROLES = {
     "RD": ("g", "vcp", "vss"),
@@ -55,8 +63,12 @@ PMOS_ROW = ("M1C", "M2C", "MR", "M10", "M13", "M9", "CZ")
 CASCODE_ROWS = ("M6", "M5C", "M8")
 SINK_ROWS = ("M4", "M5", "M7", "M11", "M12")
 
-# unmatched devices past the end dummies
-ROW_EXTRAS = {"cascode_upper": ("M3", "RD"), "cascode_lower": ("RZ",), "sink_upper": ("M14",)}
+# one unit at the centre of the pair row, and a sink that joins the crossed rows when it can be halved
+PAIR_CENTRE = ("M15",)
+SINK_JOINS = ("M16",)
+
+# unmatched devices past the end dummies, a joining sink with an odd finger count included
+ROW_EXTRAS = {"cascode_upper": ("M3", "RD"), "cascode_lower": ("RZ",), "sink_upper": ("M14",), "sink_lower": ("M16",)}
 PAIR_DUMMY_NET = "out"
 NMOS_DUMMY_NET = "vss"
 
@@ -132,6 +144,7 @@ class Unit:
     l: float
     nf: int
     nets: dict
+    device: str = ""
 
     @property
     def cell(self):
@@ -196,6 +209,11 @@ def read_devices(path):
     if sorted(port.lower() for port in ports) != sorted(PORTS):
         raise LayoutError(f"{path}: {CELL} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
 
+    # a netlist with either device of the level shift is held to that topology
+    roles = dict(ROLES)
+    if any(card.name.upper() in LEVEL_SHIFT and card.name.upper() not in ROLES for card in cards):
+        roles.update(LEVEL_SHIFT)
+
     devices = {}
     resistors = {}
     caps = []
@@ -219,7 +237,7 @@ def read_devices(path):
             continue
         if model not in MODEL_TAGS:
             raise LayoutError(f"{where}: {card.name} uses unknown model {card.model}")
-        role = ROLES.get(card.name.upper())
+        role = roles.get(card.name.upper())
         if role is None:
             raise LayoutError(f"{where}: {card.name} is no device of the follower")
         if model != role[0]:
@@ -241,10 +259,10 @@ def read_devices(path):
             raise LayoutError(f"{where}: {card.name} appears twice")
         devices[name] = Device(name, model, w * count, l, int(nf) * count, dict(zip(TERMINALS, nets)))
 
-    missing = sorted(set(ROLES) - set(devices)) + sorted(set(RESISTOR_ROLES) - set(resistors))
+    missing = sorted(set(roles) - set(devices)) + sorted(set(RESISTOR_ROLES) - set(resistors))
     if missing:
         raise LayoutError(f"{path}: {CELL} lacks {' '.join(missing)}")
-    known = {net for _, nets in ROLES.values() for net in nets}
+    known = {net for _, nets in roles.values() for net in nets}
     known.update(net for nets in RESISTOR_ROLES.values() for net in nets)
     for cap in caps:
         for net in (cap.top, cap.bottom):
@@ -304,7 +322,9 @@ def check_size(device, path):
 
 
 def units(name):
-    # the pair is split in two for ABBA, and the cascode and sink rows cross each device's halves
+    # the pair is split in two for ABBA, and the cascode and sink rows cross each device's halves.
+    # M15 and M16 count as one unit, so that one or two fingers can be sized; the sink rows take
+    # M16's halves only when its count is even.
     if name in PAIR_ROW + CASCODE_ROWS + SINK_ROWS:
         return 2
     return 1
@@ -312,25 +332,23 @@ def units(name):
 
 def unit(device, nf=None):
     # magic draws a finger's width on a 10 nm grid
-    return Unit(device.model, round(device.w / device.nf, 2), snap(device.l), nf or device.nf, dict(device.nets))
+    return Unit(device.model, round(device.w / device.nf, 2), snap(device.l), nf or device.nf, dict(device.nets), device.name)
 
 
 def dummy(neighbour, net):
     return Unit(neighbour.model, neighbour.fw, neighbour.l, 1, {terminal: net for terminal in TERMINALS})
 
 
-def centroid(devices, split_all=False):
-    left, middle, right = [], [], []
+def centroid(devices, centre=()):
+    # halves mirrored about the row's centre, where each centre device stands whole
+    left, right = [], []
     for device in devices:
-        if device.nf % 2 == 0:
-            half = device.nf // 2
-            left.append(unit(device, half))
-            right.insert(0, unit(device, half))
-        elif split_all:
+        if device.nf % 2:
             raise LayoutError(f"{device.name} needs an even finger count to split into two units, it has {device.nf}")
-        else:
-            middle.append(unit(device))
-    return left + middle + right
+        half = device.nf // 2
+        left.append(unit(device, half))
+        right.insert(0, unit(device, half))
+    return left + [unit(device) for device in centre] + right
 
 
 def crossed(devices):
@@ -348,12 +366,15 @@ def dummied(units, net):
 
 
 def plan(devices, resistors):
-    def extras(name):
-        return [resistors[item] if item in resistors else unit(devices[item]) for item in ROW_EXTRAS.get(name, ())]
+    joining = [name for name in SINK_JOINS if name in devices and devices[name].nf % 2 == 0]
 
-    pair = centroid([devices[name] for name in PAIR_ROW], split_all=True)
+    def extras(name):
+        items = [item for item in ROW_EXTRAS.get(name, ()) if item in resistors or (item in devices and item not in joining)]
+        return [resistors[item] if item in resistors else unit(devices[item]) for item in items]
+
+    pair = centroid([devices[name] for name in PAIR_ROW], [devices[name] for name in PAIR_CENTRE if name in devices])
     cascode_upper, cascode_lower = crossed([devices[name] for name in CASCODE_ROWS])
-    sink_upper, sink_lower = crossed([devices[name] for name in SINK_ROWS])
+    sink_upper, sink_lower = crossed([devices[name] for name in SINK_ROWS + tuple(joining)])
 
     # the leading tiles of a crossed row, dummies included, mirror those of the other row
     def nmos(name, units):
