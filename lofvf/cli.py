@@ -60,18 +60,29 @@ def run_size(args, short):
         kind = "" if args.optimizer == "scipy" else f"_{args.optimizer}"
         kind += "" if loaded.objective == "iq" else f"_{loaded.objective}"
         kind += "" if loaded.stretch == "rank" else "_stretchprinted"
+        kind += "" if not args.start else "_started"
         run_name = f"size_{short}{kind}_seed{args.seed}_{args.evaluations}"
         settings = size.Settings(args.seed, args.evaluations, args.jobs, Path(args.folder), run_name, args.optimizer,
                                  args.workers, Path(args.storage) if args.storage else None, Path(configuration_path),
-                                 loaded.objective, loaded.stretch)
+                                 loaded.objective, loaded.stretch, Path(args.start) if args.start else None)
 
         def start(spec_loaded, configuration_loaded):
             return hand.start(spec_loaded, tables, configuration_loaded, folder=Path(args.folder) / "hand")
 
+        if args.start:
+            # the start's sizes are read before anything runs, so a bad file costs nothing
+            from lofvf import sizes as sizes_file
+
+            started_run, chosen = sizes_file.read(args.start, loaded.kinds(), any_writer=True)
+            first = loaded.values(chosen)
+
+            def start(spec_loaded, configuration_loaded):
+                return first, hand.Hand([], [f"started from the sizes of {args.start} (run {started_run})"], {})
+
         run = size.size(loaded, configuration, netlist, settings, start)
     except (spec.SpecError, config.ConfigError, hand.HandError, size.StageError, evaluator.EvaluatorError,
             saturation.SaturationError, held.HeldError, mismatch.MismatchError, confirm.ConfirmError, ngspice.NgspiceError,
-            study.StudyError, size.sizing.SizingError, OSError) as error:
+            study.StudyError, size.sizing.SizingError, OSError, ValueError) as error:
         return fail("size", " ".join(str(error).split()))
 
     command = "lofvf size " + " ".join(sys.argv[2:]) if len(sys.argv) > 2 else "lofvf size"
@@ -194,6 +205,8 @@ def parser():
     size.add_argument("--folder", default="build/size", help="run folder (default build/size)")
     size.add_argument("--record", help="run record (default runs/size_<short>.md)")
     size.add_argument("--sizes", help="sizes file to write back (default design/<short>/sizes.toml)")
+    size.add_argument("--start", help="start from the sizes of this file, in the form that lofvf size writes, "
+                                      "in place of the hand start")
 
     for name in PENDING:
         pending = commands.add_parser(name, help="not built yet, see signoff/pending")

@@ -27,6 +27,7 @@ class Settings:
     configuration: Path | None = None
     objective: str = "iq"
     stretch: str = "rank"
+    start: Path | None = None
 
     @property
     def study_path(self):
@@ -304,10 +305,12 @@ def record(path, run, command, own_parameters, best_parameters, cores):
         *(f"| {stage} | {seconds:.1f} |" for stage, seconds in run.seconds.items()),
         "",
         *study_lines(run),
-        "## Hand start",
+        "## Start",
         "",
-        "The first point comes from `lofvf.hand`, not from the schematic's own sizes. Its hand figures are worked at tt_low, "
-        "and the simulated ones span every corner of the configuration.",
+        ("The first point comes from `lofvf.hand`, not from the schematic's own sizes. Its hand figures are worked at "
+         "tt_low, and the simulated ones span every corner of the configuration." if run.settings.start is None else
+         f"The first point comes from the sizes of `{run.settings.start}` (`--start`), not from `lofvf.hand`, so it "
+         "has no hand figures."),
         "",
         "| row | hand | simulated, least | simulated, most | working |",
         "|---|---|---|---|---|",

@@ -80,8 +80,9 @@ def quoted(text):
     return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
 
 
-def read(path, kinds):
-    """The sizes that lofvf size wrote, refused when the file is garbled, foreign or incomplete."""
+def read(path, kinds, any_writer=False):
+    """The sizes that lofvf size wrote, refused when the file is garbled, foreign or incomplete; with any_writer,
+    a file in the same form that names whatever wrote it, such as the start of a sizing."""
     path = Path(path)
     try:
         data = config.read_toml(path)
@@ -89,7 +90,10 @@ def read(path, kinds):
         raise SizesError(str(error)) from None
 
     writer = data.pop("written_by", None)
-    if writer != WRITER:
+    if any_writer:
+        if not isinstance(writer, str) or not writer.strip():
+            raise SizesError(f"{path} does not say what wrote it")
+    elif writer != WRITER:
         raise SizesError(f"{path} does not say that {WRITER} wrote it")
     run = data.pop("run", None)
     if not isinstance(run, str) or not run.strip():

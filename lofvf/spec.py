@@ -168,6 +168,43 @@ class Spec:
                     sizes[device] = {"W": side, "L": side}
         return sizes
 
+    def values(self, sizes):
+        """The value of every variable that gives these device sizes, refused where no value gives them."""
+        values = {}
+
+        def taken(name, value, device):
+            if name in values and abs(values[name] - value) > GRID_TOLERANCE:
+                raise SpecError(f"{device} gives {name} = {value:g}, another device of its group {values[name]:g}")
+            values[name] = value
+
+        for group in self.groups:
+            for device in group.devices:
+                if device not in sizes:
+                    raise SpecError(f"the sizes lack {device}")
+                size = sizes[device]
+                scope = group.name if group.shared else f"{group.name}.{device}"
+                if group.kind == "transistor":
+                    per = group.units[device] * group.ratio.get(device, 1)
+                    if size["nf"] % per:
+                        raise SpecError(f"{device} has {size['nf']} fingers, no whole number of its {per} per unit")
+                    if abs(size["W"] - size["nf"] * group.finger_width) > GRID_TOLERANCE:
+                        raise SpecError(f"{device} is {size['W']:g} um wide, not {size['nf']} fingers of "
+                                        f"{group.finger_width:g} um")
+                    taken(f"{scope}.fingers", size["nf"] // per, device)
+                    taken(f"{group.length_of or scope}.length", size["L"], device)
+                elif group.kind == "resistor":
+                    taken(f"{scope}.length", size["L"], device)
+                else:
+                    if abs(size["W"] - size["L"]) > GRID_TOLERANCE:
+                        raise SpecError(f"{device} is {size['W']:g} by {size['L']:g} um, not square")
+                    taken(f"{scope}.side", size["W"], device)
+        extra = sorted(set(sizes) - set(self.kinds()))
+        if extra:
+            raise SpecError(f"the sizes hold {', '.join(extra)}, which no group names")
+        # bounds and steps, by the same check that sizes() makes
+        self.sizes(values)
+        return values
+
     def target(self, row):
         """The row's limits with the spec's margin taken off, as (least, most), None where unbounded."""
         if row not in self.rows:

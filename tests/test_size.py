@@ -158,6 +158,24 @@ def test_unknown_stretch_weight_in_the_spec_is_refused(tmp_path):
         size.size(loaded, config.load("signoff/fvf_sky130.toml", ROOT), "unused.spice", settings, None, ROOT)
 
 
+@pytest.mark.parametrize("case", ["no_writer", "missing_device"])
+def test_bad_start_is_refused_in_one_line(tmp_path, case):
+    text = (ROOT / "runs" / "start_levelshift_sky130.toml").read_text()
+    if case == "no_writer":
+        text = text.replace('written_by = "typed out from run size_sky130_seed7_200 and runs/levelshift_sky130.spice"', "")
+    else:
+        text = text[:text.index("[M16]")]
+    start = tmp_path / "start.toml"
+    start.write_text(text)
+    result = lofvf("size", "specs/fvf_follower.toml", "--kit", "sky130", "--vdd", "1.8", "--vdd-low", "1.6",
+                   "--start", str(start), "--folder", str(tmp_path / "run"), "--record", str(tmp_path / "size.md"),
+                   timeout=600)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1 and result.stderr.startswith("lofvf size: ")
+    assert ("what wrote it" if case == "no_writer" else "no sizes for M16") in result.stderr
+    assert not (tmp_path / "size.md").exists() and not (tmp_path / "run").exists()
+
+
 def test_short_study_of_two_workers_records_both(tmp_path):
     # three finished trials cannot reach every row, so the run ends without write-back
     sizes = tmp_path / "sizes.toml"

@@ -224,6 +224,42 @@ def test_length_of_another_group_is_refused_where_it_cannot_be_taken(target, mat
     refused(data, match)
 
 
+def start_sizes():
+    from lofvf import sizes as sizes_file
+
+    loaded = spec.load(SPEC, "sky130", ROOT)
+    _, chosen = sizes_file.read(ROOT / "runs" / "start_levelshift_sky130.toml", loaded.kinds(), any_writer=True)
+    return loaded, chosen
+
+
+def test_values_give_back_the_sizes():
+    loaded, chosen = start_sizes()
+    values = loaded.values(chosen)
+    assert set(values) == {variable.name for variable in loaded.variables()}
+    assert loaded.sizes(values) == chosen
+    assert values["shift_sink.length"] == 5.2 and values["rd.length"] == 50.0
+
+
+@pytest.mark.parametrize("device, change, match", [
+    ("M16", None, "the sizes lack M16"),
+    ("M1", {"W": 41.0}, "M1 is 41 um wide, not 8 fingers of 5 um"),
+    ("M2", {"L": 1.5}, "M2 gives pair.length = 1.5, another device of its group 2"),
+    ("M15", {"L": 1.0}, "M15 gives pair.length = 1, another device of its group 2"),
+    ("M1", {"W": 15.0, "nf": 3}, "M1 has 3 fingers, no whole number of its 2 per unit"),
+    ("C1", {"W": 14.0}, "C1 is 14 by 13.8 um, not square"),
+    ("RD", {"L": 61.0}, "outside its bounds"),
+    ("M99", {"W": 5.0, "L": 1.0, "nf": 1}, "the sizes hold M99, which no group names"),
+])
+def test_values_refuse_sizes_that_no_value_gives(device, change, match):
+    loaded, chosen = start_sizes()
+    if change is None:
+        del chosen[device]
+    else:
+        chosen[device] = {**chosen.get(device, {}), **change}
+    with pytest.raises(SpecError, match=match):
+        loaded.values(chosen)
+
+
 def test_every_length_step_of_the_resistor_splits_into_segments():
     for step in range(10, 701):
         piece, count = sky130.segments(step / 10)

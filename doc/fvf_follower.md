@@ -40,7 +40,7 @@ The table gives the nets of the committed design, with the level shift in the re
 
 M1 carries the current of the M6/M4 stack, which is a copy of the reference. The replica M2 carries the sum of M5 and M12, both mirrored from M7 at the same current density as M1. With equal current, gate and source, M1 can only carry the same current as M2 when its bulk sits at its source, so out follows in. M5 is mirrored from the reference M7 and not from M4, so the replica current does not depend on the current of M1 and no positive feedback loop closes through the replica.
 
-The replica closes on vcp, the common gate of the cascodes M1C and M2C, and the gate g of M1 and M2 sits a level shift I15 RD above it. M15 shares gate, source and bulk with M2, so it carries a share of the replica current that tracks M2's, and that current leaves g through RD alone. M16, a copy of the sinks, takes it back out of vcp, so M2 keeps I5 + I12 while I15 equals I16. Because g follows out, vcp follows out too, and the source-drain voltage of M1 and M2 is held at VSG2 + I15 RD - VSG2C. This bootstraps the output conductance of M1 out of the gain and keeps VSD1 equal to VSD2. M2C is a diode and cannot leave saturation, and M2 keeps its VDSsat wherever VSG2 + I15 RD exceeds VSG2C + VDSsat2. In the first cut the replica closed on g and vcp sat one drop of RD below it, so VSD2 + VSD2C was VSG2 alone, which at the fast-PMOS hot corners (0.24 V at fs_hot) could not hold both M2 and M2C saturated (runs/replica_headroom_sky130.md).
+The replica closes on vcp, the common gate of the cascodes M1C and M2C, and the gate g of M1 and M2 sits a level shift I15 RD above it. M15 shares gate, source and bulk with M2, so it carries a share of the replica current that tracks M2's, and that current leaves g through RD alone. M16, a copy of the sinks, takes it back out of vcp, so M2 keeps I5 + I12 while I15 equals I16. Because g follows out, vcp follows out too, and the source-drain voltage of M1 and M2 is held at VSG2 + I15 RD - VSG2C. This bootstraps the output conductance of M1 out of the gain. VSD1 follows VSD2 to within the difference of VSG1C and VSG2C, 0 to 12 mV over the corners, because M1C runs at a VSD of 0.17 to 0.23 V while the diode M2C sits at its VSG. M2C is a diode and cannot leave saturation, and M2 keeps its VDSsat wherever VSG2 + I15 RD exceeds VSG2C + VDSsat2. In the first cut the replica closed on g and vcp sat one drop of RD below it, so VSD2 + VSD2C was VSG2 alone, which at the fast-PMOS hot corners (0.24 V at fs_hot on the first cut's pair, 0.31 V on the sizing before the level shift) could not hold both M2 and M2C saturated (runs/replica_headroom_sky130.md).
 
 M6 is a common-gate stage over the diode M4, so the node x that drives M3 sees Rx = ro6 (1 + (gm6 + gmb6) / gm4), a value that tracks the corners. Shorting M6 leaves about 1/gm4 at x. M4 is drawn 4 % wider than M7 to return the current that the finite Rx loses between the reference drain voltage (ibias) and x.
 
