@@ -68,7 +68,7 @@ The roles are `signal`, `bias`, `cascode`, `mos_capacitor`, `pseudo_resistor`, `
 
 `lofvf size specs/fvf_follower.toml --kit sky130 --vdd 1.8 --vdd-low 1.6 --seed S --evaluations N --jobs J` runs four stages and prints its progress on stderr: the stage, the evaluation count of the total, and the best worst margin so far with its row and corner.
 
-1. The hand start of `lofvf.hand`, above.
+1. The hand start of `lofvf.hand`, above, or with `--start FILE` the sizes of a file in the form that `lofvf size` writes (any `written_by`, and a `run`), which must give every device of the spec a value of its variables within their bounds.
 2. The refinement. Every candidate runs every bench of the configuration at every corner through `lofvf.evaluator` (one loaded libngspice per corner and bench, sizes changed by `alterparam` and `reset`), the role checks at mid-input at every corner (`lofvf.saturation` and `lofvf.held`), and the mismatch estimate of `lofvf.mismatch` at every corner that a yield row names. Each row is judged with its design margin from the spec. The items are binding or stretch: the rows at every corner, the role checks at the lock's corners and the yield rows that are not marked stretch are binding; the role checks at a corner that only the configuration adds (fs_hot) and a stretch yield row (yield_fs_hot) are stretch items. The cost ranks the least binding margin first, then the summed shortfall of the stretch items, then the objective, so no stretch item and no microampere is bought with a binding shortfall. With `--stretch print` the stretch items are still judged and printed in the record, but they leave the cost alone, so the objective acts as soon as every binding item holds; a run that ranks them never reaches its objective while one of them cannot be met. SciPy's Nelder-Mead starts from a simplex that moves one variable per vertex by a tenth of its range (at least two of its steps) with a sign drawn from `--seed`, and may spend three quarters of `--evaluations`; single steps of one variable (one finger, or 5 % of a length's range) from the best candidate spend the rest. `--evaluations` caps the simulated candidates, never a time; a candidate seen before is not simulated again. A candidate whose simulation fails counts with the worst margin.
 3. The confirmation. The best candidate runs the mc bench with the kit's statistical models, 40 samples per yield corner, each sample a fresh load with the seed that `signoff run` gives it, and its passes are printed beside the estimate.
 4. The write-back to `design/<short>/sizes.toml`, only when every binding item holds with its margin and every binding yield row is confirmed. Otherwise the command exits 1 and writes nothing under `design/`. The run record `runs/size_<short>.md` (or `--record`) lists the stage times, the hand figures beside the simulated ones, each row's worst corner and margin for the sized design and the schematic's own sizes, the stretch items, iq and summed device area of both, and the estimated and confirmed yield.
