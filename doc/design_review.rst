@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings against the architecture, each with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. R1 to R11 come from the first review of the plan, C1 and C2 from the second, C3 to C8 from the review of the first cut and the work after it, S1 to S4 from the review of the sizing plan, and A1 to A8 from a fresh review of the sizing amendment (stretch items, the role checks of CZ and MR, the first simplex), which read the requirements, the plan and the amendment and ran single-device operating points. A cover that is not written yet says so, and the item stands on ``signoff/pending``.
+Findings against the architecture, each with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. R1 to R11 come from the first review of the plan, C1 and C2 from the second, C3 to C8 from the review of the first cut and the work after it, S1 to S4 from the review of the sizing plan, A1 to A8 from a fresh review of the sizing amendment (stretch items, the role checks of CZ and MR, the first simplex), which read the requirements, the plan and the amendment and ran single-device operating points, and L1 to L6 from a fresh review of the replica's level shift (M15, M16 and RD between g and vcp), which read the requirements, the plan and the amendment and ran the benches, operating points and decks of its own on the netlist of attempt 5 of runs/replica_headroom_sky130.md. A cover that is not written yet says so, and the item stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,33 @@ Findings against the architecture, each with the case that fails, its severity, 
      - medium
      - A first vertex that would leave the cube takes the other sign; a design seen before is not simulated again; and once Nelder-Mead ends, single steps of one finger (or 5 % of a length's range) polish the best candidate within the count.
      - tests/test_sizing.py (test_first_steps_move_one_variable_each_within_the_cube, test_neighbours_move_one_variable_a_step_inside_its_bounds, test_polishing_spends_the_count_left_and_keeps_the_best).
+   * - L1
+     - g is reached through RD (about 50 kohm) and the diode M15, so capacitance from g or vcp to ground makes g lag out, and gm1 (about 4.2 gmb1) turns that lag into lost gain. With 100 fF from g and from vcp to vss the ac bench gave 8.2, 7.4 and 9.1 MHz of bandwidth at tt, ff_hot and ss_cold against the 10 MHz limit (20.4, 12.2 and 26.5 MHz without the level shift); 75 fF each still gave 18.4 MHz at ff_hot.
+     - medium
+     - Judged on the extracted layout rather than fixed ahead of it. With the wiring and junctions of the drawn layout (``parasitics = "rc"``), the ac bench on the level shift at the sizes that the sizing started from gave 16.1 MHz at ff_hot, 26.7 MHz at ss_cold, 15.7 MHz at fs_hot and 21.0 MHz at tt_low (``signoff sim signoff/fvf_sky130.toml ac --corner C`` after ``signoff run ... --only pex``), so the extracted capacitance at g and vcp sits well below the cliff. The review's fix, capacitors from g and vcp to out, is not drawn.
+     - ac bench rows bw and peaking at every corner after extraction in ``signoff run signoff/fvf_sky130.toml``.
+   * - L2
+     - The drain of M5C now sits at vcp, so M5C gives up the level shift of its headroom: 70 mV at ss_cold and 67 mV at sf at mid-input, and a dc sweep shows it leaving saturation at in = 1.05 V there, 70 mV under mid-input.
+     - low
+     - No change: the offset at 1.00 V moves by 0.1 mV and the input range (a stretch row) by under a point. The role check holds M5C at mid-input at every corner.
+     - ``make check-saturation``; the dc bench's input range.
+   * - L3
+     - A short across RD meets every nominal row at every corner (offset at most 22.5 mV, gain 0.910 and rout 419 ohm at fs_hot), and the yield row misses it by one sample (35 of 40 at tt_low and sf).
+     - low
+     - The fault entry rd_short shorts RD in the schematic, and the saturation check at mid-input catches it, because M1 and M2 then lose their margin at every corner.
+     - the fault entry rd_short in ``signoff/fvf_sky130.toml`` (tests/test_saturation.py).
+   * - L4
+     - The amendment's figure of 0.24 V for VSG2 at fs_hot is the first cut's; the sizing before the level shift has 0.31 V, and it already held vcp about 52 mV under g, so VSD2 at fs_hot moves only from 0.199 to 0.213 V. At fs_hot with the low resistor corner the shift is 62 mV and M1 and M2 keep 8 and 7 mV.
+     - low
+     - The text of doc/fvf_follower.md (Topology) names both figures. M1 and M1C share the out - x budget, so a larger shift only moves margin from M1C to M1.
+     - doc/fvf_follower.md (Topology); the crossing corners of runs/crossings_sky130.md.
+   * - L5
+     - VSD1 equals VSD2 only to within 0 to 12 mV: M1C runs at 0.17 to 0.23 V while the diode M2C sits at its VSG (up to 0.685 V at ss_cold), which makes about 6 mV of the 10 mV systematic offset at ss_cold.
+     - low
+     - None needed, within the offset row. The design document gives the difference instead of equality.
+     - dc bench offset row at every corner.
+   * - L6
+     - M15, with its bulk on out, cannot take a unit of M2's ABBA array, and M16 at 5.36 um is not the sinks' 5 um finger.
+     - low
+     - M15 is drawn as one unit at the centre of the pair row, inside the guard ring with M2's well, so M1 and M2 keep their centroid; M16 is one 5 um finger whose length the sizing chooses, drawn beside the sink rows.
+     - tests/test_layout.py (the centroid cases with M15 and M16), ``make check-rules KIT=sky130``.

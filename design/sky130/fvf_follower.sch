@@ -43,10 +43,26 @@ N 440 -30 440 -60 {lab=out}
 C {lab_pin.sym} 440 -60 0 1 {name=l_M2_s lab=out}
 N 440 0 570 0 {lab=out}
 C {lab_pin.sym} 570 0 0 1 {name=l_M2_b lab=out}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=M15
+W=5
+L=2
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 860 30 860 60 {lab=g}
+C {lab_pin.sym} 860 60 0 1 {name=l_M15_d lab=g}
+N 820 0 760 0 {lab=g}
+C {lab_pin.sym} 760 0 0 0 {name=l_M15_g lab=g}
+N 860 -30 860 -60 {lab=out}
+C {lab_pin.sym} 860 -60 0 1 {name=l_M15_s lab=out}
+N 860 0 990 0 {lab=out}
+C {lab_pin.sym} 990 0 0 1 {name=l_M15_b lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -220 0 0 {name=M1C
-W=145
-L=0.99
-nf=29
+W=135
+L=1.08
+nf=27
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -60,15 +76,15 @@ C {lab_pin.sym} 20 -280 0 1 {name=l_M1C_s lab=m1d}
 N 20 -220 150 -220 {lab=out}
 C {lab_pin.sym} 150 -220 0 1 {name=l_M1C_b lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -220 0 0 {name=M2C
-W=145
-L=0.99
-nf=29
+W=135
+L=1.08
+nf=27
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 440 -190 440 -160 {lab=g}
-C {lab_pin.sym} 440 -160 0 1 {name=l_M2C_d lab=g}
+N 440 -190 440 -160 {lab=vcp}
+C {lab_pin.sym} 440 -160 0 1 {name=l_M2C_d lab=vcp}
 N 400 -220 340 -220 {lab=vcp}
 C {lab_pin.sym} 340 -220 0 0 {name=l_M2C_g lab=vcp}
 N 440 -250 440 -280 {lab=m2d}
@@ -93,7 +109,7 @@ N 1700 440 1830 440 {lab=vss}
 C {lab_pin.sym} 1830 440 0 1 {name=l_M3_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 440 0 0 {name=M4
 W=40
-L=5.57
+L=5.58
 nf=8
 mult=1
 model=nfet_01v8_lvt
@@ -125,7 +141,7 @@ N 20 220 150 220 {lab=vss}
 C {lab_pin.sym} 150 220 0 1 {name=l_M6_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 440 0 0 {name=M5
 W=20
-L=5.57
+L=5.58
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -140,15 +156,15 @@ C {lab_pin.sym} 440 500 0 1 {name=l_M5_s lab=vss}
 N 440 440 570 440 {lab=vss}
 C {lab_pin.sym} 570 440 0 1 {name=l_M5_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 220 0 0 {name=M5C
-W=60
-L=0.51
-nf=12
+W=40
+L=0.52
+nf=8
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 440 190 440 160 {lab=g}
-C {lab_pin.sym} 440 160 0 1 {name=l_M5C_d lab=g}
+N 440 190 440 160 {lab=vcp}
+C {lab_pin.sym} 440 160 0 1 {name=l_M5C_d lab=vcp}
 N 400 220 340 220 {lab=vbn}
 C {lab_pin.sym} 340 220 0 0 {name=l_M5C_g lab=vbn}
 N 440 250 440 280 {lab=n5}
@@ -157,7 +173,7 @@ N 440 220 570 220 {lab=vss}
 C {lab_pin.sym} 570 220 0 1 {name=l_M5C_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 440 0 0 {name=M7
 W=40
-L=5.57
+L=5.58
 nf=8
 mult=1
 model=nfet_01v8_lvt
@@ -173,7 +189,7 @@ N 1280 440 1410 440 {lab=vss}
 C {lab_pin.sym} 1410 440 0 1 {name=l_M7_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 220 0 0 {name=M8
 W=150
-L=0.5
+L=0.51
 nf=30
 mult=1
 model=nfet_01v8_lvt
@@ -189,7 +205,7 @@ N 1280 220 1410 220 {lab=vss}
 C {lab_pin.sym} 1410 220 0 1 {name=l_M8_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 440 0 0 {name=M11
 W=20
-L=4.48
+L=4.47
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -205,7 +221,7 @@ N 2120 440 2250 440 {lab=vss}
 C {lab_pin.sym} 2250 440 0 1 {name=l_M11_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 440 0 0 {name=M12
 W=20
-L=5.57
+L=5.58
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -219,9 +235,25 @@ N 860 470 860 500 {lab=vss}
 C {lab_pin.sym} 860 500 0 1 {name=l_M12_s lab=vss}
 N 860 440 990 440 {lab=vss}
 C {lab_pin.sym} 990 440 0 1 {name=l_M12_b lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 220 0 0 {name=M16
+W=5
+L=5.19
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 860 190 860 160 {lab=vcp}
+C {lab_pin.sym} 860 160 0 1 {name=l_M16_d lab=vcp}
+N 820 220 760 220 {lab=n7}
+C {lab_pin.sym} 760 220 0 0 {name=l_M16_g lab=n7}
+N 860 250 860 280 {lab=vss}
+C {lab_pin.sym} 860 280 0 1 {name=l_M16_s lab=vss}
+N 860 220 990 220 {lab=vss}
+C {lab_pin.sym} 990 220 0 1 {name=l_M16_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 440 0 0 {name=M14
 W=5
-L=7.98
+L=7.97
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -237,7 +269,7 @@ N 2540 440 2670 440 {lab=vss}
 C {lab_pin.sym} 2670 440 0 1 {name=l_M14_b lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -440 0 0 {name=M10
 W=5
-L=0.95
+L=0.86
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -253,7 +285,7 @@ N 2120 -440 2250 -440 {lab=vdd}
 C {lab_pin.sym} 2250 -440 0 1 {name=l_M10_b lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 -440 0 0 {name=M13
 W=5
-L=1.66
+L=1.86
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -285,7 +317,7 @@ N 1280 -440 1410 -440 {lab=vdd}
 C {lab_pin.sym} 1410 -440 0 1 {name=l_M9_b lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -440 0 0 {name=MR
 W=0.42
-L=19.96
+L=19.94
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -301,7 +333,7 @@ N 1700 -440 1830 -440 {lab=vp}
 C {lab_pin.sym} 1830 -440 0 1 {name=l_MR_b lab=vp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -440 0 0 {name=CZ
 W=15
-L=12.77
+L=12.79
 nf=3
 mult=1
 model=pfet_01v8_lvt
@@ -316,7 +348,7 @@ C {lab_pin.sym} 440 -500 0 1 {name=l_CZ_s lab=vdd}
 N 440 -440 570 -440 {lab=vdd}
 C {lab_pin.sym} 570 -440 0 1 {name=l_CZ_b lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 -220 0 0 {name=RD
-L=10.7
+L=49.9
 model=res_high_po_0p35
 mult=1
 spiceprefix=X
@@ -328,7 +360,7 @@ C {lab_pin.sym} 840 -160 0 1 {name=l_RD_m lab=g}
 N 820 -220 760 -220 {lab=vss}
 C {lab_pin.sym} 760 -220 0 0 {name=l_RD_b lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1260 -220 0 0 {name=RZ
-L=37.2
+L=37.1
 model=res_high_po_0p35
 mult=1
 spiceprefix=X
