@@ -10,27 +10,29 @@ Read from the kit's continuous models under `$PDK_ROOT/sky130A/libs.tech/combine
 |---|---|---|---|---|---|---|
 | M1 | pfet_01v8_lvt | delvto | 10.890 mV um | 40 x 2 | 1.218 mV | 10.890 mV um |
 | M2 | pfet_01v8_lvt | delvto | 10.890 mV um | 40 x 2 | 1.218 mV | 10.890 mV um |
-| M1C | pfet_01v8_lvt | delvto | 10.890 mV um | 145 x 0.99 | 0.909 mV | 10.890 mV um |
-| M2C | pfet_01v8_lvt | delvto | 10.890 mV um | 145 x 0.99 | 0.909 mV | 10.890 mV um |
+| M15 | pfet_01v8_lvt | delvto | 10.890 mV um | 5 x 2 | 3.444 mV | 10.890 mV um |
+| M1C | pfet_01v8_lvt | delvto | 10.890 mV um | 135 x 1.08 | 0.902 mV | 10.890 mV um |
+| M2C | pfet_01v8_lvt | delvto | 10.890 mV um | 135 x 1.08 | 0.902 mV | 10.890 mV um |
 | M3 | nfet_01v8 | delvto | 3.356 mV um | 5 x 0.3 | 3.471 mV | 4.251 mV um |
-| M4 | nfet_01v8_lvt | delvto | 5.456 mV um | 40 x 5.57 | 0.366 mV | 5.456 mV um |
+| M4 | nfet_01v8_lvt | delvto | 5.456 mV um | 40 x 5.58 | 0.365 mV | 5.456 mV um |
 | M6 | nfet_01v8_lvt | delvto | 5.456 mV um | 160 x 0.5 | 0.610 mV | 5.456 mV um |
-| M5 | nfet_01v8_lvt | delvto | 5.456 mV um | 20 x 5.57 | 0.517 mV | 5.456 mV um |
-| M5C | nfet_01v8_lvt | delvto | 5.456 mV um | 60 x 0.51 | 0.986 mV | 5.456 mV um |
-| M7 | nfet_01v8_lvt | delvto | 5.456 mV um | 40 x 5.57 | 0.366 mV | 5.456 mV um |
-| M8 | nfet_01v8_lvt | delvto | 5.456 mV um | 150 x 0.5 | 0.630 mV | 5.456 mV um |
-| M11 | nfet_01v8_lvt | delvto | 5.456 mV um | 20 x 4.48 | 0.576 mV | 5.456 mV um |
-| M12 | nfet_01v8_lvt | delvto | 5.456 mV um | 20 x 5.57 | 0.517 mV | 5.456 mV um |
-| M14 | nfet_01v8_lvt | delvto | 5.456 mV um | 5 x 7.98 | 0.864 mV | 5.456 mV um |
-| M10 | pfet_01v8_lvt | delvto | 10.890 mV um | 5 x 0.95 | 4.997 mV | 10.890 mV um |
-| M13 | pfet_01v8_lvt | delvto | 10.890 mV um | 5 x 1.66 | 3.780 mV | 10.890 mV um |
+| M5 | nfet_01v8_lvt | delvto | 5.456 mV um | 20 x 5.58 | 0.516 mV | 5.456 mV um |
+| M5C | nfet_01v8_lvt | delvto | 5.456 mV um | 40 x 0.52 | 1.196 mV | 5.456 mV um |
+| M7 | nfet_01v8_lvt | delvto | 5.456 mV um | 40 x 5.58 | 0.365 mV | 5.456 mV um |
+| M8 | nfet_01v8_lvt | delvto | 5.456 mV um | 150 x 0.51 | 0.624 mV | 5.456 mV um |
+| M11 | nfet_01v8_lvt | delvto | 5.456 mV um | 20 x 4.47 | 0.577 mV | 5.456 mV um |
+| M12 | nfet_01v8_lvt | delvto | 5.456 mV um | 20 x 5.58 | 0.516 mV | 5.456 mV um |
+| M16 | nfet_01v8_lvt | delvto | 5.456 mV um | 5 x 5.19 | 1.071 mV | 5.456 mV um |
+| M14 | nfet_01v8_lvt | delvto | 5.456 mV um | 5 x 7.97 | 0.864 mV | 5.456 mV um |
+| M10 | pfet_01v8_lvt | delvto | 10.890 mV um | 5 x 0.86 | 5.252 mV | 10.890 mV um |
+| M13 | pfet_01v8_lvt | delvto | 10.890 mV um | 5 x 1.86 | 3.571 mV | 10.890 mV um |
 | M9 | pfet_01v8_lvt | delvto | 10.890 mV um | 40 x 0.94 | 1.776 mV | 10.890 mV um |
-| MR | pfet_01v8_lvt | delvto | 10.890 mV um | 0.42 x 19.96 | 3.761 mV | 10.890 mV um |
-| CZ | pfet_01v8_lvt | delvto | 10.890 mV um | 15 x 12.77 | 0.787 mV | 10.890 mV um |
-| RD | res_high_po_0p35 | x0.rhead | 6.30 % | L 10.7 | 10.649 % | |
-| RD | res_high_po_0p35 | x0.rbody | 2.06 % | L 10.7 | 1.064 % | |
-| RZ | res_high_po_0p35 | x0.rhead | 6.30 % | L 37.2 | 10.649 % | |
-| RZ | res_high_po_0p35 | x0.rbody | 2.06 % | L 37.2 | 0.571 % | |
+| MR | pfet_01v8_lvt | delvto | 10.890 mV um | 0.42 x 19.94 | 3.763 mV | 10.890 mV um |
+| CZ | pfet_01v8_lvt | delvto | 10.890 mV um | 15 x 12.79 | 0.786 mV | 10.890 mV um |
+| RD | res_high_po_0p35 | x0.rhead | 6.30 % | L 49.9 | 10.649 % | |
+| RD | res_high_po_0p35 | x0.rbody | 2.06 % | L 49.9 | 0.493 % | |
+| RZ | res_high_po_0p35 | x0.rhead | 6.30 % | L 37.1 | 10.649 % | |
+| RZ | res_high_po_0p35 | x0.rbody | 2.06 % | L 37.1 | 0.572 % | |
 
 The kit's nfet_01v8 multiplies its threshold draw by a factor that depends on W and L, so its sigma times sqrt(area) is above its matching constant.
 
@@ -40,50 +42,52 @@ One device of each transistor model, diode-connected at the drain current it has
 
 | device | model | sigma read (mV) | sampled delvto sigma (mV) | sampled VGS sigma (mV) | dVGS/dVT | VGS left unexplained (uV) |
 |---|---|---|---|---|---|---|
-| M2 | pfet_01v8_lvt | 1.218 | 1.260 | 1.067 | -0.846 | 0.31 |
-| M8 | nfet_01v8_lvt | 0.630 | 0.652 | 0.636 | +0.976 | 0.29 |
-| M3 | nfet_01v8 | 3.471 | 3.593 | 3.483 | +0.969 | 1.22 |
+| M1 | pfet_01v8_lvt | 1.218 | 1.260 | 1.067 | -0.846 | 0.32 |
+| M8 | nfet_01v8_lvt | 0.624 | 0.646 | 0.630 | +0.976 | 0.30 |
+| M3 | nfet_01v8 | 3.471 | 3.593 | 3.485 | +0.970 | 1.15 |
 
-VGS of M2 moves 0.85 mV per mV of delvto, so a source in series with its gate, which moves VGS, would put its offset per threshold shift 18 % high. The bench moves delvto itself, as the kit's mismatch does.
+VGS of M1 moves 0.85 mV per mV of delvto, so a source in series with its gate, which moves VGS, would put its offset per threshold shift 18 % high. The bench moves delvto itself, as the kit's mismatch does.
 
 ## Contributions at tt_low
 
 | device | model | term | offset per shift | sigma | offset sigma (mV) | share of variance |
 |---|---|---|---|---|---|---|
-| M2 | pfet_01v8_lvt | delvto | +3.376 mV/mV | 1.218 mV | 4.111 | 31.57 % |
-| M1 | pfet_01v8_lvt | delvto | -3.361 mV/mV | 1.218 mV | 4.092 | 31.29 % |
-| M8 | nfet_01v8_lvt | delvto | +3.692 mV/mV | 0.630 mV | 2.326 | 10.11 % |
-| M6 | nfet_01v8_lvt | delvto | -3.745 mV/mV | 0.610 mV | 2.285 | 9.75 % |
-| M12 | nfet_01v8_lvt | delvto | +3.343 mV/mV | 0.517 mV | 1.728 | 5.58 % |
-| M5 | nfet_01v8_lvt | delvto | +3.156 mV/mV | 0.517 mV | 1.632 | 4.97 % |
-| M4 | nfet_01v8_lvt | delvto | -4.333 mV/mV | 0.366 mV | 1.584 | 4.69 % |
-| M7 | nfet_01v8_lvt | delvto | -2.143 mV/mV | 0.366 mV | 0.783 | 1.15 % |
-| M1C | pfet_01v8_lvt | delvto | -0.434 mV/mV | 0.909 mV | 0.394 | 0.29 % |
-| M2C | pfet_01v8_lvt | delvto | +0.396 mV/mV | 0.909 mV | 0.360 | 0.24 % |
-| M3 | nfet_01v8 | delvto | +0.096 mV/mV | 3.471 mV | 0.332 | 0.21 % |
-| M13 | pfet_01v8_lvt | delvto | -0.047 mV/mV | 3.780 mV | 0.177 | 0.06 % |
-| M10 | pfet_01v8_lvt | delvto | -0.030 mV/mV | 4.997 mV | 0.152 | 0.04 % |
-| M9 | pfet_01v8_lvt | delvto | +0.079 mV/mV | 1.776 mV | 0.140 | 0.04 % |
-| M5C | nfet_01v8_lvt | delvto | +0.062 mV/mV | 0.986 mV | 0.061 | 0.01 % |
-| M14 | nfet_01v8_lvt | delvto | -0.062 mV/mV | 0.864 mV | 0.054 | 0.01 % |
-| M11 | nfet_01v8_lvt | delvto | -0.066 mV/mV | 0.576 mV | 0.038 | 0.00 % |
-| RD | res_high_po_0p35 | x0.rbody | -0.0114 mV/% | 1.064 % | 0.012 | 0.00 % |
-| RD | res_high_po_0p35 | x0.rhead | -0.0007 mV/% | 10.649 % | 0.008 | 0.00 % |
-| MR | pfet_01v8_lvt | delvto | +0.000 mV/mV | 3.761 mV | 0.000 | 0.00 % |
-| CZ | pfet_01v8_lvt | delvto | +0.000 mV/mV | 0.787 mV | 0.000 | 0.00 % |
+| M1 | pfet_01v8_lvt | delvto | -3.356 mV/mV | 1.218 mV | 4.085 | 32.52 % |
+| M2 | pfet_01v8_lvt | delvto | +2.989 mV/mV | 1.218 mV | 3.639 | 25.81 % |
+| M8 | nfet_01v8_lvt | delvto | +3.691 mV/mV | 0.624 mV | 2.302 | 10.33 % |
+| M6 | nfet_01v8_lvt | delvto | -3.743 mV/mV | 0.610 mV | 2.283 | 10.16 % |
+| M4 | nfet_01v8_lvt | delvto | -4.335 mV/mV | 0.365 mV | 1.583 | 4.88 % |
+| M12 | nfet_01v8_lvt | delvto | +2.973 mV/mV | 0.516 mV | 1.536 | 4.59 % |
+| M15 | pfet_01v8_lvt | delvto | +0.432 mV/mV | 3.444 mV | 1.486 | 4.30 % |
+| M5 | nfet_01v8_lvt | delvto | +2.672 mV/mV | 0.516 mV | 1.380 | 3.71 % |
+| M16 | nfet_01v8_lvt | delvto | +0.795 mV/mV | 1.071 mV | 0.852 | 1.41 % |
+| M7 | nfet_01v8_lvt | delvto | -2.167 mV/mV | 0.365 mV | 0.791 | 1.22 % |
+| M1C | pfet_01v8_lvt | delvto | -0.440 mV/mV | 0.902 mV | 0.397 | 0.31 % |
+| M13 | pfet_01v8_lvt | delvto | -0.094 mV/mV | 3.571 mV | 0.337 | 0.22 % |
+| M3 | nfet_01v8 | delvto | +0.095 mV/mV | 3.471 mV | 0.331 | 0.21 % |
+| M2C | pfet_01v8_lvt | delvto | +0.350 mV/mV | 0.902 mV | 0.316 | 0.19 % |
+| M5C | nfet_01v8_lvt | delvto | +0.133 mV/mV | 1.196 mV | 0.160 | 0.05 % |
+| M9 | pfet_01v8_lvt | delvto | +0.088 mV/mV | 1.776 mV | 0.157 | 0.05 % |
+| M14 | nfet_01v8_lvt | delvto | -0.133 mV/mV | 0.864 mV | 0.115 | 0.03 % |
+| M10 | pfet_01v8_lvt | delvto | +0.007 mV/mV | 5.252 mV | 0.036 | 0.00 % |
+| RD | res_high_po_0p35 | x0.rbody | -0.0443 mV/% | 0.493 % | 0.022 | 0.00 % |
+| M11 | nfet_01v8_lvt | delvto | +0.014 mV/mV | 0.577 mV | 0.008 | 0.00 % |
+| RD | res_high_po_0p35 | x0.rhead | -0.0006 mV/% | 10.649 % | 0.007 | 0.00 % |
+| MR | pfet_01v8_lvt | delvto | -0.000 mV/mV | 3.763 mV | 0.000 | 0.00 % |
+| CZ | pfet_01v8_lvt | delvto | +0.000 mV/mV | 0.786 mV | 0.000 | 0.00 % |
 | RZ | res_high_po_0p35 | x0.rhead | +0.0000 mV/% | 10.649 % | 0.000 | 0.00 % |
-| RZ | res_high_po_0p35 | x0.rbody | +0.0000 mV/% | 0.571 % | 0.000 | 0.00 % |
+| RZ | res_high_po_0p35 | x0.rbody | +0.0000 mV/% | 0.572 % | 0.000 | 0.00 % |
 
 ## Estimate at each yield corner
 
 | corner | systematic offset (mV) | offset sigma, thresholds only (mV) | offset sigma (mV) | largest | gain | rout (ohm) | predicted yield | row | passes needed | probability |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_low | +5.62 | 7.316 | 7.316 | M2 | 0.9525 | 211.3 | 99.594 % | yield | 36 of 40 | 1.0000 |
-| ss_hot | +5.86 | 6.939 | 6.939 | M2 | 0.9533 | 239.3 | 99.709 % | yield | 36 of 40 | 1.0000 |
-| ff_hot | -0.88 | 7.198 | 7.198 | M1 | 0.9503 | 299.3 | 99.943 % | yield | 36 of 40 | 1.0000 |
-| sf | +7.70 | 7.099 | 7.099 | M2 | 0.9594 | 149.8 | 99.259 % | yield | 36 of 40 | 1.0000 |
-| fs | +3.44 | 7.517 | 7.517 | M1 | 0.9335 | 280.2 | 99.786 % | yield | 36 of 40 | 1.0000 |
-| fs_hot | -4.65 | 7.091 | 7.091 | M1 | 0.9254 | 348.7 | 99.793 % | yield_fs_hot | 36 of 40 | 1.0000 |
+| tt_low | +8.43 | 7.164 | 7.164 | M1 | 0.9528 | 253.2 | 98.963 % | yield | 36 of 40 | 0.9999 |
+| ss_hot | +6.16 | 6.802 | 6.802 | M1 | 0.9553 | 281.9 | 99.719 % | yield | 36 of 40 | 1.0000 |
+| ff_hot | +4.93 | 7.098 | 7.098 | M1 | 0.9519 | 365.1 | 99.764 % | yield | 36 of 40 | 1.0000 |
+| sf | +9.74 | 6.929 | 6.929 | M1 | 0.9579 | 179.5 | 98.619 % | yield | 36 of 40 | 0.9998 |
+| fs | +7.08 | 7.410 | 7.410 | M1 | 0.9386 | 326.9 | 99.220 % | yield | 36 of 40 | 1.0000 |
+| fs_hot | +1.58 | 7.069 | 7.069 | M1 | 0.9361 | 396.7 | 99.945 % | yield_fs_hot | 36 of 40 | 1.0000 |
 
 ## Against the mc bench
 
@@ -91,12 +95,12 @@ VGS of M2 moves 0.85 mV per mV of delvto, so a source in series with its gate, w
 
 | figure | estimate | mc bench |
 |---|---|---|
-| offset sigma (mV) | 7.316 | 7.503 |
-| offset mean (mV) | 5.623 | 5.145 |
-| gain | 0.95249 | 0.95237, sigma 0.001490 |
-| rout (ohm) | 211.27 | 211.90, sigma 9.61 |
-| passing samples | 99.594 % | 299 of 300 |
+| offset sigma (mV) | 7.164 | 7.596 |
+| offset mean (mV) | 8.431 | 8.951 |
+| gain | 0.95280 | 0.95273, sigma 0.001071 |
+| rout (ohm) | 253.19 | 253.13, sigma 16.01 |
+| passing samples | 98.963 % | 295 of 300 |
 
-The estimate is -2.5 % off the sampled sigma, whose own standard error with 300 samples is about 4.1 %.
+The estimate is -5.7 % off the sampled sigma, whose own standard error with 300 samples is about 4.1 %.
 
-The estimate took 3.3 s for 6 corners, with ngspice-45.
+The estimate took 7.8 s for 6 corners, with ngspice-45.
