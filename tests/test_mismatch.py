@@ -265,11 +265,13 @@ def test_pair_leads_and_every_term_is_there(estimator):
     predicted = estimated(estimator)
     assert predicted.largest.device in ("m1", "m2")
     devices = {item.device for item in predicted.contributions}
-    assert {"m1", "m2", "m4", "m5", "m6", "m7", "m8", "m12", "rd", "rz"} <= devices
-    pair = {item.device: item.sensitivity for item in predicted.contributions if item.device in ("m1", "m2")}
-    # the pair's shifts move the output in opposite directions by nearly the same amount
-    assert pair["m1"] * pair["m2"] < 0
-    assert abs(pair["m1"] + pair["m2"]) < 0.05 * abs(pair["m1"])
+    assert {"m1", "m2", "m4", "m5", "m6", "m7", "m8", "m12", "m15", "m16", "rd", "rz"} <= devices
+    pair = {item.device: item.sensitivity for item in predicted.contributions if item.device in ("m1", "m2", "m15")}
+    # M2 and M15 share the replica current and the gate, so together they move the output against M1 by
+    # nearly the same amount, and M2 alone by less
+    assert pair["m1"] * pair["m2"] < 0 and pair["m2"] * pair["m15"] > 0
+    assert abs(pair["m1"] + pair["m2"] + pair["m15"]) < 0.05 * abs(pair["m1"])
+    assert abs(pair["m2"]) < abs(pair["m1"])
     assert predicted.threshold_sigma <= predicted.sigma < 1.01 * predicted.threshold_sigma
 
 
