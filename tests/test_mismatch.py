@@ -250,9 +250,9 @@ def test_estimate_agrees_with_300_samples_of_the_mc_bench(estimator):
     assert predicted.sigma == pytest.approx(figures["offset_sigma_mv"], rel=0.20)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: on the tool's sizing the mc bench's nominal offset (5.6226 mV) "
-                   "and the dc bench's (5.6329 mV) differ by 10.3 uV, just past the 10 uV that this case allows; "
-                   "on the hand-sized first cut they agreed within it")
+@pytest.mark.xfail(strict=True, reason="listed miss: on the level-shift sizing the mc bench's nominal offset "
+                   "(8.4309 mV) and the dc bench's (8.4483 mV) differ by 17.4 uV, past the 10 uV that this case allows "
+                   "(10.3 uV on the sizing before the level shift); on the hand-sized first cut they agreed within it")
 def test_systematic_offset_is_the_dc_bench_offset(estimator):
     text = (ROOT / "tests" / "cases" / "evaluator" / "signoff_tt_low.txt").read_text()
     digest = re.search(r"^# netlist sha256 (\w+)", text, re.MULTILINE)[1]

@@ -157,3 +157,8 @@ On the schematic, the level shift closes the miss: M2 and M2C hold at fs_hot wit
 - The layout places M15 as one more finger in the ABBA array of M1 and M2, keeping its common centroid, M16 in the sink row beside M5 and M12, and RLS in the place of RD, with the role table of `lofvf/layout` and LVS updated.
 - The strict expected failures of M2 and M2C at fs_hot in `tests/test_saturation.py` would pass and must go, and the fault `replica_gate_open`, whose patch moves the drain of M2C off g, must be written again for a drain on vcp and shown to fail the offset row.
 - The architecture change needs the design review, and `lofvf size` and `signoff run` again on the new schematic.
+
+## The level shift in the committed design
+
+The level shift of attempt 5 is now the committed design's, under the names M15, M16 and RD (the resistor keeps RD's name and terminals, g to vcp). The schematic generator, the sizing spec (groups shift_source, whose length is the pair's, and shift_sink), the hand start and the layout draw it, and `lofvf size` sized it in run size_sky130_started_seed7_150 (`runs/size_sky130.md`), started from the sizes of run size_sky130_seed7_200 with M15, M16 and RD as drawn above (`runs/start_levelshift_sky130.toml`). `make check-saturation KIT=sky130` on the committed schematic exits 0 at all nine corners. At fs_hot M1 keeps +6 mV, M2 +5 mV, M1C +48 mV and M2C +30 mV, and at ff_hot M1 and M2 keep +6 mV and M2C +89 mV; the sizing spends M2's margin down to its design margin and no further. The least margin of M5C is +98 mV (ss_cold), and of M5 +19 mV (ss_cold).
+
