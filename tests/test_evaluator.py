@@ -137,6 +137,22 @@ def test_agreement_with_signoff_sim(follower, bench):
         assert found[name] == pytest.approx(value, rel=0.01), f"{bench}.{name}"
 
 
+SS_COLD_MISS = ("listed miss: the loaded evaluator gives an offset of 11.34 mV at ss_cold where signoff sim gives "
+                "13.29 mV on the same netlist; with every size of one instance written as a number in place of its "
+                "parameter the offset moves by up to 1.7 mV (M6 alone gives 13.03 mV), which no single size does, "
+                "so the sizes as parameters change what the kit's corner models compute; the cause is not found")
+
+
+@pytest.mark.xfail(strict=True, reason=SS_COLD_MISS)
+def test_agreement_with_signoff_sim_at_a_slow_corner(follower):
+    text = (CASES / "signoff_ss_cold.txt").read_text()
+    assert netlist_hash(NETLIST) == re.search(r"^# netlist sha256 (\w+)", text, re.MULTILINE)[1]
+    expected = float(re.search(r"^dc ss_cold: offset_mv=(\S+),", text, re.MULTILINE)[1])
+    result = follower.evaluate({}, ["ss_cold"])
+    assert not result.failed, result.failures
+    assert result.figures["ss_cold"]["dc"]["offset_mv"] == pytest.approx(expected, rel=0.01)
+
+
 # candidates
 
 def test_unparsable_size_fails_and_the_next_candidate_is_its_own(follower):
