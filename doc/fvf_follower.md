@@ -274,117 +274,131 @@ From `design/sky130/sizes.toml` (run size_sky130_seed7_200); nets and functions 
 
 ### Current budget
 
-Quiescent currents at tt_low, mid-input, from the operating point of `python -m lofvf.saturation signoff/fvf_sky130.toml --kit sky130 --corner tt_low` on the sized schematic netlist.
+Quiescent currents at tt_low, mid-input, from the drain currents in the log of `python -m lofvf.saturation signoff/fvf_sky130.toml --kit sky130 --corner tt_low` on the schematic netlist of `make netlist KIT=sky130`.
 
 | branch | current (uA) |
 |---|---|
 | ibias through M8, M7 | 10.0 |
 | M10 diode (M11) | 6.3 |
-| M13 into the vbn diode M14 | 3.2 |
-| M9 pull-up, which feeds M1 (9.8), M2 (9.8) and M3 (29.8) | 49.4 |
-| total from vdd | 68.8 |
+| M13 into the vbn diode M14 | 2.4 |
+| M9 pull-up, which feeds M1 (9.7), M2 (9.6), M15 (1.4) and M3 (22.6) | 43.3 |
+| total from vdd | 62.1 |
 
-The dc bench gives 68.8 uA at tt_low on the same netlist (`signoff sim signoff/fvf_sky130.toml dc --schematic --corner tt_low`), and 66.2 (ss_cold) to 72.3 uA (fs_hot) over the corners. The hand figures beside the simulated ones in `runs/size_sky130.md` are those of the hand start, which the refinement moved from. The section Hand calculations below works every row on the sized design itself.
+The sinks M5, M12 and M16 take 4.7, 5.0 and 1.3 uA out of vcp, together I2 + I15 (11.0 uA). The dc bench gives 62.1 uA at tt_low on the same netlist (`signoff sim signoff/fvf_sky130.toml dc --schematic --corner tt_low`), and 59.8 (ss_cold) to 65.4 uA (fs_hot) over the nine corners with the same command at each corner. The record of the sizing run (Sizing run size_sky130_started_seed7_150, section Start) gives no hand figures, because that run started from the sizes of a file. The section Hand calculations below works every row on the sized design itself.
 
 ### Hand calculations
 
-Every row is worked by hand at tt_low (1.6 V, 27 C, in = 1.12 V) and at fs_hot (fs, 1.6 V, 125 C), where the gain keeps the least margin of any row (0.9254 on the schematic against the 0.918 that the sizing held it to). The small-signal values come from the operating point at mid-input of the sized schematic netlist (`make netlist KIT=sky130`), in the deck that `lofvf.saturation.mid_input` writes with the sign-off's model header, `set ngbehavior=hsa` and the sources of the dc bench, printing the drain current, gm, gmbs, gds and the capacitances of every transistor. That deck puts the output at the dc bench's offset (5.63 and -4.64 mV) and draws its iq (68.81 and 72.27 uA). RZ, RD and C1 come from an ac point of each element alone under the same header. The scripts that printed these values, and the ac, dc and transient runs named below, are not kept. The simulated figures are from `signoff sim signoff/fvf_sky130.toml BENCH --corner C --schematic` with the benches dc, ac, slew and startup at both corners, and mc with `--samples 40` at tt_low.
+Every row is worked by hand at tt_low (1.6 V, 27 C, in = 1.12 V) and at fs_hot (fs, 1.6 V, 125 C), where rout keeps the least margin of any row (396.6 ohm on the schematic against the 400 ohm that the sizing held it to). The small-signal values come from the operating point at mid-input of the schematic netlist of `make netlist KIT=sky130`, in the deck that `lofvf.saturation.mid_input` writes with the sign-off's model header, `set ngbehavior=hsa` and the sources of the dc bench, printing the drain current, gm, gmbs, gds, the capacitance matrix, the overlap capacitances cgso and cgdo and the junction capacitances of every transistor. That deck puts the output at the dc bench's offset (8.45 and 1.60 mV) and draws its iq (62.07 and 65.42 uA). RZ, RD and C1 come from an ac point at 100 kHz of each element alone at its operating voltages under the same header. The scripts that printed these values, and the ac, dc and transient runs named below, are not kept. The simulated figures are from `signoff sim signoff/fvf_sky130.toml BENCH --corner C --schematic` with the benches dc, ac, slew and startup at both corners, and mc with `--samples 40` at both corners. Values at fs_hot follow in parentheses.
 
 | quantity | tt_low | fs_hot |
 |---|---|---|
-| gm1, gmb1, gds1 (uS) | 97.7, 23.2, 15.0 | 77.9, 18.5, 13.5 |
-| gm2, gds2 (uS) | 98.3, 13.5 | 76.8, 15.0 |
-| gm1C, gmb1C, gds1C (uS) | 167.4, 40.3, 7.7 | 141.1, 33.4, 13.8 |
-| gm2C, gmb2C, gds2C (uS) | 166.2, 39.8, 4.0 | 134.1, 31.7, 34.6 |
-| gm3, gds3 (uS) | 431.5, 5.7 | 387.8, 5.4 |
-| gm9, gds9 (uS) | 420.7, 11.2 | 342.4, 12.4 |
-| gm4 (uS) | 150.7 | 126.9 |
-| gm6, gmb6, gds6 (uS) | 253.0, 35.7, 5.06 | 200.2, 30.6, 4.21 |
-| gm5, gm12, gds12 (uS) | 73.2, 76.1, 0.47 | 61.9, 64.3, 0.35 |
-| G at g, G5 + gds12 / (1 + gds12 RD) (uS) | 0.489 | 0.365 |
-| conductance of MR, gMR (uS) | 0.54 | 0.96 |
-| I1, I2, I3, I9 (uA) | 9.81, 9.76, 29.79, 49.36 | 9.95, 9.94, 32.63, 52.52 |
-| RZ, RD (kohm) | 38.0, 11.6 | 40.3, 12.3 |
-| CZ, C1 (fF) | 1333, 389 | 1408, 389 |
-| Cvpa, gate of M9 and drain of MR (fF) | 205 | 220 |
+| gm1, gmb1, gds1 (uS) | 97.2, 23.15, 15.06 | 77.3, 18.40, 13.77 |
+| gm2, gds2 (uS) | 97.5, 13.36 | 77.0, 13.85 |
+| gm15, gds15 (uS) | 14.32, 0.107 | 11.09, 0.475 |
+| gm1C, gmb1C, gds1C (uS) | 163.7, 39.3, 5.96 | 138.3, 33.0, 9.07 |
+| gm2C, gmb2C, gds2C (uS) | 161.2, 38.6, 3.23 | 136.9, 32.7, 11.30 |
+| gm3, gds3 (uS) | 354.7, 4.60 | 323.6, 4.37 |
+| gm9, gds9 (uS) | 386.8, 9.99 | 317.3, 10.96 |
+| gm4 (uS) | 150.0 | 126.4 |
+| gm6, gmb6, gds6 (uS) | 251.5, 35.5, 5.30 | 199.2, 30.4, 4.44 |
+| gm8, gmb8 (uS) | 257.2, 36.3 | 200.9, 30.7 |
+| gm5, gm12, gm16 (uS) | 70.5, 76.1, 20.3 | 60.1, 64.3, 17.1 |
+| gds5, gds12, gds16 (uS) | 4.21, 0.469, 0.126 | 2.54, 0.354, 0.095 |
+| G at vcp, G5 + gds12 + gds16 (uS) | 0.652 | 0.480 |
+| conductance of MR, gMR (uS) | 0.561 | 0.982 |
+| I1, I2, I15, I16 (uA) | 9.749, 9.633, 1.351, 1.327 | 9.900, 9.860, 1.350, 1.347 |
+| I3, I9 (uA) | 22.56, 43.30 | 25.33, 46.44 |
+| RZ, RD (kohm) | 37.9, 50.6 | 40.2, 53.7 |
+| level shift I15 RD (mV) | 68.4 | 72.5 |
+| CZ, C1 (fF) | 1348, 389 | 1413, 389 |
+| Cvpa, gate of M9 and drain of MR (fF) | 201 | 217 |
+| capacitance at x from M6, M1C and M3 (fF) | 114 | 132 |
 
-G5 is the conductance of the cascoded sink, gds5 gds5C / (gm5C + gmb5C + gds5C + gds5), 23 nS at tt_low and 12 nS at fs_hot.
+G is the conductance of the sinks at vcp. G5 is that of the cascoded sink, gds5 gds5C / (gm5C + gmb5C + gds5C + gds5), 58 nS at tt_low and 31 nS at fs_hot.
 
 | row | calculation | hand tt_low | simulated tt_low | hand fs_hot | simulated fs_hot |
 |---|---|---|---|---|---|
-| gain | gmb1 / (gmb1 + gm1 e + gds1 ed + Gx) | 0.9526 | 0.9525 | 0.9256 | 0.9254 |
-| rout (ohm) | 1 / (Gm abs(gm3 + gm9 kpa) abs(Zx)) at 100 kHz | 210 | 211.2 | 347 | 348.7 |
-| bw (MHz) | -3 dB point of (gmb1' / Gm) T / (1 + T) | 24.7 | 21.4 | 18.3 | 15.9 |
-| peaking (dB) | peak of the same over its 1 kHz value | 1.18 | 0.94 | 1.11 | 0.79 |
-| sr_rise (V/us) | above the class-A floor I3 / CL, below the linear edge | 5.96 to 17.9 | 11.38 | 6.53 to 12.9 | 8.33 |
-| sr_fall (V/us) | linear edge, 0.6 x 0.3 V x gain over the 20 to 80 % time of the closed loop | 17.9 | 20.34 | 12.9 | 13.24 |
-| iq (uA) | Iref + I11 (1 + I13/I11 + I9/I11) by the mirror ratios | 70.0 | 68.81 | 70.0 | 72.27 |
-| offset (mV) | ((I1 - I2) - gds1 (VSD1 - VSD2)) / gmb1 | 5.85 | 5.63 | -4.36 | -4.64 |
-| offset sigma (mV) | root sum of squares of sensitivity times threshold sigma | 7.19 | 6.58 | 7.06 | not run |
-| yield | probability of abs(offset) <= 25 mV, offset normal | 0.996 | 1.000 | 0.998 | not run |
-| settle (mV) | gm9 Rdc dvpa exp(-3 us / tau) | 0.069 | 0.106 | 0.050 | 0.053 |
-| startup (mV) | abs(offset), vpa having settled | 5.85 | 5.63 | 4.36 | 4.64 |
-| startup_iq (uA) | iq | 70.0 | 68.81 | 70.0 | 72.27 |
-| input range (%, stretch) | (VSD1C - VDSsat1C + VSD9 - VDSsat9) / vdd | 26.4 | 30.2 | 17.8 | 24.2 |
+| gain | gmb1 / (gmb1 + gm1 e + gds1 ed + Gx) | 0.9530 | 0.9528 | 0.9363 | 0.9361 |
+| rout (ohm) | 1 / (Gm abs(gm3 + gm9 kpa) abs(Zx)) at 100 kHz | 252 | 253.3 | 395 | 396.6 |
+| bw (MHz) | -3 dB point of (Gin / Gm) T / (1 + T) | 25.2 | 23.2 | 17.8 | 16.4 |
+| peaking (dB) | peak of the same over its 1 kHz value | 0.87 | 0.84 | 0.92 | 0.92 |
+| sr_rise (V/us) | above the class-A floor I3 / CL, below the linear edge | 4.51 to 18.2 | 11.03 | 5.07 to 12.7 | 8.23 |
+| sr_fall (V/us) | linear edge, 0.6 x 0.3 V x gain over the 20 to 80 % time of the closed loop | 18.2 | 19.97 | 12.7 | 13.31 |
+| iq (uA) | Iref + I11 (1 + I13/I11 + I9/I11) by the mirror ratios | 64.8 | 62.07 | 64.8 | 65.42 |
+| offset (mV) | ((I1 - I5 - I12) + (I15 - I16) - gds1 (VSD1 - VSD2)) / gmb1 | 8.66 | 8.45 | 1.60 | 1.60 |
+| offset sigma (mV) | root sum of squares of sensitivity times threshold sigma | 7.14 | 8.03 | 7.10 | 7.88 |
+| yield | probability of abs(offset) <= 25 mV, offset normal | 0.989 | 0.950 | 0.999 | 1.000 |
+| settle (mV) | gm9 Rdc dvpa exp(-3 us / tau) | 0.072 | 0.090 | 0.050 | 0.044 |
+| startup (mV) | abs(offset), vpa having settled | 8.66 | 8.45 | 1.60 | 1.60 |
+| startup_iq (uA) | iq | 64.8 | 62.07 | 64.8 | 65.42 |
+| input range (%, stretch) | (VSD1C - VDSsat1C + VSD9 - VDSsat9) / vdd | 28.1 | 30.2 | 19.8 | 24.2 |
 
-The gain and rout need the lags of three nodes behind out. The replica gate g lags by e = (vo - vg)/vo, which solves the current balances of M2 and M2C with G at g and with vcp a share gds12 RD / (1 + gds12 RD) = 0.54 % (0.43 % at fs_hot) behind g. It is 0.42 % (0.39 %), close to G/gm2. The drain of M1 lags by ed = (gm1C (e + 0.54 %) + gds1C (1 - vx/vo)) / (gm1C + gmb1C + gds1C) = 4.49 % (8.27 %), because M1C's gds works against x, which the loop holds nearly still (vx/vo = -(gds3 + gds9 + G)/gm3 = -0.040). The current into x that moves M3's gate is Gx = (gds3 + gds9 + G)/(gm3 Rx) = 0.070 uS, with Rx = ro6 (1 + (gm6 + gmb6)/gm4) = 576 kohm (670 kohm).
+The gain needs the lags of three nodes behind out. The replica closes on vcp, where the diode M2C delivers the current of M2 and RD that of M15, and the sinks, whose conductance is G, take both out. When out rises, M2 and M15 must feed the extra current G dvcp, so their common gate g lags by e = (vo - vg)/vo, which solves the current balances of M2, M15, M2C and RD with G at vcp. It is 0.523 % (0.475 %), close to G/(gm2 + gm15 + gds15) = 0.58 % (0.54 %), less what the lag of m2d adds to M2's current through gds2. The level shift follows VSG2, because M15 is a diode at the same gate and source, so vcp lags g by RD (gm15 + gds15) e and ec = (1 + (gm15 + gds15) RD) e = 1.73 e = 0.905 % (1.62 e = 0.770 %). The drain of M1 lags by ed = (gm1C ec + gds1C (1 - vx/vo)) / (gm1C + gmb1C + gds1C) = 3.69 % (5.87 %), because M1C's gds works against x, which the loop holds nearly still (vx/vo = -(gds3 + gds9 + G)/gm3 = -0.043 and -0.049). The current into x that moves M3's gate is Gx = (gds3 + gds9 + G)/(gm3 Rx) = 0.078 uS (0.077 uS), with Rx = ro6 (1 + (gm6 + gmb6)/gm4) = 549 kohm (634 kohm). An ac run of the operating-point deck gives 0.52 %, 0.91 % and 3.72 % for e, ec and ed at 1 kHz at tt_low.
 
-The gain terms are 0.41, 0.67 and 0.07 uS against gmb1 = 23.2 uS at tt_low, and 0.30, 1.11 and 0.07 uS against 18.5 uS at fs_hot. The term that sets the gain at fs_hot is therefore gds1 ed. M1C keeps only 23 mV of its saturation margin there, so its gds is 13.8 uS, and M1's own gds of 13.5 uS turns the lag of m1d into current. The first cut's form gmb1 / (gmb1 + G) would give 0.979 and 0.981, because it leaves out both lags.
+The gain terms are 0.51, 0.56 and 0.08 uS against gmb1 = 23.15 uS at tt_low, and 0.37, 0.81 and 0.08 uS against 18.40 uS at fs_hot. The term that sets the gain at fs_hot is gds1 ed. There M1C keeps 48 mV of its saturation margin and its gds is 9.1 uS, and M1's own gds of 13.8 uS turns the lag of m1d into current. The first cut's form gmb1 / (gmb1 + G) would give 0.973 and 0.975, because it leaves out every lag.
 
-With the input held, out drives a current Gm vo into x, Gm = (gmb1 + gm1 e + gds1 ed0) / (1 + gds1 / (gm1C + gmb1C + gds1C)) = 22.7 uS (18.5 uS), where ed0 is ed with x held (4.34 % and 7.93 %) and the denominator (1.070) is the share of M1's current lost in its own gds. Zx is Rx in parallel with M1C's drain resistance Rup = ro1C + ro1 + (gm1C + gmb1C) ro1C ro1 (1.98 Mohm and 1.09 Mohm), with RZ + 1/(j w CZ) (1.19 Mohm at 100 kHz), and with C1 in series with Cvpa and gMR, so abs(Zx) is 390 kohm (366 kohm) at 100 kHz. A rise of x opens M3 and, through C1, lifts the gate of M9 by kpa = j w C1 / (j w (C1 + Cvpa) + gMR), abs(kpa) = 0.374 (0.238), so that abs(gm3 + gm9 kpa) = 537 uS (425 uS). Without M9's share the hand rout would be 260 ohm, 23 % high.
+With the input held, out drives a current Gm vo into x, Gm = (gmb1 + gm1 e + gds1 ed0) / (1 + gds1 / (gm1C + gmb1C + gds1C)) = 22.6 uS (18.2 uS), where ed0 is ed with x held (3.56 % and 5.62 %) and the denominator (1.072 and 1.076) is the share of M1's current lost in its own gds. Zx is Rx in parallel with M1C's drain resistance Rup = ro1C + ro1 + (gm1C + gmb1C) ro1C ro1 (2.49 Mohm and 1.55 Mohm), with RZ + 1/(j w CZ) (1.18 Mohm and 1.13 Mohm at 100 kHz), and with C1 in series with Cvpa and gMR, so abs(Zx) is 393 kohm (391 kohm) at 100 kHz. A rise of x opens M3 and, through C1, lifts the gate of M9 by kpa = j w C1 / (j w (C1 + Cvpa) + gMR), abs(kpa) = 0.364 (0.232), so that abs(gm3 + gm9 kpa) = 448 uS (357 uS). Without M9's share the hand rout would be 318 ohm (435 ohm), 26 % (10 %) high.
 
-The loop gain is T = Gm (gm3 + gm9 kpa) Zx / (j w CL + gds3 + gds9), and the gain from in to out is (gmb1' / Gm) T / (1 + T), with gmb1' = gmb1 / 1.070. Above the lead-lag zero, 1/(2 pi RZ CZ) = 3.1 MHz, Zx is RZ in parallel with the capacitance at x, which is C1 in series with Cvpa (134 fF) and 15 fF of the transistors (cdd and cgd of M6, cdd of M1C, cgg of M3). T crosses unity at 15.1 MHz (11.4 MHz) with 57 (60) degrees of phase margin. The bandwidth and peaking in the table are that expression evaluated on a grid of frequencies. The bandwidth comes out 15 % high at both corners and the peaking 26 % and 40 % high. The calculation leaves out the lag of g behind out above 10 MHz, where g falls to 0.90 of out at 20 MHz in an ac run of the operating-point deck, and the drain junctions at x (capbd of M6 and M1C, 45 fF). Taken into the same calculation, the lag of g through the gate-bulk capacitance of M1 lowers the peaking by 0.4 dB (0.3 dB) and raises the bandwidth, and the junctions raise the peaking by 0.4 dB (0.2 dB) and lower the bandwidth by 1.1 MHz (0.4 MHz). With both, the peaking comes within 3 % (16 %) of the simulation and the bandwidth stays 24 % (22 %) high. The rest of the bandwidth difference was not traced.
+The loop gain is T = Gm (gm3 + gm9 kpa) Zx / Yo, with Yo = j w CL + gds3 + gds9 + Yr, where Yr is what out feeds M1, M2 and M15 per volt. Gm and Gin are the currents into x per volt of out and of in with x held, and the gain from in to out is (Gin / Gm) T / (1 + T), with Gin = -gmb1 / 1.072 at low frequency. Above 1 MHz Gm and Gin come from the same current balances with the capacitances of M1, M2, M15, M1C and M2C as the operating point prints them (capacitance matrix, overlaps and junctions) and the drain capacitances of the sinks at vcp. In that solution g falls to 0.92 (0.90) of out at 10 MHz while vcp rises to 1.06 (1.06) of it, as in the ac run of the operating-point deck (0.92 and 1.06, and 0.90 and 1.06 at fs_hot). Above the lead-lag zero, 1/(2 pi RZ CZ) = 3.1 MHz (2.8 MHz), Zx is RZ in parallel with the capacitance at x, which is C1 in series with Cvpa (132 fF and 139 fF) and the 114 fF (132 fF) of M6, M1C and M3, 42 fF of which is the gate overlap of M6. T crosses unity at 13.9 MHz (9.7 MHz) with 61 (62) degrees of phase margin. The bandwidth and peaking in the table are the closed loop evaluated on a grid of frequencies. The bandwidth comes out 8 % (9 %) high, and the peaking 3 % (less than 1 %) high. Without the capacitances of M1, M2, M15 and M2C, and those of M1C away from x, the same calculation gives 20.1 MHz and 1.65 dB (15.1 MHz and 1.51 dB). The capacitances at g, vcp and the drains of M1 and M2 therefore lower the peaking by 0.8 dB (0.6 dB) and raise the bandwidth by 25 % (18 %). An ac run of the operating-point deck with RZ, CZ and C1 taken out shows 123 fF at x at tt_low, 9 fF more than the hand sum, all of it at the drain of M6. Taken into the calculation it lowers the hand bandwidth to 24.8 MHz. The rest of the bandwidth difference was not traced.
 
-On a rising step the bulk of M1 rises, M1 sheds current, x falls and M3 turns off, and C1 carries the fall of x onto the gate of M9, which then gives more than its quiescent 49.4 uA. Without that boost the edge runs at the class-A floor (I9 - I1 - I2)/CL = I3/CL. With no current limit the edge would follow the linear step of the closed loop, taken as a second-order response with the hand bandwidth and peaking (damping 0.51, natural frequency 19.5 MHz and 14.5 MHz), which runs from 20 to 80 % in 9.6 ns (12.9 ns). The simulated rise lies between the two at both corners. On a falling step x rises, and M3 sinks what the edge needs (about 100 uA at 20 V/us) with x about 0.12 V above its rest level by the square law (0.124 V in the copy of the slew deck described below), so the fall has no current limit and follows the linear edge. The fall is 12 % faster than the hand value at tt_low. A rise faster than the fall would mean swapped edges.
+On a rising step the bulk of M1 rises, M1 sheds current, x falls and M3 turns off, and C1 carries the fall of x onto the gate of M9, which then gives more than its quiescent 43.3 uA (46.4 uA). In the copy of the slew deck described below, M9 peaks at about 85 uA (73 uA), read from the supply current less Iref, M10 and M13. Without that boost the edge runs at the class-A floor (I9 - I1 - I2 - I15)/CL = I3/CL, which at tt_low lies below the row's 5 V/us, so the row rests on the boost. With no current limit the edge would follow the linear step of the closed loop, taken as a second-order response with the hand bandwidth and peaking (damping 0.54 and 0.53, natural frequency 20.5 MHz and 14.4 MHz), which runs from 20 to 80 % in 9.4 ns (13.3 ns). The simulated rise lies between the two at both corners. On a falling step x rises, and M3 sinks what the edge needs (about 100 uA at 20 V/us beside its own 22.6 uA) with x about 0.17 V above its rest level by the square law on 2 I3/gm3 = 127 mV (0.139 V in the copy of the slew deck), so the fall has no current limit and follows the linear edge. The fall is 9 % (5 %) faster than the hand value. A rise faster than the fall would mean swapped edges.
 
-Once the loop has settled, within RZ CZ = 51 ns (57 ns), the slowest node is vpa, which MR returns to vp. The loop moves x against M9's current error (vx = -(gm9/gm3) vpa), so C1 charges from both ends and the time constant is tau = (Cvpa + C1 (1 + gm9/gm3)) / gMR = 1.81 us (1.00 us). A copy of the slew bench's deck with vpa measured gave 2.25 mV on vpa 1 us after the rising edge and 0.76 mV 3 us after it, a tail of 1.84 us. During an edge x moves by about the overdrive of M3, 2 I3/gm3 = 138 mV (168 mV), for RZ CZ plus the 25 ns of the edge, so MR puts gMR kpa 2 I3/gm3 (RZ CZ + 25 ns) = 3.7 fC (8.4 fC) onto vpa, which over the 973 fF (953 fF) of the time constant is dvpa = 3.8 mV (8.8 mV). At the start of the settle window, 3 us after the edge, 0.72 mV (0.44 mV) of it is left, and M9's current error over the low-frequency output resistance Rdc = 229 ohm (335 ohm) gives the table's figure. The hand value is the same after both edges and leaves out their difference. In the copy of the deck the output sat 0.02 mV from its held level after the rise and 0.106 mV after the fall, which is the bench's figure.
+Once the loop has settled, within RZ CZ = 51 ns (57 ns), the slowest node is vpa, which MR returns to vp. The loop moves x against M9's current error (vx = -(gm9/gm3) vpa), so C1 charges from both ends and the time constant is tau = (Cvpa + C1 (1 + gm9/gm3)) / gMR = 1.81 us (1.01 us). A copy of the slew bench's deck with vpa, x and out measured gave a tail of 1.83 us (1.03 us) on vpa. During an edge x moves by about the overdrive of M3, 2 I3/gm3 = 127 mV (157 mV), for RZ CZ plus the 25 ns of the edge, so MR puts gMR kpa 2 I3/gm3 (RZ CZ + 25 ns) = 3.6 fC (8.1 fC) onto vpa, with kpa = C1/(C1 + Cvpa) = 0.66 (0.64), which over the 1014 fF (988 fF) of the time constant is dvpa = 3.5 mV (8.2 mV). At the start of the settle window, 3 us after the edge, 0.67 mV (0.41 mV) of it is left, and M9's current error over the low-frequency output resistance Rdc = 1 / (Gm gm3 (Rx parallel with Rup)) = 278 ohm (378 ohm) gives the table's figure. In the copy of the deck x moved by 125 and 139 mV (107 and 119 mV) on the rise and the fall, and vpa sat 0.75 and 0.68 mV (0.21 and 0.23 mV) from its rest 3 us after them, so the hand charge is right at tt_low and twice the simulated one at fs_hot (4.2 mV extrapolated back to the edge from the tail). The bench's figure is the one after the fall, at the low level of the step (in = 0.97 V). There M1C keeps only 26 mV over its VDSsat (it is 28 mV short of it at fs_hot), and the ac run of the operating-point deck at that input gives 478 ohm (932 ohm) at 1 kHz against 275 ohm (373 ohm) at mid-input. The output moved 0.132 mV (0.195 mV) per mV of vpa after the fall, against gm9 Rdc = 0.107 (0.120) at mid-input. The hand value leaves out this higher output resistance at the low level, which puts it 20 % low at tt_low. At fs_hot the two errors nearly cancel. After the rise the output sat 0.032 mV (0.008 mV) from its held level.
 
-The loop sets I1 equal to the current of M6 and the replica sets I2 equal to I5 + I12. M1 and M2 share gate and source, so out - in is ((I1 - I2) - gds1 (VSD1 - VSD2)) / gmb1 with the currents and drain voltages of the operating point. At tt_low I1 exceeds I2 by 55 nA (+2.4 mV), and VSD1 is 5.4 mV below VSD2 (+3.5 mV). At fs_hot the currents differ by 15 nA (+0.8 mV), but VSD2 is 7.1 mV below VSD1 (-5.2 mV), because M2C is 36 mV short of its margin there. The offset at fs_hot takes its sign from the replica's headroom.
+The loop sets I1 equal to the current of M6. I15 leaves g through RD into vcp, so the replica sets I2 + I15 equal to I5 + I12 + I16, and I2 is I5 + I12 less the current error I15 - I16 of the level shift. M1 and M2 share gate and source, so out - in is ((I1 - I5 - I12) + (I15 - I16) - gds1 (VSD1 - VSD2)) / gmb1 with the currents and drain voltages of the operating point. At tt_low I1 exceeds I5 + I12 by 92 nA (+3.98 mV), I15 exceeds I16 by 24 nA (+1.05 mV), and VSD1 is 5.6 mV below VSD2 (+3.63 mV). At fs_hot the three terms are 38 nA (+2.04 mV), 3 nA (+0.18 mV) and VSD1 0.8 mV above VSD2 (-0.62 mV). M2C holds its margin at fs_hot with the level shift, so the drain voltages no longer give the offset there its sign.
 
-A threshold shift that gives M1 more current at the same terminal voltages moves out down by that current over gmb1 + gm1 e + gds1 ed + Gx = 24.4 uS (20.0 uS at fs_hot). One that adds to the current of M6 moves it up, and one that adds to I2 moves it down. M4 and M6 act on the current of M6 directly, M8 and M7 through the gate of M6, and M7 also through the sinks M5 and M12. The factor k is how far VGS moves per mV of the kit's delvto at a fixed current, 0.85 for the PMOS and 0.98 for the NMOS (run record Mismatch estimate, section Against the kit's own statistical models), and the threshold sigmas are the kit's (same record, section Mismatch of the kit). Every sign agrees with the record's, and the root sum of squares is 7.19 mV at tt_low and 7.06 mV at fs_hot. M3, M9, M5C, the bias devices and the resistors move the output by less than 0.1 mV per mV (or per %) in the record and are left out.
+A threshold shift that gives M1 more current at the same terminal voltages moves out down by that current over Gtot = gmb1 + gm1 e + gds1 ed + Gx = 24.29 uS (19.66 uS). One that adds to the current of M6 moves it up by l = 1 + gds1 / (gm1C + gmb1C + gds1C) = 1.072 (1.076) times as much, because M1 must also make up what it loses in its own gds. A current that the sinks draw from vcp reaches M1 through the shared gate with the share r = 0.944 (0.935), and a current error of M2, M15 or M2C with the shares r2 = 0.886 (0.868), r15 = 0.863 (0.921) and r2C = 0.058 (0.066). These shares come from the same current balances as e and include l. M4 and M6 act on the current of M6 directly, M8 and M7 through the gate of M6, and M7 also through the sinks M5, M12 and M16. When M7 raises n7, M8's body effect raises the gate of M6 by 1 + gmb8/gm8 = 1.141 times as much. M5C and M14 move the drain of M5, and with it M5's current through gds5. The share a5 = (gm5C + gmb5C + gds5C) / (gm5C + gmb5C + gds5C + gds5) = 0.970 of a change of M5's current passes its cascode. The factor k is how far VGS moves per mV of the kit's delvto at a fixed current, 0.846 for the PMOS and 0.976 for the NMOS, and the threshold sigmas are the kit's. Those factors, the sigmas and the record column come from `python -m lofvf.mismatch signoff/fvf_sky130.toml --kit sky130 --corner tt_low --record build/mismatch.md` on the committed netlist (sections Against the kit's own statistical models, Mismatch of the kit and Contributions at tt_low of the record it writes), not from the committed run record Mismatch estimate, which was made on the sizing before the level shift. Every sign agrees with the record's and every magnitude is within 8 % of it. The root sum of squares is 7.14 mV at tt_low and 7.10 mV at fs_hot, against the record's 7.16 mV at tt_low. M3, M13, M9, M10, M11 and the resistors move the output by less than 0.1 mV per mV (or per %) in the record, 0.50 mV in quadrature together, and are left out. M11 and M10 act through vp, which moves M9 and M13 the opposite ways.
 
 | device | offset per threshold shift by hand | hand at tt_low (mV/mV) | record at tt_low (mV/mV) | threshold sigma (mV) |
 |---|---|---|---|---|
-| M1 | -k gm1 / 24.4 uS | -3.39 | -3.361 | 1.218 |
-| M2 | +k gm2 / 24.4 uS | +3.41 | +3.376 | 1.218 |
-| M8 | +k gm6 gm4 / (gm4 + gm6 + gmb6) / 24.4 uS | +3.47 | +3.692 | 0.630 |
-| M6 | -k gm6 gm4 / (gm4 + gm6 + gmb6) / 24.4 uS | -3.47 | -3.745 | 0.610 |
-| M12 | +k gm12 / 24.4 uS | +3.05 | +3.343 | 0.517 |
-| M5 | +k gm5 / 24.4 uS | +2.93 | +3.156 | 0.517 |
-| M4 | -k gm4 (gm6 + gmb6) / (gm4 + gm6 + gmb6) / 24.4 uS | -3.96 | -4.333 | 0.366 |
-| M7 | +k (gm6 gm4 / (gm4 + gm6 + gmb6) - gm5 - gm12) / 24.4 uS | -2.50 | -2.143 | 0.366 |
-| M1C | -k gds1 / 24.4 uS | -0.52 | -0.434 | 0.909 |
-| M2C | +k gds2 / 24.4 uS | +0.47 | +0.396 | 0.909 |
+| M1 | -k gm1 / Gtot | -3.38 | -3.356 | 1.218 |
+| M2 | +k gm2 r2 / Gtot | +3.01 | +2.989 | 1.218 |
+| M8 | +k l gm6 gm4 / (gm4 + gm6 + gmb6) / Gtot | +3.72 | +3.691 | 0.624 |
+| M6 | -k l gm6 gm4 / (gm4 + gm6 + gmb6) / Gtot | -3.72 | -3.743 | 0.610 |
+| M4 | -k l gm4 (gm6 + gmb6) / (gm4 + gm6 + gmb6) / Gtot | -4.24 | -4.335 | 0.365 |
+| M12 | +k gm12 r / Gtot | +2.88 | +2.973 | 0.516 |
+| M15 | +k gm15 r15 / Gtot | +0.43 | +0.432 | 3.444 |
+| M5 | +k gm5 a5 r / Gtot | +2.59 | +2.672 | 0.516 |
+| M16 | +k gm16 r / Gtot | +0.77 | +0.795 | 1.071 |
+| M7 | +k ((1 + gmb8/gm8) l gm6 gm4 / (gm4 + gm6 + gmb6) - (gm12 + gm16 + a5 gm5) r) / Gtot | -2.00 | -2.167 | 0.365 |
+| M1C | -k gm1C gds1 / (gm1C + gmb1C + gds1C) / Gtot | -0.41 | -0.440 | 0.902 |
+| M2C | +k gm2C r2C / Gtot | +0.33 | +0.350 | 0.902 |
+| M5C | +k gds5 gm5C / (gm5C + gmb5C + gds5C + gds5) r / Gtot | +0.13 | +0.133 | 1.196 |
+| M14 | -k gds5 gm5C / (gm5C + gmb5C + gds5C + gds5) r / Gtot | -0.13 | -0.133 | 0.864 |
 
-A mismatch sample passes when abs(offset) <= 25 mV, because gain and rout stay far from their thresholds (0.95 with a spread of 0.0014, and 211 ohm with 10 ohm, in the 40 samples). With the offset normal about 5.85 mV with 7.19 mV, a sample passes with 0.996, so 40 of 40 come out with probability 0.86 and the row's 36 of 40 with more than 0.9999. The mc bench passed 40 of 40 at tt_low, with a mean of 5.86 mV and a standard deviation of 6.58 mV, 12 % below the 7.50 mV of the 300 samples in the record (section Against the mc bench), about one standard error of a 40-sample figure (11 %). The mc bench was not run at fs_hot for this section.
+A mismatch sample passes when abs(offset) <= 25 mV, because gain and rout stay far from their thresholds (0.949 to 0.955 and 229 to 273 ohm in the 40 samples at tt_low, 0.924 to 0.941 and 366 to 428 ohm at fs_hot). With the offset normal about 8.66 mV with 7.14 mV, a sample passes with 0.989, so 40 of 40 come out with probability 0.64 and the row's 36 of 40 with more than 0.9999. The mc bench passed 38 of 40 at tt_low, the two others at 25.7 and 26.5 mV, with a mean of 9.67 mV and a standard deviation of 8.03 mV. That is 12 % above the hand sigma, about one standard error of a 40-sample figure (11 %), and the sizing's confirmation run gave the same 8.03 mV (run record Sizing run size_sky130_started_seed7_150, section Yield: estimate and confirmation). At fs_hot the bench passed 40 of 40 with a mean of 2.75 mV and a standard deviation of 7.88 mV, 11 % above the hand sigma.
 
-The start-up figures are read 18 us after the supply has reached its level, ten times the time constant of vpa, so the startup row is the offset and startup_iq is iq. The currents of iq follow the mirror ratios of W/L: I11 = 0.622 Iref, I9 = 8.08 I11 and I13 = 0.572 I11 give 70.0 uA at every corner, against 68.8 and 72.3 uA simulated.
+The start-up figures are read 18 to 20 us after the supply has reached its level, ten times the time constant of vpa, so the startup row is the offset and startup_iq is iq. The currents of iq follow the mirror ratios of W/L: I11 = 0.624 Iref, I9 = 7.32 I11 and I13 = 0.462 I11 give 64.8 uA at every corner, against 62.1 and 65.4 uA simulated. At tt_low M13, drawn 1.86 um long against the 0.86 um of the diode M10, carries 2.45 uA against the ratio's 2.89 uA, and M9 43.3 uA against 45.7 uA.
 
-Below mid-input M1C leaves saturation first, because x stays at M3's gate voltage while m1d follows out, after VSD1C - VDSsat1C = 145 mV (73 mV). Above it M9 does, after VSD9 - VDSsat9 = 277 mV (212 mV). The hand range is 12 % low at tt_low and 27 % low at fs_hot. A dc sweep of the operating-point deck shows what it leaves out. The slope falls to 0.9 while M1C still has 47 mV (45 mV) over VDSsat, which shortens the lower part, and it stays above 0.9 until M9 is 81 mV (124 mV) into its linear region, which lengthens the upper part by more.
+Below mid-input M1C leaves saturation first, because x stays at M3's gate voltage while m1d follows out, after VSD1C - VDSsat1C = 165 mV (98 mV). Above it M9 does, after VSD9 - VDSsat9 = 285 mV (219 mV). The hand range is 7 % low at tt_low and 18 % low at fs_hot.
 
 ### Operating points at ff_hot, ss_cold and fs_hot
 
-VDS and VDSsat at mid-input from `python -m lofvf.saturation signoff/fvf_sky130.toml --kit sky130 --corner ff_hot --corner ss_cold --corner fs_hot` on the sized schematic netlist; a cascode's margin is taken over VDSsat plus 50 mV. M2 and M2C are short at fs_hot alone, which is the listed miss of runs/replica_headroom_sky130.md.
+VDS and VDSsat at mid-input from `python -m lofvf.saturation signoff/fvf_sky130.toml --kit sky130 --corner ff_hot --corner ss_cold --corner fs_hot` on the schematic netlist of `make netlist KIT=sky130`, read from the log of each corner. A cascode's margin is taken over VDSsat plus 50 mV.
 
 | device | role | ff_hot VDS / VDSsat (V) | margin (mV) | ss_cold VDS / VDSsat (V) | margin (mV) | fs_hot VDS / VDSsat (V) | margin (mV) |
 |---|---|---|---|---|---|---|---|
-| M1 | saturated | 0.199 / 0.191 | +8 | 0.143 / 0.114 | +29 | 0.206 / 0.198 | +8 |
-| M2 | saturated | 0.196 / 0.191 | +5 | 0.153 / 0.113 | +40 | 0.199 / 0.199 | -0.2 |
-| M1C | cascode | 0.232 / 0.089 | +93 | 0.196 / 0.052 | +93 | 0.167 / 0.094 | +23 |
-| M2C | cascode | 0.168 / 0.091 | +27 | 0.624 / 0.049 | +526 | 0.111 / 0.098 | -36 |
-| M3 | saturated | 1.118 / 0.138 | +980 | 1.130 / 0.083 | +1046 | 1.115 / 0.141 | +973 |
-| M4 | saturated | 0.457 / 0.134 | +323 | 0.576 / 0.080 | +496 | 0.504 / 0.135 | +369 |
-| M6 | cascode | 0.230 / 0.062 | +118 | 0.215 / 0.037 | +128 | 0.239 / 0.063 | +126 |
-| M5 | saturated | 0.230 / 0.134 | +96 | 0.127 / 0.081 | +46 | 0.223 / 0.135 | +88 |
-| M5C | cascode | 0.526 / 0.062 | +414 | 0.226 / 0.036 | +139 | 0.582 / 0.062 | +470 |
+| M1 | saturated | 0.196 / 0.191 | +6 | 0.144 / 0.114 | +30 | 0.204 / 0.198 | +6 |
+| M2 | saturated | 0.196 / 0.190 | +6 | 0.153 / 0.112 | +42 | 0.203 / 0.198 | +5 |
+| M15 | saturated | 0.363 / 0.191 | +172 | 0.776 / 0.111 | +664 | 0.309 / 0.199 | +109 |
+| M1C | cascode | 0.260 / 0.093 | +117 | 0.215 / 0.054 | +110 | 0.196 / 0.097 | +48 |
+| M2C | cascode | 0.232 / 0.093 | +89 | 0.693 / 0.050 | +593 | 0.178 / 0.098 | +30 |
+| M3 | saturated | 1.123 / 0.126 | +997 | 1.133 / 0.075 | +1057 | 1.121 / 0.129 | +992 |
+| M4 | saturated | 0.457 / 0.134 | +323 | 0.576 / 0.080 | +496 | 0.504 / 0.134 | +369 |
+| M6 | cascode | 0.210 / 0.062 | +97 | 0.199 / 0.037 | +112 | 0.218 / 0.063 | +105 |
+| M5 | saturated | 0.182 / 0.134 | +48 | 0.100 / 0.082 | +19 | 0.176 / 0.135 | +41 |
+| M5C | cascode | 0.513 / 0.064 | +399 | 0.186 / 0.038 | +98 | 0.565 / 0.064 | +451 |
 | M7 | saturated | 0.457 / 0.134 | +323 | 0.579 / 0.082 | +497 | 0.504 / 0.135 | +369 |
-| M8 | saturated | 0.392 / 0.062 | +329 | 0.592 / 0.037 | +555 | 0.457 / 0.063 | +394 |
-| M11 | saturated | 1.159 / 0.133 | +1026 | 0.767 / 0.080 | +686 | 1.209 / 0.134 | +1075 |
-| M12 | saturated | 0.700 / 0.134 | +566 | 0.293 / 0.081 | +212 | 0.742 / 0.135 | +608 |
-| M14 | saturated | 0.592 / 0.237 | +355 | 0.662 / 0.139 | +523 | 0.642 / 0.240 | +402 |
-| M10 | saturated | 0.440 / 0.260 | +180 | 0.833 / 0.150 | +683 | 0.391 / 0.274 | +117 |
-| M13 | saturated | 1.008 / 0.249 | +759 | 0.937 / 0.144 | +793 | 0.958 / 0.261 | +697 |
-| M9 | saturated | 0.480 / 0.259 | +221 | 0.469 / 0.151 | +318 | 0.484 / 0.272 | +212 |
+| M8 | saturated | 0.392 / 0.062 | +329 | 0.591 / 0.037 | +555 | 0.457 / 0.063 | +394 |
+| M11 | saturated | 1.177 / 0.133 | +1044 | 0.779 / 0.080 | +698 | 1.227 / 0.134 | +1093 |
+| M12 | saturated | 0.695 / 0.134 | +561 | 0.286 / 0.082 | +205 | 0.740 / 0.135 | +606 |
+| M16 | saturated | 0.695 / 0.134 | +561 | 0.286 / 0.081 | +205 | 0.740 / 0.134 | +606 |
+| M14 | saturated | 0.557 / 0.210 | +347 | 0.644 / 0.126 | +518 | 0.607 / 0.212 | +395 |
+| M10 | saturated | 0.422 / 0.251 | +171 | 0.821 / 0.142 | +678 | 0.372 / 0.265 | +108 |
+| M13 | saturated | 1.043 / 0.234 | +809 | 0.956 / 0.139 | +817 | 0.993 / 0.246 | +747 |
+| M9 | saturated | 0.476 / 0.246 | +231 | 0.466 / 0.143 | +324 | 0.478 / 0.259 | +219 |
+
+No device is short at any of the three corners, and the command exits with status 0. The least margins are those of the pair, from 5.3 mV (M2 at fs_hot) to 5.8 mV (M1 at fs_hot), followed by M5 with 19 mV at ss_cold. At fs_hot M2C keeps 30 mV, where it was 36 mV short before the level shift, and the diode M15, whose drain sits on g, keeps 109 mV.
 
 ### Figures after extraction
 
