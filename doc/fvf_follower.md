@@ -226,51 +226,56 @@ At twice its length M5C has half its W/L, but its threshold is 16 to 22 mV lower
 
 ## The sized design
 
-`lofvf size specs/fvf_follower.toml --kit sky130 --vdd 1.8 --vdd-low 1.6 --seed 7 --evaluations 200 --jobs 8` started from the hand start of `lofvf.hand`, not from the table above, and wrote `design/sky130/sizes.toml`; `runs/size_sky130.md` is its record. It took 200 evaluations and 25.4 minutes on this 8-core machine (24.8 of them in the refinement). Every row holds with the spec's design margin at all nine corners of the configuration, every role check at the eight locked corners, and the yield is 40 of 40 at the five yield corners with the kit's statistical models, and 40 of 40 at fs_hot.
+The committed sizes in `design/sky130/sizes.toml` come from `lofvf size specs/fvf_follower.toml --kit sky130 --vdd 1.8 --vdd-low 1.6 --seed 7 --evaluations 150 --jobs 5 --start runs/start_levelshift_sky130.toml`, run size_sky130_started_seed7_150, whose record is `runs/size_sky130.md`. It started from the sizes of the earlier run size_sky130_seed7_200 (record `runs/size_sky130_seed7_200.md`), which `lofvf size` had sized from the hand start before the level shift, with M15, M16 and RD of the level shift as attempt 5 of `runs/replica_headroom_sky130.md` drew them. Every row holds with the spec's design margin at all nine corners of the configuration, every role check holds at all nine, fs_hot included, and the confirmation with the kit's statistical models passed 38 to 40 of 40 samples at the five yield corners and 40 of 40 at fs_hot.
 
-| | hand-sized table | sized |
+The start was taken from a sizes file because the hand start did not carry the level shift far enough. From the hand start, a run with the same settings (seed 7, 200 evaluations, stopped at 130) had not met M2 at ff_hot, its best candidate 9 % of the required VDS short. The hand start chose RD for an 18 mV shift, while its own candidate needed about 68 mV at ff_hot, because its estimates of VSG2C and VDSsat2 there run low. A first run from the sizes file with the yield's sizing margin at 0.05 (record `runs/size_sky130_started_yield_margin_0.05.md`) lowered iq to 65.4 uA but left 36 of 40 samples passing at tt_low and sf, the least the yield row allows, because the estimate put the offset sigma 11 % under the samples' (7.18 against 8.03 mV at tt_low). The spec's margin on the yield was raised to 0.09, so that each sample must pass with 0.981 by the estimate, and the run was repeated.
+
+| | before the level shift (size_sky130_seed7_200) | committed (size_sky130_started_seed7_150) |
 |---|---|---|
-| M1, M2 | 80/2, nf 16 | 40/2, nf 8 |
-| M1C, M2C | 40/1, nf 8 | 145/0.99, nf 29 |
-| RD | 33 um | 10.7 um |
-| iq at its worst corner (fs_hot) | 61.9 uA | 72.3 uA |
-| summed W L of the transistors and C1 | 1836 um2 | 1873 um2 |
-| least margin of a binding row | +0.055, gain at fs_hot | +0.008, gain at fs_hot |
-| M2 and M2C at ff_hot | 7 and 40 mV short | saturated (+4.7 and +27 mV) |
-| M2 and M2C at fs_hot | 14 and 117 mV short | 0.2 and 36 mV short |
-| offset at fs_hot | -21.2 mV | -4.6 mV |
-| input range at fs | 30.0 % after extraction | 26.1 % on the schematic |
+| M1C, M2C | 145/0.99, nf 29 | 135/1.08, nf 27 |
+| RD | 10.7 um, carrying I12 | 49.9 um, carrying I15 |
+| M15, M16 | none | 5/2 and 5/5.19, one finger each |
+| M5C | 60/0.51, nf 12 | 40/0.52, nf 8 |
+| M10 | 5/0.95 | 5/0.86 |
+| iq at its worst corner (fs_hot), schematic | 72.3 uA | 65.4 uA |
+| summed W L of the transistors and C1 | 1873 um2 | 1907 um2 |
+| least margin of a binding item, schematic | +0.008, gain at fs_hot | +0.007, rout at fs_hot (396.7 ohm against the 400 it must clear) |
+| M2 and M2C at fs_hot | 0.2 and 36 mV short | +5 and +30 mV |
+| offset at fs_hot, schematic | -4.6 mV | +1.6 mV |
+| samples passing at the yield corners, schematic | 40 of 40 | 38 to 40 of 40 |
 
-The sizer halved the pair, which raises VSG2 so that the replica holds both M2 and M2C at ff_hot, widened the cascodes to lower their VDSsat, and cut RD to a third so that vcp sits higher and M2C keeps more of VSG2. The denser pair loses gmb1, which the gain at fs_hot shows. At tt_low the pull-up M9 and the shunt M3 carry 49 and 30 uA against 41 and 21 uA on the hand-sized schematic (operating points of `make check-saturation`), which is where the extra iq goes; by the hand relation rout = 1 / (gmb1 gm3 Rx) the larger gm3 makes up part of the lost gmb1. The systematic offset at fs_hot falls from -21 to -5 mV because M2C is far less deep in its linear region there, and with it the yield at fs_hot rises from 30 of 40 to 40 of 40 on the schematic. The figures at fs_hot were checked by `signoff sim signoff/fvf_sky130.toml ac --schematic --corner fs_hot` and `dc` on the netlist of `make_schematic.py --sizes design/sky130/sizes.toml`, which gave the record's gain (0.9254), rout (348.7 ohm), bw (15.91 MHz) and iq (72.27 uA), and `make check-saturation` on it found M2 and M2C short at fs_hot alone. `make schematic` types the committed schematic out from that file, and `make netlist layout` draws it with no hand edit.
+The level shift gives M2C a diode's headroom, so the sizer could narrow the cascodes again and lengthen them. The shorter M10 carries the same current at a lower VSG, which M9 copies at a smaller ratio, so M9 and with it iq fall by 7 uA. M5C, whose drain now sits a level shift lower, is narrower and keeps its margin at ss_cold (+98 mV, M5 +19 mV). The sizer spends the margins down to the spec's design margins, and M1 and M2 keep 5 to 6 mV at ff_hot and fs_hot.
 
 ### Devices
 
-From `design/sky130/sizes.toml` (run size_sky130_seed7_200); nets and functions as in Topology.
+From `design/sky130/sizes.toml` (run size_sky130_started_seed7_150); nets and functions as in Topology.
 
-| device | model | sized: W/L (um) x fingers | first cut |
-|---|---|---|---|
-| M1 | pfet_01v8_lvt | 40/2 x 8 | 80/2 x 16 |
-| M2 | pfet_01v8_lvt | 40/2 x 8 | 80/2 x 16 |
-| M1C | pfet_01v8_lvt | 145/0.99 x 29 | 40/1 x 8 |
-| M2C | pfet_01v8_lvt | 145/0.99 x 29 | 40/1 x 8 |
-| RD | res_high_po_0p35 | L = 10.7 | L = 33 |
-| M12 | nfet_01v8_lvt | 20/5.57 x 4 | 20/4 x 4 |
-| M3 | nfet_01v8 | 5/0.3 | 10/0.5 x 2 |
-| M6 | nfet_01v8_lvt | 160/0.5 x 32 | 80/2 x 16 |
-| M4 | nfet_01v8_lvt | 40/5.57 x 8 | 41.6/4 x 8 |
-| M8 | nfet_01v8_lvt | 150/0.5 x 30 | 80/2 x 16 |
-| M7 | nfet_01v8_lvt | 40/5.57 x 8 | 40/4 x 8 |
-| M5C | nfet_01v8_lvt | 60/0.51 x 12 | 40/2 x 8 |
-| M5 | nfet_01v8_lvt | 20/5.57 x 4 | 20/4 x 4 |
-| M14 | nfet_01v8_lvt | 5/7.98 | 1/4 |
-| M13 | pfet_01v8_lvt | 5/1.66 | 2.5/1 |
-| M10 | pfet_01v8_lvt | 5/0.95 | 5/1 |
-| M11 | nfet_01v8_lvt | 20/4.48 x 4 | 20/4 x 4 |
-| M9 | pfet_01v8_lvt | 40/0.94 x 8 | 40/1 x 8 |
-| C1 | cap_mim_m3_1 | 13.8 x 13.8 | 15 x 15 |
-| MR | pfet_01v8_lvt | 0.42/19.96 | 0.42/20 |
-| RZ | res_high_po_0p35 | L = 37.2 | L = 35 |
-| CZ | pfet_01v8_lvt | 15/12.77 x 3 | 20/9 x 4 |
+| device | model | committed: W/L (um) x fingers | before the level shift | first cut |
+|---|---|---|---|---|
+| M1 | pfet_01v8_lvt | 40/2 x 8 | 40/2 x 8 | 80/2 x 16 |
+| M2 | pfet_01v8_lvt | 40/2 x 8 | 40/2 x 8 | 80/2 x 16 |
+| M15 | pfet_01v8_lvt | 5/2 | none | none |
+| M1C | pfet_01v8_lvt | 135/1.08 x 27 | 145/0.99 x 29 | 40/1 x 8 |
+| M2C | pfet_01v8_lvt | 135/1.08 x 27 | 145/0.99 x 29 | 40/1 x 8 |
+| RD | res_high_po_0p35 | L = 49.9 | L = 10.7 | L = 33 |
+| M12 | nfet_01v8_lvt | 20/5.58 x 4 | 20/5.57 x 4 | 20/4 x 4 |
+| M16 | nfet_01v8_lvt | 5/5.19 | none | none |
+| M3 | nfet_01v8 | 5/0.3 | 5/0.3 | 10/0.5 x 2 |
+| M6 | nfet_01v8_lvt | 160/0.5 x 32 | 160/0.5 x 32 | 80/2 x 16 |
+| M4 | nfet_01v8_lvt | 40/5.58 x 8 | 40/5.57 x 8 | 41.6/4 x 8 |
+| M8 | nfet_01v8_lvt | 150/0.51 x 30 | 150/0.5 x 30 | 80/2 x 16 |
+| M7 | nfet_01v8_lvt | 40/5.58 x 8 | 40/5.57 x 8 | 40/4 x 8 |
+| M5C | nfet_01v8_lvt | 40/0.52 x 8 | 60/0.51 x 12 | 40/2 x 8 |
+| M5 | nfet_01v8_lvt | 20/5.58 x 4 | 20/5.57 x 4 | 20/4 x 4 |
+| M14 | nfet_01v8_lvt | 5/7.97 | 5/7.98 | 1/4 |
+| M13 | pfet_01v8_lvt | 5/1.86 | 5/1.66 | 2.5/1 |
+| M10 | pfet_01v8_lvt | 5/0.86 | 5/0.95 | 5/1 |
+| M11 | nfet_01v8_lvt | 20/4.47 x 4 | 20/4.48 x 4 | 20/4 x 4 |
+| M9 | pfet_01v8_lvt | 40/0.94 x 8 | 40/0.94 x 8 | 40/1 x 8 |
+| C1 | cap_mim_m3_1 | 13.8 x 13.8 | 13.8 x 13.8 | 15 x 15 |
+| MR | pfet_01v8_lvt | 0.42/19.94 | 0.42/19.96 | 0.42/20 |
+| RZ | res_high_po_0p35 | L = 37.1 | L = 37.2 | L = 35 |
+| CZ | pfet_01v8_lvt | 15/12.79 x 3 | 15/12.77 x 3 | 20/9 x 4 |
 
 ### Current budget
 
