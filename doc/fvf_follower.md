@@ -239,12 +239,23 @@ The start was taken from a sizes file because the hand start did not carry the l
 | M10 | 5/0.95 | 5/0.86 |
 | iq at its worst corner (fs_hot), schematic | 72.3 uA | 65.4 uA |
 | summed W L of the transistors and C1 | 1873 um2 | 1907 um2 |
-| least margin of a binding item, schematic | +0.008, gain at fs_hot | +0.007, rout at fs_hot (396.7 ohm against the 400 it must clear) |
+| least margin of a binding item, schematic | +0.008, gain at fs_hot | +0.006, the yield estimate at sf (next: rout at fs_hot, 396.7 ohm against the 400 it must clear) |
 | M2 and M2C at fs_hot | 0.2 and 36 mV short | +5 and +30 mV |
 | offset at fs_hot, schematic | -4.6 mV | +1.6 mV |
 | samples passing at the yield corners, schematic | 40 of 40 | 38 to 40 of 40 |
 
 The level shift gives M2C a diode's headroom, so the sizer could narrow the cascodes again and lengthen them. The shorter M10 carries the same current at a lower VSG, which M9 copies at a smaller ratio, so M9 and with it iq fall by 7 uA. M5C, whose drain now sits a level shift lower, is narrower and keeps its margin at ss_cold (+98 mV, M5 +19 mV). The sizer spends the margins down to the spec's design margins, and M1 and M2 keep 5 to 6 mV at ff_hot and fs_hot.
+
+### Sizing for area
+
+The same command with `--objective area` (run size_sky130_area_started_seed7_150, 150 evaluations with 3 simulations at once, record `runs/size_sky130_area.md`, sizes in `runs/sizes_sky130_area.toml`) lowered the summed W L of the transistors and C1 instead of iq. Both runs started from the same sizes and met every binding and stretch item on the schematic.
+
+| run | objective | summed W L (um2) | iq, worst corner (uA) | input range, least and most (%) | least margin of a binding item | samples passing at tt_low, ss_hot, ff_hot, sf, fs |
+|---|---|---|---|---|---|---|
+| size_sky130_started_seed7_150 | iq | 1907 | 65.4 | 24.2 to 39.0 | +0.006, yield estimate at sf | 38, 40, 40, 38, 38 |
+| size_sky130_area_started_seed7_150 | area | 1783 | 70.0 | 25.8 to 40.0 | +0.001, yield estimate at sf | 38, 40, 40, 37, 40 |
+
+The iq run's sizes are committed, because their least binding margin is the larger of the two. The area run saved 124 um2 of device area, 6.5 %, which moves the bounding box little, since the layout's rows are set by the widest devices and the routing channels, and it bought that with 4.6 uA of iq and the thinner yield margin. Neither sizing reaches the stretch rows: the input range stays near a quarter of the supply at fs_hot against 50 %, and the bounding box far above 2500 um2.
 
 ### Devices
 
