@@ -255,7 +255,7 @@ The same command with `--objective area` (run size_sky130_area_started_seed7_150
 | size_sky130_started_seed7_150 | iq | 1907 | 65.4 | 24.2 to 39.0 | +0.006, yield estimate at sf | 38, 40, 40, 38, 38 |
 | size_sky130_area_started_seed7_150 | area | 1783 | 70.0 | 25.8 to 40.0 | +0.001, yield estimate at sf | 38, 40, 40, 37, 40 |
 
-The iq run's sizes are committed, because their least binding margin is the larger of the two. The area run saved 124 um2 of device area, 6.5 %, which moves the bounding box little, since the layout's rows are set by the widest devices and the routing channels, and it bought that with 4.6 uA of iq and the thinner yield margin. Neither sizing reaches the stretch rows: the input range stays near a quarter of the supply at fs_hot against 50 %, and the bounding box far above 2500 um2.
+The iq run's sizes are committed, because their least binding margin is the larger of the two. The area run saved 124 um2 of device area, 6.5 %, and bought it with 4.6 uA of iq and the thinner yield margin. Its layout was not drawn. Neither sizing reaches the stretch rows: the input range stays near a quarter of the supply at fs_hot against 50 %, and the bounding box far above 2500 um2.
 
 ### Devices
 
