@@ -418,26 +418,26 @@ No device is short at any of the three corners, and the command exits with statu
 
 ### Figures after extraction
 
-From `signoff run signoff/fvf_sky130.toml` on the sized layout (`make schematic netlist layout`), with wire resistance and capacitance (`parasitics = "rc"`), read from `build/signoff/fvf_sky130/spec/values.csv`; yield is the mean pass of 40 mismatch samples at its corner. Every binding row holds at every corner, and the stretch row yield_fs_hot with it. The input range (a stretch row) is 23.5 to 38.7 % of the supply against 50 %, and the bounding box 10960 um2 against 2500 um2 (7600.8 um2 for the first cut).
+From `signoff run signoff/fvf_sky130.toml` on the layout of the committed sizes (`make schematic netlist layout` at commit 2108b9c), with wire resistance and capacitance (`parasitics = "rc"`), read from `build/signoff/fvf_sky130/spec/values.csv`. DRC, LVS and extraction passed, and all 13 spec items. Every binding row holds at every corner, and every one of the 40 mismatch samples passes at each yield corner and at fs_hot (yield and yield_fs_hot are 1.00). The input range (a stretch row) is 23.8 to 38.8 % of the supply against 50 %, and the bounding box 11470 um2 against 2500 um2.
 
 | row (unit) | tt | tt_low | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| gain (V/V) | 0.965 | 0.953 | 0.953 | 0.951 | 0.95 | 0.96 | 0.96 | 0.931 | 0.92 |
-| rout (ohm) | 226 | 226 | 260 | 142 | 316 | 215 | 169 | 299 | 375 |
-| bw (MHz) | 17.4 | 16.6 | 14.7 | 20.8 | 12.7 | 18.8 | 18.0 | 14.9 | 12.4 |
-| peaking (dB) | 0.0632 | 0.0593 | 0.0586 | 0.0256 | 0.0899 | 0.0582 | 0.0698 | 0.0382 | 0.0308 |
-| sr_rise (V/us) | 9.18 | 8.50 | 7.68 | 10.5 | 6.92 | 9.54 | 9.38 | 7.21 | 6.09 |
-| sr_fall (V/us) | 14.8 | 13.7 | 11.6 | 17.6 | 10.4 | 16.3 | 15.5 | 11.7 | 9.48 |
-| iq (uA) | 70.6 | 68.9 | 69.6 | 65.7 | 72.3 | 70.6 | 67.4 | 70.3 | 73.0 |
-| offset (mV) | 0.0237 | 5.18 | 4.94 | 9.18 | -0.586 | -0.414 | 7.58 | 2.72 | -5.55 |
-| yield (fraction) |  | 1.00 | 1.00 |  | 1.00 |  | 0.975 | 1.00 |  |
-| input_range (%) | 37.7 | 29.7 | 27.7 | 30.2 | 27.9 | 38.7 | 32.5 | 25.6 | 23.5 |
-| settle (mV) | 0.005 | 0.0149 | 0.0857 | 0.062 | 0.005 | 0.003 | 0.0262 | 0.0056 | 0.0198 |
-| startup (mV) | 0.024 | 5.18 | 4.94 | 8.45 | 0.586 | 0.414 | 7.57 | 2.72 | 5.55 |
-| startup_iq (uA) | 70.6 | 68.9 | 69.6 | 61.7 | 72.3 | 70.6 | 67.4 | 70.3 | 73.0 |
-| yield_fs_hot (fraction) |  |  |  |  |  |  |  |  | 1.00 |
+| gain (V/V) | 0.964 | 0.954 | 0.956 | 0.951 | 0.953 | 0.958 | 0.959 | 0.938 | 0.934 |
+| rout (ohm) | 269 | 264 | 300 | 159 | 374 | 258 | 197 | 338 | 414 |
+| bw (MHz) | 20.1 | 19.4 | 16.8 | 24.9 | 14.4 | 22.1 | 21.2 | 17.4 | 14.5 |
+| peaking (dB) | 0.326 | 0.182 | 0.366 | 1.37 | 0.246 | 0.172 | 0.278 | 0.152 | 0.148 |
+| sr_rise (V/us) | 9.18 | 8.58 | 7.90 | 11.0 | 6.85 | 9.31 | 9.37 | 7.41 | 6.41 |
+| sr_fall (V/us) | 15.2 | 14.1 | 12.2 | 18.4 | 10.5 | 16.4 | 16.0 | 12.2 | 9.99 |
+| iq (uA) | 63.8 | 62.2 | 63.2 | 59.4 | 65.4 | 63.4 | 61.0 | 63.5 | 66.2 |
+| offset (mV) | 2.29 | 7.59 | 6.74 | 12.0 | 3.01 | 2.52 | 10.4 | 4.64 | -0.434 |
+| yield (fraction) | | 1.00 | 1.00 | | 1.00 | | 1.00 | 1.00 | |
+| input_range (%) | 37.8 | 29.9 | 27.8 | 29.5 | 28.0 | 38.8 | 31.2 | 25.7 | 23.8 |
+| settle (mV) | 0.003 | 0.0521 | 0.123 | 0.164 | 0.007 | 0.003 | 0.093 | 0.0326 | 0.0367 |
+| startup (mV) | 2.29 | 7.59 | 6.74 | 11.4 | 3.01 | 2.52 | 10.4 | 4.64 | 0.434 |
+| startup_iq (uA) | 63.8 | 62.2 | 63.2 | 56.5 | 65.4 | 63.4 | 61.1 | 63.5 | 66.2 |
+| yield_fs_hot (fraction) | | | | | | | | | 1.00 |
 
-Against the schematic, extraction lowers the peaking from as much as 1.29 dB (ss_cold) to under 0.1 dB, and the slew at fs_hot by about a quarter on each edge (sr_rise 6.09 against 8.33 V/us, sr_fall 9.48 against 13.24 V/us); which parasitic does it was not traced. The gain at fs_hot falls from 0.925 to 0.920, against the 0.90 limit.
+Against the sizing before the level shift after extraction, the gain at fs_hot rises from 0.920 to 0.934, the bandwidth at ff_hot from 12.7 to 14.4 MHz and iq at its worst corner falls from 73.0 to 66.2 uA, while rout at fs_hot rises from 375 to 414 ohm and the offset at ss_cold from 9.2 to 12.0 mV. The peaking at ss_cold is 1.37 dB against 0.03 dB, the largest of any corner (1.15 dB on the schematic), and the review of the level shift found that capacitance at vcp raises the peaking there (finding L1 of doc/design_review.rst). Against `signoff sim signoff/fvf_sky130.toml ac --schematic` at four corners, extraction lowers the bandwidth by 8 % (ff_hot, 15.6 to 14.4 MHz), 12 % (fs_hot), 16 % (tt_low) and 23 % (ss_cold, 32.2 to 24.9 MHz), and raises rout by 11 to 18 ohm at tt_low, fs_hot and ss_cold.
 
 ### First cut against sized design
 
