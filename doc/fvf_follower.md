@@ -437,7 +437,7 @@ From `signoff run signoff/fvf_sky130.toml` on the layout of the committed sizes 
 | startup_iq (uA) | 63.8 | 62.2 | 63.2 | 56.5 | 65.4 | 63.4 | 61.1 | 63.5 | 66.2 |
 | yield_fs_hot (fraction) | | | | | | | | | 1.00 |
 
-Against the sizing before the level shift after extraction, the gain at fs_hot rises from 0.920 to 0.934, the bandwidth at ff_hot from 12.7 to 14.4 MHz and iq at its worst corner falls from 73.0 to 66.2 uA, while rout at fs_hot rises from 375 to 414 ohm and the offset at ss_cold from 9.2 to 12.0 mV. The peaking at ss_cold is 1.37 dB against 0.03 dB, the largest of any corner (1.15 dB on the schematic), and the review of the level shift found that capacitance at vcp raises the peaking there (finding L1 of doc/design_review.rst). Against `signoff sim signoff/fvf_sky130.toml ac --schematic` at four corners, extraction lowers the bandwidth by 8 % (ff_hot, 15.6 to 14.4 MHz), 12 % (fs_hot), 16 % (tt_low) and 23 % (ss_cold, 32.2 to 24.9 MHz), and raises rout by 11 to 18 ohm at tt_low, fs_hot and ss_cold.
+Against the sizing before the level shift after extraction, the gain at fs_hot rises from 0.920 to 0.934, the bandwidth at ff_hot from 12.7 to 14.4 MHz and iq at its worst corner falls from 73.0 to 66.2 uA, while rout at fs_hot rises from 375 to 414 ohm and the offset at ss_cold from 9.2 to 12.0 mV. The peaking at ss_cold is 1.37 dB against 0.03 dB, the largest of any corner (1.15 dB on the schematic), and the review of the level shift found that capacitance at vcp raises the peaking there (finding L1 of doc/design_review.rst). Against `signoff sim signoff/fvf_sky130.toml ac --schematic` at four corners, extraction lowers the bandwidth by 7 % (ff_hot, 15.5 to 14.4 MHz), 12 % (fs_hot), 16 % (tt_low) and 23 % (ss_cold, 32.2 to 24.9 MHz), and raises rout by 11 to 18 ohm at tt_low, fs_hot, ss_cold and ff_hot.
 
 ### First cut against sized design
 
