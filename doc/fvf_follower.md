@@ -441,42 +441,38 @@ Against the sizing before the level shift after extraction, the gain at fs_hot r
 
 ### First cut against sized design
 
-The tables below give the figures of both designs after extraction, taken from the tables of the sections Figures after extraction of the first cut and Figures after extraction and from the sentences beside them (yield, settle, start-up and the bounding box). The summed device area is from the table at the head of The sized design. The margin is the distance to the limit as a fraction of the limit, positive when the row holds. The first cut's table has eight corners and no fs_hot, and the sized design's nine, so every worst figure of the sized design at fs_hot has no counterpart in the first cut.
+The figures of the three designs after extraction come from the tables of the sections Figures after extraction of the first cut and Figures after extraction, from the sentences beside them (yield, settle, start-up and the bounding box), and for the sizing before the level shift from the sign-off run recorded in the earlier version of this page (run size_sky130_seed7_200, commit e837995). The summed device area is from the tables at the head of The sized design. The margin is the distance to the limit as a fraction of the limit, positive when the row holds. The first cut's table has eight corners and no fs_hot, so the sized designs' worst figures at fs_hot have no counterpart there.
 
-| figure | first cut | sized |
-|---|---|---|
-| iq at its worst corner (uA) | 61.7 (ff_hot) | 73.0 (fs_hot) |
-| summed W L of the transistors and C1 (um2) | 1836 | 1873 |
-| bounding box (um2) | 7601 | 10960 |
+| figure | first cut | before the level shift | committed |
+|---|---|---|---|
+| iq at its worst corner (uA) | 61.7 (ff_hot) | 73.0 (fs_hot) | 66.2 (fs_hot) |
+| summed W L of the transistors and C1 (um2) | 1836 | 1873 | 1907 |
+| bounding box (um2) | 7601 | 10960 | 11470 |
 
-| row | limit | first cut, worst corner | margin | sized, worst corner | margin |
-|---|---|---|---|---|---|
-| gain | at least 0.90 | 0.960 (fs) | +0.067 | 0.92 (fs_hot) | +0.022 |
-| rout | at most 500 ohm | 253 (ff_hot) | +0.494 | 375 (fs_hot) | +0.250 |
-| bw | at least 10 MHz | 16.2 (ff_hot) | +0.62 | 12.4 (fs_hot) | +0.24 |
-| peaking | at most 3 dB | 0.77 (ss_hot) | +0.74 | 0.0899 (ff_hot) | +0.970 |
-| sr_rise | at least 5 V/us | 7.3 (ff_hot) | +0.46 | 6.09 (fs_hot) | +0.218 |
-| sr_fall | at least 5 V/us | 16.1 (ff_hot) | +2.22 | 9.48 (fs_hot) | +0.896 |
-| iq | at most 80 uA | 61.7 (ff_hot) | +0.229 | 73.0 (fs_hot) | +0.088 |
-| offset | within 25 mV | 10.0 (ss_cold) | +0.60 | 9.18 (ss_cold) | +0.633 |
-| yield | at least 0.90 | 1.00 (every yield corner) | +0.111 | 0.975 (sf) | +0.083 |
-| settle | at most 5 mV | under 0.02 (every corner) | above +0.996 | 0.0857 (ss_hot) | +0.983 |
-| startup | at most 25 mV | under 10 (every corner) | above +0.60 | 8.45 (ss_cold) | +0.662 |
-| startup_iq | at most 80 uA | not tabulated | | 73.0 (fs_hot) | +0.088 |
-| yield_fs_hot (stretch) | at least 0.90 | not run | | 1.00 (fs_hot) | +0.111 |
-| input range (stretch) | at least 50 % | 30.0 (fs) | -0.40 | 23.5 (fs_hot) | -0.53 |
-| area (stretch) | at most 2500 um2 | 7601 | -2.04 | 10960 | -3.38 |
-
-Over the eight corners that both tables share, the sized design's least gain is 0.931 (fs, +0.034) and its greatest iq 72.3 uA (ff_hot, +0.096).
+| row | limit | first cut, worst corner | margin | before the level shift | margin | committed | margin |
+|---|---|---|---|---|---|---|---|
+| gain | at least 0.90 | 0.960 (fs) | +0.067 | 0.920 (fs_hot) | +0.022 | 0.934 (fs_hot) | +0.038 |
+| rout | at most 500 ohm | 253 (ff_hot) | +0.494 | 375 (fs_hot) | +0.250 | 414 (fs_hot) | +0.172 |
+| bw | at least 10 MHz | 16.2 (ff_hot) | +0.62 | 12.4 (fs_hot) | +0.24 | 14.4 (ff_hot) | +0.44 |
+| peaking | at most 3 dB | 0.77 (ss_hot) | +0.74 | 0.0899 (ff_hot) | +0.970 | 1.37 (ss_cold) | +0.543 |
+| sr_rise | at least 5 V/us | 7.3 (ff_hot) | +0.46 | 6.09 (fs_hot) | +0.218 | 6.41 (fs_hot) | +0.282 |
+| sr_fall | at least 5 V/us | 16.1 (ff_hot) | +2.22 | 9.48 (fs_hot) | +0.896 | 9.99 (fs_hot) | +0.998 |
+| iq | at most 80 uA | 61.7 (ff_hot) | +0.229 | 73.0 (fs_hot) | +0.088 | 66.2 (fs_hot) | +0.173 |
+| offset | within 25 mV | 10.0 (ss_cold) | +0.60 | 9.18 (ss_cold) | +0.633 | 12.0 (ss_cold) | +0.520 |
+| yield | at least 0.90 | 1.00 (every yield corner) | +0.111 | 0.975 (sf) | +0.083 | 1.00 (every yield corner) | +0.111 |
+| settle | at most 5 mV | under 0.02 (every corner) | above +0.996 | 0.0857 (ss_hot) | +0.983 | 0.164 (ss_cold) | +0.967 |
+| startup | at most 25 mV | under 10 (every corner) | above +0.60 | 8.45 (ss_cold) | +0.662 | 11.4 (ss_cold) | +0.544 |
+| startup_iq | at most 80 uA | not tabulated | | 73.0 (fs_hot) | +0.088 | 66.2 (fs_hot) | +0.173 |
+| yield_fs_hot (stretch) | at least 0.90 | not run | | 1.00 (fs_hot) | +0.111 | 1.00 (fs_hot) | +0.111 |
+| input range (stretch) | at least 50 % | 30.0 (fs) | -0.40 | 23.5 (fs_hot) | -0.53 | 23.8 (fs_hot) | -0.52 |
+| area (stretch) | at most 2500 um2 | 7601 | -2.04 | 10960 | -3.38 | 11470 | -3.59 |
 
 ### Known limits of the sized design
 
-- M2 and M2C stay 0.2 and 36 mV short of their saturation margin at fs_hot, a corner the configuration adds to the lock's eight; no size within the spec's bounds closes it (runs/replica_headroom_sky130.md). Every row holds there, and 40 of 40 mismatch samples pass after extraction.
-- The input range is 23.4 to 40.2 % of the supply over the configuration's corners and the crossings, against the stretch row's 50 %, and the bounding box 10960 um2 against 2500 um2.
-- In the crossed cascode and sink rows, a lower tile is widened wherever its stubs must step clear of the upper row's, and its mirror in the upper row is widened as far, so M6, M5C and M8 share one centroid as the pair and the sinks do. On the sized design this widens the upper M5C tile by 0.89 um and leaves the bounding box at 10960 um2 (`make netlist layout KIT=sky130`, then `signoff run signoff/fvf_sky130.toml --only drc,lvs`, which passes both). The figures after extraction above were taken before this change and have not been run again.
-- M5C at twice its length is still a fault that no row or check catches.
-- The objective of the sizing (iq or area) never acted in this run, because the stretch items at fs_hot never held; the iq rose from 61.9 to 72.3 uA at its worst corner against the hand-sized first cut, within the 80 uA limit.
-
+- The sizing spends the margins down to the spec's design margins. M1 and M2 keep 5 to 6 mV of saturation margin at ff_hot and fs_hot, and rout at fs_hot clears its 400 ohm design target by under 1 % on the schematic (414 ohm after extraction, against 500).
+- The hand start does not carry the level shift far enough to meet M2 at ff_hot, so the committed sizing started from a sizes file (The sized design).
+- The loaded evaluator that `lofvf size` judges candidates with does not give the sign-off's figures at every corner. At ss_cold its offset is 11.34 mV where `signoff sim` gives 13.29 mV on the same netlist, and at tt_low its peaking is 1.4 % higher. Writing every size of one instance as a number in place of its parameter moves the offset at ss_cold by up to 1.7 mV, so the sizes as parameters change what the kit's corner models compute. The cause is not found, and both cases stand as listed failures in tests/test_evaluator.py. The sign-off judges the design on its own decks.
+- The input range is 23.8 to 38.8 % of the supply over the configuration's corners after extraction, against the stretch row's 50 %, and the bounding box 11470 um2 against 2500 um2.
 ## Known limits of the first cut
 
 - The input range is 30 to 42 % of the supply against the stretch row's 50 %. Below mid-input the replica sink and M6 run out of headroom, and above it M9.
