@@ -135,8 +135,8 @@ Findings against the architecture, each with the case that fails, its severity, 
    * - A1
      - The amendment judges the role checks at fs_hot as stretch items, while the plan holds signal and bias transistors saturated at every corner. The replica stack gives VSD2 + VSD2C = VSG2, which is 0.24 V at fs_hot against about 0.37 V that M2 and M2C need, so the block could be signed off with the replica in triode there.
      - high
-     - No sizing within the spec's bounds closes it: a denser pair raises VSG2 but also the VDSsat it needs, and pushes M5C and M5 below g at ss_cold and M1C above x elsewhere, and the standard-threshold PMOS puts g at 0.19 V (runs/replica_headroom_sky130.md, attempts 1 to 4). The review's fix, a level shift that closes the replica above the cascode's drain, and a low-threshold M3 change the schematic and the layout and are left to the next issue. Every row stays binding at fs_hot; only the role checks there and yield_fs_hot are stretch, and they stand as a miss under ``lofvf:crossings:sky130`` with the best figure.
-     - tests/test_sizing.py (test_role_margins_at_a_stretch_corner_are_stretch_items), runs/size_sky130.md (Stretch items), runs/replica_headroom_sky130.md.
+     - No sizing within the spec's bounds closes it: a denser pair raises VSG2 but also the VDSsat it needs, and pushes M5C and M5 below g at ss_cold and M1C above x elsewhere, and the standard-threshold PMOS puts g at 0.19 V (runs/replica_headroom_sky130.md, attempts 1 to 4). The review's fix, a level shift that closes the replica below the common gate, is now the committed design's (M15, M16 and RD between g and vcp, attempt 5 and the section The level shift in the committed design of runs/replica_headroom_sky130.md), reviewed in L1 to L6. On the sizing of run size_sky130_started_seed7_150 every role holds at all nine corners, M2 and M2C at fs_hot with +5 and +30 mV, and the sign-off after extraction passes all 13 spec items with yield_fs_hot at 40 of 40.
+     - tests/test_saturation.py (every device at every corner of the configuration, fs_hot included), runs/size_sky130.md (Stretch items), runs/replica_headroom_sky130.md, ``signoff run signoff/fvf_sky130.toml``.
    * - A2
      - M2 and M2C are short at ff_hot, a locked corner, on the hand-sized design (7 and 40 mV), and fixing it costs gmb/ID, which the gain and rout rows rely on.
      - medium
@@ -145,8 +145,8 @@ Findings against the architecture, each with the case that fails, its severity, 
    * - A3
      - With the least stretch margin as the second tier, one stuck item hides every other one, and iq is never reached.
      - medium
-     - The second tier is the summed shortfall of the stretch items, so mending any one counts. Every row item is judged with the spec's design margin, a saturation margin is taken over the VDS its role needs, and the inversion and window margins over the limit passed. iq is still reached only once every stretch item holds; a designer here prefers the corner's robustness to a few microamperes, and the iq row is binding with its margin. The finding's failing case stands, though: M2C at fs_hot never holds, so the objective never acts, and a run with ``--objective area`` repeated the iq run's first 78 evaluations exactly (their progress lines on stderr compared line by line). A weighting that lets the objective act while a stretch item stays short is not built.
-     - tests/test_sizing.py (test_stretch_standing_sums_the_shortfalls, the tier order in both directions).
+     - The second tier is the summed shortfall of the stretch items, so mending any one counts. Every row item is judged with the spec's design margin, a saturation margin is taken over the VDS its role needs, and the inversion and window margins over the limit passed. iq is still reached only once every stretch item holds; a designer here prefers the corner's robustness to a few microamperes, and the iq row is binding with its margin. The finding's failing case stood on the sizing before the level shift: M2C at fs_hot never held, so the objective never acted, and a run with ``--objective area`` repeated the iq run's first 78 evaluations exactly (their progress lines on stderr compared line by line). ``lofvf size --stretch print`` now judges and prints the stretch items but leaves them out of the cost, so the objective acts once the binding items hold. With the level shift every stretch item holds, and the iq and area runs of doc/fvf_follower.md (Sizing for area) both lowered their objectives with the default ranking.
+     - tests/test_sizing.py (test_stretch_standing_sums_the_shortfalls, the tier order in both directions, test_printed_stretch_items_let_the_objective_act).
    * - A4
      - A stretch item that stays short stands on ``signoff/pending`` for good and blocks every release.
      - medium
