@@ -115,8 +115,8 @@ Findings against the architecture, each with the case that fails, its severity, 
    * - S2
      - fs at 1.6 V and 125 C had a nominal offset of -21.4 mV and 33 of 40 passing mismatch samples, and neither the sizing nor ``signoff run`` sampled it.
      - high
-     - fs_hot is a corner of ``signoff/fvf_sky130.toml``, so every row holds there after extraction, with its own yield row yield_fs_hot of 40 samples. The locked pending list takes no row of a new name, so yield_fs_hot is a stretch row until a sizing meets it, and its miss stands under ``lofvf:crossings:sky130``. After extraction with wire resistance it gives 32 of 40 (0.80), and 30 of 40 on the schematic. The cause is the replica headroom: at fs_hot M2C has 102 mV across it against a VDSsat of 168 mV.
-     - ``signoff run signoff/fvf_sky130.toml`` (the row is measured and printed), tests/test_saturation.py (M2 and M2C at fs_hot as strict expected failures), tests/test_confirm.py, and the confirmation of ``lofvf size`` at fs_hot beside the five locked yield corners (runs/size_sky130.md).
+     - fs_hot is a corner of ``signoff/fvf_sky130.toml``, so every row holds there after extraction, with its own yield row yield_fs_hot of 40 samples. The locked pending list takes no row of a new name, so yield_fs_hot is a stretch row until a sizing meets it, and its miss stands under ``lofvf:crossings:sky130``. After extraction with wire resistance it gives 32 of 40 (0.80), and 30 of 40 on the schematic. The cause is the replica headroom: at fs_hot M2C has 102 mV across it against a VDSsat of 168 mV. The level shift mends it at its cause (A1), and on the committed sizing yield_fs_hot passes 40 of 40 after extraction.
+     - ``signoff run signoff/fvf_sky130.toml`` (the row is measured and printed), tests/test_saturation.py (M2 and M2C at fs_hot, now held), tests/test_confirm.py, and the confirmation of ``lofvf size`` at fs_hot beside the five locked yield corners (runs/size_sky130.md).
    * - S3
      - settle and startup are rows of ``signoff/fvf_sky130.toml`` and not of the locked limits, so a sizer that reads only the locked file refuses a margin on them and never runs their transients.
      - high

@@ -41,7 +41,7 @@ The same copy with `pfet_01v8` in place of `pfet_01v8_lvt` for M1 and M2 gives V
 
 ## Attempt 4: the sizing
 
-`lofvf size` with the role margins at fs_hot as stretch items ranks their summed shortfall right after the binding items, so every candidate that meets the binding items is also pushed towards them. Its best figure is in `runs/size_sky130.md`, under Stretch items.
+`lofvf size` with the role margins at fs_hot as stretch items ranks their summed shortfall right after the binding items, so every candidate that meets the binding items is also pushed towards them. Its best figure is in `runs/size_sky130_seed7_200.md`, under Stretch items.
 
 ## What would mend it
 
