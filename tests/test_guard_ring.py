@@ -112,12 +112,13 @@ def test_follower_layout(follower):
     assert code == 0, errors
     wells = parsed(lines)
 
-    # two units each of M1 and M2 with a dummy at each end, all in one row
-    assert len(wells) == 6
+    # two units each of M1 and M2, M15 at the centre and a dummy at each end, all in one row
+    assert len(wells) == 7
     assert all(well[5] == "PASS" for well in wells)
-    assert sorted(well[4] for well in wells) == ["in", "in", "out", "out", "out", "out"]
+    assert sorted(well[4] for well in wells) == ["in", "in", "out", "out", "out", "out", "out"]
     assert len({well[1] for well in wells}) == 1
-    assert [well[4] for well in sorted(wells, key=lambda well: float(well[0]))] == ["out", "in", "out", "out", "in", "out"]
+    assert [well[4] for well in sorted(wells, key=lambda well: float(well[0]))] == [
+        "out", "in", "out", "out", "out", "in", "out"]
 
 
 def test_follower_ring_slit(follower, tmp_path):
@@ -141,5 +142,5 @@ def test_follower_ring_slit(follower, tmp_path):
     code, lines, errors = run(path)
     assert code == 1, errors
     wells = parsed(lines)
-    assert len(wells) == 6
+    assert len(wells) == 7
     assert all(well[5] == "FAIL" and well[6].startswith("the P+ tap ring around it has a gap in its top side") for well in wells)
