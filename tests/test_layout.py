@@ -229,7 +229,8 @@ def drawn_rows(layout):
 
 def unit_centres(netlist, layout):
     devices, resistors, _ = sky130.read_devices(netlist)
-    drawn = [[item for item in row if not item[1].startswith("fvf_guard_")] for row in drawn_rows(layout)]
+    # the ring and the MIM capacitors are drawn beside the rows, not in them
+    drawn = [[item for item in row if not item[1].startswith(("fvf_guard_", "fvf_mim_"))] for row in drawn_rows(layout)]
     centres = {}
     for band in sky130.plan(devices, resistors):
         for row in band:
