@@ -473,6 +473,7 @@ The figures of the three designs after extraction come from the tables of the se
 - The hand start does not carry the level shift far enough to meet M2 at ff_hot, so the committed sizing started from a sizes file (The sized design).
 - The loaded evaluator that `lofvf size` judges candidates with does not give the sign-off's figures at every corner. At ss_cold its offset is 11.34 mV where `signoff sim` gives 13.29 mV on the same netlist, and at tt_low its peaking is 1.4 % higher. Writing every size of one instance as a number in place of its parameter moves the offset at ss_cold by up to 1.7 mV, so the sizes as parameters change what the kit's corner models compute. The cause is not found, and both cases stand as listed failures in tests/test_evaluator.py. The sign-off judges the design on its own decks.
 - The input range is 23.8 to 38.8 % of the supply over the configuration's corners after extraction, against the stretch row's 50 %, and the bounding box 11470 um2 against 2500 um2.
+- The level shift raises the peaking: after extraction it reaches 1.37 dB at ss_cold and 2.02 dB at the crossing corner ff_cold_highrc (runs/crossings_sky130.md, On the layout with the level shift), against at most 0.14 dB on the sizing before it, within the 3 dB limit.
 - M5C at twice its length is still a fault that no row or check catches. The sign-off's faults check caught the other nine entries, rd_short and the replica_gate_open of the level shift among them.
 ## Known limits of the first cut
 
