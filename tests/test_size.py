@@ -119,7 +119,7 @@ def test_copy_with_mr_off_is_not_written_back(tmp_path):
 
 @pytest.mark.parametrize("case, workers", [("text.db", "1"), ("garbled.journal", "2"), ("foreign.journal", "2")])
 def test_bad_study_storage_is_refused_in_one_line(tmp_path, case, workers):
-    design = {path.name: path.read_bytes() for path in (ROOT / "design" / "sky130").iterdir()}
+    design = {path.name: path.read_bytes() for path in (ROOT / "design" / "sky130").iterdir() if path.is_file()}
     storage = tmp_path / case
     shutil.copy(ROOT / "tests" / "cases" / "study" / case, storage)
     result = lofvf(
@@ -130,7 +130,7 @@ def test_bad_study_storage_is_refused_in_one_line(tmp_path, case, workers):
     )
     assert result.returncode == 2, result.stdout + result.stderr
     assert len(result.stderr.strip().splitlines()) == 1 and result.stderr.startswith("lofvf size: ")
-    assert {path.name: path.read_bytes() for path in (ROOT / "design" / "sky130").iterdir()} == design
+    assert {path.name: path.read_bytes() for path in (ROOT / "design" / "sky130").iterdir() if path.is_file()} == design
     assert not (tmp_path / "size.md").exists()
 
 
