@@ -54,7 +54,7 @@ Every command takes `--kit` with one of the two names and defaults to sky130. Pa
 | `objective` | `iq` (the quiescent current at its worst corner) or `area` (the summed W L of the transistors and C1), lowered once every item holds with its margin; `lofvf size --objective` overrides it for one run |
 | `[margins]` | the share of a row's limit that the schematic must clear, from 0 up to 1, for any row of the configuration (settle and startup included) |
 | `[group.NAME]` | `role`, `devices`, and for transistors an optional `ratio` (a fixed whole multiple of the group's fingers per device) and `shared` (false gives each device its own variables) |
-| `[<short>.NAME]` | the group's `model` (one, or one per device), and its bounds: `finger_width`, `fingers` per unit and `length` for transistors, `length` for resistors, `side` for the MIM capacitor; a MOS capacitor also needs `overdrive` (the least \|VGS\| - \|VTH\| in V that holds it in inversion) and a pseudo-resistor `resistance` (its window of 1/gds, [least, most] in ohm), and no other role takes them |
+| `[<short>.NAME]` | the group's `model` (one, or one per device), and its bounds: `finger_width`, `fingers` per unit and `length` for transistors (or, as `length = "pair"`, the name of a shared group whose length variable the group takes, as M15 takes the pair's), `length` for resistors, `side` for the MIM capacitor; a MOS capacitor also needs `overdrive` (the least \|VGS\| - \|VTH\| in V that holds it in inversion) and a pseudo-resistor `resistance` (its window of 1/gds, [least, most] in ohm), and no other role takes them |
 
 The roles are `signal`, `bias`, `cascode`, `mos_capacitor`, `pseudo_resistor`, `resistor` and `capacitor`. The layout fixes how many units each device is drawn in (two for M1 and M2 in ABBA, two for every device of the crossed cascode and sink rows, one otherwise), so a device gets that count times its ratio times the group's fingers per unit. The replica's level shift counts one unit for each of its two devices: M15 stands whole at the centre of the pair row, between the inner halves of M2, and M16 is drawn past the end dummy of the lower sink row, or split over both sink rows beside M12 when its finger count is even. A group may state `units`, which must then equal the layout's count, and a group that bounds `nf` instead is refused. Devices sized from the tables keep the finger width that the tables were taken at.
 
