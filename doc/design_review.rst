@@ -175,7 +175,7 @@ Findings against the architecture, each with the case that fails, its severity, 
    * - L1
      - g is reached through RD (about 50 kohm) and the diode M15, so capacitance from g or vcp to ground makes g lag out, and gm1 (about 4.2 gmb1) turns that lag into lost gain. With 100 fF from g and from vcp to vss the ac bench gave 8.2, 7.4 and 9.1 MHz of bandwidth at tt, ff_hot and ss_cold against the 10 MHz limit (20.4, 12.2 and 26.5 MHz without the level shift); 75 fF each still gave 18.4 MHz at ff_hot.
      - medium
-     - Judged on the extracted layout rather than fixed ahead of it. With the wiring and junctions of the drawn layout (``parasitics = "rc"``), the ac bench on the level shift at the sizes that the sizing started from gave 16.1 MHz at ff_hot, 26.7 MHz at ss_cold, 15.7 MHz at fs_hot and 21.0 MHz at tt_low (``signoff sim signoff/fvf_sky130.toml ac --corner C`` after ``signoff run ... --only pex``), so the extracted capacitance at g and vcp sits well below the cliff. The review's fix, capacitors from g and vcp to out, is not drawn.
+     - Judged on the extracted layout rather than fixed ahead of it. With the wiring and junctions of the drawn layout (``parasitics = "rc"``), the ac bench on the level shift at the sizes that the sizing started from gave 16.1 MHz at ff_hot, 26.7 MHz at ss_cold, 15.7 MHz at fs_hot and 21.0 MHz at tt_low (``signoff sim signoff/fvf_sky130.toml ac --corner C`` after ``signoff run ... --only pex``), and on the committed sizing ``signoff run signoff/fvf_sky130.toml`` after extraction gave at least 14.4 MHz (ff_hot) and at most 1.37 dB of peaking (ss_cold) over the nine corners (doc/fvf_follower.md, Figures after extraction). The review's fix, capacitors from g and vcp to out, is not drawn.
      - ac bench rows bw and peaking at every corner after extraction in ``signoff run signoff/fvf_sky130.toml``.
    * - L2
      - The drain of M5C now sits at vcp, so M5C gives up the level shift of its headroom: 70 mV at ss_cold and 67 mV at sf at mid-input, and a dc sweep shows it leaving saturation at in = 1.05 V there, 70 mV under mid-input.

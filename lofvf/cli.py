@@ -40,6 +40,7 @@ def run_size(args, short):
         return fail("size", "a sizing spec is needed, such as specs/fvf_follower.toml")
 
     from lofvf import config, confirm, evaluator, hand, held, mismatch, ngspice, saturation, size, spec, study
+    from lofvf import sizes as sizes_file
 
     try:
         loaded = spec.load(args.spec, args.kit)
@@ -71,8 +72,6 @@ def run_size(args, short):
 
         if args.start:
             # the start's sizes are read before anything runs, so a bad file costs nothing
-            from lofvf import sizes as sizes_file
-
             started_run, chosen = sizes_file.read(args.start, loaded.kinds(), any_writer=True)
             first = loaded.values(chosen)
 
@@ -82,7 +81,7 @@ def run_size(args, short):
         run = size.size(loaded, configuration, netlist, settings, start)
     except (spec.SpecError, config.ConfigError, hand.HandError, size.StageError, evaluator.EvaluatorError,
             saturation.SaturationError, held.HeldError, mismatch.MismatchError, confirm.ConfirmError, ngspice.NgspiceError,
-            study.StudyError, size.sizing.SizingError, OSError, ValueError) as error:
+            study.StudyError, size.sizing.SizingError, sizes_file.SizesError, OSError) as error:
         return fail("size", " ".join(str(error).split()))
 
     command = "lofvf size " + " ".join(sys.argv[2:]) if len(sys.argv) > 2 else "lofvf size"

@@ -570,7 +570,7 @@ def work(d, pelgrom):
            f"and runs at {m1.gm_id:.1f} /V")
     d.note(f"cascodes: gm/ID = {gm_id_c:g} /V and RD chosen for the replica at ff_hot, where VSG2 is "
            f"{d.vgs_at('M2', vsg2, FAST):.3f} V: M2 and M2C are {fitted}")
-    m15 = d.place("M15", i15, length1, d.least_fingers("M15"), vsg2, 0.0, gm_id)
+    d.place("M15", i15, length1, d.least_fingers("M15"), vsg2, 0.0, gm_id)
     d.note(f"level shift: M15, one finger of M2 at VSD = VSG2, carries I15 = {i15 * 1e6:.2f} uA, so g sits "
            f"I15 RD = {1e3 * i15 * rd:.0f} mV above vcp")
 
