@@ -1,0 +1,249 @@
+import argparse
+import functools
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from lofvf import kits, ngspice
+
+# a size this close to a bin edge can fall in either bin by rounding, and the figures jump between them
+MARGIN = 0.01
+
+# model files that hold each kit's MOS subcircuits and their model cards, relative to PDK_ROOT
+FILES = {
+    "sky130": ("sky130A/libs.tech/combined/continuous/models_fet.spice",),
+    "sg13g2": ("ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
+               "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib"),
+}
+
+PREFIX = {"sky130": "sky130_fd_pr__", "sg13g2": ""}
+MOS = {"sky130": re.compile(r"^sky130_fd_pr__[np]fet_", re.IGNORECASE),
+       "sg13g2": re.compile(r"^sg13_(lv|hv)_[np]mos$", re.IGNORECASE)}
+
+CARD_KEYS = ("lmin", "lmax", "wmin", "wmax")
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
+class BinError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Bins:
+    """Every length and width edge of a model's bins in um; both empty for a model without bins."""
+    lengths: tuple
+    widths: tuple
+
+    def length_edge(self, value, margin=MARGIN):
+        return nearest(value, self.lengths, margin)
+
+    def width_edge(self, value, margin=MARGIN):
+        return nearest(value, self.widths, margin)
+
+
+def nearest(value, edges, margin=MARGIN):
+    """The edge that a value lies within the margin of, or None; compared in nm so that 0.51 clears 0.5."""
+    for edge in edges:
+        if abs(round(value * 1000) - round(edge * 1000)) < round(margin * 1000):
+            return edge
+    return None
+
+
+def joined(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def parse(text, subcircuit):
+    """Bins of the MOS model behind a subcircuit, from the text of the kit's model files."""
+    lines = joined(text)
+    body = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == subcircuit.lower():
+            body = []
+            for inner in lines[index + 1:]:
+                if inner.split()[:1] and inner.split()[0].lower() == ".ends":
+                    break
+                body.append(inner)
+            break
+    if body is None:
+        raise BinError(f"the kit's model files hold no subcircuit {subcircuit}")
+    inner_models = set()
+    for line in body:
+        words = line.split()
+        if words and words[0][0].lower() in "mn" and len(words) > 5:
+            inner_models.add(words[5].lower())
+    if not inner_models:
+        raise BinError(f"subcircuit {subcircuit} holds no MOS device")
+
+    lengths = set()
+    widths = set()
+    cards = 0
+    for line in lines:
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".model":
+            continue
+        name = words[1].lower()
+        if name not in inner_models and name.rsplit(".", 1)[0] not in inner_models:
+            continue
+        cards += 1
+        found = {}
+        for key in CARD_KEYS:
+            match = re.search(rf"\b{key}\s*=\s*{NUMBER}", line, re.IGNORECASE)
+            if match:
+                found[key] = float(match[1]) * 1e6
+        if not found:
+            continue
+        if len(found) != len(CARD_KEYS):
+            missing = ", ".join(key for key in CARD_KEYS if key not in found)
+            raise BinError(f"model card {words[1]} of {subcircuit} is binned but gives no {missing}")
+        lengths.update((round(found["lmin"], 6), round(found["lmax"], 6)))
+        widths.update((round(found["wmin"], 6), round(found["wmax"], 6)))
+    if cards == 0:
+        raise BinError(f"the kit's model files hold no model card of {', '.join(sorted(inner_models))} ({subcircuit})")
+    return Bins(tuple(sorted(lengths)), tuple(sorted(widths)))
+
+
+@functools.lru_cache(maxsize=None)
+def kit_text(short):
+    texts = []
+    for relative in FILES[short]:
+        path = ngspice.pdk_root() / relative
+        if not path.is_file():
+            raise BinError(f"the model file $PDK_ROOT/{relative} is not there")
+        texts.append(path.read_text(errors="replace"))
+    return "\n".join(texts)
+
+
+@functools.lru_cache(maxsize=None)
+def read(short, model):
+    """Bins of a kit model by its short name, such as pfet_01v8_lvt on sky130."""
+    if short not in FILES:
+        raise BinError(f"no model files are known for {short}")
+    return parse(kit_text(short), PREFIX[short] + model)
+
+
+def clear(value, bins_edges, step, low, high, margin=MARGIN):
+    """A value on its step moved off every edge to the nearest clear value within [low, high], or None."""
+    if nearest(value, bins_edges, margin) is None:
+        return value
+    for count in range(1, 1 + int(round(2 * margin / step)) + 2):
+        for candidate in (value + count * step, value - count * step):
+            candidate = round(candidate, 6)
+            if low - 1e-9 <= candidate <= high + 1e-9 and nearest(candidate, bins_edges, margin) is None:
+                return candidate
+    return None
+
+
+# the check of a netlist
+
+SIZE = re.compile(r"^(w|l|nf)=(\S+)$", re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class Placed:
+    instance: str
+    model: str
+    length: float
+    finger_width: float
+    length_edge: float | None
+    width_edge: float | None
+
+    @property
+    def clear(self):
+        return self.length_edge is None and self.width_edge is None
+
+
+def value_of(word, instance):
+    try:
+        value = float(word)
+    except ValueError:
+        raise BinError(f"{instance} has the size {word}, not a number in um") from None
+    if not math.isfinite(value) or value <= 0:
+        raise BinError(f"{instance} has the size {word}, not a positive size")
+    return value
+
+
+def devices(netlist, short):
+    """Length and finger width of every MOS instance of the netlist, with the edge each one sits on."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise BinError(f"the netlist {netlist} is not there")
+    found = []
+    for line in joined(path.read_text(errors="replace")):
+        words = line.split()
+        if not words or words[0][0].lower() != "x":
+            continue
+        models = [word for word in words[1:] if "=" not in word and MOS[short].match(word)]
+        if not models:
+            continue
+        model = models[-1]
+        sizes = {}
+        for word in words:
+            if match := SIZE.match(word):
+                sizes[match[1].lower()] = match[2]
+        for key in ("w", "l"):
+            if key not in sizes:
+                raise BinError(f"{words[0]} of {path.name} gives no {key.upper()}")
+        length = value_of(sizes["l"], words[0])
+        width = value_of(sizes["w"], words[0])
+        fingers = value_of(sizes.get("nf", "1"), words[0])
+        if fingers != int(fingers):
+            raise BinError(f"{words[0]} of {path.name} has nf={sizes['nf']}, not a whole number")
+        bins = read(short, model[len(PREFIX[short]):])
+        finger = width / fingers
+        found.append(Placed(words[0], model, length, finger, bins.length_edge(length), bins.width_edge(finger)))
+    if not found:
+        raise BinError(f"the netlist {netlist} holds no MOS device of {kits.get(kit_name(short)).name}")
+    return found
+
+
+def kit_name(short):
+    return next(name for name, kit in kits.KITS.items() if kit.short == short)
+
+
+def report(placed):
+    lines = []
+    for item in placed:
+        where = []
+        if item.length_edge is not None:
+            where.append(f"L = {item.length:g} um on the {item.length_edge:g} um edge")
+        if item.width_edge is not None:
+            where.append(f"W/nf = {item.finger_width:g} um on the {item.width_edge:g} um edge")
+        state = "on an edge: " + ", ".join(where) if where else "clear"
+        lines.append(f"{item.instance} {item.model} L = {item.length:g} um, W/nf = {item.finger_width:g} um: {state}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lofvf.bins",
+                                     description="refuse a netlist with a MOS length or finger width on a model bin edge")
+    parser.add_argument("netlist")
+    parser.add_argument("--kit", default=kits.DEFAULT)
+    args = parser.parse_args(argv)
+    try:
+        short = kits.short(args.kit)
+        placed = devices(args.netlist, short)
+    except (kits.KitError, BinError, ngspice.NgspiceError) as error:
+        print(f"lofvf.bins: {error}", file=sys.stderr)
+        return 2
+    for line in report(placed):
+        print(line)
+    edges = [item for item in placed if not item.clear]
+    if edges:
+        print(f"{len(edges)} of {len(placed)} MOS devices sit within {MARGIN * 1000:.0f} nm of a model bin edge", file=sys.stderr)
+        return 1
+    print(f"every one of {len(placed)} MOS devices is at least {MARGIN * 1000:.0f} nm from every model bin edge")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
