@@ -6,7 +6,7 @@ SHORT := $(if $(filter ihp-sg13g2,$(KIT)),sg13g2,$(if $(filter sky130,$(KIT)),sk
 # pip keeps its cache under build, so an empty or read-only HOME still installs
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 
-.PHONY: all venv lut bench-lut bench-evaluator bench-size schematic netlist layout roles check-rules check-saturation check-held signoff test clean
+.PHONY: all venv lut bench-lut bench-evaluator bench-size schematic netlist layout roles check-rules check-bins check-saturation check-held signoff test clean
 
 all: venv netlist layout signoff
 
@@ -19,15 +19,16 @@ BENCH_JOBS ?= $(shell nproc)
 LUT_VBS := --vbs=-0.4:0.4 --vbs-step 0.05
 LUT := $(PYTHON) -m lofvf.cli lut
 
+# sky130's table lengths sit inside its model bins, clear of the edges at 0.15, 0.18, 0.25, 0.35, 0.5, 1, 1.5, 2 and 4 um
 lut:
-	$(LUT) --kit sky130 --dev pfet_01v8_lvt --L 0.35,0.5,1,2 $(LUT_VBS) --jobs $(LUT_JOBS)
-	$(LUT) --kit sky130 --dev nfet_01v8_lvt --L 0.5,1,2 $(LUT_VBS) --jobs $(LUT_JOBS)
-	$(LUT) --kit sky130 --dev nfet_01v8 --L 0.15,0.5,1,2 $(LUT_VBS) --jobs $(LUT_JOBS)
+	$(LUT) --kit sky130 --dev pfet_01v8_lvt --L 0.36,0.55,1.1,2.1,3 $(LUT_VBS) --jobs $(LUT_JOBS)
+	$(LUT) --kit sky130 --dev nfet_01v8_lvt --L 0.55,1.1,2.1,3 $(LUT_VBS) --jobs $(LUT_JOBS)
+	$(LUT) --kit sky130 --dev nfet_01v8 --L 0.16,0.3,0.55,1.1,2.1 $(LUT_VBS) --jobs $(LUT_JOBS)
 	$(LUT) --kit ihp-sg13g2 --dev sg13_lv_pmos --L 0.13,0.3,0.5,1 $(LUT_VBS) --jobs $(LUT_JOBS)
 	$(LUT) --kit ihp-sg13g2 --dev sg13_lv_nmos --L 0.13,0.3,0.5,1 $(LUT_VBS) --jobs $(LUT_JOBS)
 
 bench-lut:
-	$(PYTHON) -m lofvf.lut bench runs/lut.md 1,$(BENCH_JOBS) -- $(LUT) --kit sky130 --dev pfet_01v8_lvt --L 0.35,0.5,1.0 --vbs=-0.3:0.3
+	$(PYTHON) -m lofvf.lut bench runs/lut.md 1,$(BENCH_JOBS) -- $(LUT) --kit sky130 --dev pfet_01v8_lvt --L 0.36,0.55,1.1 --vbs=-0.3:0.3
 
 bench-evaluator:
 	$(PYTHON) -m lofvf.evaluator signoff/fvf_$(SHORT).toml --kit $(KIT) --corner tt_low --corner ss_hot --candidates 5 --jobs 2 --record runs/evaluator_$(SHORT).md
@@ -50,6 +51,10 @@ roles:
 # a copied project may come without its venv, and the machine's python has klayout too
 check-rules:
 	$(if $(wildcard $(PYTHON)),$(PYTHON),$${PYTHON_EXE:?neither $(PYTHON) nor PYTHON_EXE is there}) rules/guard_ring.py build/gds/$(SHORT)/fvf_follower.gds
+
+# every MOS length and finger width of the schematic netlist clear of the kit's model bin edges
+check-bins:
+	$(PYTHON) -m lofvf.bins build/netlist/$(SHORT)/fvf_follower.spice --kit $(KIT)
 
 check-saturation:
 	$(PYTHON) -m lofvf.saturation signoff/fvf_$(SHORT).toml --kit $(KIT)

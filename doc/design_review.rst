@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings against the architecture, each with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. R1 to R11 come from the first review of the plan, C1 and C2 from the second, C3 to C8 from the review of the first cut and the work after it, S1 to S4 from the review of the sizing plan, A1 to A8 from a fresh review of the sizing amendment (stretch items, the role checks of CZ and MR, the first simplex), which read the requirements, the plan and the amendment and ran single-device operating points, and L1 to L6 from a fresh review of the replica's level shift (M15, M16 and RD between g and vcp), which read the requirements, the plan and the amendment and ran the benches, operating points and decks of its own on the netlist of attempt 5 of runs/replica_headroom_sky130.md. A cover that is not written yet says so, and the item stands on ``signoff/pending``.
+Findings against the architecture, each with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. R1 to R11 come from the first review of the plan, C1 and C2 from the second, C3 to C8 from the review of the first cut and the work after it, S1 to S4 from the review of the sizing plan, A1 to A8 from a fresh review of the sizing amendment (stretch items, the role checks of CZ and MR, the first simplex), which read the requirements, the plan and the amendment and ran single-device operating points, L1 to L6 from a fresh review of the replica's level shift (M15, M16 and RD between g and vcp), which read the requirements, the plan and the amendment and ran the benches, operating points and decks of its own on the netlist of attempt 5 of runs/replica_headroom_sky130.md, and B1 and T4 from the review of the sizer's evaluator against the sign-off. A cover that is not written yet says so, and the item stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,13 @@ Findings against the architecture, each with the case that fails, its severity, 
      - low
      - M15 is drawn as one unit at the centre of the pair row, inside the guard ring with M2's well, so M1 and M2 keep their centroid; M16 is one 5 um finger whose length the sizing chooses, drawn beside the sink rows.
      - tests/test_layout.py (the centroid cases with M15 and M16), ``make check-rules KIT=sky130``.
+   * - B1
+     - sky130's MOS models are binned in length and in width per finger, and a size exactly on a bin edge falls into the card on either side, depending on whether the netlist writes it as a number or as a ``.param`` expression. M6 at L = 0.5 um and 5 um per finger (W = 160 um, nf = 32) gave an offset of 13.29 mV at ss_cold with its sizes as numbers and 11.59 mV with any one of W, L or nf as a ``.param``. At L = 0.51 um the two forms gave 15.14 and 15.24 mV, and at L = 0.51 um with 5.16 um per finger both gave 16.467 mV. A lone device at M6's sizes at ss and -40 C, with VGS and VDS at 0.6 V, takes the card nlowvt_model.13 with its sizes as numbers and nlowvt_model.22, below both edges, with L or W as a ``.param``, and its current falls from 142.47 to 139.97 uA. At L = 0.52 um with 5 um fingers the two forms still take different cards (145.59 and 145.89 uA), and at L = 0.52 um with 5.5 um fingers they take the same card and the same current (runs/bin_edge_sky130.md).
+     - high
+     - Every sky130 length and finger width is held at least 10 nm off the bin edges read from the kit's model cards: by the spec's bounds and the sizer's grid (``Variable.snapped`` in lofvf/spec.py), by the gm/ID tables, which are taken at 5.5 um fingers and at lengths off the edges (lofvf/lut.py), and by the netlist check ``make check-bins``, a step of ``.ci/run``.
+     - tests/test_bins.py, tests/test_spec.py (test_snapped_value_keeps_off_the_edges, the pair_length_edge and mr_finger_width_edge cases), tests/test_lut.py (test_length_on_a_bin_edge).
+   * - T4
+     - The settle figure is a few microvolts, under ngspice's vntol, so a relative bound alone cannot hold the evaluator's figure to the sign-off's there (0.004 mV at ff_cold, for example).
+     - medium
+     - The evaluator is held to ``signoff sim ... --schematic`` within 0.1 % or, for a figure in mV, 0.01 mV, whichever is larger, for every figure of the dc, ac, slew and startup benches at every corner. On the committed sizes, off every edge, the loaded evaluator gives all 225 figures that signoff sim prints for the four benches at the nine corners within that bound, the nearest at 0.048 of it (runs/evaluator_agreement_sky130.md), so it stays the sizer's path; on the sizes that sat on edges it had not (11.34 against 13.29 mV of offset at ss_cold).
+     - tests/test_evaluator.py (test_agreement_with_signoff_sim_at_every_corner, test_candidate_agrees_with_signoff_sim_on_its_own_netlist, test_agreement_bound_is_the_larger_of_a_share_and_an_offset).

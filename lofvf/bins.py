@@ -23,7 +23,6 @@ MOS = {"sky130": re.compile(r"^sky130_fd_pr__[np]fet_", re.IGNORECASE),
        "sg13g2": re.compile(r"^sg13_(lv|hv)_[np]mos$", re.IGNORECASE)}
 
 CARD_KEYS = ("lmin", "lmax", "wmin", "wmax")
-NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 
 class BinError(ValueError):
@@ -52,13 +51,31 @@ def nearest(value, edges, margin=MARGIN):
 
 
 def joined(text):
+    """Lines with their continuations joined as ngspice joins them: a '+' after any indent continues the last
+    line that is not a comment, and a comment line between them is dropped."""
     lines = []
     for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
+        stripped = line.lstrip()
+        if stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
         else:
             lines.append(line)
     return lines
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15}
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix, such as 0.15u, or None for anything else."""
+    match = SPICE_NUMBER.match(word)
+    if not match:
+        return None
+    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
 
 
 def parse(text, subcircuit):
@@ -97,9 +114,12 @@ def parse(text, subcircuit):
         cards += 1
         found = {}
         for key in CARD_KEYS:
-            match = re.search(rf"\b{key}\s*=\s*{NUMBER}", line, re.IGNORECASE)
+            match = re.search(rf"\b{key}\s*=\s*(\S+)", line, re.IGNORECASE)
             if match:
-                found[key] = float(match[1]) * 1e6
+                value = spice_number(match[1])
+                if value is None:
+                    raise BinError(f"model card {words[1]} of {subcircuit} has {key} = {match[1]}, not a number")
+                found[key] = value * 1e6
         if not found:
             continue
         if len(found) != len(CARD_KEYS):
@@ -115,8 +135,12 @@ def parse(text, subcircuit):
 @functools.lru_cache(maxsize=None)
 def kit_text(short):
     texts = []
+    try:
+        root = ngspice.pdk_root()
+    except ngspice.NgspiceError as error:
+        raise BinError(str(error)) from None
     for relative in FILES[short]:
-        path = ngspice.pdk_root() / relative
+        path = root / relative
         if not path.is_file():
             raise BinError(f"the model file $PDK_ROOT/{relative} is not there")
         texts.append(path.read_text(errors="replace"))
@@ -145,7 +169,9 @@ def clear(value, bins_edges, step, low, high, margin=MARGIN):
 
 # the check of a netlist
 
-SIZE = re.compile(r"^(w|l|nf)=(\S+)$", re.IGNORECASE)
+SIZE = re.compile(r"^(w|l|nf|ng)=(\S+)$", re.IGNORECASE)
+# sky130's netlists give sizes in um under the kit's scale option; ihp-sg13g2's give them in metres
+UNIT_UM = {"sky130": 1.0, "sg13g2": 1e6}
 
 
 @dataclass(frozen=True)
@@ -162,11 +188,14 @@ class Placed:
         return self.length_edge is None and self.width_edge is None
 
 
-def value_of(word, instance):
-    try:
-        value = float(word)
-    except ValueError:
-        raise BinError(f"{instance} has the size {word}, not a number in um") from None
+def value_of(word, instance, scale=1.0):
+    value = spice_number(word)
+    if value is None:
+        raise BinError(f"{instance} has the size {word}, not a number")
+    if SPICE_NUMBER.match(word)[2]:
+        value *= 1e6
+    else:
+        value *= scale
     if not math.isfinite(value) or value <= 0:
         raise BinError(f"{instance} has the size {word}, not a positive size")
     return value
@@ -193,11 +222,12 @@ def devices(netlist, short):
         for key in ("w", "l"):
             if key not in sizes:
                 raise BinError(f"{words[0]} of {path.name} gives no {key.upper()}")
-        length = value_of(sizes["l"], words[0])
-        width = value_of(sizes["w"], words[0])
-        fingers = value_of(sizes.get("nf", "1"), words[0])
-        if fingers != int(fingers):
-            raise BinError(f"{words[0]} of {path.name} has nf={sizes['nf']}, not a whole number")
+        length = value_of(sizes["l"], words[0], UNIT_UM[short])
+        width = value_of(sizes["w"], words[0], UNIT_UM[short])
+        count = sizes.get("nf", sizes.get("ng", "1"))
+        fingers = spice_number(count)
+        if fingers is None or fingers < 1 or fingers != int(fingers):
+            raise BinError(f"{words[0]} of {path.name} has {count} fingers, not a whole number")
         bins = read(short, model[len(PREFIX[short]):])
         finger = width / fingers
         found.append(Placed(words[0], model, length, finger, bins.length_edge(length), bins.width_edge(finger)))

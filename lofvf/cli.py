@@ -88,7 +88,7 @@ def run_size(args, short):
     own = run.defaults
     best = {**own, **size.sizing.parameters(loaded.sizes(run.best.values))}
     record = Path(args.record or f"runs/size_{short}.md")
-    size.record(record, run, command, own, best, os.cpu_count())
+    size.record(record, run, command, own, best, os.cpu_count(), short)
     print(f"lofvf size: run record in {record}", file=sys.stderr)
     if not run.met:
         print("lofvf size: the finalist does not meet every row with its margin, so nothing is written back",

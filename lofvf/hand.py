@@ -839,10 +839,7 @@ def snapped(spec, raw):
     for variable in spec.variables():
         if variable.name not in raw:
             raise HandError(f"the hand start gives no value for {variable.name}")
-        value = min(max(raw[variable.name], variable.low), variable.high)
-        steps = round((value - variable.low) / variable.step)
-        value = min(variable.low + steps * variable.step, variable.high)
-        values[variable.name] = int(round(value)) if variable.step == 1 else round(value, 6)
+        values[variable.name] = variable.snapped(raw[variable.name])
     return values
 
 

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
-from lofvf import kits, ngspice
+from lofvf import bins, kits, ngspice
 
 
 class LutError(ValueError):
@@ -44,8 +44,9 @@ DEVICES = {
 
 SUPPLY = {"sky130": 1.8, "sg13g2": 1.2}
 
-# sky130 is binned in W, so every table is taken at the follower's finger width
-FINGER_WIDTH = 5.0
+# sky130 is binned in W, so every table is taken at the follower's finger width, which sits inside
+# the 5 to 7 um bin; 5 um itself is an edge, where rounding picks the bin
+FINGER_WIDTH = 5.5
 TEMPERATURE = 27.0
 VGS_STEP = 0.01
 VDS_STEP = 0.025
@@ -179,6 +180,18 @@ def check_request(short, dev, lengths, vbs_range, vbs_step, jobs):
             raise LutError(
                 f"L = {length:g} um is under the minimum of {dev} on {kit_name(short)}, which is {spec.min_length:g} um"
             )
+    # a table on a bin edge holds whichever bin rounding picked, so sky130's are taken clear of the edges
+    try:
+        model_bins = bins.read(short, dev)
+    except bins.BinError as error:
+        raise LutError(f"the bins of {dev} cannot be read: {error}") from None
+    for length in lengths:
+        edge = model_bins.length_edge(length)
+        if edge is not None:
+            raise LutError(f"L = {length:g} um lies within {1000 * bins.MARGIN:.0f} nm of the {edge:g} um bin edge of {dev}")
+    edge = model_bins.width_edge(FINGER_WIDTH)
+    if edge is not None:
+        raise LutError(f"the finger width {FINGER_WIDTH:g} um lies within {1000 * bins.MARGIN:.0f} nm of the {edge:g} um bin edge of {dev}")
     low, high = vbs_range
     if low > high:
         raise LutError(f"the VBS range {low:g}:{high:g} runs downwards")

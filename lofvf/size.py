@@ -285,7 +285,7 @@ def worst_per_row(judged):
     return found
 
 
-def record(path, run, command, own_parameters, best_parameters, cores):
+def record(path, run, command, own_parameters, best_parameters, cores, short):
     lines = [
         f"# Sizing run {run.settings.run}",
         "",
@@ -310,11 +310,9 @@ def record(path, run, command, own_parameters, best_parameters, cores):
         ("The first point comes from `lofvf.hand`, not from the schematic's own sizes. Its hand figures are worked at "
          "tt_low, and the simulated ones span every corner of the configuration." if run.settings.start is None else
          f"The first point comes from the sizes of `{run.settings.start}` (`--start`), not from `lofvf.hand`, so it "
-         "has no hand figures."),
+         "has no hand figures; its simulated figures span every corner of the configuration."),
         "",
-        "| row | hand | simulated, least | simulated, most | working |",
-        "|---|---|---|---|---|",
-        *hand_rows(run),
+        *(hand_rows(run) if run.settings.start is None else start_rows(run)),
         "",
         "## Rows at their worst corner",
         "",
@@ -382,7 +380,7 @@ def record(path, run, command, own_parameters, best_parameters, cores):
         named = ", ".join(f"{row.name} (stretch)" if row.stretch else row.name for row in run.rows.get(name, ()))
         lines.append(f"| {name} | {named} | {shown} | {confirmed.passes} | {len(confirmed.samples)} | {sigma} | {sampled} |")
     lines += ["", "The estimate takes each device's threshold and resistance sensitivities times the kit's Pelgrom "
-              "sigma; the run record of python -m lofvf.mismatch (runs/mismatch_<short>.md) holds it against 300 samples of "
+              f"sigma; the run record of python -m lofvf.mismatch (runs/mismatch_{short}.md) holds it against 300 samples of "
               "the mc bench at one corner."]
     if run.met:
         verdict = "Every binding row and role is met with its margin, and every binding yield row is confirmed."
@@ -428,12 +426,28 @@ def study_lines(run):
 
 
 def hand_rows(run):
-    lines = []
+    lines = ["| row | hand | simulated, least | simulated, most | working |", "|---|---|---|---|---|"]
     predictions = getattr(run.predicted, "predicted", [])
     for item in predictions:
         values = [margin.value for margin in run.first.judged if margin.row == item.row and margin.value is not None]
         least, most = (f"{min(values):.4g}", f"{max(values):.4g}") if values else ("not simulated", "")
         lines.append(f"| {item.row} ({item.unit}) | {item.value:.4g} | {least} | {most} | {item.working} |")
-    if not lines:
+    if len(lines) == 2:
         lines.append("| none | | | | the start gave no hand figures |")
+    return lines
+
+
+def start_rows(run):
+    """The figures of a start read from a sizes file, least and most over the corners, row by row."""
+    lines = ["| row | simulated, least | corner | simulated, most | corner |", "|---|---|---|---|---|"]
+    rows = {}
+    for margin in run.first.judged:
+        if margin.value is not None and not margin.row.startswith(("saturation", "held", "yield")):
+            rows.setdefault(margin.row, []).append(margin)
+    for row, items in rows.items():
+        least = min(items, key=lambda item: item.value)
+        most = max(items, key=lambda item: item.value)
+        lines.append(f"| {row} | {least.value:.4g} | {least.corner} | {most.value:.4g} | {most.corner} |")
+    if len(lines) == 2:
+        lines.append("| none | | | | the start was not simulated |")
     return lines

@@ -108,10 +108,7 @@ class Space:
     def values(self, point):
         found = {}
         for variable, share in zip(self.variables, np.clip(point, 0.0, 1.0)):
-            raw = variable.low + float(share) * (variable.high - variable.low)
-            steps = round((raw - variable.low) / variable.step)
-            value = min(variable.low + steps * variable.step, variable.high)
-            found[variable.name] = int(round(value)) if variable.step == 1 else round(value, 6)
+            found[variable.name] = variable.snapped(variable.low + float(share) * (variable.high - variable.low))
         return found
 
     def point(self, values):
@@ -197,8 +194,7 @@ def neighbours(space, values):
         else:
             delta = max(variable.step, round(POLISH_STEP * span / variable.step) * variable.step)
         for sign in (1, -1):
-            moved = min(max(values[variable.name] + sign * delta, variable.low), variable.high)
-            moved = int(round(moved)) if variable.step == 1 else round(moved, 6)
+            moved = variable.snapped(values[variable.name] + sign * delta)
             if moved != values[variable.name]:
                 found.append({**values, variable.name: moved})
     return found

@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lofvf import config, kits, lut
+from lofvf import bins, config, kits, lut
 from lofvf.layout import LayoutError, drawer
 from lofvf.layout import netlist as spice
 from lofvf.layout import sky130 as sky130_layout
@@ -66,6 +66,21 @@ class Variable:
     low: float
     high: float
     step: float
+    # model bin edges in um that a length must keep clear of
+    edges: tuple = ()
+
+    def snapped(self, raw):
+        """The nearest value within the bounds, on the step and clear of every bin edge."""
+        value = min(max(float(raw), self.low), self.high)
+        steps = round((value - self.low) / self.step)
+        value = min(self.low + steps * self.step, self.high)
+        if self.step == 1:
+            return int(round(value))
+        value = round(value, 6)
+        moved = bins.clear(value, self.edges, self.step, self.low, self.high)
+        if moved is None:
+            raise SpecError(f"{self.name} has no value on its step clear of the bin edges near {value:g} um")
+        return moved
 
 
 @dataclass
@@ -122,6 +137,15 @@ class Spec:
         """Every device with its kind, as the sizes file takes it."""
         return {device: group.kind for group in self.groups for device in group.devices}
 
+    def length_edges(self, group, devices):
+        """Bin edges of every model that takes this length, the groups that borrow it included."""
+        models = {group.models[device] for device in devices}
+        if group.shared:
+            for other in self.groups:
+                if other.length_of == group.name:
+                    models.update(other.models.values())
+        return tuple(sorted({edge for model in models for edge in bins.read(self.kit, model).lengths}))
+
     def variables(self):
         found = []
         for group in self.groups:
@@ -130,7 +154,9 @@ class Spec:
                 if group.kind == "transistor":
                     found.append(Variable(f"{scope}.fingers", *group.fingers, 1))
                     if group.length_of is None:
-                        found.append(Variable(f"{scope}.length", *group.length, LENGTH_STEP))
+                        devices = group.devices if group.shared else (scope.split(".", 1)[1],)
+                        found.append(Variable(f"{scope}.length", *group.length, LENGTH_STEP,
+                                              self.length_edges(group, devices)))
                 elif group.kind == "resistor":
                     found.append(Variable(f"{scope}.length", *group.length, passive(self.kit, group, group.devices[0]).step))
                 else:
@@ -152,6 +178,10 @@ class Spec:
                 raise SpecError(f"{name} = {value:g} is outside its bounds {variable.low:g} to {variable.high:g}")
             if variable.step == 1 and value != int(value):
                 raise SpecError(f"{name} = {value:g} is not a whole number of fingers")
+            edge = bins.nearest(value, variable.edges)
+            if edge is not None:
+                raise SpecError(f"{name} = {value:g} um lies within {1000 * bins.MARGIN:.0f} nm of the {edge:g} um bin edge "
+                                f"of its model")
 
         sizes = {}
         for group in self.groups:
@@ -448,6 +478,22 @@ def check_transistors(path, where, group, short, root):
         fail(path, f"{where} has {group.finger_width:g} um fingers, under the {narrow:g} um of {group.models[narrowest]} ({narrowest})")
     if not on_grid(group.finger_width, LENGTH_STEP):
         fail(path, f"{where} has {group.finger_width:g} um fingers, off the {LENGTH_STEP:g} um grid that fingers are drawn on")
+
+    # a size on a bin edge falls in either bin by rounding, so the bounds and fingers keep clear of every edge
+    for model in sorted(set(group.models.values())):
+        try:
+            model_bins = bins.read(short, model)
+        except (bins.BinError, OSError) as error:
+            fail(path, f"{where} cannot read the bins of {model}: {error}")
+        edge = model_bins.width_edge(group.finger_width)
+        if edge is not None:
+            fail(path, f"{where} has {group.finger_width:g} um fingers, within {1000 * bins.MARGIN:.0f} nm of the "
+                       f"{edge:g} um bin edge of {model}")
+        for value in (low, high):
+            edge = model_bins.length_edge(value)
+            if edge is not None:
+                fail(path, f"{where} has a length bound of {value:g} um, within {1000 * bins.MARGIN:.0f} nm of the "
+                           f"{edge:g} um bin edge of {model}")
 
     # sky130 is binned in W, so a device that is sized from the tables keeps their finger width
     if group.role not in TABLE_ROLES:

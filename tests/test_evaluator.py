@@ -1,39 +1,24 @@
-import hashlib
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from lofvf import evaluator
+from lofvf import bins, evaluator, sizing
 from lofvf.evaluator import CandidateError, Evaluator, EvaluatorError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "evaluator"
 CONFIGURATION = ROOT / "signoff" / "fvf_sky130.toml"
 NETLIST = ROOT / "build" / "netlist" / "sky130" / "fvf_follower.spice"
-RECORD = CASES / "signoff_tt_low.txt"
 CORNER = "tt_low"
 
-# a wider M1 and a narrower one, against the schematic's 80 um
+# a wider M1 and a narrower one than the schematic's 44 um in 8 fingers, 12 and 7.5 um a finger, clear of the bin edges
 WIDER = {"w_m1": 96.0}
 NARROWER = {"w_m1": 60.0}
-# 0.1 um over 16 fingers is below the narrowest bin of the kit's models, so the reset cannot parse it
+# 0.1 um over 8 fingers is below the narrowest bin of the kit's models, so the reset cannot parse it
 UNPARSABLE = {"w_m1": 0.1}
-
-
-def netlist_hash(path):
-    lines = [line for line in Path(path).read_text().splitlines(keepends=True) if not line.startswith("** sch_path:")]
-    return hashlib.sha256("".join(lines).encode()).hexdigest()
-
-
-def recorded():
-    text = RECORD.read_text()
-    digest = re.search(r"^# netlist sha256 (\w+)", text, re.MULTILINE)[1]
-    figures = {}
-    for match in re.finditer(rf"^(\w+) {CORNER}: (.*)$", text, re.MULTILINE):
-        figures[match[1]] = {name: float(value) for name, value in (pair.split("=") for pair in match[2].split(", "))}
-    return digest, figures
 
 
 @pytest.fixture(scope="module")
@@ -58,8 +43,6 @@ def figures(result):
     assert not result.failed, result.failures
     return result.figures[CORNER]
 
-
-# netlist with its sizes as parameters
 
 def test_sizes_of_each_device_kind():
     text, sizes = evaluator.parametrise(CASES / "three_devices.spice")
@@ -113,44 +96,103 @@ def test_circuit_that_kept_the_last_sizes_is_caught():
         evaluator.check(lines, {"l_m1": "2.0", "w_m1": "96.0", "nf_m1": "16"})
 
 
-# a second simulation: signoff sim on the same netlist
+# a second simulation: signoff sim on the same netlist, every figure of four benches at every corner
 
-def test_recorded_netlist_is_the_one_simulated():
-    digest, _ = recorded()
-    assert netlist_hash(NETLIST) == digest, f"{NETLIST} is not the netlist of {RECORD.name}; record it again"
-
-
-AC_MISS = ("listed miss: on the level-shift sizing the loaded evaluator gives a peaking of 0.8515 dB and a bandwidth "
-           "of 23.06 MHz at tt_low where signoff sim gives 0.8397 dB and 23.25 MHz on decks whose circuit lines and "
-           "control sections are the same, 1.4 % apart on the peaking against the 1 % allowed; the cause is not found")
+BENCHES = ["dc", "ac", "slew", "startup"]
+# a candidate clear of every bin edge that moves the pair, the common gate and the reference from the schematic's
+CANDIDATE = {"w_m1": 55.0, "w_m2": 55.0, "l_m6": 0.61, "l_m8": 0.73}
+SIM_LINE = re.compile(r"^(\w+) (\w+): (\w+=\S+(?:, \w+=\S+)*)$")
 
 
-@pytest.mark.parametrize("bench", ["dc", pytest.param("ac", marks=pytest.mark.xfail(strict=True, reason=AC_MISS)),
-                                   "slew"])
-def test_agreement_with_signoff_sim(follower, bench):
-    digest, expected = recorded()
-    assert netlist_hash(NETLIST) == digest, f"{NETLIST} is not the netlist of {RECORD.name}"
-    assert expected[bench], f"{RECORD.name} holds no figure of {bench}"
-    found = figures(evaluated(follower, "schematic", {}))[bench]
-    for name, value in expected[bench].items():
-        assert name in found, f"{bench} printed no {name}"
-        assert found[name] == pytest.approx(value, rel=0.01), f"{bench}.{name}"
+def signoff_sim(configuration, bench):
+    """The figures that signoff sim prints for one bench on the schematic, by corner."""
+    result = subprocess.run(["signoff", "sim", str(configuration), bench, "--schematic"], cwd=ROOT,
+                            capture_output=True, text=True)
+    # a row that the figures miss gives status 1 with every figure printed, which serves here as well
+    assert result.returncode in (0, 1) and "Not a sign-off." in result.stdout, result.stdout + result.stderr
+    found = {}
+    for line in result.stdout.splitlines():
+        match = SIM_LINE.match(line)
+        if match and match[1] == bench:
+            found[match[2]] = {name: float(value) for name, value in (pair.split("=") for pair in match[3].split(", "))}
+    return found
 
 
-SS_COLD_MISS = ("listed miss: the loaded evaluator gives an offset of 11.34 mV at ss_cold where signoff sim gives "
-                "13.29 mV on the same netlist; with every size of one instance written as a number in place of its "
-                "parameter the offset moves by up to 1.7 mV (M6 alone gives 13.03 mV), which no single size does, "
-                "so the sizes as parameters change what the kit's corner models compute; the cause is not found")
+def bound(name, value):
+    # 0.1 %, or 0.01 mV for a figure in mV, whichever is larger: a settle figure of a few uV is under ngspice's vntol
+    return max(1e-3 * abs(value), 0.01 if name.endswith("_mv") else 0.0)
 
 
-@pytest.mark.xfail(strict=True, reason=SS_COLD_MISS)
-def test_agreement_with_signoff_sim_at_a_slow_corner(follower):
-    text = (CASES / "signoff_ss_cold.txt").read_text()
-    assert netlist_hash(NETLIST) == re.search(r"^# netlist sha256 (\w+)", text, re.MULTILINE)[1]
-    expected = float(re.search(r"^dc ss_cold: offset_mv=(\S+),", text, re.MULTILINE)[1])
-    result = follower.evaluate({}, ["ss_cold"])
+def disagreements(expected, evaluation, corners):
+    missed = []
+    for corner in corners:
+        assert corner in expected, f"signoff sim printed nothing at {corner}"
+        for name, value in expected[corner].items():
+            found = evaluation.figures[corner].get(name)
+            if found is None or abs(found - value) > bound(name, value):
+                missed.append(f"{corner} {name}: signoff sim {value:g}, evaluator {found}")
+    return missed
+
+
+@pytest.fixture(scope="module")
+def candidate_configuration(follower):
+    # the candidate's sizes written as numbers, under a copy of the configuration that names that netlist
+    folder = ROOT / "build" / "evaluator_check"
+    values = {**follower.defaults, **CANDIDATE}
+    sizing.substituted(follower.netlist, values, folder / "fvf_follower.spice")
+    text = CONFIGURATION.read_text()
+    original = 'schematic = "build/netlist/sky130/{cell}.spice"'
+    assert original in text, f"{CONFIGURATION.name} names another schematic"
+    path = folder / "fvf_candidate.toml"
+    path.write_text(text.replace(original, 'schematic = "build/evaluator_check/{cell}.spice"'))
+    return path
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_agreement_with_signoff_sim_at_every_corner(follower, bench):
+    assert bins.main([str(NETLIST), "--kit", "sky130"]) == 0, "a device of the netlist sits on a bin edge"
+    expected = signoff_sim(CONFIGURATION, bench)
+    corners = list(follower.corners)
+    result = follower.evaluate({}, corners, [bench])
     assert not result.failed, result.failures
-    assert result.figures["ss_cold"]["dc"]["offset_mv"] == pytest.approx(expected, rel=0.01)
+    figures = {corner: result.figures[corner][bench] for corner in corners}
+    assert disagreements(expected, evaluation_of(figures), corners) == []
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_candidate_agrees_with_signoff_sim_on_its_own_netlist(follower, candidate_configuration, bench):
+    expected = signoff_sim(candidate_configuration, bench)
+    corners = list(follower.corners)
+    result = follower.evaluate(CANDIDATE, corners, [bench])
+    assert not result.failed, result.failures
+    figures = {corner: result.figures[corner][bench] for corner in corners}
+    assert disagreements(expected, evaluation_of(figures), corners) == []
+    # the candidate moves the figures, so agreement with it is not agreement with the schematic's sizes
+    own = signoff_sim(CONFIGURATION, bench)
+    assert any(own[corner] != expected[corner] for corner in corners)
+
+
+def evaluation_of(figures):
+    return evaluator.Evaluation(figures=figures)
+
+
+@pytest.mark.parametrize("expected, found, missed", [
+    ({"tt": {"offset_mv": 13.29}}, {"tt": {"offset_mv": 13.30}}, []),
+    ({"tt": {"offset_mv": 13.29}}, {"tt": {"offset_mv": 13.31}}, ["tt offset_mv"]),
+    ({"tt": {"settle_mv": 0.004}}, {"tt": {"settle_mv": 0.0139}}, []),
+    ({"tt": {"settle_mv": 0.004}}, {"tt": {"settle_mv": 0.0141}}, ["tt settle_mv"]),
+    ({"tt": {"sr_rise": 10.0}}, {"tt": {"sr_rise": 10.0099}}, []),
+    ({"tt": {"sr_rise": 10.0}}, {"tt": {"sr_rise": 9.9899}}, ["tt sr_rise"]),
+    ({"tt": {"sr_rise": 10.0}}, {"tt": {"sr_fall": 10.0}}, ["tt sr_rise"]),
+])
+def test_agreement_bound_is_the_larger_of_a_share_and_an_offset(expected, found, missed):
+    got = disagreements(expected, evaluation_of(found), ["tt"])
+    assert [line.split(":")[0] for line in got] == missed
+
+
+def test_corner_that_signoff_sim_did_not_print_fails():
+    with pytest.raises(AssertionError, match="printed nothing at ss_cold"):
+        disagreements({"tt": {"offset_mv": 1.0}}, evaluation_of({"tt": {"offset_mv": 1.0}}), ["tt", "ss_cold"])
 
 
 # candidates

@@ -6,9 +6,9 @@ from lofvf import equations, lut, ngspice
 # N-channel FVF of Figure 1 of "Flipped Voltage Follower Design Technique for Maximised
 # Linear Operation": M1 takes VG on its gate and drives the output from its source, IX feeds
 # its drain VD, and M2 shunts the output to the rail with its gate on VD. Both are one finger
-# of the table's width, at the lengths of the .op agreement proof.
+# of the table's width, at 2.1 um on sky130 (clear of its model bin edges) and 0.5 um on ihp-sg13g2.
 DEVICES = {
-    "sky130": ("nfet_01v8", 2.0),
+    "sky130": ("nfet_01v8", 2.1),
     "ihp-sg13g2": ("sg13_lv_nmos", 0.5),
 }
 

@@ -10,8 +10,8 @@ from command import lofvf
 
 # one L, three VBS planes and a 0.1 V grid keep each table to a few seconds
 TINY = {
-    ("sky130", "pfet_01v8_lvt"): 0.5,
-    ("sky130", "nfet_01v8"): 0.5,
+    ("sky130", "pfet_01v8_lvt"): 0.55,
+    ("sky130", "nfet_01v8"): 0.55,
     ("ihp-sg13g2", "sg13_lv_pmos"): 0.3,
     ("ihp-sg13g2", "sg13_lv_nmos"): 0.3,
 }
@@ -65,11 +65,11 @@ def operating_point(folder, kit, dev, length, vgs, vds, vbs):
         source = lut.SUPPLY[short]
         gate, drain, bulk = source - vgs, source - vds, source - vbs
     if short == "sky130":
-        dut = f"xdut nd ng ns nb sky130_fd_pr__{dev} w=5 l={length} nf=1"
+        dut = f"xdut nd ng ns nb sky130_fd_pr__{dev} w={lut.FINGER_WIDTH} l={length} nf=1"
         prefix = f"@m.xdut.msky130_fd_pr__{dev}"
         names = ["id", "gm", "gmbs", "gds", "vdsat", "vth", "cgg"]
     else:
-        dut = f"xdut nd ng ns nb {dev} w=5u l={length}u ng=1"
+        dut = f"xdut nd ng ns nb {dev} w={lut.FINGER_WIDTH}u l={length}u ng=1"
         prefix = f"@n.xdut.n{dev}"
         names = ["ids", "gm", "gmb", "gds", "vdss", "vth", "cgg", "cgsol", "cgdol"]
     deck = [
@@ -139,7 +139,7 @@ def test_table_layout_and_metadata(tables, kit, dev):
     assert table.meta["device"] == dev
     assert table.meta["model_file"].startswith("$PDK_ROOT/")
     assert table.meta["section"] == ngspice.LIBRARIES[short][1]
-    assert table.meta["finger_width_um"] == 5.0
+    assert table.meta["finger_width_um"] == 5.5
     assert table.meta["temperature_c"] == 27.0
     assert "reverse body bias" in table.meta["sign"]
     assert table.meta["unavailable"] == []
@@ -178,7 +178,7 @@ def test_failed_run_leaves_no_table(tmp_path):
     stale.write_bytes(b"an older table")
     with pytest.raises(lut.LutError, match=r"ngspice\.log"):
         lut.build(
-            "sky130", "pfet_01v8_lvt", [0.5], out_dir=tmp_path,
+            "sky130", "pfet_01v8_lvt", [0.55], out_dir=tmp_path,
             vgs_step=TINY_STEP, vds_step=TINY_STEP, model=tmp_path / "missing.lib.spice",
         )
     assert not list(tmp_path.glob("*.npz*"))
@@ -187,15 +187,15 @@ def test_failed_run_leaves_no_table(tmp_path):
 
 def test_length_the_model_rejects(tmp_path):
     # the first length sweeps, then the model finds no bin for 30 um after the reset
-    result = lofvf("lut", "--kit", "sky130", "--dev", "pfet_01v8_lvt", "--L", "0.5,30", cwd=tmp_path)
+    result = lofvf("lut", "--kit", "sky130", "--dev", "pfet_01v8_lvt", "--L", "0.55,30", cwd=tmp_path)
     line = refused(result, tmp_path)
     assert "ngspice.log" in line
 
 
 @pytest.mark.parametrize("args, words", [
-    (["--kit", "sky130", "--dev", "pfet_01v8_x", "--L", "0.5"], ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"]),
-    (["--kit", "ihp-sg13g2", "--dev", "pfet_01v8_lvt", "--L", "0.5"], ["sg13_lv_nmos", "sg13_lv_pmos"]),
-    (["--kit", "nokit", "--dev", "pfet_01v8_lvt", "--L", "0.5"], ["sky130", "ihp-sg13g2"]),
+    (["--kit", "sky130", "--dev", "pfet_01v8_x", "--L", "0.55"], ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"]),
+    (["--kit", "ihp-sg13g2", "--dev", "pfet_01v8_lvt", "--L", "0.55"], ["sg13_lv_nmos", "sg13_lv_pmos"]),
+    (["--kit", "nokit", "--dev", "pfet_01v8_lvt", "--L", "0.55"], ["sky130", "ihp-sg13g2"]),
 ])
 def test_unknown_device_or_kit(tmp_path, args, words):
     line = refused(lofvf("lut", *args, cwd=tmp_path), tmp_path)
@@ -212,16 +212,23 @@ def test_unknown_device_or_kit(tmp_path, args, words):
 ])
 def test_length_under_minimum(tmp_path, kit, dev, minimum):
     short_length = f"{float(minimum) - 0.01:g}"
-    line = refused(lofvf("lut", "--kit", kit, "--dev", dev, "--L", f"{short_length},1", cwd=tmp_path), tmp_path)
+    line = refused(lofvf("lut", "--kit", kit, "--dev", dev, "--L", f"{short_length},1.1", cwd=tmp_path), tmp_path)
     assert f"{minimum} um" in line
+
+
+@pytest.mark.parametrize("lengths, edge", [("0.5", "0.5"), ("0.55,1.995", "2"), ("0.35", "0.35")])
+def test_length_on_a_bin_edge(tmp_path, lengths, edge):
+    # a table on an edge holds whichever bin rounding picked; 0.35 um is also the least length of pfet_01v8_lvt
+    line = refused(lofvf("lut", "--kit", "sky130", "--dev", "pfet_01v8_lvt", "--L", lengths, cwd=tmp_path), tmp_path)
+    assert f"{edge} um bin edge" in line
 
 
 @pytest.mark.parametrize("vbs", ["--vbs=0.3", "--vbs=a:b", "--vbs=0.3:-0.3", "--vbs=:0.3", "--vbs=-0.3:0.3:0.1"])
 def test_garbled_vbs(tmp_path, vbs):
-    refused(lofvf("lut", "--kit", "sky130", "--dev", "pfet_01v8_lvt", "--L", "0.5", vbs, cwd=tmp_path), tmp_path)
+    refused(lofvf("lut", "--kit", "sky130", "--dev", "pfet_01v8_lvt", "--L", "0.55", vbs, cwd=tmp_path), tmp_path)
 
 
-@pytest.mark.parametrize("lengths", ["0.5,,1", "x", "0.5,0.5", ""])
+@pytest.mark.parametrize("lengths", ["0.55,,1.1", "x", "0.55,0.55", ""])
 def test_garbled_lengths(tmp_path, lengths):
     refused(lofvf("lut", "--kit", "sky130", "--dev", "pfet_01v8_lvt", "--L", lengths, cwd=tmp_path), tmp_path)
 
@@ -233,7 +240,7 @@ def test_garbled_lengths(tmp_path, lengths):
     ["--jobs", "two"],
 ])
 def test_garbled_step_and_jobs(tmp_path, args):
-    refused(lofvf("lut", "--kit", "sky130", "--dev", "pfet_01v8_lvt", "--L", "0.5", *args, cwd=tmp_path), tmp_path)
+    refused(lofvf("lut", "--kit", "sky130", "--dev", "pfet_01v8_lvt", "--L", "0.55", *args, cwd=tmp_path), tmp_path)
 
 
 def test_vbs_given_apart_from_its_flag(tmp_path):

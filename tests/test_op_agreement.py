@@ -18,7 +18,7 @@ class Device:
 
 # the follower's input PMOS, at the length of its input pair on sky130
 DEVICES = {
-    "sky130": Device("sky130", "sky130", "pfet_01v8_lvt", 2.0),
+    "sky130": Device("sky130", "sky130", "pfet_01v8_lvt", 2.22),
     "ihp-sg13g2": Device("ihp-sg13g2", "sg13g2", "sg13_lv_pmos", 0.5),
 }
 

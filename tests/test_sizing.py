@@ -5,11 +5,7 @@ import pytest
 
 from lofvf import config, evaluator, held, margins, saturation, sizing
 from lofvf.margins import Row
-
-
-class Variable:
-    def __init__(self, name, low, high, step):
-        self.name, self.low, self.high, self.step = name, low, high, step
+from lofvf.spec import Variable
 
 
 class Spec:

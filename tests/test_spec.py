@@ -66,7 +66,9 @@ PAST = [
     ("pair_length_short", "under the 0.35 um of pfet_01v8_lvt"),
     ("pair_length_downwards", "runs downwards"),
     ("mr_length_long", "over the 20 um of pfet_01v8_lvt"),
-    ("pair_finger_width", "table is taken at 5 um"),
+    ("pair_finger_width", "table is taken at 5.5 um"),
+    ("pair_length_edge", "a length bound of 2 um, within 10 nm of the 2 um bin edge of pfet_01v8_lvt"),
+    ("mr_finger_width_edge", "0.42 um fingers, within 10 nm of the 0.42 um bin edge"),
     ("mr_finger_width_narrow", "under the 0.42 um"),
     ("mr_finger_width_off_grid", "off the 0.01 um grid that fingers are drawn on"),
     ("pair_fingers_fraction", "not whole numbers of fingers"),
@@ -103,6 +105,7 @@ AT = [
     "reference_fingers_most",
     "shunt_length_least",
     "shunt_one_finger_short",
+    "sinks_length_clear",
     "rd_length_least",
     "rd_length_most",
     "c1_side_least",
@@ -185,9 +188,9 @@ def test_sizes_of_one_point():
     loaded = spec.load(SPEC, "sky130", ROOT)
     values = {variable.name: variable.low for variable in loaded.variables()}
     values["pair.fingers"] = 8
-    values["pair.length"] = 2.0
+    values["pair.length"] = 2.02
     sizes = loaded.sizes(values)
-    assert sizes["M1"] == {"W": 80.0, "L": 2.0, "nf": 16}
+    assert sizes["M1"] == {"W": 88.0, "L": 2.02, "nf": 16}
     assert sizes["M10"]["nf"] == 1 and sizes["M11"]["nf"] == 2
     assert sizes["C1"] == {"W": 5.0, "L": 5.0}
     assert sizes["RD"] == {"L": 10.0}
@@ -196,6 +199,11 @@ def test_sizes_of_one_point():
         loaded.sizes({**values, "pair.fingers": 17})
     with pytest.raises(SpecError, match="not a whole number"):
         loaded.sizes({**values, "pair.fingers": 7.5})
+    with pytest.raises(SpecError, match="pair.length = 2 um lies within 10 nm of the 2 um bin edge"):
+        loaded.sizes({**values, "pair.length": 2.0})
+    with pytest.raises(SpecError, match="pair.length = 1.991 um lies within 10 nm of the 2 um bin edge"):
+        loaded.sizes({**values, "pair.length": 1.991})
+    assert loaded.sizes({**values, "pair.length": 1.99})["M1"]["L"] == 1.99
     del values["rd.length"]
     with pytest.raises(SpecError, match="lack rd.length"):
         loaded.sizes(values)
@@ -206,9 +214,9 @@ def test_m15_takes_the_pair_length():
     names = [variable.name for variable in loaded.variables()]
     assert "shift_source.fingers" in names and "shift_source.length" not in names
     values = {variable.name: variable.low for variable in loaded.variables()}
-    for length in (0.5, 2.0):
+    for length in (0.52, 2.02):
         sizes = loaded.sizes({**values, "pair.length": length})
-        assert sizes["M15"] == {"W": 5.0, "L": length, "nf": 1}
+        assert sizes["M15"] == {"W": 5.5, "L": length, "nf": 1}
         assert sizes["M1"]["L"] == length
 
 
@@ -228,7 +236,7 @@ def start_sizes():
     from lofvf import sizes as sizes_file
 
     loaded = spec.load(SPEC, "sky130", ROOT)
-    _, chosen = sizes_file.read(ROOT / "runs" / "start_levelshift_sky130.toml", loaded.kinds(), any_writer=True)
+    _, chosen = sizes_file.read(ROOT / "runs" / "start_offedge_sky130.toml", loaded.kinds(), any_writer=True)
     return loaded, chosen
 
 
@@ -237,14 +245,14 @@ def test_values_give_back_the_sizes():
     values = loaded.values(chosen)
     assert set(values) == {variable.name for variable in loaded.variables()}
     assert loaded.sizes(values) == chosen
-    assert values["shift_sink.length"] == 5.2 and values["rd.length"] == 50.0
+    assert values["shift_sink.length"] == 5.19 and values["rd.length"] == 49.9
 
 
 @pytest.mark.parametrize("device, change, match", [
     ("M16", None, "the sizes lack M16"),
-    ("M1", {"W": 41.0}, "M1 is 41 um wide, not 8 fingers of 5 um"),
-    ("M2", {"L": 1.5}, "M2 gives pair.length = 1.5, another device of its group 2"),
-    ("M15", {"L": 1.0}, "M15 gives pair.length = 1, another device of its group 2"),
+    ("M1", {"W": 41.0}, "M1 is 41 um wide, not 8 fingers of 5.5 um"),
+    ("M2", {"L": 1.5}, "M2 gives pair.length = 1.5, another device of its group 2.02"),
+    ("M15", {"L": 1.0}, "M15 gives pair.length = 1, another device of its group 2.02"),
     ("M1", {"W": 15.0, "nf": 3}, "M1 has 3 fingers, no whole number of its 2 per unit"),
     ("C1", {"W": 14.0}, "C1 is 14 by 13.8 um, not square"),
     ("RD", {"L": 61.0}, "outside its bounds"),
@@ -361,3 +369,32 @@ def test_size_refuses_in_one_line(arguments, match):
     assert result.returncode == 2
     lines = result.stderr.splitlines()
     assert len(lines) == 1 and lines[0].startswith(match), lines
+
+
+# the sizer's grid keeps clear of the bin edges
+
+@pytest.mark.parametrize("raw, expected", [(2.0, 2.01), (2.004, 2.01), (1.996, 2.01), (1.99, 1.99), (2.01, 2.01),
+                                           (0.3, 0.52), (9.0, 2.5)])
+def test_snapped_value_keeps_off_the_edges(raw, expected):
+    variable = spec.Variable("pair.length", 0.52, 2.5, 0.01, (0.5, 1.0, 2.0))
+    assert variable.snapped(raw) == expected
+
+
+def test_snapped_value_at_an_edge_bound_moves_inwards():
+    variable = spec.Variable("pair.length", 1.99, 2.0, 0.01, (2.0,))
+    assert variable.snapped(2.0) == 1.99
+
+
+def test_snapped_value_with_no_room_is_refused():
+    variable = spec.Variable("pair.length", 2.0, 2.0, 0.01, (2.0,))
+    with pytest.raises(SpecError, match="no value on its step clear of the bin edges"):
+        variable.snapped(2.0)
+
+
+def test_every_length_variable_of_sky130_carries_its_models_edges():
+    loaded = spec.load(SPEC, "sky130", ROOT)
+    lengths = {variable.name: variable for variable in loaded.variables() if variable.name.endswith(".length")}
+    # the pair's length is M15's too, so both models' edges hold for it
+    assert 2.0 in lengths["pair.length"].edges and 0.35 in lengths["pair.length"].edges
+    assert 0.5 in lengths["common_gate.length"].edges
+    assert lengths["rd.length"].edges == ()

@@ -12,8 +12,8 @@ C {ipin.sym} -400 -320 0 0 {name=p_in lab=in}
 C {opin.sym} -400 -260 0 0 {name=p_out lab=out}
 C {ipin.sym} -400 -200 0 0 {name=p_ibias lab=ibias}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1
-W=40
-L=2
+W=44
+L=2.22
 nf=8
 mult=1
 model=pfet_01v8_lvt
@@ -28,8 +28,8 @@ C {lab_pin.sym} 20 -60 0 1 {name=l_M1_s lab=out}
 N 20 0 150 0 {lab=in}
 C {lab_pin.sym} 150 0 0 1 {name=l_M1_b lab=in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=M2
-W=40
-L=2
+W=44
+L=2.22
 nf=8
 mult=1
 model=pfet_01v8_lvt
@@ -44,8 +44,8 @@ C {lab_pin.sym} 440 -60 0 1 {name=l_M2_s lab=out}
 N 440 0 570 0 {lab=out}
 C {lab_pin.sym} 570 0 0 1 {name=l_M2_b lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=M15
-W=5
-L=2
+W=5.5
+L=2.22
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -60,9 +60,9 @@ C {lab_pin.sym} 860 -60 0 1 {name=l_M15_s lab=out}
 N 860 0 990 0 {lab=out}
 C {lab_pin.sym} 990 0 0 1 {name=l_M15_b lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -220 0 0 {name=M1C
-W=135
+W=143
 L=1.08
-nf=27
+nf=26
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -76,9 +76,9 @@ C {lab_pin.sym} 20 -280 0 1 {name=l_M1C_s lab=m1d}
 N 20 -220 150 -220 {lab=out}
 C {lab_pin.sym} 150 -220 0 1 {name=l_M1C_b lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -220 0 0 {name=M2C
-W=135
+W=143
 L=1.08
-nf=27
+nf=26
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -92,7 +92,7 @@ C {lab_pin.sym} 440 -280 0 1 {name=l_M2C_s lab=m2d}
 N 440 -220 570 -220 {lab=out}
 C {lab_pin.sym} 570 -220 0 1 {name=l_M2C_b lab=out}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 440 0 0 {name=M3
-W=5
+W=5.5
 L=0.3
 nf=1
 mult=1
@@ -108,7 +108,7 @@ C {lab_pin.sym} 1700 500 0 1 {name=l_M3_s lab=vss}
 N 1700 440 1830 440 {lab=vss}
 C {lab_pin.sym} 1830 440 0 1 {name=l_M3_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 440 0 0 {name=M4
-W=40
+W=44
 L=5.58
 nf=8
 mult=1
@@ -124,8 +124,8 @@ C {lab_pin.sym} 20 500 0 1 {name=l_M4_s lab=vss}
 N 20 440 150 440 {lab=vss}
 C {lab_pin.sym} 150 440 0 1 {name=l_M4_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 220 0 0 {name=M6
-W=160
-L=0.5
+W=176
+L=0.52
 nf=32
 mult=1
 model=nfet_01v8_lvt
@@ -140,7 +140,7 @@ C {lab_pin.sym} 20 280 0 1 {name=l_M6_s lab=n4}
 N 20 220 150 220 {lab=vss}
 C {lab_pin.sym} 150 220 0 1 {name=l_M6_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 440 0 0 {name=M5
-W=20
+W=22
 L=5.58
 nf=4
 mult=1
@@ -156,7 +156,7 @@ C {lab_pin.sym} 440 500 0 1 {name=l_M5_s lab=vss}
 N 440 440 570 440 {lab=vss}
 C {lab_pin.sym} 570 440 0 1 {name=l_M5_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 220 0 0 {name=M5C
-W=40
+W=44
 L=0.52
 nf=8
 mult=1
@@ -172,7 +172,7 @@ C {lab_pin.sym} 440 280 0 1 {name=l_M5C_s lab=n5}
 N 440 220 570 220 {lab=vss}
 C {lab_pin.sym} 570 220 0 1 {name=l_M5C_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 440 0 0 {name=M7
-W=40
+W=44
 L=5.58
 nf=8
 mult=1
@@ -188,8 +188,8 @@ C {lab_pin.sym} 1280 500 0 1 {name=l_M7_s lab=vss}
 N 1280 440 1410 440 {lab=vss}
 C {lab_pin.sym} 1410 440 0 1 {name=l_M7_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 220 0 0 {name=M8
-W=150
-L=0.51
+W=165
+L=0.52
 nf=30
 mult=1
 model=nfet_01v8_lvt
@@ -204,7 +204,7 @@ C {lab_pin.sym} 1280 280 0 1 {name=l_M8_s lab=n7}
 N 1280 220 1410 220 {lab=vss}
 C {lab_pin.sym} 1410 220 0 1 {name=l_M8_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 440 0 0 {name=M11
-W=20
+W=22
 L=4.47
 nf=4
 mult=1
@@ -220,7 +220,7 @@ C {lab_pin.sym} 2120 500 0 1 {name=l_M11_s lab=vss}
 N 2120 440 2250 440 {lab=vss}
 C {lab_pin.sym} 2250 440 0 1 {name=l_M11_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 440 0 0 {name=M12
-W=20
+W=22
 L=5.58
 nf=4
 mult=1
@@ -236,7 +236,7 @@ C {lab_pin.sym} 860 500 0 1 {name=l_M12_s lab=vss}
 N 860 440 990 440 {lab=vss}
 C {lab_pin.sym} 990 440 0 1 {name=l_M12_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 220 0 0 {name=M16
-W=5
+W=5.5
 L=5.19
 nf=1
 mult=1
@@ -252,8 +252,8 @@ C {lab_pin.sym} 860 280 0 1 {name=l_M16_s lab=vss}
 N 860 220 990 220 {lab=vss}
 C {lab_pin.sym} 990 220 0 1 {name=l_M16_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 440 0 0 {name=M14
-W=5
-L=7.97
+W=5.5
+L=7.22
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -268,7 +268,7 @@ C {lab_pin.sym} 2540 500 0 1 {name=l_M14_s lab=vss}
 N 2540 440 2670 440 {lab=vss}
 C {lab_pin.sym} 2670 440 0 1 {name=l_M14_b lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -440 0 0 {name=M10
-W=5
+W=5.5
 L=0.86
 nf=1
 mult=1
@@ -284,7 +284,7 @@ C {lab_pin.sym} 2120 -500 0 1 {name=l_M10_s lab=vdd}
 N 2120 -440 2250 -440 {lab=vdd}
 C {lab_pin.sym} 2250 -440 0 1 {name=l_M10_b lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 -440 0 0 {name=M13
-W=5
+W=5.5
 L=1.86
 nf=1
 mult=1
@@ -300,7 +300,7 @@ C {lab_pin.sym} 2540 -500 0 1 {name=l_M13_s lab=vdd}
 N 2540 -440 2670 -440 {lab=vdd}
 C {lab_pin.sym} 2670 -440 0 1 {name=l_M13_b lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -440 0 0 {name=M9
-W=40
+W=44
 L=0.94
 nf=8
 mult=1
@@ -316,7 +316,7 @@ C {lab_pin.sym} 1280 -500 0 1 {name=l_M9_s lab=vdd}
 N 1280 -440 1410 -440 {lab=vdd}
 C {lab_pin.sym} 1410 -440 0 1 {name=l_M9_b lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -440 0 0 {name=MR
-W=0.42
+W=0.45
 L=19.94
 nf=1
 mult=1
@@ -332,7 +332,7 @@ C {lab_pin.sym} 1700 -500 0 1 {name=l_MR_s lab=vp}
 N 1700 -440 1830 -440 {lab=vp}
 C {lab_pin.sym} 1830 -440 0 1 {name=l_MR_b lab=vp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -440 0 0 {name=CZ
-W=15
+W=16.5
 L=12.79
 nf=3
 mult=1

@@ -1,2 +1,2 @@
 [sky130.pair]
-finger_width = 4.99
+finger_width = 5.49

@@ -1,2 +1,2 @@
 [sky130.pair]
-length = [0.35, 2.0]
+length = [0.36, 1.98]

@@ -1,2 +1,2 @@
 [sky130.shunt]
-length = [0.25, 1.0]
+length = [0.24, 0.98]

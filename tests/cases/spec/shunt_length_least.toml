@@ -1,2 +1,2 @@
 [sky130.shunt]
-length = [0.26, 1.0]
+length = [0.26, 0.98]

@@ -1,3 +1,3 @@
 [sky130.shunt]
 fingers = [1, 1]
-length = [0.15, 1.0]
+length = [0.16, 0.98]

@@ -1,0 +1,2 @@
+[sky130.mr]
+finger_width = 0.42
