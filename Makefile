@@ -72,7 +72,7 @@ signoff:
 	$(PYTHON) -m lofvf.cli signoff --kit $(KIT)
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n "$$(nproc)" tests
 
 clean:
 	rm -rf build

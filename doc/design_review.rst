@@ -207,6 +207,11 @@ Findings against the architecture, each with the case that fails, its severity, 
      - high
      - Every sky130 length and finger width is held at least 10 nm off the bin edges read from the kit's model cards: by the spec's bounds and the sizer's grid (``Variable.snapped`` in lofvf/spec.py), by the gm/ID tables, which are taken at 5.5 um fingers and at lengths off the edges (lofvf/lut.py), and by the netlist check ``make check-bins``, a step of ``.ci/run``.
      - tests/test_bins.py, tests/test_spec.py (test_snapped_value_keeps_off_the_edges, the pair_length_edge and mr_finger_width_edge cases), tests/test_lut.py (test_length_on_a_bin_edge).
+   * - T3
+     - A class-AB slew estimate is optimistic where the row is tightest: with the square law and the fall of x that M3 needs, the peak M9 current gave about 12.5 V/us at fs_hot where the schematic gave 8.2 and the extraction 6.4 V/us, so a start that trims I9 or C1 to a predicted 5 V/us lands near 2.6 V/us.
+     - high
+     - The hand start sizes I9 from the class-A floor I9 = I1 + I2 + I15 + CL SR, at the larger of the row with its margin and the row over 0.78 (extraction took about 22 % of sr_rise on the committed layout), wherever the iq row leaves the current for it; where it does not, I9 is capped at the budget and the class-AB peak decides: x falls by M3's overdrive within M6's headroom, C1 / (C1 + cgg9) of that fall raises VSG9, and the load is refused when even M6's whole headroom on M9's gate leaves (I9,peak - I1 - I2 - I15) / CL under the row, with the equation and its numbers in the message. The peak estimate is the row's hand figure. On the hand start it gave 10.93 V/us against 11.24 V/us simulated at tt_low and 8.90 V/us at fs_hot (``python -m lofvf.hand``, the hand start of the sizing in runs/size_sky130.md).
+     - tests/test_hand.py (test_rising_edge_lands_within_a_quarter_of_the_transient at tt_low and fs_hot, test_class_a_floor_lies_under_the_transient, test_slew_past_the_class_a_budget_is_capped_and_met_by_the_class_ab_peak, test_slew_past_the_class_ab_peak_is_refused_with_its_equation).
    * - T4
      - The settle figure is a few microvolts, under ngspice's vntol, so a relative bound alone cannot hold the evaluator's figure to the sign-off's there (0.004 mV at ff_cold, for example).
      - medium

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy import signal
 
 from lofvf import config, equations, kits, lut, ngspice
 from lofvf import spec as specs
@@ -15,6 +16,8 @@ from lofvf import spec as specs
 DESIGN = "tt_low"
 FAST = "ff_hot"
 SLOW = "ss_cold"
+# the hot corner at the low supply, where the replica's headroom binds as it does at ff_hot
+HOT = "fs_hot"
 
 # saturation margin on top of the role's, in V
 HEADROOM = 0.025
@@ -46,6 +49,12 @@ PROBE_LENGTH = 1.0
 PROBE_VDS = 0.6
 # C1 against the gate of M9, so that x reaches that gate through a 3:4 divider
 COUPLING = 3.0
+# share of sr_rise that extraction took on the committed layout, which the start keeps above the row
+EXTRACTION_SLEW_LOSS = 0.22
+# the quiescent current simulated at fs_hot stood 7 % over the hand start's worked figure twice: 61.5 against 57.5 uA
+# in runs/hand_start_sky130.md before the class-A floor, and 77.8 against 72.5 uA for the first start with it (a run
+# of python -m lofvf.hand, not kept); so the pull-up's budget keeps that room under the iq row
+CORNER_IQ_ROOM = 1.07
 # lead-lag zero under the crossover by this factor
 ZERO_SPACING = 4.0
 # bandwidth and rout are designed with this room for the corners
@@ -101,6 +110,8 @@ class Prediction:
     value: float
     unit: str
     working: str
+    # why the hand figure may stand more than a quarter from the simulated one at the design corner
+    caveat: str = ""
 
 
 @dataclass
@@ -108,6 +119,8 @@ class Hand:
     predicted: list
     working: list
     devices: dict
+    # figures that the same equations give at the hot corner, where the rising edge and the replica bind
+    hot: dict = field(default_factory=dict)
 
     def table(self):
         lines = [f"{'row':<10} {'hand':>10} {'unit':<6} working"]
@@ -174,6 +187,7 @@ def at_vgs(table, vgs, length, vds, vbs):
     vds = max(vds, float(table.axes["vds"][1]))
     values = {name: abs(table.at(name, taken, vbs, vgs, vds)) * scale for name in ("id", "gm", "gmb", "gds")}
     values["vdsat"] = table.at("vdsat", taken, vbs, vgs, vds)
+    values["vt"] = table.at("vt", taken, vbs, vgs, vds)
     values["vgs"] = float(vgs)
     return values
 
@@ -219,7 +233,7 @@ def probe(spec, tables, configuration, folder):
 
     shift, ratio, cgg, drain = {}, {}, {}, {}
     passives = None
-    for name in (DESIGN, FAST, SLOW):
+    for name in (DESIGN, FAST, SLOW, HOT):
         corner = corners[name]
         lines = [f"* hand start probe at {name}", ngspice.corner_header(spec.kit, corner).rstrip("\n")]
         if options:
@@ -299,7 +313,7 @@ def settings(configuration):
         corners = {corner.name: corner for corner in config.corners(configuration)}
     except (config.ConfigError, TypeError, ValueError, AttributeError) as error:
         raise HandError(f"the configuration's corners cannot be read: {error}") from None
-    for name in (DESIGN, FAST, SLOW):
+    for name in (DESIGN, FAST, SLOW, HOT):
         if name not in corners:
             raise HandError(f"the configuration has no corner {name}, which the hand start is worked at")
     params = {}
@@ -414,6 +428,10 @@ class Designer:
         self.devices[device] = sized
         return sized
 
+    def most_fingers(self, device):
+        group = self.spec.group(device)
+        return group.fingers[1] * group.units[device] * group.ratio.get(device, 1)
+
     def least_fingers(self, device):
         group = self.spec.group(device)
         return group.fingers[0] * group.units[device] * group.ratio.get(device, 1)
@@ -493,27 +511,15 @@ def work(d, pelgrom):
     sinks = spec.group("M5")
     unit = ibias / sinks.ratio.get("M7", 1)
 
-    # branch currents from the slew and quiescent rows
+    # branch currents from the sinks' ratio; the pull-up's waits for the level shift's I15
     slew = target(spec, d.rows, "sr_rise", "min") * 1e6
+    slew_limit = float(d.rows["sr_rise"]["min"]) * 1e6
     iq_most = target(spec, d.rows, "iq", "max") * 1e-6
     i1 = unit * sinks.ratio.get("M4", 1)
     i5 = i12 = unit
     i2 = i5 + i12
     i10 = unit
-    push = cload * slew
-    i9 = i2 + push
-    ratio9 = max(1, round(i9 / i10))
-    i9 = ratio9 * i10
-    i3 = i9 - i1 - i2
     i13 = i10 / 2
-    iq = ibias + i10 + i13 + i9
-    d.note(f"currents: I1 = I4 = {i1 * 1e6:.1f} uA and I2 = I5 + I12 = {i2 * 1e6:.1f} uA from the sinks' ratio to M7 at ibias; "
-           f"I9 = I2 + CL SR = {i2 * 1e6:.1f} + {cload * 1e12:g} pF x {slew / 1e6:.1f} V/us, rounded to {ratio9} copies of "
-           f"I10 = {i9 * 1e6:.1f} uA; I3 = I9 - I1 - I2 = {i3 * 1e6:.1f} uA; I13 = I10/2")
-    if iq > iq_most:
-        raise HandError(f"the slew row asks for {iq * 1e6:.1f} uA, past the iq row's {iq_most * 1e6:.1f} uA")
-    if i3 <= 0:
-        raise HandError("the pull-up leaves no current for the shunt device M3")
 
     # the gain row's budget, half to the pair's gds and half to the replica's sinks
     gain_least = target(spec, d.rows, "gain", "min")
@@ -542,23 +548,29 @@ def work(d, pelgrom):
         two = m1.values
         best = None
         low_c, high_c = gm_id_range(cascode_table, 1.0, vsd2c, -vsd1)
+        vsg2 = two["vgs"]
+        fingers15 = range(d.least_fingers("M15"), d.most_fingers("M15") + 1)
         for gm_id_c in [round(value, 1) for value in np.arange(CASCODE_SHARE * high_c, max(low_c, 3.0), -0.5)]:
             length_c = d.intrinsic_length("M2C", gm_id_c, vsd2c, -vsd1)
-            cascode = per_finger(cascode_table, gm_id_c, length_c, vsd2c, -vsd1)
-            vsg2c_fast = d.vgs_at("M2C", cascode["vgs"], FAST)
-            vdsat2c_fast = d.vdsat_at("M2C", cascode["vdsat"], FAST)
-            vsg2_fast = d.vgs_at("M2", two["vgs"], FAST)
-            vdsat2_fast = d.vdsat_at("M2", two["vdsat"], FAST)
-            # the least shift that gives M2 its margin at ff_hot, within what RD can carry
-            i15 = shift_current(pair, i2, m1.fingers, two["vgs"], length1, vsd1)
-            rd = min(max((vsg2c_fast + vdsat2_fast + HEADROOM - vsg2_fast) / i15, rd_least), rd_most)
-            short_c = vsg2c_fast - vdsat2c_fast - CASCODE_HEADROOM - HEADROOM
-            short_2 = vsg2_fast + rd * i15 - vsg2c_fast - vdsat2_fast - HEADROOM
+            # the cascode as drawn: a finger count that the spec caps runs denser, at a higher VSG
+            cascode = d.size("M1C", i1, gm_id_c, length_c, vsd2c, -vsd1).values
+            # M2C is a diode on vcp, so VSD2 = VSG2 + I15 RD - VSG2C; RD takes the largest shift that M2 needs at
+            # the hot corners, and M15 the fewest fingers whose current carries it within RD's bounds
+            needed = max(d.vgs_at("M2C", cascode["vgs"], corner) + d.vdsat_at("M2", two["vdsat"], corner) + HEADROOM
+                         - d.vgs_at("M2", vsg2, corner) for corner in (FAST, HOT))
+            for count in fingers15:
+                i15 = count * shift_current(pair, i2, m1.fingers, vsg2, length1, vsd1)
+                rd = min(max(needed / i15, rd_least), rd_most)
+                if needed <= rd * i15 + 1e-9:
+                    break
+            short_c = min(d.vgs_at("M2C", cascode["vgs"], corner) - d.vdsat_at("M2C", cascode["vdsat"], corner)
+                          - CASCODE_HEADROOM - HEADROOM for corner in (FAST, HOT))
+            short_2 = rd * i15 - needed
             margin = min(short_c, short_2)
             if best is None or margin > best[0] + 1e-9:
-                best = (margin, gm_id_c, length_c, rd, cascode, i15)
-        margin, gm_id_c, length_c, rd, cascode, i15 = best
-        vsg2, vsg2c = two["vgs"], cascode["vgs"]
+                best = (margin, gm_id_c, length_c, rd, cascode, i15, count, needed)
+        margin, gm_id_c, length_c, rd, cascode, i15, count15, needed = best
+        vsg2c = cascode["vgs"]
         vsd2c = vsg2c
         vsd1 = vsg2 + rd * i15 - vsd2c
     m2 = d.copy("M2", "M1", i2, vsd1, 0.0)
@@ -568,17 +580,40 @@ def work(d, pelgrom):
            f"the systematic share, {PAIR_SHARE:.0%} of its variance over M1 and M2 at gm1/gmb1 = {gm_gmb:.2f} with "
            f"A = {1e3 * a_pair:.2f} mV um, so W L >= {area1:.0f} um2; M1 starts at {PAIR_GM_ID:g} /V, widened to that area, "
            f"and runs at {m1.gm_id:.1f} /V")
-    d.note(f"cascodes: gm/ID = {gm_id_c:g} /V and RD chosen for the replica at ff_hot, where VSG2 is "
-           f"{d.vgs_at('M2', vsg2, FAST):.3f} V: M2 and M2C are {fitted}")
-    d.place("M15", i15, length1, d.least_fingers("M15"), vsg2, 0.0, gm_id)
-    d.note(f"level shift: M15, one finger of M2 at VSD = VSG2, carries I15 = {i15 * 1e6:.2f} uA, so g sits "
-           f"I15 RD = {1e3 * i15 * rd:.0f} mV above vcp")
+    d.note(f"cascodes: gm/ID = {gm_id_c:g} /V as drawn and RD chosen for the replica at ff_hot and fs_hot, where VSG2 is "
+           f"{d.vgs_at('M2', vsg2, FAST):.3f} and {d.vgs_at('M2', vsg2, HOT):.3f} V: M2 and M2C are {fitted}")
+    d.place("M15", i15, length1, count15, vsg2, 0.0, gm_id)
+    d.note(f"level shift: M15, {count15} finger(s) of M2 at VSD = VSG2, carries I15 = {i15 * 1e6:.2f} uA, so g sits "
+           f"I15 RD = {1e3 * i15 * rd:.0f} mV above vcp, where M2 needs {1e3 * needed:.0f} mV at its worst hot corner")
+
+    # the pull-up from the class-A floor I9 = I1 + I2 + I15 + CL SR, at the slew that the extraction leaves above
+    # the row, where the iq row's budget allows it; the class-AB peak decides below whether a capped I9 still slews
+    slew_start = max(slew, slew_limit / (1 - EXTRACTION_SLEW_LOSS))
+    floor9 = i1 + i2 + i15 + cload * slew_start
+    budget9 = iq_most / CORNER_IQ_ROOM - ibias - i10 - i13
+    ratio9 = max(1, math.ceil(floor9 / i10 - 1e-9))
+    capped = ratio9 * i10 > budget9 + 1e-12
+    if capped:
+        ratio9 = math.floor(budget9 / i10 + 1e-9)
+    i9 = ratio9 * i10
+    i3 = i9 - i1 - i2 - i15
+    iq = ibias + i10 + i13 + i9
+    d.note(f"currents: I1 = I4 = {i1 * 1e6:.1f} uA and I2 = I5 + I12 = {i2 * 1e6:.1f} uA from the sinks' ratio to M7 at ibias; "
+           f"class-A floor I9 = I1 + I2 + I15 + CL SR = {i1 * 1e6:.1f} + {i2 * 1e6:.1f} + {i15 * 1e6:.2f} + {cload * 1e12:g} pF x "
+           f"{slew_start / 1e6:.2f} V/us (the row's {slew_limit / 1e6:g} V/us over {1 - EXTRACTION_SLEW_LOSS:.2f}, for what "
+           f"extraction takes) = {floor9 * 1e6:.1f} uA, "
+           + (f"past the {budget9 * 1e6:.1f} uA that the iq row leaves with {CORNER_IQ_ROOM - 1:.0%} of room for the hot "
+              f"corners, so capped at" if capped else "rounded up to")
+           + f" {ratio9} copies of I10 = {i9 * 1e6:.1f} uA; I3 = I9 - I1 - I2 - I15 = {i3 * 1e6:.1f} uA; I13 = I10/2")
+    if ratio9 < 1 or i3 <= 0:
+        raise HandError(f"the iq row's {iq_most * 1e6:.1f} uA leaves I9 = {i9 * 1e6:.1f} uA, which is no more than "
+                        f"I1 + I2 + I15 = {(i1 + i2 + i15) * 1e6:.1f} uA, so no current is left for the shunt device M3")
 
     # cascodes on the pair's current, bulks on out
     m1c = d.size("M1C", i1, gm_id_c, length_c, vsd2c, -vsd1)
     m2c = d.copy("M2C", "M1C", i2, vsd2c, -vsd1)
     rd_length = (rd - d.kit.ohm_offset) / d.kit.ohm_per_um
-    d.note(f"RD = (VSG2C + VDSsat2 + {1000 * HEADROOM:.0f} mV - VSG2, at ff_hot) / I15 = {rd / 1e3:.1f} kohm; "
+    d.note(f"RD = (VSG2C + VDSsat2 + {1000 * HEADROOM:.0f} mV - VSG2, at the worse of ff_hot and fs_hot) / I15 = {rd / 1e3:.1f} kohm; "
            f"VSD1 = VSD2 = VSG2 + I15 RD - VSG2C = {vsd1:.3f} V at tt")
 
     # sinks: L from gds12/gmb1, gm/ID from M12's VDS at ss_cold, area from the offset budget
@@ -685,6 +720,9 @@ def work(d, pelgrom):
     drains = lut.FINGER_WIDTH * (d.kit.drain[d.model("M1C")] * m1c.fingers + d.kit.drain[d.model("M6")] * m6_trial.fingers)
     cx = cgg3 + c1 * cgg9 / (c1 + cgg9) + drains
     gm3 = m3.gm
+    # above MR's corner vpa follows x through C1, so M9 pushes against M3 at small signal too: the loop's output
+    # transconductance is gm3 + gm9 C1 / (C1 + cgg9) at the crossover (at the rout row's 100 kHz M3's alone)
+    push_pull = gm3 + m9.gm * c1 / (c1 + cgg9)
     bw_least = target(spec, d.rows, "bw", "min") * 1e6
     peak_most = target(spec, d.rows, "peaking", "max")
 
@@ -695,19 +733,37 @@ def work(d, pelgrom):
     rx_guess = 1 / m6_trial.gds + equations.cascode_factor(m6_trial.gm, m6_trial.gmb, 1 / m6_trial.gds) / d.devices["M4"].gm
 
     def loop(rz):
-        crossover = gm3 * gmb1 * rz / (2 * math.pi * cload)
+        crossover = push_pull * gmb1 * rz / (2 * math.pi * cload)
         pole = 1 / (2 * math.pi * rz * cx)
         damping = 0.5 * math.sqrt(pole / crossover)
         cz = ZERO_SPACING / (2 * math.pi * rz * crossover)
         omega = 2j * math.pi * frequencies
         zx = 1 / (1 / rx_guess + omega * cx + 1 / (rz + 1 / (omega * cz)))
-        gain = gmb1 * zx * gm3 / (omega * cload + m3.gds + m9.gds) / (1 + omega / (2 * math.pi * source_pole))
+        gain = gmb1 * zx * push_pull / (omega * cload + m3.gds + m9.gds) / (1 + omega / (2 * math.pi * source_pole))
         closed = np.abs(gain / (1 + gain))
         closed = closed / closed[0]
         below = np.nonzero(closed < 1 / math.sqrt(2))[0]
         bandwidth = float(frequencies[below[0]]) if below.size else float(frequencies[-1])
         peaking = max(0.0, 20 * math.log10(float(closed.max())))
+        loop.peak_at = float(frequencies[int(np.argmax(closed))])
         return crossover, pole, damping, bandwidth, peaking
+
+    def step_rate(rz, cz):
+        """0.6 vstep over the 20 to 80 % time of the same closed loop's step response, in s scaled by 2 pi 10 MHz."""
+        scale = 2 * math.pi * 1e7
+        poly = np.polynomial.Polynomial
+        zero = poly([1.0, rz * cz * scale])
+        zx_den = poly([1 / rx_guess, cx * scale]) * zero + poly([0.0, cz * scale])
+        out_den = poly([m3.gds + m9.gds, cload * scale]) * poly([1.0, scale / (2 * math.pi * source_pole)])
+        forward = gmb1 * push_pull * zero
+        denominator = zx_den * out_den + forward
+        system = signal.lti(forward.coef[::-1], denominator.coef[::-1])
+        times = np.linspace(0.0, 40 * 2 * math.pi * 1e7 / (2 * math.pi * bandwidth), 20001)
+        times, response = signal.step(system, T=times)
+        response = response / response[-1]
+        t20 = float(np.interp(0.2, np.maximum.accumulate(response), times))
+        t80 = float(np.interp(0.8, np.maximum.accumulate(response), times))
+        return 0.6 * p["vstep"] * scale / (t80 - t20)
 
     rz_low, rz_high = spec.group("RZ").length
     lengths = grid(rz_low, rz_high, 0.1)
@@ -803,12 +859,39 @@ def work(d, pelgrom):
     d.values["mr.length"] = mr.length[1]
     d.note("MR at its longest length, for the most resistance on its one finger")
 
+    # the rising edge is class AB: x falls as far as M3 needs to turn off (its overdrive), or to M6's headroom where
+    # that is less, C1 pushes that fall onto vpa against M9's gate, and M9's current peaks at the raised VSG9; the
+    # peak only bounds the edge (review finding T3), so it refuses a load and predicts the row, while the sizes come
+    # from the class-A floor above
+    def rising(corner, coupling, whole=False):
+        headroom = max(0.0, d.vgs_at("M3", vx, corner) - d.vgs_at("M4", vgs4, corner)
+                       - d.vdsat_at("M6", m6.values["vdsat"], corner))
+        fall = headroom if whole else min(headroom, max(0.0, vx - m3.values["vt"]))
+        kick = fall * coupling
+        peak = m9.fingers * at_vgs(pull, vsg10 + kick, m10.length, vsd9, 0.0)["id"]
+        return fall, kick, peak, (peak - i1 - i2 - i15) / cload
+
+    share = c1 / (c1 + cgg9)
+    fall, kick, peak9, rise = rising(DESIGN, share)
+    _, _, peak_hot, rise_hot = rising(HOT, share)
+    headroom, _, bound9, rise_most = rising(DESIGN, 1.0, whole=True)
+    floor_rise = i3 / cload
+    d.note(f"rising edge: x falls by M3's overdrive VGS3 - VT3 = {1e3 * fall:.0f} mV, within M6's headroom VGS3 - VGS4 - "
+           f"VDSsat6 = {1e3 * headroom:.0f} mV; C1 / (C1 + cgg9) = {share:.2f} of it "
+           f"raises VSG9 by {1e3 * kick:.0f} mV, so M9 peaks at {peak9 * 1e6:.1f} uA and (I9,peak - I1 - I2 - I15) / CL = "
+           f"{rise / 1e6:.2f} V/us at {DESIGN} ({rise_hot / 1e6:.2f} V/us at {HOT}, {peak_hot * 1e6:.1f} uA); the class-A "
+           f"floor (I9 - I1 - I2 - I15) / CL is {floor_rise / 1e6:.2f} V/us")
+    if rise_most < slew:
+        raise HandError(f"the slew row asks for {slew / 1e6:.2f} V/us, but I9 = {i9 * 1e6:.1f} uA within the iq row's "
+                        f"{iq_most * 1e6:.1f} uA peaks at {bound9 * 1e6:.1f} uA even with all of M6's {1e3 * headroom:.0f} mV of headroom "
+                        f"on M9's gate, so (I9,peak - I1 - I2 - I15) / CL = {rise_most / 1e6:.2f} V/us with CL = "
+                        f"{cload * 1e12:g} pF")
+
     # predictions at the design corner
     gds12 = d.devices["M12"].gds + d.devices["M16"].gds
     g5 = d.devices["M5"].gds * m5c.gds / (m5c.gm + m5c.gmb + m5c.gds + d.devices["M5"].gds)
     gain = gmb1 / (gmb1 + gds12 + g5)
-    rise = (i9 - i2) / cload
-    fall = 0.6 / math.log(4) * p["vstep"] * 2 * math.pi * bandwidth
+    fall = step_rate(rz, cz)
     sigma_pair = math.sqrt(2) * a_pair * gm_gmb / math.sqrt(m1.fingers * lut.FINGER_WIDTH * m1.length)
     sigma_sinks = math.sqrt(sum(
         (a_sink * d.devices[device].gm / gmb1) ** 2 / (d.devices[device].fingers * lut.FINGER_WIDTH * d.devices[device].length)
@@ -817,16 +900,27 @@ def work(d, pelgrom):
     predicted = [
         Prediction("gain", gain, "V/V", f"gmb1 / (gmb1 + gds12 + G5) = {gmb1 * 1e6:.2f} / ({gmb1 * 1e6:.2f} + {gds12 * 1e6:.3f} + {g5 * 1e9:.2f}n) uS"),
         Prediction("rout", rout, "ohm", f"1 / (gmb1 gm3 |Zx|), gm3 = {gm3 * 1e6:.0f} uS, |Zx| = {zx / 1e3:.0f} kohm"),
-        Prediction("bw", bandwidth / 1e6, "MHz", f"closed loop gmb1 Zx gm3 / (s CL), fc = {crossover / 1e6:.1f} MHz, "
+        Prediction("bw", bandwidth / 1e6, "MHz", f"closed loop gmb1 Zx (gm3 + gm9 C1 / (C1 + cgg9)) / (s CL), "
+                                                 f"fc = {crossover / 1e6:.1f} MHz, "
                                                  f"poles {pole / 1e6:.1f} MHz at x and {source_pole / 1e6:.1f} MHz at M1C's source"),
-        Prediction("peaking", peaking, "dB", f"the same closed loop's largest rise, damping {damping:.2f} from the x pole alone"),
-        Prediction("sr_rise", rise / 1e6, "V/us", f"class-A floor (I9 - I2) / CL, before C1's boost"),
-        Prediction("sr_fall", fall / 1e6, "V/us", f"class AB, so the small-signal edge: 0.6 vstep / (ln 4 tau) at the bandwidth"),
+        Prediction("peaking", peaking, "dB", f"the same closed loop's largest rise, at {loop.peak_at / 1e6:.2f} MHz; damping {damping:.2f} from the x pole alone",
+                   f"the hand loop's largest rise sits at {loop.peak_at / 1e6:.1f} MHz, between the zero of RZ and CZ "
+                   f"({crossover / ZERO_SPACING / 1e6:.1f} MHz) and the crossover, so it comes from that pole-zero pair, "
+                   "which no AC run of Zx has checked; the cause of the difference is not found"),
+        Prediction("sr_rise", rise / 1e6, "V/us", f"class-AB peak (I9,peak - I1 - I2 - I15) / CL, I9,peak = "
+                                                  f"{peak9 * 1e6:.1f} uA at VSG9 + {1e3 * kick:.0f} mV; class-A floor "
+                                                  f"{floor_rise / 1e6:.2f} V/us"),
+        Prediction("sr_fall", fall / 1e6, "V/us", f"class AB, so the small-signal edge: 0.6 vstep over the 20 to 80 % time of the closed loop's step response",
+                   "the falling edge is large-signal: x rises until M3 sinks the load's current, past the linear loop's "
+                   "drive, and the hand bandwidth under which the step response is taken runs low"),
         Prediction("iq", iq * 1e6, "uA", f"ibias + I10 + I13 + I9 = {ibias * 1e6:.1f} + {i10 * 1e6:.1f} + {i13 * 1e6:.2f} + {i9 * 1e6:.1f}"),
         Prediction("offset", sigma * 1e3, "mV", f"mismatch sigma: pair {sigma_pair * 1e3:.2f} mV, sinks {sigma_sinks * 1e3:.2f} mV, "
-                                                f"against {OFFSET_SIGMA * 1e3:.1f} mV total"),
+                                                f"against {OFFSET_SIGMA * 1e3:.1f} mV total",
+                   "the hand figure is the mismatch sigma and the simulated one the systematic offset alone, so they "
+                   "are not compared; the mismatch estimate of lofvf.mismatch, not this figure, is set against the kit's samples"),
     ]
-    return snapped(spec, d.values), Hand(predicted, d.working, d.devices)
+    hot = {"sr_rise": rise_hot / 1e6, "level_shift": rd * i15, "level_shift_needed": needed, "rd": rd, "i15": i15}
+    return snapped(spec, d.values), Hand(predicted, d.working, d.devices, hot)
 
 
 def shift_current(table, current, fingers, vgs, length, vds):

@@ -425,16 +425,37 @@ def study_lines(run):
     return lines + [""]
 
 
+# a hand figure more than this share from the simulated one at the design corner says why
+HAND_BOUND = 0.25
+
+
 def hand_rows(run):
-    lines = ["| row | hand | simulated, least | simulated, most | working |", "|---|---|---|---|---|"]
+    lines = ["| row | hand | simulated at tt_low | hand against it | simulated, least | simulated, most | working |",
+             "|---|---|---|---|---|---|---|"]
     predictions = getattr(run.predicted, "predicted", [])
     for item in predictions:
         values = [margin.value for margin in run.first.judged if margin.row == item.row and margin.value is not None]
         least, most = (f"{min(values):.4g}", f"{max(values):.4g}") if values else ("not simulated", "")
-        lines.append(f"| {item.row} ({item.unit}) | {item.value:.4g} | {least} | {most} | {item.working} |")
+        design = [margin.value for margin in run.first.judged
+                  if margin.row == item.row and margin.corner == "tt_low" and margin.value is not None]
+        lines.append(f"| {item.row} ({item.unit}) | {item.value:.4g} | "
+                     f"{f'{design[0]:.4g}' if design else 'not simulated'} | {against(item, design)} | {least} | {most} | "
+                     f"{item.working} |")
     if len(lines) == 2:
-        lines.append("| none | | | | the start gave no hand figures |")
+        lines.append("| none | | | | | | the start gave no hand figures |")
     return lines
+
+
+def against(item, design):
+    """The hand figure's distance from the simulated one at the design corner, and why where it is past the bound."""
+    if not design:
+        return "not simulated at tt_low"
+    if design[0] == 0:
+        return f"outside: the simulated figure is 0; {item.caveat or 'no reason is given'}"
+    share = (item.value - design[0]) / abs(design[0])
+    if abs(share) <= HAND_BOUND:
+        return f"{share:+.0%}, within {HAND_BOUND:.0%}"
+    return f"{share:+.0%}, outside {HAND_BOUND:.0%}: {item.caveat or 'no reason is given'}"
 
 
 def start_rows(run):

@@ -1,8 +1,8 @@
 import math
 import re
-import subprocess
 from pathlib import Path
 
+import command
 import pytest
 
 from lofvf import bins, evaluator, sizing
@@ -104,14 +104,10 @@ CANDIDATE = {"w_m1": 55.0, "w_m2": 55.0, "l_m6": 0.61, "l_m8": 0.73}
 SIM_LINE = re.compile(r"^(\w+) (\w+): (\w+=\S+(?:, \w+=\S+)*)$")
 
 
-def signoff_sim(configuration, bench):
+def signoff_sim(name, bench, replace=()):
     """The figures that signoff sim prints for one bench on the schematic, by corner."""
-    result = subprocess.run(["signoff", "sim", str(configuration), bench, "--schematic"], cwd=ROOT,
-                            capture_output=True, text=True)
-    # a row that the figures miss gives status 1 with every figure printed, which serves here as well
-    assert result.returncode in (0, 1) and "Not a sign-off." in result.stdout, result.stdout + result.stderr
     found = {}
-    for line in result.stdout.splitlines():
+    for line in command.signoff_sim(CONFIGURATION, bench, name, "--schematic", replace=replace).splitlines():
         match = SIM_LINE.match(line)
         if match and match[1] == bench:
             found[match[2]] = {name: float(value) for name, value in (pair.split("=") for pair in match[3].split(", "))}
@@ -135,23 +131,17 @@ def disagreements(expected, evaluation, corners):
 
 
 @pytest.fixture(scope="module")
-def candidate_configuration(follower):
-    # the candidate's sizes written as numbers, under a copy of the configuration that names that netlist
-    folder = ROOT / "build" / "evaluator_check"
-    values = {**follower.defaults, **CANDIDATE}
-    sizing.substituted(follower.netlist, values, folder / "fvf_follower.spice")
-    text = CONFIGURATION.read_text()
-    original = 'schematic = "build/netlist/sky130/{cell}.spice"'
-    assert original in text, f"{CONFIGURATION.name} names another schematic"
-    path = folder / "fvf_candidate.toml"
-    path.write_text(text.replace(original, 'schematic = "build/evaluator_check/{cell}.spice"'))
+def candidate_netlist(follower):
+    # the candidate's sizes written as numbers, for a copy of the configuration that names that netlist
+    path = ROOT / "build" / "tests" / "evaluator_candidate" / "fvf_follower.spice"
+    sizing.substituted(follower.netlist, {**follower.defaults, **CANDIDATE}, path)
     return path
 
 
 @pytest.mark.parametrize("bench", BENCHES)
 def test_agreement_with_signoff_sim_at_every_corner(follower, bench):
     assert bins.main([str(NETLIST), "--kit", "sky130"]) == 0, "a device of the netlist sits on a bin edge"
-    expected = signoff_sim(CONFIGURATION, bench)
+    expected = signoff_sim(f"evaluator_{bench}", bench)
     corners = list(follower.corners)
     result = follower.evaluate({}, corners, [bench])
     assert not result.failed, result.failures
@@ -160,15 +150,17 @@ def test_agreement_with_signoff_sim_at_every_corner(follower, bench):
 
 
 @pytest.mark.parametrize("bench", BENCHES)
-def test_candidate_agrees_with_signoff_sim_on_its_own_netlist(follower, candidate_configuration, bench):
-    expected = signoff_sim(candidate_configuration, bench)
+def test_candidate_agrees_with_signoff_sim_on_its_own_netlist(follower, candidate_netlist, bench):
+    schematic = 'schematic = "build/netlist/sky130/{cell}.spice"'
+    named = f'schematic = "{candidate_netlist.parent.relative_to(ROOT)}/{{cell}}.spice"'
+    expected = signoff_sim(f"evaluator_candidate_{bench}", bench, replace=[(schematic, named)])
     corners = list(follower.corners)
     result = follower.evaluate(CANDIDATE, corners, [bench])
     assert not result.failed, result.failures
     figures = {corner: result.figures[corner][bench] for corner in corners}
     assert disagreements(expected, evaluation_of(figures), corners) == []
     # the candidate moves the figures, so agreement with it is not agreement with the schematic's sizes
-    own = signoff_sim(CONFIGURATION, bench)
+    own = signoff_sim(f"evaluator_own_{bench}", bench)
     assert any(own[corner] != expected[corner] for corner in corners)
 
 

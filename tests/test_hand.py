@@ -73,16 +73,88 @@ def test_branch_currents_follow_the_slew_and_iq_rows(loaded, configuration, star
     rows = {row["name"]: row for row in configuration["spec"]}
     corner = config.corner(configuration, "tt_low")
     ibias, cload = corner.params["ibias"], corner.params["cload"]
-    slew = rows["sr_rise"]["min"] * (1 + loaded.margins["sr_rise"]) * 1e6
+    # the class-A floor at the row's slew over what extraction takes, or the margin's, whichever is more
+    slew = max(rows["sr_rise"]["min"] * (1 + loaded.margins["sr_rise"]), rows["sr_rise"]["min"] / 0.78) * 1e6
+    i15 = started[1].devices["M15"].current
 
-    # M5 and M12 carry half of ibias each, M4 as much as M7, and M10 one sink unit
-    replica = ibias
-    pull_up = replica + cload * slew
+    # M5 and M12 carry half of ibias each, M4 as much as M7, M10 one sink unit, and M9 whole copies of M10
+    floor = ibias + ibias + i15 + cload * slew
+    pull_up = math.ceil(floor / (ibias / 2)) * ibias / 2
     worked = ibias + ibias / 2 + ibias / 4 + pull_up
-    assert pull_up == pytest.approx(40e-6, rel=1e-9)
+    assert floor == pytest.approx(53.6e-6, abs=0.3e-6)
+    assert pull_up == pytest.approx(55e-6, rel=1e-9)
+    assert started[1].devices["M9"].current == pytest.approx(pull_up, rel=1e-9)
     assert predicted(started, "iq").value == pytest.approx(worked * 1e6, rel=1e-6)
-    assert predicted(started, "sr_rise").value == pytest.approx((pull_up - replica) / cload / 1e6, rel=1e-6)
     assert predicted(started, "iq").value <= rows["iq"]["max"] * (1 - loaded.margins["iq"])
+
+
+def with_slew(configuration, slew):
+    changed = copy.deepcopy(configuration)
+    for row in changed["spec"]:
+        if row["name"] == "sr_rise":
+            row["min"] = slew
+    return changed
+
+
+def test_slew_past_the_class_a_budget_is_capped_and_met_by_the_class_ab_peak(loaded, configuration, tmp_path):
+    # 9 V/us asks for a class-A I9 of about 80 uA, past what the iq row leaves; the capped I9's peak still slews
+    _, capped = hand.start(loaded, hand.tables(loaded, ROOT), with_slew(configuration, 9), folder=tmp_path)
+    assert capped.devices["M9"].current == pytest.approx(55e-6, rel=1e-9)
+    assert any("capped at 11 copies" in line for line in capped.working)
+
+
+def test_slew_past_the_class_ab_peak_is_refused_with_its_equation(loaded, configuration, tmp_path):
+    with pytest.raises(HandError, match=r"slew row asks for 36.00 V/us.*peaks at .* uA.*\(I9,peak - I1 - I2 - I15\) / CL"):
+        hand.start(loaded, hand.tables(loaded, ROOT), with_slew(configuration, 30), folder=tmp_path)
+
+
+# the hand figures of the rising edge and the level shift against simulation of the start itself
+
+@pytest.fixture(scope="module")
+def simulated(loaded, configuration, started, tmp_path_factory):
+    from lofvf import evaluator, saturation, sizing
+
+    folder = tmp_path_factory.mktemp("simulated")
+    netlist = ROOT / "build" / "netlist" / "sky130" / "fvf_follower.spice"
+    parameters = sizing.parameters(loaded.sizes(started[0]))
+    with evaluator.Evaluator("sky130", configuration, netlist, folder / "evaluator", jobs=2, root=ROOT) as runner:
+        result = runner.evaluate(parameters, ["tt_low", "fs_hot", "ff_hot"], ["slew"])
+    assert not result.failed, result.failures
+    path = hand.sized_netlist(netlist, parameters, folder / "fvf_follower.spice")
+    roles = saturation.read_roles(ROOT / "design" / "sky130" / "roles.toml")
+    checked = {name: {item.device: item for item in saturation.measure(
+        "sky130", config.corner(configuration, name), path, roles, folder / name, config.spice_options(configuration))}
+        for name in ("tt_low", "ff_hot", "fs_hot")}
+    return result.figures, checked
+
+
+@pytest.mark.parametrize("corner", ["tt_low", "fs_hot"])
+def test_rising_edge_lands_within_a_quarter_of_the_transient(started, simulated, corner):
+    figures, _ = simulated
+    hand_rise = predicted(started, "sr_rise").value if corner == "tt_low" else started[1].hot["sr_rise"]
+    assert hand_rise == pytest.approx(figures[corner]["slew"]["sr_rise"], rel=0.25)
+
+
+def test_class_a_floor_lies_under_the_transient(started, simulated, configuration):
+    figures, _ = simulated
+    cload = config.corner(configuration, "tt_low").params["cload"]
+    devices = started[1].devices
+    floor = (devices["M9"].current - devices["M1"].current - devices["M2"].current - devices["M15"].current) / cload
+    for corner in ("tt_low", "fs_hot"):
+        assert floor / 1e6 < figures[corner]["slew"]["sr_rise"]
+
+
+def test_level_shift_current_lands_within_a_quarter_of_the_operating_point(started, simulated):
+    _, checked = simulated
+    assert started[1].hot["i15"] == pytest.approx(checked["tt_low"]["M15"].drain_current, rel=0.25)
+
+
+@pytest.mark.parametrize("corner", ["ff_hot", "fs_hot"])
+def test_level_shift_keeps_m2_saturated_at_the_hot_corners(started, simulated, corner):
+    _, checked = simulated
+    m2 = checked[corner]["M2"]
+    assert started[1].hot["level_shift"] >= started[1].hot["level_shift_needed"] - 0.02
+    assert m2.vds > m2.vdsat, f"M2 at {corner}: VSD {m2.vds:.3f} V, VDSsat {m2.vdsat:.3f} V"
 
 
 def test_gmb1_agrees_with_equation_1(started):
@@ -113,7 +185,7 @@ def test_a_larger_pelgrom_coefficient_widens_the_pair_to_its_budget(loaded, conf
     assert after.fingers > before.fingers
 
     # two devices at gm1/gmb1 each, against the pair's share of what the systematic share leaves
-    sigma = math.sqrt(2) * coefficient * after.gm / after.gmb / math.sqrt(after.fingers * 5.0 * after.length)
+    sigma = math.sqrt(2) * coefficient * after.gm / after.gmb / math.sqrt(after.fingers * lut.FINGER_WIDTH * after.length)
     share = hand.OFFSET_SIGMA * math.sqrt((1 - hand.SYSTEMATIC_SHARE) * hand.PAIR_SHARE)
     assert sigma <= 1.05 * share
 

@@ -1,9 +1,9 @@
 import hashlib
 import math
 import re
-import subprocess
 from pathlib import Path
 
+import command
 import pytest
 
 from lofvf import config, mismatch
@@ -253,10 +253,8 @@ def test_estimate_agrees_with_300_samples_of_the_mc_bench(estimator):
 
 def test_systematic_offset_is_the_dc_bench_offset(estimator):
     # a second simulation: the dc bench of signoff sim on the same netlist
-    result = subprocess.run(["signoff", "sim", str(CONFIGURATION), "dc", "--corner", CORNER, "--schematic"], cwd=ROOT,
-                            capture_output=True, text=True)
-    assert result.returncode in (0, 1), result.stdout + result.stderr
-    offset = float(re.search(rf"^dc {CORNER}: offset_mv=(\S+),", result.stdout, re.MULTILINE)[1])
+    printed = command.signoff_sim(CONFIGURATION, "dc", "mismatch_systematic", "--corner", CORNER, "--schematic")
+    offset = float(re.search(rf"^dc {CORNER}: offset_mv=(\S+),", printed, re.MULTILINE)[1])
     assert estimated(estimator).systematic == pytest.approx(offset, abs=0.01)
 
 

@@ -219,3 +219,28 @@ def test_input_range_line_says_when_it_was_not_kept():
     best = sizing.Outcome({}, None, 60.0, 0.5)
     run = size.Run(size.Settings(7, 1, 1, Path("run"), "case"), {}, {}, best, [], best, 1, {})
     assert "was not kept" in size.input_range_line(run)
+
+
+# the record's hand figures against the simulated ones at the design corner
+
+@pytest.mark.parametrize("hand, simulated, says", [
+    (10.0, 8.0, "+25%, within 25%"),
+    (10.0, 7.99, "+25%, outside 25%: the edge is large-signal"),
+    (6.0, 8.0, "-25%, within 25%"),
+    (5.99, 8.0, "-25%, outside 25%: the edge is large-signal"),
+    (5.99, -8.0, "+175%, outside 25%: the edge is large-signal"),
+])
+def test_hand_figure_is_held_to_a_quarter_of_the_simulated_one(hand, simulated, says):
+    from lofvf.hand import Prediction
+
+    item = Prediction("sr_fall", hand, "V/us", "working", "the edge is large-signal")
+    assert size.against(item, [simulated]) == says
+
+
+def test_hand_figure_past_the_bound_without_a_reason_says_so():
+    from lofvf.hand import Prediction
+
+    item = Prediction("gain", 0.5, "V/V", "working")
+    assert size.against(item, [0.97]).endswith("no reason is given")
+    assert size.against(item, []) == "not simulated at tt_low"
+    assert "the simulated figure is 0" in size.against(item, [0.0])

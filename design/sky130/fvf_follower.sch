@@ -12,9 +12,9 @@ C {ipin.sym} -400 -320 0 0 {name=p_in lab=in}
 C {opin.sym} -400 -260 0 0 {name=p_out lab=out}
 C {ipin.sym} -400 -200 0 0 {name=p_ibias lab=ibias}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1
-W=44
-L=2.22
-nf=8
+W=77
+L=2.5
+nf=14
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -28,9 +28,9 @@ C {lab_pin.sym} 20 -60 0 1 {name=l_M1_s lab=out}
 N 20 0 150 0 {lab=in}
 C {lab_pin.sym} 150 0 0 1 {name=l_M1_b lab=in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=M2
-W=44
-L=2.22
-nf=8
+W=77
+L=2.5
+nf=14
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -44,9 +44,9 @@ C {lab_pin.sym} 440 -60 0 1 {name=l_M2_s lab=out}
 N 440 0 570 0 {lab=out}
 C {lab_pin.sym} 570 0 0 1 {name=l_M2_b lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=M15
-W=5.5
-L=2.22
-nf=1
+W=11
+L=2.5
+nf=2
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -60,9 +60,9 @@ C {lab_pin.sym} 860 -60 0 1 {name=l_M15_s lab=out}
 N 860 0 990 0 {lab=out}
 C {lab_pin.sym} 990 0 0 1 {name=l_M15_b lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -220 0 0 {name=M1C
-W=143
-L=1.08
-nf=26
+W=137.5
+L=1.06
+nf=25
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -76,9 +76,9 @@ C {lab_pin.sym} 20 -280 0 1 {name=l_M1C_s lab=m1d}
 N 20 -220 150 -220 {lab=out}
 C {lab_pin.sym} 150 -220 0 1 {name=l_M1C_b lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -220 0 0 {name=M2C
-W=143
-L=1.08
-nf=26
+W=137.5
+L=1.06
+nf=25
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -92,9 +92,9 @@ C {lab_pin.sym} 440 -280 0 1 {name=l_M2C_s lab=m2d}
 N 440 -220 570 -220 {lab=out}
 C {lab_pin.sym} 570 -220 0 1 {name=l_M2C_b lab=out}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 440 0 0 {name=M3
-W=5.5
-L=0.3
-nf=1
+W=11
+L=0.31
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -109,7 +109,7 @@ N 1700 440 1830 440 {lab=vss}
 C {lab_pin.sym} 1830 440 0 1 {name=l_M3_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 440 0 0 {name=M4
 W=44
-L=5.58
+L=3.81
 nf=8
 mult=1
 model=nfet_01v8_lvt
@@ -125,7 +125,7 @@ N 20 440 150 440 {lab=vss}
 C {lab_pin.sym} 150 440 0 1 {name=l_M4_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 220 0 0 {name=M6
 W=176
-L=0.52
+L=0.55
 nf=32
 mult=1
 model=nfet_01v8_lvt
@@ -141,7 +141,7 @@ N 20 220 150 220 {lab=vss}
 C {lab_pin.sym} 150 220 0 1 {name=l_M6_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 440 0 0 {name=M5
 W=22
-L=5.58
+L=3.81
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -156,9 +156,9 @@ C {lab_pin.sym} 440 500 0 1 {name=l_M5_s lab=vss}
 N 440 440 570 440 {lab=vss}
 C {lab_pin.sym} 570 440 0 1 {name=l_M5_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 220 0 0 {name=M5C
-W=44
-L=0.52
-nf=8
+W=55
+L=0.57
+nf=10
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -173,7 +173,7 @@ N 440 220 570 220 {lab=vss}
 C {lab_pin.sym} 570 220 0 1 {name=l_M5C_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 440 0 0 {name=M7
 W=44
-L=5.58
+L=3.81
 nf=8
 mult=1
 model=nfet_01v8_lvt
@@ -188,9 +188,9 @@ C {lab_pin.sym} 1280 500 0 1 {name=l_M7_s lab=vss}
 N 1280 440 1410 440 {lab=vss}
 C {lab_pin.sym} 1410 440 0 1 {name=l_M7_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 220 0 0 {name=M8
-W=165
-L=0.52
-nf=30
+W=176
+L=0.56
+nf=32
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -205,7 +205,7 @@ N 1280 220 1410 220 {lab=vss}
 C {lab_pin.sym} 1410 220 0 1 {name=l_M8_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 440 0 0 {name=M11
 W=22
-L=4.47
+L=4.07
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -221,7 +221,7 @@ N 2120 440 2250 440 {lab=vss}
 C {lab_pin.sym} 2250 440 0 1 {name=l_M11_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 440 0 0 {name=M12
 W=22
-L=5.58
+L=3.81
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -237,7 +237,7 @@ N 860 440 990 440 {lab=vss}
 C {lab_pin.sym} 990 440 0 1 {name=l_M12_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 220 0 0 {name=M16
 W=5.5
-L=5.19
+L=3.55
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -253,7 +253,7 @@ N 860 220 990 220 {lab=vss}
 C {lab_pin.sym} 990 220 0 1 {name=l_M16_b lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 440 0 0 {name=M14
 W=5.5
-L=7.22
+L=5.53
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -269,7 +269,7 @@ N 2540 440 2670 440 {lab=vss}
 C {lab_pin.sym} 2670 440 0 1 {name=l_M14_b lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -440 0 0 {name=M10
 W=5.5
-L=0.86
+L=0.93
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -285,7 +285,7 @@ N 2120 -440 2250 -440 {lab=vdd}
 C {lab_pin.sym} 2250 -440 0 1 {name=l_M10_b lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 -440 0 0 {name=M13
 W=5.5
-L=1.86
+L=2.23
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -300,9 +300,9 @@ C {lab_pin.sym} 2540 -500 0 1 {name=l_M13_s lab=vdd}
 N 2540 -440 2670 -440 {lab=vdd}
 C {lab_pin.sym} 2670 -440 0 1 {name=l_M13_b lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -440 0 0 {name=M9
-W=44
-L=0.94
-nf=8
+W=55
+L=1.02
+nf=10
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -317,7 +317,7 @@ N 1280 -440 1410 -440 {lab=vdd}
 C {lab_pin.sym} 1410 -440 0 1 {name=l_M9_b lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -440 0 0 {name=MR
 W=0.45
-L=19.94
+L=19.84
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -332,9 +332,9 @@ C {lab_pin.sym} 1700 -500 0 1 {name=l_MR_s lab=vp}
 N 1700 -440 1830 -440 {lab=vp}
 C {lab_pin.sym} 1830 -440 0 1 {name=l_MR_b lab=vp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -440 0 0 {name=CZ
-W=16.5
-L=12.79
-nf=3
+W=38.5
+L=13.02
+nf=7
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -348,7 +348,7 @@ C {lab_pin.sym} 440 -500 0 1 {name=l_CZ_s lab=vdd}
 N 440 -440 570 -440 {lab=vdd}
 C {lab_pin.sym} 570 -440 0 1 {name=l_CZ_b lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 -220 0 0 {name=RD
-L=49.9
+L=59.6
 model=res_high_po_0p35
 mult=1
 spiceprefix=X
@@ -360,7 +360,7 @@ C {lab_pin.sym} 840 -160 0 1 {name=l_RD_m lab=g}
 N 820 -220 760 -220 {lab=vss}
 C {lab_pin.sym} 760 -220 0 0 {name=l_RD_b lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1260 -220 0 0 {name=RZ
-L=37.1
+L=14.6
 model=res_high_po_0p35
 mult=1
 spiceprefix=X
@@ -373,8 +373,8 @@ N 1240 -220 1180 -220 {lab=vss}
 C {lab_pin.sym} 1180 -220 0 0 {name=l_RZ_b lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -440 0 0 {name=C1
 model=cap_mim_m3_1
-W=13.8
-L=13.8
+W=16.9
+L=16.9
 MF=1
 spiceprefix=X
 }

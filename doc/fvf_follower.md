@@ -226,7 +226,28 @@ At twice its length M5C has half its W/L, but its threshold is 16 to 22 mV lower
 
 ## The sized design
 
-The committed sizes in `design/sky130/sizes.toml` come from `lofvf size specs/fvf_follower.toml --kit sky130 --vdd 1.8 --vdd-low 1.6 --seed 7 --evaluations 150 --jobs 5 --start runs/start_levelshift_sky130.toml`, run size_sky130_started_seed7_150, whose record is `runs/size_sky130.md`. It started from the sizes of the earlier run size_sky130_seed7_200 (record `runs/size_sky130_seed7_200.md`), which `lofvf size` had sized from the hand start before the level shift, with M15, M16 and RD of the level shift as attempt 5 of `runs/replica_headroom_sky130.md` drew them. Every row holds with the spec's design margin at all nine corners of the configuration, every role check holds at all nine, fs_hot included, and the confirmation with the kit's statistical models passed 38 to 40 of 40 samples at the five yield corners and 40 of 40 at fs_hot.
+### Off the model bin edges
+
+sky130's MOS models are binned in length and in width per finger, and a size on an edge of a bin falls in either bin by how its number is written (doc/design_review.rst, row B1; runs/bin_edge_sky130.md). Every device of the sizing below sat on an edge: 5 um fingers, the pair and M15 at 2 um, M6 at 0.5 um, MR 0.42 um wide. The committed sizes are now those of `lofvf size specs/fvf_follower.toml --kit sky130 --vdd 1.8 --vdd-low 1.6 --start runs/start_offedge_sky130.toml --evaluations 60 --jobs 6`, run size_sky130_started_seed7_60, record `runs/size_sky130.md`. It started from the sizes below moved off the edges (5.5 um fingers at the same counts, the pair and M15 at 2.02 um, M6 and M8 at 0.52 um, MR 0.45 um wide), and the refinement lengthened the pair and M15 to 2.22 um, narrowed the cascodes to 26 fingers and shortened M14 to 7.22 um. `make check-bins` finds every one of the 21 MOS devices at least 10 nm from every edge.
+
+| | before (size_sky130_started_seed7_150) | committed (size_sky130_started_seed7_60) |
+|---|---|---|
+| M1, M2 | 40/2 x 8 | 44/2.22 x 8 |
+| M15 | 5/2 | 5.5/2.22 |
+| M1C, M2C | 135/1.08 x 27 | 143/1.08 x 26 |
+| M6 | 160/0.5 x 32 | 176/0.52 x 32 |
+| M8 | 150/0.51 x 30 | 165/0.52 x 30 |
+| M14 | 5/7.97 | 5.5/7.22 |
+| other transistors and CZ | 5 um a finger | the same counts and lengths at 5.5 um a finger |
+| MR | 0.42/19.94 | 0.45/19.94 |
+| least margin of a binding item, schematic | +0.006, the yield estimate at sf | +0.011, the yield estimate at sf (run record, section Rows at their worst corner) |
+| samples passing at tt_low, ss_hot, ff_hot, sf, fs and fs_hot, schematic | 38, 40, 40, 38, 38, 40 | 39, 40, 40, 39, 38, 40 |
+
+`signoff run signoff/fvf_sky130.toml` on this design passed the spec check after extraction, 14 of 14 items, with the stretch rows unmet as before (input range 25.5 % at fs_hot, bounding box 11700 um2); the faults check of that run could not apply the three planted faults that change a size, since their patches named the former sizes, and they are now written from the committed sizes by tests/faults/make_size_patches.py. The subsections below were worked on the sizes of run size_sky130_started_seed7_150, before the move off the edges, and are not worked again here.
+
+### The sizing before the move off the edges
+
+The sizes of run size_sky130_started_seed7_150 in `design/sky130/sizes.toml` came from `lofvf size specs/fvf_follower.toml --kit sky130 --vdd 1.8 --vdd-low 1.6 --seed 7 --evaluations 150 --jobs 5 --start runs/start_levelshift_sky130.toml`, run size_sky130_started_seed7_150, whose record is `runs/size_sky130.md`. It started from the sizes of the earlier run size_sky130_seed7_200 (record `runs/size_sky130_seed7_200.md`), which `lofvf size` had sized from the hand start before the level shift, with M15, M16 and RD of the level shift as attempt 5 of `runs/replica_headroom_sky130.md` drew them. Every row holds with the spec's design margin at all nine corners of the configuration, every role check holds at all nine, fs_hot included, and the confirmation with the kit's statistical models passed 38 to 40 of 40 samples at the five yield corners and 40 of 40 at fs_hot.
 
 The start was taken from a sizes file because the hand start did not carry the level shift far enough. From the hand start, a run with the same settings (seed 7, 200 evaluations, stopped at 130) had not met M2 at ff_hot, its best candidate 9 % of the required VDS short. The hand start chose RD for an 18 mV shift, while its own candidate needed about 68 mV at ff_hot, because its estimates of VSG2C and VDSsat2 there run low. A first run from the sizes file with the yield's sizing margin at 0.05 (record `runs/size_sky130_started_yield_margin_0.05.md`) lowered iq to 65.4 uA but left 36 of 40 samples passing at tt_low and sf, the least the yield row allows, because the estimate put the offset sigma 11 % under the samples' (7.18 against 8.03 mV at tt_low). The spec's margin on the yield was raised to 0.09, so that each sample must pass with 0.981 by the estimate, and the run was repeated.
 
@@ -259,7 +280,7 @@ The iq run's sizes are committed, because their least binding margin is the larg
 
 ### Devices
 
-From `design/sky130/sizes.toml` (run size_sky130_started_seed7_150); nets and functions as in Topology.
+From `design/sky130/sizes.toml` as run size_sky130_started_seed7_150 wrote it, before the move off the edges (committed sizes in the subsection Off the model bin edges); nets and functions as in Topology.
 
 | device | model | committed: W/L (um) x fingers | before the level shift | first cut |
 |---|---|---|---|---|
