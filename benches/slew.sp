@@ -6,6 +6,13 @@ x1 vdd 0 in out ibias fvf_follower
 cl out 0 {cload}
 .csparam step = {vstep}
 .csparam low = {vin_mid - vstep/2}
+* a source on a node of its own places time points at 4 us and 8 us, because max and min read no
+* value between time points and a slow tail is furthest from its level where a window starts
+vmark mark 0 pwl(0 0 4u 0 8u 0)
+* trtol is held at 0.01, since ngspice's default of 7 lets the steps across an edge grow to several
+* ns and moves the slew rates by up to 11 %, and it is set here because lofvf's evaluator does not
+* apply an option command of the control section
+.option trtol=0.01
 
 .control
 * ngspice 45 falls back on a transient from zero when an operating point fails and reports that
@@ -33,7 +40,8 @@ else
 end
 alter vin dc = $&low
 
-tran 0.5n 9u
+* a largest step of 50 ns leaves 20 points in each settling window
+tran 0.5n 9u 0 50n
 if $sim_status = 0
   let out_low = $out_low
   let out_high = $out_high

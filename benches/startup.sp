@@ -7,7 +7,8 @@ cl out 0 {cload}
 
 .control
 * every node starts at zero, as after power-on
-tran 5n 30u uic
+* a largest step of 100 ns leaves 20 points in each average
+tran 5n 30u 0 100n uic
 meas tran out_end avg v(out) from=28u to=30u
 meas tran in_end avg v(in) from=28u to=30u
 meas tran supply_ua avg i(vsup) from=28u to=30u

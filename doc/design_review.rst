@@ -202,6 +202,11 @@ Findings against the architecture, each with the case that fails, its severity, 
      - low
      - M15 is drawn as one unit at the centre of the pair row, inside the guard ring with M2's well, so M1 and M2 keep their centroid; M16 is one 5 um finger whose length the sizing chooses, drawn beside the sink rows.
      - tests/test_layout.py (the centroid cases with M15 and M16), ``make check-rules KIT=sky130``.
+   * - F1
+     - The planted fault m5c_double_l (M5C at twice its length) is caught by no row or check. On the sizing from the hand start (run size_sky130_seed7_200, M5C 55/0.57 um drawn at 1.14 um) it moves almost nothing: at the replica's 4.5 uA M5C runs below threshold, and at 1.14 um it falls in the model's 1 to 2 um length bin, whose threshold is 27 to 34 mV lower, which nearly cancels the halved W/L. M5C's VGS moves by -5.1 mV (ss_cold) to +8.5 mV (ff_hot), M5's drain the other way; M5's saturation margin goes from +1.6 to +6.7 mV at ss_cold and from +20.6 to +12.2 mV at ff_hot; the offset moves by -2.11 mV at ss_cold (12.77 to 10.66 mV) and +1.96 mV at ff_hot; peaking falls 1.0 to 2.6 % at ss_hot, ss_cold and sf; the yield stays 40 of 40 at tt_low. Nothing comes within reach of a limit (runs/m5c_double_l_sky130.md).
+     - medium
+     - None; a design is never made weaker so that a fault gets caught. Attempts so far: the saturation check at mid-input, with the cascode's 50 mV (run in the faults check of ``signoff run``, and on the schematic in runs/m5c_double_l_sky130.md); every row of the dc, ac, slew, startup and mc benches at all nine corners on the schematic (the same record); on the hand-sized first cut the fault left the cascode, the gain and the offset in place. The phase margin of the loop bench (``lofvf:bench:loop_sky130``) is the next attempt once that bench exists.
+     - ``fvf_sky130:faults:m5c_double_l`` on ``signoff/pending``; runs/m5c_double_l_sky130.md; the faults check of ``signoff run``.
    * - B1
      - sky130's MOS models are binned in length and in width per finger, and a size exactly on a bin edge falls into the card on either side, depending on whether the netlist writes it as a number or as a ``.param`` expression. M6 at L = 0.5 um and 5 um per finger (W = 160 um, nf = 32) gave an offset of 13.29 mV at ss_cold with its sizes as numbers and 11.59 mV with any one of W, L or nf as a ``.param``. At L = 0.51 um the two forms gave 15.14 and 15.24 mV, and at L = 0.51 um with 5.16 um per finger both gave 16.467 mV. A lone device at M6's sizes at ss and -40 C, with VGS and VDS at 0.6 V, takes the card nlowvt_model.13 with its sizes as numbers and nlowvt_model.22, below both edges, with L or W as a ``.param``, and its current falls from 142.47 to 139.97 uA. At L = 0.52 um with 5 um fingers the two forms still take different cards (145.59 and 145.89 uA), and at L = 0.52 um with 5.5 um fingers they take the same card and the same current (runs/bin_edge_sky130.md).
      - high

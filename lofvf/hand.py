@@ -668,7 +668,7 @@ def work(d, pelgrom):
     d.note(f"sinks: gm/ID = {sink_gm_id:g} /V, the lowest with M12 and M5 saturated at ss_cold (VDS {vcp_slow:.3f} and {n5:.3f} V) and room "
            f"for M6 over M4 under the highest gm/ID of M3; L from gds12/gmb1 <= {budget / 2:.4f} gives {length_s:g} um; M7's error reaches M1 and M2 alike "
            f"and is left out, so M4, M5 and M12 need W L >= {area_s:.0f} um2 per unit of M5 (A = {1e3 * a_sink:.3f} mV um); "
-           f"past {longest(sink):g} um, ID and gds per finger fall as 1/L at the 2 um table's gm/ID and VDSsat")
+           f"past {longest(sink):g} um, ID and gds per finger fall as 1/L at that table's gm/ID and VDSsat")
 
     # shunt: gm/ID from M6's headroom over M4, L from its intrinsic gain
     length3 = d.intrinsic_length("M3", gm_id3_chosen, out, 0.0)
@@ -1054,17 +1054,18 @@ def record(path, command, spec, values, hand, table, checked, result, seconds):
     ]
     lines += [f"| {name} | {value:g} |" for name, value in values.items()]
     lines += ["", "## Rules", "",
-              "- Lengths past the tables' longest (2 um) keep the 2 um table's gm/ID, VGS and VDSsat, with ID and the "
-              "conductances per finger scaled as 2/L; `make lut` was not extended.",
-              "- The VGS shift and VDSsat ratio of each model at ff_hot and ss_cold come from one ngspice operating point "
+              "- Lengths past a table's longest keep that table's gm/ID, VGS and VDSsat, with ID and the conductances "
+              "per finger scaled as the longest length over L; `make lut` was not extended.",
+              "- The VGS shift and VDSsat ratio of each model at ff_hot, ss_cold and fs_hot come from one ngspice operating point "
               "per model and corner at the density of gm/ID = 12 /V, L = 1 um, against its table; the junction and "
               "overlap capacitance per um, cgg per um2 and the resistance of res_high_po_0p35 come from the same probe "
               "at tt_low.",
               "- Pelgrom coefficients are the kit's sw_mm_vth0 values, passed in as a parameter until the mismatch "
               "module reads them.",
               "- A device whose wanted size the spec cannot reach takes the nearest count it allows, and says so in "
-              "its notes: M13 and M14 at one 5 um finger (2.5 um and 1 um wide in the hand-sized table), the cascodes "
-              "and M6 at their most fingers, and M4 on the 5 um finger grid (5.2 um fingers in the hand-sized table).",
+              f"its notes: M13 and M14 at one {lut.FINGER_WIDTH:g} um finger (2.5 um and 1 um wide in the hand-sized "
+              "table), the cascodes and M6 at their most fingers, and every table-sized device on the tables' finger "
+              "width.",
               "- The offset row's hand figure is the mismatch sigma; the simulated offset is the systematic part alone, "
               "so the two are not compared as a ratio.",
               ""]

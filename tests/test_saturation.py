@@ -119,9 +119,8 @@ def test_failed_operating_point_fails(tmp_path, case):
         saturation.measure("sky130", corner, CASES / case, roles, tmp_path / "run", OPTIONS)
 
 
-def test_figures_against_the_operating_point(tmp_path):
-    # a second reading of one diode at tt: VDS is its drain node less the model's series
-    # resistance drop (under a millivolt here), and VDSsat stays below VGS - VT
+def m14_at_tt(tmp_path):
+    """M14's margin item and, read straight from the same operating point, its drain node, VGS, VT and VDSsat."""
     corner = next(corner for corner in CORNERS if corner.name == "tt")
     devices = saturation.checked(saturation.transistors(NETLIST), saturation.read_roles(ROLES))
     text = saturation.deck("sky130", corner, NETLIST, devices, OPTIONS)
@@ -130,20 +129,35 @@ def test_figures_against_the_operating_point(tmp_path):
         "let node = v(x1.vbn)",
         f"let gate = {probe}[vgs]",
         f"let threshold = {probe}[vth]",
-        "echo probe $&node $&gate $&threshold",
+        f"let saturation = {probe}[vdsat]",
+        "echo probe $&node $&gate $&threshold $&saturation",
     ]
     text = text.replace(".endc", "\n".join(extra) + "\n.endc")
     folder = ngspice.prepare(tmp_path / "probe", "sky130")
     (folder / "probe.sp").write_text(text)
     ngspice.run(folder, "probe.sp", "sky130")
     log = (folder / "ngspice.log").read_text()
-    node, gate, threshold = (float(value) for value in re.search(r"^probe (\S+) (\S+) (\S+)$", log, re.M).groups())
+    found = re.search(r"^probe (\S+) (\S+) (\S+) (\S+)$", log, re.M)
     margins = saturation.parse(log, devices, saturation.read_roles(ROLES))
-    m14 = next(item for item in margins if item.device == "M14")
+    return next(item for item in margins if item.device == "M14"), *(float(value) for value in found.groups())
+
+
+def test_figures_against_the_operating_point(tmp_path):
+    # a second reading of one diode at tt: VDS is its drain node less the model's series resistance drop (under a
+    # millivolt here), VDSsat is the model's own, and it lies above half the overdrive VGS - VT
+    m14, node, gate, threshold, vdsat = m14_at_tt(tmp_path)
     assert m14.vds == pytest.approx(node, abs=1e-3)
     assert m14.vds == pytest.approx(gate, abs=1e-3)
-    overdrive = gate - threshold
-    assert 0.5 * overdrive < abs(m14.vdsat) <= overdrive
+    assert abs(m14.vdsat) == pytest.approx(abs(vdsat), rel=1e-3)
+    assert 0.5 * (gate - threshold) < abs(m14.vdsat)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the bound VDSsat <= VGS - VT holds in strong inversion only; M14 "
+                   "of the sizing from the hand start (5.5/5.53 um) runs at 102.7 mV of overdrive at tt, where the "
+                   "model's VDSsat is 114.5 mV")
+def test_vdsat_stays_under_the_overdrive(tmp_path):
+    m14, _, gate, threshold, _ = m14_at_tt(tmp_path)
+    assert abs(m14.vdsat) <= gate - threshold
 
 
 # the follower at every corner

@@ -226,11 +226,62 @@ At twice its length M5C has half its W/L, but its threshold is 16 to 22 mV lower
 
 ## The sized design
 
+### The committed sizing, from the hand start
+
+The committed sizes in `design/sky130/sizes.toml` come from `lofvf size specs/fvf_follower.toml --kit sky130 --vdd 1.8 --vdd-low 1.6 --jobs 8`, run size_sky130_seed7_200, with no `--start`: the refinement began at the hand start of `lofvf.hand` (record `runs/size_sky130.md`, hand start alone `runs/hand_start_sky130.md`). The hand start met every binding row, role and yield row with its margin at its first point, 26 s after the command started; the refinement then spent the whole default cap of 200 evaluations lowering iq at its worst corner from 72.4 to 62.7 uA, and the sizes were written 1285 s after the start on 8 cores, while a faults check of `signoff run` and a bench study shared the machine. Every device is clear of the model bin edges (`make check-bins`).
+
+| device | committed: W/L (um) x fingers | before (size_sky130_started_seed7_60) |
+|---|---|---|
+| M1, M2 | 77/2.5 x 14 | 44/2.22 x 8 |
+| M15 | 11/2.5 x 2 | 5.5/2.22 |
+| M1C, M2C | 137.5/1.06 x 25 | 143/1.08 x 26 |
+| RD | L = 59.6 | L = 49.9 |
+| M4, M7 | 44/3.81 x 8 | 44/5.58 x 8 |
+| M5, M12 | 22/3.81 x 4 | 22/5.58 x 4 |
+| M16 | 5.5/3.55 | 5.5/5.19 |
+| M5C | 55/0.57 x 10 | 44/0.52 x 8 |
+| M3 | 11/0.31 x 2 | 5.5/0.3 |
+| M6 | 176/0.55 x 32 | 176/0.52 x 32 |
+| M8 | 176/0.56 x 32 | 165/0.52 x 30 |
+| M9 | 55/1.02 x 10 | 44/0.94 x 8 |
+| M10 | 5.5/0.93 | 5.5/0.86 |
+| M11 | 22/4.07 x 4 | 22/4.47 x 4 |
+| M13 | 5.5/2.23 | 5.5/1.86 |
+| M14 | 5.5/5.53 | 5.5/7.22 |
+| C1 | 16.9 x 16.9 | 13.8 x 13.8 |
+| MR | 0.45/19.84 | 0.45/19.94 |
+| RZ | L = 14.6 | L = 37.1 |
+| CZ | 38.5/13.02 x 7 | 16.5/12.79 x 3 |
+
+The hand start carries the replica's level shift: by hand, M15 in two fingers of M2 carries 1.53 uA, and RD at the top of its bounds (60 um) puts g 93 mV above vcp, against the 110 mV that M2 needs at its worst hot corner, and in simulation M2 and M2C stay saturated at ff_hot and fs_hot from the first point on (the record's table of the start, and runs/hand_start_sky130.md). The pull-up is the class-A floor I9 = I1 + I2 + I15 + CL SR, capped at 10 copies of I10 (50 uA) by the iq row with 7 % of room for the hot corners; the class-AB peak puts the rising edge at 8.7 V/us at tt_low by hand against 10.7 V/us simulated. Each hand figure stands beside the simulated one at tt_low in the record; gain, rout, bw, sr_rise and iq land within 25 %, and peaking, sr_fall and offset say why not.
+
+Figures after extraction, from `signoff run signoff/fvf_sky130.toml` on this design (spec check, 14 of 14 items passed), each at its worst corner over the nine:
+
+| row | limit | after extraction | corner |
+|---|---|---|---|
+| gain | at least 0.9 | 0.9596 | fs |
+| rout | at most 500 ohm | 383.7 ohm | ff_hot |
+| bw | at least 10 MHz | 13.36 MHz | ff_hot |
+| peaking | at most 3 dB | 1.436 dB | ss_cold |
+| sr_rise | at least 5 V/us | 6.336 V/us | ff_hot |
+| sr_fall | at least 5 V/us | 10.53 V/us | ff_hot |
+| iq | at most 80 uA | 63.50 uA | fs_hot |
+| offset | within 25 mV | 11.36 mV | ss_cold |
+| yield, five corners | at least 0.9 | 1 (40 of 40 each) | |
+| yield_fs_hot | at least 0.9 | 1 (40 of 40) | fs_hot |
+| settle | at most 5 mV | 0.094 mV | ss_cold |
+| startup | at most 25 mV | 11.08 mV | ss_cold |
+| startup_iq | at most 80 uA | 63.50 uA | fs_hot |
+| input range (stretch) | at least 50 % | 31.6 % | fs_hot |
+| bounding box (stretch) | at most 2500 um2 | 15270 um2 | |
+
+The faults check of that run could not judge the four faults whose command is tests/test_saturation.py, because one of its cases failed on the clean design: it held M14's VDSsat under VGS - VT, which holds in strong inversion only, and the shorter M14 of this sizing runs at 102.7 mV of overdrive, where the model's VDSsat is 114.5 mV. The case now reads VDSsat straight from the same operating point, and the bound stands as a listed failing case (tests/test_saturation.py, test_vdsat_stays_under_the_overdrive).
+
 ### Off the model bin edges
 
-sky130's MOS models are binned in length and in width per finger, and a size on an edge of a bin falls in either bin by how its number is written (doc/design_review.rst, row B1; runs/bin_edge_sky130.md). Every device of the sizing below sat on an edge: 5 um fingers, the pair and M15 at 2 um, M6 at 0.5 um, MR 0.42 um wide. The committed sizes are now those of `lofvf size specs/fvf_follower.toml --kit sky130 --vdd 1.8 --vdd-low 1.6 --start runs/start_offedge_sky130.toml --evaluations 60 --jobs 6`, run size_sky130_started_seed7_60, record `runs/size_sky130.md`. It started from the sizes below moved off the edges (5.5 um fingers at the same counts, the pair and M15 at 2.02 um, M6 and M8 at 0.52 um, MR 0.45 um wide), and the refinement lengthened the pair and M15 to 2.22 um, narrowed the cascodes to 26 fingers and shortened M14 to 7.22 um. `make check-bins` finds every one of the 21 MOS devices at least 10 nm from every edge.
+sky130's MOS models are binned in length and in width per finger, and a size on an edge of a bin falls in either bin by how its number is written (doc/design_review.rst, row B1; runs/bin_edge_sky130.md). Every device of the sizing below sat on an edge: 5 um fingers, the pair and M15 at 2 um, M6 at 0.5 um, MR 0.42 um wide. The sizes that followed were those of `lofvf size specs/fvf_follower.toml --kit sky130 --vdd 1.8 --vdd-low 1.6 --start runs/start_offedge_sky130.toml --evaluations 60 --jobs 6`, run size_sky130_started_seed7_60, whose record the sizing from the hand start has since replaced in `runs/size_sky130.md`. It started from the sizes below moved off the edges (5.5 um fingers at the same counts, the pair and M15 at 2.02 um, M6 and M8 at 0.52 um, MR 0.45 um wide), and the refinement lengthened the pair and M15 to 2.22 um, narrowed the cascodes to 26 fingers and shortened M14 to 7.22 um. `make check-bins` finds every one of the 21 MOS devices at least 10 nm from every edge.
 
-| | before (size_sky130_started_seed7_150) | committed (size_sky130_started_seed7_60) |
+| | before (size_sky130_started_seed7_150) | off the edges (size_sky130_started_seed7_60) |
 |---|---|---|
 | M1, M2 | 40/2 x 8 | 44/2.22 x 8 |
 | M15 | 5/2 | 5.5/2.22 |
@@ -243,7 +294,7 @@ sky130's MOS models are binned in length and in width per finger, and a size on 
 | least margin of a binding item, schematic | +0.006, the yield estimate at sf | +0.011, the yield estimate at sf (run record, section Rows at their worst corner) |
 | samples passing at tt_low, ss_hot, ff_hot, sf, fs and fs_hot, schematic | 38, 40, 40, 38, 38, 40 | 39, 40, 40, 39, 38, 40 |
 
-`signoff run signoff/fvf_sky130.toml` on this design passed the spec check after extraction, 14 of 14 items, with the stretch rows unmet as before (input range 25.5 % at fs_hot, bounding box 11700 um2); the faults check of that run could not apply the three planted faults that change a size, since their patches named the former sizes, and they are now written from the committed sizes by tests/faults/make_size_patches.py. The subsections below were worked on the sizes of run size_sky130_started_seed7_150, before the move off the edges, and are not worked again here.
+`signoff run signoff/fvf_sky130.toml` on that design passed the spec check after extraction, 14 of 14 items, with the stretch rows unmet as before (input range 25.5 % at fs_hot, bounding box 11700 um2); the faults check of that run could not apply the three planted faults that change a size, since their patches named the former sizes, and they are now written from the committed sizes by tests/faults/make_size_patches.py. The subsections below were worked on the sizes of run size_sky130_started_seed7_150, before the move off the edges, and are not worked again here.
 
 ### The sizing before the move off the edges
 

@@ -8,31 +8,31 @@ Read from the kit's continuous models under `$PDK_ROOT/sky130A/libs.tech/combine
 
 | device | model | term | matching constant | size (um) | sigma | sigma x sqrt(area) |
 |---|---|---|---|---|---|---|
-| M1 | pfet_01v8_lvt | delvto | 10.890 mV um | 40 x 2 | 1.218 mV | 10.890 mV um |
-| M2 | pfet_01v8_lvt | delvto | 10.890 mV um | 40 x 2 | 1.218 mV | 10.890 mV um |
-| M15 | pfet_01v8_lvt | delvto | 10.890 mV um | 5 x 2 | 3.444 mV | 10.890 mV um |
-| M1C | pfet_01v8_lvt | delvto | 10.890 mV um | 135 x 1.08 | 0.902 mV | 10.890 mV um |
-| M2C | pfet_01v8_lvt | delvto | 10.890 mV um | 135 x 1.08 | 0.902 mV | 10.890 mV um |
-| M3 | nfet_01v8 | delvto | 3.356 mV um | 5 x 0.3 | 3.471 mV | 4.251 mV um |
-| M4 | nfet_01v8_lvt | delvto | 5.456 mV um | 40 x 5.58 | 0.365 mV | 5.456 mV um |
-| M6 | nfet_01v8_lvt | delvto | 5.456 mV um | 160 x 0.5 | 0.610 mV | 5.456 mV um |
-| M5 | nfet_01v8_lvt | delvto | 5.456 mV um | 20 x 5.58 | 0.516 mV | 5.456 mV um |
-| M5C | nfet_01v8_lvt | delvto | 5.456 mV um | 40 x 0.52 | 1.196 mV | 5.456 mV um |
-| M7 | nfet_01v8_lvt | delvto | 5.456 mV um | 40 x 5.58 | 0.365 mV | 5.456 mV um |
-| M8 | nfet_01v8_lvt | delvto | 5.456 mV um | 150 x 0.51 | 0.624 mV | 5.456 mV um |
-| M11 | nfet_01v8_lvt | delvto | 5.456 mV um | 20 x 4.47 | 0.577 mV | 5.456 mV um |
-| M12 | nfet_01v8_lvt | delvto | 5.456 mV um | 20 x 5.58 | 0.516 mV | 5.456 mV um |
-| M16 | nfet_01v8_lvt | delvto | 5.456 mV um | 5 x 5.19 | 1.071 mV | 5.456 mV um |
-| M14 | nfet_01v8_lvt | delvto | 5.456 mV um | 5 x 7.97 | 0.864 mV | 5.456 mV um |
-| M10 | pfet_01v8_lvt | delvto | 10.890 mV um | 5 x 0.86 | 5.252 mV | 10.890 mV um |
-| M13 | pfet_01v8_lvt | delvto | 10.890 mV um | 5 x 1.86 | 3.571 mV | 10.890 mV um |
-| M9 | pfet_01v8_lvt | delvto | 10.890 mV um | 40 x 0.94 | 1.776 mV | 10.890 mV um |
-| MR | pfet_01v8_lvt | delvto | 10.890 mV um | 0.42 x 19.94 | 3.763 mV | 10.890 mV um |
-| CZ | pfet_01v8_lvt | delvto | 10.890 mV um | 15 x 12.79 | 0.786 mV | 10.890 mV um |
-| RD | res_high_po_0p35 | x0.rhead | 6.30 % | L 49.9 | 10.649 % | |
-| RD | res_high_po_0p35 | x0.rbody | 2.06 % | L 49.9 | 0.493 % | |
-| RZ | res_high_po_0p35 | x0.rhead | 6.30 % | L 37.1 | 10.649 % | |
-| RZ | res_high_po_0p35 | x0.rbody | 2.06 % | L 37.1 | 0.572 % | |
+| M1 | pfet_01v8_lvt | delvto | 10.890 mV um | 77 x 2.5 | 0.785 mV | 10.890 mV um |
+| M2 | pfet_01v8_lvt | delvto | 10.890 mV um | 77 x 2.5 | 0.785 mV | 10.890 mV um |
+| M15 | pfet_01v8_lvt | delvto | 10.890 mV um | 11 x 2.5 | 2.077 mV | 10.890 mV um |
+| M1C | pfet_01v8_lvt | delvto | 10.890 mV um | 137.5 x 1.06 | 0.902 mV | 10.890 mV um |
+| M2C | pfet_01v8_lvt | delvto | 10.890 mV um | 137.5 x 1.06 | 0.902 mV | 10.890 mV um |
+| M3 | nfet_01v8 | delvto | 3.356 mV um | 11 x 0.31 | 2.183 mV | 4.032 mV um |
+| M4 | nfet_01v8_lvt | delvto | 5.456 mV um | 44 x 3.81 | 0.421 mV | 5.456 mV um |
+| M6 | nfet_01v8_lvt | delvto | 5.456 mV um | 176 x 0.55 | 0.555 mV | 5.456 mV um |
+| M5 | nfet_01v8_lvt | delvto | 5.456 mV um | 22 x 3.81 | 0.596 mV | 5.456 mV um |
+| M5C | nfet_01v8_lvt | delvto | 5.456 mV um | 55 x 0.57 | 0.974 mV | 5.456 mV um |
+| M7 | nfet_01v8_lvt | delvto | 5.456 mV um | 44 x 3.81 | 0.421 mV | 5.456 mV um |
+| M8 | nfet_01v8_lvt | delvto | 5.456 mV um | 176 x 0.56 | 0.550 mV | 5.456 mV um |
+| M11 | nfet_01v8_lvt | delvto | 5.456 mV um | 22 x 4.07 | 0.577 mV | 5.456 mV um |
+| M12 | nfet_01v8_lvt | delvto | 5.456 mV um | 22 x 3.81 | 0.596 mV | 5.456 mV um |
+| M16 | nfet_01v8_lvt | delvto | 5.456 mV um | 5.5 x 3.55 | 1.235 mV | 5.456 mV um |
+| M14 | nfet_01v8_lvt | delvto | 5.456 mV um | 5.5 x 5.53 | 0.989 mV | 5.456 mV um |
+| M10 | pfet_01v8_lvt | delvto | 10.890 mV um | 5.5 x 0.93 | 4.815 mV | 10.890 mV um |
+| M13 | pfet_01v8_lvt | delvto | 10.890 mV um | 5.5 x 2.23 | 3.110 mV | 10.890 mV um |
+| M9 | pfet_01v8_lvt | delvto | 10.890 mV um | 55 x 1.02 | 1.454 mV | 10.890 mV um |
+| MR | pfet_01v8_lvt | delvto | 10.890 mV um | 0.45 x 19.84 | 3.645 mV | 10.890 mV um |
+| CZ | pfet_01v8_lvt | delvto | 10.890 mV um | 38.5 x 13.02 | 0.486 mV | 10.890 mV um |
+| RD | res_high_po_0p35 | x0.rhead | 6.30 % | L 59.6 | 10.649 % | |
+| RD | res_high_po_0p35 | x0.rbody | 2.06 % | L 59.6 | 0.451 % | |
+| RZ | res_high_po_0p35 | x0.rhead | 6.30 % | L 14.6 | 10.649 % | |
+| RZ | res_high_po_0p35 | x0.rbody | 2.06 % | L 14.6 | 0.911 % | |
 
 The kit's nfet_01v8 multiplies its threshold draw by a factor that depends on W and L, so its sigma times sqrt(area) is above its matching constant.
 
@@ -42,52 +42,52 @@ One device of each transistor model, diode-connected at the drain current it has
 
 | device | model | sigma read (mV) | sampled delvto sigma (mV) | sampled VGS sigma (mV) | dVGS/dVT | VGS left unexplained (uV) |
 |---|---|---|---|---|---|---|
-| M1 | pfet_01v8_lvt | 1.218 | 1.260 | 1.067 | -0.846 | 0.32 |
-| M8 | nfet_01v8_lvt | 0.624 | 0.646 | 0.630 | +0.976 | 0.30 |
-| M3 | nfet_01v8 | 3.471 | 3.593 | 3.485 | +0.970 | 1.15 |
+| M1 | pfet_01v8_lvt | 0.785 | 0.813 | 0.707 | -0.870 | 0.30 |
+| M6 | nfet_01v8_lvt | 0.555 | 0.574 | 0.560 | +0.975 | 0.28 |
+| M3 | nfet_01v8 | 2.183 | 2.260 | 2.198 | +0.973 | 0.49 |
 
-VGS of M1 moves 0.85 mV per mV of delvto, so a source in series with its gate, which moves VGS, would put its offset per threshold shift 18 % high. The bench moves delvto itself, as the kit's mismatch does.
+VGS of M1 moves 0.87 mV per mV of delvto, so a source in series with its gate, which moves VGS, would put its offset per threshold shift 15 % high. The bench moves delvto itself, as the kit's mismatch does.
 
 ## Contributions at tt_low
 
 | device | model | term | offset per shift | sigma | offset sigma (mV) | share of variance |
 |---|---|---|---|---|---|---|
-| M1 | pfet_01v8_lvt | delvto | -3.356 mV/mV | 1.218 mV | 4.085 | 32.52 % |
-| M2 | pfet_01v8_lvt | delvto | +2.989 mV/mV | 1.218 mV | 3.639 | 25.81 % |
-| M8 | nfet_01v8_lvt | delvto | +3.691 mV/mV | 0.624 mV | 2.302 | 10.33 % |
-| M6 | nfet_01v8_lvt | delvto | -3.743 mV/mV | 0.610 mV | 2.283 | 10.16 % |
-| M4 | nfet_01v8_lvt | delvto | -4.335 mV/mV | 0.365 mV | 1.583 | 4.88 % |
-| M12 | nfet_01v8_lvt | delvto | +2.973 mV/mV | 0.516 mV | 1.536 | 4.59 % |
-| M15 | pfet_01v8_lvt | delvto | +0.432 mV/mV | 3.444 mV | 1.486 | 4.30 % |
-| M5 | nfet_01v8_lvt | delvto | +2.672 mV/mV | 0.516 mV | 1.380 | 3.71 % |
-| M16 | nfet_01v8_lvt | delvto | +0.795 mV/mV | 1.071 mV | 0.852 | 1.41 % |
-| M7 | nfet_01v8_lvt | delvto | -2.167 mV/mV | 0.365 mV | 0.791 | 1.22 % |
-| M1C | pfet_01v8_lvt | delvto | -0.440 mV/mV | 0.902 mV | 0.397 | 0.31 % |
-| M13 | pfet_01v8_lvt | delvto | -0.094 mV/mV | 3.571 mV | 0.337 | 0.22 % |
-| M3 | nfet_01v8 | delvto | +0.095 mV/mV | 3.471 mV | 0.331 | 0.21 % |
-| M2C | pfet_01v8_lvt | delvto | +0.350 mV/mV | 0.902 mV | 0.316 | 0.19 % |
-| M5C | nfet_01v8_lvt | delvto | +0.133 mV/mV | 1.196 mV | 0.160 | 0.05 % |
-| M9 | pfet_01v8_lvt | delvto | +0.088 mV/mV | 1.776 mV | 0.157 | 0.05 % |
-| M14 | nfet_01v8_lvt | delvto | -0.133 mV/mV | 0.864 mV | 0.115 | 0.03 % |
-| M10 | pfet_01v8_lvt | delvto | +0.007 mV/mV | 5.252 mV | 0.036 | 0.00 % |
-| RD | res_high_po_0p35 | x0.rbody | -0.0443 mV/% | 0.493 % | 0.022 | 0.00 % |
-| M11 | nfet_01v8_lvt | delvto | +0.014 mV/mV | 0.577 mV | 0.008 | 0.00 % |
-| RD | res_high_po_0p35 | x0.rhead | -0.0006 mV/% | 10.649 % | 0.007 | 0.00 % |
-| MR | pfet_01v8_lvt | delvto | -0.000 mV/mV | 3.763 mV | 0.000 | 0.00 % |
-| CZ | pfet_01v8_lvt | delvto | +0.000 mV/mV | 0.786 mV | 0.000 | 0.00 % |
+| M1 | pfet_01v8_lvt | delvto | -3.332 mV/mV | 0.785 mV | 2.615 | 23.71 % |
+| M2 | pfet_01v8_lvt | delvto | +2.910 mV/mV | 0.785 mV | 2.284 | 18.09 % |
+| M6 | nfet_01v8_lvt | delvto | -3.285 mV/mV | 0.555 mV | 1.822 | 11.51 % |
+| M8 | nfet_01v8_lvt | delvto | +3.238 mV/mV | 0.550 mV | 1.779 | 10.98 % |
+| M12 | nfet_01v8_lvt | delvto | +2.781 mV/mV | 0.596 mV | 1.657 | 9.52 % |
+| M4 | nfet_01v8_lvt | delvto | -3.816 mV/mV | 0.421 mV | 1.608 | 8.97 % |
+| M5 | nfet_01v8_lvt | delvto | +2.225 mV/mV | 0.596 mV | 1.326 | 6.10 % |
+| M15 | pfet_01v8_lvt | delvto | +0.461 mV/mV | 2.077 mV | 0.957 | 3.18 % |
+| M16 | nfet_01v8_lvt | delvto | +0.737 mV/mV | 1.235 mV | 0.909 | 2.87 % |
+| M7 | nfet_01v8_lvt | delvto | -2.132 mV/mV | 0.421 mV | 0.899 | 2.80 % |
+| M13 | pfet_01v8_lvt | delvto | -0.151 mV/mV | 3.110 mV | 0.468 | 0.76 % |
+| M10 | pfet_01v8_lvt | delvto | +0.077 mV/mV | 4.815 mV | 0.371 | 0.48 % |
+| M1C | pfet_01v8_lvt | delvto | -0.303 mV/mV | 0.902 mV | 0.273 | 0.26 % |
+| M14 | nfet_01v8_lvt | delvto | -0.256 mV/mV | 0.989 mV | 0.253 | 0.22 % |
+| M5C | nfet_01v8_lvt | delvto | +0.257 mV/mV | 0.974 mV | 0.250 | 0.22 % |
+| M2C | pfet_01v8_lvt | delvto | +0.239 mV/mV | 0.902 mV | 0.215 | 0.16 % |
+| M3 | nfet_01v8 | delvto | +0.083 mV/mV | 2.183 mV | 0.181 | 0.11 % |
+| M9 | pfet_01v8_lvt | delvto | +0.073 mV/mV | 1.454 mV | 0.106 | 0.04 % |
+| M11 | nfet_01v8_lvt | delvto | +0.160 mV/mV | 0.577 mV | 0.092 | 0.03 % |
+| RD | res_high_po_0p35 | x0.rbody | -0.0345 mV/% | 0.451 % | 0.016 | 0.00 % |
+| RD | res_high_po_0p35 | x0.rhead | -0.0004 mV/% | 10.649 % | 0.004 | 0.00 % |
+| MR | pfet_01v8_lvt | delvto | -0.000 mV/mV | 3.645 mV | 0.000 | 0.00 % |
+| CZ | pfet_01v8_lvt | delvto | +0.000 mV/mV | 0.486 mV | 0.000 | 0.00 % |
 | RZ | res_high_po_0p35 | x0.rhead | +0.0000 mV/% | 10.649 % | 0.000 | 0.00 % |
-| RZ | res_high_po_0p35 | x0.rbody | +0.0000 mV/% | 0.572 % | 0.000 | 0.00 % |
+| RZ | res_high_po_0p35 | x0.rbody | +0.0000 mV/% | 0.911 % | 0.000 | 0.00 % |
 
 ## Estimate at each yield corner
 
 | corner | systematic offset (mV) | offset sigma, thresholds only (mV) | offset sigma (mV) | largest | gain | rout (ohm) | predicted yield | row | passes needed | probability |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_low | +8.43 | 7.164 | 7.164 | M1 | 0.9528 | 253.2 | 98.963 % | yield | 36 of 40 | 0.9999 |
-| ss_hot | +6.16 | 6.802 | 6.802 | M1 | 0.9553 | 281.9 | 99.719 % | yield | 36 of 40 | 1.0000 |
-| ff_hot | +4.93 | 7.098 | 7.098 | M1 | 0.9519 | 365.1 | 99.764 % | yield | 36 of 40 | 1.0000 |
-| sf | +9.74 | 6.929 | 6.929 | M1 | 0.9579 | 179.5 | 98.619 % | yield | 36 of 40 | 0.9998 |
-| fs | +7.08 | 7.410 | 7.410 | M1 | 0.9386 | 326.9 | 99.220 % | yield | 36 of 40 | 1.0000 |
-| fs_hot | +1.58 | 7.069 | 7.069 | M1 | 0.9361 | 396.7 | 99.945 % | yield_fs_hot | 36 of 40 | 1.0000 |
+| tt_low | +6.99 | 5.370 | 5.370 | M1 | 0.9628 | 238.6 | 99.960 % | yield | 36 of 40 | 1.0000 |
+| ss_hot | +4.95 | 5.092 | 5.092 | M1 | 0.9672 | 282.5 | 99.996 % | yield | 36 of 40 | 1.0000 |
+| ff_hot | -0.54 | 5.389 | 5.389 | M1 | 0.9641 | 376.0 | 100.000 % | yield | 36 of 40 | 1.0000 |
+| sf | +8.35 | 5.138 | 5.138 | M1 | 0.9647 | 176.6 | 99.940 % | yield | 36 of 40 | 1.0000 |
+| fs | +5.42 | 5.650 | 5.650 | M1 | 0.9580 | 293.7 | 99.974 % | yield | 36 of 40 | 1.0000 |
+| fs_hot | -2.04 | 5.435 | 5.435 | M1 | 0.9612 | 375.6 | 99.999 % | yield_fs_hot | 36 of 40 | 1.0000 |
 
 ## Against the mc bench
 
@@ -95,12 +95,12 @@ VGS of M1 moves 0.85 mV per mV of delvto, so a source in series with its gate, w
 
 | figure | estimate | mc bench |
 |---|---|---|
-| offset sigma (mV) | 7.164 | 7.596 |
-| offset mean (mV) | 8.431 | 8.951 |
-| gain | 0.95280 | 0.95273, sigma 0.001071 |
-| rout (ohm) | 253.19 | 253.13, sigma 16.01 |
-| passing samples | 98.963 % | 295 of 300 |
+| offset sigma (mV) | 5.370 | 5.542 |
+| offset mean (mV) | 6.993 | 7.359 |
+| gain | 0.96281 | 0.96283, sigma 0.000583 |
+| rout (ohm) | 238.58 | 238.43, sigma 17.13 |
+| passing samples | 99.960 % | 300 of 300 |
 
-The estimate is -5.7 % off the sampled sigma, whose own standard error with 300 samples is about 4.1 %.
+The estimate is -3.1 % off the sampled sigma, whose own standard error with 300 samples is about 4.1 %.
 
-The estimate took 7.8 s for 6 corners, with ngspice-45.
+The estimate took 4.2 s for 6 corners, with ngspice-45.
