@@ -79,10 +79,13 @@ def test_branch_currents_follow_the_slew_and_iq_rows(loaded, configuration, star
 
     # M5 and M12 carry half of ibias each, M4 as much as M7, M10 one sink unit, and M9 whole copies of M10
     floor = ibias + ibias + i15 + cload * slew
-    pull_up = math.ceil(floor / (ibias / 2)) * ibias / 2
+    # the iq row with its margin, less 7 % of room for the hot corners, leaves 53.5 uA for M9, under the floor
+    budget = rows["iq"]["max"] * (1 - loaded.margins["iq"]) * 1e-6 / 1.07 - ibias - ibias / 2 - ibias / 4
+    pull_up = math.floor(budget / (ibias / 2)) * ibias / 2
     worked = ibias + ibias / 2 + ibias / 4 + pull_up
     assert floor == pytest.approx(53.6e-6, abs=0.3e-6)
-    assert pull_up == pytest.approx(55e-6, rel=1e-9)
+    assert budget == pytest.approx(53.5e-6, abs=0.1e-6)
+    assert pull_up == pytest.approx(50e-6, rel=1e-9)
     assert started[1].devices["M9"].current == pytest.approx(pull_up, rel=1e-9)
     assert predicted(started, "iq").value == pytest.approx(worked * 1e6, rel=1e-6)
     assert predicted(started, "iq").value <= rows["iq"]["max"] * (1 - loaded.margins["iq"])
@@ -99,8 +102,8 @@ def with_slew(configuration, slew):
 def test_slew_past_the_class_a_budget_is_capped_and_met_by_the_class_ab_peak(loaded, configuration, tmp_path):
     # 9 V/us asks for a class-A I9 of about 80 uA, past what the iq row leaves; the capped I9's peak still slews
     _, capped = hand.start(loaded, hand.tables(loaded, ROOT), with_slew(configuration, 9), folder=tmp_path)
-    assert capped.devices["M9"].current == pytest.approx(55e-6, rel=1e-9)
-    assert any("capped at 11 copies" in line for line in capped.working)
+    assert capped.devices["M9"].current == pytest.approx(50e-6, rel=1e-9)
+    assert any("capped at 10 copies" in line for line in capped.working)
 
 
 def test_slew_past_the_class_ab_peak_is_refused_with_its_equation(loaded, configuration, tmp_path):

@@ -11,16 +11,18 @@ from lofvf.confirm import Confirmed
 from lofvf.evaluator import Evaluator
 
 ROOT = Path(__file__).resolve().parents[1]
+# the committed sizes with M9 at two fingers, which no short run brings back to every row
+STARVED = ROOT / "tests" / "cases" / "sizes" / "starved_pull_up.toml"
 
 
 def test_short_sizing_records_its_run_and_writes_nothing_back(tmp_path):
-    # two evaluations cannot reach every row, so the run must end without write-back
+    # two evaluations from a start with M9 starved cannot reach every row, so the run must end without write-back
     sizes = tmp_path / "sizes.toml"
     record = tmp_path / "size.md"
     design = sorted(path.name for path in (ROOT / "design" / "sky130").iterdir())
     result = lofvf(
         "size", "specs/fvf_follower.toml", "--kit", "sky130", "--vdd", "1.8", "--vdd-low", "1.6",
-        "--evaluations", "2", "--seed", "7", "--jobs", "2",
+        "--evaluations", "2", "--seed", "7", "--jobs", "2", "--start", str(STARVED),
         "--folder", str(tmp_path / "run"), "--record", str(record), "--sizes", str(sizes),
         timeout=1200,
     )
@@ -177,13 +179,13 @@ def test_bad_start_is_refused_in_one_line(tmp_path, case):
 
 
 def test_short_study_of_two_workers_records_both(tmp_path):
-    # three finished trials cannot reach every row, so the run ends without write-back
+    # three finished trials from a start with M9 starved cannot reach every row, so the run ends without write-back
     sizes = tmp_path / "sizes.toml"
     record = tmp_path / "size.md"
     result = lofvf(
         "size", "specs/fvf_follower.toml", "--kit", "sky130", "--vdd", "1.8", "--vdd-low", "1.6",
         "--optimizer", "optuna", "--workers", "2", "--evaluations", "3", "--seed", "7", "--jobs", "2",
-        "--folder", str(tmp_path / "run"), "--record", str(record), "--sizes", str(sizes),
+        "--start", str(STARVED), "--folder", str(tmp_path / "run"), "--record", str(record), "--sizes", str(sizes),
         timeout=1800,
     )
     assert result.returncode == 1, result.stdout + result.stderr
