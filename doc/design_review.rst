@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings against the architecture, each with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. R1 to R11 come from the first review of the plan, C1 and C2 from the second, C3 to C8 from the review of the first cut and the work after it, S1 to S4 from the review of the sizing plan, A1 to A8 from a fresh review of the sizing amendment (stretch items, the role checks of CZ and MR, the first simplex), which read the requirements, the plan and the amendment and ran single-device operating points, L1 to L6 from a fresh review of the replica's level shift (M15, M16 and RD between g and vcp), which read the requirements, the plan and the amendment and ran the benches, operating points and decks of its own on the netlist of attempt 5 of runs/replica_headroom_sky130.md, and B1 and T4 from the review of the sizer's evaluator against the sign-off. A cover that is not written yet says so, and the item stands on ``signoff/pending``.
+The table holds the findings of the design reviews against the follower's architecture, each with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -67,11 +67,6 @@ Findings against the architecture, each with the case that fails, its severity, 
      - medium
      - ``lofvf size --optimizer optuna`` (``lofvf/study.py``) counts finished trials under a lock beside the storage before every new trial, so a resumed study ends at exactly the cap; every start marks the RUNNING trials of dead processes on its host as failed and enqueues their sizes again; the sampler is seeded from the seed, the worker's index and the finished count; and the run record says that a resumed run is not bit-identical. Optuna's heartbeat is not used, because the journal storage of several workers has none; one mechanism serves both storages.
      - tests/test_study.py (test_one_worker_killed_mid_trial_resumes_to_the_cap, on SQLite), tests/test_size.py (test_short_study_of_two_workers_records_both).
-   * - S5
-     - Optuna's journal storage has no heartbeat, so a worker killed mid-trial leaves its trial RUNNING for good, and two workers started together see zero finished trials, seed their samplers alike and propose the same start-up trials.
-     - medium
-     - Every trial records its host and process id; every worker's start marks the RUNNING trials of dead processes on its own host as failed and enqueues their sizes again; each worker's sampler is seeded from the seed, its index and the finished count at its start. Workers are set by ``--workers`` (``--jobs`` stays the simulations at once per worker). A dead worker on another host is not detected; its trial stays RUNNING until the study is resumed on that host, and the command then says that the count falls short.
-     - tests/test_study.py (test_two_workers_one_killed_mid_trial_then_resumed: one worker killed by its process id while simulating, the other finishing, a resume; no trial stays RUNNING, the finished count equals the cap, the failed trial's sizes are run again, and the two workers' first trials differ), tests/test_size.py (the garbled, wrong-kind and foreign storage files refused in one line with nothing under design written).
    * - C1
      - With M5 mirrored from M4, the replica closes a loop of gain about 1 through M1 and M4, so the node that drives M3 sees Rx/(1 - T), and zero current in M1, M2, M4 and M5 is also a solution.
      - high
@@ -107,6 +102,11 @@ Findings against the architecture, each with the case that fails, its severity, 
      - low
      - The startup bench lists startup_mv under as_printed, as the slew bench does settle_mv, because the figure is printed in mV as it stands.
      - ``signoff/fvf_sky130.toml`` (startup bench).
+   * - C8
+     - The plan warns that every reset redraws the kit's mismatch unless the seed is set first. In ngspice 45 that holds only for a deck without ``.option seed``. With ``.option seed=1`` in the deck, as the sign-off writes each sample, every reset seeds the draw with 1 again: the schematic mc deck at fs_hot gave an offset of -19.71 mV, the same deck with ``setseed 15``, ``option seed=15`` or ``set rndseed=15`` before a reset (once with an ``alterparam`` as well) gave -19.71 mV again, and a fresh load with ``.option seed=15`` gave sample 15's -28.23 mV, as the sign-off's own sample 15 does.
+     - medium
+     - The sizer's confirmation loads each sample afresh with its own ``.option seed``, as the sign-off does. The lone-device runs of ``lofvf/mismatch.py`` leave ``.option seed`` out and call ``setseed`` before each reset.
+     - tests/test_seed.py (a reset after a new seed repeats the loaded sample of a deck with ``.option seed``), tests/test_confirm.py (the confirmation's 40 samples at fs_hot equal the sign-off's).
    * - S1
      - A saturation constraint on every device can never be met by MR, which carries no DC current, or by CZ, whose VDS is zero, and M2C needs far more width at ff_hot.
      - high
@@ -127,11 +127,11 @@ Findings against the architecture, each with the case that fails, its severity, 
      - medium
      - A transistor group is bounded in fingers per unit, and the layout gives the unit count (two for M1 and M2, and for every device of the crossed cascode and sink rows). The spec refuses bounds on nf and a unit count other than the layout's, and ``lofvf layout`` refuses an odd count on the pair or a crossed row in one line. The drawn cascode rows lose their centroid where the lower row widens its tiles for stub lanes, which the resized layout test case shows.
      - tests/test_spec.py (the pair_nf and pair_one_unit cases, and an even count at every bound), tests/test_layout.py (odd counts of M1, M2 and M5, the command's one-line refusal, and test_units_share_their_centroid per group on the first cut, a resized case and the committed sizes of ``lofvf size``: the pair and the sinks share their centroid on all three, and the crossed cascode row of the resized case and of the tool's sizes are strict expected failures standing under ``lofvf:size:sky130``).
-   * - C8
-     - The plan warns that every reset redraws the kit's mismatch unless the seed is set first. In ngspice 45 that holds only for a deck without ``.option seed``. With ``.option seed=1`` in the deck, as the sign-off writes each sample, every reset seeds the draw with 1 again: the schematic mc deck at fs_hot gave an offset of -19.71 mV, the same deck with ``setseed 15``, ``option seed=15`` or ``set rndseed=15`` before a reset (once with an ``alterparam`` as well) gave -19.71 mV again, and a fresh load with ``.option seed=15`` gave sample 15's -28.23 mV, as the sign-off's own sample 15 does.
+   * - S5
+     - Optuna's journal storage has no heartbeat, so a worker killed mid-trial leaves its trial RUNNING for good, and two workers started together see zero finished trials, seed their samplers alike and propose the same start-up trials.
      - medium
-     - The sizer's confirmation loads each sample afresh with its own ``.option seed``, as the sign-off does. The lone-device runs of ``lofvf/mismatch.py`` leave ``.option seed`` out and call ``setseed`` before each reset.
-     - tests/test_seed.py (a reset after a new seed repeats the loaded sample of a deck with ``.option seed``), tests/test_confirm.py (the confirmation's 40 samples at fs_hot equal the sign-off's).
+     - Every trial records its host and process id; every worker's start marks the RUNNING trials of dead processes on its own host as failed and enqueues their sizes again; each worker's sampler is seeded from the seed, its index and the finished count at its start. Workers are set by ``--workers`` (``--jobs`` stays the simulations at once per worker). A dead worker on another host is not detected; its trial stays RUNNING until the study is resumed on that host, and the command then says that the count falls short.
+     - tests/test_study.py (test_two_workers_one_killed_mid_trial_then_resumed: one worker killed by its process id while simulating, the other finishing, a resume; no trial stays RUNNING, the finished count equals the cap, the failed trial's sizes are run again, and the two workers' first trials differ), tests/test_size.py (the garbled, wrong-kind and foreign storage files refused in one line with nothing under design written).
    * - A1
      - The amendment judges the role checks at fs_hot as stretch items, while the plan holds signal and bias transistors saturated at every corner. The replica stack gives VSD2 + VSD2C = VSG2, which is 0.24 V at fs_hot against about 0.37 V that M2 and M2C need, so the block could be signed off with the replica in triode there.
      - high
@@ -202,16 +202,6 @@ Findings against the architecture, each with the case that fails, its severity, 
      - low
      - M15 is drawn as one unit at the centre of the pair row, inside the guard ring with M2's well, so M1 and M2 keep their centroid; M16 is one 5 um finger whose length the sizing chooses, drawn beside the sink rows.
      - tests/test_layout.py (the centroid cases with M15 and M16), ``make check-rules KIT=sky130``.
-   * - F1
-     - The planted fault m5c_double_l (M5C at twice its length) is caught by no row or check. On the sizing from the hand start (run size_sky130_seed7_200, M5C 55/0.57 um drawn at 1.14 um) it moves almost nothing: at the replica's 4.5 uA M5C runs below threshold, and at 1.14 um it falls in the model's 1 to 2 um length bin, whose threshold is 27 to 34 mV lower, which nearly cancels the halved W/L. M5C's VGS moves by -5.1 mV (ss_cold) to +8.5 mV (ff_hot), M5's drain the other way; M5's saturation margin goes from +1.6 to +6.7 mV at ss_cold and from +20.6 to +12.2 mV at ff_hot; the offset moves by -2.11 mV at ss_cold (12.77 to 10.66 mV) and +1.96 mV at ff_hot; peaking falls 1.0 to 2.6 % at ss_hot, ss_cold and sf; the yield stays 40 of 40 at tt_low. Nothing comes within reach of a limit (runs/m5c_double_l_sky130.md).
-     - medium
-     - None; a design is never made weaker so that a fault gets caught. Attempts so far: the saturation check at mid-input, with the cascode's 50 mV (run in the faults check of ``signoff run``, and on the schematic in runs/m5c_double_l_sky130.md); every row of the dc, ac, slew, startup and mc benches at all nine corners on the schematic (the same record); on the hand-sized first cut the fault left the cascode, the gain and the offset in place. The phase margin of the loop bench (``lofvf:bench:loop_sky130``) is the next attempt once that bench exists.
-     - ``fvf_sky130:faults:m5c_double_l`` on ``signoff/pending``; runs/m5c_double_l_sky130.md; the faults check of ``signoff run``.
-   * - B1
-     - sky130's MOS models are binned in length and in width per finger, and a size exactly on a bin edge falls into the card on either side, depending on whether the netlist writes it as a number or as a ``.param`` expression. M6 at L = 0.5 um and 5 um per finger (W = 160 um, nf = 32) gave an offset of 13.29 mV at ss_cold with its sizes as numbers and 11.59 mV with any one of W, L or nf as a ``.param``. At L = 0.51 um the two forms gave 15.14 and 15.24 mV, and at L = 0.51 um with 5.16 um per finger both gave 16.467 mV. A lone device at M6's sizes at ss and -40 C, with VGS and VDS at 0.6 V, takes the card nlowvt_model.13 with its sizes as numbers and nlowvt_model.22, below both edges, with L or W as a ``.param``, and its current falls from 142.47 to 139.97 uA. At L = 0.52 um with 5 um fingers the two forms still take different cards (145.59 and 145.89 uA), and at L = 0.52 um with 5.5 um fingers they take the same card and the same current (runs/bin_edge_sky130.md).
-     - high
-     - Every sky130 length and finger width is held at least 10 nm off the bin edges read from the kit's model cards: by the spec's bounds and the sizer's grid (``Variable.snapped`` in lofvf/spec.py), by the gm/ID tables, which are taken at 5.5 um fingers and at lengths off the edges (lofvf/lut.py), and by the netlist check ``make check-bins``, a step of ``.ci/run``.
-     - tests/test_bins.py, tests/test_spec.py (test_snapped_value_keeps_off_the_edges, the pair_length_edge and mr_finger_width_edge cases), tests/test_lut.py (test_length_on_a_bin_edge).
    * - T3
      - A class-AB slew estimate is optimistic where the row is tightest: with the square law and the fall of x that M3 needs, the peak M9 current gave about 12.5 V/us at fs_hot where the schematic gave 8.2 and the extraction 6.4 V/us, so a start that trims I9 or C1 to a predicted 5 V/us lands near 2.6 V/us.
      - high
@@ -222,3 +212,20 @@ Findings against the architecture, each with the case that fails, its severity, 
      - medium
      - The evaluator is held to ``signoff sim ... --schematic`` within 0.1 % or, for a figure in mV, 0.01 mV, whichever is larger, for every figure of the dc, ac, slew and startup benches at every corner. On the committed sizes, off every edge, the loaded evaluator gives all 225 figures that signoff sim prints for the four benches at the nine corners within that bound, the nearest at 0.048 of it (runs/evaluator_agreement_sky130.md), so it stays the sizer's path; on the sizes that sat on edges it had not (11.34 against 13.29 mV of offset at ss_cold).
      - tests/test_evaluator.py (test_agreement_with_signoff_sim_at_every_corner, test_candidate_agrees_with_signoff_sim_on_its_own_netlist, test_agreement_bound_is_the_larger_of_a_share_and_an_offset).
+   * - B1
+     - sky130's MOS models are binned in length and in width per finger, and a size exactly on a bin edge falls into the card on either side, depending on whether the netlist writes it as a number or as a ``.param`` expression. M6 at L = 0.5 um and 5 um per finger (W = 160 um, nf = 32) gave an offset of 13.29 mV at ss_cold with its sizes as numbers and 11.59 mV with any one of W, L or nf as a ``.param``. At L = 0.51 um the two forms gave 15.14 and 15.24 mV, and at L = 0.51 um with 5.16 um per finger both gave 16.467 mV. A lone device at M6's sizes at ss and -40 C, with VGS and VDS at 0.6 V, takes the card nlowvt_model.13 with its sizes as numbers and nlowvt_model.22, below both edges, with L or W as a ``.param``, and its current falls from 142.47 to 139.97 uA. At L = 0.52 um with 5 um fingers the two forms still take different cards (145.59 and 145.89 uA), and at L = 0.52 um with 5.5 um fingers they take the same card and the same current (runs/bin_edge_sky130.md).
+     - high
+     - Every sky130 length and finger width is held at least 10 nm off the bin edges read from the kit's model cards: by the spec's bounds and the sizer's grid (``Variable.snapped`` in lofvf/spec.py), by the gm/ID tables, which are taken at 5.5 um fingers and at lengths off the edges (lofvf/lut.py), and by the netlist check ``make check-bins``, a step of ``.ci/run``.
+     - tests/test_bins.py, tests/test_spec.py (test_snapped_value_keeps_off_the_edges, the pair_length_edge and mr_finger_width_edge cases), tests/test_lut.py (test_length_on_a_bin_edge).
+   * - F1
+     - The planted fault m5c_double_l (M5C at twice its length) is caught by no row or check. On the sizing from the hand start (run size_sky130_seed7_200, M5C 55/0.57 um drawn at 1.14 um) it moves almost nothing: at the replica's 4.5 uA M5C runs below threshold, and at 1.14 um it falls in the model's 1 to 2 um length bin, whose threshold is 27 to 34 mV lower, which nearly cancels the halved W/L. M5C's VGS moves by -5.1 mV (ss_cold) to +8.5 mV (ff_hot), M5's drain the other way; M5's saturation margin goes from +1.6 to +6.7 mV at ss_cold and from +20.6 to +12.2 mV at ff_hot; the offset moves by -2.11 mV at ss_cold (12.77 to 10.66 mV) and +1.96 mV at ff_hot; peaking falls 1.0 to 2.6 % at ss_hot, ss_cold and sf; the yield stays 40 of 40 at tt_low. Nothing comes within reach of a limit (runs/m5c_double_l_sky130.md).
+     - medium
+     - None; a design is never made weaker so that a fault gets caught. Attempts so far: the saturation check at mid-input, with the cascode's 50 mV (run in the faults check of ``signoff run``, and on the schematic in runs/m5c_double_l_sky130.md); every row of the dc, ac, slew, startup and mc benches at all nine corners on the schematic (the same record); on the hand-sized first cut the fault left the cascode, the gain and the offset in place. The phase margin of the loop bench (``lofvf:bench:loop_sky130``) is the next attempt once that bench exists.
+     - ``fvf_sky130:faults:m5c_double_l`` on ``signoff/pending``; runs/m5c_double_l_sky130.md; the faults check of ``signoff run``.
+   * - F2
+     - The planted fault m14_quarter_w (M14 at a quarter of its width) is caught by no row or check on the sizing from the hand start. It raises vbn, and M5C, which this sizing draws at 55/0.57 um with +128 mV of its cascode margin at ss_cold, keeps +13 mV at ss_cold and +24 mV at sf, so the cascode of the replica sink stays in place (``python -m lofvf.saturation signoff/fvf_sky130.toml --kit sky130`` on the patched schematic). On the hand-sized first cut M5C left saturation at ss_hot, ss_cold and sf and the saturation check caught it.
+     - medium
+     - None; a design is never made weaker so that a fault gets caught, and here the fault leaves the function in place. The fault's command also exits 1 on this design, because the listed failing case test_vdsat_stays_under_the_overdrive of tests/test_saturation.py passes once M14 is narrower; that is no catch, since the command must print M5C.
+     - ``fvf_sky130:faults:m14_quarter_w`` on ``signoff/pending``; the faults check of ``signoff run``.
+
+R1 to R11 come from the first review of the plan, C1 and C2 from the second, C3 to C8 from the review of the first cut and the work after it, S1 to S4 from the review of the sizing plan, A1 to A8 from a fresh review of the sizing amendment (stretch items, the role checks of CZ and MR, the first simplex), which read the requirements, the plan and the amendment and ran single-device operating points, L1 to L6 from a fresh review of the replica's level shift (M15, M16 and RD between g and vcp), which read the requirements, the plan and the amendment and ran the benches, operating points and decks of its own on the netlist of attempt 5 of runs/replica_headroom_sky130.md, and B1 and T4 from the review of the sizer's evaluator against the sign-off. A cover that is not written yet says so, and the item stands on ``signoff/pending``.
