@@ -28,10 +28,10 @@ lut:
 	$(LUT) --kit ihp-sg13g2 --dev sg13_lv_nmos --L 0.13,0.3,0.5,1 $(LUT_VBS) --jobs $(LUT_JOBS)
 
 bench-lut:
-	$(PYTHON) -m lofvf.lut bench runs/lut.md 1,$(BENCH_JOBS) -- $(LUT) --kit sky130 --dev pfet_01v8_lvt --L 0.36,0.55,1.1 --vbs=-0.3:0.3
+	$(PYTHON) -m lofvf.timing.bench_lut runs/lut.md 1,$(BENCH_JOBS) -- $(LUT) --kit sky130 --dev pfet_01v8_lvt --L 0.36,0.55,1.1 --vbs=-0.3:0.3
 
 bench-evaluator:
-	$(PYTHON) -m lofvf.evaluator signoff/fvf_$(SHORT).toml --kit $(KIT) --corner tt_low --corner ss_hot --candidates 5 --jobs 2 --record runs/evaluator_$(SHORT).md
+	$(PYTHON) -m lofvf.timing.bench_evaluator signoff/fvf_$(SHORT).toml --kit $(KIT) --corner tt_low --corner ss_hot --candidates 5 --jobs 2 --record runs/evaluator_$(SHORT).md
 
 # the schematic from the sizes that lofvf size wrote; make_schematic.py without --sizes gives the hand-sized first cut
 schematic:
@@ -46,7 +46,7 @@ layout:
 
 # the saturation check's roles, from the spec's groups
 roles:
-	$(PYTHON) -m lofvf.spec specs/fvf_follower.toml --kit $(KIT) --roles design/$(SHORT)/roles.toml
+	$(PYTHON) -m lofvf.spec.sizing_spec specs/fvf_follower.toml --kit $(KIT) --roles design/$(SHORT)/roles.toml
 
 # a copied project may come without its venv, and the machine's python has klayout too
 check-rules:
@@ -54,19 +54,19 @@ check-rules:
 
 # every MOS length and finger width of the schematic netlist clear of the kit's model bin edges
 check-bins:
-	$(PYTHON) -m lofvf.bins build/netlist/$(SHORT)/fvf_follower.spice --kit $(KIT)
+	$(PYTHON) -m lofvf.kit.bins build/netlist/$(SHORT)/fvf_follower.spice --kit $(KIT)
 
 check-saturation:
-	$(PYTHON) -m lofvf.saturation signoff/fvf_$(SHORT).toml --kit $(KIT)
+	$(PYTHON) -m lofvf.checks.saturation signoff/fvf_$(SHORT).toml --kit $(KIT)
 
 # fewer simulations at once than cores, so that other runs can share the machine
 BENCH_SIZE_JOBS ?= $(shell echo $$(( $$(nproc) > 2 ? $$(nproc) - 2 : 1 )))
 
 bench-size:
-	$(PYTHON) -m lofvf.bench_size specs/fvf_follower.toml --kit $(KIT) --jobs $(BENCH_SIZE_JOBS) --record runs/size_bench.md
+	$(PYTHON) -m lofvf.timing.bench_size specs/fvf_follower.toml --kit $(KIT) --jobs $(BENCH_SIZE_JOBS) --record runs/size_bench.md
 
 check-held:
-	$(PYTHON) -m lofvf.held signoff/fvf_$(SHORT).toml --kit $(KIT)
+	$(PYTHON) -m lofvf.checks.held signoff/fvf_$(SHORT).toml --kit $(KIT)
 
 signoff:
 	$(PYTHON) -m lofvf.cli signoff --kit $(KIT)

@@ -50,7 +50,7 @@ Findings against the architecture, each with the case that fails, its severity, 
    * - R8
      - ``--kit ihp-sg13g2`` would name files that do not exist, and process names in ``--corners`` are not locked corner names.
      - medium
-     - One kit table in lofvf/kits.py maps both kits to the short names used in every path.
+     - One kit table in lofvf/kit/kits.py maps both kits to the short names used in every path.
      - tests/test_kits.py and tests/test_cli.py (nokit, and ``lofvf signoff --kit ihp-sg13g2`` against a stub signoff). The corner expansion of ``lofvf bench`` is not built yet (``lofvf:bench:command``).
    * - R9
      - A fit at VBS = 0 cannot separate gamma from 2phiF, and a gm and gmb swap hides at small VBS. In the first cut, gamma and 2phiF came from the model's threshold, which on sky130 moves 84 and 105 mV at VBS = -0.3 and +0.3 V while the gate voltage at the test current moves only 60 and 70 mV, so gmb was predicted 31 and 76 % high, and the square law's VDSsat, which has no bulk-charge term, 22 and 17 % high.
@@ -65,7 +65,7 @@ Findings against the architecture, each with the case that fails, its severity, 
    * - R11
      - An interrupted Optuna study neither resumes nor reproduces: the killed trial stays RUNNING for good, a sampler with the same seed draws the same start-up trials again, and ``n_trials`` adds N more trials.
      - medium
-     - ``lofvf size --optimizer optuna`` (``lofvf/study.py``) counts finished trials under a lock beside the storage before every new trial, so a resumed study ends at exactly the cap; every start marks the RUNNING trials of dead processes on its host as failed and enqueues their sizes again; the sampler is seeded from the seed, the worker's index and the finished count; and the run record says that a resumed run is not bit-identical. Optuna's heartbeat is not used, because the journal storage of several workers has none; one mechanism serves both storages.
+     - ``lofvf size --optimizer optuna`` (``lofvf/sizing/study.py``) counts finished trials under a lock beside the storage before every new trial, so a resumed study ends at exactly the cap; every start marks the RUNNING trials of dead processes on its host as failed and enqueues their sizes again; the sampler is seeded from the seed, the worker's index and the finished count; and the run record says that a resumed run is not bit-identical. Optuna's heartbeat is not used, because the journal storage of several workers has none; one mechanism serves both storages.
      - tests/test_study.py (test_one_worker_killed_mid_trial_resumes_to_the_cap, on SQLite), tests/test_size.py (test_short_study_of_two_workers_records_both).
    * - S5
      - Optuna's journal storage has no heartbeat, so a worker killed mid-trial leaves its trial RUNNING for good, and two workers started together see zero finished trials, seed their samplers alike and propose the same start-up trials.
@@ -85,7 +85,7 @@ Findings against the architecture, each with the case that fails, its severity, 
    * - C3
      - Three schematic faults of a random draw meet every binding row: M14 with its gate on vss, M14 at 0.42 um and M5C at twice its length. M14 off puts vbn at the supply and M5C in its linear region, so the cascode of the replica sink that the gain budget counts on is gone, and it costs only 1.5 to 1.9 % of gain.
      - high
-     - A saturation check at mid-input (``lofvf/saturation.py``, roles in ``design/sky130/roles.toml``) holds every signal and bias transistor to VDS at least VDSsat, and the cascodes M1C, M2C, M5C and M6 to 50 mV more, at every corner of the configuration on the schematic. CZ and MR are left out with their reasons. It fails both M14 faults. M5C at twice its length leaves every function in place, so no check catches it. The clean schematic misses at ff_hot, where M2 is 7 mV and M2C 40 mV short.
+     - A saturation check at mid-input (``lofvf/checks/saturation.py``, roles in ``design/sky130/roles.toml``) holds every signal and bias transistor to VDS at least VDSsat, and the cascodes M1C, M2C, M5C and M6 to 50 mV more, at every corner of the configuration on the schematic. CZ and MR are left out with their reasons. It fails both M14 faults. M5C at twice its length leaves every function in place, so no check catches it. The clean schematic misses at ff_hot, where M2 is 7 mV and M2C 40 mV short.
      - tests/test_saturation.py (the ff_hot cases of M2 and M2C as strict expected failures), the fault entries m14_gate_tied and m14_quarter_w in ``signoff/fvf_sky130.toml``, and doc/fvf_follower.md (Schematic faults that meet every row). m5c_double_l stands as ``fvf_sky130:faults:m5c_double_l``, and the ff_hot misses under ``lofvf:size:sky130``.
    * - C4
      - ngspice 45 falls back on a transient from zero when an operating point fails and reports the result as converged with exit status 0. An undriven output gave iq_ua = 10 beside offset_mv = -1260, and a floating inner node gave a perfect follower (input range 100 %, pass = 1).
@@ -110,7 +110,7 @@ Findings against the architecture, each with the case that fails, its severity, 
    * - S1
      - A saturation constraint on every device can never be met by MR, which carries no DC current, or by CZ, whose VDS is zero, and M2C needs far more width at ff_hot.
      - high
-     - Each transistor has a role, and the saturation check holds only signal, bias and cascode transistors. On the first cut it finds M2 (7 mV) and M2C (40 mV) short at ff_hot and nothing else at the eight locked corners, where the finding expected M2C alone. A wider M2C does not mend it on this design: its VDS is its VSG less the drop of RD, so doubling M2C lowers its VDS at ff_hot from 156 to 79 mV, while a shorter RD (20 um for 33 um) raises it. The sizer's role constraint (``lofvf.sizing.Saturation``) takes the margin of each device over the VDS that its role needs, and ``lofvf.held`` holds CZ to an overdrive of at least 0.1 V and MR to a 1/gds of 0.5 to 20 Mohm at every corner (A6, A7).
+     - Each transistor has a role, and the saturation check holds only signal, bias and cascode transistors. On the first cut it finds M2 (7 mV) and M2C (40 mV) short at ff_hot and nothing else at the eight locked corners, where the finding expected M2C alone. A wider M2C does not mend it on this design: its VDS is its VSG less the drop of RD, so doubling M2C lowers its VDS at ff_hot from 156 to 79 mV, while a shorter RD (20 um for 33 um) raises it. The sizer's role constraint (``lofvf.sizing.refine.Saturation``) takes the margin of each device over the VDS that its role needs, and ``lofvf.checks.held`` holds CZ to an overdrive of at least 0.1 V and MR to a 1/gds of 0.5 to 20 Mohm at every corner (A6, A7).
      - tests/test_saturation.py (test_first_cut_falls_short_only_at_ff_hot, on tests/cases/fvf_follower_sky130_first_cut.spice), tests/test_sizing.py (test_saturation_margins_of_a_candidate, test_role_margins_at_a_stretch_corner_are_stretch_items), tests/test_held.py.
    * - S2
      - fs at 1.6 V and 125 C had a nominal offset of -21.4 mV and 33 of 40 passing mismatch samples, and neither the sizing nor ``signoff run`` sampled it.
@@ -120,7 +120,7 @@ Findings against the architecture, each with the case that fails, its severity, 
    * - S3
      - settle and startup are rows of ``signoff/fvf_sky130.toml`` and not of the locked limits, so a sizer that reads only the locked file refuses a margin on them and never runs their transients.
      - high
-     - The sizing spec ``specs/fvf_follower.toml`` holds no row. ``lofvf/spec.py`` reads the rows from the project's configuration with its included limits, so a margin may stand on any of them, settle and startup included. The evaluator of ``lofvf size`` runs every bench of the configuration for every candidate, the settle and start-up transients included. No patched copy was found whose start-up row fails while its operating point holds: with MR off, the supply current 30 us after the ramp stood at 82.5 to 146 uA against about 60 uA, but the output followed the input within 10 mV, so the startup row passed. An own row, startup_iq, now holds that current to the iq row's 80 uA, and MR's resistance window refuses the copy as well.
+     - The sizing spec ``specs/fvf_follower.toml`` holds no row. ``lofvf/spec/sizing_spec.py`` reads the rows from the project's configuration with its included limits, so a margin may stand on any of them, settle and startup included. The evaluator of ``lofvf size`` runs every bench of the configuration for every candidate, the settle and start-up transients included. No patched copy was found whose start-up row fails while its operating point holds: with MR off, the supply current 30 us after the ramp stood at 82.5 to 146 uA against about 60 uA, but the output followed the input within 10 mV, so the startup row passed. An own row, startup_iq, now holds that current to the iq row's 80 uA, and MR's resistance window refuses the copy as well.
      - tests/test_spec.py (test_startup_margin_is_accepted, and the margin_unknown_row case refused), tests/test_size.py (test_copy_with_mr_off_is_not_written_back, on tests/faults/mr_off.patch: startup_iq and the window fail, the startup row holds).
    * - S4
      - A pair of 15 fingers is split 8 and 7 in ABBA, which moves each device's centroid, and LVS compares only the total size.
@@ -130,7 +130,7 @@ Findings against the architecture, each with the case that fails, its severity, 
    * - C8
      - The plan warns that every reset redraws the kit's mismatch unless the seed is set first. In ngspice 45 that holds only for a deck without ``.option seed``. With ``.option seed=1`` in the deck, as the sign-off writes each sample, every reset seeds the draw with 1 again: the schematic mc deck at fs_hot gave an offset of -19.71 mV, the same deck with ``setseed 15``, ``option seed=15`` or ``set rndseed=15`` before a reset (once with an ``alterparam`` as well) gave -19.71 mV again, and a fresh load with ``.option seed=15`` gave sample 15's -28.23 mV, as the sign-off's own sample 15 does.
      - medium
-     - The sizer's confirmation loads each sample afresh with its own ``.option seed``, as the sign-off does. The lone-device runs of ``lofvf/mismatch.py`` leave ``.option seed`` out and call ``setseed`` before each reset.
+     - The sizer's confirmation loads each sample afresh with its own ``.option seed``, as the sign-off does. The lone-device runs of ``lofvf/checks/samples.py`` leave ``.option seed`` out and call ``setseed`` before each reset.
      - tests/test_seed.py (a reset after a new seed repeats the loaded sample of a deck with ``.option seed``), tests/test_confirm.py (the confirmation's 40 samples at fs_hot equal the sign-off's).
    * - A1
      - The amendment judges the role checks at fs_hot as stretch items, while the plan holds signal and bias transistors saturated at every corner. The replica stack gives VSD2 + VSD2C = VSG2, which is 0.24 V at fs_hot against about 0.37 V that M2 and M2C need, so the block could be signed off with the replica in triode there.
@@ -210,12 +210,12 @@ Findings against the architecture, each with the case that fails, its severity, 
    * - B1
      - sky130's MOS models are binned in length and in width per finger, and a size exactly on a bin edge falls into the card on either side, depending on whether the netlist writes it as a number or as a ``.param`` expression. M6 at L = 0.5 um and 5 um per finger (W = 160 um, nf = 32) gave an offset of 13.29 mV at ss_cold with its sizes as numbers and 11.59 mV with any one of W, L or nf as a ``.param``. At L = 0.51 um the two forms gave 15.14 and 15.24 mV, and at L = 0.51 um with 5.16 um per finger both gave 16.467 mV. A lone device at M6's sizes at ss and -40 C, with VGS and VDS at 0.6 V, takes the card nlowvt_model.13 with its sizes as numbers and nlowvt_model.22, below both edges, with L or W as a ``.param``, and its current falls from 142.47 to 139.97 uA. At L = 0.52 um with 5 um fingers the two forms still take different cards (145.59 and 145.89 uA), and at L = 0.52 um with 5.5 um fingers they take the same card and the same current (runs/bin_edge_sky130.md).
      - high
-     - Every sky130 length and finger width is held at least 10 nm off the bin edges read from the kit's model cards: by the spec's bounds and the sizer's grid (``Variable.snapped`` in lofvf/spec.py), by the gm/ID tables, which are taken at 5.5 um fingers and at lengths off the edges (lofvf/lut.py), and by the netlist check ``make check-bins``, a step of ``.ci/run``.
+     - Every sky130 length and finger width is held at least 10 nm off the bin edges read from the kit's model cards: by the spec's bounds and the sizer's grid (``Variable.snapped`` in lofvf/spec/sizing_spec.py), by the gm/ID tables, which are taken at 5.5 um fingers and at lengths off the edges (lofvf/tables/lut.py), and by the netlist check ``make check-bins``, a step of ``.ci/run``.
      - tests/test_bins.py, tests/test_spec.py (test_snapped_value_keeps_off_the_edges, the pair_length_edge and mr_finger_width_edge cases), tests/test_lut.py (test_length_on_a_bin_edge).
    * - T3
      - A class-AB slew estimate is optimistic where the row is tightest: with the square law and the fall of x that M3 needs, the peak M9 current gave about 12.5 V/us at fs_hot where the schematic gave 8.2 and the extraction 6.4 V/us, so a start that trims I9 or C1 to a predicted 5 V/us lands near 2.6 V/us.
      - high
-     - The hand start sizes I9 from the class-A floor I9 = I1 + I2 + I15 + CL SR, at the larger of the row with its margin and the row over 0.78 (extraction took about 22 % of sr_rise on the committed layout), wherever the iq row leaves the current for it; where it does not, I9 is capped at the budget and the class-AB peak decides: x falls by M3's overdrive within M6's headroom, C1 / (C1 + cgg9) of that fall raises VSG9, and the load is refused when even M6's whole headroom on M9's gate leaves (I9,peak - I1 - I2 - I15) / CL under the row, with the equation and its numbers in the message. The peak estimate is the row's hand figure. On the hand start it gave 10.93 V/us against 11.24 V/us simulated at tt_low and 8.90 V/us at fs_hot (``python -m lofvf.hand``, the hand start of the sizing in runs/size_sky130.md).
+     - The hand start sizes I9 from the class-A floor I9 = I1 + I2 + I15 + CL SR, at the larger of the row with its margin and the row over 0.78 (extraction took about 22 % of sr_rise on the committed layout), wherever the iq row leaves the current for it; where it does not, I9 is capped at the budget and the class-AB peak decides: x falls by M3's overdrive within M6's headroom, C1 / (C1 + cgg9) of that fall raises VSG9, and the load is refused when even M6's whole headroom on M9's gate leaves (I9,peak - I1 - I2 - I15) / CL under the row, with the equation and its numbers in the message. The peak estimate is the row's hand figure. On the hand start it gave 10.93 V/us against 11.24 V/us simulated at tt_low and 8.90 V/us at fs_hot (``python -m lofvf.sizing.hand``, the hand start of the sizing in runs/size_sky130.md).
      - tests/test_hand.py (test_rising_edge_lands_within_a_quarter_of_the_transient at tt_low and fs_hot, test_class_a_floor_lies_under_the_transient, test_slew_past_the_class_a_budget_is_capped_and_met_by_the_class_ab_peak, test_slew_past_the_class_ab_peak_is_refused_with_its_equation).
    * - T4
      - The settle figure is a few microvolts, under ngspice's vntol, so a relative bound alone cannot hold the evaluator's figure to the sign-off's there (0.004 mV at ff_cold, for example).

@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from lofvf import kits
+from lofvf.kit import kits
 
 PENDING = ("bench", "views")
 
@@ -39,18 +39,22 @@ def run_size(args, short):
     if args.spec is None:
         return fail("size", "a sizing spec is needed, such as specs/fvf_follower.toml")
 
-    from lofvf import config, confirm, evaluator, hand, held, mismatch, ngspice, saturation, size, spec, study
-    from lofvf import sizes as sizes_file
+    from lofvf.checks import confirm, held, mismatch, saturation
+    from lofvf.kit import config, ngspice
+    from lofvf.simulate import evaluator
+    from lofvf.sizing import hand, record, refine, run, study
+    from lofvf.spec import sizes as sizes_file
+    from lofvf.spec import sizing_spec
 
     try:
-        loaded = spec.load(args.spec, args.kit)
+        loaded = sizing_spec.load(args.spec, args.kit)
         if args.vdd is None or args.vdd_low is None:
-            raise spec.SpecError("--vdd and --vdd-low go together")
-        spec.check_supplies(loaded, args.vdd, args.vdd_low)
+            raise sizing_spec.SpecError("--vdd and --vdd-low go together")
+        sizing_spec.check_supplies(loaded, args.vdd, args.vdd_low)
         if args.evaluations < 1 or args.jobs < 1 or args.workers < 1:
-            raise spec.SpecError("--evaluations, --jobs and --workers must be at least 1")
+            raise sizing_spec.SpecError("--evaluations, --jobs and --workers must be at least 1")
         if args.optimizer == "scipy" and (args.workers != 1 or args.storage):
-            raise spec.SpecError("--workers and --storage belong to --optimizer optuna")
+            raise sizing_spec.SpecError("--workers and --storage belong to --optimizer optuna")
         if args.objective is not None:
             loaded.objective = args.objective
         loaded.stretch = args.stretch
@@ -63,12 +67,9 @@ def run_size(args, short):
         kind += "" if loaded.stretch == "rank" else "_stretchprinted"
         kind += "" if not args.start else "_started"
         run_name = f"size_{short}{kind}_seed{args.seed}_{args.evaluations}"
-        settings = size.Settings(args.seed, args.evaluations, args.jobs, Path(args.folder), run_name, args.optimizer,
-                                 args.workers, Path(args.storage) if args.storage else None, Path(configuration_path),
-                                 loaded.objective, loaded.stretch, Path(args.start) if args.start else None)
-
-        def start(spec_loaded, configuration_loaded):
-            return hand.start(spec_loaded, tables, configuration_loaded, folder=Path(args.folder) / "hand")
+        settings = run.Settings(args.seed, args.evaluations, args.jobs, Path(args.folder), run_name, args.optimizer,
+                                args.workers, Path(args.storage) if args.storage else None, Path(configuration_path),
+                                loaded.objective, loaded.stretch, Path(args.start) if args.start else None)
 
         if args.start:
             # the start's sizes are read before anything runs, so a bad file costs nothing
@@ -77,31 +78,34 @@ def run_size(args, short):
 
             def start(spec_loaded, configuration_loaded):
                 return first, hand.Hand([], [f"started from the sizes of {args.start} (run {started_run})"], {})
+        else:
+            def start(spec_loaded, configuration_loaded):
+                return hand.start(spec_loaded, tables, configuration_loaded, folder=Path(args.folder) / "hand")
 
-        run = size.size(loaded, configuration, netlist, settings, start)
-    except (spec.SpecError, config.ConfigError, hand.HandError, size.StageError, evaluator.EvaluatorError,
+        outcome = run.size(loaded, configuration, netlist, settings, start)
+    except (sizing_spec.SpecError, config.ConfigError, hand.HandError, run.StageError, evaluator.EvaluatorError,
             saturation.SaturationError, held.HeldError, mismatch.MismatchError, confirm.ConfirmError, ngspice.NgspiceError,
-            study.StudyError, size.sizing.SizingError, sizes_file.SizesError, OSError) as error:
+            study.StudyError, refine.SizingError, sizes_file.SizesError, OSError) as error:
         return fail("size", " ".join(str(error).split()))
 
     command = "lofvf size " + " ".join(sys.argv[2:]) if len(sys.argv) > 2 else "lofvf size"
-    own = run.defaults
-    best = {**own, **size.sizing.parameters(loaded.sizes(run.best.values))}
-    record = Path(args.record or f"runs/size_{short}.md")
-    size.record(record, run, command, own, best, os.cpu_count(), short)
-    print(f"lofvf size: run record in {record}", file=sys.stderr)
-    if not run.met:
+    own = outcome.defaults
+    best = {**own, **refine.parameters(loaded.sizes(outcome.best.values))}
+    path = Path(args.record or f"runs/size_{short}.md")
+    record.record(path, outcome, command, own, best, os.cpu_count(), short)
+    print(f"lofvf size: run record in {path}", file=sys.stderr)
+    if not outcome.met:
         print("lofvf size: the finalist does not meet every row with its margin, so nothing is written back",
               file=sys.stderr)
         return 1
     target = Path(args.sizes or Path("design") / short / "sizes.toml")
-    size.write_back(run, loaded, target)
+    run.write_back(outcome, loaded, target)
     print(f"lofvf size: sizes written to {target}")
     return 0
 
 
 def run_lut(args, short):
-    from lofvf import lut
+    from lofvf.tables import lut
 
     try:
         if not args.dev:

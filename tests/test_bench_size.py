@@ -2,8 +2,10 @@ import math
 
 import pytest
 
-from lofvf import bench_size, margins, sizing
-from lofvf.bench_size import BenchError
+from lofvf.sizing import refine as sizing
+from lofvf.spec import margins
+from lofvf.timing import bench_size
+from lofvf.timing.bench_size import BenchError
 
 
 def outcome(margin):
@@ -58,7 +60,7 @@ def test_record_gives_the_ratios(tmp_path):
               "by corners": [(1, 3.5), (2, 6.0)], "by jobs": [(1, 11.0), (2, 6.0)],
               "scipy": (54, 80, 0.038), "optuna": (None, 100, -0.2), "scipy seconds": 800.0, "optuna seconds": 1000.0}
     path = tmp_path / "bench.md"
-    bench_size.record(path, "python -m lofvf.bench_size case", result, 80, 100, 0.0)
+    bench_size.record(path, "python -m lofvf.timing.bench_size case", result, 80, 100, 0.0)
     text = path.read_text()
     # 18 s fresh over 6 s loaded, 5 s over 2 s on the mismatch bench, and 6 s loaded over 8 s of solves on 2 at once
     assert ("costs 3.00 times the loaded evaluator on the benches and 2.50 times it on the mismatch bench; "

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from lofvf import bins
+from lofvf.kit import bins
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "bins"

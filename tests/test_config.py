@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from lofvf import config, ngspice
-from lofvf.config import ConfigError
+from lofvf.kit import config, ngspice
+from lofvf.kit.config import ConfigError
 
 CASES = Path(__file__).parent / "cases" / "config"
 

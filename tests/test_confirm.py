@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from lofvf import config, confirm
-from lofvf.confirm import ConfirmError
+from lofvf.checks import confirm
+from lofvf.checks.confirm import ConfirmError
+from lofvf.kit import config
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "confirm"

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from lofvf import equations
+from lofvf.tables import equations
 
 
 # square law

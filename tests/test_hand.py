@@ -7,8 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lofvf import config, equations, hand, lut, spec
-from lofvf.hand import HandError
+from lofvf.kit import config, models
+from lofvf.sizing import hand
+from lofvf.sizing.hand import HandError
+from lofvf.spec import sizing_spec as spec
+from lofvf.tables import equations, lut
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "fvf_follower.toml"
@@ -115,7 +118,9 @@ def test_slew_past_the_class_ab_peak_is_refused_with_its_equation(loaded, config
 
 @pytest.fixture(scope="module")
 def simulated(loaded, configuration, started, tmp_path_factory):
-    from lofvf import evaluator, saturation, sizing
+    from lofvf.checks import saturation
+    from lofvf.simulate import evaluator
+    from lofvf.sizing import refine as sizing
 
     folder = tmp_path_factory.mktemp("simulated")
     netlist = ROOT / "build" / "netlist" / "sky130" / "fvf_follower.spice"
@@ -123,7 +128,7 @@ def simulated(loaded, configuration, started, tmp_path_factory):
     with evaluator.Evaluator("sky130", configuration, netlist, folder / "evaluator", jobs=2, root=ROOT) as runner:
         result = runner.evaluate(parameters, ["tt_low", "fs_hot", "ff_hot"], ["slew"])
     assert not result.failed, result.failures
-    path = hand.sized_netlist(netlist, parameters, folder / "fvf_follower.spice")
+    path = sizing.substituted(runner.netlist, {**runner.defaults, **parameters}, folder / "fvf_follower.spice")
     roles = saturation.read_roles(ROOT / "design" / "sky130" / "roles.toml")
     checked = {name: {item.device: item for item in saturation.measure(
         "sky130", config.corner(configuration, name), path, roles, folder / name, config.spice_options(configuration))}
@@ -182,7 +187,7 @@ def test_gmb1_agrees_with_equation_1(started):
 
 def test_a_larger_pelgrom_coefficient_widens_the_pair_to_its_budget(loaded, configuration, started, tmp_path):
     model = started[1].devices["M1"].model
-    coefficient = 1.5 * hand.PELGROM["sky130"][model]
+    coefficient = 1.5 * models.threshold_constants("sky130")[lut.model_name("sky130", model)]
     _, larger = hand.start(loaded, hand.tables(loaded, ROOT), configuration, pelgrom={model: coefficient}, folder=tmp_path)
     before, after = started[1].devices["M1"], larger.devices["M1"]
     assert after.fingers > before.fingers

@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from lofvf import config, held, ngspice
-from lofvf.held import Held, HeldError, Limit
+from lofvf.checks import held
+from lofvf.checks.held import Held, HeldError, Limit
+from lofvf.kit import config, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "held"

@@ -1,6 +1,6 @@
 import pytest
 
-from lofvf import kits
+from lofvf.kit import kits
 
 
 def test_table_holds_the_two_kits():

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from lofvf import equations, lut, ngspice
+from lofvf.kit import ngspice
+from lofvf.tables import equations, lut
 
 # N-channel FVF of Figure 1 of "Flipped Voltage Follower Design Technique for Maximised
 # Linear Operation": M1 takes VG on its gate and drives the output from its source, IX feeds

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lofvf import lut, ngspice
+from lofvf.kit import ngspice
+from lofvf.tables import lut
 from command import lofvf
 
 

@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from lofvf import config, margins
-from lofvf.margins import MarginError, Row
+from lofvf.kit import config
+from lofvf.spec import margins
+from lofvf.spec.margins import MarginError, Row
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGURATION = config.load(ROOT / "signoff" / "fvf_sky130.toml", root=ROOT)

@@ -6,9 +6,11 @@ from pathlib import Path
 import command
 import pytest
 
-from lofvf import config, mismatch
-from lofvf.evaluator import CandidateError
-from lofvf.mismatch import Contribution, Estimate, Estimator, MismatchError, Row
+from lofvf.checks import mismatch
+from lofvf.checks import samples as mc_samples
+from lofvf.checks.mismatch import Contribution, Estimate, Estimator, MismatchError, Row
+from lofvf.kit import config, models
+from lofvf.simulate.evaluator import CandidateError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "mismatch"
@@ -38,7 +40,7 @@ def estimate(sigma, systematic=0.0, gain=0.96, rout=160.0):
 
 @pytest.fixture(scope="module")
 def kit():
-    return mismatch.read_kit("sky130", [PFET, NFET, SHORT_NFET], [RESISTOR])
+    return models.read_kit("sky130", [PFET, NFET, SHORT_NFET], [RESISTOR])
 
 
 @pytest.mark.parametrize("model, constant", [(PFET, 10.89e-3), (NFET, 5.456e-3), (SHORT_NFET, 3.356e-3)])
@@ -69,7 +71,7 @@ def test_resistor_body_and_head(kit):
 
 
 def stand_in(name):
-    return (CASES / name).read_text(), mismatch.matching_constants((CASES / "global.spice").read_text())
+    return (CASES / name).read_text(), models.matching_constants((CASES / "global.spice").read_text())
 
 
 @pytest.mark.parametrize(
@@ -83,12 +85,12 @@ def stand_in(name):
 def test_kit_model_that_cannot_be_read_is_refused(case, model, says):
     text, matching = stand_in(case)
     with pytest.raises(MismatchError, match=says):
-        mismatch.read_transistor(model, text, matching)
+        models.read_transistor(model, text, matching)
 
 
 def test_garbled_expression_is_refused():
     text, matching = stand_in("garbled_expression.spice")
-    (term,) = mismatch.read_transistor(SHORT_NFET, text, matching)
+    (term,) = models.read_transistor(SHORT_NFET, text, matching)
     with pytest.raises(MismatchError, match="cannot evaluate"):
         term.sigma({"w": 10, "l": 0.5})
 
@@ -96,12 +98,12 @@ def test_garbled_expression_is_refused():
 def test_missing_kit_files_are_refused(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(MismatchError, match="is not there"):
-        mismatch.read_kit("sky130", [PFET], [])
+        models.read_kit("sky130", [PFET], [])
 
 
 def test_other_kit_is_refused():
     with pytest.raises(MismatchError, match="sg13g2"):
-        mismatch.read_kit("sg13g2", [], [])
+        models.read_kit("sg13g2", [], [])
 
 
 @pytest.mark.parametrize(
@@ -214,7 +216,7 @@ def test_corner_without_a_pass_threshold_is_refused():
 
 def test_recorded_run_without_its_sigma_is_refused():
     with pytest.raises(MismatchError, match="offset_sigma_mv"):
-        mismatch.read_sampled(CASES / "sigma_missing.txt")
+        mc_samples.read_sampled(CASES / "sigma_missing.txt")
 
 
 # against the mc bench of the sign-off
@@ -238,13 +240,13 @@ def estimated(estimator):
 
 
 def test_recorded_netlist_is_the_one_estimated():
-    digest, _ = mismatch.read_sampled(RECORD)
+    digest, _ = mc_samples.read_sampled(RECORD)
     assert netlist_hash(NETLIST) == digest, f"{NETLIST} is not the netlist of {RECORD.name}; record it again"
-    assert mismatch.netlist_hash(NETLIST) == digest
+    assert mc_samples.netlist_hash(NETLIST) == digest
 
 
 def test_estimate_agrees_with_300_samples_of_the_mc_bench(estimator):
-    digest, figures = mismatch.read_sampled(RECORD)
+    digest, figures = mc_samples.read_sampled(RECORD)
     assert netlist_hash(NETLIST) == digest, f"{NETLIST} is not the netlist of {RECORD.name}; record it again"
     assert figures["samples"] == 300
     predicted = estimated(estimator)
@@ -314,8 +316,8 @@ def test_missing_netlist_is_refused(tmp_path):
 )
 def test_lone_device_spreads_as_read(kit, tmp_path, model, width, length, fingers, current):
     corner = config.corner(LOADED, CORNER)
-    sampled = mismatch.sampled_threshold("sky130", corner, config.spice_options(LOADED), model, width, length,
-                                         fingers, current, 200, tmp_path)
+    sampled = mc_samples.sampled_threshold("sky130", corner, config.spice_options(LOADED), model, width, length,
+                                            fingers, current, 200, tmp_path)
     (term,) = kit[model]
     # 200 samples give the sigma to about 5 %
     assert sampled.threshold == pytest.approx(term.sigma({"w": width, "l": length}), rel=0.15)
@@ -323,11 +325,11 @@ def test_lone_device_spreads_as_read(kit, tmp_path, model, width, length, finger
 
 
 def test_lone_device_without_the_hsa_mode_is_refused(monkeypatch, tmp_path):
-    monkeypatch.setattr(mismatch.ngspice, "spiceinit", lambda short: "set num_threads=1\n")
+    monkeypatch.setattr(mc_samples.ngspice, "spiceinit", lambda short: "set num_threads=1\n")
     corner = config.corner(LOADED, CORNER)
     with pytest.raises(MismatchError, match="ngbehavior=hsa"):
-        mismatch.sampled_threshold("sky130", corner, config.spice_options(LOADED), PFET, 80.0, 2.0, 16, 10e-6, 3,
-                                   tmp_path)
+        mc_samples.sampled_threshold("sky130", corner, config.spice_options(LOADED), PFET, 80.0, 2.0, 16, 10e-6, 3,
+                                      tmp_path)
 
 
 def signoff_run(folder, seeds, figures="gain = 0.96\nrout_ohm = 160\noffset_mv = 6.5\npass = 1\n"):
@@ -340,7 +342,7 @@ def signoff_run(folder, seeds, figures="gain = 0.96\nrout_ohm = 160\noffset_mv =
 
 
 def test_signoff_samples_are_read_by_seed(tmp_path):
-    samples = mismatch.signoff_samples(signoff_run(tmp_path, [1, 2, 3]), "tt_low")
+    samples = mc_samples.signoff_samples(signoff_run(tmp_path, [1, 2, 3]), "tt_low")
     assert sorted(samples) == [1, 2, 3]
     assert samples[2] == {"gain": 0.96, "rout_ohm": 160.0, "offset_mv": 6.5, "pass": 1.0}
 
@@ -355,4 +357,4 @@ def test_signoff_samples_are_read_by_seed(tmp_path):
 )
 def test_signoff_run_that_cannot_be_read_is_refused(tmp_path, seeds, figures, says):
     with pytest.raises(MismatchError, match=says):
-        mismatch.signoff_samples(signoff_run(tmp_path, seeds, figures), "tt_low")
+        mc_samples.signoff_samples(signoff_run(tmp_path, seeds, figures), "tt_low")

@@ -5,7 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 import pytest
 
-from lofvf import equations, lut, ngspice
+from lofvf.kit import ngspice
+from lofvf.tables import equations, lut
 
 
 @dataclass(frozen=True)

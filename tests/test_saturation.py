@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from lofvf import config, ngspice, saturation
-from lofvf.saturation import Margin, SaturationError
+from lofvf.checks import saturation
+from lofvf.checks.saturation import Margin, SaturationError
+from lofvf.kit import config, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "saturation"
@@ -162,25 +163,16 @@ def test_vdsat_stays_under_the_overdrive(tmp_path):
 
 # the follower at every corner
 
-# the replica closes on vcp a level shift below g, which holds M2 and M2C saturated at fs_hot as well;
-# a case that falls short goes here with its figures
-MISSES = {}
-
-
 def held_devices():
     if not NETLIST.is_file():
         return ["netlist-missing"]
     return [name for name, _ in saturation.checked(saturation.transistors(NETLIST), saturation.read_roles(ROLES))]
 
 
-def saturation_case(corner, device):
-    reason = MISSES.get((corner.name, device))
-    marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
-    return pytest.param(corner, device, marks=marks, id=f"{corner.name}-{device}")
-
-
+# the replica closes on vcp a level shift below g, which holds M2 and M2C saturated at fs_hot as well
 @pytest.mark.parametrize(
-    "corner, device", [saturation_case(corner, device) for corner in CORNERS for device in held_devices()]
+    "corner, device",
+    [pytest.param(corner, device, id=f"{corner.name}-{device}") for corner in CORNERS for device in held_devices()]
 )
 def test_saturated_at_mid_input(corner, device, factory):
     margins = margins_at(corner, factory)

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from lofvf import sizes
-from lofvf.spec import load as load_spec
+from lofvf.spec import sizes
+from lofvf.spec.sizing_spec import load as load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sky130"

@@ -1,7 +1,8 @@
 import re
 from pathlib import Path
 
-from lofvf import config, evaluator, ngspice
+from lofvf.kit import config, ngspice
+from lofvf.simulate import evaluator, libngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "sky130" / "fvf_follower.spice"
@@ -31,6 +32,6 @@ def test_reset_keeps_the_loaded_sample(tmp_path):
     first, _ = offset(tmp_path / "seed1", 1)
     fifteenth, _ = offset(tmp_path / "seed15", 15)
     reseeded, log = offset(tmp_path / "reseeded", 1, ["setseed 15", "reset"])
-    assert evaluator.RESET in log
+    assert libngspice.RESET in log
     assert abs(first - fifteenth) > 1.0
     assert reseeded == first

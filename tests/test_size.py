@@ -6,9 +6,14 @@ from pathlib import Path
 import pytest
 
 from command import lofvf
-from lofvf import config, held, margins, mismatch, size, sizing
-from lofvf.confirm import Confirmed
-from lofvf.evaluator import Evaluator
+from lofvf.checks import held, mismatch
+from lofvf.checks.confirm import Confirmed
+from lofvf.kit import config
+from lofvf.simulate.evaluator import Evaluator
+from lofvf.sizing import record as run_record
+from lofvf.sizing import refine as sizing
+from lofvf.sizing import run as size
+from lofvf.spec import margins
 
 ROOT = Path(__file__).resolve().parents[1]
 # the committed sizes with M9 at two fingers, which no short run brings back to every row
@@ -151,7 +156,7 @@ def test_unknown_stretch_weight_is_refused(tmp_path, weight):
 
 
 def test_unknown_stretch_weight_in_the_spec_is_refused(tmp_path):
-    from lofvf import spec as spec_module
+    from lofvf.spec import sizing_spec as spec_module
 
     loaded = spec_module.load("specs/fvf_follower.toml", "sky130", ROOT)
     loaded.stretch = "nokind"
@@ -213,14 +218,14 @@ def test_input_range_line_names_the_least_corner(order):
     figures = {corner: {"dc": {"input_range_pct": value}} for corner, value in (pairs if order == "smaller_first" else pairs[::-1])}
     best = sizing.Outcome({}, None, 60.0, 0.5, figures=figures)
     run = size.Run(size.Settings(7, 1, 1, Path("run"), "case"), {}, {}, best, [], best, 1, {})
-    assert size.input_range_line(run) == ("The input range of the finalist, a stretch row that the sizing does not "
+    assert run_record.input_range_line(run) == ("The input range of the finalist, a stretch row that the sizing does not "
                                           "judge, is 25.6 % of the supply at its least (fs) and 37.7 % at its most.")
 
 
 def test_input_range_line_says_when_it_was_not_kept():
     best = sizing.Outcome({}, None, 60.0, 0.5)
     run = size.Run(size.Settings(7, 1, 1, Path("run"), "case"), {}, {}, best, [], best, 1, {})
-    assert "was not kept" in size.input_range_line(run)
+    assert "was not kept" in run_record.input_range_line(run)
 
 
 # the record's hand figures against the simulated ones at the design corner
@@ -233,16 +238,16 @@ def test_input_range_line_says_when_it_was_not_kept():
     (5.99, -8.0, "+175%, outside 25%: the edge is large-signal"),
 ])
 def test_hand_figure_is_held_to_a_quarter_of_the_simulated_one(hand, simulated, says):
-    from lofvf.hand import Prediction
+    from lofvf.sizing.designer import Prediction
 
     item = Prediction("sr_fall", hand, "V/us", "working", "the edge is large-signal")
-    assert size.against(item, [simulated]) == says
+    assert run_record.against(item, [simulated]) == says
 
 
 def test_hand_figure_past_the_bound_without_a_reason_says_so():
-    from lofvf.hand import Prediction
+    from lofvf.sizing.designer import Prediction
 
     item = Prediction("gain", 0.5, "V/V", "working")
-    assert size.against(item, [0.97]).endswith("no reason is given")
-    assert size.against(item, []) == "not simulated at tt_low"
-    assert "the simulated figure is 0" in size.against(item, [0.0])
+    assert run_record.against(item, [0.97]).endswith("no reason is given")
+    assert run_record.against(item, []) == "not simulated at tt_low"
+    assert "the simulated figure is 0" in run_record.against(item, [0.0])

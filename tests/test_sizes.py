@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from lofvf import sizes
-from lofvf.sizes import SizesError
+from lofvf.spec import sizes
+from lofvf.spec.sizes import SizesError
 
 CASES = Path(__file__).parent / "cases" / "sizes"
 KINDS = {"M1": "transistor", "RD": "resistor", "C1": "capacitor"}

@@ -3,9 +3,13 @@ from pathlib import Path
 
 import pytest
 
-from lofvf import config, evaluator, held, margins, saturation, sizing
-from lofvf.margins import Row
-from lofvf.spec import Variable
+from lofvf.checks import held, saturation
+from lofvf.kit import config
+from lofvf.simulate import evaluator
+from lofvf.sizing import refine as sizing
+from lofvf.spec import margins
+from lofvf.spec.margins import Row
+from lofvf.spec.sizing_spec import Variable
 
 
 class Spec:

@@ -5,9 +5,11 @@ from pathlib import Path
 import pytest
 
 from command import lofvf
-from lofvf import lut, spec
 from lofvf.layout import sky130
-from lofvf.spec import SpecError
+from lofvf.spec import cross_checks
+from lofvf.spec import sizing_spec as spec
+from lofvf.spec.sizing_spec import SpecError
+from lofvf.tables import lut
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "fvf_follower.toml"
@@ -233,7 +235,7 @@ def test_length_of_another_group_is_refused_where_it_cannot_be_taken(target, mat
 
 
 def start_sizes():
-    from lofvf import sizes as sizes_file
+    from lofvf.spec import sizes as sizes_file
 
     loaded = spec.load(SPEC, "sky130", ROOT)
     _, chosen = sizes_file.read(ROOT / "runs" / "start_offedge_sky130.toml", loaded.kinds(), any_writer=True)
@@ -344,7 +346,7 @@ def test_missing_configuration_is_refused(tmp_path):
 def test_sg13g2_bounds_fit_the_kit():
     data = spec.parse(SPEC)
     groups = spec.resolve("case.toml", data, "sg13g2")
-    spec.check_ranges("case.toml", groups, "sg13g2", ROOT)
+    cross_checks.check_ranges("case.toml", groups, "sg13g2", ROOT)
     assert {model for group in groups for model in group.models.values()} == {
         "sg13_lv_pmos", "sg13_lv_nmos", "rhigh", "cap_cmim"}
 
@@ -352,7 +354,7 @@ def test_sg13g2_bounds_fit_the_kit():
 def test_sg13g2_is_refused_without_a_layout():
     groups = spec.resolve("case.toml", spec.parse(SPEC), "sg13g2")
     with pytest.raises(SpecError, match="ihp-sg13g2 layout is not drawn yet"):
-        spec.check_layout("case.toml", groups, "sg13g2")
+        cross_checks.check_layout("case.toml", groups, "sg13g2")
 
 
 # the command

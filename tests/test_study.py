@@ -8,8 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from lofvf import margins, sizing, study
-from lofvf.study import StudyError
+from lofvf.sizing import refine as sizing
+from lofvf.sizing import study
+from lofvf.sizing.study import StudyError
+from lofvf.spec import margins
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "study"
@@ -202,7 +204,7 @@ def test_study_with_other_settings_is_not_resumed(tmp_path, change):
 
 
 def test_study_with_printed_stretch_items_is_not_resumed_with_ranked_ones(tmp_path):
-    from lofvf.spec import Spec
+    from lofvf.spec.sizing_spec import Spec
 
     ranked = Spec("spec.toml", "sky130", "iq", {}, [], {}, [])
     printed = Spec("spec.toml", "sky130", "iq", {}, [], {}, [], stretch="print")

@@ -154,7 +154,7 @@ def kinds():
 def sized(path):
     """The device table with the sizes of a file that lofvf size wrote."""
     sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-    from lofvf import sizes
+    from lofvf.spec import sizes
 
     _, chosen = sizes.read(path, kinds())
     rows = []

@@ -4,7 +4,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lofvf import config, evaluator, ngspice
+from lofvf.kit import config, ngspice
+from lofvf.simulate import evaluator
 
 BENCH = "mc"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
@@ -38,13 +39,10 @@ class Confirmed:
 def sample_deck(short, corner, options, netlist, bench, seed):
     """The mc bench with the kit's mismatch on, seeded as the sign-off seeds its sample of that number."""
     circuit, control = evaluator.split(BENCH, bench)
-    header = ngspice.corner_header(short, corner)
-    if ".param MC_MM_SWITCH=0" not in header:
-        raise ConfirmError(f"the corner header of {short} has no mismatch switch to turn on")
 
     # each sample is a fresh load, because a reset re-seeds from the deck's own seed option
-    lines = [f"* mc sample {seed} at {corner.name}, assembled by lofvf.confirm"]
-    lines += header.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1").splitlines()
+    lines = [f"* mc sample {seed} at {corner.name}, assembled by lofvf.checks.confirm"]
+    lines += ngspice.corner_header(short, corner, mismatch=True).splitlines()
     lines.append(f".option seed={seed}")
     if options:
         lines.append(options)

@@ -4,9 +4,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lofvf import bins, config, kits, lut
-from lofvf.layout import LayoutError, drawer
-from lofvf.layout import netlist as spice
+from lofvf.kit import bins, config, kits
 from lofvf.layout import sky130 as sky130_layout
 
 CELL = "fvf_follower"
@@ -83,6 +81,16 @@ class Variable:
         return moved
 
 
+def snapped(variables, raw):
+    """The nearest value of every variable to a raw one, each by Variable.snapped."""
+    values = {}
+    for variable in variables:
+        if variable.name not in raw:
+            raise SpecError(f"no value is given for {variable.name}")
+        values[variable.name] = variable.snapped(raw[variable.name])
+    return values
+
+
 @dataclass
 class Group:
     name: str
@@ -104,6 +112,10 @@ class Group:
     @property
     def kind(self):
         return self.role if self.role in ("resistor", "capacitor") else "transistor"
+
+    def multiple(self, device):
+        """A device's finger count over the group's fingers per unit: its units times its ratio."""
+        return self.units[device] * self.ratio.get(device, 1)
 
 
 @dataclass
@@ -188,7 +200,7 @@ class Spec:
             for device in group.devices:
                 scope = group.name if group.shared else f"{group.name}.{device}"
                 if group.kind == "transistor":
-                    fingers = int(values[f"{scope}.fingers"]) * group.units[device] * group.ratio.get(device, 1)
+                    fingers = int(values[f"{scope}.fingers"]) * group.multiple(device)
                     length = values[f"{group.length_of or scope}.length"]
                     sizes[device] = {"W": fingers * group.finger_width, "L": length, "nf": fingers}
                 elif group.kind == "resistor":
@@ -214,7 +226,7 @@ class Spec:
                 size = sizes[device]
                 scope = group.name if group.shared else f"{group.name}.{device}"
                 if group.kind == "transistor":
-                    per = group.units[device] * group.ratio.get(device, 1)
+                    per = group.multiple(device)
                     if size["nf"] % per:
                         raise SpecError(f"{device} has {size['nf']} fingers, no whole number of its {per} per unit")
                     if abs(size["W"] - size["nf"] * group.finger_width) > GRID_TOLERANCE:
@@ -428,141 +440,6 @@ def passive(short, group, device):
     return PASSIVES[short][group.models[device]]
 
 
-def check_ranges(path, groups, short, root):
-    transistors = lut.DEVICES[short]
-    passives = PASSIVES[short]
-    for group in groups:
-        where = f"group {group.name} on {short}"
-        known = transistors if group.kind == "transistor" else [name for name, item in passives.items() if item.kind == group.kind]
-        for model in group.models.values():
-            if model not in known:
-                fail(path, f"{where} names model {model}, which is no {group.kind} of {short} ({', '.join(known)})")
-
-        if group.kind == "transistor":
-            check_transistors(path, where, group, short, root)
-        else:
-            model = next(iter(group.models.values()))
-            item = passives[model]
-            low, high = group.length if group.kind == "resistor" else group.side
-            name = "length" if group.kind == "resistor" else "side"
-            if len(set(group.models.values())) > 1:
-                fail(path, f"{where} mixes models, which cannot share one {name}")
-            if low < item.low - GRID_TOLERANCE:
-                fail(path, f"{where} has a least {name} of {low:g} um, under the {item.low:g} um of {model}")
-            if high > item.high + GRID_TOLERANCE:
-                fail(path, f"{where} has a most {name} of {high:g} um, over the {item.high:g} um of {model}")
-            for value in (low, high):
-                if not on_grid(value, item.step):
-                    fail(path, f"{where} has a {name} bound of {value:g} um, off the {item.step:g} um step of {model}")
-
-
-def check_transistors(path, where, group, short, root):
-    transistors = lut.DEVICES[short]
-    low, high = group.length
-
-    # the strictest model of the group decides, whatever the order of its devices
-    shortest = max(group.devices, key=lambda device: (transistors[group.models[device]].min_length, device))
-    longest = min(group.devices, key=lambda device: (transistors[group.models[device]].max_length, device))
-    narrowest = max(group.devices, key=lambda device: (transistors[group.models[device]].min_width, device))
-    least = transistors[group.models[shortest]].min_length
-    most = transistors[group.models[longest]].max_length
-    if low < least - GRID_TOLERANCE:
-        fail(path, f"{where} has a least length of {low:g} um, under the {least:g} um of {group.models[shortest]} ({shortest})")
-    if high > most + GRID_TOLERANCE:
-        fail(path, f"{where} has a most length of {high:g} um, over the {most:g} um of {group.models[longest]} ({longest})")
-    for value in (low, high):
-        if not on_grid(value, LENGTH_STEP):
-            fail(path, f"{where} has a length bound of {value:g} um, off the {LENGTH_STEP:g} um step")
-    narrow = transistors[group.models[narrowest]].min_width
-    if group.finger_width < narrow - GRID_TOLERANCE:
-        fail(path, f"{where} has {group.finger_width:g} um fingers, under the {narrow:g} um of {group.models[narrowest]} ({narrowest})")
-    if not on_grid(group.finger_width, LENGTH_STEP):
-        fail(path, f"{where} has {group.finger_width:g} um fingers, off the {LENGTH_STEP:g} um grid that fingers are drawn on")
-
-    # a size on a bin edge falls in either bin by rounding, so the bounds and fingers keep clear of every edge
-    for model in sorted(set(group.models.values())):
-        try:
-            model_bins = bins.read(short, model)
-        except (bins.BinError, OSError) as error:
-            fail(path, f"{where} cannot read the bins of {model}: {error}")
-        edge = model_bins.width_edge(group.finger_width)
-        if edge is not None:
-            fail(path, f"{where} has {group.finger_width:g} um fingers, within {1000 * bins.MARGIN:.0f} nm of the "
-                       f"{edge:g} um bin edge of {model}")
-        for value in (low, high):
-            edge = model_bins.length_edge(value)
-            if edge is not None:
-                fail(path, f"{where} has a length bound of {value:g} um, within {1000 * bins.MARGIN:.0f} nm of the "
-                           f"{edge:g} um bin edge of {model}")
-
-    # sky130 is binned in W, so a device that is sized from the tables keeps their finger width
-    if group.role not in TABLE_ROLES:
-        return
-    for model in sorted(set(group.models.values())):
-        table = Path(root) / lut.path(short, model)
-        if not table.is_file():
-            fail(path, f"{where} needs the table {lut.path(short, model)}, which is not built; run make lut")
-        try:
-            taken = float(lut.meta(table)["finger_width_um"])
-        except (lut.LutError, KeyError, TypeError, ValueError) as error:
-            fail(path, f"{where} cannot read the finger width of {lut.path(short, model)} ({error}); run make lut")
-        if abs(group.finger_width - taken) > GRID_TOLERANCE:
-            fail(path, f"{where} has {group.finger_width:g} um fingers, but the {model} table is taken at {taken:g} um")
-
-
-def check_netlist(path, groups, short, netlist):
-    if not Path(netlist).is_file():
-        fail(path, f"the schematic netlist {netlist} is not there; run make netlist KIT={lut.kit_name(short)}")
-    try:
-        _, cards = spice.read_subckt(netlist, CELL)
-    except LayoutError as error:
-        fail(path, str(error))
-    found = {card.name: card for card in cards}
-
-    for group in groups:
-        for device, model in group.models.items():
-            card = found.get(device)
-            if card is None:
-                fail(path, f"group {group.name} names {device}, which the schematic netlist {netlist} does not hold")
-            expected = lut.model_name(short, model)
-            if card.model.lower() != expected.lower():
-                fail(path, f"group {group.name} gives {device} the model {model}, the schematic has {card.model}")
-    named = {device for group in groups for device in group.devices}
-    loose = [name for name in found if name not in named]
-    if loose:
-        fail(path, f"{loose[0]} of the schematic netlist is in no group")
-
-
-def check_layout(path, groups, short):
-    try:
-        generator = drawer(short)
-    except LayoutError as error:
-        fail(path, f"the finger counts cannot be checked against the layout: {error}")
-
-    for group in groups:
-        if group.kind != "transistor":
-            continue
-        where = f"group {group.name} on {short}"
-        for device in group.devices:
-            drawn = generator.units(device)
-            stated = group.units.get(device)
-            if stated is not None and stated != drawn:
-                fail(path, f"{where} has units = {stated}, but the layout draws {device} in {drawn} units, "
-                           f"so a finger count that does not divide by {drawn} could not be placed")
-            group.units[device] = drawn
-
-            # the largest count at the least length is the hardest to draw
-            ratio = group.ratio.get(device, 1)
-            model = lut.model_name(short, group.models[device])
-            for fingers in group.fingers:
-                count = fingers * drawn * ratio
-                candidate = generator.Device(device, model, count * group.finger_width, group.length[0], count, {})
-                try:
-                    generator.check_size(candidate, f"{where}, {fingers} fingers per unit")
-                except LayoutError as error:
-                    fail(path, str(error))
-
-
 def check_rows(path, spec_data, configuration, configuration_path):
     rows = {}
     for row in configuration.get("spec", []):
@@ -600,11 +477,14 @@ def validate(data, path, kit, root=".", netlist=None, configuration=None):
         raise SpecError(str(error)) from None
     root = Path(root)
     path = Path(path)
+    # the cross-checks read this module's tables, so they are imported here
+    from lofvf.spec import cross_checks
+
     check_structure(path, data)
     groups = resolve(path, data, short)
-    check_ranges(path, groups, short, root)
-    check_netlist(path, groups, short, netlist or root / "build" / "netlist" / short / f"{CELL}.spice")
-    check_layout(path, groups, short)
+    cross_checks.check_ranges(path, groups, short, root)
+    cross_checks.check_netlist(path, groups, short, netlist or root / "build" / "netlist" / short / f"{CELL}.spice")
+    cross_checks.check_layout(path, groups, short)
 
     configuration = configuration or Path("signoff") / f"fvf_{short}.toml"
     try:
@@ -629,7 +509,7 @@ def roles_text(spec):
     saturated = [device for device, role in transistors if role in SATURATED]
     cascode = [device for device, role in transistors if role == "cascode"]
     lines = [
-        f"# generated by make roles (python -m lofvf.spec) from the groups of {spec.path.as_posix()}",
+        f"# generated by make roles (python -m lofvf.spec.sizing_spec) from the groups of {spec.path.as_posix()}",
         "# saturated and cascode devices are held to |VDS| >= |VDSsat|, cascodes with 50 mV more",
         "saturated = [" + ", ".join(f'"{device}"' for device in saturated) + "]",
         "cascode = [" + ", ".join(f'"{device}"' for device in cascode) + "]",
@@ -640,16 +520,16 @@ def roles_text(spec):
     capacitors = [(device, group) for group in spec.groups if group.role == "mos_capacitor" for device in group.devices]
     resistors = [(device, group) for group in spec.groups if group.role == "pseudo_resistor" for device in group.devices]
     if capacitors:
-        lines += ["", "# least |VGS| - |VTH| in V, read by lofvf.held", "[inversion]"]
+        lines += ["", "# least |VGS| - |VTH| in V, read by lofvf.checks.held", "[inversion]"]
         lines += [f"{device} = {group.overdrive:g}" for device, group in capacitors]
     if resistors:
-        lines += ["", "# least and most 1/gds in ohm, read by lofvf.held", "[window]"]
+        lines += ["", "# least and most 1/gds in ohm, read by lofvf.checks.held", "[window]"]
         lines += [f"{device} = [{group.resistance[0]:g}, {group.resistance[1]:g}]" for device, group in resistors]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lofvf.spec")
+    parser = argparse.ArgumentParser(prog="python -m lofvf.spec.sizing_spec")
     parser.add_argument("spec")
     parser.add_argument("--kit", default=kits.DEFAULT)
     parser.add_argument("--roles", help="write the roles of the kit's transistors to this file")

@@ -23,6 +23,14 @@ OSDI_FOLDER = "ihp-sg13g2/libs.tech/ngspice/osdi"
 # ngspice often exits 0 after a failed reset or sweep, so the log is read as well
 FAILURE = re.compile(r"error|abort|iteration limit|singular|timestep too small|not parsed", re.IGNORECASE)
 
+# a kit device of a netlist, and the sizes that each kind of kit device takes
+DEVICE = re.compile(r"^x(\S+)\s.*?\b(sky130_fd_pr__\w+)\b", re.IGNORECASE)
+KINDS = (
+    (re.compile(r"__[np]fet_"), "fet", ("W", "L", "nf")),
+    (re.compile(r"__res_"), "res", ("L",)),
+    (re.compile(r"__cap_mim_"), "cap", ("W", "L")),
+)
+
 
 # sky130 corner files as the sign-off's decks include them, relative to PDK_ROOT
 SKY130_COMBINED = "sky130A/libs.tech/combined"
@@ -63,24 +71,37 @@ def spiceinit(short):
     return "\n".join(lines) + "\n"
 
 
-def cell_lines(netlist, cell):
-    """The lines of one subcircuit of a netlist, between its .subckt and .ends cards."""
+def marked_lines(netlist, cell):
+    """Every line of a netlist, each with whether it lies inside one subcircuit, between its .subckt and .ends cards."""
     inside = False
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
+        keyword = words[0].lower() if words else ""
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1] == cell
+            yield line, False
         elif keyword == ".ends":
             inside = False
-        elif inside:
-            yield line
+            yield line, False
+        else:
+            yield line, inside
 
 
-def corner_header(short, corner):
-    """Model and corner lines of a deck at one corner, mismatch off."""
+def cell_lines(netlist, cell):
+    """The lines of one subcircuit of a netlist, blank lines left out."""
+    return (line for line, inside in marked_lines(netlist, cell) if inside and line.strip())
+
+
+def device_kind(model):
+    """The kind of a kit device, with the sizes that it takes from the netlist, or None, None."""
+    for pattern, name, keys in KINDS:
+        if pattern.search(model):
+            return name, keys
+    return None, None
+
+
+def corner_header(short, corner, mismatch=False):
+    """Model and corner lines of a deck at one corner, with the kit's mismatch off or on."""
     if short != "sky130":
         raise NgspiceError(f"no corner header is written for {short} yet")
     for name, value in (("res", corner.res), ("cap", corner.cap)):
@@ -103,7 +124,7 @@ def corner_header(short, corner):
         raise NgspiceError(f"corner {corner.name} needs {missing[0]}, which is not there")
     lines = [
         f"* {corner.name}: {process}, {corner.vdd:g} V, {corner.temp:g} C, res {corner.res}, cap {corner.cap}",
-        ".param MC_MM_SWITCH=0",
+        f".param MC_MM_SWITCH={1 if mismatch else 0}",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
         ".param process_mc_factor=1",

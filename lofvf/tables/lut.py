@@ -1,11 +1,7 @@
 import json
 import math
 import os
-import re
 import shutil
-import subprocess
-import sys
-import time
 import zipfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
-from lofvf import bins, kits, ngspice
+from lofvf.kit import bins, kits, ngspice
 
 
 class LutError(ValueError):
@@ -104,12 +100,8 @@ def device(short, dev):
     known = DEVICES[short]
     if dev not in known:
         names = ", ".join(known)
-        raise LutError(f"unknown device '{dev}' on {kit_name(short)}, the devices are {names}")
+        raise LutError(f"unknown device '{dev}' on {kits.name(short)}, the devices are {names}")
     return known[dev]
-
-
-def kit_name(short):
-    return next(kit.name for kit in kits.KITS.values() if kit.short == short)
 
 
 def number(text, what):
@@ -178,7 +170,7 @@ def check_request(short, dev, lengths, vbs_range, vbs_step, jobs):
     for length in lengths:
         if length < spec.min_length - TOLERANCE:
             raise LutError(
-                f"L = {length:g} um is under the minimum of {dev} on {kit_name(short)}, which is {spec.min_length:g} um"
+                f"L = {length:g} um is under the minimum of {dev} on {kits.name(short)}, which is {spec.min_length:g} um"
             )
     # a table on a bin edge holds whichever bin rounding picked, so sky130's are taken clear of the edges
     try:
@@ -199,7 +191,7 @@ def check_request(short, dev, lengths, vbs_range, vbs_step, jobs):
         raise LutError("the VBS step must be above zero")
     supply = SUPPLY[short]
     if low < -supply or high > supply:
-        raise LutError(f"VBS must stay within -{supply:g} to {supply:g} V on {kit_name(short)}")
+        raise LutError(f"VBS must stay within -{supply:g} to {supply:g} V on {kits.name(short)}")
     if jobs < 1:
         raise LutError("jobs must be at least 1")
     return spec
@@ -353,6 +345,26 @@ def build(kit, dev, lengths, vbs_range=(0.0, 0.0), vbs_step=VBS_STEP, jobs=1, ou
         if stale.is_dir() and stale.name[len(f"run_{dev}_"):].isdigit():
             shutil.rmtree(stale)
 
+    workers = sweep(out_dir, short, dev, spec, model_path, section, lengths, vbs, vgs, vds, jobs)
+    arrays = read_sweeps(workers, short, dev, spec, lengths, vbs, vgs, vds)
+    steps = {"vgs": vgs_step, "vds": vds_step, "vbs": vbs_step}
+    try:
+        with open(partial, "wb") as handle:
+            np.savez(handle, meta=np.array(json.dumps(table_meta(short, dev, spec, model_file, section, steps))),
+                     L=np.array(lengths), vbs=vbs, vgs=vgs, vds=vds, **arrays)
+        os.replace(partial, target)
+    finally:
+        partial.unlink(missing_ok=True)
+
+    # the sweeps are in the table now, and the decks and logs stay
+    for folder, chunk, _ in workers:
+        for task in chunk:
+            (folder / raw_name(*task)).unlink(missing_ok=True)
+    return target
+
+
+def sweep(out_dir, short, dev, spec, model_path, section, lengths, vbs, vgs, vds, jobs):
+    """The sweeps started over jobs workers, each with its folder, its tasks and its ngspice process, and waited for."""
     tasks = [(length_index, vbs_index) for length_index in range(len(lengths)) for vbs_index in range(len(vbs))]
     chunks = split(tasks, jobs)
 
@@ -371,9 +383,12 @@ def build(kit, dev, lengths, vbs_range=(0.0, 0.0), vbs_step=VBS_STEP, jobs=1, ou
         raise LutError(str(error)) from None
 
     statuses = [process.wait() for _, _, process in workers]
+    return [(folder, chunk, status) for (folder, chunk, _), status in zip(workers, statuses)]
 
+
+def read_sweeps(workers, short, dev, spec, lengths, vbs, vgs, vds):
     arrays = {quantity: np.empty((len(lengths), len(vbs), len(vgs), len(vds)), dtype=np.float32) for quantity in QUANTITIES}
-    for (folder, chunk, _), status in zip(workers, statuses):
+    for folder, chunk, status in workers:
         log = folder / "ngspice.log"
         problem = ngspice.failure(log, status)
         if problem:
@@ -382,9 +397,12 @@ def build(kit, dev, lengths, vbs_range=(0.0, 0.0), vbs_step=VBS_STEP, jobs=1, ou
             values = read_sweep(folder, short, dev, spec, task, lengths, vbs, vgs, vds, log)
             for quantity, array in values.items():
                 arrays[quantity][task] = array
+    return arrays
 
-    meta = {
-        "kit": kit_name(short),
+
+def table_meta(short, dev, spec, model_file, section, steps):
+    return {
+        "kit": kits.name(short),
         "short": short,
         "device": dev,
         "model": model_name(short, dev),
@@ -399,21 +417,9 @@ def build(kit, dev, lengths, vbs_range=(0.0, 0.0), vbs_step=VBS_STEP, jobs=1, ou
         "units": UNITS,
         "unavailable": [],
         "cgg": CGG,
-        "steps_v": {"vgs": vgs_step, "vds": vds_step, "vbs": vbs_step},
+        "steps_v": steps,
         "ngspice": ngspice.version(),
     }
-    try:
-        with open(partial, "wb") as handle:
-            np.savez(handle, meta=np.array(json.dumps(meta)), L=np.array(lengths), vbs=vbs, vgs=vgs, vds=vds, **arrays)
-        os.replace(partial, target)
-    finally:
-        partial.unlink(missing_ok=True)
-
-    # the sweeps are in the table now, and the decks and logs stay
-    for folder, chunk, _ in workers:
-        for task in chunk:
-            (folder / raw_name(*task)).unlink(missing_ok=True)
-    return target
 
 
 def meta(table):
@@ -532,84 +538,3 @@ class Table:
         if quantity == "gm_id":
             return float(gm_id)
         return self._evaluate(quantity, L, vbs, point, vds, method, True)
-
-
-# the fallback meter runs the command under a fresh python, whose children are only that command
-METER = (
-    "import resource, subprocess, sys; status = subprocess.call(sys.argv[1:]); "
-    "print(f'Maximum resident set size (kbytes): {resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss}', "
-    "file=sys.stderr); sys.exit(status)"
-)
-
-
-def benchmark(command, jobs_values, record, scratch=Path("build") / "bench-lut"):
-    # the runs happen in a scratch folder, so the tables that make lut built stay as they are
-    scratch = Path(scratch).resolve()
-    scratch.mkdir(parents=True, exist_ok=True)
-    program = Path(command[0])
-    runnable = [os.path.abspath(program) if program.parent != Path(".") and program.exists() else command[0], *command[1:]]
-    environment = dict(os.environ)
-    environment["PYTHONPATH"] = os.pathsep.join(part for part in (os.getcwd(), environment.get("PYTHONPATH")) if part)
-
-    timer = "/usr/bin/time" if os.access("/usr/bin/time", os.X_OK) else None
-    meter = [timer, "-v"] if timer else [sys.executable, "-c", METER]
-    source = "/usr/bin/time -v" if timer else "Python's resource module"
-
-    rows = []
-    for jobs in jobs_values:
-        started = time.perf_counter()
-        result = subprocess.run(
-            [*meter, *runnable, "--jobs", str(jobs)], cwd=scratch, env=environment, capture_output=True, text=True
-        )
-        wall = time.perf_counter() - started
-        peak = re.search(r"Maximum resident set size \(kbytes\): (\d+)", result.stderr)
-        made = re.search(r"lofvf lut: (\S+) \((.+)\)", result.stdout)
-        if result.returncode != 0 or not peak or not made:
-            said = [line for line in result.stderr.splitlines() if line.strip() and not line.startswith(("\t", "Command "))]
-            message = (said or ["no output"])[-1].strip()
-            raise LutError(f"the benchmark run with --jobs {jobs} failed: {message}")
-        rows.append((jobs, wall, int(peak[1])))
-
-    processor = "unknown"
-    if Path("/proc/cpuinfo").is_file():
-        found = re.search(r"model name\s*:\s*(.+)", Path("/proc/cpuinfo").read_text())
-        processor = found[1].strip() if found else processor
-    size = (scratch / made[1]).stat().st_size / 1e6
-    lines = [
-        "# gm/ID table benchmark",
-        "",
-        "This record is written by `make bench-lut`, which runs the command below with "
-        f"{' and '.join(f'--jobs {jobs}' for jobs, _, _ in rows)} in a scratch folder and measures its wall time "
-        f"and the peak resident memory of its largest process (by {source}). The machine has {os.cpu_count()} "
-        f"cores ({processor}), and ngspice is {ngspice.version()}. The table holds {made[2]} points per quantity "
-        f"and takes {size:.0f} MB on disk.",
-        "",
-        f"Command: `{' '.join(command)} --jobs N`",
-        "",
-        "| jobs | wall time (s) | peak memory (MB) |",
-        "|---|---|---|",
-    ]
-    lines += [f"| {jobs} | {wall:.1f} | {peak / 1024:.0f} |" for jobs, wall, peak in rows]
-    lines.append("")
-    Path(record).write_text("\n".join(lines))
-    return rows
-
-
-def main(argv=None):
-    arguments = list(sys.argv[1:] if argv is None else argv)
-    if len(arguments) < 3 or arguments[0] != "bench" or "--" not in arguments:
-        print("usage: python -m lofvf.lut bench RECORD JOBS[,JOBS...] -- COMMAND...", file=sys.stderr)
-        return 2
-    split_at = arguments.index("--")
-    record, jobs_text = arguments[1], arguments[2]
-    try:
-        jobs_values = [parse_jobs(part) for part in jobs_text.split(",")]
-        benchmark(arguments[split_at + 1:], jobs_values, record)
-    except LutError as error:
-        print(f"lofvf bench-lut: {error}", file=sys.stderr)
-        return 2
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -5,11 +5,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from lofvf import config, kits, ngspice
+from lofvf.kit import config, kits, ngspice
 
 CASCODE_HEADROOM = 0.05
 
-TRANSISTOR = re.compile(r"^x(\S+)\s.*?\b(sky130_fd_pr__[np]fet_\w+)\b", re.IGNORECASE)
 RECORD = re.compile(r"^saturation (\S+) vds (\S+) vdsat (\S+) id (\S+)$")
 
 
@@ -64,8 +63,8 @@ def transistors(netlist, cell="fvf_follower"):
     """Instance name and model of every transistor of the cell, in netlist order."""
     found = []
     for line in ngspice.cell_lines(netlist, cell):
-        match = TRANSISTOR.match(line)
-        if match:
+        match = ngspice.DEVICE.match(line)
+        if match and ngspice.device_kind(match[2].lower())[0] == "fet":
             found.append((match[1], match[2].lower()))
     if not found:
         raise SaturationError(f"{netlist} holds no transistor of {cell}")
@@ -183,7 +182,7 @@ def table(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lofvf.saturation")
+    parser = argparse.ArgumentParser(prog="python -m lofvf.checks.saturation")
     parser.add_argument("configuration")
     parser.add_argument("--kit", default=kits.DEFAULT)
     parser.add_argument("--netlist")

@@ -13,7 +13,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from lofvf import config, kits, ngspice, saturation
+from lofvf.checks import saturation
+from lofvf.kit import config, kits, ngspice
 
 RECORD = re.compile(r"^held (\S+) vgs (\S+) vth (\S+) gds (\S+)$")
 
@@ -165,7 +166,7 @@ def table(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lofvf.held")
+    parser = argparse.ArgumentParser(prog="python -m lofvf.checks.held")
     parser.add_argument("configuration")
     parser.add_argument("--kit", default=kits.DEFAULT)
     parser.add_argument("--netlist")

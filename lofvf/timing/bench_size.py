@@ -16,8 +16,11 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from lofvf import config, evaluator, hand, kits, ngspice, size, sizing, spec, study
-from lofvf.evaluator import Evaluator
+from lofvf.kit import config, kits, ngspice
+from lofvf.simulate import evaluator
+from lofvf.simulate.evaluator import Evaluator
+from lofvf.sizing import hand, refine, run, study
+from lofvf.spec import sizing_spec
 
 
 class BenchError(RuntimeError):
@@ -28,7 +31,7 @@ def fresh_decks(loaded_evaluator, parameters, corners, folder):
     """One deck per corner and bench, each run by a fresh ngspice process, with the candidate's sizes written in."""
     values = dict(loaded_evaluator.defaults)
     values.update(parameters)
-    plain = sizing.substituted(loaded_evaluator.netlist, values, Path(folder) / "candidate.spice")
+    plain = refine.substituted(loaded_evaluator.netlist, values, Path(folder) / "candidate.spice")
     decks = []
     for name in corners:
         corner = loaded_evaluator.corners[name]
@@ -101,11 +104,11 @@ def measure(loaded_spec, configuration, netlist, folder, jobs, seed, scipy_cap, 
     corners = [corner.name for corner in config.corners(configuration)]
     tables = hand.tables(loaded_spec, root)
     values, _ = hand.start(loaded_spec, tables, configuration, folder=folder / "hand")
-    space = sizing.Space(loaded_spec.variables())
+    space = refine.Space(loaded_spec.variables())
     result = {"corners": corners, "jobs": jobs, "load": os.getloadavg()[0]}
 
-    with size.candidate_problem(loaded_spec, configuration, netlist, folder / "loaded", jobs, root) as (problem, loaded, constraints):
-        parameters = sizing.parameters(loaded_spec.sizes(values))
+    with run.candidate_problem(loaded_spec, configuration, netlist, folder / "loaded", jobs, root) as (problem, loaded, constraints):
+        parameters = refine.parameters(loaded_spec.sizes(values))
         result["first load"], first = timed(problem, values)
         result["loaded"], _ = timed(problem, values)
         evaluation = loaded.evaluate(parameters)
@@ -131,7 +134,7 @@ def measure(loaded_spec, configuration, netlist, folder, jobs, seed, scipy_cap, 
 
         state_scipy, report_scipy = reached(target, first)
         result["scipy seconds"], (best_scipy, count_scipy) = timed(
-            sizing.refine, problem, space, values, seed, scipy_cap, report_scipy, known=[first])
+            refine.refine, problem, space, values, seed, scipy_cap, report_scipy, known=[first])
         state_optuna, report_optuna = reached(target, first)
         with tempfile.TemporaryDirectory(dir=folder) as scratch:
             result["optuna seconds"], worked = timed(
@@ -210,7 +213,7 @@ def record(path, command, result, scipy_cap, optuna_cap, target):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lofvf.bench_size")
+    parser = argparse.ArgumentParser(prog="python -m lofvf.timing.bench_size")
     parser.add_argument("spec")
     parser.add_argument("--kit", default=kits.DEFAULT)
     parser.add_argument("--jobs", type=int, default=2)
@@ -225,17 +228,17 @@ def main(argv=None):
         short = kits.short(args.kit)
         if args.jobs < 1 or args.scipy_evaluations < 1 or args.optuna_evaluations < 1:
             raise BenchError("--jobs and the evaluation counts must be at least 1")
-        loaded_spec = spec.load(args.spec, args.kit)
+        loaded_spec = sizing_spec.load(args.spec, args.kit)
         configuration = config.load(f"signoff/fvf_{short}.toml")
         netlist = f"build/netlist/{short}/fvf_follower.spice"
         Path(args.folder).mkdir(parents=True, exist_ok=True)
         result = measure(loaded_spec, configuration, netlist, args.folder, args.jobs, args.seed,
                          args.scipy_evaluations, args.optuna_evaluations, args.target)
-    except (BenchError, kits.KitError, spec.SpecError, config.ConfigError, hand.HandError, study.StudyError,
-            evaluator.EvaluatorError, sizing.SizingError, ngspice.NgspiceError, OSError) as error:
+    except (BenchError, kits.KitError, sizing_spec.SpecError, config.ConfigError, hand.HandError, study.StudyError,
+            evaluator.EvaluatorError, refine.SizingError, ngspice.NgspiceError, OSError) as error:
         print(f"bench_size: {' '.join(str(error).split())}", file=sys.stderr)
         return 2
-    command = "python -m lofvf.bench_size " + " ".join(argv if argv is not None else sys.argv[1:])
+    command = "python -m lofvf.timing.bench_size " + " ".join(argv if argv is not None else sys.argv[1:])
     record(args.record, command, result, args.scipy_evaluations, args.optuna_evaluations, args.target)
     print(f"bench_size: record in {args.record}")
     return 0

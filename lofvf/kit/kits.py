@@ -32,5 +32,9 @@ def short(kit):
     return get(kit).short
 
 
+def name(short_name):
+    return next(kit.name for kit in KITS.values() if kit.short == short_name)
+
+
 def pdk_folder(kit):
     return get(kit).pdk

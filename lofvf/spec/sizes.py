@@ -2,7 +2,7 @@ import math
 import os
 from pathlib import Path
 
-from lofvf import config
+from lofvf.kit import config
 
 WRITER = "lofvf size"
 

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from lofvf import kits, ngspice
+from lofvf.kit import kits, ngspice
 
 # a size this close to a bin edge can fall in either bin by rounding, and the figures jump between them
 MARGIN = 0.01
@@ -232,12 +232,8 @@ def devices(netlist, short):
         finger = width / fingers
         found.append(Placed(words[0], model, length, finger, bins.length_edge(length), bins.width_edge(finger)))
     if not found:
-        raise BinError(f"the netlist {netlist} holds no MOS device of {kits.get(kit_name(short)).name}")
+        raise BinError(f"the netlist {netlist} holds no MOS device of {kits.name(short)}")
     return found
-
-
-def kit_name(short):
-    return next(name for name, kit in kits.KITS.items() if kit.short == short)
 
 
 def report(placed):
@@ -254,7 +250,7 @@ def report(placed):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lofvf.bins",
+    parser = argparse.ArgumentParser(prog="python -m lofvf.kit.bins",
                                      description="refuse a netlist with a MOS length or finger width on a model bin edge")
     parser.add_argument("netlist")
     parser.add_argument("--kit", default=kits.DEFAULT)
@@ -263,7 +259,7 @@ def main(argv=None):
         short = kits.short(args.kit)
         placed = devices(args.netlist, short)
     except (kits.KitError, BinError, ngspice.NgspiceError) as error:
-        print(f"lofvf.bins: {error}", file=sys.stderr)
+        print(f"lofvf.kit.bins: {error}", file=sys.stderr)
         return 2
     for line in report(placed):
         print(line)

@@ -17,7 +17,8 @@ from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
-from lofvf import margins, sizing
+from lofvf.sizing import refine
+from lofvf.spec import margins
 
 STUDY = "lofvf_size"
 SQLITE_MAGIC = b"SQLite format 3\x00"
@@ -196,7 +197,7 @@ def rebuilt(trial):
     failures = trial.user_attrs.get("failures", {})
     worst = margins.worst(items) if any(not item.stretch for item in items) else None
     objective = trial.user_attrs.get("objective", math.inf)
-    return sizing.Outcome(dict(trial.params), worst, objective, trial.value, items, failures,
+    return refine.Outcome(dict(trial.params), worst, objective, trial.value, items, failures,
                           margins.worst_stretch(items))
 
 

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from lofvf import held, margins, saturation
+from lofvf.checks import held, saturation
+from lofvf.spec import margins, sizing_spec
 
 PARAMETER = re.compile(r"\{(\w+)\}")
 
@@ -106,10 +107,9 @@ class Space:
         self.variables = list(variables)
 
     def values(self, point):
-        found = {}
-        for variable, share in zip(self.variables, np.clip(point, 0.0, 1.0)):
-            found[variable.name] = variable.snapped(variable.low + float(share) * (variable.high - variable.low))
-        return found
+        raw = {variable.name: variable.low + float(share) * (variable.high - variable.low)
+               for variable, share in zip(self.variables, np.clip(point, 0.0, 1.0))}
+        return sizing_spec.snapped(self.variables, raw)
 
     def point(self, values):
         shares = []

@@ -57,20 +57,20 @@ Every command takes `--kit` with one of the two names and defaults to sky130. Pa
 | `[group.NAME]` | `role`, `devices`, and for transistors an optional `ratio` (a fixed whole multiple of the group's fingers per device) and `shared` (false gives each device its own variables) |
 | `[<short>.NAME]` | the group's `model` (one, or one per device), and its bounds: `finger_width`, `fingers` per unit and `length` for transistors (or, as `length = "pair"`, the name of a shared group whose length variable the group takes, as M15 takes the pair's), `length` for resistors, `side` for the MIM capacitor; a MOS capacitor also needs `overdrive` (the least \|VGS\| - \|VTH\| in V that holds it in inversion) and a pseudo-resistor `resistance` (its window of 1/gds, [least, most] in ohm), and no other role takes them |
 
-The roles are `signal`, `bias`, `cascode`, `mos_capacitor`, `pseudo_resistor`, `resistor` and `capacitor`. The layout fixes how many units each device is drawn in (two for M1 and M2 in ABBA, two for every device of the crossed cascode and sink rows, one otherwise), so a device gets that count times its ratio times the group's fingers per unit. The replica's level shift counts one unit for each of its two devices: M15 stands whole at the centre of the pair row, between the inner halves of M2, and M16 is drawn past the end dummy of the lower sink row, or split over both sink rows beside M12 when its finger count is even. A group may state `units`, which must then equal the layout's count, and a group that bounds `nf` instead is refused. Devices sized from the tables keep the finger width that the tables were taken at, 5.5 um. On a binned kit (sky130) a size on the edge of a model bin falls in either bin by how its number is written, so every length bound and finger width must lie at least 10 nm from the edges that the kit's model cards give, and the sizer's grid steps over the edges inside the bounds (`lofvf.bins`, doc/design_review.rst row B1).
+The roles are `signal`, `bias`, `cascode`, `mos_capacitor`, `pseudo_resistor`, `resistor` and `capacitor`. The layout fixes how many units each device is drawn in (two for M1 and M2 in ABBA, two for every device of the crossed cascode and sink rows, one otherwise), so a device gets that count times its ratio times the group's fingers per unit. The replica's level shift counts one unit for each of its two devices: M15 stands whole at the centre of the pair row, between the inner halves of M2, and M16 is drawn past the end dummy of the lower sink row, or split over both sink rows beside M12 when its finger count is even. A group may state `units`, which must then equal the layout's count, and a group that bounds `nf` instead is refused. Devices sized from the tables keep the finger width that the tables were taken at, 5.5 um. On a binned kit (sky130) a size on the edge of a model bin falls in either bin by how its number is written, so every length bound and finger width must lie at least 10 nm from the edges that the kit's model cards give, and the sizer's grid steps over the edges inside the bounds (`lofvf.kit.bins`, doc/design_review.rst row B1).
 
-`python -m lofvf.spec specs/fvf_follower.toml --kit K` and `lofvf size specs/fvf_follower.toml --kit K --vdd V --vdd-low VL` check the spec (the second also holds the two supplies to those of the configuration's corners) and end with a one-line error at the first problem: a garbled file, an unknown section, group, role, model or device, a device of the schematic netlist in no group, a bound outside the kit's range or off its step, a length bound or finger width on a model bin edge, a finger count that the layout cannot draw, a margin on a row that the configuration lacks, or a missing table (which names `make lut`). On ihp-sg13g2 the bounds are checked against the kit and its tables, and the check then stops at the missing schematic netlist, because no design exists there yet.
+`python -m lofvf.spec.sizing_spec specs/fvf_follower.toml --kit K` and `lofvf size specs/fvf_follower.toml --kit K --vdd V --vdd-low VL` check the spec (the second also holds the two supplies to those of the configuration's corners) and end with a one-line error at the first problem: a garbled file, an unknown section, group, role, model or device, a device of the schematic netlist in no group, a bound outside the kit's range or off its step, a length bound or finger width on a model bin edge, a finger count that the layout cannot draw, a margin on a row that the configuration lacks, or a missing table (which names `make lut`). On ihp-sg13g2 the bounds are checked against the kit and its tables, and the check then stops at the missing schematic netlist, because no design exists there yet.
 
 ## Hand start
 
-`python -m lofvf.hand signoff/fvf_sky130.toml --kit sky130 --jobs 2 --record runs/hand_start_sky130.md` runs the first stage of `lofvf size`. `lofvf.hand.start(spec, tables, configuration)` gives one value of every spec variable, inside its bounds and on its step, and the hand figures of the gain, rout, bw, peaking, sr_rise, sr_fall, iq and offset rows with their working. It takes the sinks' currents from ibias, each group's length from the gain row's gds terms or from an intrinsic gain of 30, gm/ID from the headroom each device has at ff_hot and ss_cold, the pair and sink areas from the 10.7 mV offset sigma, and RZ and CZ from the loop's crossover with Cx from the sized cascodes; above MR's corner vpa follows x through C1, so the loop's output transconductance is gm3 + gm9 C1 / (C1 + cgg9). The replica's level shift takes M2C as drawn (a finger count that the spec caps runs denser, at a higher VSG), RD from the VSD that M2 needs at the worse of ff_hot and fs_hot, and I15 from M15's fingers of M2 at VSD = VSG2. The pull-up comes from the class-A floor I9 = I1 + I2 + I15 + CL SR, at the larger of the slew row with its margin and the row over 0.78 (what extraction took), wherever the iq row leaves the current; otherwise I9 is capped there, and the class-AB peak decides: x falls by M3's overdrive within M6's headroom, C1 / (C1 + cgg9) of the fall raises VSG9, and (I9,peak - I1 - I2 - I15) / CL is the row's hand figure. A load is refused, with the equation and its numbers, only when even M6's whole headroom on M9's gate leaves the peak under the row. A short ngspice probe gives each model's VGS shift and VDSsat ratio at ff_hot, ss_cold and fs_hot against its table, and the capacitances and resistance of the passives. The command then simulates the start at every corner of the configuration, runs the saturation check on it, and prints the hand figures beside the simulated ones. A missing table names `make lut`, and a garbled spec or configuration ends with a one-line error.
+`python -m lofvf.sizing.hand signoff/fvf_sky130.toml --kit sky130 --jobs 2 --record runs/hand_start_sky130.md` runs the first stage of `lofvf size`. `lofvf.sizing.hand.start(spec, tables, configuration)` gives one value of every spec variable, inside its bounds and on its step, and the hand figures of the gain, rout, bw, peaking, sr_rise, sr_fall, iq and offset rows with their working. It takes the sinks' currents from ibias, each group's length from the gain row's gds terms or from an intrinsic gain of 30, gm/ID from the headroom each device has at ff_hot and ss_cold, the pair and sink areas from the 10.7 mV offset sigma, and RZ and CZ from the loop's crossover with Cx from the sized cascodes; above MR's corner vpa follows x through C1, so the loop's output transconductance is gm3 + gm9 C1 / (C1 + cgg9). The replica's level shift takes M2C as drawn (a finger count that the spec caps runs denser, at a higher VSG), RD from the VSD that M2 needs at the worse of ff_hot and fs_hot, and I15 from M15's fingers of M2 at VSD = VSG2. The pull-up comes from the class-A floor I9 = I1 + I2 + I15 + CL SR, at the larger of the slew row with its margin and the row over 0.78 (what extraction took), wherever the iq row leaves the current; otherwise I9 is capped there, and the class-AB peak decides: x falls by M3's overdrive within M6's headroom, C1 / (C1 + cgg9) of the fall raises VSG9, and (I9,peak - I1 - I2 - I15) / CL is the row's hand figure. A load is refused, with the equation and its numbers, only when even M6's whole headroom on M9's gate leaves the peak under the row. A short ngspice probe gives each model's VGS shift and VDSsat ratio at ff_hot, ss_cold and fs_hot against its table, and the capacitances and resistance of the passives. The command then simulates the start at every corner of the configuration, runs the saturation check on it, and prints the hand figures beside the simulated ones. A missing table names `make lut`, and a garbled spec or configuration ends with a one-line error.
 
 ## Refinement and confirmation
 
 `lofvf size specs/fvf_follower.toml --kit sky130 --vdd 1.8 --vdd-low 1.6 --seed S --evaluations N --jobs J` runs four stages and prints its progress on stderr: the stage, the evaluation count of the total, and the best worst margin so far with its row and corner.
 
-1. The hand start of `lofvf.hand`, above, or with `--start FILE` the sizes of a file in the form that `lofvf size` writes (any `written_by`, and a `run`), which must give every device of the spec a value of its variables within their bounds.
-2. The refinement. Every candidate runs every bench of the configuration at every corner through `lofvf.evaluator` (one loaded libngspice per corner and bench, sizes changed by `alterparam` and `reset`), the role checks at mid-input at every corner (`lofvf.saturation` and `lofvf.held`), and the mismatch estimate of `lofvf.mismatch` at every corner that a yield row names. Each row is judged with its design margin from the spec. The items are binding or stretch: the rows at every corner, the role checks at the lock's corners and the yield rows that are not marked stretch are binding; the role checks at a corner that only the configuration adds (fs_hot) and a yield row marked stretch are stretch items (yield_fs_hot binds since a sizing met it). The cost ranks the least binding margin first, then the summed shortfall of the stretch items, then the objective, so no stretch item and no microampere is bought with a binding shortfall. With `--stretch print` the stretch items are still judged and printed in the record, but they leave the cost alone, so the objective acts as soon as every binding item holds; a run that ranks them never reaches its objective while one of them cannot be met. SciPy's Nelder-Mead starts from a simplex that moves one variable per vertex by a tenth of its range (at least two of its steps) with a sign drawn from `--seed`, and may spend three quarters of `--evaluations`; single steps of one variable (one finger, or 5 % of a length's range) from the best candidate spend the rest. `--evaluations` caps the simulated candidates, never a time; a candidate seen before is not simulated again. A candidate whose simulation fails counts with the worst margin.
+1. The hand start of `lofvf.sizing.hand`, above, or with `--start FILE` the sizes of a file in the form that `lofvf size` writes (any `written_by`, and a `run`), which must give every device of the spec a value of its variables within their bounds.
+2. The refinement. Every candidate runs every bench of the configuration at every corner through `lofvf.simulate.evaluator` (one loaded libngspice per corner and bench, sizes changed by `alterparam` and `reset`), the role checks at mid-input at every corner (`lofvf.checks.saturation` and `lofvf.checks.held`), and the mismatch estimate of `lofvf.checks.mismatch` at every corner that a yield row names. Each row is judged with its design margin from the spec. The items are binding or stretch: the rows at every corner, the role checks at the lock's corners and the yield rows that are not marked stretch are binding; the role checks at a corner that only the configuration adds (fs_hot) and a yield row marked stretch are stretch items (yield_fs_hot binds since a sizing met it). The cost ranks the least binding margin first, then the summed shortfall of the stretch items, then the objective, so no stretch item and no microampere is bought with a binding shortfall. With `--stretch print` the stretch items are still judged and printed in the record, but they leave the cost alone, so the objective acts as soon as every binding item holds; a run that ranks them never reaches its objective while one of them cannot be met. SciPy's Nelder-Mead starts from a simplex that moves one variable per vertex by a tenth of its range (at least two of its steps) with a sign drawn from `--seed`, and may spend three quarters of `--evaluations`; single steps of one variable (one finger, or 5 % of a length's range) from the best candidate spend the rest. `--evaluations` caps the simulated candidates, never a time; a candidate seen before is not simulated again. A candidate whose simulation fails counts with the worst margin.
 3. The confirmation. The best candidate runs the mc bench with the kit's statistical models, 40 samples per yield corner, each sample a fresh load with the seed that `signoff run` gives it, and its passes are printed beside the estimate.
 4. The write-back to `design/<short>/sizes.toml`, only when every binding item holds with its margin and every binding yield row is confirmed. Otherwise the command exits 1 and writes nothing under `design/`. The run record `runs/size_<short>.md` (or `--record`) lists the stage times, the hand figures beside the simulated ones, each row's worst corner and margin for the sized design and the schematic's own sizes, the stretch items, iq and summed device area of both, and the estimated and confirmed yield.
 
@@ -82,4 +82,4 @@ The journal has no heartbeat, so every trial records its host and process id, an
 
 ## Sizes file
 
-`lofvf size` writes its result to `design/<short>/sizes.toml` through `lofvf/sizes.py`. The file says `written_by = "lofvf size"`, names its `run`, and has one table per device: `W`, `L` and `nf` of a transistor, `L` of a resistor, `W` and `L` of the MIM capacitor, all in um. A file that is garbled, not written by `lofvf size`, without a run, or with a device or size missing or extra, is refused. `python design/sky130/make_schematic.py --sizes FILE OUTPUT` types out the schematic with those sizes, and `make schematic` does so with `design/<short>/sizes.toml` into the committed `fvf_follower.sch`. Without `--sizes` the script uses its own device table, which was sized by hand and gives the first cut, kept for comparison (`tests/cases/fvf_follower_sky130_first_cut.spice` is its netlist).
+`lofvf size` writes its result to `design/<short>/sizes.toml` through `lofvf/spec/sizes.py`. The file says `written_by = "lofvf size"`, names its `run`, and has one table per device: `W`, `L` and `nf` of a transistor, `L` of a resistor, `W` and `L` of the MIM capacitor, all in um. A file that is garbled, not written by `lofvf size`, without a run, or with a device or size missing or extra, is refused. `python design/sky130/make_schematic.py --sizes FILE OUTPUT` types out the schematic with those sizes, and `make schematic` does so with `design/<short>/sizes.toml` into the committed `fvf_follower.sch`. Without `--sizes` the script uses its own device table, which was sized by hand and gives the first cut, kept for comparison (`tests/cases/fvf_follower_sky130_first_cut.spice` is its netlist).

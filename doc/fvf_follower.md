@@ -97,13 +97,13 @@ A 1 mV shift of the threshold of one device moves the output by the amounts belo
 |---|---|---|---|---|---|---|---|
 | offset per threshold shift (mV/mV) | 3.8 | 3.5 | 3.1 | 3.0 | 2.9 | 2.9 | 2.2 |
 
-The sizer's mismatch estimate (`lofvf/mismatch.py`, run record `runs/mismatch_sky130.md`) shifts each device's threshold parameter delvto instead of adding a gate source, and gives 3.33 mV/mV for M1 and M2, because at this bias a PMOS's VGS moves only 0.87 mV per mV of threshold. With the kit's matching constants it predicts an offset sigma of 5.47 mV at tt_low, 1.4 % below the 5.55 mV of 300 mismatch samples on the schematic.
+The sizer's mismatch estimate (`lofvf/checks/mismatch.py`, run record `runs/mismatch_sky130.md`) shifts each device's threshold parameter delvto instead of adding a gate source, and gives 3.33 mV/mV for M1 and M2, because at this bias a PMOS's VGS moves only 0.87 mV per mV of threshold. With the kit's matching constants it predicts an offset sigma of 5.47 mV at tt_low, 1.4 % below the 5.55 mV of 300 mismatch samples on the schematic.
 
 The sinks count as much as the input pair because the offset is the sink current error divided by gmb1. The mismatch runs with the kit's statistical models (`signoff sim signoff/fvf_sky130.toml mc --corner C --schematic --samples 40`) gave a standard deviation of 4.7 to 5.0 mV at the five yield corners, under the 10.7 mV budget, and every sample passed. With the systematic part added in quadrature the total is 9.4 mV at ff_hot, the worst corner.
 
 ## Operating points of the first cut
 
-VDS and VDSsat of every transistor at mid-input, 1.6 V, in magnitudes, from `python -m lofvf.saturation signoff/fvf_sky130.toml` on the schematic netlist. The margin is VDS less VDSsat, and for the cascodes less another 50 mV.
+VDS and VDSsat of every transistor at mid-input, 1.6 V, in magnitudes, from `python -m lofvf.checks.saturation signoff/fvf_sky130.toml` on the schematic netlist. The margin is VDS less VDSsat, and for the cascodes less another 50 mV.
 
 | device | role | VDS ff_hot (V) | VDSsat ff_hot (V) | margin ff_hot (mV) | VDS ss_cold (V) | VDSsat ss_cold (V) | margin ss_cold (mV) |
 |---|---|---|---|---|---|---|---|
@@ -228,7 +228,7 @@ At twice its length M5C has half its W/L, but its threshold is 16 to 22 mV lower
 
 ### The committed sizing, from the hand start
 
-The committed sizes in `design/sky130/sizes.toml` come from `lofvf size specs/fvf_follower.toml --kit sky130 --vdd 1.8 --vdd-low 1.6 --jobs 8`, run size_sky130_seed7_200, with no `--start`: the refinement began at the hand start of `lofvf.hand` (record `runs/size_sky130.md`, hand start alone `runs/hand_start_sky130.md`). The hand start met every binding row, role and yield row with its margin at its first point, 26 s after the command started; the refinement then spent the whole default cap of 200 evaluations lowering iq at its worst corner from 72.4 to 62.7 uA, and the sizes were written 1285 s after the start on 8 cores, while a faults check of `signoff run` and a bench study shared the machine. Every device is clear of the model bin edges (`make check-bins`).
+The committed sizes in `design/sky130/sizes.toml` come from `lofvf size specs/fvf_follower.toml --kit sky130 --vdd 1.8 --vdd-low 1.6 --jobs 8`, run size_sky130_seed7_200, with no `--start`: the refinement began at the hand start of `lofvf.sizing.hand` (record `runs/size_sky130.md`, hand start alone `runs/hand_start_sky130.md`). The hand start met every binding row, role and yield row with its margin at its first point, 26 s after the command started; the refinement then spent the whole default cap of 200 evaluations lowering iq at its worst corner from 72.4 to 62.7 uA, and the sizes were written 1285 s after the start on 8 cores, while a faults check of `signoff run` and a bench study shared the machine. Every device is clear of the model bin edges (`make check-bins`).
 
 | device | committed: W/L (um) x fingers | before (size_sky130_started_seed7_60) |
 |---|---|---|
@@ -362,7 +362,7 @@ From `design/sky130/sizes.toml` as run size_sky130_started_seed7_150 wrote it, b
 
 ### Current budget
 
-Quiescent currents at tt_low, mid-input, from the drain currents in the log of `python -m lofvf.saturation signoff/fvf_sky130.toml --kit sky130 --corner tt_low` on the schematic netlist of `make netlist KIT=sky130`.
+Quiescent currents at tt_low, mid-input, from the drain currents in the log of `python -m lofvf.checks.saturation signoff/fvf_sky130.toml --kit sky130 --corner tt_low` on the schematic netlist of `make netlist KIT=sky130`.
 
 | branch | current (uA) |
 |---|---|
@@ -376,7 +376,7 @@ The sinks M5, M12 and M16 take 4.7, 5.0 and 1.3 uA out of vcp, together I2 + I15
 
 ### Hand calculations
 
-Every row is worked by hand at tt_low (1.6 V, 27 C, in = 1.12 V) and at fs_hot (fs, 1.6 V, 125 C), where rout keeps the least margin of any row (396.6 ohm on the schematic against the 400 ohm that the sizing held it to). The small-signal values come from the operating point at mid-input of the schematic netlist of `make netlist KIT=sky130`, in the deck that `lofvf.saturation.mid_input` writes with the sign-off's model header, `set ngbehavior=hsa` and the sources of the dc bench, printing the drain current, gm, gmbs, gds, the capacitance matrix, the overlap capacitances cgso and cgdo and the junction capacitances of every transistor. That deck puts the output at the dc bench's offset (8.45 and 1.60 mV) and draws its iq (62.07 and 65.42 uA). RZ, RD and C1 come from an ac point at 100 kHz of each element alone at its operating voltages under the same header. The scripts that printed these values, and the ac, dc and transient runs named below, are not kept. The simulated figures are from `signoff sim signoff/fvf_sky130.toml BENCH --corner C --schematic` with the benches dc, ac, slew and startup at both corners, and mc with `--samples 40` at both corners. Values at fs_hot follow in parentheses.
+Every row is worked by hand at tt_low (1.6 V, 27 C, in = 1.12 V) and at fs_hot (fs, 1.6 V, 125 C), where rout keeps the least margin of any row (396.6 ohm on the schematic against the 400 ohm that the sizing held it to). The small-signal values come from the operating point at mid-input of the schematic netlist of `make netlist KIT=sky130`, in the deck that `lofvf.checks.saturation.mid_input` writes with the sign-off's model header, `set ngbehavior=hsa` and the sources of the dc bench, printing the drain current, gm, gmbs, gds, the capacitance matrix, the overlap capacitances cgso and cgdo and the junction capacitances of every transistor. That deck puts the output at the dc bench's offset (8.45 and 1.60 mV) and draws its iq (62.07 and 65.42 uA). RZ, RD and C1 come from an ac point at 100 kHz of each element alone at its operating voltages under the same header. The scripts that printed these values, and the ac, dc and transient runs named below, are not kept. The simulated figures are from `signoff sim signoff/fvf_sky130.toml BENCH --corner C --schematic` with the benches dc, ac, slew and startup at both corners, and mc with `--samples 40` at both corners. Values at fs_hot follow in parentheses.
 
 | quantity | tt_low | fs_hot |
 |---|---|---|
@@ -435,7 +435,7 @@ Once the loop has settled, within RZ CZ = 51 ns (57 ns), the slowest node is vpa
 
 The loop sets I1 equal to the current of M6. I15 leaves g through RD into vcp, so the replica sets I2 + I15 equal to I5 + I12 + I16, and I2 is I5 + I12 less the current error I15 - I16 of the level shift. M1 and M2 share gate and source, so out - in is ((I1 - I5 - I12) + (I15 - I16) - gds1 (VSD1 - VSD2)) / gmb1 with the currents and drain voltages of the operating point. At tt_low I1 exceeds I5 + I12 by 92 nA (+3.98 mV), I15 exceeds I16 by 24 nA (+1.05 mV), and VSD1 is 5.6 mV below VSD2 (+3.63 mV). At fs_hot the three terms are 38 nA (+2.04 mV), 3 nA (+0.18 mV) and VSD1 0.8 mV above VSD2 (-0.62 mV). M2C holds its margin at fs_hot with the level shift, so the drain voltages no longer give the offset there its sign.
 
-A threshold shift that gives M1 more current at the same terminal voltages moves out down by that current over Gtot = gmb1 + gm1 e + gds1 ed + Gx = 24.29 uS (19.66 uS). One that adds to the current of M6 moves it up by l = 1 + gds1 / (gm1C + gmb1C + gds1C) = 1.072 (1.076) times as much, because M1 must also make up what it loses in its own gds. A current that the sinks draw from vcp reaches M1 through the shared gate with the share r = 0.944 (0.935), and a current error of M2, M15 or M2C with the shares r2 = 0.886 (0.868), r15 = 0.863 (0.921) and r2C = 0.058 (0.066). These shares come from the same current balances as e and include l. M4 and M6 act on the current of M6 directly, M8 and M7 through the gate of M6, and M7 also through the sinks M5, M12 and M16. When M7 raises n7, M8's body effect raises the gate of M6 by 1 + gmb8/gm8 = 1.141 times as much. M5C and M14 move the drain of M5, and with it M5's current through gds5. The share a5 = (gm5C + gmb5C + gds5C) / (gm5C + gmb5C + gds5C + gds5) = 0.970 of a change of M5's current passes its cascode. The factor k is how far VGS moves per mV of the kit's delvto at a fixed current, 0.846 for the PMOS and 0.976 for the NMOS, and the threshold sigmas are the kit's. Those factors, the sigmas and the record column come from `python -m lofvf.mismatch signoff/fvf_sky130.toml --kit sky130 --corner tt_low --record build/mismatch.md` on the committed netlist (sections Against the kit's own statistical models, Mismatch of the kit and Contributions at tt_low of the record it writes), not from the committed run record Mismatch estimate, which was made on the sizing before the level shift. Every sign agrees with the record's and every magnitude is within 8 % of it. The root sum of squares is 7.14 mV at tt_low and 7.10 mV at fs_hot, against the record's 7.16 mV at tt_low. M3, M13, M9, M10, M11 and the resistors move the output by less than 0.1 mV per mV (or per %) in the record, 0.50 mV in quadrature together, and are left out. M11 and M10 act through vp, which moves M9 and M13 the opposite ways.
+A threshold shift that gives M1 more current at the same terminal voltages moves out down by that current over Gtot = gmb1 + gm1 e + gds1 ed + Gx = 24.29 uS (19.66 uS). One that adds to the current of M6 moves it up by l = 1 + gds1 / (gm1C + gmb1C + gds1C) = 1.072 (1.076) times as much, because M1 must also make up what it loses in its own gds. A current that the sinks draw from vcp reaches M1 through the shared gate with the share r = 0.944 (0.935), and a current error of M2, M15 or M2C with the shares r2 = 0.886 (0.868), r15 = 0.863 (0.921) and r2C = 0.058 (0.066). These shares come from the same current balances as e and include l. M4 and M6 act on the current of M6 directly, M8 and M7 through the gate of M6, and M7 also through the sinks M5, M12 and M16. When M7 raises n7, M8's body effect raises the gate of M6 by 1 + gmb8/gm8 = 1.141 times as much. M5C and M14 move the drain of M5, and with it M5's current through gds5. The share a5 = (gm5C + gmb5C + gds5C) / (gm5C + gmb5C + gds5C + gds5) = 0.970 of a change of M5's current passes its cascode. The factor k is how far VGS moves per mV of the kit's delvto at a fixed current, 0.846 for the PMOS and 0.976 for the NMOS, and the threshold sigmas are the kit's. Those factors, the sigmas and the record column come from `python -m lofvf.checks.mismatch signoff/fvf_sky130.toml --kit sky130 --corner tt_low --record build/mismatch.md` on the committed netlist (sections Against the kit's own statistical models, Mismatch of the kit and Contributions at tt_low of the record it writes), not from the committed run record Mismatch estimate, which was made on the sizing before the level shift. Every sign agrees with the record's and every magnitude is within 8 % of it. The root sum of squares is 7.14 mV at tt_low and 7.10 mV at fs_hot, against the record's 7.16 mV at tt_low. M3, M13, M9, M10, M11 and the resistors move the output by less than 0.1 mV per mV (or per %) in the record, 0.50 mV in quadrature together, and are left out. M11 and M10 act through vp, which moves M9 and M13 the opposite ways.
 
 | device | offset per threshold shift by hand | hand at tt_low (mV/mV) | record at tt_low (mV/mV) | threshold sigma (mV) |
 |---|---|---|---|---|
@@ -462,7 +462,7 @@ Below mid-input M1C leaves saturation first, because x stays at M3's gate voltag
 
 ### Operating points at ff_hot, ss_cold and fs_hot
 
-VDS and VDSsat at mid-input from `python -m lofvf.saturation signoff/fvf_sky130.toml --kit sky130 --corner ff_hot --corner ss_cold --corner fs_hot` on the schematic netlist of `make netlist KIT=sky130`, read from the log of each corner. A cascode's margin is taken over VDSsat plus 50 mV.
+VDS and VDSsat at mid-input from `python -m lofvf.checks.saturation signoff/fvf_sky130.toml --kit sky130 --corner ff_hot --corner ss_cold --corner fs_hot` on the schematic netlist of `make netlist KIT=sky130`, read from the log of each corner. A cascode's margin is taken over VDSsat plus 50 mV.
 
 | device | role | ff_hot VDS / VDSsat (V) | margin (mV) | ss_cold VDS / VDSsat (V) | margin (mV) | fs_hot VDS / VDSsat (V) | margin (mV) |
 |---|---|---|---|---|---|---|---|
