@@ -83,3 +83,53 @@ The journal has no heartbeat, so every trial records its host and process id, an
 ## Sizes file
 
 `lofvf size` writes its result to `design/<short>/sizes.toml` through `lofvf/spec/sizes.py`. The file says `written_by = "lofvf size"`, names its `run`, and has one table per device: `W`, `L` and `nf` of a transistor, `L` of a resistor, `W` and `L` of the MIM capacitor, all in um. A file that is garbled, not written by `lofvf size`, without a run, or with a device or size missing or extra, is refused. `python design/sky130/make_schematic.py --sizes FILE OUTPUT` types out the schematic with those sizes, and `make schematic` does so with `design/<short>/sizes.toml` into the committed `fvf_follower.sch`. Without `--sizes` the script uses its own device table, which was sized by hand and gives the first cut, kept for comparison (`tests/cases/fvf_follower_sky130_first_cut.spice` is its netlist).
+
+## Package layout
+
+The package is grouped by the step of the flow that each module serves. Every module that runs on its own is called as `python -m lofvf.FOLDER.MODULE`, and the Makefile's targets name them.
+
+```
+lofvf/
+  cli.py, __main__.py   the lofvf command and its subcommands
+  kit/
+    kits.py             the two kits and their short names
+    ngspice.py          model libraries, corner headers with the kit's mismatch off or on, batch runs, raw files,
+                        and the kit devices of a cell in a netlist
+    config.py           the sign-off configuration with its included limits, its corners and spice options
+    bins.py             the model bin edges of the kit's MOS models, and make check-bins
+    models.py           the kit's mismatch expressions and matching constants, read from its model files
+  tables/
+    lut.py              gm/ID tables with the bulk axis (lofvf lut) and their reader
+    equations.py        the hand equations of the FVF and the body-effect fits
+  spec/
+    sizing_spec.py      the sizing spec, its variables and the roles file (make roles)
+    cross_checks.py     the spec against the kit's models, bins and tables, the schematic and the layout
+    sizes.py            the sizes file that lofvf size writes
+    margins.py          the configuration's rows and a candidate's margin on each
+  sizing/
+    hand.py             the hand start and its steps, and the command that simulates it
+    designer.py         the designer that sizes a device from the tables, and the start's figures
+    loop.py             the start's compensation, common gate and rising edge
+    probe.py            the start's ngspice probe of the kit against its tables
+    refine.py           the candidate problem, the SciPy refinement and the role constraints
+    study.py            the Optuna study
+    run.py              lofvf size, from the hand start to the write-back
+    record.py           the run records of lofvf size and of the hand start
+  checks/
+    saturation.py       saturation margins at mid-input (make check-saturation)
+    held.py             the MOS capacitor's overdrive and the pseudo-resistor's window (make check-held)
+    mismatch.py         the offset's sensitivities, the mismatch estimate and its yield
+    samples.py          the sign-off's mc samples kept and read, and a lone device through the kit's mismatch
+    confirm.py          the confirmation with the kit's statistical models
+  simulate/
+    libngspice.py       the ctypes binding of libngspice and its worker process
+    evaluator.py        every bench at every corner for one sizing, one loaded libngspice per corner and bench
+  timing/
+    bench_size.py       make bench-size
+    bench_evaluator.py  make bench-evaluator
+    bench_lut.py        make bench-lut
+  layout/
+    sky130.py           the follower's rows, placement, routing and guard ring (lofvf layout)
+    sky130_cells.py     the device cells that magic draws, and the tiles that place and wire them
+    netlist.py          the netlist reader of the layout
+```
