@@ -18,24 +18,6 @@ MIM_DENSITY = 2e-15
 MIM_GROWTH = 0.15
 
 
-@dataclass
-class Compensation:
-    loop: "Loop"
-    cgg9: float
-    c1: float
-    side: float
-    rz: float
-    rz_length: float
-    cz: float
-    cz_fingers: int
-    cz_length: float
-    crossover: float
-    pole: float
-    damping: float
-    bandwidth: float
-    peaking: float
-
-
 class Loop:
     """The loop gmb1 Zx (gm3 + gm9 C1 / (C1 + cgg9)) Zout with the pole at M1C's source, closed with unity feedback."""
 
@@ -86,6 +68,24 @@ class Loop:
         t20 = float(np.interp(0.2, np.maximum.accumulate(response), times))
         t80 = float(np.interp(0.8, np.maximum.accumulate(response), times))
         return 0.6 * vstep * scale / (t80 - t20)
+
+
+@dataclass
+class Compensation:
+    loop: Loop
+    cgg9: float
+    c1: float
+    side: float
+    rz: float
+    rz_length: float
+    cz: float
+    cz_fingers: int
+    cz_length: float
+    crossover: float
+    pole: float
+    damping: float
+    bandwidth: float
+    peaking: float
 
 
 def compensation(designer, currents):
