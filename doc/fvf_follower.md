@@ -1,6 +1,6 @@
 # fvf_follower on sky130
 
-`fvf_follower` is a replica-biased, bulk-driven class-AB flipped voltage follower after "High slew rate and low output resistance class-AB flipped voltage follower cell with increased current driving capability" (sections 2 and 3). The input drives the N-well of the PMOS M1, and a replica M2 with its bulk on the output sets the gate of M1, so that M1 runs at zero bulk-source voltage when the output equals the input. A level shift closes the replica below the common gate of the cascodes, and the pull-up M9 drives the rising edge in class AB through C1. The committed schematic (`design/sky130/fvf_follower.sch`) carries the sizes that `lofvf size` wrote to `design/sky130/sizes.toml` in run size_sky130_seed7_200 from the hand start of `lofvf.hand`. After extraction the layout meets all 14 items of the sign-off's spec check at the nine corners of `signoff/fvf_sky130.toml`, and misses the stretch rows of input range and area.
+`fvf_follower` is a replica-biased, bulk-driven class-AB flipped voltage follower after "High slew rate and low output resistance class-AB flipped voltage follower cell with increased current driving capability" (sections 2 and 3). The input drives the N-well of the PMOS M1, and a replica M2 with its bulk on the output sets the gate of M1, so that M1 runs at zero bulk-source voltage when the output equals the input. A level shift closes the replica below the common gate of the cascodes, and the pull-up M9 drives the rising edge in class AB through C1. The committed schematic (`design/sky130/fvf_follower.sch`) carries the sizes that `lofvf size` wrote to `design/sky130/sizes.toml` in run size_sky130_seed7_200 from the hand start of `lofvf.sizing.hand`. After extraction the layout meets all 14 items of the sign-off's spec check at the nine corners of `signoff/fvf_sky130.toml`, and misses the stretch rows of input range and area.
 
 ## Ports
 
@@ -44,13 +44,13 @@ The replica closes on vcp, the common gate of the cascodes M1C and M2C, and the 
 
 M6 is a common-gate stage over the diode M4, so the node x that drives M3 sees Rx = ro6 (1 + (gm6 + gmb6) / gm4), a value that tracks the corners. Shorting M6 leaves about 1/gm4 at x. M4 and M7 are drawn alike, and at tt_low M4 carries 9.5 uA against the 10.0 uA of M7 (Current budget at tt_low).
 
-The output stage is class AB. M3 sinks whatever x asks for. M9 is biased as a copy of M10 through MR, and C1 couples the falls of x onto its gate, so M9 drives the rising edge with more than its quiescent current. MR is an on PMOS, whose 1/gds on the committed schematic runs from 0.75 Mohm (ff_cold) to 6.0 Mohm (ss_cold) (`lofvf.held` in the clean runs of runs/m5c_double_l_sky130.md), so vpa settles back to vp after power-up and after each edge.
+The output stage is class AB. M3 sinks whatever x asks for. M9 is biased as a copy of M10 through MR, and C1 couples the falls of x onto its gate, so M9 drives the rising edge with more than its quiescent current. MR is an on PMOS, whose 1/gds on the committed schematic runs from 0.75 Mohm (ff_cold) to 6.0 Mohm (ss_cold) (`lofvf.checks.held` in the clean runs of runs/m5c_double_l_sky130.md), so vpa settles back to vp after power-up and after each edge.
 
 The lead-lag network RZ, CZ turns the impedance at x from Rx at low frequency to RZ above 1/(2 pi RZ CZ), which the hand start put at 3.0 MHz (runs/size_sky130.md, section Start). That holds the low-frequency loop gain for rout while the loop crosses over on RZ with the output pole alone, which sets the peaking.
 
 ## The committed design
 
-The committed sizes come from `lofvf size specs/fvf_follower.toml --kit sky130 --vdd 1.8 --vdd-low 1.6 --jobs 8`, run size_sky130_seed7_200, with no `--start`, so the refinement began at the hand start of `lofvf.hand` (record `runs/size_sky130.md`, hand start alone `runs/hand_start_sky130.md`). The hand start met every binding row, role and yield row with its margin at its first point, 26 s after the command started. The refinement then spent the whole default cap of 200 evaluations lowering iq at its worst corner from 72.4 to 62.7 uA, and the sizes were written 1285 s after the start on 8 cores, while a faults check of `signoff run` and a bench study shared the machine.
+The committed sizes come from `lofvf size specs/fvf_follower.toml --kit sky130 --vdd 1.8 --vdd-low 1.6 --jobs 8`, run size_sky130_seed7_200, with no `--start`, so the refinement began at the hand start of `lofvf.sizing.hand` (record `runs/size_sky130.md`, hand start alone `runs/hand_start_sky130.md`). The hand start met every binding row, role and yield row with its margin at its first point, 26 s after the command started. The refinement then spent the whole default cap of 200 evaluations lowering iq at its worst corner from 72.4 to 62.7 uA, and the sizes were written 1285 s after the start on 8 cores, while a faults check of `signoff run` and a bench study shared the machine.
 
 ### Sign-off after extraction
 
@@ -105,7 +105,7 @@ The rows of `signoff/pending` that concern this design on sky130 are the uncaugh
 
 ### Current budget at tt_low
 
-Quiescent currents at tt_low (1.6 V, 27 C, in = 1.12 V), from the drain currents in the log of `.venv/bin/python -m lofvf.saturation signoff/fvf_sky130.toml --kit sky130 --corner tt_low --folder /tmp/sat23` on the committed netlist `build/netlist/sky130/fvf_follower.spice`.
+Quiescent currents at tt_low (1.6 V, 27 C, in = 1.12 V), from the drain currents in the log of `.venv/bin/python -m lofvf.checks.saturation signoff/fvf_sky130.toml --kit sky130 --corner tt_low --folder /tmp/sat23` on the committed netlist `build/netlist/sky130/fvf_follower.spice`.
 
 | branch | current (uA) |
 |---|---|
@@ -119,7 +119,7 @@ M6 and M4 carry the 9.5 uA of M1. The sinks M5, M12 and M16 take 4.5, 5.0 and 1.
 
 ### The hand start against simulation
 
-The hand start is the first point of the committed run. Its hand figures are worked at tt_low and stand beside the simulated figures of its own sizes in the run record (`runs/size_sky130.md`, section Start), and at every corner in `runs/hand_start_sky130.md`, which `python -m lofvf.hand signoff/fvf_sky130.toml --kit sky130 --jobs 2 --record runs/hand_start_sky130.md` wrote. The refinement moved the sizes after that point, so these are the figures of the start and not of the committed design.
+The hand start is the first point of the committed run. Its hand figures are worked at tt_low and stand beside the simulated figures of its own sizes in the run record (`runs/size_sky130.md`, section Start), and at every corner in `runs/hand_start_sky130.md`, which `python -m lofvf.sizing.hand signoff/fvf_sky130.toml --kit sky130 --jobs 2 --record runs/hand_start_sky130.md` wrote. The refinement moved the sizes after that point, so these are the figures of the start and not of the committed design.
 
 | row | hand | simulated at tt_low | hand against it | working |
 |---|---|---|---|---|
@@ -132,7 +132,7 @@ The hand start is the first point of the committed run. Its hand figures are wor
 | iq (uA) | 67.5 | 68.89 | -2 % | ibias + I10 + I13 + I9 |
 | offset (mV) | 5.564 | -1.475 | not compared | mismatch sigma: pair 4.44 mV, sinks 3.35 mV |
 
-Gain, rout, bw, sr_rise and iq land within 25 %. The hand peaking comes from the pole-zero pair of RZ and CZ, because its largest rise sits between their zero (3.0 MHz) and the crossover, and no ac run of Zx has checked it, so the cause of the difference is not found. The falling edge is a large-signal one, because x rises until M3 sinks the load's current, past the linear loop's drive, and the hand bandwidth under which the step response is taken runs low. The offset's hand figure is the mismatch sigma and the simulated one the systematic offset alone, so the two are not compared. The mismatch estimate of `lofvf.mismatch`, not this figure, is set against the kit's samples.
+Gain, rout, bw, sr_rise and iq land within 25 %. The hand peaking comes from the pole-zero pair of RZ and CZ, because its largest rise sits between their zero (3.0 MHz) and the crossover, and no ac run of Zx has checked it, so the cause of the difference is not found. The falling edge is a large-signal one, because x rises until M3 sinks the load's current, past the linear loop's drive, and the hand bandwidth under which the step response is taken runs low. The offset's hand figure is the mismatch sigma and the simulated one the systematic offset alone, so the two are not compared. The mismatch estimate of `lofvf.checks.mismatch`, not this figure, is set against the kit's samples.
 
 ### The rising edge
 
@@ -146,7 +146,7 @@ On a falling step x rises and M3 sinks what the edge needs, so the fall is not l
 
 ### The level shift at the hot corners
 
-The fast PMOS at ff_hot and fs_hot gives the least VSG2, and VSD2 + VSD2C = VSG2 + I15 RD must still hold M2 at its VDSsat and M2C at its VDSsat plus 50 mV. The hand start chooses RD for that case. By hand M15, two fingers of M2, carries 1.53 uA, and RD at the top of its bounds (60 um) puts g 93 mV above vcp, against the 110 mV that M2 needs at its worst hot corner. In simulation M2 and M2C stayed saturated at ff_hot and fs_hot from the first point on (runs/size_sky130.md, and runs/hand_start_sky130.md). The committed design holds them as below, from `.venv/bin/python -m lofvf.saturation signoff/fvf_sky130.toml --kit sky130 --corner ff_hot --corner fs_hot --corner ss_cold --folder /tmp/sat23hot` and the tt_low run of Current budget at tt_low. The margin is VDS less VDSsat, and for the cascode M2C less another 50 mV.
+The fast PMOS at ff_hot and fs_hot gives the least VSG2, and VSD2 + VSD2C = VSG2 + I15 RD must still hold M2 at its VDSsat and M2C at its VDSsat plus 50 mV. The hand start chooses RD for that case. By hand M15, two fingers of M2, carries 1.53 uA, and RD at the top of its bounds (60 um) puts g 93 mV above vcp, against the 110 mV that M2 needs at its worst hot corner. In simulation M2 and M2C stayed saturated at ff_hot and fs_hot from the first point on (runs/size_sky130.md, and runs/hand_start_sky130.md). The committed design holds them as below, from `.venv/bin/python -m lofvf.checks.saturation signoff/fvf_sky130.toml --kit sky130 --corner ff_hot --corner fs_hot --corner ss_cold --folder /tmp/sat23hot` and the tt_low run of Current budget at tt_low. The margin is VDS less VDSsat, and for the cascode M2C less another 50 mV.
 
 | corner | VSD1 (V) | VSD2 (V) | VSD2 + VSD2C (V) | I15 (uA) | margin of M1 (mV) | margin of M2 (mV) | margin of M2C (mV) |
 |---|---|---|---|---|---|---|---|
@@ -163,7 +163,7 @@ The startup bench ramps the supply from zero to its level in 10 us with every no
 
 ### Off the model bin edges
 
-sky130's MOS models are binned in length and in width per finger, and a size on an edge of a bin falls in either bin by how its number is written (doc/design_review.rst, row B1; runs/bin_edge_sky130.md). The spec's bounds and the sizer's grid hold every length and finger width at least 10 nm off the edges read from the kit's model cards. `make check-bins` (`python -m lofvf.bins build/netlist/sky130/fvf_follower.spice --kit sky130`) finds every one of the 21 MOS devices of the committed netlist clear. The sizing before the move off the edges sat on them (Earlier designs).
+sky130's MOS models are binned in length and in width per finger, and a size on an edge of a bin falls in either bin by how its number is written (doc/design_review.rst, row B1; runs/bin_edge_sky130.md). The spec's bounds and the sizer's grid hold every length and finger width at least 10 nm off the edges read from the kit's model cards. `make check-bins` (`python -m lofvf.kit.bins build/netlist/sky130/fvf_follower.spice --kit sky130`) finds every one of the 21 MOS devices of the committed netlist clear. The sizing before the move off the edges sat on them (Earlier designs).
 
 ### Planted faults
 
@@ -173,7 +173,7 @@ The faults check of `signoff run` applies the ten patches of the `[[fault]]` ent
 
 - The input range is 31.6 to 44.0 % of the supply over the nine corners after extraction, the least at fs_hot, against the stretch row's 50 % (spec check of `signoff run`).
 - The bounding box is 15270 um2 against the stretch row's 2500 um2.
-- M5 keeps 1.6 mV over its VDSsat at ss_cold (the ss_cold run of `lofvf.saturation` in The level shift at the hot corners).
+- M5 keeps 1.6 mV over its VDSsat at ss_cold (the ss_cold run of `lofvf.checks.saturation` in The level shift at the hot corners).
 - M5C at twice its length is a fault that no row or check catches (Planted faults).
 - THD, noise, drive and the loop-gain probe are not benched yet.
 
@@ -254,13 +254,13 @@ A 1 mV shift of the threshold of one device moves the output by the amounts belo
 |---|---|---|---|---|---|---|---|
 | offset per threshold shift (mV/mV) | 3.8 | 3.5 | 3.1 | 3.0 | 2.9 | 2.9 | 2.2 |
 
-The sizer's mismatch estimate (`lofvf/mismatch.py`, run record `runs/mismatch_sky130.md`) shifts each device's threshold parameter delvto instead of adding a gate source, and gives 3.33 mV/mV for M1 and M2, because at this bias a PMOS's VGS moves only 0.87 mV per mV of threshold. With the kit's matching constants it predicts an offset sigma of 5.47 mV at tt_low, 1.4 % below the 5.55 mV of 300 mismatch samples on the schematic.
+The sizer's mismatch estimate (`lofvf/checks/mismatch.py`, run record `runs/mismatch_sky130.md`) shifts each device's threshold parameter delvto instead of adding a gate source, and gives 3.33 mV/mV for M1 and M2, because at this bias a PMOS's VGS moves only 0.87 mV per mV of threshold. With the kit's matching constants it predicts an offset sigma of 5.47 mV at tt_low, 1.4 % below the 5.55 mV of 300 mismatch samples on the schematic.
 
 The sinks count as much as the input pair because the offset is the sink current error divided by gmb1. The mismatch runs with the kit's statistical models (`signoff sim signoff/fvf_sky130.toml mc --corner C --schematic --samples 40`) gave a standard deviation of 4.7 to 5.0 mV at the five yield corners, under the 10.7 mV budget, and every sample passed. With the systematic part added in quadrature the total is 9.4 mV at ff_hot, the worst corner.
 
 #### Operating points of the first cut
 
-VDS and VDSsat of every transistor at mid-input, 1.6 V, in magnitudes, from `python -m lofvf.saturation signoff/fvf_sky130.toml` on the schematic netlist. The margin is VDS less VDSsat, and for the cascodes less another 50 mV.
+VDS and VDSsat of every transistor at mid-input, 1.6 V, in magnitudes, from `python -m lofvf.checks.saturation signoff/fvf_sky130.toml` on the schematic netlist. The margin is VDS less VDSsat, and for the cascodes less another 50 mV.
 
 | device | role | VDS ff_hot (V) | VDSsat ff_hot (V) | margin ff_hot (mV) | VDS ss_cold (V) | VDSsat ss_cold (V) | margin ss_cold (mV) |
 |---|---|---|---|---|---|---|---|
@@ -487,7 +487,7 @@ From `design/sky130/sizes.toml` as run size_sky130_started_seed7_150 wrote it, b
 
 #### Current budget
 
-Quiescent currents at tt_low, mid-input, from the drain currents in the log of `python -m lofvf.saturation signoff/fvf_sky130.toml --kit sky130 --corner tt_low` on the schematic netlist of `make netlist KIT=sky130`.
+Quiescent currents at tt_low, mid-input, from the drain currents in the log of `python -m lofvf.checks.saturation signoff/fvf_sky130.toml --kit sky130 --corner tt_low` on the schematic netlist of `make netlist KIT=sky130`.
 
 | branch | current (uA) |
 |---|---|
@@ -560,7 +560,7 @@ Once the loop has settled, within RZ CZ = 51 ns (57 ns), the slowest node is vpa
 
 The loop sets I1 equal to the current of M6. I15 leaves g through RD into vcp, so the replica sets I2 + I15 equal to I5 + I12 + I16, and I2 is I5 + I12 less the current error I15 - I16 of the level shift. M1 and M2 share gate and source, so out - in is ((I1 - I5 - I12) + (I15 - I16) - gds1 (VSD1 - VSD2)) / gmb1 with the currents and drain voltages of the operating point. At tt_low I1 exceeds I5 + I12 by 92 nA (+3.98 mV), I15 exceeds I16 by 24 nA (+1.05 mV), and VSD1 is 5.6 mV below VSD2 (+3.63 mV). At fs_hot the three terms are 38 nA (+2.04 mV), 3 nA (+0.18 mV) and VSD1 0.8 mV above VSD2 (-0.62 mV). M2C holds its margin at fs_hot with the level shift, so the drain voltages no longer give the offset there its sign.
 
-A threshold shift that gives M1 more current at the same terminal voltages moves out down by that current over Gtot = gmb1 + gm1 e + gds1 ed + Gx = 24.29 uS (19.66 uS). One that adds to the current of M6 moves it up by l = 1 + gds1 / (gm1C + gmb1C + gds1C) = 1.072 (1.076) times as much, because M1 must also make up what it loses in its own gds. A current that the sinks draw from vcp reaches M1 through the shared gate with the share r = 0.944 (0.935), and a current error of M2, M15 or M2C with the shares r2 = 0.886 (0.868), r15 = 0.863 (0.921) and r2C = 0.058 (0.066). These shares come from the same current balances as e and include l. M4 and M6 act on the current of M6 directly, M8 and M7 through the gate of M6, and M7 also through the sinks M5, M12 and M16. When M7 raises n7, M8's body effect raises the gate of M6 by 1 + gmb8/gm8 = 1.141 times as much. M5C and M14 move the drain of M5, and with it M5's current through gds5. The share a5 = (gm5C + gmb5C + gds5C) / (gm5C + gmb5C + gds5C + gds5) = 0.970 of a change of M5's current passes its cascode. The factor k is how far VGS moves per mV of the kit's delvto at a fixed current, 0.846 for the PMOS and 0.976 for the NMOS, and the threshold sigmas are the kit's. Those factors, the sigmas and the record column come from `python -m lofvf.mismatch signoff/fvf_sky130.toml --kit sky130 --corner tt_low --record build/mismatch.md` on the netlist of this run (sections Against the kit's own statistical models, Mismatch of the kit and Contributions at tt_low of the record it writes), not from the run record Mismatch estimate (`runs/mismatch_sky130.md`), which was made on the sizing before the level shift. Every sign agrees with the record's and every magnitude is within 8 % of it. The root sum of squares is 7.14 mV at tt_low and 7.10 mV at fs_hot, against the record's 7.16 mV at tt_low. M3, M13, M9, M10, M11 and the resistors move the output by less than 0.1 mV per mV (or per %) in the record, 0.50 mV in quadrature together, and are left out. M11 and M10 act through vp, which moves M9 and M13 the opposite ways.
+A threshold shift that gives M1 more current at the same terminal voltages moves out down by that current over Gtot = gmb1 + gm1 e + gds1 ed + Gx = 24.29 uS (19.66 uS). One that adds to the current of M6 moves it up by l = 1 + gds1 / (gm1C + gmb1C + gds1C) = 1.072 (1.076) times as much, because M1 must also make up what it loses in its own gds. A current that the sinks draw from vcp reaches M1 through the shared gate with the share r = 0.944 (0.935), and a current error of M2, M15 or M2C with the shares r2 = 0.886 (0.868), r15 = 0.863 (0.921) and r2C = 0.058 (0.066). These shares come from the same current balances as e and include l. M4 and M6 act on the current of M6 directly, M8 and M7 through the gate of M6, and M7 also through the sinks M5, M12 and M16. When M7 raises n7, M8's body effect raises the gate of M6 by 1 + gmb8/gm8 = 1.141 times as much. M5C and M14 move the drain of M5, and with it M5's current through gds5. The share a5 = (gm5C + gmb5C + gds5C) / (gm5C + gmb5C + gds5C + gds5) = 0.970 of a change of M5's current passes its cascode. The factor k is how far VGS moves per mV of the kit's delvto at a fixed current, 0.846 for the PMOS and 0.976 for the NMOS, and the threshold sigmas are the kit's. Those factors, the sigmas and the record column come from `python -m lofvf.checks.mismatch signoff/fvf_sky130.toml --kit sky130 --corner tt_low --record build/mismatch.md` on the netlist of this run (sections Against the kit's own statistical models, Mismatch of the kit and Contributions at tt_low of the record it writes), not from the run record Mismatch estimate (`runs/mismatch_sky130.md`), which was made on the sizing before the level shift. Every sign agrees with the record's and every magnitude is within 8 % of it. The root sum of squares is 7.14 mV at tt_low and 7.10 mV at fs_hot, against the record's 7.16 mV at tt_low. M3, M13, M9, M10, M11 and the resistors move the output by less than 0.1 mV per mV (or per %) in the record, 0.50 mV in quadrature together, and are left out. M11 and M10 act through vp, which moves M9 and M13 the opposite ways.
 
 | device | offset per threshold shift by hand | hand at tt_low (mV/mV) | record at tt_low (mV/mV) | threshold sigma (mV) |
 |---|---|---|---|---|
@@ -587,7 +587,7 @@ Below mid-input M1C leaves saturation first, because x stays at M3's gate voltag
 
 #### Operating points at ff_hot, ss_cold and fs_hot
 
-VDS and VDSsat at mid-input from `python -m lofvf.saturation signoff/fvf_sky130.toml --kit sky130 --corner ff_hot --corner ss_cold --corner fs_hot` on the schematic netlist of `make netlist KIT=sky130`, read from the log of each corner. A cascode's margin is taken over VDSsat plus 50 mV.
+VDS and VDSsat at mid-input from `python -m lofvf.checks.saturation signoff/fvf_sky130.toml --kit sky130 --corner ff_hot --corner ss_cold --corner fs_hot` on the schematic netlist of `make netlist KIT=sky130`, read from the log of each corner. A cascode's margin is taken over VDSsat plus 50 mV.
 
 | device | role | ff_hot VDS / VDSsat (V) | margin (mV) | ss_cold VDS / VDSsat (V) | margin (mV) | fs_hot VDS / VDSsat (V) | margin (mV) |
 |---|---|---|---|---|---|---|---|
