@@ -501,7 +501,7 @@ The sinks M5, M12 and M16 take 4.7, 5.0 and 1.3 uA out of vcp, together I2 + I15
 
 #### Hand calculations
 
-Every row is worked by hand at tt_low (1.6 V, 27 C, in = 1.12 V) and at fs_hot (fs, 1.6 V, 125 C), where rout keeps the least margin of any row (396.6 ohm on the schematic against the 400 ohm that the sizing held it to). The small-signal values come from the operating point at mid-input of the schematic netlist of `make netlist KIT=sky130`, in the deck that `lofvf.saturation.mid_input` writes with the sign-off's model header, `set ngbehavior=hsa` and the sources of the dc bench, printing the drain current, gm, gmbs, gds, the capacitance matrix, the overlap capacitances cgso and cgdo and the junction capacitances of every transistor. That deck puts the output at the dc bench's offset (8.45 and 1.60 mV) and draws its iq (62.07 and 65.42 uA). RZ, RD and C1 come from an ac point at 100 kHz of each element alone at its operating voltages under the same header. The scripts that printed these values, and the ac, dc and transient runs named below, are not kept. The simulated figures are from `signoff sim signoff/fvf_sky130.toml BENCH --corner C --schematic` with the benches dc, ac, slew and startup at both corners, and mc with `--samples 40` at both corners. Values at fs_hot follow in parentheses.
+Every row is worked by hand at tt_low (1.6 V, 27 C, in = 1.12 V) and at fs_hot (fs, 1.6 V, 125 C), where rout keeps the least margin of any row (396.6 ohm on the schematic against the 400 ohm that the sizing held it to). The small-signal values come from the operating point at mid-input of the schematic netlist of `make netlist KIT=sky130`, in the deck that `lofvf.checks.saturation.mid_input` writes with the sign-off's model header, `set ngbehavior=hsa` and the sources of the dc bench, printing the drain current, gm, gmbs, gds, the capacitance matrix, the overlap capacitances cgso and cgdo and the junction capacitances of every transistor. That deck puts the output at the dc bench's offset (8.45 and 1.60 mV) and draws its iq (62.07 and 65.42 uA). RZ, RD and C1 come from an ac point at 100 kHz of each element alone at its operating voltages under the same header. The scripts that printed these values, and the ac, dc and transient runs named below, are not kept. The simulated figures are from `signoff sim signoff/fvf_sky130.toml BENCH --corner C --schematic` with the benches dc, ac, slew and startup at both corners, and mc with `--samples 40` at both corners. Values at fs_hot follow in parentheses.
 
 | quantity | tt_low | fs_hot |
 |---|---|---|
