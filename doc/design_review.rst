@@ -202,6 +202,16 @@ The table holds the findings of the design reviews against the follower's archit
      - low
      - M15 is drawn as one unit at the centre of the pair row, inside the guard ring with M2's well, so M1 and M2 keep their centroid; M16 is one 5 um finger whose length the sizing chooses, drawn beside the sink rows.
      - tests/test_layout.py (the centroid cases with M15 and M16), ``make check-rules KIT=sky130``.
+   * - T1
+     - Regrouping the package breaks the fault patches and the cited commands: moving lofvf/equations.py into a subpackage leaves tests/faults/gm_gmb_swapped.patch naming a file that no longer exists, ``python -m lofvf.saturation`` and ``lofvf.held`` in the ``[[fault]]`` commands stop resolving, and documents cite module paths as the source of their figures.
+     - high
+     - The package is grouped by step (lofvf/kit, tables, spec, sizing, checks, simulate, timing, layout; README.md, Package layout). In the same change the patches were made again against the moved files (gm_gmb_swapped on lofvf/tables/equations.py, cascode_short on lofvf/layout/sky130_cells.py, guard_ring_removed and replica_gate_open on lofvf/layout/sky130.py), the ``[[fault]]`` command of mr_off names ``python -m lofvf.checks.held``, and the Makefile, README.md and doc/ name the new module paths. The run records under runs/ keep the commands that made them.
+     - the faults check of ``signoff run signoff/fvf_sky130.toml`` after the regrouping: 8 of 10 caught, as on the same design before it, with m5c_double_l and m14_quarter_w the listed misses (rows F1, F2).
+   * - T2
+     - Removing duplicates moves figures while the evaluator's cause is open: sizes as ``.param`` names and as numbers gave offsets of 11.34 and 13.29 mV at ss_cold, so keeping one of ``evaluator.parametrise`` and ``ngspice.cell_lines``, or one of the typed-in Pelgrom constants and the kit's own, would move one caller's figures.
+     - high
+     - The order of the work: the evaluator's cause was found and mended first (rows B1 and T4: no size on a bin edge, the evaluator held to ``signoff sim`` at every corner), then the bench settings, then the regrouping, which keeps one copy of each pair and takes the kit's matching constants. On the committed design the hand start gives the same values and hand figures before and after the regrouping (``python -m lofvf.sizing.hand signoff/fvf_sky130.toml --kit sky130`` against runs/hand_start_sky130.md as it stood before), and the same tests pass.
+     - tests/test_evaluator.py (test_agreement_with_signoff_sim_at_every_corner, test_candidate_agrees_with_signoff_sim_on_its_own_netlist), runs/hand_start_sky130.md, the full test run of ``make test``.
    * - T3
      - A class-AB slew estimate is optimistic where the row is tightest: with the square law and the fall of x that M3 needs, the peak M9 current gave about 12.5 V/us at fs_hot where the schematic gave 8.2 and the extraction 6.4 V/us, so a start that trims I9 or C1 to a predicted 5 V/us lands near 2.6 V/us.
      - high

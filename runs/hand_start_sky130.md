@@ -1,6 +1,6 @@
 # Hand start on sky130
 
-`python -m lofvf.hand signoff/fvf_sky130.toml --kit sky130 --jobs 2 --record runs/hand_start_sky130.md` computed the start in 9.6 s, simulated it at every corner of the configuration in 58.4 s and ran the saturation check, 70.3 s in all. The hand figures are worked at tt_low; the simulated ones are the schematic netlist's with the start's sizes.
+`python -m lofvf.sizing.hand signoff/fvf_sky130.toml --kit sky130 --jobs 2 --record runs/hand_start_sky130.md` computed the start in 8.3 s, simulated it at every corner of the configuration in 53.7 s and ran the saturation check, 63.8 s in all. The hand figures are worked at tt_low; the simulated ones are the schematic netlist's with the start's sizes.
 
 ## Values
 
@@ -45,7 +45,7 @@
 
 - Lengths past a table's longest keep that table's gm/ID, VGS and VDSsat, with ID and the conductances per finger scaled as the longest length over L; `make lut` was not extended.
 - The VGS shift and VDSsat ratio of each model at ff_hot, ss_cold and fs_hot come from one ngspice operating point per model and corner at the density of gm/ID = 12 /V, L = 1 um, against its table; the junction and overlap capacitance per um, cgg per um2 and the resistance of res_high_po_0p35 come from the same probe at tt_low.
-- Pelgrom coefficients are the kit's sw_mm_vth0 values, passed in as a parameter until the mismatch module reads them.
+- Pelgrom coefficients are the kit's sw_mm_vth0 values, read from its models_global.spice.
 - A device whose wanted size the spec cannot reach takes the nearest count it allows, and says so in its notes: M13 and M14 at one 5.5 um finger (2.5 um and 1 um wide in the hand-sized table), the cascodes and M6 at their most fingers, and every table-sized device on the tables' finger width.
 - The offset row's hand figure is the mismatch sigma; the simulated offset is the systematic part alone, so the two are not compared as a ratio.
 
@@ -57,8 +57,8 @@
 | rout (ohm) | 205.2 | 192.9 | 179 | 214.7 | 94.33 | 275.1 | 172.5 | 133.7 | 219.5 | 281.3 | 0.46 to 1.37 |
 | bw (MHz) | 19.51 | 25.55 | 24.61 | 21.53 | 35.37 | 15.73 | 27.87 | 27.27 | 21.66 | 17.17 | 0.81 to 1.81 |
 | peaking (dB) | 1.434 | 0.5339 | 0.5523 | 0.5585 | 1.138 | 0.8082 | 0.5297 | 0.538 | 0.5783 | 0.6628 | 0.37 to 0.79 |
-| sr_rise (V/us) | 8.728 | 11.14 | 10.72 | 10.26 | 14.31 | 8.172 | 11.07 | 11.66 | 9.682 | 8.559 | 0.94 to 1.64 |
-| sr_fall (V/us) | 16.15 | 26.93 | 25 | 20.8 | 38.21 | 15.37 | 30.2 | 28.55 | 21.53 | 16.22 | 0.95 to 2.37 |
+| sr_rise (V/us) | 8.728 | 11.13 | 10.71 | 10.25 | 14.31 | 8.163 | 11.06 | 11.65 | 9.676 | 8.55 | 0.94 to 1.64 |
+| sr_fall (V/us) | 16.15 | 26.87 | 24.95 | 20.78 | 38.26 | 15.33 | 30.2 | 28.5 | 21.54 | 16.2 | 0.95 to 2.37 |
 | iq (uA) | 67.5 | 70.65 | 68.89 | 70.04 | 66.51 | 71.82 | 70.2 | 68.27 | 69.69 | 72.42 | 0.99 to 1.07 |
 | offset (mV) | 5.564 | -5.639 | -1.475 | -3.263 | 5.179 | -8.971 | -5.313 | 0.5402 | -3.777 | -10.42 | sigma against systematic, no ratio |
 
