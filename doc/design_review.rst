@@ -215,13 +215,18 @@ The table holds the findings of the design reviews against the follower's archit
    * - T3
      - A class-AB slew estimate is optimistic where the row is tightest: with the square law and the fall of x that M3 needs, the peak M9 current gave about 12.5 V/us at fs_hot where the schematic gave 8.2 and the extraction 6.4 V/us, so a start that trims I9 or C1 to a predicted 5 V/us lands near 2.6 V/us.
      - high
-     - The hand start sizes I9 from the class-A floor I9 = I1 + I2 + I15 + CL SR, at the larger of the row with its margin and the row over 0.78 (extraction took about 22 % of sr_rise on the committed layout), wherever the iq row leaves the current for it; where it does not, I9 is capped at the budget and the class-AB peak decides: x falls by M3's overdrive within M6's headroom, C1 / (C1 + cgg9) of that fall raises VSG9, and the load is refused when even M6's whole headroom on M9's gate leaves (I9,peak - I1 - I2 - I15) / CL under the row, with the equation and its numbers in the message. The peak estimate is the row's hand figure. On the hand start it gave 10.93 V/us against 11.24 V/us simulated at tt_low and 8.90 V/us at fs_hot (``python -m lofvf.sizing.hand``, the hand start of the sizing in runs/size_sky130.md).
+     - The hand start sizes I9 from the class-A floor I9 = I1 + I2 + I15 + CL SR, at the larger of the row with its margin and the row over 0.78 (extraction took about 22 % of sr_rise on the committed layout), wherever the iq row leaves the current for it; where it does not, I9 is capped at the budget and the class-AB peak decides: x falls by M3's overdrive within M6's headroom, C1 / (C1 + cgg9) of that fall raises VSG9, and the load is refused when even M6's whole headroom on M9's gate leaves (I9,peak - I1 - I2 - I15) / CL under the row, with the equation and its numbers in the message. The peak estimate is the row's hand figure. On the hand start of the committed sizing it gives 8.73 V/us by hand at tt_low and at fs_hot, against 10.71 and 8.55 V/us simulated (runs/hand_start_sky130.md), and the class-A floor 5.69 V/us; I9 is capped there at 50 uA by the iq row with 7 % of room for the hot corners.
      - tests/test_hand.py (test_rising_edge_lands_within_a_quarter_of_the_transient at tt_low and fs_hot, test_class_a_floor_lies_under_the_transient, test_slew_past_the_class_a_budget_is_capped_and_met_by_the_class_ab_peak, test_slew_past_the_class_ab_peak_is_refused_with_its_equation).
    * - T4
      - The settle figure is a few microvolts, under ngspice's vntol, so a relative bound alone cannot hold the evaluator's figure to the sign-off's there (0.004 mV at ff_cold, for example).
      - medium
      - The evaluator is held to ``signoff sim ... --schematic`` within 0.1 % or, for a figure in mV, 0.01 mV, whichever is larger, for every figure of the dc, ac, slew and startup benches at every corner. On the committed sizes, off every edge, the loaded evaluator gives all 225 figures that signoff sim prints for the four benches at the nine corners within that bound, the nearest at 0.048 of it (runs/evaluator_agreement_sky130.md), so it stays the sizer's path; on the sizes that sat on edges it had not (11.34 against 13.29 mV of offset at ss_cold).
      - tests/test_evaluator.py (test_agreement_with_signoff_sim_at_every_corner, test_candidate_agrees_with_signoff_sim_on_its_own_netlist, test_agreement_bound_is_the_larger_of_a_share_and_an_offset).
+   * - T5
+     - The CI budget undercounts, and a 2-core measurement can run 8 test workers: the budget assumed 8 corners and 200 samples where CI runs 9 corners and 240 samples, the input_quarter_w fault reruns the mismatch samples on its own extraction, and pytest-xdist's ``-n auto`` counts cores through psutil, which ignores the affinity that ``taskset`` sets.
+     - medium
+     - The tests run with ``-n "$(nproc)"``, which follows the affinity, each test in folders of its own; the slew and startup benches take larger steps with a tight truncation tolerance (doc/fvf_follower.md, Bench settings), and no check, fault, corner, sample count or row was removed. Measured on clean clones with an empty HOME, all nine corners, 240 samples and the fault reruns counted: 834 s on all 8 cores and 1376 s held to 2 cores (spec check 551 s, faults check 422 s, tests 326 s).
+     - runs/ci_time.md; each step's wall time printed by ``.ci/run``.
    * - B1
      - sky130's MOS models are binned in length and in width per finger, and a size exactly on a bin edge falls into the card on either side, depending on whether the netlist writes it as a number or as a ``.param`` expression. M6 at L = 0.5 um and 5 um per finger (W = 160 um, nf = 32) gave an offset of 13.29 mV at ss_cold with its sizes as numbers and 11.59 mV with any one of W, L or nf as a ``.param``. At L = 0.51 um the two forms gave 15.14 and 15.24 mV, and at L = 0.51 um with 5.16 um per finger both gave 16.467 mV. A lone device at M6's sizes at ss and -40 C, with VGS and VDS at 0.6 V, takes the card nlowvt_model.13 with its sizes as numbers and nlowvt_model.22, below both edges, with L or W as a ``.param``, and its current falls from 142.47 to 139.97 uA. At L = 0.52 um with 5 um fingers the two forms still take different cards (145.59 and 145.89 uA), and at L = 0.52 um with 5.5 um fingers they take the same card and the same current (runs/bin_edge_sky130.md).
      - high
@@ -238,4 +243,4 @@ The table holds the findings of the design reviews against the follower's archit
      - None; a design is never made weaker so that a fault gets caught, and here the fault leaves the function in place. The fault's command also exits 1 on this design, because the listed failing case test_vdsat_stays_under_the_overdrive of tests/test_saturation.py passes once M14 is narrower; that is no catch, since the command must print M5C.
      - ``fvf_sky130:faults:m14_quarter_w`` on ``signoff/pending``; the faults check of ``signoff run``.
 
-R1 to R11 come from the first review of the plan, C1 and C2 from the second, C3 to C8 from the review of the first cut and the work after it, S1 to S4 from the review of the sizing plan, A1 to A8 from a fresh review of the sizing amendment (stretch items, the role checks of CZ and MR, the first simplex), which read the requirements, the plan and the amendment and ran single-device operating points, L1 to L6 from a fresh review of the replica's level shift (M15, M16 and RD between g and vcp), which read the requirements, the plan and the amendment and ran the benches, operating points and decks of its own on the netlist of attempt 5 of runs/replica_headroom_sky130.md, and B1 and T4 from the review of the sizer's evaluator against the sign-off. A cover that is not written yet says so, and the item stands on ``signoff/pending``.
+R1 to R11 come from the first review of the plan, C1 and C2 from the second, C3 to C8 from the review of the first cut and the work after it, S1 to S5 from the review of the sizing plan, A1 to A8 from a fresh review of the sizing amendment (stretch items, the role checks of CZ and MR, the first simplex), which read the requirements, the plan and the amendment and ran single-device operating points, L1 to L6 from a fresh review of the replica's level shift (M15, M16 and RD between g and vcp), which read the requirements, the plan and the amendment and ran the benches, operating points and decks of its own on the netlist of attempt 5 of runs/replica_headroom_sky130.md, T1 to T5 from the review of the amended sizing and CI plan, B1 from the cause of the evaluator's figures that review traced to the model bin edges, and F1 and F2 from the faults check of the sizing from the hand start. A cover that is not written yet says so, and the item stands on ``signoff/pending``.
