@@ -22,7 +22,7 @@ The sign-off is the machine's `signoff` command, run as `signoff run signoff/fvf
 
 ## Tools
 
-The flow needs ngspice, xschem, Magic, netgen, KLayout and the machine's `signoff` command on PATH, and Python 3.11 or later. `make` installs the Python dependencies (numpy, scipy, klayout, optuna, pytest) into `.venv`.
+The flow needs ngspice, xschem, Magic, netgen, KLayout and the machine's `signoff` command on PATH, and Python 3.11 or later. `make` installs the Python dependencies (numpy, scipy, klayout, optuna, pytest, pytest-xdist) into `.venv`. `make test` runs the tests in as many workers as `nproc` gives, which follows an affinity set by `taskset`; `.ci/run` prints the wall time of each of its steps, and runs/ci_time.md gives a whole run on all cores and on two.
 
 ## Kits
 
