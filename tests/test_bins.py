@@ -38,7 +38,7 @@ def test_subcircuit_that_is_not_there_is_refused():
 
 
 def test_kit_edges_are_read_from_its_model_cards():
-    # the edges named in the kit's nfet_01v8_lvt cards, which the review found by reading them
+    # edges that the kit's nfet_01v8_lvt cards give (lmin, lmax, wmin and wmax of its bins)
     edges = bins.read("sky130", "nfet_01v8_lvt")
     assert {0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0} <= set(edges.lengths)
     assert {0.42, 1.0, 3.0, 5.0, 7.0} <= set(edges.widths)

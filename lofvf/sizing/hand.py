@@ -35,9 +35,9 @@ SINK_GM_ID_MOST = 16.0
 PAIR_GM_ID = 12.0
 # share of sr_rise that extraction took on the committed layout, which the start keeps above the row
 EXTRACTION_SLEW_LOSS = 0.22
-# the quiescent current simulated at fs_hot stood 7 % over the hand start's worked figure twice: 61.5 against 57.5 uA
-# in runs/hand_start_sky130.md before the class-A floor, and 77.8 against 72.5 uA for the first start with it (a run
-# of the hand start, not kept); so the pull-up's budget keeps that room under the iq row
+# the quiescent current simulated at fs_hot stands 7 % over the hand start's worked figure: 61.5 against 57.5 uA in
+# runs/hand_start_sky130.md as committed at 00ace9f, before the class-A floor, and 72.4 against 67.5 uA in the same
+# record of the committed hand start; so the pull-up's budget keeps that room under the iq row
 CORNER_IQ_ROOM = 1.07
 
 TRANSISTORS = ("M1", "M2", "M1C", "M2C", "M3", "M4", "M5", "M5C", "M6", "M7", "M8", "M9", "M10", "M11", "M12", "M13",
