@@ -101,6 +101,11 @@ The wall times include 7 to 9 s of extraction and LVS per run, and a sign-off ru
 
 The rows of `signoff/pending` that concern this design on sky130 are the uncaught faults m5c_double_l and m14_quarter_w (`fvf_sky130:faults:m5c_double_l`, `fvf_sky130:faults:m14_quarter_w`), the sizing's 1285 s against an aim of 10 minutes (`lofvf:size:sky130`), the loop, drive, THD and noise benches that are not written, the stretch rows of THD (not measured), input range and area (missed), and the symbol, LEF, Verilog-A and datasheet views that are not generated. The two `lofvf:ota:*_sky130` rows concern the recycling OTA and not this cell.
 
+Two misses of the project's own stand outside `signoff/pending`, which holds only the locked rows and rows starting with 'tool:' (the lock check of `signoff run` fails on any other):
+
+- The listed failing case `test_vdsat_stays_under_the_overdrive` of `tests/test_saturation.py` (a strict expected failure, printed as `x` by the tests of CI): VDSsat <= VGS - VT holds in strong inversion only, and M14 of the sizing from the hand start runs at 102.7 mV of overdrive at tt, where the model's VDSsat is 114.5 mV.
+- The hand start's peaking stands 160 % over the simulated one at tt_low (1.434 against 0.552 dB, `runs/size_sky130.md`); its largest rise sits between the RZ-CZ zero and the crossover, and the cause is not found (section The hand start against simulation).
+
 ## Normal operation
 
 ### Current budget at tt_low
