@@ -348,13 +348,40 @@ def test_sg13g2_bounds_fit_the_kit():
     groups = spec.resolve("case.toml", data, "sg13g2")
     cross_checks.check_ranges("case.toml", groups, "sg13g2", ROOT)
     assert {model for group in groups for model in group.models.values()} == {
-        "sg13_lv_pmos", "sg13_lv_nmos", "rhigh", "cap_cmim"}
+        "sg13_lv_pmos", "sg13_lv_nmos", "rhigh", "rppd", "cap_cmim"}
 
 
-def test_sg13g2_is_refused_without_a_layout():
+def test_sg13g2_units_stand_unchecked_without_a_layout():
     groups = spec.resolve("case.toml", spec.parse(SPEC), "sg13g2")
-    with pytest.raises(SpecError, match="ihp-sg13g2 layout is not drawn yet"):
-        cross_checks.check_layout("case.toml", groups, "sg13g2")
+    unchecked = cross_checks.check_layout("case.toml", groups, "sg13g2")
+    assert unchecked == ["finger counts not checked against a layout: the ihp-sg13g2 layout is not drawn yet"]
+    by_name = {group.name: group for group in groups}
+    assert by_name["pair"].units == {"M1": 2, "M2": 2}
+    assert by_name["shunt"].units == {"M3": 1}
+
+
+def test_sky130_layout_leaves_nothing_unchecked():
+    assert spec.load(SPEC, "sky130", ROOT).unchecked == ()
+
+
+# a group that one kit alone takes
+
+def test_groups_of_one_kit():
+    data = spec.parse(SPEC)
+    sky130 = {device for group in spec.resolve("case.toml", data, "sky130") for device in group.devices}
+    sg13g2 = {device for group in spec.resolve("case.toml", data, "sg13g2") for device in group.devices}
+    assert sg13g2 - sky130 == {"M17", "M17C", "R4", "R8"}
+    assert sky130 - sg13g2 == {"M4"}
+
+
+def test_kits_of_a_group_must_be_known():
+    with pytest.raises(SpecError, match=r"group r4 has kits = \['nokit'\]"):
+        spec.check_structure("case.toml", case("kits_unknown"))
+
+
+def test_a_group_left_off_a_kit_takes_no_table_there():
+    with pytest.raises(SpecError, match=r"\[sky130.r4\] sizes group r4, which its kits leave off sky130"):
+        spec.resolve("case.toml", case("kits_left_off"), "sky130")
 
 
 # the command

@@ -6,6 +6,9 @@ from lofvf.layout import netlist as spice
 from lofvf.spec.sizing_spec import CELL, GRID_TOLERANCE, LENGTH_STEP, PASSIVES, TABLE_ROLES, fail, on_grid
 from lofvf.tables import lut
 
+# kits whose layout generator is not written yet, so the units come from the spec alone
+UNDRAWN = {"sg13g2": "the ihp-sg13g2 layout is not drawn yet"}
+
 
 def check_ranges(path, groups, short, root):
     transistors = lut.DEVICES[short]
@@ -113,6 +116,12 @@ def check_netlist(path, groups, short, netlist):
 
 
 def check_layout(path, groups, short):
+    """What the layout left unchecked: nothing, or, on a kit whose layout is not drawn yet, the finger counts."""
+    if short in UNDRAWN:
+        for group in groups:
+            if group.kind == "transistor":
+                group.units = {device: group.units.get(device, 1) for device in group.devices}
+        return [f"finger counts not checked against a layout: {UNDRAWN[short]}"]
     try:
         generator = drawer(short)
     except LayoutError as error:
@@ -140,3 +149,4 @@ def check_layout(path, groups, short):
                     generator.check_size(candidate, f"{where}, {fingers} fingers per unit")
                 except LayoutError as error:
                     fail(path, str(error))
+    return []

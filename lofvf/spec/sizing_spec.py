@@ -20,7 +20,7 @@ EXCLUDED = {
 }
 OBJECTIVES = ("iq", "area")
 
-GROUP_KEYS = {"role", "devices", "ratio", "shared"}
+GROUP_KEYS = {"role", "devices", "ratio", "shared", "kits"}
 KIT_KEYS = {
     "transistor": {"model", "finger_width", "fingers", "length", "units", "devices", "overdrive", "resistance"},
     "resistor": {"model", "length", "devices"},
@@ -49,6 +49,7 @@ PASSIVES = {
     },
     "sg13g2": {
         "rhigh": Passive("resistor", 0.96, 1000.0, 0.01),
+        "rppd": Passive("resistor", 0.96, 1000.0, 0.01),
         "cap_cmim": Passive("capacitor", 1.14, 1000.0, 0.01),
     },
 }
@@ -130,6 +131,8 @@ class Spec:
     locked: tuple = ()
     # rank: the stretch items rank before the objective; print: they are judged and printed but leave the cost alone
     stretch: str = "rank"
+    # cross-checks that could not be made, each with its reason
+    unchecked: tuple = ()
 
     @property
     def objective_key(self):
@@ -315,6 +318,9 @@ def check_structure(path, data):
             fail(path, f"{where} is a {group['role']}, which takes no ratio")
         if not isinstance(group.get("shared", True), bool):
             fail(path, f"{where} has shared = {group['shared']!r}, not true or false")
+        only = group.get("kits", list(short_names))
+        if not isinstance(only, list) or not only or not all(kit in short_names for kit in only):
+            fail(path, f"{where} has kits = {only!r}, not a list of the kits {', '.join(sorted(short_names))}")
 
 
 def is_number(value):
@@ -352,6 +358,10 @@ def resolve(path, data, short):
     for name, entry in data["group"].items():
         where = f"group {name} on {short}"
         table = tables.get(name)
+        if short not in entry.get("kits", [short]):
+            if table is not None:
+                fail(path, f"[{short}.{name}] sizes group {name}, which its kits leave off {short}")
+            continue
         if not isinstance(table, dict):
             fail(path, f"{where} has no [{short}.{name}] table")
         role = entry["role"]
@@ -484,7 +494,7 @@ def validate(data, path, kit, root=".", netlist=None, configuration=None):
     groups = resolve(path, data, short)
     cross_checks.check_ranges(path, groups, short, root)
     cross_checks.check_netlist(path, groups, short, netlist or root / "build" / "netlist" / short / f"{CELL}.spice")
-    cross_checks.check_layout(path, groups, short)
+    unchecked = cross_checks.check_layout(path, groups, short)
 
     configuration = configuration or Path("signoff") / f"fvf_{short}.toml"
     try:
@@ -494,7 +504,7 @@ def validate(data, path, kit, root=".", netlist=None, configuration=None):
     except config.ConfigError as error:
         fail(path, str(error))
     rows, margins = check_rows(path, data, loaded, configuration)
-    return Spec(path, short, data["objective"], margins, groups, rows, corners, locked)
+    return Spec(path, short, data["objective"], margins, groups, rows, corners, locked, unchecked=tuple(unchecked))
 
 
 def check_supplies(spec, vdd, vdd_low):
@@ -535,17 +545,22 @@ def main(argv=None):
     parser.add_argument("--roles", help="write the roles of the kit's transistors to this file")
     args = parser.parse_args(argv)
 
+    # run as a script this module is __main__, and the cross-checks raise the imported module's error
+    from lofvf.spec import sizing_spec
+
     try:
-        spec = load(args.spec, args.kit)
-    except SpecError as error:
+        spec = sizing_spec.load(args.spec, args.kit)
+    except sizing_spec.SpecError as error:
         print(f"spec: {' '.join(str(error).split())}", file=sys.stderr)
         return 2
 
     if args.roles:
-        Path(args.roles).write_text(roles_text(spec))
+        Path(args.roles).write_text(sizing_spec.roles_text(spec))
     variables = spec.variables()
     free = sum(variable.low < variable.high for variable in variables)
     print(f"{args.spec}: {len(spec.groups)} groups, {free} free variables of {len(variables)} on {spec.kit}")
+    for note in spec.unchecked:
+        print(f"{args.spec}: {note}")
     return 0
 
 

@@ -1,0 +1,2 @@
+[group.r4]
+kits = ["nokit"]
