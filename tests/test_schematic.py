@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from lofvf import schematic
 from lofvf.spec import sizes
 from lofvf.spec.sizing_spec import load as load_spec
 
@@ -59,7 +60,7 @@ def parse_subckt(text):
     return header[1], header[2:], devices
 
 
-def netlisted(schematic, out):
+def netlisted(schematic, out, design=DESIGN):
     xschem = shutil.which("xschem")
     assert xschem, "xschem is not on PATH"
     (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
@@ -67,7 +68,7 @@ def netlisted(schematic, out):
         [xschem, "-n", "-s", "-q", "-x", "--rcfile", "xschemrc",
          "--tcl", "set undo_type memory", "-o", str(out),
          "-N", "fvf_follower.spice", str(schematic)],
-        cwd=DESIGN, capture_output=True, text=True, timeout=120,
+        cwd=design, capture_output=True, text=True, timeout=120,
     )
     assert result.returncode == 0, result.stdout + result.stderr
     path = out / "fvf_follower.spice"
@@ -84,7 +85,7 @@ def test_ports(netlist):
     name, ports, _ = parse_subckt(netlist)
     assert name == "fvf_follower"
     assert ports == PORT_ORDER
-    assert [net for net, _ in make_schematic.PORTS] == PORT_ORDER
+    assert [net for net, _ in schematic.PORTS] == PORT_ORDER
 
 
 def test_no_model_lines(netlist):

@@ -1,8 +1,12 @@
 """Type out the xschem schematic of fvf_follower for sky130 from the device table, or with the sizes of a file."""
 
-import argparse
 import sys
 from pathlib import Path
+
+# the script runs from its own folder, so the project's lofvf goes first on the path
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from lofvf.schematic import Kit, number  # noqa: E402
 
 # devices with W and L in um, last column nf, the cap's MF or the resistor's mult; the sizes are the
 # hand-sized first cut's, with M15 and M16 of the replica's level shift added at its pair and sink lengths
@@ -34,14 +38,6 @@ DEVICES = [
     ("C1", "cap_mim_m3_1", ("vpa", "x"), 15, 15, 1),
 ]
 
-PORTS = [
-    ("vdd", "iopin"),
-    ("vss", "iopin"),
-    ("in", "ipin"),
-    ("out", "opin"),
-    ("ibias", "ipin"),
-]
-
 # column and row of each device
 PLACEMENT = {
     "CZ": (1, 0), "C1": (2, 0), "M9": (3, 0), "MR": (4, 0), "M10": (5, 0), "M13": (6, 0),
@@ -51,138 +47,30 @@ PLACEMENT = {
     "M4": (0, 4), "M5": (1, 4), "M12": (2, 4), "M7": (3, 4), "M3": (4, 4), "M11": (5, 4), "M14": (6, 4), "M16": (2, 3),
 }
 
-COLUMN_PITCH = 420
-ROW_PITCH = 220
-ROW_TOP = -440
-PORT_X = -400
-STUB = 30
+SYMBOLS = {
+    "pfet_01v8_lvt": "pmos",
+    "nfet_01v8": "nmos",
+    "nfet_01v8_lvt": "nmos",
+    "res_high_po_0p35": "resistor",
+    "cap_mim_m3_1": "capacitor",
+}
 
 
-def number(value):
-    return f"{value:g}"
+def properties(kind, name, symbol, nets, width, length, last):
+    if kind == "capacitor":
+        return [f"name={name}", f"model={symbol}", f"W={number(width)}", f"L={number(length)}", f"MF={last}",
+                "spiceprefix=X"]
+    if kind == "resistor":
+        return [f"name={name}", f"L={number(length)}", f"model={symbol}", f"mult={last}", "spiceprefix=X"]
+    return [f"name={name}", f"W={number(width)}", f"L={number(length)}", f"nf={last}", "mult=1", f"model={symbol}",
+            "spiceprefix=X"]
 
 
-def wired_pin(tag, px, py, ex, ey, net, on_right):
-    return [
-        f"N {px} {py} {ex} {ey} {{lab={net}}}",
-        f"C {{lab_pin.sym}} {ex} {ey} 0 {int(on_right)} {{name=l_{tag} lab={net}}}",
-    ]
-
-
-def mosfet(name, symbol, nets, width, length, fingers, x, y):
-    drain, gate, source, bulk = nets
-    nmos = symbol.startswith("nfet")
-    drain_y, source_y = (y - 30, y + 30) if nmos else (y + 30, y - 30)
-    drain_end = drain_y - STUB if nmos else drain_y + STUB
-    source_end = source_y + STUB if nmos else source_y - STUB
-    props = (
-        f"name={name}\nW={number(width)}\nL={number(length)}\nnf={fingers}\n"
-        f"mult=1\nmodel={symbol}\nspiceprefix=X"
-    )
-    lines = [f"C {{sky130_fd_pr/{symbol}.sym}} {x} {y} 0 0 {{{props}\n}}"]
-    lines += wired_pin(f"{name}_d", x + 20, drain_y, x + 20, drain_end, drain, True)
-    lines += wired_pin(f"{name}_g", x - 20, y, x - 20 - 2 * STUB, y, gate, False)
-    lines += wired_pin(f"{name}_s", x + 20, source_y, x + 20, source_end, source, True)
-
-    # bulk wire runs between the symbol's model and size texts
-    lines += wired_pin(f"{name}_b", x + 20, y, x + 150, y, bulk, True)
-    return lines
-
-
-def capacitor(name, symbol, nets, width, length, multiplier, x, y):
-    top, bottom = nets
-    props = (
-        f"name={name}\nmodel={symbol}\nW={number(width)}\nL={number(length)}\n"
-        f"MF={multiplier}\nspiceprefix=X"
-    )
-    lines = [f"C {{sky130_fd_pr/{symbol}.sym}} {x} {y} 0 0 {{{props}\n}}"]
-    lines += wired_pin(f"{name}_top", x, y - 30, x, y - 30 - STUB, top, True)
-    lines += wired_pin(f"{name}_bottom", x, y + 30, x, y + 30 + STUB, bottom, True)
-    return lines
-
-
-def resistor(name, symbol, nets, width, length, multiplier, x, y):
-    # the symbol lists its pins as M, P, B
-    minus, plus, body = nets
-    props = (
-        f"name={name}\nL={number(length)}\nmodel={symbol}\n"
-        f"mult={multiplier}\nspiceprefix=X"
-    )
-    lines = [f"C {{sky130_fd_pr/{symbol}.sym}} {x} {y} 0 0 {{{props}\n}}"]
-    lines += wired_pin(f"{name}_p", x, y - 30, x, y - 30 - STUB, plus, True)
-    lines += wired_pin(f"{name}_m", x, y + 30, x, y + 30 + STUB, minus, True)
-    lines += wired_pin(f"{name}_b", x - 20, y, x - 20 - 2 * STUB, y, body, False)
-    return lines
-
-
-def schematic(devices=DEVICES, source="its device table"):
-    lines = [
-        "v {xschem version=3.4.7 file_version=1.2}",
-        "G {}",
-        "K {}",
-        "V {}",
-        "S {}",
-        "E {}",
-        f"T {{Typed out by make_schematic.py from {source}.\n"
-        f"Change that and rerun the script rather than editing this view.}} "
-        f"{PORT_X - 80} {ROW_TOP - 160} 0 0 0.4 0.4 {{}}",
-    ]
-    for index, (net, kind) in enumerate(PORTS):
-        y = ROW_TOP + 60 * index
-        lines.append(f"C {{{kind}.sym}} {PORT_X} {y} 0 0 {{name=p_{net} lab={net}}}")
-    for name, symbol, nets, width, length, size in devices:
-        column, row = PLACEMENT[name]
-        x = COLUMN_PITCH * column
-        y = ROW_TOP + ROW_PITCH * row
-        if symbol.startswith("cap"):
-            build = capacitor
-        elif symbol.startswith("res"):
-            build = resistor
-        else:
-            build = mosfet
-        lines += build(name, symbol, nets, width, length, size, x, y)
-    return "\n".join(lines) + "\n"
-
-
-def kinds():
-    return {
-        name: "capacitor" if symbol.startswith("cap") else "resistor" if symbol.startswith("res") else "transistor"
-        for name, symbol, *_ in DEVICES
-    }
-
-
-def sized(path):
-    """The device table with the sizes of a file that lofvf size wrote."""
-    sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-    from lofvf.spec import sizes
-
-    _, chosen = sizes.read(path, kinds())
-    rows = []
-    for name, symbol, nets, width, length, last in DEVICES:
-        size = chosen[name]
-        if "nf" in size:
-            rows.append((name, symbol, nets, size["W"], size["L"], size["nf"]))
-        else:
-            rows.append((name, symbol, nets, size.get("W", width), size["L"], last))
-    return rows
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Type out the fvf_follower schematic.")
-    parser.add_argument("--sizes", help="sizes file written by lofvf size, in place of the device table's sizes")
-    parser.add_argument("output", nargs="?", default=Path(__file__).with_name("fvf_follower.sch"))
-    args = parser.parse_args()
-
-    devices = DEVICES
-    source = "its device table"
-    if args.sizes:
-        try:
-            devices = sized(args.sizes)
-        except ValueError as error:
-            sys.exit(f"make_schematic.py: {' '.join(str(error).split())}")
-        source = f"the sizes of {Path(args.sizes).as_posix()}"
-    Path(args.output).write_text(schematic(devices, source))
-
+# the symbol lists a resistor's pins as M, P, B
+KIT = Kit("sky130_fd_pr", SYMBOLS, properties, ("minus", "plus", "body"), DEVICES, PLACEMENT,
+          Path(__file__).with_name("fvf_follower.sch"))
+kinds = KIT.kinds
+sized = KIT.sized
 
 if __name__ == "__main__":
-    main()
+    KIT.main()
