@@ -64,4 +64,4 @@ def test_header_refuses_unknown_parasitic_corner(res):
 def test_header_refuses_a_kit_without_one():
     corner = config.Corner(name="tt", process="tt", vdd=1.2, temp=27)
     with pytest.raises(ngspice.NgspiceError):
-        ngspice.corner_header("sg13g2", corner)
+        ngspice.corner_header("nokit", corner)

@@ -178,6 +178,13 @@ def test_substituted_netlist_has_the_defaults(tmp_path):
     assert saturation.transistors(plain) == saturation.transistors(NETLIST)
 
 
+def test_substituted_netlist_in_metres_on_sg13g2(tmp_path):
+    path, defaults = parametrised(tmp_path, ROOT / "runs" / "topology_sg13g2.spice")
+    plain = sizing.substituted(path, defaults, tmp_path / "plain.spice")
+    assert saturation.transistors(plain) == saturation.transistors(ROOT / "runs" / "topology_sg13g2.spice")
+    assert "XM1 m1d g out in sg13_lv_pmos w=60.0e-6 l=1.0e-6 ng=12 m=1" in plain.read_text()
+
+
 def test_substituted_netlist_refuses_unknown_or_missing_sizes(tmp_path):
     path, defaults = parametrised(tmp_path)
     with pytest.raises(sizing.SizingError):

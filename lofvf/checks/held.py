@@ -92,7 +92,7 @@ def chosen(netlist, limits):
 def deck(short, corner, netlist, devices, options=""):
     lines = []
     for limit, model in devices:
-        path = f"@m.x1.x{limit.device.lower()}.m{model}"
+        path = ngspice.device_path("x1", limit.device, model)
         lines += [
             f"let vgs = {path}[vgs]",
             f"let vth = {path}[vth]",

@@ -9,6 +9,13 @@ from lofvf.kit import config, kits, ngspice
 
 CASCODE_HEADROOM = 0.05
 
+# operating-point names of drain-source voltage, saturation voltage and drain current in each kit's models
+QUANTITIES = {"sky130": ("vds", "vdsat", "id"), "sg13g2": ("vds", "vdss", "ids")}
+
+# ihp-sg13g2's operating point runs as in the study's op bench, with ngspice's fallback on a transient from zero
+# switched off, since that fallback reports a failed operating point as converged
+OPERATING_POINT = {"sky130": ["op"], "sg13g2": ["optran 1 1 1 0 1u 0", "op"]}
+
 RECORD = re.compile(r"^saturation (\S+) vds (\S+) vdsat (\S+) id (\S+)$")
 
 
@@ -96,7 +103,7 @@ def mid_input(short, corner, netlist, options, title, probes):
         "x1 vdd 0 in out ibias fvf_follower",
         "cl out 0 {cload}",
         ".control",
-        "op",
+        *OPERATING_POINT[short],
         *probes,
         ".endc",
         ".end",
@@ -107,11 +114,12 @@ def mid_input(short, corner, netlist, options, title, probes):
 def deck(short, corner, netlist, devices, options=""):
     lines = []
     for name, model in devices:
-        path = f"@m.x1.x{name.lower()}.m{model}"
+        path = ngspice.device_path("x1", name, model)
+        vds, vdsat, drain = QUANTITIES[ngspice.kit_of(model)]
         lines += [
-            f"let vds = {path}[vds]",
-            f"let vdsat = {path}[vdsat]",
-            f"let drain = {path}[id]",
+            f"let vds = {path}[{vds}]",
+            f"let vdsat = {path}[{vdsat}]",
+            f"let drain = {path}[{drain}]",
             f"echo saturation {name} vds $&vds vdsat $&vdsat id $&drain",
         ]
     return mid_input(short, corner, netlist, options, "saturation margins", lines)
@@ -175,8 +183,8 @@ def table(results):
     for corner, margins in results:
         for item in margins:
             lines.append(
-                f"{corner:<8} {item.device:<6} {item.role:<9} {abs(item.vds):8.3f} {abs(item.vdsat):8.3f} "
-                f"{item.required:8.3f} {item.margin:+8.3f}"
+                f"{corner:<8} {item.device:<6} {item.role:<9} {abs(item.vds):8.4f} {abs(item.vdsat):8.4f} "
+                f"{item.required:8.4f} {item.margin:+8.4f}"
             )
     return "\n".join(lines)
 

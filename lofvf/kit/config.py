@@ -16,6 +16,7 @@ class Corner:
     temp: float
     res: str = "typical"
     cap: str = "typical"
+    hbt: str = "typical"
     params: dict = field(default_factory=dict)
 
 
@@ -89,6 +90,7 @@ def corners(configuration):
                     temp=float(entry["temp"]),
                     res=entry.get("res", "typical"),
                     cap=entry.get("cap", "typical"),
+                    hbt=entry.get("hbt", "typical"),
                     params=dict(entry.get("params", {})),
                 )
             )

@@ -24,11 +24,15 @@ OSDI_FOLDER = "ihp-sg13g2/libs.tech/ngspice/osdi"
 FAILURE = re.compile(r"error|abort|iteration limit|singular|timestep too small|not parsed", re.IGNORECASE)
 
 # a kit device of a netlist, and the sizes that each kind of kit device takes
-DEVICE = re.compile(r"^x(\S+)\s.*?\b(sky130_fd_pr__\w+)\b", re.IGNORECASE)
+DEVICE = re.compile(r"^x(\S+)\s.*?\b(sky130_fd_pr__\w+|sg13_[lh]v_[np]mos|rppd|rhigh|rsil|cap_cmim)\b",
+                    re.IGNORECASE)
 KINDS = (
     (re.compile(r"__[np]fet_"), "fet", ("W", "L", "nf")),
     (re.compile(r"__res_"), "res", ("L",)),
     (re.compile(r"__cap_mim_"), "cap", ("W", "L")),
+    (re.compile(r"^sg13_[lh]v_[np]mos$"), "fet", ("w", "l", "ng")),
+    (re.compile(r"^(rppd|rhigh|rsil)$"), "res", ("w", "l")),
+    (re.compile(r"^cap_cmim$"), "cap", ("w", "l")),
 )
 
 
@@ -36,6 +40,13 @@ KINDS = (
 SKY130_COMBINED = "sky130A/libs.tech/combined"
 SKY130_MODELS = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
 SKY130_PARAMETER_CORNER = {"typical": "nom", "high": "high", "low": "low"}
+
+# ihp-sg13g2 corner libraries as the sign-off's decks take them, relative to PDK_ROOT; a corner without
+# res or cap reads typical here and typ in the kit's section names
+SG13G2_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+SG13G2_PARASITIC_CORNER = {"typical": "typ", "typ": "typ", "bcs": "bcs", "wcs": "wcs"}
+# the diode library has tt, ss and ff only, and no mismatch section; the cross corners take its tt
+SG13G2_DIODE_CORNER = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
 
 
 def pdk_root():
@@ -67,7 +78,7 @@ def spiceinit(short):
         modules = sorted(glob.glob(str(pdk_root() / OSDI_FOLDER / "*.osdi")))
         if not modules:
             raise NgspiceError(f"no OSDI modules in $PDK_ROOT/{OSDI_FOLDER}")
-        lines += [f"osdi '{module}'" for module in modules]
+        lines += [f"osdi {module}" for module in modules]
     return "\n".join(lines) + "\n"
 
 
@@ -92,6 +103,18 @@ def cell_lines(netlist, cell):
     return (line for line, inside in marked_lines(netlist, cell) if inside and line.strip())
 
 
+def kit_of(model):
+    """The kit of a device model that DEVICE matches."""
+    return "sky130" if model.lower().startswith("sky130_fd_pr__") else "sg13g2"
+
+
+def device_path(instance, name, model):
+    """The path of a transistor's parameters below an instance; ihp-sg13g2's PSP transistors are OSDI devices,
+    whose letter is n."""
+    letter = "m" if kit_of(model) == "sky130" else "n"
+    return f"@{letter}.{instance}.x{name.lower()}.{letter}{model.lower()}"
+
+
 def device_kind(model):
     """The kind of a kit device, with the sizes that it takes from the netlist, or None, None."""
     for pattern, name, keys in KINDS:
@@ -102,8 +125,10 @@ def device_kind(model):
 
 def corner_header(short, corner, mismatch=False):
     """Model and corner lines of a deck at one corner, with the kit's mismatch off or on."""
+    if short == "sg13g2":
+        return sg13g2_header(corner, mismatch)
     if short != "sky130":
-        raise NgspiceError(f"no corner header is written for {short} yet")
+        raise NgspiceError(f"no corner header is written for {short}")
     for name, value in (("res", corner.res), ("cap", corner.cap)):
         if value not in SKY130_PARAMETER_CORNER:
             raise NgspiceError(f"corner {corner.name} has {name} = {value!r}, not typical, high or low")
@@ -131,10 +156,54 @@ def corner_header(short, corner, mismatch=False):
         ".param mismatch_factor=1",
     ]
     lines += [f".include {path}" for path in files]
-    lines.append(f".temp {corner.temp:g}")
-    lines.append(f".param vdd={corner.vdd!r}")
-    lines += [f".param {name}={value!r}" for name, value in corner.params.items()]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + corner_settings(corner)) + "\n"
+
+
+def corner_settings(corner):
+    lines = [f".temp {corner.temp:g}", f".param vdd={corner.vdd!r}"]
+    return lines + [f".param {name}={value!r}" for name, value in corner.params.items()]
+
+
+def sections(path):
+    """Names of the .lib sections of a model library."""
+    found = set()
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib":
+            found.add(words[1].lower())
+    return found
+
+
+def sg13g2_header(corner, mismatch):
+    for name, value in (("res", corner.res), ("cap", corner.cap), ("hbt", corner.hbt)):
+        if value not in SG13G2_PARASITIC_CORNER:
+            raise NgspiceError(f"corner {corner.name} has {name} = {value!r}, not typ, bcs or wcs")
+    if corner.process not in SG13G2_DIODE_CORNER:
+        raise NgspiceError(f"corner {corner.name} has process {corner.process!r}, not tt, ss, ff, sf or fs")
+    folder = pdk_root() / SG13G2_MODELS
+    variant = "_mismatch" if mismatch else ""
+    libraries = [
+        ("cornerMOSlv.lib", f"mos_{corner.process}{variant}"),
+        ("cornerMOShv.lib", f"mos_{corner.process}{variant}"),
+        ("cornerRES.lib", f"res_{SG13G2_PARASITIC_CORNER[corner.res]}{variant}"),
+        ("cornerCAP.lib", f"cap_{SG13G2_PARASITIC_CORNER[corner.cap]}{variant}"),
+        ("cornerHBT.lib", f"hbt_{SG13G2_PARASITIC_CORNER[corner.hbt]}{variant}"),
+        ("cornerDIO.lib", f"dio_{SG13G2_DIODE_CORNER[corner.process]}"),
+    ]
+    lines = [f"* {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C, res {corner.res}, "
+             f"cap {corner.cap}"]
+    for name, section in libraries:
+        path = folder / name
+        if not path.is_file():
+            raise NgspiceError(f"corner {corner.name} needs {path}, which is not there")
+        if section not in sections(path):
+            raise NgspiceError(f"corner {corner.name} needs the section {section} of {path}, which it lacks")
+        lines.append(f".lib {path} {section}")
+    bondpad = folder / "sg13g2_bondpad.lib"
+    if not bondpad.is_file():
+        raise NgspiceError(f"corner {corner.name} needs {bondpad}, which is not there")
+    lines.append(f".include {bondpad}")
+    return "\n".join(lines + corner_settings(corner)) + "\n"
 
 
 def prepare(folder, short):

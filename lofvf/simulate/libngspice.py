@@ -8,8 +8,10 @@ from pathlib import Path
 from lofvf.kit import ngspice
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
-PROBE = re.compile(r"^@m\.\S+\.x(\w+)\.m\w+\[(w|l|nf)\]\s*=\s*(\S+)$", re.IGNORECASE)
+PROBE = re.compile(r"^@[mn]\.\S+\.x(\w+)\.[mn]\w+\[(w|l|nf)\]\s*=\s*(\S+)$", re.IGNORECASE)
 COMPATIBILITY = "Compatibility modes selected: hs a"
+# the sign-off runs ihp-sg13g2 without a compatibility mode
+NO_COMPATIBILITY = "No compatibility mode selected"
 RESET = "Reset re-loads circuit"
 SCALE = {"w": 1e-6, "l": 1e-6, "nf": 1.0}
 
@@ -106,14 +108,16 @@ class Simulator:
         return faults[0] if faults else trouble(lines)
 
 
-def load(simulator, deck):
+def load(simulator, deck, short):
     simulator.circuit(deck)
     lines = simulator.take()
     problem = simulator.trouble(lines)
     if problem:
         raise CandidateError(f"the deck does not load: {problem}")
-    if not any(COMPATIBILITY in line for line in lines):
+    if short == "sky130" and not any(COMPATIBILITY in line for line in lines):
         raise CandidateError(f"ngspice did not print '{COMPATIBILITY}', so set ngbehavior=hsa is not in force")
+    if short != "sky130" and not any(NO_COMPATIBILITY in line for line in lines):
+        raise CandidateError(f"ngspice did not print '{NO_COMPATIBILITY}', so the deck runs unlike the sign-off's")
 
 
 def resize(simulator, sizes, probes):
@@ -153,7 +157,7 @@ def check(lines, sizes):
         raise CandidateError("the sizes of the loaded circuit cannot be read")
 
 
-def serve(connection, folder, path):
+def serve(connection, folder, path, short):
     os.environ["OMP_NUM_THREADS"] = "1"
     os.chdir(folder)
     simulator = Simulator(path)
@@ -167,7 +171,7 @@ def serve(connection, folder, path):
         reply = {"ok": True}
         try:
             if request[0] == "load":
-                load(simulator, request[1])
+                load(simulator, request[1], short)
                 reply["load"] = time.perf_counter() - started
             else:
                 _, sizes, probes, control, required = request
@@ -213,7 +217,7 @@ class Worker:
         (self.folder / ".spiceinit").write_text(ngspice.spiceinit(short))
         (self.folder / "circuit.sp").write_text("\n".join(deck) + "\n")
         self.connection, child = context.Pipe()
-        self.process = context.Process(target=serve, args=(child, str(self.folder), path), daemon=True)
+        self.process = context.Process(target=serve, args=(child, str(self.folder), path, short), daemon=True)
         self.process.start()
         child.close()
 

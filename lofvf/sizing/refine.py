@@ -236,9 +236,14 @@ def substituted(parametrised, parameters, path):
     text = Path(parametrised).read_text()
     for name, value in parameters.items():
         token = "{" + name + "}"
-        if token not in text:
+        # ihp-sg13g2's sizes stand in metres, as the evaluator writes them
+        metres = "{" + name + "*1e-6}"
+        if token in text:
+            text = text.replace(token, str(int(value)) if name.startswith("nf_") else repr(float(value)))
+        elif metres in text:
+            text = text.replace(metres, f"{float(value)!r}e-6")
+        else:
             raise SizingError(f"the netlist has no size {name}")
-        text = text.replace(token, str(int(value)) if name.startswith("nf_") else repr(float(value)))
     body = [line for line in text.splitlines() if not line.lower().startswith(".param ")]
     left = sorted(set(PARAMETER.findall("\n".join(body))))
     if left:
