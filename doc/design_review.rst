@@ -35,8 +35,8 @@ The table holds the findings of the design reviews against the follower's archit
    * - R5
      - On ihp-sg13g2 the node that drives M3 sits below a cascoded sink's headroom at ff_hot.
      - high
-     - Not built for ihp-sg13g2 yet. On sky130 the VDS and VDSsat table at ff_hot and ss_cold shows every device saturated but M2C at ff_hot.
-     - doc/fvf_follower.md (Operating points) for sky130; ihp-sg13g2 stands as ``fvf_sg13g2:*`` rows.
+     - On ihp-sg13g2 the diode M4 gives way to the resistor R4 under M6, so x needs I1 R4 + VDSsat6 + 50 mV (0.21 to 0.28 V) in place of VGS4 + VDSsat6 + 50 mV (0.39 to 0.54 V), and x = VGS3 (0.29 V at ff_hot) holds M6 with no level shift; M6's gate comes from the diode M8 over R8 carrying the copy M17 of the replica current. On the committed ihp-sg13g2 schematic every transistor is saturated at all eight corners, the least margin +4.6 mV (M2C at ff_hot), M6 +24.9 mV at ff_hot. On sky130 the VDS and VDSsat table at ff_hot and ss_cold shows every device saturated but M2C at ff_hot.
+     - ``python -m lofvf.checks.saturation signoff/fvf_sg13g2.toml --kit ihp-sg13g2`` (doc/fvf_follower_sg13g2.md, Operating points, and runs/topology_sg13g2.md for the hand calculation); doc/fvf_follower.md (Operating points) for sky130.
    * - R6
      - With 3 mV of pair mismatch and gm/gmb of 5 the offset sigma is 15 mV and 36 passes in 40 come with probability 0.67.
      - high
@@ -243,4 +243,54 @@ The table holds the findings of the design reviews against the follower's archit
      - None; a design is never made weaker so that a fault gets caught, and here the fault leaves the function in place. The fault's command also exits 1 on this design, because the listed failing case test_vdsat_stays_under_the_overdrive of tests/test_saturation.py passes once M14 is narrower; that is no catch, since the command must print M5C.
      - ``fvf_sky130:faults:m14_quarter_w`` on ``signoff/pending``; the faults check of ``signoff run``.
 
-R1 to R11 come from the first review of the plan, C1 and C2 from the second, C3 to C8 from the review of the first cut and the work after it, S1 to S5 from the review of the sizing plan, A1 to A8 from a fresh review of the sizing amendment (stretch items, the role checks of CZ and MR, the first simplex), which read the requirements, the plan and the amendment and ran single-device operating points, L1 to L6 from a fresh review of the replica's level shift (M15, M16 and RD between g and vcp), which read the requirements, the plan and the amendment and ran the benches, operating points and decks of its own on the netlist of attempt 5 of runs/replica_headroom_sky130.md, T1 to T5 from the review of the amended sizing and CI plan, B1 from the cause of the evaluator's figures that review traced to the model bin edges, and F1 and F2 from the faults check of the sizing from the hand start. A cover that is not written yet says so, and the item stands on ``signoff/pending``.
+R1 to R11 come from the first review of the plan, C1 and C2 from the second, C3 to C8 from the review of the first cut and the work after it, S1 to S5 from the review of the sizing plan, A1 to A8 from a fresh review of the sizing amendment (stretch items, the role checks of CZ and MR, the first simplex), which read the requirements, the plan and the amendment and ran single-device operating points, L1 to L6 from a fresh review of the replica's level shift (M15, M16 and RD between g and vcp), which read the requirements, the plan and the amendment and ran the benches, operating points and decks of its own on the netlist of attempt 5 of runs/replica_headroom_sky130.md, T1 to T5 from the review of the amended sizing and CI plan, B1 from the cause of the evaluator's figures that review traced to the model bin edges, F1 and F2 from the faults check of the sizing from the hand start, and G1 to G10 from a fresh review of the ihp-sg13g2 topology (R4 under M6, whose gate comes from the copy M17, M17C, M8 and R8 of the replica current), which read the requirements, the plan and the change and ran decks of its own on a sizing of its own. A cover that is not written yet says so, and the item stands on ``signoff/pending``.
+   * - G1
+     - With I1 copied from I2 through M17, M8 and M6, the pair that sets the offset is M1 with M17, not M1 with M2: M2's threshold moves g under M1 and M17 alike and cancels, while M17's moves I1 and reaches the input times gm1/gmb1, as M1's does. A reference sizing of the reviewer's own, with M17 at half of M1's area, gave 9.55 mV of offset sigma and a mean of -8.29 mV at ff_hot over 200 samples (12.7 mV together, against the budget of 10.7 mV), 8.8 mV of it from the copy at tt_low.
+     - high
+     - The offset budget of the ihp-sg13g2 hand start counts M1 against M17, and M8, M6, R4 and R8 in the copy, in place of M2 and the sinks. On the committed schematic the sigma is 5.12 to 5.75 mV at the five yield corners with 40 samples and 40 of 40 samples pass at each (the offset_sigma and yield rows of ``signoff run signoff/fvf_sg13g2.toml``, schematic items).
+     - the yield and offset_sigma rows of ``signoff/fvf_sg13g2.toml`` on the schematic; doc/fvf_follower_sg13g2.md (Mismatch).
+   * - G2
+     - The cascoded replica sink needs VDSsat5 + VDSsat5C + 50 mV at vcp, and with M2 saturated the reviewer's sizing left vcp at most 0.146 V at ss_cold against 0.284 V needed; its sinks carried 13.75 in place of 18.75 uA. The reviewer proposed dropping M5C, M13 and M14, since the copy makes I1 follow I2.
+     - high
+     - M5C is kept. On the study's sizes without M5C, M13 and M14 the gain falls from 0.987 to 0.993 to 0.958 to 0.975, rout reaches 427 ohm at ff_hot, past the 400 ohm that the sizing's margin asks, and the offset -10.7 mV there (``signoff sim runs/topology_sg13g2.toml dc ac --schematic -D netlist=topology_sg13g2_no_m5c``), so the copy does not cancel the sink's conductance. With M5C the short sinks (L = 0.3 um) carry 5.75 to 9.40 uA of the replica's 10 uA and the stack holds at every locked corner, M5C with +5.1 mV at ss_hot and +46.7 mV at ss_cold (saturation check on the committed schematic). The offset does not rest on the sinks' current, because I1 follows I2.
+     - ``python -m lofvf.checks.saturation signoff/fvf_sg13g2.toml --kit ihp-sg13g2`` (doc/fvf_follower_sg13g2.md, Operating points); the sizer's saturation roles.
+   * - G3
+     - M8 drawn 5 % wider than half of M6 gave the reviewer's sizing a systematic offset of -8.1 mV at ff_hot and +3.9 mV at ss_cold, because VDS6 follows VGS3 while VDS8 = VGS8 (0.020 to 0.104 V apart).
+     - medium
+     - M8 is a free group of the sizing spec, so the sizer sets its width against the offset row with its 40 % margin at every corner. The committed schematic gives -2.74 to +3.71 mV at the eight corners (dc bench, schematic items).
+     - the offset row of ``signoff/fvf_sg13g2.toml`` on the schematic.
+   * - G4
+     - Without a level shift x = VGS3 must sit above I1 R4 + VDSsat6 + 50 mV for M6 and under out - VSD1 - VDSsat1C - 50 mV for M1C. The reviewer's sizing missed the ceiling by 8 mV at ss_cold and 20 mV at ss_hot, and met the floor at ff_hot by 2 mV.
+     - medium
+     - Both bounds are roles of the saturation check (M6 and M1C as cascodes), which the sizer holds at every corner. On the committed schematic M6 keeps +24.9 mV at ff_hot and M1C +74.8 mV at ss_cold.
+     - the saturation check at every corner of ``signoff/fvf_sg13g2.toml``; runs/crossings_sg13g2.md for the crossing corners.
+   * - G5
+     - A replica_gate_open patch that opens M2's own gate leaves the offset within -0.8 to -23.5 mV at the six low-supply corners, so the offset row would miss it: g no longer depends on M2.
+     - medium
+     - The ihp-sg13g2 fault is not written yet. Its patch must open the gate that the fault names on this topology, and a cut that the design hides stays a listed miss.
+     - ``lofvf:fault:replica_gate_open_sg13g2`` on ``signoff/pending``.
+   * - G6
+     - I17 and the vbn branch take 8.0 to 10.1 uA of the 80 uA budget in the reviewer's sizing, and a class-A floor for M9 that leaves out I17 costs 1.1 to 1.4 V/us of rising slew at 5 pF.
+     - medium
+     - The ihp-sg13g2 hand start takes I17 into the floor of I9 and into the current budget. The committed schematic draws 43.7 to 63.1 uA at the eight corners, with I17 at 2.9 to 4.7 uA.
+     - the iq and sr_rise rows of ``signoff/fvf_sg13g2.toml``; doc/fvf_follower_sg13g2.md (Current budget).
+   * - G7
+     - The plan's gain, mismatch and Rx relations describe sky130's arrangement; on ihp-sg13g2 the gain rests on the copy (0.59 to 0.79 without its action in the reviewer's sizing), Rx is ro6 (1 + (gm6 + gmb6) R4), and the mismatch pair is M1 with M17.
+     - medium
+     - doc/fvf_follower_sg13g2.md works every row for this topology, with M17, M17C, M8 and M6 in the saturation roles.
+     - doc/fvf_follower_sg13g2.md (Hand calculations); design/sg13g2/roles.toml.
+   * - G8
+     - cascode_short with R4 in place of the diode puts x at I1 R4 (0.090 to 0.108 V), M3 turns off, out settles 160 to 216 mV above in and rout reaches 2.5 to 3.4 kohm; the fault is caught, but not through the 1/gm4 of the plan.
+     - low
+     - The ihp-sg13g2 fault entry and its hand calculation at the faulted operating point come with the layout.
+     - ``lofvf:fault:cascode_short_sg13g2`` on ``signoff/pending``.
+   * - G9
+     - Rx falls 18 % from -40 to 125 C because gm6 R4 falls, so the least Rx and the highest rout sit at ff_hot, not at ss_hot.
+     - low
+     - The rout row binds at ff_hot on the committed schematic too (309 ohm against 500), and the crossing corners with bcs and wcs resistors at 125 C give at most 288 ohm.
+     - the rout row of ``signoff/fvf_sg13g2.toml``; runs/crossings_sg13g2.md.
+   * - G10
+     - The layout cannot draw M8 at 0.525 of M6 from identical fingers without 40 fingers in M6, M17 has no place in the pair's array, and R8 and R4 have no matched arrangement.
+     - low
+     - The layout is the next step (``fvf_sg13g2:spec:*`` rows after extraction). Its placement must take M17 into the pair's common centroid, draw R8 from two units of R4, and give M8 and M6 a whole ratio of fingers.
+     - ``fvf_sg13g2:spec:*`` rows on ``signoff/pending``.

@@ -16,7 +16,7 @@ lofvf sizes, draws and characterises flipped voltage follower (FVF) cells on the
 | `make bench-size` | writes `runs/size_bench.md`: the cost of one sizing candidate through the loaded evaluator and with a fresh ngspice process per simulation, the solve time as the floor, the growth with corners and simulations at once, and the evaluations that the SciPy and the Optuna refinements take from the hand start to meet every binding item; it runs two fewer simulations at once than the machine has cores (`BENCH_SIZE_JOBS`) and takes most of an hour |
 | `make bench-evaluator` | times the evaluator that `lofvf size` will call (every bench of the configuration per candidate, one loaded libngspice per corner and bench) at tt_low and ss_hot, into `runs/evaluator_<short>.md` |
 
-The follower is drawn on sky130 only so far; `KIT=ihp-sg13g2` is accepted by the Makefile but finds no design yet, and its rows stand on `signoff/pending`. Build output goes under `build/`, which is never committed, and `make clean` removes it.
+The follower is drawn on sky130 only so far. On ihp-sg13g2 it exists as a schematic (`design/sg13g2/`, `make netlist KIT=ihp-sg13g2`), and `signoff run signoff/fvf_sg13g2.toml` holds that schematic to every row through the rows' schematic items, since a block with no layout has no extracted netlist; its rows after extraction stand on `signoff/pending`. doc/fvf_follower_sg13g2.md describes that design. Build output goes under `build/`, which is never committed, and `make clean` removes it.
 
 The sign-off is the machine's `signoff` command, run as `signoff run signoff/fvf_<short>.toml` from the project root. A block counts as signed off only when the last line of that run is `SIGNOFF PASS`. Items not yet met are listed in `signoff/pending`, which CI prints after the run.
 
@@ -82,7 +82,7 @@ The journal has no heartbeat, so every trial records its host and process id, an
 
 ## Sizes file
 
-`lofvf size` writes its result to `design/<short>/sizes.toml` through `lofvf/spec/sizes.py`. The file says `written_by = "lofvf size"`, names its `run`, and has one table per device: `W`, `L` and `nf` of a transistor, `L` of a resistor, `W` and `L` of the MIM capacitor, all in um. A file that is garbled, not written by `lofvf size`, without a run, or with a device or size missing or extra, is refused. `python design/sky130/make_schematic.py --sizes FILE OUTPUT` types out the schematic with those sizes, and `make schematic` does so with `design/<short>/sizes.toml` into the committed `fvf_follower.sch`. Without `--sizes` the script uses its own device table, which was sized by hand and gives the first cut, kept for comparison (`tests/cases/fvf_follower_sky130_first_cut.spice` is its netlist).
+`lofvf size` writes its result to `design/<short>/sizes.toml` through `lofvf/spec/sizes.py`. The file says `written_by = "lofvf size"`, names its `run`, and has one table per device: `W`, `L` and `nf` of a transistor, `L` of a resistor, `W` and `L` of the MIM capacitor, all in um. A file that is garbled, not written by `lofvf size`, without a run, or with a device or size missing or extra, is refused. `python design/<short>/make_schematic.py --sizes FILE OUTPUT` types out the schematic with those sizes (both kits' scripts share the drawing code of `lofvf/schematic.py`), and `make schematic` does so with `design/<short>/sizes.toml` into the committed `fvf_follower.sch`. Without `--sizes` the script uses its own device table, which was sized by hand and gives the first cut, kept for comparison (`tests/cases/fvf_follower_sky130_first_cut.spice` is its netlist).
 
 ## Package layout
 
@@ -128,6 +128,7 @@ lofvf/
     bench_size.py       make bench-size
     bench_evaluator.py  make bench-evaluator
     bench_lut.py        make bench-lut
+  schematic.py          the xschem view of the follower from a kit's device table, for design/<short>/make_schematic.py
   layout/
     sky130.py           the follower's rows, placement, routing and guard ring (lofvf layout)
     sky130_cells.py     the device cells that magic draws, and the tiles that place and wire them
