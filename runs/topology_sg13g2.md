@@ -198,4 +198,4 @@ The gain is 0.987 to 0.993, against 0.800 to 0.826 for the carried netlist, beca
 - The margins are thin. The least are M2C at ff_hot (4.6 mV), M5C at ss_hot (5.1 mV) and M5 and M12 at fs (5.5 mV), all in the replica. At the nominal currents of the hand calculation the replica's sink is 17 mV short at ss_cold and 30 mV short at ss_hot. The block holds only because its short sinks carry 5.75 to 9.40 uA instead of 10 uA, which rests on their drain-voltage dependence at L = 0.3 um. Longer sinks would make the currents exact and bring the shortfall back, so the replica's budget at 1.08 V needs its own decision (a resistor whose drop tracks the sink's VDSsat, fewer cascoded volts, or a lower replica current) before `lofvf size` takes the topology.
 - Sizes are off the spec's sg13g2 groups in places. M5, M12 and M8 are single fingers where their groups ask for two units. M16 (1.7 um), M8 (5.25 um), M14 (0.85 um), M13 (2 um), M11 (4 um) and M3 (4 um fingers) have no 5 um fingers. M5, M7, M12 and M16 are at L = 0.3 um, under the 0.5 um of their groups. RD is rppd where the spec names rhigh (rhigh's bcs and wcs with its -2300 ppm/K would move I15 RD by 2.5 times between ff_hot and ss_cold), and M17, M17C, R4 and R8 have no group. RZ is rhigh, 26 kohm at ff_hot and 63 kohm at ss_cold.
 - Not run: the crossings outside the eight corners, the loop-gain probe, drive, THD and noise benches, layout, DRC, LVS and extraction. The shorted-M6 fault was not simulated on this netlist. With M6 shorted, x would sit at I1 R4, near 50 mV, and M3 would turn off, which the rout row should catch.
-- `lofvf.saturation` does not read ihp-sg13g2 (its transistor pattern and corner header are sky130's), so the op bench of this study stands in for it here. The study's decks have no tests of their own.
+- When this study was made, the saturation check did not read ihp-sg13g2, so the op bench of this study stood in for it. `python -m lofvf.checks.saturation` now reads the kit and gives the op bench's VDS and VDSsat on this netlist (tests/test_checks_sg13g2.py). The study's decks have no tests of their own.
