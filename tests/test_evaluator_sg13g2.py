@@ -99,9 +99,6 @@ def test_loaded_sizes_are_read_from_the_psp_devices(follower):
     assert "@n.x1.xm6.nsg13_lv_nmos[l] = 1.2000000000e-06" in log
 
 
-@pytest.mark.xfail(strict=True, reason="the first iteration of this candidate meets a singular matrix at the inner node "
-                   "of RZ, which gmin stepping clears; signoff sim prints its figures, while lofvf reads the warning "
-                   "as a failure (ngspice.FAILURE), so the evaluator gives none")
 def test_candidate_with_a_singular_first_iteration_agrees_with_signoff_sim(follower):
     path = ROOT / "build" / "tests" / "evaluator_sg13g2_m1_only" / "fvf_follower.spice"
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -91,3 +91,16 @@ def test_device_without_length_is_refused():
 def test_size_that_is_no_number_is_refused():
     with pytest.raises(EvaluatorError, match="XRD has w=wide, not a number"):
         evaluator.parametrise(CASES / "garbled_size_sg13g2.spice")
+
+
+# a singular matrix that gmin stepping gets past is no failure, any other trouble is
+
+@pytest.mark.parametrize("line, failed", [
+    ("Warning: singular matrix:  check node n.x1.xrz.nr1#i2", False),
+    ("Error: singular matrix:  check node n.x1.xrz.nr1#i2", True),
+    ("singular matrix", True),
+    ("doAnalyses: iteration limit reached", True),
+    ("Warning: vsup: no DC value, transient time 0 value used", False),
+])
+def test_recovered_singular_matrix(line, failed):
+    assert ngspice.troubled(line) is failed

@@ -85,8 +85,9 @@ def yield_corners(configuration):
     return counts
 
 
-def confirm(short, configuration, netlist, folder, root=".", jobs=1, corners=None):
-    """Mismatch samples 1 to N of the mc bench at every yield corner, with the kit's statistical models."""
+def confirm(short, configuration, netlist, folder, root=".", jobs=1, corners=None, samples=None):
+    """Mismatch samples 1 to N of the mc bench at every yield corner, with the kit's statistical models; samples
+    takes the first of them alone."""
     root = Path(root)
     loaded = configuration if isinstance(configuration, dict) else config.load(configuration, root=root)
     bench = next((entry for entry in loaded.get("bench", []) if entry.get("name") == BENCH), None)
@@ -101,6 +102,10 @@ def confirm(short, configuration, netlist, folder, root=".", jobs=1, corners=Non
         if unknown:
             raise ConfirmError(f"no yield row names {', '.join(unknown)}")
         counts = {name: counts[name] for name in corners}
+    if samples is not None:
+        if samples < 1:
+            raise ConfirmError(f"{samples} samples give no yield")
+        counts = {name: min(count, samples) for name, count in counts.items()}
 
     tasks = []
     for name, count in counts.items():

@@ -5,7 +5,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from lofvf.checks.samples import lone_devices, netlist_hash, read_sampled, signoff_samples, write_sampled
+from lofvf.checks.samples import (lone_devices, netlist_hash, read_sampled, sampled_corner, signoff_samples,
+                                  write_sampled)
 from lofvf.kit import config, kits, models, ngspice
 from lofvf.kit.models import MismatchError
 from lofvf.simulate import evaluator
@@ -17,6 +18,10 @@ YIELD_FIGURE = "mc.pass"
 # and takes the offset's slope between the two
 SHIFT = 0.001
 STEP = 0.01
+# a term under this share of the offset variance is counted in the record but not listed
+MINOR = 0.001
+# operating-point name of the drain current in each kit's transistor models
+CURRENT = {"sky130": "id", "sg13g2": "ids"}
 
 
 # sensitivity bench: the mc bench's nominal figures, then the offset per shift of each mismatch term
@@ -34,6 +39,8 @@ def kit_devices(netlist, cell=evaluator.CELL):
             given = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
             if given.get("m", "1") != "1" or given.get("mult", "1") != "1":
                 raise MismatchError(f"{netlist}: X{match[1]} has a multiplier, which the estimate does not take")
+            if given.get("b", "0") != "0":
+                raise MismatchError(f"{netlist}: X{match[1]} has bends, which the estimate does not take")
             if kind != "cap":
                 found.append((match[1].lower(), model, kind))
     if not any(kind == "fet" for _, _, kind in found):
@@ -67,19 +74,28 @@ def moved(path, raised, lowered):
     return lines
 
 
+def parameter_path(instance, device, moves):
+    """The path of an instance parameter below a device, led by the letter of the element that holds it."""
+    element = moves.split("[", 1)[0].rsplit(".", 1)[-1]
+    if not element or "[" not in moves:
+        raise MismatchError(f"the term moves {moves!r}, which names no element and parameter")
+    return f"@{element[0]}.{instance}.x{device}.{moves}"
+
+
 def bench_control(control, devices, terms, instance=evaluator.INSTANCE):
     lines = list(control) + operating("nominal")
     for device, model, kind in devices:
         if kind == "fet":
-            lines += [f"let current_{device} = abs(@m.{instance}.x{device}.m{model}[id])", f"print current_{device}"]
+            current = CURRENT[ngspice.kit_of(model)]
+            lines += [f"let current_{device} = abs({ngspice.device_path(instance, device, model)}[{current}])",
+                      f"print current_{device}"]
     for device, model, kind in devices:
         for term in terms[model]:
+            path = parameter_path(instance, device, term.moves)
             if term.threshold:
-                path = f"@m.{instance}.x{device}.m{model}[delvto]"
                 lines += moved(path, f"{{}} + {SHIFT!r}", f"{{}} - {SHIFT!r}")
                 step = 2 * SHIFT
             else:
-                path = f"@r.{instance}.x{device}.{term.element}[resistance]"
                 lines += moved(path, f"{{}} * {1 + STEP!r}", f"{{}} * {1 - STEP!r}")
                 step = 2 * STEP
             name = figure(device, term)
@@ -235,8 +251,9 @@ class Estimator:
         self.evaluator = Evaluator(short, own, netlist, folder, jobs=jobs, root=self.root)
 
     def sizes_of(self, values, device, kind):
-        keys = ("w", "l") if kind == "fet" else ("l",)
-        return {key: float(values[f"{key}_{device}"]) for key in keys}
+        model = next(model for name, model, _ in self.devices if name == device)
+        _, keys = ngspice.device_kind(model)
+        return {key.lower(): float(values[f"{key.lower()}_{device}"]) for key in keys if key.lower() in models.LENGTHS}
 
     def estimate(self, sizes=None, corners=None):
         """Estimate at each corner, by corner name; a failed simulation raises CandidateError."""
@@ -296,27 +313,48 @@ def shown(item):
     return f"{item.sensitivity:+.3f} mV/mV", f"{1000 * item.sigma:.3f} mV"
 
 
-def record(path, command, configuration, estimator, estimates, lone, recorded, seconds):
+MOVES = {
+    "sky130": f"a transistor's threshold (its instance delvto) by {1000 * SHIFT:g} mV and a resistor's sheet "
+              f"resistance by {100 * STEP:g} %",
+    "sg13g2": f"a transistor's threshold (its instance delvto) by {1000 * SHIFT:g} mV and its factuo, W and L by "
+              f"{100 * STEP:g} %, and a resistor's length by {100 * STEP:g} %, which moves its body resistance as "
+              "each of its three draws does",
+}
+
+
+def record(path, command, configuration, estimator, estimates, lone, recorded, seconds, failed=None):
+    """The run record; recorded holds a corner, the file it was kept in and its figures for each mc bench run, and
+    failed the message of each corner that could not be estimated."""
     values = estimator.evaluator.candidate({})
+    short = estimator.evaluator.short
     lines = [
         "# Mismatch estimate",
         "",
         f"Generated by `{command}` on the schematic netlist. For each yield corner the bench runs the mc bench's "
         "nominal operating point and AC points, then moves each mismatch term of each device either way, "
-        f"a transistor's threshold (its instance delvto) by {1000 * SHIFT:g} mV and a resistor's sheet resistance "
-        f"by {100 * STEP:g} %, and takes the slope of the offset, out - in at mid-input. The offset sigma is the root "
+        f"{MOVES[short]}, and takes the slope of the offset, out - in at mid-input. The offset sigma is the root "
         "sum of squares of each slope times the term's sigma. The predicted yield takes the offset as normal about "
         "the systematic offset at that corner; gain and rout are taken at their nominal values, and a corner whose "
         "nominal gain or rout fails has no yield. The probability is that of at least the row's share of passes "
         "among its samples, each passing with the predicted yield.",
         "",
     ]
-    lines += kit_section(estimator, values)
+    lines += kit_section(estimator, values) if short == "sky130" else drawn_kit_section(estimator, values)
     lines += lone_section(estimator, values, lone)
     lines += contributions_section(next(iter(estimates.values())))
     lines += estimates_section(estimates)
-    if recorded:
-        lines += recorded_section(configuration, estimates, recorded)
+    for run in recorded:
+        if run[0] in estimates:
+            lines += recorded_section(configuration, estimates, run)
+    if failed:
+        lines += ["", "## Corners not estimated", "",
+                  "The bench failed at these corners, each with the first line of trouble that ngspice printed.", "",
+                  "| corner | message |", "|---|---|"]
+        lines += [f"| {corner} | {message} |" for corner, message in failed.items()]
+        kept = [source for corner, source, _ in recorded if corner in failed]
+        if kept:
+            lines += ["", f"So the sampled runs kept in {' and '.join(f'`{source}`' for source in kept)} have no "
+                          "estimate beside them."]
     lines += ["", f"The estimate took {seconds:.1f} s for {len(estimates)} corners, with {ngspice.version()}.", ""]
     Path(path).write_text("\n".join(lines))
 
@@ -360,14 +398,80 @@ def kit_section(estimator, values):
     ]
 
 
+def drawn_kit_section(estimator, values):
+    transistors = list(models.sg13g2_texts(*models.SG13G2_TRANSISTORS))
+    resistors = list(models.sg13g2_texts(*models.SG13G2_RESISTORS))
+    lines = [
+        "## Mismatch of the kit",
+        "",
+        f"Read from the mismatch sections of the kit's corner libraries under `$PDK_ROOT/{ngspice.SG13G2_MODELS}`: "
+        f"`{' '.join(models.SG13G2_TRANSISTORS)}` includes {' and '.join(f'`{name}`' for name in transistors)}, and "
+        f"`{' '.join(models.SG13G2_RESISTORS)}` includes {' and '.join(f'`{name}`' for name in resistors)}. Every "
+        "mismatch section of each library includes the same files, so the draws are the same at every process "
+        "corner. A transistor draws four parameters on its instance line with AGAUSS: delvto and factuo (the "
+        "mobility factor) with a sigma of their constant over sqrt(m W L), and W and L with a fixed sigma whatever "
+        "the size. W is the total width, and the fingers do not enter. A resistor is an r3_cmc device with "
+        "sw_mman=1 that draws its numbers of standard deviations nsmm_rsh, nsmm_w and nsmm_l, and the model works "
+        "out the sigmas from its card (smm_rsh over sqrt(m W L) in % of the sheet resistance, smm_w over sqrt(m L) "
+        "and smm_l over sqrt(m W) in um), on the W and L that the subcircuit passes to it "
+        f"(`$PDK_ROOT/{models.R3_CMC_SOURCE}`). The MIM capacitor carries no current at the operating point, so it "
+        "is left out.",
+        "",
+        "| model | term | kit constant | name |",
+        "|---|---|---|---|",
+    ]
+    for model in sorted(estimator.terms):
+        for term in estimator.terms[model]:
+            lines.append(f"| {model} | {term.element} | {constant_shown(term)} | {term.constant} |")
+    lines += [
+        "",
+        "| device | model | size (um) | threshold sigma (mV) | sigmas of the other terms |",
+        "|---|---|---|---|---|",
+    ]
+    for device, model, kind in estimator.devices:
+        sizes = estimator.sizes_of(values, device, kind)
+        threshold = next((f"{1000 * term.sigma(sizes):.3f}" for term in estimator.terms[model] if term.threshold), "")
+        others = ", ".join(f"{term.element} {100 * term.sigma(sizes):.3f} %"
+                           for term in estimator.terms[model] if term.relative)
+        lines.append(f"| {device.upper()} | {model} | {sizes['w']:g} x {sizes['l']:g} | {threshold} | {others} |")
+    return lines + [
+        "",
+        "The resistors draw GAUSS(1, 1, 1), whose mean is one standard deviation, not zero, so every resistor "
+        "in a mismatch run sits one sigma off its nominal value on average. That moves the mean offset of the "
+        "samples by the sum of the resistor terms' offsets, each with its sign, and leaves the spread alone.",
+        "",
+    ]
+
+
+def constant_shown(term):
+    """The kit's constant of a term in its own unit."""
+    if term.element == "delvto":
+        return f"{1000 * term.coefficient:.3f} mV um"
+    if term.element == "factuo":
+        return f"{100 * term.coefficient:.3f} % um"
+    if term.element == "rsh":
+        return f"{term.coefficient:.2f} % um"
+    if term.constant.startswith("smm_"):
+        return f"{term.coefficient:g} um^1.5"
+    return f"{1e9 * term.coefficient:g} nm"
+
+
 def lone_section(estimator, values, lone):
+    drawn = any(sampled.spreads for sampled in lone["results"].values())
+    if drawn:
+        fitted = ("The slope and what is left unexplained come from a least-squares fit of VGS on every drawn "
+                  "parameter of the sample (delvto, factuo, W and L); a residual at the 1 uV resolution of the printed "
+                  "figures means that these are all that the kit's mismatch moves.")
+    else:
+        fitted = ("The slope and what is left unexplained come from a least-squares line of VGS against the sample's "
+                  "delvto; a residual at the 1 uV resolution of the printed figures means that the threshold is all "
+                  "that the kit's mismatch moves.")
+    switch = "the kit's mismatch sections" if drawn else "MC_MM_SWITCH=1"
     lines = [
         "## Against the kit's own statistical models",
         "",
         f"One device of each transistor model, diode-connected at the drain current it has in the cell at "
-        f"{lone['corner']}, over seeds 1 to {lone['samples']} with MC_MM_SWITCH=1. The slope and what is left "
-        "unexplained come from a least-squares line of VGS against the sample's delvto; a residual at the 1 uV "
-        "resolution of the printed figures means that the threshold is all that the kit's mismatch moves.",
+        f"{lone['corner']}, over seeds 1 to {lone['samples']} with {switch}. {fitted}",
         "",
         "| device | model | sigma read (mV) | sampled delvto sigma (mV) | sampled VGS sigma (mV) | dVGS/dVT "
         "| VGS left unexplained (uV) |",
@@ -380,6 +484,14 @@ def lone_section(estimator, values, lone):
             f"| {device.upper()} | {short_name(model)} | {1000 * sigma:.3f} | {1000 * sampled.threshold:.3f} "
             f"| {1000 * sampled.gate:.3f} | {sampled.slope:+.3f} | {1e6 * sampled.residual:.2f} |"
         )
+    if drawn:
+        lines += ["", "| device | term | sigma read | sampled sigma |", "|---|---|---|---|"]
+        for device, sampled in lone["results"].items():
+            model = next(model for name, model, _ in estimator.devices if name == device)
+            sizes = estimator.sizes_of(values, device, "fet")
+            for term, (element, spread) in zip(estimator.terms[model][1:], sampled.spreads):
+                read = 100 * term.sigma(sizes)
+                lines.append(f"| {device.upper()} | {element} | {read:.4f} % | {100 * spread:.4f} % |")
     for device, sampled in lone["results"].items():
         if abs(abs(sampled.slope) - 1) > 0.05:
             lines += [
@@ -400,12 +512,21 @@ def contributions_section(first):
         "|---|---|---|---|---|---|---|",
     ]
     variance = first.sigma ** 2
-    for item in sorted(first.contributions, key=lambda item: -item.offset):
+    ordered = sorted(first.contributions, key=lambda item: -item.offset)
+    shown_items = [item for item in ordered if item.offset ** 2 >= MINOR * variance]
+    if len(ordered) - len(shown_items) <= 1:
+        shown_items = ordered
+    for item in shown_items:
         sensitivity, sigma = shown(item)
         lines.append(
             f"| {item.device.upper()} | {short_name(item.model)} | {item.element} | {sensitivity} | {sigma} "
             f"| {item.offset:.3f} | {100 * item.offset ** 2 / variance:.2f} % |"
         )
+    rest = ordered[len(shown_items):]
+    if rest:
+        share = sum(item.offset ** 2 for item in rest) / variance
+        lines += ["", f"The other {len(rest)} terms, each under {100 * MINOR:g} % of the variance, hold "
+                      f"{100 * share:.2f} % of it together."]
     return lines + [""]
 
 
@@ -434,7 +555,7 @@ def recorded_section(configuration, estimates, recorded):
     ratio = estimate.sigma / figures["offset_sigma_mv"]
     return [
         "",
-        "## Against the mc bench",
+        f"## Against the mc bench, {int(figures['samples'])} samples at {corner}",
         "",
         f"`signoff sim {configuration} mc --corner {corner} --samples {int(figures['samples'])} --schematic` "
         f"on the same netlist, as kept in `{source}`:",
@@ -461,9 +582,10 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--folder", default="build/mismatch")
     parser.add_argument("--record")
-    parser.add_argument("--sampled", help="a recorded mc bench run to set beside the estimate in the record")
+    parser.add_argument("--sampled", action="append", default=[],
+                        help="a recorded mc bench run to set beside the estimate at its corner, once for each run")
     parser.add_argument("--keep-sampled", metavar="FOLDER",
-                        help="write the mc samples of this signoff sim run to the --sampled file first")
+                        help="write the mc samples of this signoff sim run to the one --sampled file, and stop")
     parser.add_argument("--lone-samples", type=int, default=300)
     args = parser.parse_args(argv)
     command = "python -m lofvf.checks.mismatch " + " ".join(argv if argv is not None else sys.argv[1:])
@@ -471,27 +593,37 @@ def main(argv=None):
     try:
         short = kits.short(args.kit)
         netlist = args.netlist or f"build/netlist/{short}/fvf_follower.spice"
-        recorded = None
+        recorded = []
         if args.keep_sampled:
-            if not args.sampled or not args.corner or len(args.corner) != 1:
-                raise MismatchError("--keep-sampled needs the --sampled file to write and one --corner")
+            if len(args.sampled) != 1 or not args.corner or len(args.corner) != 1:
+                raise MismatchError("--keep-sampled needs one --sampled file to write and one --corner")
             samples = signoff_samples(args.keep_sampled, args.corner[0])
-            write_sampled(args.sampled, command, args.configuration, args.corner[0], netlist, samples)
-        if args.sampled:
-            digest, figures = read_sampled(args.sampled)
+            write_sampled(args.sampled[0], command, args.configuration, args.corner[0], netlist, samples)
+            print(f"{args.sampled[0]}: {len(samples)} samples at {args.corner[0]}")
+            return 0
+        for sampled in args.sampled:
+            digest, figures = read_sampled(sampled)
             if digest != netlist_hash(netlist):
-                raise MismatchError(f"{args.sampled} was recorded on another netlist than {netlist}")
+                raise MismatchError(f"{sampled} was recorded on another netlist than {netlist}")
+            recorded.append((sampled_corner(sampled), sampled, figures))
         started = time.perf_counter()
         with Estimator(short, args.configuration, netlist, args.folder, args.jobs) as estimator:
-            estimates = estimator.estimate(corners=args.corner)
+            # a corner that fails is reported and recorded, and the others are estimated all the same
+            estimates, failed = {}, {}
+            for corner in args.corner or list(estimator.rows):
+                try:
+                    estimates.update(estimator.estimate(corners=[corner]))
+                except CandidateError as error:
+                    failed[corner] = " ".join(str(error).split()).removeprefix(f"{corner}: ")
             seconds = time.perf_counter() - started
-            if args.record:
+            if args.record and estimates:
                 first = next(iter(estimates.values()))
                 options = config.spice_options(config.load(args.configuration))
                 lone = lone_devices(estimator, first, args.lone_samples, options, args.folder)
-                if args.sampled:
-                    recorded = (first.corner, args.sampled, figures)
-                record(args.record, command, args.configuration, estimator, estimates, lone, recorded, seconds)
+                unestimated = [corner for corner, _, _ in recorded if corner not in estimates and corner not in failed]
+                if unestimated:
+                    raise MismatchError(f"a recorded run is at {unestimated[0]}, which is not estimated here")
+                record(args.record, command, args.configuration, estimator, estimates, lone, recorded, seconds, failed)
     except (kits.KitError, config.ConfigError, MismatchError, EvaluatorError, CandidateError,
             ngspice.NgspiceError, OSError) as error:
         print(f"mismatch: {' '.join(str(error).split())}", file=sys.stderr)
@@ -503,7 +635,9 @@ def main(argv=None):
               f"({estimate.threshold_sigma:.2f} from thresholds), largest {top.device.upper()} {top.offset:.2f} mV, "
               f"yield {100 * estimate.fraction:.3f} %, "
               + ", ".join(f"{row.name} {estimate.probability(row):.4f}" for row in estimate.rows))
-    return 0
+    for corner, message in failed.items():
+        print(f"mismatch: {corner} cannot be estimated: {message}", file=sys.stderr)
+    return 2 if failed else 0
 
 
 if __name__ == "__main__":

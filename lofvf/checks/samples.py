@@ -4,12 +4,23 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from lofvf.kit import ngspice
 from lofvf.kit.models import MismatchError
 from lofvf.simulate import libngspice
 
 SAMPLED_FIGURES = ("gain", "rout_ohm", "offset_mv", "pass")
-SAMPLE = re.compile(r"^sample (\d+) vgs (\S+) delvto (\S+)$")
+# the samples go to a file of their own, since ngspice's notes on stderr can break a line of the log
+SAMPLES = "samples.txt"
+SAMPLE = re.compile(r"^sample (\d+) vgs (\S+)((?: \w+ \S+)+)$")
+# a sign-off deck with the kit's mismatch on: sky130's switch, or ihp-sg13g2's mismatch sections of the
+# transistor and resistor libraries
+MISMATCH_ON = (
+    re.compile(r"MC_MM_SWITCH=1"),
+    re.compile(r"^\.lib \S+/cornerMOSlv\.lib mos_\w+_mismatch$(?=.*^\.lib \S+/cornerRES\.lib res_\w+_mismatch$)",
+               re.MULTILINE | re.DOTALL),
+)
 
 
 # recorded mc bench run of the sign-off
@@ -21,7 +32,7 @@ def signoff_samples(folder, corner):
     for log in sorted(runs.glob(f"{corner}_sample_*/run.log")):
         deck = (log.parent / "run.sp").read_text(errors="replace") if (log.parent / "run.sp").is_file() else ""
         seed = re.search(r"^\.option seed=(\d+)", deck, re.MULTILINE)
-        if not seed or "MC_MM_SWITCH=1" not in deck:
+        if not seed or not any(pattern.search(deck) for pattern in MISMATCH_ON):
             raise MismatchError(f"{log.parent} has no deck with a seed and mismatch on")
         text = log.read_text(errors="replace")
         figures = {}
@@ -75,6 +86,13 @@ def read_sampled(path):
     return digest[1], figures
 
 
+def sampled_corner(path):
+    match = re.search(r"^#   signoff sim \S+ mc --corner (\S+) ", Path(path).read_text(), re.MULTILINE)
+    if not match:
+        raise MismatchError(f"{path} names no corner of its signoff sim run")
+    return match[1]
+
+
 def netlist_hash(path):
     lines = [line for line in Path(path).read_text().splitlines(keepends=True) if not line.startswith("** sch_path:")]
     return hashlib.sha256("".join(lines).encode()).hexdigest()
@@ -82,17 +100,25 @@ def netlist_hash(path):
 
 # a lone device through the kit's own statistical models
 
-def lone_deck(short, corner, options, model, width, length, fingers, current, samples):
-    pmos = "pfet" in model
+def lone_instance(short, model, width, length, fingers):
+    """The lone device's instance line and the path of its parameters; ihp-sg13g2 takes metres and ng."""
+    if short == "sky130":
+        return f"xm g g s s {model} W={width!r} L={length!r} nf={fingers}", f"@m.xm.m{model}"
+    return f"xm g g s s {model} w={width * 1e-6!r} l={length * 1e-6!r} ng={fingers} m=1", f"@n.xm.n{model}"
+
+
+def lone_deck(short, corner, options, model, width, length, fingers, current, samples, elements=("delvto",)):
+    pmos = "pfet" in model or "pmos" in model
+    instance, path = lone_instance(short, model, width, length, fingers)
     lines = [f"* {model} {width:g}/{length:g} um at {current:g} A, sampled by lofvf.checks.samples"]
     lines += ngspice.corner_header(short, corner, mismatch=True).splitlines()
     if options:
         lines.append(options)
     if pmos:
-        lines += ["vs s 0 {vdd}", f"id g 0 {current!r}", f"xm g g s s {model} W={width!r} L={length!r} nf={fingers}"]
+        lines += ["vs s 0 {vdd}", f"id g 0 {current!r}", instance]
         sense = "v(s) - v(g)"
     else:
-        lines += ["vs s 0 0", f"id 0 g {current!r}", f"xm g g s s {model} W={width!r} L={length!r} nf={fingers}"]
+        lines += ["vs s 0 0", f"id 0 g {current!r}", instance]
         sense = "v(g) - v(s)"
     # sample k is drawn from seed k by setseed before its reset; an .option seed line would seed
     # every reset again with the same number, and every sample would be the same
@@ -105,8 +131,9 @@ def lone_deck(short, corner, options, model, width, length, fingers, current, sa
         "  op",
         "  if $sim_status = 0",
         f"    let vgs = {sense}",
-        f"    let delvto = @m.xm.m{model}[delvto]",
-        "    echo sample $&sample vgs $&vgs delvto $&delvto",
+        *(f"    let {element} = {path}[{element}]" for element in elements),
+        "    echo sample $&sample vgs $&vgs " + " ".join(f"{element} $&{element}" for element in elements)
+        + f" >> {SAMPLES}",
         "  else",
         '    echo "the operating point of a sample failed"',
         "    quit 1",
@@ -121,41 +148,62 @@ def lone_deck(short, corner, options, model, width, length, fingers, current, sa
 
 @dataclass(frozen=True)
 class Sampled:
-    """A lone device over seeds: spread of its delvto and of its VGS, and what delvto leaves unexplained."""
+    """A lone device over seeds: spread of its delvto, of each other drawn parameter (as a share of its mean)
+    and of its VGS, the slope of VGS against delvto, and what the drawn parameters leave unexplained."""
 
     samples: int
     threshold: float
     gate: float
     slope: float
     residual: float
+    spreads: tuple = ()
 
 
-def sampled_threshold(short, corner, options, model, width, length, fingers, current, samples, folder):
+def sampled_threshold(short, corner, options, model, width, length, fingers, current, samples, folder,
+                      elements=("delvto",)):
     """A diode-connected device at a fixed current over seeds 1 to samples, mismatch on."""
+    if elements[:1] != ("delvto",):
+        raise MismatchError(f"the lone {model} is sampled on {', '.join(elements)}, which do not lead with delvto")
     folder = ngspice.prepare(folder, short)
-    (folder / "lone.sp").write_text(lone_deck(short, corner, options, model, width, length, fingers, current, samples))
+    deck = lone_deck(short, corner, options, model, width, length, fingers, current, samples, elements)
+    (folder / "lone.sp").write_text(deck)
     try:
         ngspice.run(folder, "lone.sp", short)
     except ngspice.NgspiceError as error:
         raise MismatchError(f"the lone {model} did not run: {error}") from None
     log = (folder / "ngspice.log").read_text(errors="replace")
-    if libngspice.COMPATIBILITY not in log:
+    if short == "sky130" and libngspice.COMPATIBILITY not in log:
         raise MismatchError(f"ngspice did not print '{libngspice.COMPATIBILITY}', so set ngbehavior=hsa is not in force")
+    if short != "sky130" and libngspice.NO_COMPATIBILITY not in log:
+        raise MismatchError(f"ngspice did not print '{libngspice.NO_COMPATIBILITY}', "
+                            "so the deck runs unlike the sign-off's")
+    printed = folder / SAMPLES
     values = {}
-    for line in log.splitlines():
+    for line in (printed.read_text(errors="replace") if printed.is_file() else "").splitlines():
         match = SAMPLE.match(line.strip())
         if match:
-            values[int(match[1])] = (float(match[2]), float(match[3]))
+            words = match[3].split()
+            if words[0::2] != list(elements):
+                raise MismatchError(f"the lone {model} printed {line.strip()!r}, not {', '.join(elements)}")
+            values[int(match[1])] = [float(match[2])] + [float(word) for word in words[1::2]]
     if sorted(values) != list(range(1, samples + 1)):
         raise MismatchError(f"the lone {model} gave {len(values)} of {samples} samples")
-    gates = [gate for gate, _ in values.values()]
-    thresholds = [threshold for _, threshold in values.values()]
-    if len(set(thresholds)) < samples // 2:
+    table = np.array([values[sample] for sample in sorted(values)])
+    gates, drawn = table[:, 0], table[:, 1:]
+    if len(set(drawn[:, 0])) < samples // 2:
         raise MismatchError(f"the lone {model} gave the same delvto again and again, so no sample was drawn")
-    # VGS against delvto by least squares; the residual is what the rest of the mismatch moves
-    slope, intercept = statistics.linear_regression(thresholds, gates)
-    residual = statistics.stdev(gate - slope * threshold - intercept for gate, threshold in zip(gates, thresholds))
-    return Sampled(samples, statistics.stdev(thresholds), statistics.stdev(gates), slope, residual)
+
+    # VGS against every drawn parameter by least squares; the residual is what the rest of the mismatch moves
+    centred = drawn - drawn.mean(axis=0)
+    scales = centred.std(axis=0)
+    if not np.all(scales > 0):
+        raise MismatchError(f"the lone {model} drew no spread of {elements[int(np.argmin(scales))]}")
+    fit, *_ = np.linalg.lstsq(centred / scales, gates - gates.mean(), rcond=None)
+    residual = statistics.stdev(gates - gates.mean() - (centred / scales) @ fit)
+    spreads = tuple((element, statistics.stdev(drawn[:, index]) / abs(statistics.fmean(drawn[:, index])))
+                    for index, element in enumerate(elements) if index)
+    return Sampled(samples, statistics.stdev(drawn[:, 0]), statistics.stdev(gates), float(fit[0] / scales[0]), residual,
+                   spreads)
 
 
 def lone_devices(estimator, estimate, samples, options, folder):
@@ -170,7 +218,8 @@ def lone_devices(estimator, estimate, samples, options, folder):
     results = {}
     for model, device in chosen.items():
         sizes = estimator.sizes_of(values, device, "fet")
+        elements = tuple(term.element for term in estimator.terms[model])
         results[device] = sampled_threshold(
             estimator.evaluator.short, estimator.corners[estimate.corner], options, model, sizes["w"], sizes["l"],
-            fingers[device], currents[device], samples, Path(folder) / "lone" / device)
+            fingers[device], currents[device], samples, Path(folder) / "lone" / device, elements)
     return {"corner": estimate.corner, "samples": samples, "results": results}

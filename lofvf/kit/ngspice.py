@@ -22,6 +22,9 @@ OSDI_FOLDER = "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 # ngspice often exits 0 after a failed reset or sweep, so the log is read as well
 FAILURE = re.compile(r"error|abort|iteration limit|singular|timestep too small|not parsed", re.IGNORECASE)
+# a singular matrix that gmin stepping then gets past is only a warning, and the sign-off keeps that run's figures;
+# a run that does not recover still fails on its missing figures or its own error line
+RECOVERED = re.compile(r"^\W*warning: singular matrix", re.IGNORECASE)
 
 # a kit device of a netlist, and the sizes that each kind of kit device takes
 DEVICE = re.compile(r"^x(\S+)\s.*?\b(sky130_fd_pr__\w+|sg13_[lh]v_[np]mos|rppd|rhigh|rsil|cap_cmim)\b",
@@ -237,11 +240,15 @@ def start(folder, deck, short, log="ngspice.log"):
         )
 
 
+def troubled(line):
+    return bool(FAILURE.search(line)) and not RECOVERED.search(line)
+
+
 def failure(log, status):
     # the first line that reports trouble, or the exit status when there is none
     text = Path(log).read_text(errors="replace")
     for line in text.splitlines():
-        if FAILURE.search(line):
+        if troubled(line):
             return " ".join(line.split())
     if status != 0:
         return f"ngspice exited with status {status}"

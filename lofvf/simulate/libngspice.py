@@ -42,7 +42,7 @@ def figures_of(lines):
 
 def trouble(lines):
     for index, line in enumerate(lines):
-        if ngspice.FAILURE.search(line):
+        if ngspice.FAILURE.search(line) and not ngspice.RECOVERED.search(plain(line)):
             message = plain(line)
             # ngspice names the card and the reason on the two lines after such an error
             if message.endswith(":"):
