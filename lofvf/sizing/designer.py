@@ -11,7 +11,8 @@ from lofvf.tables import lut
 DESIGN = "tt_low"
 FAST = "ff_hot"
 SLOW = "ss_cold"
-# the hot corner at the low supply, where the replica's headroom binds as it does at ff_hot
+# the hot corner at the low supply, where the replica's headroom binds as it does at ff_hot; a configuration
+# without it names its own to the designer
 HOT = "fs_hot"
 
 # devices outside the gain row take the shortest length with this gm/gds
@@ -161,13 +162,14 @@ def grid(low, high, step):
 # the devices as the hand start sizes them
 
 class Designer:
-    def __init__(self, spec, tables, params, rows, kit, vdd):
+    def __init__(self, spec, tables, params, rows, kit, vdd, hot=HOT):
         self.spec = spec
         self.tables = tables
         self.params = params
         self.rows = rows
         self.kit = kit
         self.vdd = vdd
+        self.hot = hot
         self.devices = {}
         self.values = {}
         self.working = []
@@ -183,11 +185,12 @@ class Designer:
         low, high = sizing_spec.tightened(self.rows[row], self.spec.margins.get(row, 0.0))
         return low if key == "min" else high
 
-    def vgs_at(self, device, vgs, corner):
-        return vgs + self.kit.shift[(self.model(device), corner)]
+    def vgs_at(self, device, vgs, corner, gm_id=None):
+        """VGS at a corner; with the device's gm/ID, by the probe's shift at that density."""
+        return vgs + self.kit.shift_at(self.model(device), corner, gm_id)
 
-    def vdsat_at(self, device, vdsat, corner):
-        return vdsat * self.kit.ratio[(self.model(device), corner)]
+    def vdsat_at(self, device, vdsat, corner, gm_id=None):
+        return vdsat * self.kit.ratio_at(self.model(device), corner, gm_id)
 
     def scope(self, device):
         group = self.spec.group(device)

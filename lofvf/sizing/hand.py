@@ -13,8 +13,8 @@ from lofvf.simulate import evaluator
 from lofvf.sizing import record, refine
 from lofvf.sizing.designer import (CASCODE_SHARE, DESIGN, FAST, HOT, INTRINSIC_GAIN, SLOW, Designer, Hand, HandError,
                                    Prediction, Sized, at_vgs, gm_id_range, longest, per_finger, tables)
-from lofvf.sizing.loop import ZERO_SPACING, common_gate, compensation, rising_edge
-from lofvf.sizing.probe import probe
+from lofvf.sizing.loop import ZERO_SPACING, common_gate, compensation, diode_sink, rising_edge
+from lofvf.sizing.probe import probe, resistor_widths
 from lofvf.spec import sizing_spec
 from lofvf.tables import lut
 
@@ -63,6 +63,13 @@ class Currents:
     i3: float = 0.0
     iq: float = 0.0
     ratio9: int = 0
+    i17: float = 0.0
+    basis: str = ""
+
+    def fed(self):
+        """The branches that M9 feeds besides M3, with their names and the decimals their working prints in uA."""
+        branches = [("I1", self.i1, 1), ("I2", self.i2, 1), ("I15", self.i15, 2)]
+        return branches + ([("I17", self.i17, 1)] if self.i17 else [])
 
 
 @dataclass
@@ -94,7 +101,7 @@ class Sinks:
 
 # configuration
 
-def settings(configuration):
+def settings(configuration, worked=(DESIGN, FAST, SLOW, HOT)):
     if isinstance(configuration, (str, Path)):
         try:
             configuration = config.load(configuration)
@@ -106,7 +113,7 @@ def settings(configuration):
         corners = {corner.name: corner for corner in config.corners(configuration)}
     except (config.ConfigError, TypeError, ValueError, AttributeError) as error:
         raise HandError(f"the configuration's corners cannot be read: {error}") from None
-    for name in (DESIGN, FAST, SLOW, HOT):
+    for name in worked:
         if name not in corners:
             raise HandError(f"the configuration has no corner {name}, which the hand start is worked at")
     params = {}
@@ -126,10 +133,10 @@ def settings(configuration):
     return configuration, corners, params, rows
 
 
-def pelgrom_coefficients(spec, transistor_models, given):
+def pelgrom_coefficients(spec, transistor_models, given, reader=None):
     """Sigma of VT times sqrt(W L) in V um of each model, the kit's sw_mm_vth0, or the one given in its place."""
     try:
-        constants = models.threshold_constants(spec.kit)
+        constants = (reader or models.threshold_constants)(spec.kit)
     except models.MismatchError as error:
         if not given:
             raise HandError(f"no Pelgrom coefficients are known for {spec.kit} ({error}); pass them in") from None
@@ -143,22 +150,57 @@ def pelgrom_coefficients(spec, transistor_models, given):
     return found
 
 
-def start(spec, tables, configuration, pelgrom=None, folder="build/hand"):
+@dataclass(frozen=True)
+class Topology:
+    name: str
+    devices: frozenset
+    hot: str
+    design: object
+    record: object
+    # the schematic netlist is read for the resistors' widths where the kit's resistors take one
+    widths: bool = False
+    constants: object = None
+
+
+def topologies():
+    # hand_sg13g2 builds on this module's steps, so it is imported when a start is asked for
+    from lofvf.sizing import hand_sg13g2
+
+    return (Topology("the sky130 follower", frozenset(DEVICES), HOT, design, record.hand_record),
+            Topology("the ihp-sg13g2 follower", hand_sg13g2.DEVICES, hand_sg13g2.HOT, hand_sg13g2.design,
+                     hand_sg13g2.hand_record, True, hand_sg13g2.threshold_constants))
+
+
+def topology(spec):
+    """The follower whose devices the spec holds; a spec that holds neither set is refused by the nearer one."""
+    held = set(spec.kinds())
+    known = topologies()
+    for item in known:
+        if held == item.devices:
+            return item
+    nearest = min(known, key=lambda item: len(held ^ item.devices))
+    raise HandError(f"the hand start knows the devices of {nearest.name}, and the spec differs in "
+                    f"{', '.join(sorted(held ^ nearest.devices))}")
+
+
+def start(spec, tables, configuration, pelgrom=None, folder="build/hand", netlist=None):
     """One value of every spec variable from the budgets, and the hand figures of the rows with their working."""
     if not isinstance(spec, sizing_spec.Spec):
         raise HandError("the spec is not a loaded sizing spec")
-    configuration, corners, params, rows = settings(configuration)
-    held = set(spec.kinds())
-    if held != DEVICES:
-        raise HandError(f"the hand start knows the follower's devices, and the spec differs in {', '.join(sorted(held ^ DEVICES))}")
+    chosen = topology(spec)
+    configuration, corners, params, rows = settings(configuration, (DESIGN, FAST, SLOW, chosen.hot))
     transistor_models = {model for group in spec.groups if group.kind == "transistor" for model in group.models.values()}
     for model in transistor_models:
         if model not in tables:
             raise HandError(f"no table for {model}; run make lut")
-    coefficients = pelgrom_coefficients(spec, transistor_models, pelgrom)
-    kit = probe(spec, tables, configuration, folder, DESIGN, (FAST, SLOW, HOT))
-    designer = Designer(spec, tables, params, rows, kit, corners[DESIGN].vdd)
-    return design(designer, coefficients)
+    coefficients = pelgrom_coefficients(spec, transistor_models, pelgrom, chosen.constants)
+    widths = None
+    if chosen.widths:
+        resistors = [device for device, kind in spec.kinds().items() if kind == "resistor"]
+        widths = resistor_widths(netlist or Path("build") / "netlist" / spec.kit / "fvf_follower.spice", resistors)
+    kit = probe(spec, tables, configuration, folder, DESIGN, (FAST, SLOW, chosen.hot), widths)
+    designer = Designer(spec, tables, params, rows, kit, corners[DESIGN].vdd, chosen.hot)
+    return chosen.design(designer, coefficients)
 
 
 def design(designer, pelgrom):
@@ -170,11 +212,12 @@ def design(designer, pelgrom):
     sinks = sink_devices(designer, currents, budget, pair, pelgrom)
     shunt(designer, currents, sinks)
     pull_up(designer, currents, sinks)
-    compensated = compensation(designer, currents)
+    compensated = compensation(designer, currents, diode_sink)
     common = common_gate(designer, currents, compensated)
     bias(designer, currents, sinks)
     set_values(designer, pair, compensated)
-    rise = rising_edge(designer, currents, compensated)
+    vgs4 = designer.devices["M4"].values["vgs"]
+    rise = rising_edge(designer, currents, compensated, ("VGS4", lambda corner: designer.vgs_at("M4", vgs4, corner)))
     predicted = predictions(designer, currents, pair, sinks, compensated, common, rise)
     hot = {"sr_rise": rise["hot"] / 1e6, "level_shift": pair.rd * currents.i15, "level_shift_needed": pair.needed,
            "rd": pair.rd, "i15": currents.i15}
@@ -197,7 +240,9 @@ def branch_currents(designer):
     i2 = i5 + i12
     i10 = unit
     i13 = i10 / 2
-    return Currents(unit, i1, i2, i5, i12, i10, i13, slew, slew_limit, iq_most)
+    basis = (f"I1 = I4 = {i1 * 1e6:.1f} uA and I2 = I5 + I12 = {i2 * 1e6:.1f} uA from the sinks' ratio to M7 at "
+             "ibias")
+    return Currents(unit, i1, i2, i5, i12, i10, i13, slew, slew_limit, iq_most, basis=basis)
 
 
 def gain_budget(designer):
@@ -208,37 +253,41 @@ def gain_budget(designer):
     return budget
 
 
-def pair_and_level_shift(designer, currents, budget, pelgrom):
+def pair_and_level_shift(designer, currents, budget, pelgrom, partner=("M2", 1.0), gm_id=PAIR_GM_ID, shift=None):
     """The pair: L from gds1/gmb1, area from the offset budget, the cascodes and the level shift from the replica's
-    headroom at ff_hot and fs_hot."""
+    headroom at ff_hot and the hot corner.
+
+    The partner is the device whose threshold M1's is set against in the offset, with its area over M1's; shift
+    chooses the cascode, RD and M15, by level_shift unless given.
+    """
     pair = designer.table("M1")
     vsd1, vsd2c = 0.3, 0.2
     length1 = designer.shortest_length(
-        "M1", lambda length: (lambda v: v["gds"] / v["gmb"] <= budget / 2)(per_finger(pair, 12.0, length, vsd1, 0.0)))
+        "M1", lambda length: (lambda v: v["gds"] / v["gmb"] <= budget / 2)(per_finger(pair, gm_id, length, vsd1, 0.0)))
     random = OFFSET_SIGMA * math.sqrt(1 - SYSTEMATIC_SHARE)
     sigma_pair_most = random * math.sqrt(PAIR_SHARE)
     sigma_sinks_most = random * math.sqrt(1 - PAIR_SHARE)
     a_pair = pelgrom[designer.model("M1")]
-    gm_id = PAIR_GM_ID
+    start_gm_id = gm_id
     for _ in range(3):
         gm_gmb = (lambda v: v["gm"] / v["gmb"])(per_finger(pair, gm_id, length1, vsd1, 0.0))
-        area1 = 2 * (a_pair * gm_gmb / sigma_pair_most) ** 2
+        area1 = (1 + 1 / partner[1]) * (a_pair * gm_gmb / sigma_pair_most) ** 2
         m1 = designer.size("M1", currents.i1, gm_id, length1, vsd1, 0.0, area=area1, widen=True)
         gm_id = m1.gm_id
         vsg2 = m1.values["vgs"]
-        margin, gm_id_c, length_c, rd, cascode, i15, count15, needed = level_shift(
+        margin, gm_id_c, length_c, rd, cascode, i15, count15, needed = (shift or level_shift)(
             designer, currents, m1, length1, vsd1, vsd2c)
         vsd2c = cascode["vgs"]
         vsd1 = vsg2 + rd * i15 - vsd2c
     designer.copy("M2", "M1", currents.i2, vsd1, 0.0)
     fitted = "with their margins" if margin >= 0 else f"{-1000 * margin:.0f} mV short of their margins, the least shortfall found"
     designer.note(f"pair: L1 = {length1:g} um, the shortest with gds1/gmb1 <= {budget / 2:.4f}; sigma {1e3 * random:.2f} mV "
-                  f"after the systematic share, {PAIR_SHARE:.0%} of its variance over M1 and M2 at gm1/gmb1 = {gm_gmb:.2f} "
-                  f"with A = {1e3 * a_pair:.2f} mV um, so W L >= {area1:.0f} um2; M1 starts at {PAIR_GM_ID:g} /V, widened to "
+                  f"after the systematic share, {PAIR_SHARE:.0%} of its variance over M1 and {partner[0]} at gm1/gmb1 = {gm_gmb:.2f} "
+                  f"with A = {1e3 * a_pair:.2f} mV um, so W L >= {area1:.0f} um2; M1 starts at {start_gm_id:g} /V, widened to "
                   f"that area, and runs at {m1.gm_id:.1f} /V")
-    designer.note(f"cascodes: gm/ID = {gm_id_c:g} /V as drawn and RD chosen for the replica at ff_hot and fs_hot, where VSG2 "
-                  f"is {designer.vgs_at('M2', vsg2, FAST):.3f} and {designer.vgs_at('M2', vsg2, HOT):.3f} V: M2 and M2C are "
-                  f"{fitted}")
+    designer.note(f"cascodes: gm/ID = {gm_id_c:g} /V as drawn and RD chosen for the replica at {FAST} and {designer.hot}, "
+                  f"where VSG2 is {designer.vgs_at('M2', vsg2, FAST):.3f} and {designer.vgs_at('M2', vsg2, designer.hot):.3f} V: "
+                  f"M2 and M2C are {fitted}")
     designer.place("M15", i15, length1, count15, vsg2, 0.0)
     designer.note(f"level shift: M15, {count15} finger(s) of M2 at VSD = VSG2, carries I15 = {i15 * 1e6:.2f} uA, so g sits "
                   f"I15 RD = {1e3 * i15 * rd:.0f} mV above vcp, where M2 needs {1e3 * needed:.0f} mV at its worst hot corner")
@@ -253,8 +302,7 @@ def level_shift(designer, currents, m1, length1, vsd1, vsd2c):
     corners, and M15 the fewest fingers whose current carries it within RD's bounds.
     """
     pair = designer.table("M1")
-    rd_least, rd_most = (designer.kit.ohm_offset + designer.kit.ohm_per_um * length
-                         for length in designer.spec.group("RD").length)
+    rd_least, rd_most = (designer.kit.ohms("RD", length) for length in designer.spec.group("RD").length)
     best = None
     low_c, high_c = gm_id_range(designer.table("M2C"), 1.0, vsd2c, -vsd1)
     vsg2 = m1.values["vgs"]
@@ -264,14 +312,14 @@ def level_shift(designer, currents, m1, length1, vsd1, vsd2c):
         # the cascode as drawn: a finger count that the spec caps runs denser, at a higher VSG
         cascode = designer.size("M1C", currents.i1, gm_id_c, length_c, vsd2c, -vsd1).values
         needed = max(designer.vgs_at("M2C", cascode["vgs"], corner) + designer.vdsat_at("M2", m1.values["vdsat"], corner)
-                     + HEADROOM - designer.vgs_at("M2", vsg2, corner) for corner in (FAST, HOT))
+                     + HEADROOM - designer.vgs_at("M2", vsg2, corner) for corner in (FAST, designer.hot))
         for count in fingers15:
             i15 = count * shift_current(pair, currents.i2, m1.fingers, vsg2, length1, vsd1)
             rd = min(max(needed / i15, rd_least), rd_most)
             if needed <= rd * i15 + 1e-9:
                 break
         short_c = min(designer.vgs_at("M2C", cascode["vgs"], corner) - designer.vdsat_at("M2C", cascode["vdsat"], corner)
-                      - CASCODE_HEADROOM - HEADROOM for corner in (FAST, HOT))
+                      - CASCODE_HEADROOM - HEADROOM for corner in (FAST, designer.hot))
         short_2 = rd * i15 - needed
         margin = min(short_c, short_2)
         if best is None or margin > best[0] + 1e-9:
@@ -285,31 +333,34 @@ def shift_current(table, current, fingers, vgs, length, vds):
 
 
 def pull_up_current(designer, currents):
-    """I9 from the class-A floor I1 + I2 + I15 + CL SR, at the slew that the extraction leaves above the row, where
-    the iq row's budget allows it; the class-AB peak decides later whether a capped I9 still slews."""
+    """I9 from the class-A floor I1 + I2 + I15 (+ I17) + CL SR, at the slew that the extraction leaves above the row,
+    where the iq row's budget allows it; the class-AB peak decides later whether a capped I9 still slews."""
     cload, ibias = designer.params["cload"], designer.params["ibias"]
-    i1, i2, i15, i10, i13 = currents.i1, currents.i2, currents.i15, currents.i10, currents.i13
+    i1, i2, i15, i17, i10, i13 = currents.i1, currents.i2, currents.i15, currents.i17, currents.i10, currents.i13
     slew_limit, iq_most = currents.slew_limit, currents.iq_most
     slew_start = max(currents.slew, slew_limit / (1 - EXTRACTION_SLEW_LOSS))
-    floor9 = i1 + i2 + i15 + cload * slew_start
+    floor9 = i1 + i2 + i15 + i17 + cload * slew_start
     budget9 = iq_most / CORNER_IQ_ROOM - ibias - i10 - i13
     ratio9 = max(1, math.ceil(floor9 / i10 - 1e-9))
     capped = ratio9 * i10 > budget9 + 1e-12
     if capped:
         ratio9 = math.floor(budget9 / i10 + 1e-9)
     i9 = ratio9 * i10
-    i3 = i9 - i1 - i2 - i15
+    i3 = i9 - i1 - i2 - i15 - i17
+    fed = currents.fed()
+    names = [name for name, _, _ in fed]
     designer.note(
-        f"currents: I1 = I4 = {i1 * 1e6:.1f} uA and I2 = I5 + I12 = {i2 * 1e6:.1f} uA from the sinks' ratio to M7 at ibias; "
-        f"class-A floor I9 = I1 + I2 + I15 + CL SR = {i1 * 1e6:.1f} + {i2 * 1e6:.1f} + {i15 * 1e6:.2f} + {cload * 1e12:g} pF x "
-        f"{slew_start / 1e6:.2f} V/us (the row's {slew_limit / 1e6:g} V/us over {1 - EXTRACTION_SLEW_LOSS:.2f}, for what "
-        f"extraction takes) = {floor9 * 1e6:.1f} uA, "
+        f"currents: {currents.basis}; class-A floor I9 = {' + '.join(names)} + CL SR = "
+        + " + ".join(f"{value * 1e6:.{digits}f}" for _, value, digits in fed)
+        + f" + {cload * 1e12:g} pF x {slew_start / 1e6:.2f} V/us (the row's {slew_limit / 1e6:g} V/us over "
+        f"{1 - EXTRACTION_SLEW_LOSS:.2f}, for what extraction takes) = {floor9 * 1e6:.1f} uA, "
         + (f"past the {budget9 * 1e6:.1f} uA that the iq row leaves with {CORNER_IQ_ROOM - 1:.0%} of room for the hot "
            f"corners, so capped at" if capped else "rounded up to")
-        + f" {ratio9} copies of I10 = {i9 * 1e6:.1f} uA; I3 = I9 - I1 - I2 - I15 = {i3 * 1e6:.1f} uA; I13 = I10/2")
+        + f" {ratio9} copies of I10 = {i9 * 1e6:.1f} uA; I3 = I9 - {' - '.join(names)} = {i3 * 1e6:.1f} uA; I13 = I10/2")
     if ratio9 < 1 or i3 <= 0:
         raise HandError(f"the iq row's {iq_most * 1e6:.1f} uA leaves I9 = {i9 * 1e6:.1f} uA, which is no more than "
-                        f"I1 + I2 + I15 = {(i1 + i2 + i15) * 1e6:.1f} uA, so no current is left for the shunt device M3")
+                        f"{' + '.join(names)} = {(i1 + i2 + i15 + i17) * 1e6:.1f} uA, so no current is left for the shunt "
+                        "device M3")
     currents.i9, currents.i3, currents.ratio9 = i9, i3, ratio9
     currents.iq = ibias + i10 + i13 + i9
 
@@ -318,7 +369,7 @@ def cascodes(designer, currents, pair):
     """The cascodes on the pair's current, bulks on out."""
     designer.size("M1C", currents.i1, pair.gm_id_c, pair.length_c, pair.vsd2c, -pair.vsd1)
     designer.copy("M2C", "M1C", currents.i2, pair.vsd2c, -pair.vsd1)
-    designer.note(f"RD = (VSG2C + VDSsat2 + {1000 * HEADROOM:.0f} mV - VSG2, at the worse of ff_hot and fs_hot) / I15 = "
+    designer.note(f"RD = (VSG2C + VDSsat2 + {1000 * HEADROOM:.0f} mV - VSG2, at the worse of {FAST} and {designer.hot}) / I15 = "
                   f"{pair.rd / 1e3:.1f} kohm; VSD1 = VSD2 = VSG2 + I15 RD - VSG2C = {pair.vsd1:.3f} V at tt")
 
 
@@ -420,7 +471,8 @@ def pull_up(designer, currents, sinks):
     designer.note(f"pull-up: one finger of M10 per I10 at gm/ID = {pull_gm_id:g} /V, the highest with gm/gds >= "
                   f"{INTRINSIC_GAIN:g}, M9 saturated by 100 mV at ff_hot and M11 at ss_cold; M9 is {currents.ratio9} "
                   f"fingers of M10 at L = {m10.length:g} um")
-    designer.copy("M11", "M5", currents.i10, designer.vdd - m10.values["vgs"], 0.0)
+    m5 = designer.devices["M5"]
+    designer.place("M11", currents.i10, m5.length, m5.fingers, designer.vdd - m10.values["vgs"], 0.0)
 
 
 def bias(designer, currents, sinks):
@@ -430,6 +482,15 @@ def bias(designer, currents, sinks):
     length5c = designer.intrinsic_length("M5C", sinks.gm_id5c, 0.4, -vds5)
     m5c = designer.size("M5C", currents.i5, sinks.gm_id5c, length5c, sinks.vcp - vds5, -vds5)
     vbn = vds5 + m5c.values["vgs"]
+    vbn_stack(designer, i13, vbn, [f"1 um wide in the hand-sized table, {lut.FINGER_WIDTH:g} um here, the least the spec allows"],
+              [f"2.5 um wide in the hand-sized table, {lut.FINGER_WIDTH:g} um here, the least the spec allows"])
+    designer.note(f"replica sink cascode: gm/ID = {sinks.gm_id5c:g} /V, so vbn = VDS5 + VGS5C = {vbn:.3f} V with VDS5 = "
+                  f"{vds5:.3f} V, at most VDS12 and with M5C saturated at ss_cold; M14 and M13 take {i13 * 1e6:.2f} uA at one "
+                  "finger, so their lengths set it")
+
+
+def vbn_stack(designer, i13, vbn, notes14=(), notes13=()):
+    """The diode M14 at vbn and M13, a copy of M10's gate, feeding it I13; at one finger each, their lengths set it."""
     vsg10 = designer.devices["M10"].values["vgs"]
     fourteen = designer.table("M14")
 
@@ -438,24 +499,22 @@ def bias(designer, currents, sinks):
         return abs(fourteen.at("id", taken, 0.0, vgs, vgs)) * taken / length
 
     m14_length = designer.shortest_length("M14", lambda length: diode_current(length, vbn) <= i13)
-    designer.place("M14", i13, m14_length, designer.least_fingers("M14"), vbn, 0.0,
-                   [f"1 um wide in the hand-sized table, {lut.FINGER_WIDTH:g} um here, the least the spec allows"])
+    designer.place("M14", i13, m14_length, designer.least_fingers("M14"), vbn, 0.0, notes14)
     thirteen = designer.table("M13")
-    m13_length = designer.shortest_length(
-        "M13",
-        lambda length: abs(thirteen.at("id", min(length, 2.0), 0.0, vsg10, designer.vdd - vbn)) * min(length, 2.0) / length <= i13)
-    designer.place("M13", i13, m13_length, designer.least_fingers("M13"), designer.vdd - vbn, 0.0,
-                   [f"2.5 um wide in the hand-sized table, {lut.FINGER_WIDTH:g} um here, the least the spec allows"])
-    designer.note(f"replica sink cascode: gm/ID = {sinks.gm_id5c:g} /V, so vbn = VDS5 + VGS5C = {vbn:.3f} V with VDS5 = "
-                  f"{vds5:.3f} V, at most VDS12 and with M5C saturated at ss_cold; M14 and M13 take {i13 * 1e6:.2f} uA at one "
-                  "finger, so their lengths set it")
+
+    def copy_current(length):
+        taken = min(length, 2.0, longest(thirteen))
+        return abs(thirteen.at("id", taken, 0.0, vsg10, designer.vdd - vbn)) * taken / length
+
+    m13_length = designer.shortest_length("M13", lambda length: copy_current(length) <= i13)
+    designer.place("M13", i13, m13_length, designer.least_fingers("M13"), designer.vdd - vbn, 0.0, notes13)
 
 
-def set_values(designer, pair, compensated):
-    for device in TRANSISTORS:
+def set_values(designer, pair, compensated, transistors=TRANSISTORS):
+    for device in transistors:
         designer.set_transistor(device)
     spec, kit = designer.spec, designer.kit
-    rd_length = (pair.rd - kit.ohm_offset) / kit.ohm_per_um
+    rd_length = kit.length_of("RD", pair.rd)
     designer.values["rd.length"] = round(min(max(rd_length, spec.group("RD").length[0]), spec.group("RD").length[1]), 1)
     designer.values["rz.length"] = compensated.rz_length
     designer.values["cz.fingers"] = compensated.cz_fingers
@@ -531,7 +590,7 @@ def main(argv=None):
         netlist = args.netlist or f"build/netlist/{short}/fvf_follower.spice"
         loaded = sizing_spec.load(args.spec, args.kit, configuration=args.configuration)
         configuration = config.load(args.configuration)
-        values, hand = start(loaded, tables(loaded), configuration, folder=Path(args.folder) / "probe")
+        values, hand = start(loaded, tables(loaded), configuration, folder=Path(args.folder) / "probe", netlist=netlist)
         computed = time.perf_counter() - started
         print(hand.table())
         parameters = refine.parameters(loaded.sizes(values))
@@ -566,8 +625,8 @@ def main(argv=None):
     print(f"hand: {computed:.1f} s to compute, {simulated:.1f} s to simulate, {total:.1f} s in all")
     if args.record:
         command = "python -m lofvf.sizing.hand " + " ".join(argv if argv is not None else sys.argv[1:])
-        record.hand_record(args.record, command, loaded, values, hand, table, checked, result,
-                           (computed, simulated, total), DESIGN)
+        topology(loaded).record(args.record, command, loaded, values, hand, table, checked, result,
+                                (computed, simulated, total), DESIGN)
     return 1 if result.failed else 0
 
 

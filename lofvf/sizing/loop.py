@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import signal
 
-from lofvf.sizing.designer import DESIGN, HOT, HandError, at_vgs, grid
+from lofvf.sizing.designer import DESIGN, HandError, at_vgs, grid
 from lofvf.tables import equations, lut
 
 # C1 against the gate of M9, so that x reaches that gate through a 3:4 divider
@@ -13,9 +13,21 @@ COUPLING = 3.0
 ZERO_SPACING = 4.0
 # bandwidth and rout are designed with this room for the corners
 CORNER_ROOM = 1.5
-# MIM capacitance per um2 and the side it adds, sw_cap_mim_ca and sw_cap_mim_dw of the nominal corner
-MIM_DENSITY = 2e-15
-MIM_GROWTH = 0.15
+# MIM capacitance per um2, the side it adds and the capacitance per um of edge at the nominal corner: sky130's
+# sw_cap_mim_ca and sw_cap_mim_dw, ihp-sg13g2's cap_carea and the CJSW of cmim_core
+MIM = {"sky130": (2e-15, 0.15, 0.0), "sg13g2": (1.5e-15, 0.0, 40e-18)}
+
+
+def mim(kit, side):
+    density, growth, edge = MIM[kit]
+    return density * (side + growth) ** 2 + 4 * edge * side
+
+
+def mim_side(kit, capacitance):
+    density, growth, edge = MIM[kit]
+    if not edge:
+        return math.sqrt(capacitance / density) - growth
+    return (math.sqrt((2 * edge) ** 2 + density * capacitance) - 2 * edge) / density - growth
 
 
 class Loop:
@@ -88,21 +100,21 @@ class Compensation:
     peaking: float
 
 
-def compensation(designer, currents):
-    """C1 against M9's gate, Cx with the sized cascodes, then RZ and CZ from the loop's crossover."""
+def compensation(designer, currents, sink):
+    """C1 against M9's gate, Cx with the sized cascodes, then RZ and CZ from the loop's crossover; sink gives the
+    common gate M6 at its shortest length and the Rx that it makes."""
     kit = designer.kit
     m1, m1c, m3, m9 = (designer.devices[device] for device in ("M1", "M1C", "M3", "M9"))
     cgg9 = kit.cgg[designer.model("M9")] * m9.fingers * lut.FINGER_WIDTH * m9.length
     c1 = COUPLING * cgg9
-    side = math.sqrt(c1 / MIM_DENSITY) - MIM_GROWTH
+    side = mim_side(designer.spec.kit, c1)
     c1_low, c1_high = designer.spec.group("C1").side
     side = round(min(max(side, c1_low), c1_high), 1)
-    c1 = MIM_DENSITY * (side + MIM_GROWTH) ** 2
+    c1 = mim(designer.spec.kit, side)
     cgg3 = kit.cgg[designer.model("M3")] * m3.fingers * lut.FINGER_WIDTH * m3.length
 
     # RZ then Rx; M6's width comes before its length, so Cx uses the width at the shortest L
-    vgs4, vds6, gm_id6 = common_gate_bias(designer)
-    m6_trial = designer.size("M6", currents.i1, gm_id6, designer.intrinsic_length("M6", gm_id6, vds6, -vgs4), vds6, -vgs4)
+    m6_trial, rx_guess = sink(designer, currents)
     drains = lut.FINGER_WIDTH * (kit.drain[designer.model("M1C")] * m1c.fingers + kit.drain[designer.model("M6")] * m6_trial.fingers)
     cx = cgg3 + c1 * cgg9 / (c1 + cgg9) + drains
     # above MR's corner vpa follows x through C1, so M9 pushes against M3 at small signal too: the loop's output
@@ -111,11 +123,10 @@ def compensation(designer, currents):
     c_source = (kit.cgg[designer.model("M1C")] * m1c.fingers * lut.FINGER_WIDTH * m1c.length
                 + kit.drain[designer.model("M1")] * m1.fingers * lut.FINGER_WIDTH)
     source_pole = (m1c.gm + m1c.gmb + m1c.gds) / (2 * math.pi * c_source)
-    rx_guess = 1 / m6_trial.gds + equations.cascode_factor(m6_trial.gm, m6_trial.gmb, 1 / m6_trial.gds) / designer.devices["M4"].gm
     model = Loop(m1.gmb, push_pull, designer.params["cload"], cx, rx_guess, m3.gds, m9.gds, source_pole)
 
     rz_length, rz_note = zero_resistor(designer, model)
-    rz = kit.ohm_offset + kit.ohm_per_um * rz_length
+    rz = kit.ohms("RZ", rz_length)
     crossover, pole, damping, bandwidth, peaking = model.closed(rz)
     cz_fingers, cz_length = mos_capacitor(designer, ZERO_SPACING / (2 * math.pi * rz * crossover))
     cz = kit.cgg_inversion * cz_fingers * designer.spec.group("CZ").finger_width * cz_length
@@ -134,7 +145,7 @@ def zero_resistor(designer, model):
     peak_most = designer.target("peaking", "max")
     rz_low, rz_high = designer.spec.group("RZ").length
     lengths = grid(rz_low, rz_high, 0.1)
-    resistance = lambda length: designer.kit.ohm_offset + designer.kit.ohm_per_um * length
+    resistance = lambda length: designer.kit.ohms("RZ", length)
     fast_enough = [length for length in lengths if model.closed(resistance(length))[3] >= CORNER_ROOM * bw_least]
     calm_enough = [length for length in lengths if model.closed(resistance(length))[4] <= peak_most / CORNER_ROOM]
     if fast_enough and calm_enough and fast_enough[0] <= calm_enough[-1]:
@@ -159,6 +170,13 @@ def mos_capacitor(designer, cz):
         if length <= cz_group.length[1]:
             return fingers, round(max(length, cz_group.length[0]), 2)
     return cz_group.fingers[1], cz_group.length[1]
+
+
+def diode_sink(designer, currents):
+    """M6 over the diode M4 at its shortest length, and Rx = ro6 + (gm6 + gmb6) ro6 / gm4."""
+    vgs4, vds6, gm_id6 = common_gate_bias(designer)
+    m6 = designer.size("M6", currents.i1, gm_id6, designer.intrinsic_length("M6", gm_id6, vds6, -vgs4), vds6, -vgs4)
+    return m6, 1 / m6.gds + equations.cascode_factor(m6.gm, m6.gmb, 1 / m6.gds) / designer.devices["M4"].gm
 
 
 def common_gate(designer, currents, compensated):
@@ -199,41 +217,45 @@ def common_gate_bias(designer):
     return vgs4, vds6, designer.cascode_gm_id("M6", 2.0, vds6, -vgs4)
 
 
-def rising_edge(designer, currents, compensated):
+def rising_edge(designer, currents, compensated, source, overdrive=None):
     """The class-AB rising edge: x falls as far as M3 needs to turn off (its overdrive), or to M6's headroom where that
     is less, C1 pushes that fall onto vpa against M9's gate, and M9's current peaks at the raised VSG9.
 
-    The peak only bounds the edge (review finding T3), so it refuses a load and predicts the row, while the sizes
-    come from the class-A floor.
+    source names the voltage under M6 and gives it at a corner, and overdrive names and gives the fall that turns M3
+    off, VGS3 - VT3 unless given. The peak only bounds the edge (review finding T3), so it refuses a load and predicts
+    the row, while the sizes come from the class-A floor.
     """
     m3, m6, m9, m10 = (designer.devices[device] for device in ("M3", "M6", "M9", "M10"))
     pull = designer.table("M9")
-    vx, vgs4, vsg10 = m3.values["vgs"], designer.devices["M4"].values["vgs"], m10.values["vgs"]
+    vx, vsg10 = m3.values["vgs"], m10.values["vgs"]
     vsd9 = designer.vdd - designer.params["vin_mid"]
     cload = designer.params["cload"]
-    i1, i2, i15, i9 = currents.i1, currents.i2, currents.i15, currents.i9
+    i1, i2, i15, i17, i9 = currents.i1, currents.i2, currents.i15, currents.i17, currents.i9
+    label, below = source
+    named, turn_off = overdrive or ("VGS3 - VT3", vx - m3.values["vt"])
+    drawn = " - ".join(name for name, _, _ in currents.fed())
 
     def rising(corner, coupling, whole=False):
-        headroom = max(0.0, designer.vgs_at("M3", vx, corner) - designer.vgs_at("M4", vgs4, corner)
+        headroom = max(0.0, designer.vgs_at("M3", vx, corner) - below(corner)
                        - designer.vdsat_at("M6", m6.values["vdsat"], corner))
-        fall = headroom if whole else min(headroom, max(0.0, vx - m3.values["vt"]))
+        fall = headroom if whole else min(headroom, max(0.0, turn_off))
         kick = fall * coupling
         peak = m9.fingers * at_vgs(pull, vsg10 + kick, m10.length, vsd9, 0.0)["id"]
-        return fall, kick, peak, (peak - i1 - i2 - i15) / cload
+        return fall, kick, peak, (peak - i1 - i2 - i15 - i17) / cload
 
     share = compensated.c1 / (compensated.c1 + compensated.cgg9)
     fall, kick, peak9, rise = rising(DESIGN, share)
-    _, _, peak_hot, rise_hot = rising(HOT, share)
+    _, _, peak_hot, rise_hot = rising(designer.hot, share)
     headroom, _, bound9, rise_most = rising(DESIGN, 1.0, whole=True)
     floor_rise = currents.i3 / cload
-    designer.note(f"rising edge: x falls by M3's overdrive VGS3 - VT3 = {1e3 * fall:.0f} mV, within M6's headroom VGS3 - "
-                  f"VGS4 - VDSsat6 = {1e3 * headroom:.0f} mV; C1 / (C1 + cgg9) = {share:.2f} of it raises VSG9 by "
-                  f"{1e3 * kick:.0f} mV, so M9 peaks at {peak9 * 1e6:.1f} uA and (I9,peak - I1 - I2 - I15) / CL = "
-                  f"{rise / 1e6:.2f} V/us at {DESIGN} ({rise_hot / 1e6:.2f} V/us at {HOT}, {peak_hot * 1e6:.1f} uA); the "
-                  f"class-A floor (I9 - I1 - I2 - I15) / CL is {floor_rise / 1e6:.2f} V/us")
+    designer.note(f"rising edge: x falls by M3's overdrive {named} = {1e3 * fall:.0f} mV, within M6's headroom VGS3 - "
+                  f"{label} - VDSsat6 = {1e3 * headroom:.0f} mV; C1 / (C1 + cgg9) = {share:.2f} of it raises VSG9 by "
+                  f"{1e3 * kick:.0f} mV, so M9 peaks at {peak9 * 1e6:.1f} uA and (I9,peak - {drawn}) / CL = "
+                  f"{rise / 1e6:.2f} V/us at {DESIGN} ({rise_hot / 1e6:.2f} V/us at {designer.hot}, {peak_hot * 1e6:.1f} uA); "
+                  f"the class-A floor (I9 - {drawn}) / CL is {floor_rise / 1e6:.2f} V/us")
     if rise_most < currents.slew:
         raise HandError(f"the slew row asks for {currents.slew / 1e6:.2f} V/us, but I9 = {i9 * 1e6:.1f} uA within the iq "
                         f"row's {currents.iq_most * 1e6:.1f} uA peaks at {bound9 * 1e6:.1f} uA even with all of M6's "
-                        f"{1e3 * headroom:.0f} mV of headroom on M9's gate, so (I9,peak - I1 - I2 - I15) / CL = "
+                        f"{1e3 * headroom:.0f} mV of headroom on M9's gate, so (I9,peak - {drawn}) / CL = "
                         f"{rise_most / 1e6:.2f} V/us with CL = {cload * 1e12:g} pF")
     return {"rise": rise, "hot": rise_hot, "peak": peak9, "kick": kick, "floor": floor_rise}
