@@ -63,7 +63,7 @@ The roles are `signal`, `bias`, `cascode`, `mos_capacitor`, `pseudo_resistor`, `
 
 ## Hand start
 
-`python -m lofvf.sizing.hand signoff/fvf_sky130.toml --kit sky130 --jobs 2 --record runs/hand_start_sky130.md` runs the first stage of `lofvf size`. `lofvf.sizing.hand.start(spec, tables, configuration)` gives one value of every spec variable, inside its bounds and on its step, and the hand figures of the gain, rout, bw, peaking, sr_rise, sr_fall, iq and offset rows with their working. It takes the sinks' currents from ibias, each group's length from the gain row's gds terms or from an intrinsic gain of 30, gm/ID from the headroom each device has at ff_hot and ss_cold, the pair and sink areas from the 10.7 mV offset sigma, and RZ and CZ from the loop's crossover with Cx from the sized cascodes; above MR's corner vpa follows x through C1, so the loop's output transconductance is gm3 + gm9 C1 / (C1 + cgg9). The replica's level shift takes M2C as drawn (a finger count that the spec caps runs denser, at a higher VSG), RD from the VSD that M2 needs at the worse of ff_hot and fs_hot, and I15 from M15's fingers of M2 at VSD = VSG2. The pull-up comes from the class-A floor I9 = I1 + I2 + I15 + CL SR, at the larger of the slew row with its margin and the row over 0.78 (what extraction took), wherever the iq row leaves the current; otherwise I9 is capped there, and the class-AB peak decides: x falls by M3's overdrive within M6's headroom, C1 / (C1 + cgg9) of the fall raises VSG9, and (I9,peak - I1 - I2 - I15) / CL is the row's hand figure. A load is refused, with the equation and its numbers, only when even M6's whole headroom on M9's gate leaves the peak under the row. A short ngspice probe gives each model's VGS shift and VDSsat ratio at ff_hot, ss_cold and fs_hot against its table, and the capacitances and resistance of the passives. The command then simulates the start at every corner of the configuration, runs the saturation check on it, and prints the hand figures beside the simulated ones. A missing table names `make lut`, and a garbled spec or configuration ends with a one-line error.
+`python -m lofvf.sizing.hand signoff/fvf_sky130.toml --kit sky130 --jobs 2 --record runs/hand_start_sky130.md` runs the first stage of `lofvf size`. `lofvf.sizing.hand.start(spec, tables, configuration)` gives one value of every spec variable, inside its bounds and on its step, and the hand figures of the gain, rout, bw, peaking, sr_rise, sr_fall, iq and offset rows with their working. It takes the sinks' currents from ibias, each group's length from the gain row's gds terms or from an intrinsic gain of 30, gm/ID from the headroom each device has at ff_hot and ss_cold, the pair and sink areas from the 10.7 mV offset sigma, and RZ and CZ from the loop's crossover with Cx from the sized cascodes; above MR's corner vpa follows x through C1, so the loop's output transconductance is gm3 + gm9 C1 / (C1 + cgg9). The replica's level shift takes M2C as drawn (a finger count that the spec caps runs denser, at a higher VSG), RD from the VSD that M2 needs at the worse of ff_hot and fs_hot, and I15 from M15's fingers of M2 at VSD = VSG2. The pull-up comes from the class-A floor I9 = I1 + I2 + I15 + CL SR, at the larger of the slew row with its margin and the row over 0.78 (what extraction took), wherever the iq row leaves the current; otherwise I9 is capped there, and the class-AB peak decides: x falls by M3's overdrive within M6's headroom, C1 / (C1 + cgg9) of the fall raises VSG9, and (I9,peak - I1 - I2 - I15) / CL is the row's hand figure. A load is refused, with the equation and its numbers, only when even M6's whole headroom on M9's gate leaves the peak under the row. A short ngspice probe gives each model's VGS shift and VDSsat ratio at ff_hot, ss_cold and fs_hot against its table, and the capacitances and resistance of the passives. On ihp-sg13g2 the spec's devices select the kit's own topology (R4 under M6, whose gate comes from the copy M17, M17C, M8 and R8 of the replica current): the hot corner is ss_hot, the replica's cascode M2C, RD and the sink's node n5 are chosen together at the currents that the short sinks carry at their drain voltage, M3 lies between M6's floor I1 R4 + VDSsat6 and M1C's ceiling, R4 comes from the rout row, and the offset budget counts M1 against M17 and M6 against M8, since M2 and the sinks drop out when I1 follows I2. `python -m lofvf.sizing.hand signoff/fvf_sg13g2.toml --kit ihp-sg13g2 --jobs 2 --record runs/hand_start_sg13g2.md` writes its record. The command then simulates the start at every corner of the configuration, runs the saturation check on it, and prints the hand figures beside the simulated ones. A missing table names `make lut`, and a garbled spec or configuration ends with a one-line error.
 
 ## Refinement and confirmation
 
