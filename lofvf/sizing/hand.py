@@ -332,7 +332,7 @@ def shift_current(table, current, fingers, vgs, length, vds):
     return current / fingers * at_vgs(table, vgs, length, vgs, 0.0)["id"] / at_vgs(table, vgs, length, vds, 0.0)["id"]
 
 
-def pull_up_current(designer, currents):
+def pull_up_current(designer, currents, room=CORNER_IQ_ROOM):
     """I9 from the class-A floor I1 + I2 + I15 (+ I17) + CL SR, at the slew that the extraction leaves above the row,
     where the iq row's budget allows it; the class-AB peak decides later whether a capped I9 still slews."""
     cload, ibias = designer.params["cload"], designer.params["ibias"]
@@ -340,7 +340,7 @@ def pull_up_current(designer, currents):
     slew_limit, iq_most = currents.slew_limit, currents.iq_most
     slew_start = max(currents.slew, slew_limit / (1 - EXTRACTION_SLEW_LOSS))
     floor9 = i1 + i2 + i15 + i17 + cload * slew_start
-    budget9 = iq_most / CORNER_IQ_ROOM - ibias - i10 - i13
+    budget9 = iq_most / room - ibias - i10 - i13
     ratio9 = max(1, math.ceil(floor9 / i10 - 1e-9))
     capped = ratio9 * i10 > budget9 + 1e-12
     if capped:
@@ -354,8 +354,8 @@ def pull_up_current(designer, currents):
         + " + ".join(f"{value * 1e6:.{digits}f}" for _, value, digits in fed)
         + f" + {cload * 1e12:g} pF x {slew_start / 1e6:.2f} V/us (the row's {slew_limit / 1e6:g} V/us over "
         f"{1 - EXTRACTION_SLEW_LOSS:.2f}, for what extraction takes) = {floor9 * 1e6:.1f} uA, "
-        + (f"past the {budget9 * 1e6:.1f} uA that the iq row leaves with {CORNER_IQ_ROOM - 1:.0%} of room for the hot "
-           f"corners, so capped at" if capped else "rounded up to")
+        + (f"past the {budget9 * 1e6:.1f} uA that the iq row leaves with {room - 1:.0%} of room for the corners, so "
+           f"capped at" if capped else "rounded up to")
         + f" {ratio9} copies of I10 = {i9 * 1e6:.1f} uA; I3 = I9 - {' - '.join(names)} = {i3 * 1e6:.1f} uA; I13 = I10/2")
     if ratio9 < 1 or i3 <= 0:
         raise HandError(f"the iq row's {iq_most * 1e6:.1f} uA leaves I9 = {i9 * 1e6:.1f} uA, which is no more than "

@@ -17,6 +17,10 @@ from lofvf.tables import lut
 # the hot corner where the replica's sink binds; the configuration has no fs_hot
 HOT = "ss_hot"
 
+# the first start of runs/hand_start_sg13g2.md drew 82.03 uA at ff_cold (1.2 V, -40 C) against its worked 67.82 uA,
+# the most of its corners, so the pull-up's budget keeps that room under the iq row
+CORNER_IQ_ROOM = 1.21
+
 # vcp = out - VSD2 - VSG2C, so the pair's VDSsat comes off the room of the replica's sink at 1.08 V and the pair
 # starts in weak inversion; at sky130's 12 /V the start's replica working falls 30 mV further short
 PAIR_GM_ID = 24.0
@@ -106,7 +110,7 @@ def design(designer, pelgrom):
     designer.copy("M17", "M2", currents.i17, pair.vsd1, 0.0)
     cascodes(designer, currents, pair)
     stack = replica_stack(designer, currents, pair, budget)
-    hand.pull_up_current(designer, currents)
+    hand.pull_up_current(designer, currents, CORNER_IQ_ROOM)
     hand.pull_up(designer, currents, stack.sinks)
     pull_up_drains(designer, currents, stack)
     shunt = shunt_and_window(designer, currents, pair, stack)
