@@ -395,7 +395,9 @@ def replica_stack(designer, currents, pair, budget):
         designer.place(device, current, sized.length, sized.fingers, sized.vds, sized.vbs, sized.notes)
     m5 = designer.place("M5", currents.i5, length, fingers * per, n5, 0.0)
     designer.place("M12", currents.i12, length, fingers * per, n5, 0.0)
-    designer.place("M7", designer.params["ibias"], length, fingers * designer.multiple("M7"), vgs7, 0.0)
+    # M7 starts as the sinks' mirror at their length; its own group lets the refinement move it
+    ratio7 = designer.spec.group("M5").ratio.get("M7", 1)
+    designer.place("M7", designer.params["ibias"], length, fingers * per * ratio7, vgs7, 0.0)
     i16 = float(sink.fingers16 * drain_current(sink_table, vgs7, length, n5))
     designer.place("M16", i16, length, sink.fingers16, n5, 0.0)
     sinks = Sinks(m5, float(design_point.vcp), n5, gm_id5c, None, m5.gm_id, None)

@@ -1,6 +1,6 @@
 # Hand start on ihp-sg13g2
 
-`python -m lofvf.sizing.hand signoff/fvf_sg13g2.toml --kit ihp-sg13g2 --jobs 8 --folder /tmp/runs/hand2 --record runs/hand_start_sg13g2.md` computed the start in 8.7 s, simulated it at every corner of the configuration in 17.3 s and ran the saturation check, 28.1 s in all. The hand figures are worked at tt_low; the simulated ones are the schematic netlist's with the start's sizes.
+`python -m lofvf.sizing.hand signoff/fvf_sg13g2.toml --kit ihp-sg13g2 --jobs 8 --record runs/hand_start_sg13g2.md` computed the start in 7.9 s, simulated it at every corner of the configuration in 15.2 s and ran the saturation check, 25.5 s in all. The hand figures are worked at tt_low; the simulated ones are the schematic netlist's with the start's sizes.
 
 ## Values
 
@@ -35,6 +35,8 @@
 | bias.M14.length | 4 |
 | replica_copy.fingers | 7 |
 | copy_cascode.fingers | 15 |
+| reference_diode.fingers | 4 |
+| reference_diode.length | 0.3 |
 | r4.length | 40 |
 | r8.length | 80 |
 | rd.length | 189 |
