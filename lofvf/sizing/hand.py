@@ -219,6 +219,11 @@ def design(designer, pelgrom):
     vgs4 = designer.devices["M4"].values["vgs"]
     rise = rising_edge(designer, currents, compensated, ("VGS4", lambda corner: designer.vgs_at("M4", vgs4, corner)))
     predicted = predictions(designer, currents, pair, sinks, compensated, common, rise)
+    return finished(designer, currents, pair, rise, predicted)
+
+
+def finished(designer, currents, pair, rise, predicted):
+    """The start's values on the spec's grid, and its hand figures with those of the hot corner."""
     hot = {"sr_rise": rise["hot"] / 1e6, "level_shift": pair.rd * currents.i15, "level_shift_needed": pair.needed,
            "rd": pair.rd, "i15": currents.i15}
     values = sizing_spec.snapped(designer.spec.variables(), designer.values)

@@ -5,13 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from lofvf.kit import kits, models, ngspice
+from lofvf.kit import models, ngspice
 from lofvf.sizing import hand, record
-from lofvf.sizing.designer import (CASCODE_SHARE, DESIGN, FAST, INTRINSIC_GAIN, SLOW, Hand, HandError, Prediction,
+from lofvf.sizing.designer import (CASCODE_SHARE, DESIGN, FAST, INTRINSIC_GAIN, SLOW, HandError, Prediction,
                                    at_vgs, gm_id_at_density, gm_id_range, grid, longest, per_finger)
 from lofvf.sizing.hand import CASCODE_HEADROOM, HEADROOM, OFFSET_SIGMA, Currents, Sinks
 from lofvf.sizing.loop import CORNER_ROOM, compensation, rising_edge
-from lofvf.spec import margins, sizing_spec
+from lofvf.spec import margins
 from lofvf.tables import lut
 
 # the hot corner where the replica's sink binds; the configuration has no fs_hot
@@ -128,10 +128,7 @@ def design(designer, pelgrom):
     # falls, and the edge is taken at one such step
     rise = rising_edge(designer, currents, compensated, ("I1 R4", degeneration), ("ID3 / gm3", m3.id / m3.gm))
     predicted = predictions(designer, currents, pair, compensated, common, rise, shunt, a_common)
-    hot = {"sr_rise": rise["hot"] / 1e6, "level_shift": pair.rd * currents.i15, "level_shift_needed": pair.needed,
-           "rd": pair.rd, "i15": currents.i15}
-    values = sizing_spec.snapped(designer.spec.variables(), designer.values)
-    return values, Hand(predicted, designer.working, designer.devices, hot)
+    return hand.finished(designer, currents, pair, rise, predicted)
 
 
 def branch_currents(designer):
@@ -708,19 +705,7 @@ def met(spec, figures, corners):
 
 def hand_record(path, command, spec, values, hand, table, checked, result, seconds, design):
     corners = [corner for corner, _ in checked]
-    lines = [
-        f"# Hand start on {kits.name(spec.kit)}",
-        "",
-        f"`{command}` computed the start in {seconds[0]:.1f} s, simulated it at every corner of the configuration in "
-        f"{seconds[1]:.1f} s and ran the saturation check, {seconds[2]:.1f} s in all. The hand figures are worked at "
-        f"{design}; the simulated ones are the schematic netlist's with the start's sizes.",
-        "",
-        "## Values",
-        "",
-        "| variable | value |",
-        "|---|---|",
-    ]
-    lines += [f"| {name} | {value:g} |" for name, value in values.items()]
+    lines = record.hand_head(command, spec, values, seconds, design)
     lines += ["", "## Rules", ""] + [f"- {rule}" for rule in RULES]
     lines += ["", "## Predicted and simulated", "", table, ""]
     if result.failures:

@@ -249,7 +249,8 @@ def comparison(predicted, figures, corners):
     return "\n".join(lines)
 
 
-def hand_record(path, command, spec, values, hand, table, checked, result, seconds, design):
+def hand_head(command, spec, values, seconds, design):
+    """The title, timing and values of a hand start's record, which both kits' records open with."""
     lines = [
         f"# Hand start on {kits.name(spec.kit)}",
         "",
@@ -262,7 +263,11 @@ def hand_record(path, command, spec, values, hand, table, checked, result, secon
         "| variable | value |",
         "|---|---|",
     ]
-    lines += [f"| {name} | {value:g} |" for name, value in values.items()]
+    return lines + [f"| {name} | {value:g} |" for name, value in values.items()]
+
+
+def hand_record(path, command, spec, values, hand, table, checked, result, seconds, design):
+    lines = hand_head(command, spec, values, seconds, design)
     lines += ["", "## Rules", "",
               "- Lengths past a table's longest keep that table's gm/ID, VGS and VDSsat, with ID and the conductances "
               "per finger scaled as the longest length over L; `make lut` was not extended.",
