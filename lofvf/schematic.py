@@ -89,6 +89,19 @@ class Kit:
     def kinds(self):
         return {name: SIZED_AS[self.symbols[symbol]] for name, symbol, *_ in self.devices}
 
+    def table_sizes(self):
+        """The device table's own sizes, in the form of a sizes file."""
+        kinds = self.kinds()
+        found = {}
+        for name, _, _, width, length, last in self.devices:
+            if kinds[name] == "transistor":
+                found[name] = {"W": width, "L": length, "nf": last}
+            elif kinds[name] == "resistor":
+                found[name] = {"L": length}
+            else:
+                found[name] = {"W": width, "L": length}
+        return found
+
     def sized(self, path):
         """The device table with the sizes of a file that lofvf size wrote."""
         _, chosen = sizes.read(path, self.kinds())

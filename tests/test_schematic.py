@@ -173,16 +173,7 @@ def test_committed_view_is_generated(tmp_path):
 # sizes written by lofvf size
 
 def table_sizes():
-    kinds = make_schematic.kinds()
-    found = {}
-    for name, _, _, width, length, last in make_schematic.DEVICES:
-        if kinds[name] == "transistor":
-            found[name] = {"W": width, "L": length, "nf": last}
-        elif kinds[name] == "resistor":
-            found[name] = {"L": length}
-        else:
-            found[name] = {"W": width, "L": length}
-    return found
+    return make_schematic.KIT.table_sizes()
 
 
 def typed_out(tmp_path, values):

@@ -99,16 +99,7 @@ def test_spec_sizes_the_devices_of_the_table(netlist_path):
 # sizes written by lofvf size
 
 def table_sizes():
-    kinds = make_schematic.kinds()
-    found = {}
-    for name, _, _, width, length, last in make_schematic.DEVICES:
-        if kinds[name] == "transistor":
-            found[name] = {"W": width, "L": length, "nf": last}
-        elif kinds[name] == "resistor":
-            found[name] = {"L": length}
-        else:
-            found[name] = {"W": width, "L": length}
-    return found
+    return make_schematic.KIT.table_sizes()
 
 
 def type_out(sizes_path, target):
