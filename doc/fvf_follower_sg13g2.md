@@ -163,15 +163,16 @@ The startup bench ramps the supply from zero in 10 us with every node at zero an
 
 ### Sizing by lofvf size
 
-`lofvf size specs/fvf_follower.toml --kit ihp-sg13g2 --vdd 1.2 --vdd-low 1.08 --jobs 8` runs end to end on this kit: the hand start (runs/hand_start_sg13g2.md), the refinement with the saturation roles and the mismatch estimate, and the confirmation with 40 samples per yield corner. No run has yet met every item with its margin, so nothing has been written to `design/sg13g2/sizes.toml`.
+`lofvf size specs/fvf_follower.toml --kit ihp-sg13g2 --vdd 1.2 --vdd-low 1.08 --jobs 8` runs end to end on this kit: the hand start (runs/hand_start_sg13g2.md), the refinement with the saturation roles and the mismatch estimate, and the confirmation with 40 samples per yield corner. No run has yet met every item with its margin, so nothing has been written to `design/sg13g2/sizes.toml`. The two whole runs took 33 and 34 minutes on 8 cores that other runs shared.
 
 | run | start | outcome |
 |---|---|---|
 | first, ended at 106 of 200 evaluations | hand start with sky130's room of 7 % under the iq row | the start drew 82.0 uA at ff_cold; the refinement's worst margin stood at -0.054 (startup_iq at ff_cold) |
 | second, 200 evaluations (runs/size_sg13g2_hand_start_1.md) | hand start with a room of 21 % | every row and the yield (40 of 40 at each yield corner) met; M7 about 6 mV short of its VDSsat at ff_hot and iq 77.8 uA at ff_cold, inside the row but past its 5 % margin |
 | third, ended at 100 of 200 evaluations | the same start, M7 in a group of its own | the worst margin stayed at -0.039 on M7 at ff_hot |
+| fourth, 200 evaluations (runs/size_sg13g2_sinks_one_unit.md) | the same start, with the spec's sinks at one unit of 5.5 um each, a trial that was not kept | the same finalist as the second, M7 at -0.039 of its VDSsat at ff_hot |
 
-M7 is the ibias diode. In the refinement's finalist it is 22 um wide at 0.3 um, and at ff_hot its VGS of 0.146 V sits under the PSP model's VDSsat of 0.152 V, because two units of 5.5 um per sink, as the spec then asked, and M7's ratio of two put it deep in weak inversion. The first cut draws M7 at 10 um and holds it with +29.5 mV. Lengthening M7 on the finalist made it worse (12.4 mV short at 0.36 um), and halving the sinks and M7 moved M11's mirror and doubled iq. A hand start that sizes M7 for its own VDSsat at ff_hot, and the sinks at one unit each, is the next attempt.
+M7 is the ibias diode. In the refinement's finalist it is 22 um wide at 0.3 um, and at ff_hot its VGS of 0.146 V sits under the PSP model's VDSsat of 0.152 V, because the refinement keeps the start's two fingers of 5.5 um per sink and M7's ratio of two, which put it deep in weak inversion. The first cut draws M7 at 10 um and holds it with +29.5 mV. Lengthening M7 on the finalist made it worse (12.4 mV short at 0.36 um), and halving the sinks and M7 moved M11's mirror and doubled iq. A hand start that sizes M7 for its own VDSsat at ff_hot apart from the sinks, with M11 and M16 held to their currents, is the next attempt.
 
 ### Misses that stand
 
