@@ -17,7 +17,7 @@
 At 1.08 V the sky130 arrangement leaves no room for M6 over the diode M4: x sits at VGS3, 0.29 V at ff_hot, and M6 over M4 needs VGS4 + VDSsat6 + 50 mV, 0.39 to 0.54 V over the corners (runs/topology_sg13g2.md, Headroom of the sky130 arrangement). On this kit three things change.
 
 - The resistor R4 takes the place of the diode M4 under the common gate M6. x then needs I1 R4 + VDSsat6 + 50 mV, and M3's own VGS holds M6 saturated with no level shift between M1C's drain and M3's gate. Rx = ro6 (1 + (gm6 + gmb6) R4) stays a defined value that tracks the corners.
-- M6's gate vcg comes from the diode M8 over R8, which carry a copy of the replica current made by M17 and M17C beside M2 and M2C. M17 is half of M2, M8 half of M6 and R8 twice R4, so I1 = I2 whatever the short replica sinks carry.
+- M6's gate vcg comes from the diode M8 over R8, which carry a copy of the replica current made by M17 and M17C beside M2 and M2C. M17 is half of M2, M8 half of M6 (drawn 5 % wider, for the current that M6 gains from its higher drain voltage) and R8 twice R4, so I1 = I2 whatever the short replica sinks carry.
 - M5, M12 and M16 all sink from n5 under one cascode M5C. An uncascoded sink at vcp costs 3 % of gain and lifts rout to 427 ohm at ff_hot (design review G2).
 
 The level shift of the replica is sky130's. M15, two fingers of M2 with their drain on g, feeds I15 through RD from g to vcp, and M16 takes it back out of n5, so g = vcp + I15 RD and VSD2 = VSG2 + I15 RD - VSG2C with M2C a diode on vcp. VSD1 equals VSD2 through the matched cascodes M1C and M2C on vcp.
