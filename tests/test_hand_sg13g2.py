@@ -72,8 +72,9 @@ def test_spec_without_a_device_is_refused(loaded, configuration):
         hand.start(broken, {}, configuration)
 
 
-def test_kit_constants_are_read_from_the_mismatch_file():
-    constants = hand_sg13g2.threshold_constants("sg13g2")
+def test_kit_constants_are_read_from_the_mismatch_file(loaded):
+    models = {model for group in loaded.groups if group.kind == "transistor" for model in group.models.values()}
+    constants = hand.pelgrom_coefficients(loaded, models, None)
     assert constants == {"sg13_lv_nmos": pytest.approx(0.0039), "sg13_lv_pmos": pytest.approx(0.0022)}
 
 

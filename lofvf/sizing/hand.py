@@ -133,10 +133,10 @@ def settings(configuration, worked=(DESIGN, FAST, SLOW, HOT)):
     return configuration, corners, params, rows
 
 
-def pelgrom_coefficients(spec, transistor_models, given, reader=None):
+def pelgrom_coefficients(spec, transistor_models, given):
     """Sigma of VT times sqrt(W L) in V um of each model, the kit's sw_mm_vth0, or the one given in its place."""
     try:
-        constants = (reader or models.threshold_constants)(spec.kit)
+        constants = models.threshold_constants(spec.kit)
     except models.MismatchError as error:
         if not given:
             raise HandError(f"no Pelgrom coefficients are known for {spec.kit} ({error}); pass them in") from None
@@ -159,7 +159,6 @@ class Topology:
     record: object
     # the schematic netlist is read for the resistors' widths where the kit's resistors take one
     widths: bool = False
-    constants: object = None
 
 
 def topologies():
@@ -168,7 +167,7 @@ def topologies():
 
     return (Topology("the sky130 follower", frozenset(DEVICES), HOT, design, record.hand_record),
             Topology("the ihp-sg13g2 follower", hand_sg13g2.DEVICES, hand_sg13g2.HOT, hand_sg13g2.design,
-                     hand_sg13g2.hand_record, True, hand_sg13g2.threshold_constants))
+                     hand_sg13g2.hand_record, True))
 
 
 def topology(spec):
@@ -193,7 +192,7 @@ def start(spec, tables, configuration, pelgrom=None, folder="build/hand", netlis
     for model in transistor_models:
         if model not in tables:
             raise HandError(f"no table for {model}; run make lut")
-    coefficients = pelgrom_coefficients(spec, transistor_models, pelgrom, chosen.constants)
+    coefficients = pelgrom_coefficients(spec, transistor_models, pelgrom)
     widths = None
     if chosen.widths:
         resistors = [device for device, kind in spec.kinds().items() if kind == "resistor"]

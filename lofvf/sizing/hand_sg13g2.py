@@ -1,5 +1,4 @@
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,9 +28,6 @@ TRANSISTORS = ("M1", "M2", "M1C", "M2C", "M3", "M5", "M5C", "M6", "M7", "M8", "M
                "M15", "M16", "M17", "M17C")
 DEVICES = frozenset(TRANSISTORS) | {"MR", "CZ", "RD", "RZ", "R4", "R8", "C1"}
 
-# the kit's mismatch parameters: delvto is drawn with a sigma of this constant over sqrt(W L) in um2
-MISMATCH_FILE = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
-DELVTO = re.compile(r"^\.param\s+sg13g2_(lv_[np]mos)_delvto_mm\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
 
 # corners whose replica and main stack the start is held to
 REPLICA_CORNERS = (FAST, SLOW, HOT)
@@ -90,17 +86,6 @@ class Shunt:
     gm_id6: float
     vds6: float
     vbs6: float
-
-
-def threshold_constants(short):
-    """Sigma of VT times sqrt(W L) in V um of each low-voltage transistor model, the kit's delvto_mm constants."""
-    path = ngspice.pdk_root() / MISMATCH_FILE
-    if short != "sg13g2" or not path.is_file():
-        raise models.MismatchError(f"{path} is not there")
-    found = {f"sg13_{name.lower()}": float(value) for name, value in DELVTO.findall(path.read_text(errors="replace"))}
-    if not found:
-        raise models.MismatchError(f"{path} gives no delvto_mm constant")
-    return found
 
 
 def design(designer, pelgrom):
@@ -673,7 +658,7 @@ RULES = [
     "(pull-up, rising edge) take those at 12 /V. The junction and overlap capacitance per um and cgg per um2 come from "
     "the same probe at tt_low, and the resistance of rppd at 0.5 and 1 um width and of rhigh at 0.5 um at every worked "
     "corner.",
-    "Pelgrom coefficients are the kit's delvto_mm constants of sg13g2_moslv_mismatch.lib.",
+    "Pelgrom coefficients are the sigmas of the kit's delvto draws times sqrt(W L), read by lofvf.kit.models.",
     "The sinks, M11 and M9 carry the currents that the tables give at their drain voltages, and the start's figures at "
     "tt_low are taken at those currents.",
     "The start holds each device 25 mV over its VDSsat (and 50 mV more for a cascode), and M5 and M5C to half of that "

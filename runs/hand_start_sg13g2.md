@@ -1,6 +1,6 @@
 # Hand start on ihp-sg13g2
 
-`python -m lofvf.sizing.hand signoff/fvf_sg13g2.toml --kit ihp-sg13g2 --jobs 8 --record runs/hand_start_sg13g2.md` computed the start in 7.9 s, simulated it at every corner of the configuration in 15.2 s and ran the saturation check, 25.5 s in all. The hand figures are worked at tt_low; the simulated ones are the schematic netlist's with the start's sizes.
+`python -m lofvf.sizing.hand signoff/fvf_sg13g2.toml --kit ihp-sg13g2 --jobs 8 --record runs/hand_start_sg13g2.md` computed the start in 7.8 s, simulated it at every corner of the configuration in 16.3 s and ran the saturation check, 26.1 s in all. The hand figures are worked at tt_low; the simulated ones are the schematic netlist's with the start's sizes.
 
 ## Values
 
@@ -51,7 +51,7 @@
 
 - Lengths past a table's longest (1 um on this kit) keep that table's gm/ID, VGS and VDSsat, with ID and the conductances per finger scaled as the longest length over L. Past that length the threshold that sets a current in weak inversion is not known, so the copies that must carry a set current (M8, M11, M16) stay within the tables; M5C, M14 and the pair's length may pass them.
 - The VGS shift and VDSsat ratio of each model at ff_hot, ss_cold and ss_hot come from ngspice operating points of one diode per model, corner and density (gm/ID = 12, 20 and 26 /V, L = 1 um, VDS = 0.6 V) against its table, and each device of the replica, the shunt and the common gate takes them at its own gm/ID; the shared sky130 steps (pull-up, rising edge) take those at 12 /V. The junction and overlap capacitance per um and cgg per um2 come from the same probe at tt_low, and the resistance of rppd at 0.5 and 1 um width and of rhigh at 0.5 um at every worked corner.
-- Pelgrom coefficients are the kit's delvto_mm constants of sg13g2_moslv_mismatch.lib.
+- Pelgrom coefficients are the sigmas of the kit's delvto draws times sqrt(W L), read by lofvf.kit.models.
 - The sinks, M11 and M9 carry the currents that the tables give at their drain voltages, and the start's figures at tt_low are taken at those currents.
 - The start holds each device 25 mV over its VDSsat (and 50 mV more for a cascode), and M5 and M5C to half of that each, where the saturation check holds them to none.
 - The offset row's hand figure is the mismatch sigma; the simulated offset is the systematic part alone, so the two are not compared as a ratio.
