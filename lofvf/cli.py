@@ -92,7 +92,7 @@ def run_size(args, short):
     own = outcome.defaults
     best = {**own, **refine.parameters(loaded.sizes(outcome.best.values))}
     path = Path(args.record or f"runs/size_{short}.md")
-    record.record(path, outcome, command, own, best, os.cpu_count(), short)
+    record.record(path, outcome, command, own, best, os.cpu_count(), short, loaded.unchecked)
     print(f"lofvf size: run record in {path}", file=sys.stderr)
     if not outcome.met:
         print("lofvf size: the finalist does not meet every row with its margin, so nothing is written back",

@@ -379,3 +379,12 @@ def test_simplex_spends_three_quarters_and_polishing_the_rest():
     for index in range(15, 20):
         earlier = chosen.seen[:index]
         assert any(chosen.seen[index] in sizing.neighbours(sizing.Space(VARIABLES), values) for values in earlier)
+
+
+# the run record says what the spec could not check
+
+def test_record_names_the_unchecked_cross_checks():
+    from lofvf.sizing import record
+    assert record.unchecked_lines(()) == []
+    assert record.unchecked_lines(["finger counts not checked against a layout: not drawn"]) == [
+        "Not checked: finger counts not checked against a layout: not drawn.", ""]

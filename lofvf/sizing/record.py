@@ -13,10 +13,18 @@ def worst_per_row(judged):
     return found
 
 
-def record(path, run, command, own_parameters, best_parameters, cores, short):
-    lines = opening(run, command, cores) + study_lines(run) + start_section(run) + rows_section(run)
+def record(path, run, command, own_parameters, best_parameters, cores, short, unchecked=()):
+    lines = opening(run, command, cores) + unchecked_lines(unchecked) + study_lines(run) + start_section(run)
+    lines += rows_section(run)
     lines += stretch_section(run) + area_section(run, own_parameters, best_parameters) + yield_section(run, short)
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def unchecked_lines(unchecked):
+    """The cross-checks of the spec that could not be made, so a reader of the record sees what was left out."""
+    if not unchecked:
+        return []
+    return ["Not checked: " + "; ".join(unchecked) + ".", ""]
 
 
 def opening(run, command, cores):
