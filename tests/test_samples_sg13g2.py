@@ -7,14 +7,14 @@ import pytest
 from lofvf.checks import confirm
 from lofvf.checks import samples as mc_samples
 from lofvf.checks.confirm import ConfirmError
-from lofvf.kit import config, models
+from lofvf.kit import config, models, ngspice
 from lofvf.kit.models import MismatchError
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGURATION = ROOT / "runs" / "topology_sg13g2.toml"
 LOADED = config.load(CONFIGURATION, root=ROOT)
 STUDY = ROOT / "runs" / "topology_sg13g2.spice"
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+MODELS = ngspice.pdk_root() / ngspice.SG13G2_MODELS
 PMOS = "sg13_lv_pmos"
 NMOS = "sg13_lv_nmos"
 
