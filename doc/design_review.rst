@@ -272,7 +272,7 @@ R1 to R11 come from the first review of the plan, C1 and C2 from the second, C3 
    * - G6
      - I17 and the vbn branch take 8.0 to 10.1 uA of the 80 uA budget in the reviewer's sizing, and a class-A floor for M9 that leaves out I17 costs 1.1 to 1.4 V/us of rising slew at 5 pF.
      - medium
-     - The ihp-sg13g2 hand start takes I17 into the floor of I9 and into the current budget. The committed schematic draws 43.7 to 63.1 uA at the eight corners, with I17 at 2.9 to 4.7 uA.
+     - The ihp-sg13g2 hand start takes I17 into the floor of I9 and into the current budget. The committed schematic draws 43.7 to 63.1 uA at the eight corners (dc bench, schematic items), with I17 at 2.88 to 4.70 uA (runs/topology_sg13g2.md, Operating points).
      - the iq and sr_rise rows of ``signoff/fvf_sg13g2.toml``; doc/fvf_follower_sg13g2.md (Current budget).
    * - G7
      - The plan's gain, mismatch and Rx relations describe sky130's arrangement; on ihp-sg13g2 the gain rests on the copy (0.59 to 0.79 without its action in the reviewer's sizing), Rx is ro6 (1 + (gm6 + gmb6) R4), and the mismatch pair is M1 with M17.
