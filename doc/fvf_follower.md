@@ -8,9 +8,11 @@
 |---|---|---|
 | vdd | supply | 1.8 V nominal, 1.6 V low |
 | vss | ground | substrate and ground |
-| in | input | N-well of M1 |
-| out | output | follower output, 5 pF load in every testbench |
+| in | input | N-well of M1. Every row is measured at vin_mid = 0.7 vdd (1.12 V at 1.6 V, 1.26 V at 1.8 V). The input range contains that level and lies in the upper part of the supply, and at vdd/2 the input is below it and the gain row fails. |
+| out | output | Follower output. Every row is met with 5 pF, and a lighter load leaves the FVF loop little phase margin. With no load the output rings after a step. |
 | ibias | input | 10 uA reference sunk by the diode stack M8, M7 |
+
+On the extracted layout, at every corner of `signoff/fvf_sky130.toml`, the gain with the input at vdd/2 misses the gain row (`signoff sim signoff/fvf_sky130.toml ac --corner C --at vin_mid=V`, V = vdd/2), with 1 pF the peaking exceeds the peaking row's 3 dB (`--at cload=1e-12`), and with no load the slew bench's step still meets the settle row, its ringing gone by the last microsecond of each held level (`signoff sim signoff/fvf_sky130.toml slew --corner C --at cload=0`). The schematic netlist, which carries none of the layout's wiring, settles with 5 pF but oscillates after that step with no load at every corner (the same with `--schematic`), so a bench of the schematic needs the load.
 
 ## Topology
 
