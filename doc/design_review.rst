@@ -243,10 +243,10 @@ The table holds the findings of the design reviews against the follower's archit
      - None; a design is never made weaker so that a fault gets caught, and here the fault leaves the function in place. The fault's command also exits 1 on this design, because the listed failing case test_vdsat_stays_under_the_overdrive of tests/test_saturation.py passes once M14 is narrower; that is no catch, since the command must print M5C.
      - ``fvf_sky130:faults:m14_quarter_w`` on ``signoff/pending``; the faults check of ``signoff run``.
    * - U1
-     - In use: with no load the schematic oscillates after a step at every corner; with 1 pF the extracted peaking exceeds 3 dB.
+     - In use: unloaded, the schematic oscillates after a step at every corner; with 1 pF the extracted peaking exceeds 3 dB.
      - medium
      - None; every row binds 5 pF (doc/fvf_follower.md, Ports).
-     - ``signoff sim`` ac, slew ``--at cload``.
+     - ``signoff sim`` ac, slew ``--at cload`` once; no gate.
 
 R1 to R11 come from the first review of the plan, C1 and C2 from the second, C3 to C8 from the review of the first cut and the work after it, S1 to S5 from the review of the sizing plan, A1 to A8 from a fresh review of the sizing amendment (stretch items, the role checks of CZ and MR, the first simplex), which read the requirements, the plan and the amendment and ran single-device operating points, L1 to L6 from a fresh review of the replica's level shift (M15, M16 and RD between g and vcp), which read the requirements, the plan and the amendment and ran the benches, operating points and decks of its own on the netlist of attempt 5 of runs/replica_headroom_sky130.md, T1 to T5 from the review of the amended sizing and CI plan, B1 from the cause of the evaluator's figures that review traced to the model bin edges, F1 and F2 from the faults check of the sizing from the hand start, and G1 to G10 from a fresh review of the ihp-sg13g2 topology (R4 under M6, whose gate comes from the copy M17, M17C, M8 and R8 of the replica current), which read the requirements, the plan and the change and ran decks of its own on a sizing of its own. A cover that is not written yet says so, and the item stands on ``signoff/pending``.
    * - G1

@@ -12,7 +12,7 @@
 | out | output | Follower output. Every row is met with 5 pF, and a lighter load leaves the FVF loop little phase margin. With no load the output rings after a step. |
 | ibias | input | 10 uA reference sunk by the diode stack M8, M7 |
 
-On the extracted layout, at every corner of `signoff/fvf_sky130.toml`, the gain with the input at vdd/2 misses the gain row (`signoff sim signoff/fvf_sky130.toml ac --corner C --at vin_mid=V`, V = vdd/2), with 1 pF the peaking exceeds the peaking row's 3 dB (`--at cload=1e-12`), and with no load the slew bench's step still meets the settle row, its ringing gone by the last microsecond of each held level (`signoff sim signoff/fvf_sky130.toml slew --corner C --at cload=0`). The schematic netlist, which carries none of the layout's wiring, settles with 5 pF but oscillates after that step with no load at every corner (the same with `--schematic`), so a bench of the schematic needs the load.
+On the extracted layout, at every corner of `signoff/fvf_sky130.toml`, the gain with the input at vdd/2 misses the gain row (`signoff sim signoff/fvf_sky130.toml ac --corner C --at vin_mid=V`, V = vdd/2), with 1 pF the peaking exceeds the peaking row's 3 dB (`--at cload=1e-12`), and with no load the slew bench's step still meets the settle row, its ringing gone by the last microsecond of each held level (`signoff sim signoff/fvf_sky130.toml slew --corner C --at cload=0`). The schematic netlist, which carries none of the layout's wiring, settles with 5 pF but oscillates after that step with no load at every corner (the same with `--schematic`), so a bench of the schematic needs the load. The phase margin itself is read here only through the peaking: the loop bench that would measure it is not written yet (`lofvf:bench:loop_sky130` on `signoff/pending`).
 
 ## Topology
 
